@@ -1,0 +1,1 @@
+"""Agaris clock PLL: measurement, bench and model code."""

@@ -1,0 +1,152 @@
+"""ngspice runs at a corner, inside signoff's command benches or on their own."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import corners
+
+ROOT = corners.ROOT
+CIRCUITS = ROOT / "circuits"
+TOP_ONLY = {"pll.sp"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def cell_files():
+    files = sorted(path for path in CIRCUITS.glob("*.sp") if path.name not in TOP_ONLY)
+    if not files:
+        raise SimulationError(f"no circuits in {CIRCUITS}")
+    return files
+
+
+@dataclass
+class Context:
+    """Where a run gets its models and cells."""
+    corner: str
+    header: str
+    netlist: str
+    signoff: bool
+
+    @classmethod
+    def from_signoff(cls):
+        header_path = os.environ.get("SIGNOFF_HEADER")
+        netlist_path = os.environ.get("SIGNOFF_NETLIST")
+        if not header_path or not netlist_path:
+            raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set")
+        header = Path(header_path).read_text()
+        netlist = Path(netlist_path).read_text()
+        return cls(os.environ.get("SIGNOFF_CORNER", "unknown"), header, netlist, True)
+
+    @classmethod
+    def for_corner(cls, corner, seed=None):
+        header = corners.header(corner, seed)
+        netlist = "".join(f".include {path}\n" for path in cell_files())
+        return cls(corner, header, netlist, False)
+
+    @classmethod
+    def from_environment(cls, corner=None, seed=None):
+        """signoff's files when it runs us, else the corner's own header."""
+        if os.environ.get("SIGNOFF_HEADER"):
+            return cls.from_signoff()
+        return cls.for_corner(corner or os.environ.get("CORNER", "tt"), seed)
+
+    @property
+    def temp(self):
+        match = re.search(r"^\.temp\s+(\S+)", self.header, re.M)
+        if not match:
+            raise SimulationError("corner header has no .temp")
+        return float(match.group(1))
+
+    @property
+    def vdd(self):
+        match = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", self.header, re.M)
+        if not match:
+            raise SimulationError("corner header has no vdd")
+        return float(match.group(1))
+
+
+def strip_cells(deck):
+    """Drop a deck's own includes of cell files, which the context supplies."""
+    names = {path.name for path in cell_files()}
+    kept = []
+    for line in deck.splitlines():
+        match = re.match(r"\s*\.include\s+\"?([^\"\s]+)", line, re.I)
+        if match and Path(match.group(1)).name in names and "circuits" in match.group(1):
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def compose(context, body, title="agaris run"):
+    """A whole deck: title, corner header, cells, then the body."""
+    return f"{title}\n{context.header}\n{context.netlist}\n{strip_cells(body)}"
+
+
+def run(context, body, run_dir, name="run", title=None, timeout=3600):
+    """Run one deck in run_dir and return its standard output."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(compose(context, body, title or f"agaris {name}"))
+    started = time.time()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
+                                capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice not found on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck} timed out after {timeout} s") from error
+    log = result.stdout + result.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    elapsed = time.time() - started
+    fatal = re.findall(r"^.*(?:Error|error:|aborted|Fatal|singular matrix|timestep too small).*$", log, re.M)
+    fatal = [line for line in fatal if "Warning" not in line]
+    if result.returncode != 0 or fatal:
+        detail = fatal[0] if fatal else f"exit code {result.returncode}"
+        raise SimulationError(f"{deck}: {detail}")
+    print(f"  {name}: {elapsed:.1f} s", file=sys.stderr)
+    return log
+
+
+def figures(log):
+    """name = number lines of a log, in order."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run a bench deck at a corner, outside signoff")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seed", type=int, help="turn mismatch on with this seed")
+    parser.add_argument("--run", help="run folder (default runs/DECK_CORNER)")
+    args = parser.parse_args(argv)
+    deck = Path(args.deck)
+    if not deck.is_file():
+        sys.exit(f"spice: no deck {deck}")
+    lines = deck.read_text().splitlines()
+    title, body = lines[0], "\n".join(lines[1:])
+    run_dir = Path(args.run or ROOT / "runs" / f"{deck.stem}_{args.corner}")
+    try:
+        context = Context.for_corner(args.corner, args.seed)
+        log = run(context, body, run_dir, name=deck.stem, title=title)
+    except (SimulationError, corners.CornerError) as error:
+        sys.exit(f"spice: {error}")
+    sys.stdout.write(log)
+
+
+if __name__ == "__main__":
+    main()
