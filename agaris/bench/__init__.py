@@ -1,0 +1,1 @@
+"""Benches that signoff runs as commands."""
