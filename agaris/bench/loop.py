@@ -24,11 +24,9 @@ def log(message):
 
 def choose_presets(sweep, target):
     """Band with the most tuning left, and the vi that puts it on target."""
-    freq = np.asarray(sweep["freq"])
-    offsets = np.asarray(sweep["offsets"])
-    table = [(row[0], row[-1]) for row in freq]
-    band, margin = measure.best_band(table, target)
-    row = freq[band]
+    offsets = np.asarray(sweep.offsets)
+    band, margin = measure.best_band(sweep.band_table(), target)
+    row = sweep.freq[band]
     if not np.all(np.diff(row) > 0):
         raise measure.MeasureError(f"band {band} does not tune upwards with vi: {row}")
     offset = float(np.interp(target, row, offsets))
@@ -62,9 +60,9 @@ def loop_deck(presets, ref_delay, hold_release, tstop, vdd):
     # reference and hold through kit clock buffers
     period = 1 / FREF
     lines += [f"vref_in ref_in 0 pulse(0 {vdd:g} {ref_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
-              "xref_buffer ref_in 0 0 vdrive vdrive ref sky130_fd_sc_hd__clkbuf_4",
+              "xref_buffer ref_in 0 0 vdrive vdrive ref sky130_fd_sc_hd__clkbuf_2",
               f"vhold_in hold_in 0 pwl(0 {vdd:g} {hold_release:.6e} {vdd:g} {hold_release + 100e-12:.6e} 0)",
-              "xhold_buffer hold_in 0 0 vdrive vdrive hold sky130_fd_sc_hd__clkbuf_4", ""]
+              "xhold_buffer hold_in 0 0 vdrive vdrive hold sky130_fd_sc_hd__clkbuf_1", ""]
 
     # static codes
     codes = {f"band{3 - i}": b for i, b in enumerate(band)}
@@ -81,11 +79,13 @@ def loop_deck(presets, ref_delay, hold_release, tstop, vdd):
 
     # start at the preset control voltage
     lines += [f".ic v(xpll.vi)={presets['vi']:.5f} v(xpll.vp)={presets['vmid']:.5f}"]
-    lines += vco_sweep.kick_lines("xpll.xvco")
+
+    # kick the ring off its balanced state
+    lines += [f".ic v(xpll.ck_p)={vdd:g} v(xpll.ck_n)={vdd - 0.4:g}"]
     step = 1 / (presets["frequency"] * 50)
     lines += [".options method=trap", f".tran {step:.3e} {tstop:.6e}",
               ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata loop.txt v(xpll.ref) v(xpll.fb) v(xpll.vi) v(xpll.vp) i(vdd)", ".endc", ".end"]
+              "wrdata loop.txt v(ref) v(fb) v(xpll.vi) v(xpll.vp) i(vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -101,7 +101,7 @@ def supply_name(data):
     raise measure.MeasureError(f"no supply current in the record: {sorted(data)}")
 
 
-def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=2.3e-6):
+def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=1.6e-6):
     started = time.time()
     context = spice.Context.from_environment(corner)
     run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"loop_{context.corner}")
@@ -113,19 +113,20 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=2.3e-6):
     log(f"measuring the ring at {context.corner}")
     sweep = vco_sweep.sweep(context, run_dir / "vco")
     band, margin, offset, kv = choose_presets(sweep, target)
-    vmid = float(sweep["vmid"])
+    band = sweep.bands[band]
+    vmid = sweep.vmid
     presets = {"band": band, "vi": vmid + offset, "vmid": vmid, "ndiv": ndiv,
                "trim": trim_code(kv, vmid, ndiv), "frequency": target}
     log(f"band {band} ({margin:.1f} % margin), vi {presets['vi']:.3f} V, "
         f"Kv {kv / 1e6:.0f} MHz/V, trim {presets['trim']}")
 
     # find the feedback edges with the detector held
-    probe_stop = 320e-9
+    probe_stop = 110e-9
     deck = loop_deck(presets, 0.0, probe_stop, probe_stop, vdd)
     spice.run(context, deck, run_dir, "probe", "agaris loop probe")
     probe = measure.read_wrdata(run_dir / "loop.txt")
-    fb_edges = edges(probe, "v(xpll.fb)", vdd, after=200e-9)
-    ref_edges = edges(probe, "v(xpll.ref)", vdd)
+    fb_edges = edges(probe, "v(fb)", vdd, after=60e-9)
+    ref_edges = edges(probe, "v(ref)", vdd)
     if len(fb_edges) < 1 or len(ref_edges) < 2:
         raise measure.MeasureError("probe run shows no feedback or reference edges")
     period = 1 / FREF
@@ -144,8 +145,8 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=2.3e-6):
 
     # per-cycle phase error and lock
     closed = data["time"] >= hold_release
-    errors, slipped = measure.pfd_phase_errors(data["time"][closed], data["v(xpll.ref)"][closed],
-                                               data["v(xpll.fb)"][closed], vdd)
+    errors, slipped = measure.pfd_phase_errors(data["time"][closed], data["v(ref)"][closed],
+                                               data["v(fb)"][closed], vdd)
     lock = measure.lock_figures(errors, slipped)
     np.savetxt(run_dir / "phase_error.txt", errors, header="phase error per reference cycle (s)")
 
@@ -173,7 +174,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--run", help="run folder")
     parser.add_argument("--ndiv", type=int, default=16, choices=sorted(DIVIDE))
-    parser.add_argument("--settle", type=float, default=2.3e-6, help="settling run after the phase step, s")
+    parser.add_argument("--settle", type=float, default=1.6e-6, help="settling run after the phase step, s")
     args = parser.parse_args(argv)
     try:
         figures = run(args.corner, args.run, args.ndiv, settle=args.settle)

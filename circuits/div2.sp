@@ -1,0 +1,39 @@
+* cml divide-by-two
+
+.subckt div2_latch ck ckb d_p d_n o_p o_n nbias vdd vss
+* loads
+xrl_p vdd o_p vss sky130_fd_pr__res_high_po w=0.69 l=1.5 $ about 1.2 kohm, 0.4 V swing at 0.32 mA
+xrl_n vdd o_n vss sky130_fd_pr__res_high_po w=0.69 l=1.5 $ about 1.2 kohm, 0.4 V swing at 0.32 mA
+
+* sense pair, on while ck is high
+xsense_p o_n d_p track vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a third of the hold pair, so a slow clock crossing cannot race through
+xsense_n o_p d_n track vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a third of the hold pair, so a slow clock crossing cannot race through
+
+* hold pair, on while ck is low
+xhold_p o_n o_p hold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3x the sense pair, holds at 0.6 GHz with 0.4 V of input
+xhold_n o_p o_n hold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3x the sense pair, holds at 0.6 GHz with 0.4 V of input
+
+* clock pair and tail
+xclock_p track ck tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair size agreed with the ring
+xclock_n hold ckb tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair size agreed with the ring
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32 $ nbias unit, 320 uA
+
+* estimated wiring
+cw_o_p o_p vss 3f $ wire, about 10 um
+cw_o_n o_n vss 3f $ wire, about 10 um
+cw_track track vss 1.6f $ wire, about 3 um
+cw_hold hold vss 1.6f $ wire, about 3 um
+cw_tail tail vss 2f $ wire, about 5 um
+.ends div2_latch
+
+.subckt div2 dv_p dv_n q_p q_n nbias vdd vss
+* master tracks the inverted output while dv_p is high
+xmaster dv_p dv_n q_n q_p m_p m_n nbias vdd vss div2_latch
+
+* slave tracks the master while dv_n is high
+xslave dv_n dv_p m_p m_n q_p q_n nbias vdd vss div2_latch
+
+* estimated wiring, unequal so that a noiseless run leaves the balanced state
+cw_m_p m_p vss 4f $ wire, about 15 um
+cw_m_n m_n vss 5f $ wire, about 20 um
+.ends div2
