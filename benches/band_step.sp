@@ -1,0 +1,128 @@
+* ring band step on the real tail line
+.include ../circuits/bias.sp
+.include ../circuits/vmid.sp
+.include ../circuits/vco.sp
+.include ../circuits/outbuf.sp
+.include ../circuits/div2.sp
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+vdd vdd 0 {vdd}
+
+* bias on, fast raised at 0.5 us
+ven_src en_src 0 {vdd}
+vfast_src fast_src 0 pwl(0 0 0.5u 0 0.51u {vdd})
+xen_buf en_src 0 0 vdd vdd en sky130_fd_sc_hd__clkbuf_4
+xfast_buf fast_src 0 0 vdd vdd fast sky130_fd_sc_hd__clkbuf_4
+xbias en fast nbias_vco nbias pbias vdd 0 bias
+xvmid nbias vmid vpre_lo vpre_hi iref vdd 0 vmid
+
+* band 7 to 8 at 0.1 us with fast low, back to 7 at 0.7 us and to 8 at 1.0 us with fast high
+vb3_src b3_src 0 pwl(0 0 0.1u 0 0.11u {vdd} 0.7u {vdd} 0.71u 0 1.0u 0 1.01u {vdd})
+vb2_src b2_src 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0 0.7u 0 0.71u {vdd} 1.0u {vdd} 1.01u 0)
+xb3_buf b3_src 0 0 vdd vdd band3 sky130_fd_sc_hd__clkbuf_4
+xb2_buf b2_src 0 0 vdd vdd band2 sky130_fd_sc_hd__clkbuf_4
+xb1_buf b2_src 0 0 vdd vdd band1 sky130_fd_sc_hd__clkbuf_4
+xb0_buf b2_src 0 0 vdd vdd band0 sky130_fd_sc_hd__clkbuf_4
+
+* control inputs at vmid, as in the band search
+vvi vi vmid 0
+vvp vp vmid 0
+
+* ring and its loads
+xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd 0 vco
+xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
+xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2
+cload_p clk_p 0 150f
+cload_n clk_n 0 150f
+
+* routes between blocks
+cw_nbias nbias 0 60f
+cw_nbias_vco nbias_vco 0 12f
+cw_vmid vmid 0 30f
+cw_ck_p ck_p 0 10f
+cw_ck_n ck_n 0 10f
+cw_dv_p dv_p 0 10f
+cw_dv_n dv_n 0 10f
+cw_q_p q_p 0 4f
+cw_q_n q_n 0 4f
+cw_band3 band3 0 20f
+cw_band2 band2 0 20f
+cw_band1 band1 0 20f
+cw_band0 band0 0 20f
+
+.ic v(ck_p)={vdd} v(ck_n)={vdd-0.4}
+.options method=trap
+.tran 10p 1.4u 0 20p
+
+.control
+set num_threads=1
+run
+
+* bias level and its excursion after each step
+let ckdiff = v(ck_p) - v(ck_n)
+let bound = 128n
+let steps = vector(2)
+let steps[0] = 0.1u
+let steps[1] = 1.0u
+let ends = vector(2)
+let ends[0] = 0.5u
+let ends[1] = 1.4u
+let case = 0
+while case lt 2
+  let t_step = steps[case]
+  let t_end = ends[case]
+  let t_before = t_step - 5n
+  let t_settled = t_end - 60n
+  meas tran tail_before find v(nbias_vco) at=$&t_before
+  meas tran tail_low min v(nbias_vco) from=$&t_step to=$&t_end
+  meas tran tail_high max v(nbias_vco) from=$&t_step to=$&t_end
+  meas tran tail_end find v(nbias_vco) at=$&t_end
+  let droop_mv = (tail_before - tail_low)*1e3
+  let rise_mv = (tail_high - tail_before)*1e3
+  let end_mv = (tail_end - tail_before)*1e3
+
+  * final period from 40 cycles at the end of the window
+  meas tran final_a when ckdiff=0 rise=1 td=$&t_settled
+  meas tran final_b when ckdiff=0 rise=41 td=$&t_settled
+  let period = (final_b - final_a)/40
+  let t_reference = t_before - 45n
+  meas tran before_a when ckdiff=0 rise=1 td=$&t_reference
+  meas tran before_b when ckdiff=0 rise=41 td=$&t_reference
+  let period_before = (before_b - before_a)/40
+
+  * last cycle outside 0.5 % of the final period
+  let k = 1
+  let last_bad = t_step
+  meas tran edge when ckdiff=0 rise=1 td=$&t_step
+  let previous = edge
+  while previous lt t_settled
+    let k = k + 1
+    meas tran edge when ckdiff=0 rise=$&k td=$&t_step
+    if edge le previous
+      break
+    end
+    if abs(edge - previous - period) gt 0.005*period
+      let last_bad = edge
+    end
+    let previous = edge
+  end
+  let settle_ns = (last_bad - t_step)*1e9
+  let within = settle_ns lt bound*1e9
+  let f_before = 1e-6/period_before
+  let f_after = 1e-6/period
+  if case eq 0
+    set tag = fast0
+  else
+    set tag = fast1
+  end
+  echo "ring_before_mhz_$tag = $&f_before"
+  echo "ring_after_mhz_$tag = $&f_after"
+  echo "nbias_vco_droop_mv_$tag = $&droop_mv"
+  echo "nbias_vco_rise_mv_$tag = $&rise_mv"
+  echo "nbias_vco_offset_at_window_end_mv_$tag = $&end_mv"
+  echo "ring_settle_ns_$tag = $&settle_ns"
+  echo "ring_settle_within_8_cycles_$tag = $&within"
+  let case = case + 1
+end
+.endc
+.end

@@ -1,0 +1,115 @@
+* mid-level, presets and pump reference
+
+.subckt vmid_ota inp inn out nbias vdd vss units=4
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult={units} m={units} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias units, 10 uA each
+xin_p mirror inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for low Vgs at 0.9 V, long for flicker
+xin_n out inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xin_p
+xload_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short and wide for headroom at ss cold
+xload_o out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xload_d
+cw_tail tail vss 2f $ wire, about 5 um
+cw_mirror mirror vss 2f $ wire, about 5 um
+.ends vmid_ota
+
+.subckt vmid nbias vmid vpre_lo vpre_hi iref vdd vss
+
+* filter nbias for the replica
+* vmid follows the replica current through about 22 kohm, so the unfiltered nbias line would
+* put about 200 nV/rtHz on vmid at 1 MHz. The gate filter has its pole near 30 kHz.
+xrb_f1 nbias rep_nmid vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 1 Mohm in two folds, gate line only
+xrb_f2 rep_nmid rep_ngate vss sky130_fd_pr__res_high_po w=0.35 l=500
+xrb_c rep_ngate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3 $ 5.5 pF
+
+* mirror one bias unit for the replica
+xrb_n rep_pgate rep_ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit, 10 uA
+xrb_d rep_pgate rep_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pbias-style diode
+xrb_p replica rep_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into the replica
+
+* copy half the control pair at balance
+* No current crosses the ring's degeneration at balance, so the replica is one device at the
+* pair's current density (100 uA in 40 um) over a drop that stands for the tail units' headroom.
+xrep_n replica replica rep_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/10 of a vco control device, same density
+xrep_head1 rep_source rep_tail vss sky130_fd_pr__res_high_po w=1.41 l=40 $ tail headroom, 0.18 V in all
+xrep_head2 rep_tail vss vss sky130_fd_pr__res_high_po w=1.41 l=36 $ tail headroom, trimmed for 0.9 V
+
+* filter the replica level
+xrep_f1 replica rep_fmid vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 1 Mohm in two folds, gate load only
+xrep_f2 rep_fmid rep_filtered vss sky130_fd_pr__res_high_po w=0.35 l=500
+xrep_c rep_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3 $ 5.5 pF, pole near 30 kHz
+
+* buffer and decouple vmid
+* The amplifier drives a diode, and a x16 mirror of it sinks from vmid, so the output
+* resistance is near 1/(16 gm) (about 220 ohm) and stays well below R.
+xbuf_mid vmid rep_filtered out_gate nbias vdd vss vmid_ota units=4
+xout_b out_gate rep_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA standing current for the diode
+xout_d out_gate out_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-impedance node keeps its pole far out
+xout_n vmid out_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ x16 sink, output resistance near 1/(16 gm)
+xout_p vmid rep_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 uA source, the most vmid can source
+xdecap_mid vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=11 m=11 $ 20 pF, holds the pump ripple through R
+
+* force vmid across four R for the pump reference
+* The loop drives the gate of the eight-unit pfet, which replaces the diode because its drain
+* must sit at vmid. Consumers read iref as the gate of a diode carrying Iref.
+xref_amp rref_top vmid iref nbias vdd vss vmid_ota units=2
+xref_p rref_top iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 pump units, gate driven by the loop
+xrref1 rref_top rref_1 vss sky130_fd_pr__res_high_po w=1.41 l=20 $ same geometry as R
+xrref2 rref_1 rref_2 vss sky130_fd_pr__res_high_po w=1.41 l=20
+xrref3 rref_2 rref_3 vss sky130_fd_pr__res_high_po w=1.41 l=20
+xrref4 rref_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=20
+xref_c iref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3 $ 5.5 pF, dominant pole of the Iref loop
+
+* hang the preset ladder on vmid
+xlad_p lad_hi iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pump unit, Iref/8
+xlad_pn lad_ngate iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pump unit for the sink
+xlad_nd lad_ngate lad_ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink diode
+xlad_n lad_lo lad_ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink, Iref/8
+xlh1 lad_hi lh1 vss sky130_fd_pr__res_high_po w=1.41 l=20 $ 7 R gives 7/32 of Vmid
+xlh2 lh1 lh2 vss sky130_fd_pr__res_high_po w=1.41 l=20
+xlh3 lh2 lh3 vss sky130_fd_pr__res_high_po w=1.41 l=20
+xlh4 lh3 lh4 vss sky130_fd_pr__res_high_po w=1.41 l=20
+xlh5 lh4 lh5 vss sky130_fd_pr__res_high_po w=1.41 l=20
+xlh6 lh5 lh6 vss sky130_fd_pr__res_high_po w=1.41 l=20
+xlh7 lh6 vmid vss sky130_fd_pr__res_high_po w=1.41 l=20
+xll1 vmid ll1 vss sky130_fd_pr__res_high_po w=1.41 l=20
+xll2 ll1 ll2 vss sky130_fd_pr__res_high_po w=1.41 l=20
+xll3 ll2 ll3 vss sky130_fd_pr__res_high_po w=1.41 l=20
+xll4 ll3 ll4 vss sky130_fd_pr__res_high_po w=1.41 l=20
+xll5 ll4 ll5 vss sky130_fd_pr__res_high_po w=1.41 l=20
+xll6 ll5 ll6 vss sky130_fd_pr__res_high_po w=1.41 l=20
+xll7 ll6 lad_lo vss sky130_fd_pr__res_high_po w=1.41 l=20
+
+* buffer the presets
+xbuf_hi lad_hi vpre_hi vpre_hi nbias vdd vss vmid_ota units=5
+xbuf_lo lad_lo vpre_lo vpre_lo nbias vdd vss vmid_ota units=5
+xdecap_hi vpre_hi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, keeps the follower stable unloaded
+xdecap_lo vpre_lo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, keeps the follower stable unloaded
+
+* estimate wire loads
+cw_rep_nmid rep_nmid vss 2f $ wire, about 5 um
+cw_rep_ngate rep_ngate vss 3f $ wire, about 10 um
+cw_rep_pgate rep_pgate vss 4f $ wire, about 15 um
+cw_out_gate out_gate vss 2f $ wire, about 5 um
+cw_replica replica vss 3f $ wire, about 10 um
+cw_rep_fmid rep_fmid vss 2f $ wire, about 5 um
+cw_rep_filtered rep_filtered vss 3f $ wire, about 10 um
+cw_rep_source rep_source vss 2f $ wire, about 5 um
+cw_rep_tail rep_tail vss 2f $ wire, about 5 um
+cw_rref_top rref_top vss 4f $ wire, about 15 um
+cw_rref_1 rref_1 vss 2f $ wire, about 5 um
+cw_rref_2 rref_2 vss 2f $ wire, about 5 um
+cw_rref_3 rref_3 vss 2f $ wire, about 5 um
+cw_lad_hi lad_hi vss 3f $ wire, about 10 um
+cw_lad_lo lad_lo vss 3f $ wire, about 10 um
+cw_lad_ngate lad_ngate vss 2f $ wire, about 5 um
+cw_lh1 lh1 vss 2f $ wire, about 5 um
+cw_lh2 lh2 vss 2f $ wire, about 5 um
+cw_lh3 lh3 vss 2f $ wire, about 5 um
+cw_lh4 lh4 vss 2f $ wire, about 5 um
+cw_lh5 lh5 vss 2f $ wire, about 5 um
+cw_lh6 lh6 vss 2f $ wire, about 5 um
+cw_ll1 ll1 vss 2f $ wire, about 5 um
+cw_ll2 ll2 vss 2f $ wire, about 5 um
+cw_ll3 ll3 vss 2f $ wire, about 5 um
+cw_ll4 ll4 vss 2f $ wire, about 5 um
+cw_ll5 ll5 vss 2f $ wire, about 5 um
+cw_ll6 ll6 vss 2f $ wire, about 5 um
+.ends vmid
