@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from agaris import measure, spice, vco_sweep
+from agaris import corners, measure, spice, vco_sweep
 
 FREF = 62.5e6
 CROSSOVER = 3e6
@@ -101,7 +101,7 @@ def supply_name(data):
     raise measure.MeasureError(f"no supply current in the record: {sorted(data)}")
 
 
-def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=1.6e-6):
+def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=1.6e-6, given=None):
     started = time.time()
     context = spice.Context.from_environment(corner)
     run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"loop_{context.corner}")
@@ -109,14 +109,19 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=1.6e-6):
     vdd = context.vdd
     target = ndiv * FREF
 
-    # measure the ring at this corner
-    log(f"measuring the ring at {context.corner}")
-    sweep = vco_sweep.sweep(context, run_dir / "vco")
-    band, margin, offset, kv = choose_presets(sweep, target)
-    band = sweep.bands[band]
-    vmid = sweep.vmid
-    presets = {"band": band, "vi": vmid + offset, "vmid": vmid, "ndiv": ndiv,
-               "trim": trim_code(kv, vmid, ndiv), "frequency": target}
+    # measure the ring at this corner, unless the presets are given
+    if given:
+        band, vi, trim = given
+        vmid, kv, margin = 0.9, float("nan"), float("nan")
+        presets = {"band": band, "vi": vi, "vmid": vmid, "ndiv": ndiv, "trim": trim, "frequency": target}
+    else:
+        log(f"measuring the ring at {context.corner}")
+        sweep = vco_sweep.sweep(context, run_dir / "vco")
+        band, margin, offset, kv = choose_presets(sweep, target)
+        band = sweep.bands[band]
+        vmid = sweep.vmid
+        presets = {"band": band, "vi": vmid + offset, "vmid": vmid, "ndiv": ndiv,
+                   "trim": trim_code(kv, vmid, ndiv), "frequency": target}
     log(f"band {band} ({margin:.1f} % margin), vi {presets['vi']:.3f} V, "
         f"Kv {kv / 1e6:.0f} MHz/V, trim {presets['trim']}")
 
@@ -175,10 +180,18 @@ def main(argv=None):
     parser.add_argument("--run", help="run folder")
     parser.add_argument("--ndiv", type=int, default=16, choices=sorted(DIVIDE))
     parser.add_argument("--settle", type=float, default=1.6e-6, help="settling run after the phase step, s")
+    parser.add_argument("--presets", nargs=3, type=float, metavar=("BAND", "VI", "TRIM"),
+                        help="skip the ring measurement and start from these codes and vi")
     args = parser.parse_args(argv)
+    given = None
+    if args.presets:
+        band, vi, trim = args.presets
+        if not (band.is_integer() and 0 <= band <= 15 and trim.is_integer() and 0 <= trim <= 63):
+            parser.error("BAND must be an integer 0 to 15 and TRIM an integer 0 to 63")
+        given = (int(band), vi, int(trim))
     try:
-        figures = run(args.corner, args.run, args.ndiv, settle=args.settle)
-    except (spice.SimulationError, measure.MeasureError) as error:
+        figures = run(args.corner, args.run, args.ndiv, settle=args.settle, given=given)
+    except (spice.SimulationError, measure.MeasureError, corners.CornerError) as error:
         sys.exit(f"loop: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
