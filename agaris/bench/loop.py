@@ -16,17 +16,34 @@ CROSSOVER = 3e6
 KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DIVIDE = {12: 0, 14: 1, 16: 2}
 CLOCK_LOAD = 150e-15
+FIRST_EDGE = 1e-9
 
 
 def log(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
 
 
+def search_bands(context, run_dir, target):
+    """Bisect the band code at vi = vmid, then sweep the two bands around the target."""
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high) // 2
+        centre = vco_sweep.sweep(context, run_dir / f"centre{middle:02d}", bands=[middle], offsets=(0.0,))
+        log(f"band {middle} runs at {centre.freq[0, 0] / 1e9:.3f} GHz at vmid")
+        if centre.freq[0, 0] < target:
+            low = middle + 1
+        else:
+            high = middle
+    bands = [band for band in (low - 1, low) if 0 <= band <= 15]
+    return vco_sweep.sweep(context, run_dir / "bands", bands=bands)
+
+
 def choose_presets(sweep, target):
     """Band with the most tuning left, and the vi that puts it on target."""
     offsets = np.asarray(sweep.offsets)
-    band, margin = measure.best_band(sweep.band_table(), target)
-    row = sweep.freq[band]
+    index, margin = measure.best_band(sweep.band_table(), target)
+    band = sweep.bands[index]
+    row = sweep.freq[index]
     if not np.all(np.diff(row) > 0):
         raise measure.MeasureError(f"band {band} does not tune upwards with vi: {row}")
     offset = float(np.interp(target, row, offsets))
@@ -46,7 +63,31 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def loop_deck(presets, ref_delay, hold_release, tstop, vdd):
+def reference_pwl(vdd, tstop, release=None, shifted_edge=None):
+    """Reference edges every period from FIRST_EDGE, and after release from shifted_edge on.
+
+    A probe and its closed run see the same edges up to the release, so the ring
+    starts alike in both and the feedback edge found by the probe holds.
+    """
+    period, ramp = 1 / FREF, 100e-12
+    rises = []
+    edge = FIRST_EDGE
+    while edge < tstop:
+        if release is None or edge + period / 2 + ramp < release:
+            rises.append(edge)
+        edge += period
+    if release is not None:
+        edge = shifted_edge
+        while edge < tstop:
+            rises.append(edge)
+            edge += period
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + ramp, vdd), (rise + period / 2, vdd), (rise + period / 2 + ramp, 0.0)]
+    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+
+
+def loop_deck(presets, tstop, vdd, release=None, shifted_edge=None):
     """The top with its codes, a buffered reference and hold, and the clock loads."""
     band = bits(presets["band"], 4)
     trim = bits(presets["trim"], 6)
@@ -58,10 +99,12 @@ def loop_deck(presets, ref_delay, hold_release, tstop, vdd):
     lines += ["vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}", ""]
 
     # reference and hold through kit clock buffers
-    period = 1 / FREF
-    lines += [f"vref_in ref_in 0 pulse(0 {vdd:g} {ref_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
+    hold = f"0 {vdd:g}"
+    if release is not None:
+        hold += f" {release:.6e} {vdd:g} {release + 100e-12:.6e} 0"
+    lines += [f"vref_in ref_in 0 pwl({reference_pwl(vdd, tstop, release, shifted_edge)})",
               "xref_buffer ref_in 0 0 vdrive vdrive ref sky130_fd_sc_hd__clkbuf_2",
-              f"vhold_in hold_in 0 pwl(0 {vdd:g} {hold_release:.6e} {vdd:g} {hold_release + 100e-12:.6e} 0)",
+              f"vhold_in hold_in 0 pwl({hold})",
               "xhold_buffer hold_in 0 0 vdrive vdrive hold sky130_fd_sc_hd__clkbuf_1", ""]
 
     # static codes
@@ -116,9 +159,8 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=1.6e-6, giv
         presets = {"band": band, "vi": vi, "vmid": vmid, "ndiv": ndiv, "trim": trim, "frequency": target}
     else:
         log(f"measuring the ring at {context.corner}")
-        sweep = vco_sweep.sweep(context, run_dir / "vco")
+        sweep = search_bands(context, run_dir / "vco", target)
         band, margin, offset, kv = choose_presets(sweep, target)
-        band = sweep.bands[band]
         vmid = sweep.vmid
         presets = {"band": band, "vi": vmid + offset, "vmid": vmid, "ndiv": ndiv,
                    "trim": trim_code(kv, vmid, ndiv), "frequency": target}
@@ -127,23 +169,22 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=1.6e-6, giv
 
     # find the feedback edges with the detector held
     probe_stop = 110e-9
-    deck = loop_deck(presets, 0.0, probe_stop, probe_stop, vdd)
+    deck = loop_deck(presets, probe_stop, vdd)
     spice.run(context, deck, run_dir, "probe", "agaris loop probe")
     probe = measure.read_wrdata(run_dir / "loop.txt")
-    fb_edges = edges(probe, "v(fb)", vdd, after=60e-9)
+    fb_edges = edges(probe, "v(fb)", vdd, after=70e-9)
     ref_edges = edges(probe, "v(ref)", vdd)
     if len(fb_edges) < 1 or len(ref_edges) < 2:
         raise measure.MeasureError("probe run shows no feedback or reference edges")
     period = 1 / FREF
-    buffer_delay = ref_edges[0] - 0.0
+    buffer_delay = ref_edges[0] - FIRST_EDGE
     target_edge = fb_edges[0] - phase_error
-    ref_delay = (target_edge - buffer_delay) % period
     hold_release = target_edge - period / 2
     log(f"feedback edge {fb_edges[0] * 1e9:.3f} ns, reference edge placed at {target_edge * 1e9:.3f} ns")
 
     # settle from the phase error
     tstop = target_edge + settle
-    deck = loop_deck(presets, ref_delay, hold_release, tstop, vdd)
+    deck = loop_deck(presets, tstop, vdd, hold_release, target_edge - buffer_delay)
     log(f"closed loop to {tstop * 1e6:.2f} us")
     spice.run(context, deck, run_dir, "loop", "agaris closed loop", timeout=7200)
     data = measure.read_wrdata(run_dir / "loop.txt")
@@ -163,6 +204,7 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=1.6e-6, giv
         "static_phase_error_ps": lock.static_phase_error * 1e12,
         "spread_ps": lock.spread * 1e12,
         "initial_error_ps": errors[0] * 1e12,
+        "overshoot_ps": max(0.0, -float(np.min(errors * np.sign(errors[0])))) * 1e12,
         "power_mw": current * vdd * 1e3,
         "band": band,
         "trim": presets["trim"],
