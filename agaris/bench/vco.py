@@ -1,0 +1,113 @@
+"""Oscillator band bench."""
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from agaris import measure, spice, vco_sweep
+
+RATES = (750e6, 875e6, 1000e6)
+KV_RATE = 1000e6
+
+
+def log(message):
+    print(f"vco: {message}", file=sys.stderr, flush=True)
+
+
+def union(table):
+    """Merged spans of the band table; the one holding KV_RATE, else the widest."""
+    spans = []
+    for low, high in sorted(table):
+        if spans and low <= spans[-1][1]:
+            spans[-1][1] = max(spans[-1][1], high)
+        else:
+            spans.append([low, high])
+    if len(spans) > 1:
+        log("band union has gaps: " + ", ".join(f"{low / 1e9:.3f}-{high / 1e9:.3f} GHz" for low, high in spans))
+    holding = [span for span in spans if span[0] <= KV_RATE <= span[1]]
+    return tuple(holding[0] if holding else max(spans, key=lambda span: span[1] - span[0]))
+
+
+def local_slope(offsets, row, rate):
+    """Slope in Hz/V of one band's curve where it crosses rate, from a quadratic through the three nearest offsets."""
+    order = np.argsort(offsets)
+    offsets, row = np.asarray(offsets)[order], np.asarray(row)[order]
+    if np.any(np.diff(row) <= 0):
+        raise measure.MeasureError("band curve is not monotonic in vi")
+    if not row[0] <= rate <= row[-1]:
+        raise measure.MeasureError(f"{rate / 1e9:.3f} GHz lies outside the band's {row[0] / 1e9:.3f} "
+                                   f"to {row[-1] / 1e9:.3f} GHz")
+    crossing = float(np.interp(rate, row, offsets))
+    nearest = np.sort(np.argsort(np.abs(offsets - crossing))[:3])
+    if nearest.size < 3:
+        raise measure.MeasureError("need at least three offsets for a slope")
+    curve = np.polyfit(offsets[nearest], row[nearest], 2)
+    return float(np.polyval(np.polyder(curve), crossing))
+
+
+def figures(result):
+    """Margins, union, gain and chosen bands of one sweep."""
+    table = result.band_table()
+    found = {}
+    chosen = {}
+    for rate in RATES:
+        index, margin = measure.best_band(table, rate)
+        chosen[rate] = index
+        found[f"margin_{rate / 1e6:.0f}_pct"] = margin
+    low, high = union(table)
+    found["union_low_ghz"] = low / 1e9
+    found["union_high_ghz"] = high / 1e9
+
+    # Gain and current in the 1 GHz band at vi = vmid
+    row = chosen[KV_RATE]
+    centre = int(np.argmin(np.abs(result.offsets)))
+    problem = None
+    try:
+        found["kv_1000_mhz_per_v"] = local_slope(result.offsets, result.freq[row], KV_RATE) / 1e6
+    except measure.MeasureError as error:
+        problem = f"no gain at {KV_RATE / 1e9:g} GHz: {error}"
+    found["supply_1000_ma"] = 1e3 * result.supply[row, centre]
+    for rate in RATES:
+        found[f"band_{rate / 1e6:.0f}"] = result.bands[chosen[rate]]
+    return found, problem
+
+
+def run(corner=None, run_dir=None):
+    started = time.time()
+    context = spice.Context.from_environment(corner)
+    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"vco_{context.corner}")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    log(f"corner {context.corner}, vdd {context.vdd:g} V, {context.temp:g} C, run folder {run_dir}")
+
+    # Sweep every band
+    result = vco_sweep.sweep(context, run_dir)
+    log(f"vmid {result.vmid:.3f} V")
+    for band, (low, high) in zip(result.bands, result.band_table()):
+        log(f"band {band:2d}: {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
+
+    found, problem = figures(result)
+    found["wall_seconds"] = time.time() - started
+    return found, problem
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="oscillator band table, margins and gain")
+    parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
+    parser.add_argument("--run", help="run folder")
+    args = parser.parse_args(argv)
+    try:
+        found, problem = run(args.corner, args.run)
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+        sys.exit(f"vco: {error}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if problem:
+        sys.exit(f"vco: {problem}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,241 @@
+"""Band sweep of the ring oscillator."""
+
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from agaris import measure, spice
+
+BAND_BITS = 4
+OFFSETS = (-0.4, -0.2, 0.0, 0.2, 0.4)
+VMID_STANDIN = 0.9
+CLOCK_LOAD = "150f"
+MIN_SWING = 0.05
+
+# Transient timing, and the span assumed before any band is measured
+SETTLE = 6e-9
+STEPS_PER_CYCLE = 50
+CYCLES = 12
+DEFAULT_FREQ = (0.3e9, 2.0e9)
+
+# Fixed port lists
+PORTS = {
+    "vco": "vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd vss",
+    "bias": "en fast nbias_vco nbias pbias vdd vss",
+    "vmid": "nbias vmid vpre_lo vpre_hi iref vdd vss",
+    "div2": "dv_p dv_n q_p q_n nbias vdd vss",
+    "outbuf": "ck_p ck_n clk_p clk_n nbias vdd vss",
+}
+
+
+class GuessError(measure.MeasureError):
+    pass
+
+
+def log(message):
+    print(f"vco_sweep: {message}", file=sys.stderr, flush=True)
+
+
+@dataclass
+class Sweep:
+    corner: str
+    vmid: float
+    offsets: np.ndarray
+    bands: list
+    freq: np.ndarray
+    supply: np.ndarray
+    seconds: float
+    neighbours: dict = field(default_factory=dict)
+
+    def band_table(self):
+        """(fmin, fmax) of each band, at the lowest and highest offset."""
+        low, high = int(np.argmin(self.offsets)), int(np.argmax(self.offsets))
+        return [(float(row[low]), float(row[high])) for row in self.freq]
+
+
+def _cell_texts(context):
+    """The netlist text with every included file read in."""
+    texts = [context.netlist]
+    for match in re.finditer(r"^\s*\.include\s+\"?([^\"\s]+)", context.netlist, re.I | re.M):
+        path = Path(match.group(1))
+        if path.is_file():
+            texts.append(path.read_text(errors="replace"))
+    return "\n".join(texts)
+
+
+def subckt_ports(context, name):
+    """Port list of a cell in the run's netlist, or None when it is not there."""
+    text = re.sub(r"\n\+", " ", _cell_texts(context))
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.I | re.M)
+    if not match:
+        return None
+    return [port for port in match.group(1).split() if "=" not in port]
+
+
+def neighbours(context):
+    """Which neighbours are real cells. A cell with the wrong ports is an error, not a stand-in."""
+    found = {}
+    for name, ports in PORTS.items():
+        actual = subckt_ports(context, name)
+        if actual is None:
+            if name == "vco":
+                raise spice.SimulationError("the run's netlist has no vco cell")
+            found[name] = False
+            continue
+        if actual != ports.split():
+            raise spice.SimulationError(f"{name} ports are {' '.join(actual)}, expected {ports}")
+        found[name] = True
+    return found
+
+
+def deck(real, band, offsets, plan):
+    """One band, one transient per offset of vi from vmid, with vp at vmid."""
+    lines = ["vdd vdd 0 {vdd}", "vdd_ring supply_ring 0 {vdd}", ""]
+
+    # Bias lines
+    if real["bias"]:
+        lines += ["ven en 0 {vdd}", "vfast fast 0 0",
+                  "xbias en fast nbias_vco nbias pbias vdd 0 bias"]
+    else:
+        lines += ["itail vdd nbias_vco 50u",
+                  "xtail_diode nbias_vco nbias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
+                  "ad=1.16 as=1.16 pd=8.58 ps=8.58",
+                  "ibias vdd nbias 10u",
+                  "xbias_diode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
+                  "ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+    lines += ["cw_nbias_vco nbias_vco 0 12f", "cw_nbias nbias 0 60f", ""]
+
+    # Mid level and control inputs
+    if real["vmid"]:
+        lines += ["xvmid nbias vmid vpre_lo vpre_hi iref vdd 0 vmid",
+                  "cw_vpre_lo vpre_lo 0 16f", "cw_vpre_hi vpre_hi 0 16f", "cw_iref iref 0 12f"]
+    else:
+        lines += [f"vvmid vmid 0 {VMID_STANDIN}"]
+    lines += ["cw_vmid vmid 0 30f", "vvi vi vmid 0", "vvp vp vmid 0",
+              "cw_vi vi 0 20f", "cw_vp vp 0 20f", ""]
+
+    # Band code
+    for bit in range(BAND_BITS):
+        level = "{vdd}" if (band >> bit) & 1 else "0"
+        lines.append(f"vband{bit} band{bit} 0 {level}")
+    lines += ["", "xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n supply_ring 0 vco",
+              "cw_ck_p ck_p 0 10f", "cw_ck_n ck_n 0 10f", "cw_dv_p dv_p 0 10f", "cw_dv_n dv_n 0 10f", ""]
+
+    # Loads on the clocks
+    if real["outbuf"]:
+        lines += ["xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf",
+                  f"cload_p clk_p 0 {CLOCK_LOAD}", f"cload_n clk_n 0 {CLOCK_LOAD}"]
+    else:
+        lines += input_copy("ck")
+    if real["div2"]:
+        lines += ["xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2", "cw_q_p q_p 0 4f", "cw_q_n q_n 0 4f"]
+    else:
+        lines += input_copy("dv")
+    lines.append("")
+
+    # Kick the ring off its balanced state
+    lines += [".ic v(ck_p)={vdd} v(ck_n)={vdd-0.4}", ".options method=trap", "",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ""]
+    for index, (offset, (step, stop)) in enumerate(zip(offsets, plan)):
+        lines += [f"alter vvi dc = {offset:.6g}",
+                  f"tran {step:.4g} {stop:.4g} {SETTLE:.4g}",
+                  f"wrdata offset{index}.txt v(ck_p) v(ck_n)",
+                  f"meas tran supply_{index} avg i(vdd_ring)",
+                  f"meas tran vmid_{index} avg v(vmid)",
+                  f"meas tran tail_{index} avg v(nbias_vco)",
+                  f"print supply_{index} vmid_{index} tail_{index}", ""]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def input_copy(net):
+    """Transistor copy of a next block's input pair, with one tail unit."""
+    return [f"xcopy_{net}_p vdd {net}_p {net}_copy_tail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 "
+            "ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            f"xcopy_{net}_n vdd {net}_n {net}_copy_tail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 "
+            "ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            f"xcopy_{net}_tail {net}_copy_tail nbias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
+            "ad=1.16 as=1.16 pd=8.58 ps=8.58"]
+
+
+def timing(low, high):
+    """Step and stop time that give enough steps a cycle at high and enough cycles at low."""
+    return 1 / (STEPS_PER_CYCLE * high), SETTLE + (CYCLES + 3) / low
+
+
+def run_band(context, run_dir, real, band, offsets, guess=None):
+    """Frequency and ring supply current at each offset of one band.
+
+    guess is an expected frequency at each offset, which sets the step and run length;
+    without it every offset gets the default span.
+    """
+    name = f"band{band:02d}"
+    band_dir = Path(run_dir) / name
+    if guess is None:
+        plan = [timing(*DEFAULT_FREQ)] * len(offsets)
+    else:
+        plan = [timing(0.8 * expected, 1.25 * expected) for expected in guess]
+    # Clear old waveforms
+    for stale in band_dir.glob("offset*.txt"):
+        stale.unlink()
+
+    output = spice.run(context, deck(real, band, offsets, plan), band_dir, name)
+    found = spice.figures(output)
+    freq, supply, vmid = [], [], []
+    for index, offset in enumerate(offsets):
+        for key in (f"supply_{index}", f"vmid_{index}", f"tail_{index}"):
+            if key not in found:
+                raise spice.SimulationError(f"{name}: no {key} in the log at offset {offset:+.2f} V")
+        if found[f"tail_{index}"] < 0.5:
+            raise spice.SimulationError(f"{name}: nbias_vco is {found[f'tail_{index}']:.3f} V, the bias did not start")
+
+        # Measure the stage 3 clock
+        data = measure.read_wrdata(band_dir / f"offset{index}.txt")
+        difference = data["v(ck_p)"] - data["v(ck_n)"]
+        swing = float(np.max(difference) - np.min(difference)) / 2
+        if swing < MIN_SWING:
+            raise measure.MeasureError(f"{name}: ring does not oscillate at offset {offset:+.2f} V "
+                                       f"(swing {1e3 * swing:.1f} mV)")
+        found_freq = measure.frequency(data["time"], difference, 0.0, skip=2)
+        step, stop = plan[index]
+        if found_freq * step * STEPS_PER_CYCLE > 1.3 or found_freq * (stop - SETTLE) < CYCLES:
+            raise GuessError(f"{name}: {found_freq / 1e9:.3f} GHz at offset {offset:+.2f} V is outside the planned span")
+        freq.append(found_freq)
+        supply.append(-found[f"supply_{index}"])
+        vmid.append(found[f"vmid_{index}"])
+    return np.array(freq), np.array(supply), float(np.mean(vmid))
+
+
+def sweep(context, run_dir, bands=range(16), offsets=OFFSETS):
+    """Frequency of every band at each offset of vi from vmid, vp at vmid."""
+    started = time.time()
+    bands = list(bands)
+    offsets = np.array(offsets, dtype=float)
+    if not bands or offsets.size == 0:
+        raise ValueError("sweep needs at least one band and one offset")
+    real = neighbours(context)
+    shown = ", ".join(f"{name} {'cell' if used else 'stand-in'}" for name, used in real.items() if name != "vco")
+    log(f"corner {context.corner}: {shown}")
+
+    # Run each band
+    freq = np.zeros((len(bands), offsets.size))
+    supply = np.zeros_like(freq)
+    levels = []
+    guess = None
+    for row, band in enumerate(bands):
+        try:
+            freq[row], supply[row], level = run_band(context, run_dir, real, band, offsets, guess)
+        except GuessError as error:
+            log(f"{error}, rerunning with the default span")
+            freq[row], supply[row], level = run_band(context, run_dir, real, band, offsets)
+        guess = freq[row]
+        levels.append(level)
+        log(f"band {band:2d}: {freq[row].min() / 1e9:.3f} to {freq[row].max() / 1e9:.3f} GHz, "
+            f"{1e3 * supply[row].mean():.2f} mA")
+    seconds = time.time() - started
+    log(f"corner {context.corner}: {len(bands)} bands in {seconds:.0f} s")
+    return Sweep(context.corner, float(np.mean(levels)), offsets, bands, freq, supply, seconds, real)
