@@ -418,6 +418,7 @@ def run(corner=None, run_dir=None):
         "int_charge_fc_mid": zero["mid"] * 1e15,
         "int_charge_fc_lo": zero["lo"] * 1e15,
         "int_charge_fc_hi": zero["hi"] * 1e15,
+        "int_charge_worst_fc": max(abs(value) for value in zero.values()) * 1e15,
         "gain_linearity_pct": gain_linearity,
         "dead_zone_ps": dead_zone,
         "sign_ok": sign_ok,
