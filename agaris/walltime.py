@@ -1,19 +1,23 @@
 """Wall time of each bench run that signoff made."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
+# a run's first and last files: the command bench's, then the deck's
+MARKERS = (("command.log.cmd", "command.log"), ("run.sp", "run.log"))
+
 
 def collect(spec_dir):
+    spec_dir = Path(spec_dir)
     rows = []
-    for log in sorted(Path(spec_dir).glob("*/*/*.log")):
-        if log.name not in ("command.log", "run.log"):
-            continue
-        bench, corner = log.parent.parent.name, log.parent.name
-        match = re.search(r"^wall_seconds\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.M)
-        rows.append((bench, corner, float(match.group(1)) if match else None))
+    for folder in sorted({path.parent for path in spec_dir.rglob("*.log")}):
+        for first, last in MARKERS:
+            start, end = folder / first, folder / last
+            if start.is_file() and end.is_file():
+                name = folder.relative_to(spec_dir).parts
+                rows.append((name[0], "/".join(name[1:]), end.stat().st_mtime - start.stat().st_mtime))
+                break
     return rows
 
 
@@ -25,11 +29,10 @@ def main(argv=None):
         sys.exit(f"walltime: no run folder {args.spec_dir}")
     rows = collect(args.spec_dir)
     if not rows:
-        sys.exit(f"walltime: no bench logs under {args.spec_dir}")
-    print(f"{'bench':<12} {'corner':<16} {'wall s':>8}")
+        sys.exit(f"walltime: no bench runs under {args.spec_dir}")
+    print(f"{'bench':<12} {'corner':<20} {'wall s':>8}")
     for bench, corner, seconds in rows:
-        shown = f"{seconds:8.1f}" if seconds is not None else "  not recorded"
-        print(f"{bench:<12} {corner:<16} {shown}")
+        print(f"{bench:<12} {corner:<20} {seconds:8.1f}")
 
 
 if __name__ == "__main__":

@@ -174,7 +174,8 @@ def run(corner=None, seed=None, run_dir=None):
     swing = float(np.max(data["v(clk_p)"]) - np.min(data["v(clk_p)"]))
     frequency = measure.frequency(data["time"], data["v(clk_p)"] - data["v(clk_n)"], 0.0)
     log(f"clock {frequency / 1e9:.4f} GHz, nbias {found['nbias_v']:.3f} V, {time.time() - started:.1f} s")
-    return {"duty_pct": duty, "swing_mv": 1e3 * swing, "supply_ma": -1e3 * found["supply_a"]}
+    return {"duty_pct": duty, "swing_mv": 1e3 * swing, "supply_ma": -1e3 * found["supply_a"],
+            "wall_seconds": time.time() - started}
 
 
 def main(argv=None):

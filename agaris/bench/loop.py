@@ -211,7 +211,7 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=1.6e-6, giv
         "vi_start_v": presets["vi"],
         "kv_mhz_per_v": kv / 1e6,
         "cycles": len(errors),
-        "wall_minutes": minutes,
+        "wall_seconds": minutes * 60,
     }
     return figures
 

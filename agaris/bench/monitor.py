@@ -252,7 +252,8 @@ def run(corner=None, seed=None, run_dir=None):
         raise spice.SimulationError(f"threshold differs between runs ({min(thresholds)} to {max(thresholds)} V)")
     log(f"{len(thresholds)} runs, {time.time() - started:.1f} s")
     return {"trip_low_pct": trip_low, "trip_high_pct": trip_high, "wrong_flags": wrong_flags,
-            "vth_mv": 1e3 * thresholds[0], "swing_mv": 1e3 * swing, "majority_mismatches": mismatches}
+            "vth_mv": 1e3 * thresholds[0], "swing_mv": 1e3 * swing, "majority_mismatches": mismatches,
+            "wall_seconds": time.time() - started}
 
 
 def main(argv=None):

@@ -45,7 +45,24 @@ A bench deck can be run alone at any corner with `python3 -m agaris.spice benche
 
 ## Blocks
 
-BLOCK_TABLE
+Each block is one subcircuit in circuits/, with the reason for each device's size beside it, junction areas on every transistor and estimated wire loads on its internal nets. The top, circuits/pll.sp, joins them and carries the wire loads between blocks.
+
+| Block | What it is | Current at tt |
+|---|---|---|
+| bias | Beta multiplier on res_high_po with start-up and power-down, 10 µA lines nbias and pbias, and the ring's tail line nbias_vco behind a 200 kΩ, 20 pF filter that fast bypasses | 0.14 mA (0.31 mA with fast) |
+| vmid | Replica of the control pair at balance, buffered to about 210 Ω and decoupled, the presets vmid ∓ 0.2 V, and the pump reference Iref = Vmid/4R on the pfet gate line iref | 0.28 mA |
+| vco | Three differential CML stages with res_high_po loads and cross-coupled pairs, band tails (1, 2, 4, 8 units) on the cross-coupled pair, and a degenerated control pair per stage that steers current between the input and cross-coupled tails by vi - vp | 2.8 mA |
+| div2 | CML master-slave divide-by-2 with hold pairs three times the sense pairs | 0.63 mA |
+| cml2cmos | AC-coupled self-biased inverters and a restoring inverter, d in phase with q_p | 0.07 mA |
+| tspc_div | Four TSPC flip-flops in a twisted ring with lock-up removal, divide by 6, 7 or 8 | 0.03 mA |
+| pfd | Static CMOS three-state detector with reset by AOI gate and hold, aligned complementary outputs, and lock_win from flops sampling up and dn about 1.1 ns after each edge | 0.05 mA |
+| cp_prop | Proportional pump, Ip = Iu·(8 + trim) from iref, sinking on up through a source-switched nfet and sourcing on dn by current steering | 0.12 mA |
+| cp_int | Integral pump at Ip/5, current steering with its idle node held at vi by a rail-to-rail buffer, a matching loop on the sink, and the preset selector | 0.05 mA |
+| loop_filter | R = 5 kΩ res_high_po from vp to vmid, Cr = 2.1 pF and Ci = 10.6 pF MIM | 0 |
+| outbuf | Two CML stages, 0.6 mA and 2.2 mA, into 150 fF a side | 2.7 mA |
+| duty_monitor | 100 kΩ, 1 pF filters on clk_p and clk_n, a replica of the buffer swing with a resistor ladder for ± Vth = ± A/11, and two StrongARM comparators clocked by ref with latched outputs hi and lo | 0.05 mA |
+
+The currents are from each block's own bench at tt on the schematic.
 
 ## Layout of the repository
 
