@@ -190,7 +190,7 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=1.6e-6, giv
     data = measure.read_wrdata(run_dir / "loop.txt")
 
     # per-cycle phase error and lock
-    closed = data["time"] >= hold_release
+    closed = data["time"] >= hold_release - 1e-9
     errors, slipped = measure.pfd_phase_errors(data["time"][closed], data["v(ref)"][closed],
                                                data["v(fb)"][closed], vdd)
     lock = measure.lock_figures(errors, slipped)

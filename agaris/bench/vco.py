@@ -89,6 +89,9 @@ def run(corner=None, run_dir=None):
     for band, (low, high) in zip(result.bands, result.band_table()):
         log(f"band {band:2d}: {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
 
+    header = "band, then frequency in Hz at vi - vmid = " + ", ".join(f"{offset:+.2f} V" for offset in result.offsets)
+    np.savetxt(run_dir / "bands.csv", np.column_stack([result.bands, result.freq]), delimiter=",", header=header)
+
     found, problem = figures(result)
     found["wall_seconds"] = time.time() - started
     return found, problem
