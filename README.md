@@ -26,7 +26,34 @@ A 62.5 MHz reference is multiplied by N = 12, 14 or 16 to 750, 875 or 1000 MHz. 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads (tag: schematic). Each names the command that made it, run here on the committed netlists. The sign-off run in CI makes them again at every corner, with 10 mismatch samples where a row asks for them, and its table is in build/signoff/agaris/spec/table.md after a run. A row that is not met yet, or whose part is not built, gives its reason from signoff/pending.
+
+| Row | Limit | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|---|
+| band_750 (margin) | ≥ 4 % | 22.0 % | 12.6 % | 26.7 % | vco bench (`signoff sim signoff/agaris.toml vco --corner tt`, `python3 -m agaris.bench.vco --corner ss`, `--corner ff`) | schematic |
+| band_875 (margin) | ≥ 4 % | 17.6 % | 9.3 % | 23.9 % | vco bench, as above | schematic |
+| band_1000 (margin) | ≥ 4 % | 15.4 % | 10.4 % | 20.6 % | vco bench, as above | schematic |
+| ref_spur | ≤ -35 dBc | -52.9 dBc | -50.5 dBc | -44.8 dBc | pump bench (`python3 -m agaris.bench.pump --corner C`) | schematic |
+| lock_typical | locked | locked | | | loop bench (`make loop`, `python3 -m agaris.bench.loop --corner tt`) | schematic |
+| lock_corners | locked | locked | LOOP_SS_LOCK | LOOP_FF_LOCK | loop bench (`make loop CORNER=C`) | schematic |
+| static_phase_error | ≤ 100 ps | 22.8 ps | LOOP_SS_SPE | LOOP_FF_SPE | loop bench, as above | schematic |
+| power | ≤ 24 mW | 12.7 mW | | | loop bench at tt, supply over the last 32 cycles in lock | schematic |
+| duty | 47 to 53 % | 49.74 to 49.98 % (3 seeds) | 50.02 % (1 seed) | 50.00 % (1 seed) | buffer bench (`python3 -m agaris.bench.buffer --corner C --seed N`) | schematic |
+| monitor_low_trip | 44 to 47 % | 44.42, 44.80 % (2 seeds) | 44.89 % (1 seed) | 44.80 % (1 seed) | monitor bench (`python3 -m agaris.bench.monitor --corner C --seed N`) | schematic |
+| monitor_high_trip | 53 to 56 % | 54.83, 55.48 % (2 seeds) | 54.73 % (1 seed) | 54.83 % (1 seed) | monitor bench, as above | schematic |
+| monitor_sweep (wrong flags) | 0 | 0 (2 seeds) | 0 (1 seed) | 0 (1 seed) | monitor bench, as above | schematic |
+| bandwidth, phase_margin | 2 to 4 MHz, ≥ 50° | pending | | | the phase-domain model is not built yet | |
+| jitter, jitter_stretch, supply_jitter | ≤ 10 ps, ≤ 7 ps, ≤ 15 ps | pending | | | the model's jitter estimate is not built yet | |
+| cold_start, relock | ≤ 10 µs, ≤ 3 µs | pending | | | the model bench with the control logic is not built yet | |
+| model_agreement | ≤ 20 % | pending | | | the loop bench compares with the model once the model exists | |
+| logic_bench, logic_cal_fail, logic_reset | 0, ≥ 1, 0 | pending | | | the control logic is not built yet | |
+| logic_power, route, antenna, slack rows | | pending | | | the control logic's OpenROAD flow is not built yet | |
+
+The transistor loop at tt starts 2.0 ns out of phase, overshoots by 227 ps and stays within 1.4 ps of its mean over its last 32 cycles.
+
+![Phase error of the transistor loop at tt after a 2 ns step, from the loop bench run at tt on the schematic](doc/lock_tt.png)
+
+The project's own rows in signoff/agaris.toml hold the design-review cases: the band union reaches 1.25 GHz and 0.68 GHz at every corner (1.41 GHz at ss and 0.55 GHz at ff on the vco bench), the bias starts from a cold supply and settles inside 32 reference cycles, the divider chain divides correctly from 0.6 to 1.4 GHz, the integral pump's net charge stays within 0.3 fC a cycle, the pump has no dead zone down to 10 ps, and ten up pulses move vi and vp the right way.
 
 ## Using the design
 
