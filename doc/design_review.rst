@@ -34,7 +34,7 @@ First review
      - At ss and 125 °C the reset pulse, skew, leakage and a switched-source cp_int add up to 91 to 107 ps of static phase error.
      - Breaks static phase error at ss
      - cp_int is current steering with its idle branch held at vi by a unity-gain buffer, and up and down match to 2 % at the actual vi.
-     - pump bench: net cp_int charge per cycle at vi = vmid and vmid ± 0.3 V, and gain linear down to 10 ps. static_phase_error on the transistor loop.
+     - pump bench rows integral_charge (net cp_int charge a cycle at vi = vmid and vmid ± 0.3 V, at most 0.3 fC) and pump_dead_zone (no dead zone down to 10 ps), and static_phase_error on the transistor loop. The charge row is not met yet (0.74 fC at worst) and stands on the pending list.
    * - DR-05
      - A sourcing cp_prop puts a right-half-plane pole in the loop.
      - Breaks lock
@@ -49,12 +49,12 @@ First review
      - The extracted ring runs at 0.45 to 0.8 of the schematic, so a union sized to 1.09 GHz tops out near 0.96 GHz at ss.
      - Breaks the band rows and bandwidth after layout
      - The schematic union with wire loads reaches 1.25 GHz at ss, and the trim DAC has 6 bits.
-     - vco bench: union_high_ghz at ss and union_low_ghz at ff, held by goals in signoff/agaris.toml. The extracted view comes with the layout.
+     - vco bench rows band_union_top (at least 1.25 GHz) and band_union_bottom (at most 0.68 GHz) at every corner. The extracted view comes with the layout.
    * - DR-08
      - nbias straight from the beta multiplier gives L(1 MHz) of -84 to -78 dBc/Hz from bias alone.
      - Breaks jitter
      - RC filter on the tail line (200 kΩ, 20 pF) with a start bypass.
-     - agaris.bench.bias_noise prints the bias path's L(1 MHz) from .noise and the ring's sensitivity. The -100 dBc/Hz bar is checked with the model.
+     - bias_noise bench and its row bias_phase_noise at tt: the bias path's L(1 MHz) from .noise and the ring's simulated sensitivity, at most -100 dBc/Hz. The model adds bias as a listed jitter source.
    * - DR-09
      - Lock declared 32 cycles after lock_win falls leaves up to 188 ps of error after the flag.
      - Breaks cold start and relock as defined
@@ -87,7 +87,7 @@ Second review
      - Lock counts sampled on fb's rising edge change just as ref samples them, so a 32-cycle window reads 31, 32 or 33 in perfect lock.
      - Delays or prevents lock declaration
      - The lock windows are counted on fb's falling edge, and the divider's fb duty keeps that edge clear of ref's rising edge.
-     - The divider bench prints fb's duty. The logic case with jitter across the sampling instant is open and comes with the logic.
+     - The divider bench prints fb's duty (50 % for 6 and 8, 57 % for 7, the falling edge at least three d cycles from the rising edge). The logic case with jitter across the sampling instant is open and comes with the logic.
    * - R2-3
      - A reference gap during the gain count leaves a trim from a wrong count, and the loop still locks.
      - Breaks bandwidth silently
@@ -97,9 +97,9 @@ Second review
      - No bench starts the transistor bias from off, so a beta multiplier that stays off or starts slowly passes every row.
      - Breaks cold start
      - The bias bench starts the bias from zero supply at tt, ss and ff and prints whether it started and how long it took.
-     - benches/bias.sp at each corner. The model's plant with the measured frequency against time is open and comes with the model.
+     - bias_start bench rows bias_starts and bias_settles at every corner. The model's plant with the measured frequency against time is open and comes with the model.
    * - R2-5
      - With the tail filter in circuit during the search, a band step droops the tail line and the ring needs 4 µs to recover, which biases the gain count by about 12 %.
      - Breaks bandwidth
      - bias_fast stays asserted until the gain measurement ends (control logic description).
-     - benches/band_step.sp shows the ring's settling after a band step with the filter in circuit and bypassed. The logic case is open.
+     - benches/band_step.sp on transistors: a band step from code 7 to 8 droops the tail line by 1.76 mV and the ring settles to 0.5 % in 6.8 ns with the filter in circuit, because the band switches sit on the tail drains and add no gate charge to the line. The case does not hold for this ring, and the rule is kept in the logic description.

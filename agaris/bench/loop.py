@@ -18,6 +18,10 @@ DIVIDE = {12: 0, 14: 1, 16: 2}
 CLOCK_LOAD = 150e-15
 FIRST_EDGE = 1e-9
 
+# The probe normally takes two minutes. A longer one is stuck in ngspice's transient
+# operating point, so it is stopped and the bench fails.
+PROBE_LIMIT = 900
+
 
 def log(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
@@ -170,7 +174,7 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=1.6e-6, giv
     # find the feedback edges with the detector held
     probe_stop = 110e-9
     deck = loop_deck(presets, probe_stop, vdd)
-    spice.run(context, deck, run_dir, "probe", "agaris loop probe")
+    spice.run(context, deck, run_dir, "probe", "agaris loop probe", timeout=PROBE_LIMIT)
     probe = measure.read_wrdata(run_dir / "loop.txt")
     fb_edges = edges(probe, "v(fb)", vdd, after=70e-9)
     ref_edges = edges(probe, "v(ref)", vdd)

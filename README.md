@@ -35,8 +35,8 @@ Every figure below comes from the schematic with estimated wire loads (tag: sche
 | band_1000 (margin) | ≥ 4 % | 15.4 % | 10.4 % | 20.6 % | vco bench, as above | schematic |
 | ref_spur | ≤ -35 dBc | -52.9 dBc | -50.5 dBc | -44.8 dBc | pump bench (`python3 -m agaris.bench.pump --corner C`) | schematic |
 | lock_typical | locked | locked | | | loop bench (`make loop`, `python3 -m agaris.bench.loop --corner tt`) | schematic |
-| lock_corners | locked | locked | LOOP_SS_LOCK | LOOP_FF_LOCK | loop bench (`make loop CORNER=C`) | schematic |
-| static_phase_error | ≤ 100 ps | 22.8 ps | LOOP_SS_SPE | LOOP_FF_SPE | loop bench, as above | schematic |
+| lock_corners | locked | locked | locked | pending | loop bench (`make loop CORNER=C`); at ff ngspice finds no operating point for the whole loop | schematic |
+| static_phase_error | ≤ 100 ps | 22.8 ps | 46.3 ps | pending | loop bench, as above | schematic |
 | power | ≤ 24 mW | 12.7 mW | | | loop bench at tt, supply over the last 32 cycles in lock | schematic |
 | duty | 47 to 53 % | 49.74 to 49.98 % (3 seeds) | 50.02 % (1 seed) | 50.00 % (1 seed) | buffer bench (`python3 -m agaris.bench.buffer --corner C --seed N`) | schematic |
 | monitor_low_trip | 44 to 47 % | 44.42, 44.80 % (2 seeds) | 44.89 % (1 seed) | 44.80 % (1 seed) | monitor bench (`python3 -m agaris.bench.monitor --corner C --seed N`) | schematic |
@@ -53,7 +53,7 @@ The transistor loop at tt starts 2.0 ns out of phase, overshoots by 227 ps and s
 
 ![Phase error of the transistor loop at tt after a 2 ns step, from the loop bench run at tt on the schematic](doc/lock_tt.png)
 
-The project's own rows in signoff/agaris.toml hold the design-review cases: the band union reaches 1.25 GHz and 0.68 GHz at every corner (1.41 GHz at ss and 0.55 GHz at ff on the vco bench), the bias starts from a cold supply and settles inside 32 reference cycles, the divider chain divides correctly from 0.6 to 1.4 GHz, the integral pump's net charge stays within 0.3 fC a cycle, the pump has no dead zone down to 10 ps, and ten up pulses move vi and vp the right way.
+The project's own rows in signoff/agaris.toml hold the design-review cases: the band union reaches 1.25 GHz and 0.68 GHz at every corner (1.41 GHz at ss and 0.55 GHz at ff on the vco bench), the bias starts from a cold supply and settles inside 32 reference cycles, the divider chain divides correctly from 0.6 to 1.4 GHz, the pump has no dead zone down to 10 ps, ten up pulses move vi and vp the right way, and the bias path alone gives at most -100 dBc/Hz at 1 MHz (-104.5 dBc/Hz at tt, an estimate from .noise and the ring's simulated sensitivity). The integral pump's net charge a cycle misses its 0.3 fC row (0.69 fC at tt, 0.74 fC at ff, from the pump bench) and stands on the pending list.
 
 ## Using the design
 
