@@ -23,6 +23,8 @@ RESOLUTION = 0.1
 MAJORITY_DUTIES = (44, 47, 53, 56)
 MAJORITY_CLOCKS = 16
 
+THRESHOLD_SPREAD = 50e-6
+
 
 def log(message):
     print(f"monitor: {message}", file=sys.stderr, flush=True)
@@ -247,8 +249,10 @@ def run(corner=None, seed=None, run_dir=None):
     log("majority of 16 samples")
     mismatches = majority_mismatches(monitor)
 
+    # Check that every run saw the same sample; ngspice's own tolerance moves the
+    # threshold by about a microvolt between runs, a mismatch sample by millivolts.
     thresholds = monitor.thresholds
-    if max(thresholds) - min(thresholds) > 1e-6:
+    if max(thresholds) - min(thresholds) > THRESHOLD_SPREAD:
         raise spice.SimulationError(f"threshold differs between runs ({min(thresholds)} to {max(thresholds)} V)")
     log(f"{len(thresholds)} runs, {time.time() - started:.1f} s")
     return {"trip_low_pct": trip_low, "trip_high_pct": trip_high, "wrong_flags": wrong_flags,

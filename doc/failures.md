@@ -79,3 +79,5 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 **No operating point at ff.** At ff the whole loop's operating point does not converge: gmin and source stepping fail and ngspice's transient operating point runs for more than 20 minutes. Without the TSPC counter, and the counter alone, both converge at ff, and holding the counter's state, the feedback net and nearly every other node with initial conditions did not help. The probe run now stops after 900 s so that the bench fails plainly, and lock at ff stays on the pending list.
 
 **The transistor loop needs about 25 minutes a corner.** With about 450 devices and 50 steps a ring cycle, ngspice takes about 0.8 s for each nanosecond, so the settling run was cut to 1.6 µs after the phase step (the loop is locked by the 32-cycle rule within about 1 µs) and the full band sweep was replaced by a bisection of the band code and a sweep of the two bands around the target.
+
+**Three monitor samples stopped on their own consistency check.** The monitor bench checks that every run of a sample sees the same threshold, so that a decision is never taken on another mismatch draw. It allowed 1 µV, and ngspice's own tolerance moved the threshold by about 1 µV between runs in three of thirty samples. The check now allows 50 µV, still far below the millivolts by which two mismatch draws differ.
