@@ -201,7 +201,8 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=1.6e-6, giv
     np.savetxt(run_dir / "phase_error.txt", errors, header="phase error per reference cycle (s)")
 
     # supply power over the last 32 cycles
-    current = -measure.average(data["time"], data[supply_name(data)], tstop - 32 / FREF, tstop)
+    end = float(data["time"][-1])
+    current = -measure.average(data["time"], data[supply_name(data)], end - 32 / FREF, end)
     minutes = (time.time() - started) / 60
     figures = {
         "locked": int(lock.locked),

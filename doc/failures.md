@@ -81,3 +81,5 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 **The transistor loop needs about 25 minutes a corner.** With about 450 devices and 50 steps a ring cycle, ngspice takes about 0.8 s for each nanosecond, so the settling run was cut to 1.6 µs after the phase step (the loop is locked by the 32-cycle rule within about 1 µs) and the full band sweep was replaced by a bisection of the band code and a sweep of the two bands around the target.
 
 **Three monitor samples stopped on their own consistency check.** The monitor bench checks that every run of a sample sees the same threshold, so that a decision is never taken on another mismatch draw. It allowed 1 µV, and ngspice's own tolerance moved the threshold by about 1 µV between runs in three of thirty samples. The check now allows 50 µV, still far below the millivolts by which two mismatch draws differ.
+
+**The loop bench failed at tt after locking.** The supply power is averaged over the last 32 reference cycles, and the window ended at the requested stop time. ngspice's last time point fell a few femtoseconds short of it at tt, so the average refused the window and the bench stopped without printing locked. The window now ends at the record's last time point.
