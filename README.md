@@ -39,8 +39,8 @@ Every figure below comes from the schematic with estimated wire loads (tag: sche
 | static_phase_error | ≤ 100 ps | 22.8 ps | 46.3 ps | pending | loop bench, as above | schematic |
 | power | ≤ 24 mW | 12.7 mW | | | loop bench at tt, supply over the last 32 cycles in lock | schematic |
 | duty | 47 to 53 % | 49.74 to 49.98 % (3 seeds) | 50.02 % (1 seed) | 50.00 % (1 seed) | buffer bench (`python3 -m agaris.bench.buffer --corner C --seed N`) | schematic |
-| monitor_low_trip | 44 to 47 % | 43.92 to 45.64 % (8 seeds), pending | 44.89 % (1 seed) | 44.80 % (1 seed) | monitor bench (`python3 -m agaris.bench.monitor --corner C --seed N`) | schematic |
-| monitor_high_trip | 53 to 56 % | 54.36 to 55.48 % (8 seeds) | 54.73 % (1 seed) | 54.83 % (1 seed) | monitor bench, as above | schematic |
+| monitor_low_trip | 44 to 47 % | 43.92 to 45.64 % (8 seeds; seed 7 misses) | 44.89 % (1 seed) | 44.80 % (1 seed) | monitor bench (`python3 -m agaris.bench.monitor --corner C --seed N`) | schematic |
+| monitor_high_trip | 53 to 56 % | 54.36 to 55.48 % (8 seeds) | 54.73 % (1 seed) | 54.83 % (1 seed); 56.08 % on one sign-off sample, pending | monitor bench, as above | schematic |
 | monitor_sweep (wrong flags) | 0 | 0 (8 seeds) | 0 (1 seed) | 0 (1 seed) | monitor bench, as above | schematic |
 | bandwidth, phase_margin | 2 to 4 MHz, ≥ 50° | pending | | | the phase-domain model is not built yet | |
 | jitter, jitter_stretch, supply_jitter | ≤ 10 ps, ≤ 7 ps, ≤ 15 ps | pending | | | the model's jitter estimate is not built yet | |
