@@ -44,14 +44,27 @@ def corners():
     return table
 
 
-def kit_root():
+def kit_path(*parts):
+    """A path under the kit, from $PDK_ROOT alone."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise CornerError("PDK_ROOT is not set")
-    combined = Path(pdk) / "sky130A" / "libs.tech" / "combined"
+    return Path(pdk, "sky130A", *parts)
+
+
+def kit_root():
+    combined = kit_path("libs.tech", "combined")
     if not combined.is_dir():
         raise CornerError(f"kit models not found under {combined}")
     return combined
+
+
+def kit_cells():
+    """The standard cells that benches use as clock and code buffers."""
+    cells = kit_path("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    if not cells.is_file():
+        raise CornerError(f"kit standard cells not found at {cells}")
+    return cells
 
 
 def header(name, seed=None):
@@ -80,6 +93,7 @@ def header(name, seed=None):
               f".include {kit}/corners/{process}/specialized_cells.spice",
               f".include {kit}/rescap/res_{res}__cap_{cap}.spice",
               f".include {kit}/rescap/res_{res}__cap_{cap}__lin.spice"]
+    lines.append(f".include {kit_cells()}")
     lines.append(f".option seed={1 if seed is None else int(seed)}")
     lines.append(f".temp {corner['temp']:g}")
     lines.append(f".param vdd={corner['vdd']:g}")

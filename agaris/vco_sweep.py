@@ -12,7 +12,6 @@ from agaris import measure, spice
 
 BAND_BITS = 4
 OFFSETS = (-0.4, -0.2, 0.0, 0.2, 0.4)
-VMID_STANDIN = 0.9
 CLOCK_LOAD = "150f"
 MIN_SWING = 0.05
 
@@ -26,7 +25,7 @@ DEFAULT_FREQ = (0.3e9, 2.0e9)
 PORTS = {
     "vco": "vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd vss",
     "bias": "en fast nbias_vco nbias pbias vdd vss",
-    "vmid": "nbias vmid vpre_lo vpre_hi iref vdd vss",
+    "vmid": "nbias en fast vmid vpre_lo vpre_hi iref vdd vss",
     "div2": "dv_p dv_n q_p q_n nbias vdd vss",
     "outbuf": "ck_p ck_n clk_p clk_n nbias vdd vss",
 }
@@ -49,7 +48,7 @@ class Sweep:
     freq: np.ndarray
     supply: np.ndarray
     seconds: float
-    neighbours: dict = field(default_factory=dict)
+    added: list = field(default_factory=list)
 
     def band_table(self):
         """(fmin, fmax) of each band, at the lowest and highest offset."""
@@ -77,45 +76,41 @@ def subckt_ports(context, name):
 
 
 def neighbours(context):
-    """Which neighbours are real cells. A cell with the wrong ports is an error, not a stand-in."""
-    found = {}
+    """Add the ring's bias and loads from circuits/ where the run's netlist lacks them.
+
+    The ring's own configuration lists the ring alone, so its neighbours come in as
+    schematics. A cell with the wrong ports is an error.
+    """
+    if subckt_ports(context, "vco") is None:
+        raise spice.SimulationError("the run's netlist has no vco cell")
+    added = []
     for name, ports in PORTS.items():
         actual = subckt_ports(context, name)
         if actual is None:
-            if name == "vco":
-                raise spice.SimulationError("the run's netlist has no vco cell")
-            found[name] = False
-            continue
+            path = spice.CIRCUITS / f"{name}.sp"
+            if not path.is_file():
+                raise spice.SimulationError(f"no {name} cell in the run's netlist nor in {spice.CIRCUITS}")
+            context.netlist += f".include {path}\n"
+            added.append(name)
+            actual = subckt_ports(context, name)
         if actual != ports.split():
             raise spice.SimulationError(f"{name} ports are {' '.join(actual)}, expected {ports}")
-        found[name] = True
-    return found
+    return added
 
 
-def deck(real, band, offsets, plan):
+def deck(band, offsets, plan):
     """One band, one transient per offset of vi from vmid, with vp at vmid."""
     lines = ["vdd vdd 0 {vdd}", "vdd_ring supply_ring 0 {vdd}", ""]
 
     # Bias lines
-    if real["bias"]:
-        lines += ["ven en 0 {vdd}", "vfast fast 0 0",
-                  "xbias en fast nbias_vco nbias pbias vdd 0 bias"]
-    else:
-        lines += ["itail vdd nbias_vco 50u",
-                  "xtail_diode nbias_vco nbias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
-                  "ad=1.16 as=1.16 pd=8.58 ps=8.58",
-                  "ibias vdd nbias 10u",
-                  "xbias_diode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
-                  "ad=0.58 as=0.58 pd=4.58 ps=4.58"]
-    lines += ["cw_nbias_vco nbias_vco 0 12f", "cw_nbias nbias 0 60f", ""]
+    lines += ["ven en 0 {vdd}", "vfast fast 0 0",
+              "xbias en fast nbias_vco nbias pbias vdd 0 bias",
+              "cw_nbias_vco nbias_vco 0 12f", "cw_nbias nbias 0 60f", ""]
 
     # Mid level and control inputs
-    if real["vmid"]:
-        lines += ["xvmid nbias vmid vpre_lo vpre_hi iref vdd 0 vmid",
-                  "cw_vpre_lo vpre_lo 0 16f", "cw_vpre_hi vpre_hi 0 16f", "cw_iref iref 0 12f"]
-    else:
-        lines += [f"vvmid vmid 0 {VMID_STANDIN}"]
-    lines += ["cw_vmid vmid 0 30f", "vvi vi vmid 0", "vvp vp vmid 0",
+    lines += ["xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid",
+              "cw_vpre_lo vpre_lo 0 16f", "cw_vpre_hi vpre_hi 0 16f", "cw_iref iref 0 12f",
+              "cw_vmid vmid 0 30f", "vvi vi vmid 0", "vvp vp vmid 0",
               "cw_vi vi 0 20f", "cw_vp vp 0 20f", ""]
 
     # Band code
@@ -126,16 +121,9 @@ def deck(real, band, offsets, plan):
               "cw_ck_p ck_p 0 10f", "cw_ck_n ck_n 0 10f", "cw_dv_p dv_p 0 10f", "cw_dv_n dv_n 0 10f", ""]
 
     # Loads on the clocks
-    if real["outbuf"]:
-        lines += ["xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf",
-                  f"cload_p clk_p 0 {CLOCK_LOAD}", f"cload_n clk_n 0 {CLOCK_LOAD}"]
-    else:
-        lines += input_copy("ck")
-    if real["div2"]:
-        lines += ["xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2", "cw_q_p q_p 0 4f", "cw_q_n q_n 0 4f"]
-    else:
-        lines += input_copy("dv")
-    lines.append("")
+    lines += ["xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf",
+              f"cload_p clk_p 0 {CLOCK_LOAD}", f"cload_n clk_n 0 {CLOCK_LOAD}",
+              "xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2", "cw_q_p q_p 0 4f", "cw_q_n q_n 0 4f", ""]
 
     # Kick the ring off its balanced state
     lines += [".ic v(ck_p)={vdd} v(ck_n)={vdd-0.4}", ".options method=trap", "",
@@ -152,22 +140,12 @@ def deck(real, band, offsets, plan):
     return "\n".join(lines) + "\n"
 
 
-def input_copy(net):
-    """Transistor copy of a next block's input pair, with one tail unit."""
-    return [f"xcopy_{net}_p vdd {net}_p {net}_copy_tail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 "
-            "ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            f"xcopy_{net}_n vdd {net}_n {net}_copy_tail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 "
-            "ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            f"xcopy_{net}_tail {net}_copy_tail nbias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
-            "ad=1.16 as=1.16 pd=8.58 ps=8.58"]
-
-
 def timing(low, high):
     """Step and stop time that give enough steps a cycle at high and enough cycles at low."""
     return 1 / (STEPS_PER_CYCLE * high), SETTLE + (CYCLES + 3) / low
 
 
-def run_band(context, run_dir, real, band, offsets, guess=None):
+def run_band(context, run_dir, band, offsets, guess=None):
     """Frequency and ring supply current at each offset of one band.
 
     guess is an expected frequency at each offset, which sets the step and run length;
@@ -183,7 +161,7 @@ def run_band(context, run_dir, real, band, offsets, guess=None):
     for stale in band_dir.glob("offset*.txt"):
         stale.unlink()
 
-    output = spice.run(context, deck(real, band, offsets, plan), band_dir, name)
+    output = spice.run(context, deck(band, offsets, plan), band_dir, name)
     found = spice.figures(output)
     freq, supply, vmid = [], [], []
     for index, offset in enumerate(offsets):
@@ -217,9 +195,9 @@ def sweep(context, run_dir, bands=range(16), offsets=OFFSETS):
     offsets = np.array(offsets, dtype=float)
     if not bands or offsets.size == 0:
         raise ValueError("sweep needs at least one band and one offset")
-    real = neighbours(context)
-    shown = ", ".join(f"{name} {'cell' if used else 'stand-in'}" for name, used in real.items() if name != "vco")
-    log(f"corner {context.corner}: {shown}")
+    added = neighbours(context)
+    if added:
+        log(f"corner {context.corner}: {', '.join(added)} from the schematics in circuits/")
 
     # Run each band
     freq = np.zeros((len(bands), offsets.size))
@@ -228,14 +206,14 @@ def sweep(context, run_dir, bands=range(16), offsets=OFFSETS):
     guess = None
     for row, band in enumerate(bands):
         try:
-            freq[row], supply[row], level = run_band(context, run_dir, real, band, offsets, guess)
+            freq[row], supply[row], level = run_band(context, run_dir, band, offsets, guess)
         except GuessError as error:
             log(f"{error}, rerunning with the default span")
-            freq[row], supply[row], level = run_band(context, run_dir, real, band, offsets)
+            freq[row], supply[row], level = run_band(context, run_dir, band, offsets)
         guess = freq[row]
         levels.append(level)
         log(f"band {band:2d}: {freq[row].min() / 1e9:.3f} to {freq[row].max() / 1e9:.3f} GHz, "
             f"{1e3 * supply[row].mean():.2f} mA")
     seconds = time.time() - started
     log(f"corner {context.corner}: {len(bands)} bands in {seconds:.0f} s")
-    return Sweep(context.corner, float(np.mean(levels)), offsets, bands, freq, supply, seconds, real)
+    return Sweep(context.corner, float(np.mean(levels)), offsets, bands, freq, supply, seconds, added)

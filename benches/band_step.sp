@@ -4,7 +4,6 @@
 .include ../circuits/vco.sp
 .include ../circuits/outbuf.sp
 .include ../circuits/div2.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 
@@ -14,7 +13,7 @@ vfast_src fast_src 0 pwl(0 0 0.5u 0 0.51u {vdd})
 xen_buf en_src 0 0 vdd vdd en sky130_fd_sc_hd__clkbuf_4
 xfast_buf fast_src 0 0 vdd vdd fast sky130_fd_sc_hd__clkbuf_4
 xbias en fast nbias_vco nbias pbias vdd 0 bias
-xvmid nbias vmid vpre_lo vpre_hi iref vdd 0 vmid
+xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 
 * band 7 to 8 at 0.1 us with fast low, back to 7 at 0.7 us and to 8 at 1.0 us with fast high
 vb3_src b3_src 0 pwl(0 0 0.1u 0 0.11u {vdd} 0.7u {vdd} 0.71u 0 1.0u 0 1.01u {vdd})

@@ -1,6 +1,5 @@
 * bias start-up from a cold supply
 .include ../circuits/bias.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ramp the supply from zero
 vdd vdd 0 pwl(0 0 200n {vdd})

@@ -1,5 +1,4 @@
 cp_prop bench
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/pfd.sp
 .include ../circuits/cp_prop.sp
 .include ../circuits/loop_filter.sp

@@ -1,7 +1,6 @@
 outbuf at 1 GHz from a stand-in ring stage
 .include ../circuits/outbuf.sp
 .include ../circuits/duty_monitor.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply and bias
 vdd vdd 0 {vdd}

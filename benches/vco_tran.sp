@@ -12,7 +12,7 @@ vdd_ring supply_ring 0 {vdd}
 ven en 0 {vdd}
 vfast fast 0 0
 xbias en fast nbias_vco nbias pbias vdd 0 bias
-xvmid nbias vmid vpre_lo vpre_hi iref vdd 0 vmid
+xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 cw_nbias_vco nbias_vco 0 12f
 cw_nbias nbias 0 60f
 cw_vmid vmid 0 30f

@@ -2,7 +2,6 @@
 .include ../circuits/bias.sp
 .include ../circuits/vmid.sp
 .include ../circuits/loop_filter.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 vmeas_vmid vdd vdd_vmid 0
@@ -16,7 +15,7 @@ xbias en fast nbias_vco nbias pbias vdd 0 bias
 xtail_load tail_load nbias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=50 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vtail_load tail_load 0 0.4
 
-xvmid nbias vmid vpre_lo vpre_hi iref vdd_vmid 0 vmid
+xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd_vmid 0 vmid
 
 * load vmid with the loop filter, vi held at its lock point
 xfilter vp vi vmid 0 loop_filter

@@ -29,7 +29,7 @@
 
 * bias and references
 xbias en fast nbias_vco nbias pbias vdd vss bias
-xvmid nbias vmid vpre_lo vpre_hi iref vdd vss vmid
+xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd vss vmid
 
 * oscillator and output
 xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd vss vco

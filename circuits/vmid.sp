@@ -10,7 +10,13 @@ cw_tail tail vss 2f $ wire, about 5 um
 cw_mirror mirror vss 2f $ wire, about 5 um
 .ends vmid_ota
 
-.subckt vmid nbias vmid vpre_lo vpre_hi iref vdd vss
+.subckt vmid nbias en fast vmid vpre_lo vpre_hi iref vdd vss
+
+* invert en and fast
+xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
+xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic inverter
+xfast_n fast_b fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
+xfast_p fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic inverter
 
 * filter nbias for the replica
 * vmid follows the replica current through about 22 kohm, so the unfiltered nbias line would
@@ -18,6 +24,8 @@ cw_mirror mirror vss 2f $ wire, about 5 um
 xrb_f1 nbias rep_nmid vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 1 Mohm in two folds, gate line only
 xrb_f2 rep_nmid rep_ngate vss sky130_fd_pr__res_high_po w=0.35 l=500
 xrb_c rep_ngate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3 $ 5.5 pF
+xrb_short nbias fast rep_ngate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shorts the gate filter while fast, 0.7 V line
+xrb_off rep_ngate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica off while en is low
 
 * mirror one bias unit for the replica
 xrb_n rep_pgate rep_ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit, 10 uA
@@ -35,6 +43,8 @@ xrep_head2 rep_tail vss vss sky130_fd_pr__res_high_po w=1.41 l=36 $ tail headroo
 xrep_f1 replica rep_fmid vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 1 Mohm in two folds, gate load only
 xrep_f2 rep_fmid rep_filtered vss sky130_fd_pr__res_high_po w=0.35 l=500
 xrep_c rep_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3 $ 5.5 pF, pole near 30 kHz
+xrep_short_n replica fast rep_filtered vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shorts the replica filter while fast
+xrep_short_p replica fast_b rep_filtered vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pfet half, the 0.9 V level is weak for the nfet at ss
 
 * buffer and decouple vmid
 * The amplifier drives a diode, and a x16 mirror of it sinks from vmid, so the output
@@ -84,6 +94,8 @@ xdecap_hi vpre_hi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, keeps the f
 xdecap_lo vpre_lo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, keeps the follower stable unloaded
 
 * estimate wire loads
+cw_en_b en_b vss 2f $ wire, about 5 um
+cw_fast_b fast_b vss 2f $ wire, about 5 um
 cw_rep_nmid rep_nmid vss 2f $ wire, about 5 um
 cw_rep_ngate rep_ngate vss 3f $ wire, about 10 um
 cw_rep_pgate rep_pgate vss 4f $ wire, about 15 um

@@ -12,7 +12,6 @@ from agaris import measure, spice
 OFFSETS_HZ = (100e3, 1e6)
 TAIL_UNITS = 76
 NBIAS_UNITS = 440
-KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def log(message):
@@ -66,7 +65,6 @@ def ring_deck(tail_volts, band):
     """The real ring with vi and vp at vmid and its tail line held at tail_volts."""
     bits = "\n".join(f"vband{bit} band{bit} 0 {'{vdd}' if (band >> bit) & 1 else '0'}" for bit in range(4))
     return f"""
-.include {KIT_CELLS}
 vdd vdd 0 {{vdd}}
 vring_supply ring_supply 0 {{vdd}}
 
@@ -76,7 +74,7 @@ ren en_drive en 1k
 vfast fast_drive 0 0
 rfast fast_drive fast 1k
 xbias en fast bias_tail nbias pbias vdd 0 bias
-xvmid nbias vmid vpre_lo vpre_hi iref vdd 0 vmid
+xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 cw_nbias nbias 0 60f
 cw_vmid vmid 0 30f
 

@@ -11,7 +11,6 @@ import numpy as np
 
 from agaris import corners, measure, spice
 
-KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TARGET = 1e9
 CLOCK_LOAD = 150e-15
 BAND_BITS = 4
@@ -57,7 +56,7 @@ def ring_lines(context, band, offset=0.0):
                 "vring_n ring_n 0 sin({vdd-0.25} 0.25 1g 0 0 180)",
                 "rring_p ring_p ck_p 500", "rring_n ring_n ck_n 500",
                 "cw_ck_p ck_p 0 10f", "cw_ck_n ck_n 0 10f"]
-    lines = ["xvmid nbias vmid vpre_lo vpre_hi iref vdd 0 vmid", f"vtune vi vmid {offset:.4f}"]
+    lines = ["xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid", f"vtune vi vmid {offset:.4f}"]
     for bit in range(BAND_BITS):
         level = "{vdd}" if (band >> bit) & 1 else "0"
         lines.append(f"vband{bit} band{bit} 0 {level}")
@@ -119,7 +118,7 @@ def choose_band(context, run_dir):
 
 
 def buffer_deck(context, band, offset, stop, start):
-    lines = [f".include {KIT_CELLS}", "", "vdd vdd 0 {vdd}", "vdd_buffer vdd_buffer 0 {vdd}",
+    lines = ["vdd vdd 0 {vdd}", "vdd_buffer vdd_buffer 0 {vdd}",
              "vdrive vdrive 0 {vdd}", ""]
     lines += bias_lines(context) + [""] + ring_lines(context, band, offset) + [""]
 

@@ -13,7 +13,6 @@ from agaris import corners, measure, spice, vco_sweep
 
 FREF = 62.5e6
 CROSSOVER = 3e6
-KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DIVIDE = {12: 0, 14: 1, 16: 2}
 CLOCK_LOAD = 150e-15
 FIRST_EDGE = 1e-9
@@ -97,7 +96,7 @@ def loop_deck(presets, tstop, vdd, release=None, shifted_edge=None):
     trim = bits(presets["trim"], 6)
     sel = bits(DIVIDE[presets["ndiv"]], 2)
     level = lambda bit: f"{vdd * bit:g}"
-    lines = [f".include {spice.CIRCUITS / 'pll.sp'}", f".include {KIT_CELLS}", ""]
+    lines = [f".include {spice.CIRCUITS / 'pll.sp'}", ""]
 
     # supplies; the bench's own drivers have a supply of their own
     lines += ["vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}", ""]

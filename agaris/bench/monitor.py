@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from agaris import corners, measure, spice
-from agaris.bench.buffer import KIT_CELLS, bias_lines, has_cell
+from agaris.bench.buffer import bias_lines, has_cell
 
 PERIOD = 1e-9
 REF_PERIOD = 16e-9
@@ -83,7 +83,7 @@ def decision_deck(context, duty_pct, clocks, swing):
     settled_p = low + swing * duty_pct / 100
     settled_n = high - swing * duty_pct / 100
 
-    lines = [f".include {KIT_CELLS}", "", "vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}",
+    lines = ["vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}",
              *bias_lines(context), ""]
 
     # Drive a differential clock behind the buffer's output resistance

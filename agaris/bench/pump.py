@@ -11,7 +11,6 @@ import numpy as np
 
 from agaris import measure, spice, vco_sweep
 
-KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FREF = 62.5e6
 PERIOD = 1 / FREF
 TARGET = 1e9
@@ -38,7 +37,7 @@ CELLS = {
     "cp_int": "up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 iref preset preset_sel1 preset_sel0 "
               "vmid vpre_lo vpre_hi vi vdd vss",
     "loop_filter": "vp vi vmid vss",
-    "vmid": "nbias vmid vpre_lo vpre_hi iref vdd vss",
+    "vmid": "nbias en fast vmid vpre_lo vpre_hi iref vdd vss",
     "bias": "en fast nbias_vco nbias pbias vdd vss",
 }
 TRIM = "trim5 trim4 trim3 trim2 trim1 trim0"
@@ -77,11 +76,10 @@ def code_lines(code):
 
 def supply_lines():
     """Supply, bias and mid-level blocks, as on the chip."""
-    return [f".include {KIT_CELLS}", "",
-            "vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}", "",
+    return ["vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}", "",
             "ven en 0 {vdd}", "vfast fast 0 0",
             "xbias en fast nbias_vco nbias pbias vdd 0 bias",
-            "xvmid nbias vmid vpre_lo vpre_hi iref vdd 0 vmid",
+            "xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid",
             "cw_nbias nbias 0 60f", "cw_nbias_vco nbias_vco 0 12f", "cw_vmid vmid 0 30f",
             "cw_vpre_lo vpre_lo 0 16f", "cw_vpre_hi vpre_hi 0 16f", "cw_iref iref 0 40f", ""]
 
