@@ -1,0 +1,377 @@
+"""Cases of the logic testbench"""
+
+import math
+
+import numpy as np
+
+from model import linear
+from model.params import Params, linear_curves
+
+from .harness import (BAND, CTRL, DIVIDE_CODES, DUTY_HI, ERROR, FREQ, GAIN, SLOPE, STATE, STATUS, TRIM,
+                      TRIM_FORCE, Bench, state_code)
+
+COLD_START_LIMIT = 10e-6
+RELOCK_LIMIT = 3e-6
+ERROR_LIMIT = 100e-12
+GAP_EDGES = 125
+SEARCH_WINDOW = 16
+GAIN_WINDOW = 96
+SETTLE = 8
+CALIBRATION = [state_code(name) for name in ("bias", "search", "near", "gain_lo", "gain_hi", "divide", "close")]
+MEASURING = [state_code(name) for name in ("bias", "search", "near", "gain_lo", "gain_hi")]
+LOCKED, SEARCH, ACQUIRE, RELOCK, HOLD, BIAS = (state_code(name) for name in
+                                               ("locked", "search", "acquire", "relock", "hold", "bias"))
+CYCLES_AFTER_LOCK = 96
+COLD_LIMIT_CYCLES = 1400
+
+
+def nominal(ndiv=16, kv=600e6, centre=1.0e9, **fields):
+    """Straight tuning curves around 1 GHz and the plan's loop values."""
+    return Params(ndiv=ndiv, curves=linear_curves(centre=centre, kv=kv), **fields)
+
+
+def corner(ndiv, centre):
+    """Bands of +-15 % tuning, as the plan has them, centred elsewhere."""
+    return nominal(ndiv, kv=0.15 / 0.4 * centre, centre=centre)
+
+
+class Outcome:
+    def __init__(self, name):
+        self.name = name
+        self.failures = []
+        self.figures = {}
+
+    def check(self, condition, text):
+        if not condition:
+            self.failures.append(text)
+        return condition
+
+    def as_dict(self):
+        return {"name": self.name, "failures": self.failures, "figures": self.figures}
+
+
+# shared steps
+async def cold_start(bench, outcome, limit=COLD_LIMIT_CYCLES):
+    """Reset, run to the lock flag and a little past it; the lock time or None."""
+    await bench.reset()
+    sample = await bench.run_until(lambda sample: sample["locked"] or sample["cal_fail"], limit)
+    if sample is None or not sample["locked"]:
+        outcome.check(False, "no lock within %d cycles" % limit)
+        return None
+    await bench.run(CYCLES_AFTER_LOCK)
+    return bench.lock_time()
+
+
+def check_errors_after_flag(bench, outcome, flag_time, stop=None):
+    errors = [abs(sample["phase_error"]) for sample in bench.samples
+              if sample["time"] >= flag_time and (stop is None or sample["time"] < stop)]
+    worst = max(errors) if errors else math.nan
+    outcome.check(errors and all(math.isfinite(error) for error in errors), "no phase error after the flag")
+    outcome.check(worst <= ERROR_LIMIT, "phase error %.1f ps after the lock flag" % (worst * 1e12))
+    return worst
+
+
+def lock_point_kv(params, band, scale=1.0):
+    """Local gain at the control voltage that puts the chosen band on the target."""
+    curve = params.curves[band]
+    control = curve.control_for(params.target / scale)
+    if control is None:
+        return None
+    return curve.slope(control) * scale
+
+
+def expected_count(params, band, control, window, scale=1.0):
+    return 2 * window * params.curves[band].at(control) * scale / (params.ndiv * params.fref)
+
+
+# cold start at each ratio
+async def case_cold_start(dut, name, ndiv, params=None, phase=0.0, jitter=0.0, seed=1, scale=1.0):
+    outcome = Outcome(name)
+    params = params or nominal(ndiv)
+    bench = Bench(dut, params, phase=phase, jitter=jitter, seed=seed)
+    bench.loop.scale = scale
+    lock = await cold_start(bench, outcome)
+    last = bench.samples[-1]
+    outcome.check(not any(sample["cal_fail"] for sample in bench.samples), "cal_fail set")
+    if lock is not None:
+        outcome.figures["cold_lock_us"] = lock * 1e6
+        outcome.check(lock <= COLD_START_LIMIT, "cold start took %.2f us" % (lock * 1e6))
+        worst = check_errors_after_flag(bench, outcome, bench.release + lock)
+        outcome.figures["final_error_ps"] = worst * 1e12
+        outcome.check(all(sample["locked"] for sample in bench.samples if sample["time"] >= bench.release + lock),
+                      "lock flag fell after it rose")
+    outcome.figures["band"] = last["band"]
+    outcome.figures["trim"] = last["trim"]
+    outcome.figures["cal_fail"] = last["cal_fail"]
+    return outcome, bench
+
+
+# DR-01: counts with the proportional path live outside the detector's reset
+async def case_counts(dut, name):
+    outcome = Outcome(name)
+    params = nominal(16)
+    bench = Bench(dut, params)
+    await bench.reset()
+    await bench.run_until(lambda sample: sample["state"] == ACQUIRE, 600)
+    windows = [probe for probe, following in zip(bench.probes, bench.probes[1:])
+               if probe["state"] in (SEARCH, state_code("near")) and following["tick"] == 0
+               and probe["tick"] == SETTLE + SEARCH_WINDOW - 1]
+    outcome.check(len(windows) == 5, "%d search windows seen, 5 expected" % len(windows))
+    worst = 0.0
+    for probe in windows:
+        expected = expected_count(params, probe["band"], 0.0, SEARCH_WINDOW)
+        worst = max(worst, abs(probe["count"] - expected))
+        outcome.check(abs(probe["count"] - expected) <= 1.5,
+                      "band %d counted %d, the plant gives %.1f" % (probe["band"], probe["count"], expected))
+    outcome.figures["search_count_error"] = worst
+    gains = [probe for probe, following in zip(bench.probes, bench.probes[1:])
+             if probe["state"] in (state_code("gain_lo"), state_code("gain_hi"))
+             and probe["tick"] == SETTLE + GAIN_WINDOW - 1]
+    band = bench.samples[-1]["band"]
+    step = params.preset_step
+    expected = (expected_count(params, band, step, GAIN_WINDOW) - expected_count(params, band, -step, GAIN_WINDOW))
+    if outcome.check(len(gains) == 2, "%d gain windows seen, 2 expected" % len(gains)):
+        delta = gains[1]["count"] - gains[0]["count"]
+        outcome.figures["gain_count"] = delta
+        outcome.figures["gain_count_expected"] = expected
+        outcome.check(abs(delta - expected) <= 2.0,
+                      "gain count %d, the plant's Kv gives %.1f" % (delta, expected))
+    return outcome, bench
+
+
+# DR-02: relock after a 2 us gap starting at a given window cycle
+async def relock_after_gap(bench, outcome, window_cycle):
+    """Run in lock to the window cycle, drop the reference, return the relock time or None."""
+    sample = await bench.run_until(lambda sample: sample["state"] == LOCKED
+                                   and int(bench.dut.tick.value) == window_cycle - 1, 64)
+    if not outcome.check(sample is not None, "window cycle %d not reached in lock" % window_cycle):
+        return None
+    codes = (sample["band"], sample["trim"])
+    last_edge = bench.time - bench.period
+    await bench.gap(GAP_EDGES)
+    fall = next((gap["time"] for gap in bench.gap_samples if gap["time"] > last_edge and not gap["locked"]), None)
+    if outcome.check(fall is not None, "locked high through the gap"):
+        cycles = sum(1 for rise in bench.fb_rises if last_edge < rise < fall)
+        outcome.figures["lock_fall_fb_cycles"] = cycles
+        outcome.check(cycles <= 6, "locked still high %d fb cycles after the last reference edge" % cycles)
+    resume = bench.time
+    sample = await bench.run_until(lambda sample: sample["locked"] and sample["time"] > resume, 400)
+    after = bench.samples[[s["time"] for s in bench.samples].index(resume):]
+    outcome.check(all(state != SEARCH for state in (s["state"] for s in after)), "band search entered after the gap")
+    outcome.check(all((s["band"], s["trim"]) == codes for s in after), "band or trim changed across the gap")
+    if not outcome.check(sample is not None, "no relock after the gap"):
+        return None
+    relock = sample["time"] - resume
+    outcome.check(relock <= RELOCK_LIMIT, "relock took %.2f us" % (relock * 1e6))
+    await bench.run(CYCLES_AFTER_LOCK)
+    check_errors_after_flag(bench, outcome, sample["time"])
+    return relock
+
+
+async def case_gap(dut, name, window_cycle, params=None):
+    outcome = Outcome(name)
+    bench = Bench(dut, params or nominal(16))
+    lock = await cold_start(bench, outcome)
+    if lock is None:
+        return outcome, bench
+    relock = await relock_after_gap(bench, outcome, window_cycle)
+    if relock is not None:
+        outcome.figures["relock_us"] = relock * 1e6
+    outcome.figures["band"] = bench.samples[-1]["band"]
+    outcome.figures["trim"] = bench.samples[-1]["trim"]
+    return outcome, bench
+
+
+# DR-03: trimmed crossover from the counted gain
+async def case_gain(dut, name, ndiv, kv, phase):
+    outcome = Outcome(name)
+    params = nominal(ndiv, kv=kv)
+    bench = Bench(dut, params, phase=phase)
+    await bench.reset()
+    sample = await bench.run_until(lambda sample: sample["state"] == ACQUIRE or sample["cal_fail"], 600)
+    if not outcome.check(sample is not None and not sample["cal_fail"], "calibration did not finish"):
+        return outcome, bench
+    band, trim = sample["band"], sample["trim"]
+    local = lock_point_kv(params, band)
+    if not outcome.check(local is not None, "band %d does not reach the target" % band):
+        return outcome, bench
+    crossover = linear.crossover(params, local, trim)
+    outcome.figures.update(band=band, trim=trim, kv_mhz_per_v=local / 1e6, crossover_mhz=crossover / 1e6)
+    outcome.check(2.25e6 <= crossover <= 3.75e6, "crossover %.2f MHz with trim %d" % (crossover / 1e6, trim))
+    return outcome, bench
+
+
+# DR-09: forced trims and static offsets, error after the flag
+def code_for(params, kv, crossover_hz):
+    codes = range(64)
+    return min(codes, key=lambda code: abs(linear.crossover(params, kv, code) - crossover_hz))
+
+
+async def case_forced_trim(dut, name, crossover_hz, offset):
+    outcome = Outcome(name)
+    params = nominal(16)
+    kv = lock_point_kv(params, 8)
+    code = code_for(params, kv, crossover_hz)
+    params.leakage = offset * params.ii(code) * params.fref
+    bench = Bench(dut, params)
+    await bench.reset()
+    bench.write(TRIM_FORCE, code)
+    bench.write(CTRL, DIVIDE_CODES[16] | 0x4)
+    sample = await bench.run_until(lambda sample: sample["locked"] or sample["cal_fail"], COLD_LIMIT_CYCLES)
+    if not outcome.check(sample is not None and sample["locked"], "no lock"):
+        return outcome, bench
+    outcome.check(sample["trim"] == code, "trim %d in use, %d forced" % (sample["trim"], code))
+    await bench.run(2 * CYCLES_AFTER_LOCK)
+    worst = check_errors_after_flag(bench, outcome, sample["time"])
+    static = float(np.mean(bench.errors_after(bench.samples[-32]["time"])))
+    outcome.figures.update(trim=code, crossover_mhz=linear.crossover(params, kv, code) / 1e6,
+                           static_error_ps=static * 1e12, worst_error_ps=worst * 1e12)
+    outcome.check(abs(static - offset) < 15e-12, "static error %.1f ps, %.0f ps planted" % (static * 1e12, offset * 1e12))
+    return outcome, bench
+
+
+# R2-3: a gap in each calibration state
+async def case_calibration_gap(dut, name, state_name, delay=2):
+    outcome = Outcome(name)
+    bench = Bench(dut, nominal(16))
+    await bench.reset()
+    target = state_code(state_name)
+    sample = await bench.run_until(lambda sample: sample["state"] == target, 600)
+    if not outcome.check(sample is not None, "state %s not reached" % state_name):
+        return outcome, bench
+    await bench.run(delay)
+    await bench.gap(GAP_EDGES)
+    resume = bench.time
+    sample = await bench.run_until(lambda sample: sample["locked"] or sample["cal_fail"], COLD_LIMIT_CYCLES)
+    after = [s for s in bench.samples if s["time"] >= resume]
+    states = [s["state"] for s in after]
+    outcome.check(SEARCH in states, "band search not restarted")
+    outcome.check(RELOCK not in states, "relock entered on codes from before the gap")
+    closes = [s["time"] for s, following in zip(after, after[1:])
+              if s["state"] == state_code("divide") and following["state"] == state_code("close")]
+    first_lock = next((s["time"] for s in after if s["locked"]), None)
+    if outcome.check(first_lock is not None, "no lock after the gap"):
+        outcome.check(closes and closes[0] < first_lock, "locked rose before a trim was calculated")
+        outcome.figures["lock_after_gap_us"] = (first_lock - resume) * 1e6
+    return outcome, bench
+
+
+# R2-5: bias_fast until the gain measurement ends
+async def case_bias_fast(dut, name):
+    outcome = Outcome(name)
+    bench = Bench(dut, nominal(16))
+    await cold_start(bench, outcome)
+    samples = bench.samples
+    gain_end = next((s["time"] for s, following in zip(samples, samples[1:])
+                     if s["state"] == state_code("gain_hi") and following["state"] != s["state"]), None)
+    if not outcome.check(gain_end is not None, "gain measurement never ended"):
+        return outcome, bench
+    for previous, sample in zip(samples, samples[1:]):
+        if previous["state"] in MEASURING:
+            outcome.check(sample["bias_fast"] == 1, "bias_fast low at %.3f us during calibration" % (sample["time"] * 1e6))
+        elif previous["state"] != 0:
+            outcome.check(sample["bias_fast"] == 0, "bias_fast high at %.3f us after the gain step" % (sample["time"] * 1e6))
+    falls = [s["time"] for previous, s in zip(samples, samples[1:]) if previous["bias_fast"] and not s["bias_fast"]]
+    outcome.figures["bias_fast_fall_us"] = (falls[0] - bench.release) * 1e6 if falls else math.nan
+    outcome.figures["gain_end_us"] = (gain_end - bench.release) * 1e6
+    outcome.failures = sorted(set(outcome.failures))
+    return outcome, bench
+
+
+# a target that no band reaches
+async def case_cal_fail(dut, name, ndiv, centre):
+    outcome = Outcome(name)
+    bench = Bench(dut, corner(ndiv, centre))
+    await bench.reset()
+    await bench.run(800)
+    flagged = bench.samples[-1]["cal_fail"] == 1
+    outcome.check(flagged, "cal_fail not set")
+    outcome.check(not any(s["locked"] for s in bench.samples), "locked rose")
+    outcome.figures["cal_fail"] = int(flagged and not any(s["locked"] for s in bench.samples))
+    outcome.figures["band"] = bench.samples[-1]["band"]
+    return outcome, bench
+
+
+# div_sel written in lock
+async def case_div_sel(dut, name):
+    outcome = Outcome(name)
+    bench = Bench(dut, nominal(16))
+    if await cold_start(bench, outcome) is None:
+        return outcome, bench
+    written = bench.time
+    bench.write(CTRL, DIVIDE_CODES[14])
+    await bench.run(4)
+    after = [s for s in bench.samples if s["time"] > written]
+    outcome.check(any(s["state"] == BIAS for s in after), "sequence not restarted")
+    outcome.check(not after[-1]["locked"], "locked still high after the write")
+    sample = await bench.run_until(lambda sample: sample["locked"] or sample["cal_fail"], COLD_LIMIT_CYCLES)
+    if outcome.check(sample is not None and sample["locked"], "no lock at N = 14"):
+        relock = sample["time"] - written
+        outcome.figures["lock_us"] = relock * 1e6
+        outcome.check(relock <= COLD_START_LIMIT, "lock at N = 14 took %.2f us" % (relock * 1e6))
+        await bench.run(CYCLES_AFTER_LOCK)
+        check_errors_after_flag(bench, outcome, sample["time"])
+        outcome.check(abs(bench.loop.frequency - 875e6) < 1e6, "ring at %.1f MHz" % (bench.loop.frequency / 1e6))
+    return outcome, bench
+
+
+# register port: bad addresses and read-only registers
+async def case_registers(dut, name):
+    outcome = Outcome(name)
+    bench = Bench(dut, nominal(16))
+    await bench.reset()
+    await bench.run(4)
+    readable = [CTRL, SLOPE, TRIM_FORCE, BAND, TRIM, GAIN]
+    before = {address: await bench.read(address) for address in readable}
+    outcome.check(before[CTRL] == DIVIDE_CODES[16] and before[SLOPE] == 128, "reset values wrong: %s" % before)
+    outcome.check(await bench.read(ERROR) == 0, "error bit set after reset")
+    for address in (0xC, 0xD, 0xE, 0xF, STATUS, STATE, BAND, TRIM, GAIN, FREQ, DUTY_HI):
+        bench.write(address, 0xFF)
+        await bench.run(2)
+        after = {check: await bench.read(check) for check in readable}
+        outcome.check(after == before, "write to %#x changed %s" % (address, after))
+        outcome.check(await bench.read(ERROR) == 1, "no error bit after a write to %#x" % address)
+        outcome.check((await bench.read(STATUS)) >> 7 == 1, "status lacks the error bit after %#x" % address)
+        bench.write(ERROR, 1)
+        await bench.run(2)
+        outcome.check(await bench.read(ERROR) == 0, "error bit not cleared")
+    for address in (0xC, 0xD, 0xE, 0xF):
+        outcome.check(await bench.read(address) == 0, "unmapped %#x reads non-zero" % address)
+    starts = [s for previous, s in zip(bench.samples, bench.samples[1:]) if s["state"] == BIAS != previous["state"]]
+    outcome.check(len(starts) == 1, "a bad write restarted the sequence")
+    bench.write(SLOPE, 100)
+    await bench.run(2)
+    outcome.check(await bench.read(SLOPE) == 100, "slope register not written")
+    return outcome, bench
+
+
+def registry():
+    """Every named case: name -> (coroutine function, keyword arguments)."""
+    cases = {}
+    for ndiv in (12, 14, 16):
+        cases[f"cold_start_n{ndiv}"] = (case_cold_start, {"ndiv": ndiv})
+    cases["dr01_counts"] = (case_counts, {})
+    for window_cycle in (1, 16, 31):
+        cases[f"dr02_gap_cycle{window_cycle}"] = (case_gap, {"window_cycle": window_cycle})
+    for kv in (300e6, 350e6, 900e6):
+        for ndiv in (12, 16):
+            for index, phase in enumerate((0.0, 0.37, 0.71)):
+                cases[f"dr03_kv{kv / 1e6:.0f}_n{ndiv}_phase{index}"] = (case_gain, {"ndiv": ndiv, "kv": kv, "phase": phase})
+    for crossover in (2e6, 3e6):
+        for offset in (61e-12, -61e-12):
+            sign = "plus" if offset > 0 else "minus"
+            cases[f"dr09_{crossover / 1e6:.0f}mhz_{sign}61ps"] = (case_forced_trim, {"crossover_hz": crossover,
+                                                                                     "offset": offset})
+    # fast corner: band 0 centred at 800 MHz; slow corner: band 15 at 0.95 GHz after the 0.6 factor
+    cases["r21_fast_750"] = (case_cold_start, {"ndiv": 12, "params": corner(12, 0.8e9 * 1.06 ** 8)})
+    cases["r21_slow_1000"] = (case_cold_start, {"ndiv": 16, "params": corner(16, 0.95e9 / 0.6 / 1.06 ** 7),
+                                                "scale": 0.6})
+    cases["r22_fb_jitter"] = (case_cold_start, {"ndiv": 16, "jitter": 100e-12, "seed": 7})
+    for state_name in ("bias", "search", "near", "gain_lo", "gain_hi", "divide", "close"):
+        cases[f"r23_gap_{state_name}"] = (case_calibration_gap, {"state_name": state_name})
+    cases["r25_bias_fast"] = (case_bias_fast, {})
+    cases["cal_fail_too_slow"] = (case_cal_fail, {"ndiv": 16, "centre": 0.5e9})
+    cases["cal_fail_too_fast"] = (case_cal_fail, {"ndiv": 12, "centre": 1.7e9})
+    cases["div_sel_write"] = (case_div_sel, {})
+    cases["bad_addresses"] = (case_registers, {})
+    return cases
