@@ -16,23 +16,23 @@ class RunError(RuntimeError):
     pass
 
 
-def build(out_dir):
-    """Compile the RTL for Icarus once per output folder."""
+def build(out_dir, sources=None):
+    """Compile the RTL for Icarus in the output folder."""
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    runner.build(sources=RTL, hdl_toplevel="agaris_ctrl", build_dir=Path(out_dir) / "sim_build", always=True,
+    runner.build(sources=sources or RTL, hdl_toplevel="agaris_ctrl", build_dir=Path(out_dir) / "sim_build", always=True,
                  timescale=("1ps", "1ps"), log_file=Path(out_dir) / "build.log")
     return runner
 
 
-def run_module(module, out_dir, environment):
+def run_module(module, out_dir, environment, sources=None):
     """Run one cocotb module on agaris_ctrl and return what it wrote."""
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     results = out_dir / f"{module.rsplit('.', 1)[-1]}.json"
     results.unlink(missing_ok=True)
-    runner = build(out_dir)
+    runner = build(out_dir, sources)
     paths = [path for path in os.environ.get("PYTHONPATH", "").split(os.pathsep) if path] + [str(ROOT)]
     runner.test(test_module=module, hdl_toplevel="agaris_ctrl", build_dir=out_dir / "sim_build",
                 test_dir=out_dir, results_xml=str(out_dir / "results.xml"), timescale=("1ps", "1ps"),
@@ -60,8 +60,15 @@ def run_cases(names, out_dir, params_path=None):
     return outcomes
 
 
-def run_reset_test(out_dir):
-    return run_module("agaris.logic.reset_check", out_dir, {})
+def cases_available():
+    """Names of the bench's cases, read without importing the simulator side."""
+    from . import cases
+
+    return cases.registry()
+
+
+def run_reset_test(out_dir, sources=None):
+    return run_module("agaris.logic.reset_check", out_dir, {}, sources)
 
 
 def simulate(params_path, case, out_dir):
