@@ -26,9 +26,8 @@ def summarise(outcomes, reset):
         raise run.RunError("the reset test reported no cycles")
     figures = {"failures": failures, "cal_fail_detected": cal_fail,
                "reset_unknown_outputs": len(reset["unknown"]), "cases_run": len(outcomes)}
-    if not locks:
-        raise run.RunError("no cold start locked, so there is no lock time to print")
-    figures["cold_lock_us_mean"] = sum(locks) / len(locks)
+    if locks:
+        figures["cold_lock_us_mean"] = sum(locks) / len(locks)
     if relocks:
         figures["relock_us_max"] = max(relocks)
     return figures

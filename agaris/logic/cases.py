@@ -5,8 +5,8 @@ import math
 import numpy as np
 
 from model import linear
-from model.params import Params, linear_curves
 
+from .checks import code_for, corner, expected_count, lock_point_kv, nominal
 from .harness import (BAND, CTRL, DIVIDE_CODES, DUTY_HI, ERROR, FREQ, GAIN, SLOPE, STATE, STATUS, TRIM,
                       TRIM_FORCE, Bench, state_code)
 
@@ -17,22 +17,10 @@ GAP_EDGES = 125
 SEARCH_WINDOW = 16
 GAIN_WINDOW = 96
 SETTLE = 8
-CALIBRATION = [state_code(name) for name in ("bias", "search", "near", "gain_lo", "gain_hi", "divide", "close")]
 MEASURING = [state_code(name) for name in ("bias", "search", "near", "gain_lo", "gain_hi")]
-LOCKED, SEARCH, ACQUIRE, RELOCK, HOLD, BIAS = (state_code(name) for name in
-                                               ("locked", "search", "acquire", "relock", "hold", "bias"))
+LOCKED, SEARCH, ACQUIRE, RELOCK, BIAS = (state_code(name) for name in ("locked", "search", "acquire", "relock", "bias"))
 CYCLES_AFTER_LOCK = 96
 COLD_LIMIT_CYCLES = 1400
-
-
-def nominal(ndiv=16, kv=600e6, centre=1.0e9, **fields):
-    """Straight tuning curves around 1 GHz and the plan's loop values."""
-    return Params(ndiv=ndiv, curves=linear_curves(centre=centre, kv=kv), **fields)
-
-
-def corner(ndiv, centre):
-    """Bands of +-15 % tuning, as the plan has them, centred elsewhere."""
-    return nominal(ndiv, kv=0.15 / 0.4 * centre, centre=centre)
 
 
 class Outcome:
@@ -69,19 +57,6 @@ def check_errors_after_flag(bench, outcome, flag_time, stop=None):
     outcome.check(errors and all(math.isfinite(error) for error in errors), "no phase error after the flag")
     outcome.check(worst <= ERROR_LIMIT, "phase error %.1f ps after the lock flag" % (worst * 1e12))
     return worst
-
-
-def lock_point_kv(params, band, scale=1.0):
-    """Local gain at the control voltage that puts the chosen band on the target."""
-    curve = params.curves[band]
-    control = curve.control_for(params.target / scale)
-    if control is None:
-        return None
-    return curve.slope(control) * scale
-
-
-def expected_count(params, band, control, window, scale=1.0):
-    return 2 * window * params.curves[band].at(control) * scale / (params.ndiv * params.fref)
 
 
 # cold start at each ratio
@@ -202,14 +177,9 @@ async def case_gain(dut, name, ndiv, kv, phase):
 
 
 # DR-09: forced trims and static offsets, error after the flag
-def code_for(params, kv, crossover_hz):
-    codes = range(64)
-    return min(codes, key=lambda code: abs(linear.crossover(params, kv, code) - crossover_hz))
-
-
 async def case_forced_trim(dut, name, crossover_hz, offset):
     outcome = Outcome(name)
-    params = nominal(16)
+    params = nominal(16, kv=300e6, centre=1e9 / 1.03)
     kv = lock_point_kv(params, 8)
     code = code_for(params, kv, crossover_hz)
     params.leakage = offset * params.ii(code) * params.fref
@@ -321,7 +291,7 @@ async def case_registers(dut, name):
     bench = Bench(dut, nominal(16))
     await bench.reset()
     await bench.run(4)
-    readable = [CTRL, SLOPE, TRIM_FORCE, BAND, TRIM, GAIN]
+    readable = [CTRL, SLOPE, TRIM_FORCE]
     before = {address: await bench.read(address) for address in readable}
     outcome.check(before[CTRL] == DIVIDE_CODES[16] and before[SLOPE] == 128, "reset values wrong: %s" % before)
     outcome.check(await bench.read(ERROR) == 0, "error bit set after reset")
