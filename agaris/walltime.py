@@ -21,18 +21,32 @@ def collect(spec_dir):
     return rows
 
 
+def core_minutes(rows):
+    """Each run holds one core, so the work is the sum of the runs' times."""
+    return sum(seconds for _, _, seconds in rows) / 60
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="print each bench's wall time per corner")
-    parser.add_argument("spec_dir")
+    parser = argparse.ArgumentParser(description="print each bench run's wall time and the core-minutes of all of them")
+    parser.add_argument("spec_dirs", nargs="+", metavar="spec_dir")
     args = parser.parse_args(argv)
-    if not Path(args.spec_dir).is_dir():
-        sys.exit(f"walltime: no run folder {args.spec_dir}")
-    rows = collect(args.spec_dir)
-    if not rows:
-        sys.exit(f"walltime: no bench runs under {args.spec_dir}")
-    print(f"{'bench':<12} {'corner':<20} {'wall s':>8}")
-    for bench, corner, seconds in rows:
-        print(f"{bench:<12} {corner:<20} {seconds:8.1f}")
+    total = 0.0
+    for spec_dir in args.spec_dirs:
+        if not Path(spec_dir).is_dir():
+            sys.exit(f"walltime: no run folder {spec_dir}")
+        rows = collect(spec_dir)
+        if not rows:
+            sys.exit(f"walltime: no bench runs under {spec_dir}")
+        print(f"{spec_dir}")
+        print(f"{'bench':<16} {'corner':<20} {'wall s':>8} {'core-min':>9}")
+        benches = {}
+        for bench, corner, seconds in rows:
+            print(f"{bench:<16} {corner:<20} {seconds:8.1f} {seconds / 60:9.2f}")
+            benches[bench] = benches.get(bench, 0.0) + seconds / 60
+        for bench, minutes in benches.items():
+            print(f"{bench:<16} {'all':<20} {'':>8} {minutes:9.2f}")
+        total += core_minutes(rows)
+    print(f"work of the sign-off runs: {total:.1f} core-minutes (budget 180)")
 
 
 if __name__ == "__main__":

@@ -31,3 +31,16 @@ def test_missing_folder_fails(tmp_path):
 def test_folder_without_runs_fails(tmp_path):
     with pytest.raises(SystemExit, match="no bench runs"):
         walltime.main([str(tmp_path)])
+
+
+def test_core_minutes_add_every_run(tmp_path, capsys):
+    touch(tmp_path / "a" / "loop" / "tt" / "command.log.cmd", 0)
+    touch(tmp_path / "a" / "loop" / "tt" / "command.log", 600)
+    touch(tmp_path / "a" / "loop" / "ss" / "command.log.cmd", 0)
+    touch(tmp_path / "a" / "loop" / "ss" / "command.log", 1200)
+    touch(tmp_path / "b" / "vco" / "ff" / "command.log.cmd", 0)
+    touch(tmp_path / "b" / "vco" / "ff" / "command.log", 60)
+    walltime.main([str(tmp_path / "a"), str(tmp_path / "b")])
+    out = capsys.readouterr().out
+    assert "31.0 core-minutes" in out
+    assert walltime.core_minutes(walltime.collect(tmp_path / "a")) == 30.0
