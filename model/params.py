@@ -73,6 +73,11 @@ class Params:
     divider_delay: float = 0.5e-9
     control_limit: float = 0.4
     slope_ratio: float = 1.0
+    pump_headroom: float = 0.2
+    pump_mismatch: float = 0.0
+    leakage: float = 0.0
+    preset_resistance: float = 1e3
+    fb_duty: float = 0.5
     curves: dict = field(default_factory=dict)
     start: list = field(default_factory=list)
 
@@ -80,7 +85,7 @@ class Params:
         if self.ndiv not in (12, 14, 16):
             raise ParamsError(f"ndiv must be 12, 14 or 16, not {self.ndiv}")
         for name in ("fref", "vdd", "vmid", "preset_step", "unit_current", "integral_ratio", "r", "cr",
-                     "ci", "pump_rout", "control_limit", "slope_ratio"):
+                     "ci", "pump_rout", "control_limit", "slope_ratio", "pump_headroom", "preset_resistance"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ParamsError(f"{name} must be a positive number, not {value!r}")
@@ -88,6 +93,24 @@ class Params:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
                 raise ParamsError(f"{name} must be zero or positive, not {value!r}")
+        for name in ("pump_mismatch", "leakage"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise ParamsError(f"{name} must be a number, not {value!r}")
+        if not (isinstance(self.fb_duty, (int, float)) and 0 < self.fb_duty < 1):
+            raise ParamsError(f"fb_duty must lie between 0 and 1, not {self.fb_duty!r}")
+        start = []
+        for point in list(self.start):
+            try:
+                moment, fraction = (float(value) for value in point)
+            except (TypeError, ValueError):
+                raise ParamsError(f"a start point must be [time_s, fraction], not {point!r}") from None
+            if not (math.isfinite(moment) and math.isfinite(fraction) and moment >= 0 and fraction >= 0):
+                raise ParamsError(f"start point {point!r} is not a time and fraction of zero or more")
+            start.append([moment, fraction])
+        if any(later[0] <= earlier[0] for earlier, later in zip(start, start[1:])):
+            raise ParamsError("start times must rise")
+        self.start = start
         curves = {}
         for band, curve in dict(self.curves).items():
             band = int(band)
