@@ -37,8 +37,8 @@ module agaris_ctrl (
     localparam int ACQUIRE_LIMIT = 1023;
 
     // 8 + code = round(GAIN_NUMERATOR / (delta * slope)), slope in 1/128 units.
-    // 2 pi 3 MHz 2 96 14 / 62.5 MHz = 810.69, times 128.
-    localparam logic [16:0] GAIN_NUMERATOR = 17'd103769;
+    // 2 pi 3 MHz 2 96 14 / 62.5 MHz = 810.68, times 128.
+    localparam logic [16:0] GAIN_NUMERATOR = 17'd103767;
 
     // both-edge counts at the target over a search and a gain window
     localparam logic [8:0] SEARCH_TARGET = 9'd32;

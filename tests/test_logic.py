@@ -1,0 +1,145 @@
+"""Logic bench figures, trim rule and reset test"""
+
+import math
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from agaris.bench.logic import summarise
+from agaris.logic import checks, run
+from model import linear
+from model.params import ParamsError
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "agaris_ctrl.sv"
+
+
+def rtl_constant(name):
+    match = re.search(rf"localparam\s+(?:logic\s*\[[^\]]*\]\s*)?{name}\s*=\s*(?:\d+'d)?(\d+)", RTL.read_text())
+    assert match, f"no {name} in the RTL"
+    return int(match.group(1))
+
+
+def rtl_trim(delta, slope_code=128):
+    """The RTL's trim rule in integers: round(numerator / (delta * slope)) - 8, held to 0 to 63."""
+    divisor = delta * slope_code
+    quotient = (rtl_constant("GAIN_NUMERATOR") + divisor // 2) // divisor
+    return max(0, min(63, min(quotient, 71) - 8))
+
+
+def outcome(name, failures=(), **figures):
+    return {"name": name, "failures": list(failures), "figures": figures}
+
+
+RESET = {"unknown": [], "cycles": 1400}
+
+
+# trim rule
+def test_gain_numerator_is_the_trim_rule():
+    windows, crossover, fref = 96, 3e6, 62.5e6
+    assert rtl_constant("GAIN_NUMERATOR") == round(128 * 2 * math.pi * crossover * 2 * windows * 14 / fref)
+
+
+@pytest.mark.parametrize("kv", [150e6, 300e6, 600e6, 900e6])
+@pytest.mark.parametrize("ndiv", [12, 16])
+def test_counted_trim_gives_3_mhz(kv, ndiv):
+    params = checks.nominal(ndiv)
+    step = 2 * params.preset_step
+    delta = round(2 * 96 * kv * step / (ndiv * params.fref))
+    code = rtl_trim(delta)
+    assert abs(code - linear.ideal_code(params, kv)) <= max(1, 0.06 * (8 + code))
+    assert 2.25e6 <= linear.crossover(params, kv, code) <= 3.75e6
+
+
+def test_slope_register_scales_the_trim():
+    # a local slope 1.25 times the secant needs 1/1.25 of the current
+    assert 8 + rtl_trim(23, 160) == pytest.approx((8 + rtl_trim(23, 128)) / 1.25, abs=1)
+    assert rtl_trim(23, 64) > rtl_trim(23, 128) > rtl_trim(46, 128)
+
+
+# plant set-ups
+def test_expected_count_of_a_band_on_target():
+    params = checks.nominal(16)
+    assert checks.expected_count(params, 8, 0.0, 16) == pytest.approx(32)
+    assert checks.expected_count(params, 8, 0.0, 96) == pytest.approx(192)
+    assert checks.expected_count(params, 9, 0.0, 16) == pytest.approx(32 * 1.06)
+    assert checks.expected_count(checks.nominal(12), 8, 0.0, 16) == pytest.approx(32 * 16 / 12)
+
+
+def test_lock_point_gain():
+    params = checks.nominal(16, kv=300e6)
+    assert checks.lock_point_kv(params, 8) == pytest.approx(300e6)
+    assert checks.lock_point_kv(params, 8, scale=0.5) is None
+    assert checks.lock_point_kv(checks.nominal(16), 15) is None
+
+
+def test_corner_curves_tune_15_percent():
+    curve = checks.corner(16, 0.8e9).curves[8]
+    assert curve.frequency[-1] / 0.8e9 == pytest.approx(1.15)
+    assert curve.frequency[0] / 0.8e9 == pytest.approx(0.85)
+
+
+# bench figures
+def test_summary_counts_failed_checks_and_cal_fail():
+    outcomes = [outcome("cold_start_n12", cold_lock_us=7.0), outcome("cold_start_n16", cold_lock_us=8.0),
+                outcome("cal_fail_too_slow", cal_fail=1), outcome("cal_fail_too_fast", ["locked rose"], cal_fail=0),
+                outcome("dr02_gap_cycle1", ["a", "b"], relock_us=2.0)]
+    figures = summarise(outcomes, RESET)
+    assert figures["failures"] == 3
+    assert figures["cal_fail_detected"] == 1
+    assert figures["cases_run"] == 5
+    assert figures["cold_lock_us_mean"] == pytest.approx(7.5)
+    assert figures["reset_unknown_outputs"] == 0
+
+
+def test_summary_takes_the_worst_relock_in_either_order():
+    slow, fast = outcome("dr02_gap_cycle1", relock_us=2.5), outcome("dr02_gap_cycle16", relock_us=1.5)
+    assert summarise([slow, fast], RESET)["relock_us_max"] == 2.5
+    assert summarise([fast, slow], RESET)["relock_us_max"] == 2.5
+
+
+def test_summary_counts_unknown_outputs():
+    figures = summarise([outcome("cold_start_n16", cold_lock_us=7.0)], {"unknown": ["trim", "band"], "cycles": 10})
+    assert figures["reset_unknown_outputs"] == 2
+
+
+@pytest.mark.parametrize("reset", [{}, {"unknown": []}, {"unknown": [], "cycles": 0}])
+def test_summary_refuses_a_reset_test_that_did_not_run(reset):
+    with pytest.raises(run.RunError):
+        summarise([outcome("cold_start_n16", cold_lock_us=7.0)], reset)
+
+
+# command line
+def test_simulate_refuses_bad_arguments(tmp_path):
+    with pytest.raises(run.RunError):
+        run.simulate(tmp_path / "missing.json", "cold_start", tmp_path)
+    params = tmp_path / "params.json"
+    checks.nominal(16).to_json(params)
+    with pytest.raises(run.RunError):
+        run.simulate(params, "warm_start", tmp_path)
+    params.write_text("{not json")
+    with pytest.raises(ParamsError):
+        run.simulate(params, "cold_start", tmp_path)
+
+
+def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
+    assert run.main(["--params", str(tmp_path / "none.json"), "--case", "relock", "--out", str(tmp_path)]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+# reset test in Icarus
+def test_reset_test_passes_the_rtl(tmp_path):
+    report = run.run_reset_test(tmp_path)
+    assert report["cycles"] == 1400
+    assert report["unknown"] == []
+
+
+def test_reset_test_catches_a_register_without_reset(tmp_path):
+    source = RTL.read_text()
+    assert "            trim_reg <= '0;\n" in source
+    broken = tmp_path / "agaris_ctrl.sv"
+    broken.write_text(source.replace("            trim_reg <= '0;\n", "", 1))
+    report = run.run_reset_test(tmp_path / "run", sources=[broken])
+    assert "trim" in report["unknown"]
