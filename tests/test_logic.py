@@ -29,8 +29,8 @@ def rtl_trim(delta, slope_code=128):
     return max(0, min(63, min(quotient, 71) - 8))
 
 
-def outcome(name, failures=(), **figures):
-    return {"name": name, "failures": list(failures), "figures": figures}
+def outcome(name, failures=(), misses=(), **figures):
+    return {"name": name, "failures": list(failures), "misses": list(misses), "figures": figures}
 
 
 RESET = {"unknown": [], "cycles": 1400}
@@ -92,6 +92,13 @@ def test_summary_counts_failed_checks_and_cal_fail():
     assert figures["cases_run"] == 5
     assert figures["cold_lock_us_mean"] == pytest.approx(7.5)
     assert figures["reset_unknown_outputs"] == 0
+
+
+def test_summary_counts_limit_misses_as_failures():
+    slow = outcome("cold_start_n14", misses=["cold start took 10.40 us"], cold_lock_us=10.4)
+    figures = summarise([slow, outcome("cold_start_n16", cold_lock_us=7.6)], RESET)
+    assert figures["failures"] == 1
+    assert figures["cold_lock_us_mean"] == pytest.approx(9.0)
 
 
 def test_summary_takes_the_worst_relock_in_either_order():

@@ -16,7 +16,7 @@ def log(text):
 
 def summarise(outcomes, reset):
     """Figures of the bench from the case outcomes and the reset test."""
-    failures = sum(len(outcome["failures"]) for outcome in outcomes)
+    failures = sum(len(outcome["failures"]) + len(outcome.get("misses", [])) for outcome in outcomes)
     cal_fail = sum(1 for outcome in outcomes if outcome["name"].startswith("cal_fail")
                    and not outcome["failures"] and outcome["figures"].get("cal_fail") == 1)
     locks = [outcome["figures"]["cold_lock_us"] for outcome in outcomes
@@ -58,7 +58,8 @@ def main(argv=None):
 
     # every case by name, misses listed
     for outcome in outcomes:
-        verdict = "pass" if not outcome["failures"] else "FAIL: " + "; ".join(outcome["failures"])
+        wrong = outcome["failures"] + outcome.get("misses", [])
+        verdict = "FAIL: " + "; ".join(wrong) if wrong else "pass"
         print(f"case {outcome['name']}: {verdict}")
     for name in reset["unknown"]:
         print(f"reset test: {name} unknown after reset")

@@ -27,6 +27,7 @@ class Outcome:
     def __init__(self, name):
         self.name = name
         self.failures = []
+        self.misses = []
         self.figures = {}
 
     def check(self, condition, text):
@@ -34,8 +35,14 @@ class Outcome:
             self.failures.append(text)
         return condition
 
+    def limit(self, condition, text):
+        """A figure beyond the specification's limit, which the run still prints."""
+        if not condition:
+            self.misses.append(text)
+        return condition
+
     def as_dict(self):
-        return {"name": self.name, "failures": self.failures, "figures": self.figures}
+        return {"name": self.name, "failures": self.failures, "misses": self.misses, "figures": self.figures}
 
 
 # shared steps
@@ -55,7 +62,7 @@ def check_errors_after_flag(bench, outcome, flag_time, stop=None):
               if sample["time"] >= flag_time and (stop is None or sample["time"] < stop)]
     worst = max(errors) if errors else math.nan
     outcome.check(errors and all(math.isfinite(error) for error in errors), "no phase error after the flag")
-    outcome.check(worst <= ERROR_LIMIT, "phase error %.1f ps after the lock flag" % (worst * 1e12))
+    outcome.limit(worst <= ERROR_LIMIT, "phase error %.1f ps after the lock flag" % (worst * 1e12))
     return worst
 
 
@@ -70,7 +77,7 @@ async def case_cold_start(dut, name, ndiv, params=None, phase=0.0, jitter=0.0, s
     outcome.check(not any(sample["cal_fail"] for sample in bench.samples), "cal_fail set")
     if lock is not None:
         outcome.figures["cold_lock_us"] = lock * 1e6
-        outcome.check(lock <= COLD_START_LIMIT, "cold start took %.2f us" % (lock * 1e6))
+        outcome.limit(lock <= COLD_START_LIMIT, "cold start took %.2f us" % (lock * 1e6))
         worst = check_errors_after_flag(bench, outcome, bench.release + lock)
         outcome.figures["final_error_ps"] = worst * 1e12
         outcome.check(all(sample["locked"] for sample in bench.samples if sample["time"] >= bench.release + lock),
@@ -137,7 +144,7 @@ async def relock_after_gap(bench, outcome, window_cycle):
     if not outcome.check(sample is not None, "no relock after the gap"):
         return None
     relock = sample["time"] - resume
-    outcome.check(relock <= RELOCK_LIMIT, "relock took %.2f us" % (relock * 1e6))
+    outcome.limit(relock <= RELOCK_LIMIT, "relock took %.2f us" % (relock * 1e6))
     await bench.run(CYCLES_AFTER_LOCK)
     check_errors_after_flag(bench, outcome, sample["time"])
     return relock

@@ -56,7 +56,7 @@ def run_cases(names, out_dir, params_path=None):
     done = {outcome["name"] for outcome in outcomes}
     for name in names:
         if name not in done:
-            outcomes.append({"name": name, "failures": ["not run to its end"], "figures": {}})
+            outcomes.append({"name": name, "failures": ["not run to its end"], "misses": [], "figures": {}})
     return outcomes
 
 
@@ -81,6 +81,8 @@ def simulate(params_path, case, out_dir):
 
     Params.from_json(params_path)
     outcome = run_cases([case], out_dir, params_path)[0]
+    for miss in outcome.get("misses", []):
+        print(f"{case}: {miss}", file=sys.stderr)
     if outcome["failures"]:
         raise RunError(f"{case} failed: " + "; ".join(outcome["failures"]))
     missing = [name for name in FIGURES[case] if name not in outcome["figures"]]

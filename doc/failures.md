@@ -83,3 +83,15 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 **Three monitor samples stopped on their own consistency check.** The monitor bench checks that every run of a sample sees the same threshold, so that a decision is never taken on another mismatch draw. It allowed 1 µV, and ngspice's own tolerance moved the threshold by about 1 µV between runs in three of thirty samples. The check now allows 50 µV, still far below the millivolts by which two mismatch draws differ.
 
 **The loop bench failed at tt after locking.** The supply power is averaged over the last 32 reference cycles, and the window ended at the requested stop time. ngspice's last time point fell a few femtoseconds short of it at tt, so the average refused the window and the bench stopped without printing locked. The window now ends at the record's last time point.
+
+## Control logic
+
+**The reference-loss detector could not use a one-bit flag.** A flag that toggles on every reference edge, sampled by fb, reads as still whenever fb runs near half the reference or below, which the slow bands do during the search at N = 16 (34 MHz at band 0). The reference side now runs a 3-bit Gray ticker, which reads as changed on every fb sample for any fb above fref/8.
+
+**Hold rose at reset release.** The fb domain left reset before the reference domain's synchroniser had released, saw the ticker standing still for three fb cycles and asserted hold, which sent the first bias start to the hold state. The detector now arms on the first tick that it sees.
+
+**A gap during loop closure relocked on uncalibrated state.** The case with a 2 µs gap in the close state entered relock instead of the band search, because the codes were marked valid when the division ended, eight cycles before the loop closed. They are now marked valid when the loop closes.
+
+**The trim constant was rounded up by two.** The RTL held 103769 for 128·2π·3 MHz·2·96·14/62.5 MHz, which is 103767. The unit test of the trim rule caught it.
+
+**A lock flag on one 32-cycle window is not caught.** With the RTL changed to declare lock on the first exact window after 32 quiet cycles, every case of the logic bench still passed, because the model's loop is within 30 ps of lock when lock_win first stays low (cold start at N = 14 and both R2-1 cases, the worst). The same holds for lock windows counted on fb's rising edge, which with ±100 ps of jitter only delays lock by a window or two. Neither is used as the logic fault. The fault holds the detector in reset only during the bias start, which the band-count, gain and crossover cases catch.
