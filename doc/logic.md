@@ -1,36 +1,151 @@
 # Control logic
 
-The control logic, agaris_ctrl, is SystemVerilog on sky130_fd_sc_hd and runs on the reference clock. It is not built yet, and it stands on the pending list. This page holds the rules that its design and its bench must keep, so that the RTL is written against them.
+The control logic, agaris_ctrl in rtl/agaris_ctrl.sv, is synthesisable SystemVerilog for sky130_fd_sc_hd. It starts the bias, finds the band, measures the band's gain, sets the pump trim, closes the loop and watches it. The sequencer, the register port and the monitors run on ref_clk. Two parts run on fb_clk, because they must work while the reference is missing: the feedback edge counters and the reference-loss detector. Each clock domain has its own reset synchroniser on rst_n.
+
+## Ports
+
+| Port | Dir | Meaning |
+|---|---|---|
+| ref_clk, fb_clk, rst_n | in | Reference, feedback, asynchronous reset (low) |
+| reg_addr[3:0], reg_wdata[7:0], reg_write | in | Register port, sampled on ref_clk |
+| reg_rdata[7:0] | out | Read data, registered one ref_clk cycle after reg_addr |
+| duty_hi, duty_lo | in | Monitor comparator outputs, latched on ref |
+| lock_win | in | High for a cycle in which up or dn outlasted 1 ns |
+| band[3:0], trim[5:0], div_sel[1:0] | out | Static codes to the ring, both pumps and the divider (div_sel 0, 1, 2 for N = 12, 14, 16) |
+| bias_en, bias_fast | out | Bias enable, and the filter bypass of bias and vmid |
+| preset, preset_sel[1:0] | out | vi preset switch, level 0 vmid, 1 vpre_lo, 2 vpre_hi |
+| hold | out | Detector reset: the reference-loss hold ORed with the sequencer's cal_hold |
+| locked | out | Lock state AND NOT hold |
+| cal_fail | out | No band reaches the target |
+
+Every output except hold and locked comes from a flop on ref_clk. hold and locked are combinational, so that a lost reference drops locked from the fb domain while the ref domain is frozen.
 
 ## Sequence
 
-The sequencer starts the bias with bias_fast asserted, runs a binary band search with vi preset to vmid, steps to the nearer of the two bracketing bands, measures the band's gain with vi preset to vpre_lo and then vpre_hi, sets the pump trim, closes the loop and declares lock. The sequencer's cal_hold keeps the detector in reset from bias start until the loop is closed, so the proportional pump cannot pull the ring while it is being counted.
+The sequence starts when rst_n is released and again after any write of the CTRL register (div_sel). Counts are taken on both edges of fb, so a band on target reads 2 per reference cycle whatever N is.
 
 | State | Outputs | Leaves when |
 |---|---|---|
-| bias start | bias_en, bias_fast, cal_hold | 32 reference cycles |
-| band search | bias_fast, cal_hold, preset to vmid | four steps of 8 settling and 16 counting cycles |
-| nearer band | bias_fast, cal_hold | 24 cycles |
-| gain | bias_fast, cal_hold, preset to vpre_lo then vpre_hi | two windows of 8 + 96 cycles |
-| trim and close | trim written, cal_hold released | loop closed |
-| lock detect | | 64 cycles with lock_win low and two 32-cycle counts of exactly 32 |
-| locked | locked | loss of lock or hold |
-| relock | band and trim kept | lock declared, or 160 cycles |
+| bias | bias_en, bias_fast, cal_hold, preset to vmid | 32 cycles |
+| search | bias_fast, cal_hold, preset to vmid, trial band | four steps of 8 settling and 16 counting cycles |
+| near | bias_fast, cal_hold, preset to vmid | the lower bracketing band is counted again (8 + 16 cycles) and the nearer band taken |
+| gain_lo, gain_hi | bias_fast, cal_hold, preset to vpre_lo, then vpre_hi | 8 + 96 cycles each |
+| divide | cal_hold, preset to vpre_hi | 20 cycles of division, or cal_fail |
+| close | cal_hold, preset to vmid, new trim | 8 cycles, then the codes are valid |
+| acquire | loop closed | two exact lock windows, or 1023 cycles (back to search) |
+| locked | locked | loss of lock (search) or a lost reference (hold) |
+| hold | cal_hold if the codes are not valid | the reference returns: relock with valid codes, search without |
+| relock | loop closed, band and trim kept | lock, or 160 cycles (back to search) |
+| fail | cal_hold, preset to vmid, cal_fail | a CTRL write |
 
-## Rules
+The search is a successive approximation over the four band bits. A trial band is kept when its 16-cycle count is at most 32, so the search ends on the highest band that is not fast. The near state counts that band again and compares its distance from 32 with that of the band above, whose count is known from the search. At band 15 the band is kept.
 
-- bias_fast stays asserted until the gain measurement ends. The tail-line filter recovers with a 4 µs time constant, and a band step lasts 0.38 µs, so a filter that is already in circuit during the search would carry a band change's droop into the gain count and bias the trim.
-- The feedback counters that decide lock are sampled on the falling edge of fb. In lock the rising edges of fb and ref coincide, so a count taken on fb's rising edge would change at the instant ref samples it and read 31, 32 or 33 in perfect lock. The divider's fb duty keeps the falling edge clear of ref's rising edge.
-- At an end band code the search sets cal_fail only if the target lies outside that band's tuning range less 4 %. An end band whose tuning still holds the target is kept, because coverage to the union's edge includes the band's ± 15 % of tuning and its centre can read high at vi = vmid.
-- A reference-loss hold that occurs before calibration has finished sends the sequencer back to the band search when the reference returns. The relock state is entered only with a valid band and trim, because counts taken across a gap are wrong and a trim from them was never calculated.
-- A target that no band reaches ends the search with cal_fail set, and locked stays low.
-- A write of div_sel restarts the sequence.
+From bias start to the release in the close state, cal_hold keeps the detector in reset, so the proportional pump cannot pull the ring while it is counted. bias_fast stays high until the gain measurement ends. The tail-line filter recovers with a 4 µs time constant, and a filter already in circuit during the search would carry a band change's droop into the gain count.
 
-## Bench cases the rules need
+## Trim
+
+The gain windows give Δ, the difference of the two both-edge counts over W = 96 cycles with vi at vpre_lo and vpre_hi. With vpre_hi - vpre_lo = 14/32·Vmid and Ip·R = Vmid·(8 + code)/32, N and Vmid cancel from Kv·Ip·R = 2π·N·3 MHz, and
+
+8 + code = 2π·3 MHz·2W·14 / (fref·Δ·s) = 810.68 / (Δ·s)
+
+where s is the ratio of the local slope at the lock point to the measured secant. s is the SLOPE register in units of 1/128 (reset value 128, that is 1.0). The model bench writes it from the ring's curves at the corner. The RTL rounds 103767/(Δ·SLOPE) to the nearest integer by restoring division, one quotient bit a cycle, and holds the code to 0 to 63. A Δ of zero or less, or a SLOPE of zero, ends in cal_fail.
+
+## Lock and loss of lock
+
+Lock is declared after two consecutive 32-cycle windows whose count of fb falling edges is exactly 32, with lock_win low for the last 64 cycles. The windows count falling edges because in lock the rising edges of fb and ref coincide, so a rising-edge count could read 31, 32 or 33 in perfect lock.
+
+In the locked state, lock_win high in 4 of the last 8 cycles, or a window count off by two or more, restarts the band search. The decision is taken two cycles late. A returning reference is seen through the hold synchroniser first, so a window that spans a gap is never taken as a loss of lock.
+
+## Reference loss and relock
+
+The reference domain runs a 3-bit Gray ticker that fb samples through two flops on its falling edge. A single toggle flag would not do, because fb slower than half the reference would alias it to a standing value. After three fb cycles with no change, hold is asserted, which resets the detector and freezes both pumps. In lock this is 5 fb cycles after the last reference edge. Hold is released after two changes are seen again. The detector arms on its first tick after reset, so a reference domain still in reset is not taken as lost.
+
+A hold that starts before the loop has closed sends the sequencer back to the band search when the reference returns, because counts taken across the gap are wrong and a trim from them was never calculated. With valid codes the sequencer enters relock, which keeps band and trim, restarts the lock windows when hold falls and masks loss of lock. If no lock comes within 160 cycles the search runs.
+
+## End bands and cal_fail
+
+At band 0 or 15 the gain counts also decide whether the target lies inside the band's tuning less 4 %. The presets sit at vmid ± 0.2 V and the band tunes over vmid ± 0.4 V, so its ends are estimated as (3·hi - lo)/2 and (3·lo - hi)/2 in 96-cycle counts, where the target reads 192. The target is inside when 3·hi - lo ≥ 400 and 3·lo - hi ≤ 369. An end band whose tuning holds the target is kept, and one that does not ends in the fail state with cal_fail set. locked never rises there.
+
+## Monitors
+
+The duty flags count duty_hi and duty_lo over 64 reference cycles and are set when more than 32 samples were high. The frequency monitor counts fb falling edges over the same 64 cycles and flags a count outside 62 to 66.
+
+## Registers
+
+| Address | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x0 | CTRL | RW | 0x02 | [1:0] div_sel, [2] trim_force. Any write restarts the sequence |
+| 0x1 | SLOPE | RW | 0x80 | local slope over secant, 1/128 units |
+| 0x2 | TRIM_FORCE | RW | 0x00 | [5:0] trim used while trim_force is set |
+| 0x3 | STATUS | RO | 0x04 | [0] cal_fail, [1] locked, [2] hold, [3] frequency flag, [4] duty high flag, [5] duty low flag, [6] codes valid, [7] access error |
+| 0x4 | STATE | RO | 0x00 | [3:0] sequencer state, numbered as in the Sequence table from 0 (idle) |
+| 0x5 | BAND | RO | 0x08 | [3:0] chosen band |
+| 0x6 | TRIM | RO | 0x00 | [5:0] calculated trim |
+| 0x7 | GAIN | RO | 0x00 | Δ, the gain count difference |
+| 0x8 | FREQ | RO | 0x00 | last 64-cycle count of fb |
+| 0x9 | DUTY_HI | RO | 0x00 | last 64-sample count of duty_hi |
+| 0xA | DUTY_LO | RO | 0x00 | last 64-sample count of duty_lo |
+| 0xB | ERROR | RW1C | 0x00 | [0] access error, cleared by writing 1 |
+| 0xC to 0xF | | | | unmapped, read 0 |
+
+A write to a read-only or unmapped address changes nothing and sets the sticky access error bit. The state numbers are idle 0, bias 1, search 2, near 3, gain_lo 4, gain_hi 5, divide 6, close 7, acquire 8, locked 9, hold 10, relock 11 and fail 12.
+
+## Testbench
+
+The logic bench runs the RTL in Icarus under cocotb, with model.cycle.Loop as the plant: tuning curves, both pumps, the filter, the divider, the detector's dead band and the proportional path live whenever the detector is out of reset. Reference edges come every 16 ns. At each reference edge the bench reads the RTL's outputs, sets the plant's band, trim, preset and bias, runs the plant to the next edge and schedules its fb edges and lock_win into the simulator. During a reference gap the plant is stepped in 4 ns pieces with no reference edge, so the hold that the fb domain asserts reaches the plant within 4 ns. Unless a case says otherwise, the plant has straight tuning curves with band 8 at 1 GHz, Kv = 600 MHz/V at band 8 and bands 6 % apart.
+
+You run it with
+
+```
+signoff sim signoff/agaris.toml logic -j 1
+python3 -m agaris.bench.logic --cases cold_start_n16,dr01_counts
+```
+
+The model bench runs the same RTL from a Params file of one corner:
+
+```
+python3 -m agaris.logic.run --params P.json --case cold_start --out DIR
+python3 -m agaris.logic.run --params P.json --case relock --out DIR
+```
+
+cold_start prints cold_lock_us, band, trim, cal_fail and final_error_ps (the largest error after the lock flag). relock locks, then drops the reference for 2 µs at lock-window cycles 1, 16 and 31 in turn, and prints the slowest relock_us with band and trim. Either exits non-zero when the run fails or does not lock. A figure beyond the specification's limit is still printed.
 
 | Case | Shows |
 |---|---|
-| Cold start at 750 MHz with the fast-corner tuning curves, and at 1.0 GHz with the extracted slow-corner curves | an end band whose tuning holds the target locks without cal_fail |
-| Jitter of ± 100 ps on fb against ref across the sampling instant | lock is declared within the cold-start budget in perfect lock |
-| A 2 µs reference gap in each calibration state | the sequencer restarts the search, and locked never rises on an uncalculated trim |
-| A band step on the transistor ring with bias_fast high and low | the ring settles within the 8 cycles allowed after a band change only with the filter bypassed |
+| cold_start_n12, _n14, _n16 | lock within 10 µs, no cal_fail, error within 100 ps after the flag |
+| dr01_counts | each search count within 1.5 of the plant's band at vmid, and the gain count within 2 of the plant's Kv, with the proportional path live outside reset |
+| dr02_gap_cycle1, 16, 31 | a 2 µs gap in lock: locked low within 6 fb cycles of the last reference edge, band and trim kept, no search, relock within 3 µs |
+| dr03_kv300, 350, 900 at N = 12 and 16, three window phases | crossover from model.linear with the RTL's trim within 3 MHz ± 25 % |
+| dr09_2mhz, 3mhz, ±61 ps | trim forced for 2 and 3 MHz, static offset planted by leakage: error within 100 ps after the flag |
+| r21_fast_750, r21_slow_1000 | band 0 centred at 800 MHz for 750 MHz, and band 15 at 0.95 GHz (slow curves scaled by 0.6) for 1.0 GHz: lock without cal_fail |
+| r22_fb_jitter | ±100 ps of seeded jitter on fb at the RTL: lock within the cold-start budget |
+| r23_gap_bias to r23_gap_close | a 2 µs gap in each calibration state: the search restarts, no relock, locked never high before a new trim |
+| r25_bias_fast | bias_fast high to the end of the gain measurement and low after |
+| cal_fail_too_slow, cal_fail_too_fast | bands ±15 % that cannot reach 1 GHz (N = 16) or 750 MHz (N = 12): cal_fail, locked never high |
+| div_sel_write | CTRL written in lock at N = 16 to N = 14: restart, locked low, lock at 875 MHz |
+| bad_addresses | writes to read-only and unmapped addresses change nothing and set the error bit, unmapped reads are 0 |
+
+The reset test drives every input but the clocks unknown, releases rst_n, and counts the outputs that are X or Z at any of 700 reference cycles, first with fb_clk unknown and then with fb_clk running.
+
+The bench prints each case by name with its misses, then failures (failed checks and limit misses together), cal_fail_detected (cal_fail cases that passed), reset_unknown_outputs, cases_run, cold_lock_us_mean and relock_us_max.
+
+## Results
+
+From `signoff sim signoff/agaris.toml logic -j 1`, the RTL around the model at nominal parameters (source: model):
+
+| Figure | Value |
+|---|---|
+| failures | 0 of 44 cases |
+| cal_fail_detected | 2 |
+| reset_unknown_outputs | 0 |
+| cold_lock_us_mean | 7.82 µs (N = 12, 14 and 16) |
+| relock_us_max | 2.16 µs |
+| trimmed crossover, DR-03 cases | 2.97 to 3.21 MHz |
+| error after the flag, DR-09 cases | 61.4 ps at most, 61 ps of it planted |
+| cold start, R2-1 cases | 8.35 µs (750 MHz on band 0), 7.79 µs (1.0 GHz on band 15) |
+
+The bench takes about one minute on one core.
+
+## Limits of the bench
+
+The plant's loop settles within 30 ps by the time lock_win stays low, so no case tells a lock flag on one 32-cycle window from the rule above. The same holds for lock windows counted on fb's rising edge, which only delays lock by a window or two. The corner cases use straight curves set by hand. The model bench runs cold start and relock on the curves measured at each corner.
