@@ -20,6 +20,7 @@ SETTLE = 8
 MEASURING = [state_code(name) for name in ("bias", "search", "near", "gain_lo", "gain_hi")]
 LOCKED, SEARCH, ACQUIRE, RELOCK, BIAS = (state_code(name) for name in ("locked", "search", "acquire", "relock", "bias"))
 CYCLES_AFTER_LOCK = 96
+JITTER_WINDOWS = 20
 COLD_LIMIT_CYCLES = 1400
 
 
@@ -85,6 +86,15 @@ async def case_cold_start(dut, name, ndiv, params=None, phase=0.0, jitter=0.0, s
     outcome.figures["band"] = last["band"]
     outcome.figures["trim"] = last["trim"]
     outcome.figures["cal_fail"] = last["cal_fail"]
+
+    # with fb jittered across ref's edge, every window in lock must still read 32
+    if jitter and lock is not None:
+        await bench.run(JITTER_WINDOWS * 32)
+        counts = [probe["lock_count"] for probe in bench.probes
+                  if probe["state"] == LOCKED and probe["tick"] == 31 and probe["time"] >= bench.release + lock]
+        outcome.figures["lock_windows_off"] = sum(1 for count in counts if count != 32)
+        outcome.check(len(counts) >= JITTER_WINDOWS, "%d lock windows seen in lock" % len(counts))
+        outcome.check(all(count == 32 for count in counts), "lock windows read %s in lock" % sorted(set(counts)))
     return outcome, bench
 
 
@@ -167,7 +177,8 @@ async def case_gap(dut, name, window_cycle, params=None):
 # DR-03: trimmed crossover from the counted gain
 async def case_gain(dut, name, ndiv, kv, phase):
     outcome = Outcome(name)
-    params = nominal(ndiv, kv=kv)
+    # Kv scales with the band's frequency, so name it at the target's band
+    params = nominal(ndiv, kv=kv * 1e9 / (ndiv * 62.5e6))
     bench = Bench(dut, params, phase=phase)
     await bench.reset()
     sample = await bench.run_until(lambda sample: sample["state"] == ACQUIRE or sample["cal_fail"], 600)

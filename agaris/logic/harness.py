@@ -120,6 +120,7 @@ class Bench:
         await Timer(int(round(half * 1e12)), "ps")
         self.probes.append({"state": level(dut.state, "state"), "tick": level(dut.tick, "tick"),
                             "count": level(dut.window_count, "window_count"),
+                            "lock_count": level(dut.lock_count, "lock_count"),
                             "band": sample["band"], "time": self.time})
         dut.ref_clk.value = 0
 
@@ -201,6 +202,8 @@ class Bench:
         if self.ndiv != 16:
             self.write(CTRL, DIVIDE_CODES[self.ndiv])
         code = int(round(128 * self.slope))
+        if not 1 <= code <= 255:
+            raise HarnessError(f"slope ratio {self.slope} does not fit the SLOPE register (1/128 to 255/128)")
         if code != 128:
             self.write(SLOPE, code)
 

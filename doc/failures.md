@@ -94,4 +94,4 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 
 **The trim constant was rounded up by two.** The RTL held 103769 for 128·2π·3 MHz·2·96·14/62.5 MHz, which is 103767. The unit test of the trim rule caught it.
 
-**A lock flag on one 32-cycle window is not caught.** With the RTL changed to declare lock on the first exact window after 32 quiet cycles, every case of the logic bench still passed, because the model's loop is within 30 ps of lock when lock_win first stays low (cold start at N = 14 and both R2-1 cases, the worst). The same holds for lock windows counted on fb's rising edge, which with ±100 ps of jitter only delays lock by a window or two. Neither is used as the logic fault. The fault holds the detector in reset only during the bias start, which the band-count, gain and crossover cases catch.
+**A lock flag on one 32-cycle window is not caught.** With the RTL changed to declare lock on the first exact window after 32 quiet cycles, every case of the logic bench still passed, because the model's loop is within 30 ps of lock when lock_win first stays low (cold start at N = 14 and both R2-1 cases, the worst). Lock windows counted on fb's rising edge also passed at first, because with ±100 ps of jitter they only delay lock by a window or two. The jitter case now holds the lock for 20 windows and requires each to read exactly 32, which that slip misses in 5 of 20. The one-window slip is still not caught and is not used as the logic fault. The fault holds the detector in reset only during the bias start, which the band-count, gain and crossover cases catch.

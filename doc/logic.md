@@ -118,7 +118,7 @@ cold_start prints cold_lock_us, band, trim, cal_fail and final_error_ps (the lar
 | dr03_kv300, 350, 900 at N = 12 and 16, three window phases | crossover from model.linear with the RTL's trim within 3 MHz ± 25 % |
 | dr09_2mhz, 3mhz, ±61 ps | trim forced for 2 and 3 MHz, static offset planted by leakage: error within 100 ps after the flag |
 | r21_fast_750, r21_slow_1000 | band 0 centred at 800 MHz for 750 MHz, and band 15 at 0.95 GHz (slow curves scaled by 0.6) for 1.0 GHz: lock without cal_fail |
-| r22_fb_jitter | ±100 ps of seeded jitter on fb at the RTL: lock within the cold-start budget |
+| r22_fb_jitter | ±100 ps of seeded jitter on fb at the RTL: lock within the cold-start budget, and 20 lock windows in lock that each read exactly 32 |
 | r23_gap_bias to r23_gap_close | a 2 µs gap in each calibration state: the search restarts, no relock, locked never high before a new trim |
 | r25_bias_fast | bias_fast high to the end of the gain measurement and low after |
 | cal_fail_too_slow, cal_fail_too_fast | bands ±15 % that cannot reach 1 GHz (N = 16) or 750 MHz (N = 12): cal_fail, locked never high |
@@ -148,4 +148,4 @@ The bench takes about one minute on one core.
 
 ## Limits of the bench
 
-The plant's loop settles within 30 ps by the time lock_win stays low, so no case tells a lock flag on one 32-cycle window from the rule above. The same holds for lock windows counted on fb's rising edge, which only delays lock by a window or two. The corner cases use straight curves set by hand. The model bench runs cold start and relock on the curves measured at each corner.
+The plant's loop settles within 30 ps by the time lock_win stays low, so no case tells a lock flag on one 32-cycle window from the rule above. Lock windows counted on fb's rising edge are caught only by the jitter case, which holds the lock for 20 more windows and requires each to read exactly 32 (5 of 20 read 31 or 33 with that slip). The corner cases use straight curves set by hand. The model bench runs cold start and relock on the curves measured at each corner.
