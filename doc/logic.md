@@ -139,12 +139,12 @@ From `signoff sim signoff/agaris.toml logic -j 1`, the RTL around the model at n
 | cal_fail_detected | 2 |
 | reset_unknown_outputs | 0 |
 | cold_lock_us_mean | 7.82 µs (N = 12, 14 and 16) |
-| relock_us_max | 2.16 µs |
-| trimmed crossover, DR-03 cases | 2.97 to 3.21 MHz |
-| error after the flag, DR-09 cases | 61.4 ps at most, 61 ps of it planted |
+| relock_us_max | 2.16 µs (gaps at window cycles 1, 16 and 31) |
+| trimmed crossover, DR-03 cases | 2.97 to 3.22 MHz |
+| error after the flag, DR-09 cases | 62.3 ps at most, with ±61 ps planted |
 | cold start, R2-1 cases | 8.35 µs (750 MHz on band 0), 7.79 µs (1.0 GHz on band 15) |
 
-The bench takes about one minute on one core.
+The run took 61 s on one core. With the logic fault applied (tests/faults/cal_hold_only_in_bias_start.patch) the same bench reported 29 failures.
 
 ## Limits of the bench
 
