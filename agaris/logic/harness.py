@@ -57,7 +57,6 @@ class Bench:
         self.samples = []
         self.probes = []
         self.gap_samples = []
-        self.gaps = []
         self.fb_rises = []
         self.writes = []
         self.read_address = 0
@@ -154,7 +153,6 @@ class Bench:
     async def gap(self, edges):
         start = self.time
         stop = start + edges * self.period
-        self.gaps.append((start - self.period, stop))
         moment = start
         while moment < stop - 1e-15:
             await ReadOnly()
