@@ -24,8 +24,8 @@ xcap_hi th_hi vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, as xcap_p
 xcap_lo th_lo vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, as xcap_p
 
 * comparators
-xhigh avg_p th_lo avg_n th_hi ref hi vdd vss duty_monitor_comparator
-xlow avg_n th_lo avg_p th_hi ref lo vdd vss duty_monitor_comparator
+xhigh avg_p th_lo avg_n th_hi ref hi nbias vdd vss duty_monitor_comparator
+xlow avg_n th_lo avg_p th_hi ref lo nbias vdd vss duty_monitor_comparator
 
 * wire loads
 cw_avg_p avg_p vss 11f $ wire, about 50 um
@@ -37,18 +37,26 @@ cw_replica_tail replica_tail vss 2f $ wire, about 5 um
 
 .ends duty_monitor
 
-* strongarm comparator with two input pairs
+* comparator: summing preamplifier and strongarm latch
 * q rises on the clock edge when in_a + in_b exceeds ref_a + ref_b.
-.subckt duty_monitor_comparator in_a in_b ref_a ref_b clk q vdd vss
+.subckt duty_monitor_comparator in_a in_b ref_a ref_b clk q nbias vdd vss
 
-* input pairs
-xin_a left in_a tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 um2, 1.1 mV sigma a device
-xin_b left in_b tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xin_a
-xref_a right ref_a tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xin_a
-xref_b right ref_b tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xin_a
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked tail, decides before the taps recover from the kick
+* preamplifier, two pairs summed on shared loads
+* Each pair has its own tail, so the signal and threshold pairs sit at the same
+* common mode and current and weigh their inputs alike.
+xamp_a minus in_a tail_a vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 um2, 0.6 mV sigma, weak inversion for gm
+xamp_ar plus ref_a tail_a vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xamp_a
+xamp_b minus in_b tail_b vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xamp_a
+xamp_br plus ref_b tail_b vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xamp_a
+xtail_a tail_a nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bias units, 20 uA
+xtail_b tail_b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xtail_a
+xload_plus vdd plus vss sky130_fd_pr__res_high_po w=0.69 l=50 $ 26 kOhm, 0.5 V drop, gain about 5
+xload_minus vdd minus vss sky130_fd_pr__res_high_po w=0.69 l=50 $ matched to xload_plus
 
-* latch
+* strongarm latch
+xin_p left plus tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um2, its offset divided by the preamplifier gain
+xin_m right minus tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xin_p
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked tail, slow enough to integrate
 xlatch_nl out_l out_r left vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2 for matching
 xlatch_nr out_r out_l right vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xlatch_nl
 xlatch_pl out_l out_r vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2 for matching
@@ -79,6 +87,10 @@ xqb_p1 qb_mid set vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xqb_p2 qb q qb_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, 2x width
 
 * wire loads
+cw_plus plus vss 3f $ wire, about 15 um
+cw_minus minus vss 3f $ wire, about 15 um
+cw_tail_a tail_a vss 2f $ wire, about 10 um
+cw_tail_b tail_b vss 2f $ wire, about 10 um
 cw_left left vss 2f $ wire, about 10 um
 cw_right right vss 2f $ wire, about 10 um
 cw_tail tail vss 2f $ wire, about 10 um
