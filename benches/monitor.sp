@@ -34,7 +34,7 @@ cload_p clk_p 0 150f
 cload_n clk_n 0 150f
 
 * reference through a kit clock buffer
-vref_in ref_in 0 pulse(0 {vdd} 2n 100p 100p 7.9n 16n)
+vref_in ref_in 0 pulse(0 {vdd} 0.5n 100p 100p 7.9n 16n)
 xref_buffer ref_in 0 0 vdrive vdrive ref sky130_fd_sc_hd__clkbuf_4
 
 * monitor, its flags into flop inputs
@@ -116,11 +116,11 @@ while phase lt 3
   alter @vpreset_n[pwl] = [ 0 $&level 1e-12 0 ]
 
   * two comparator clocks, the second one decides
-  tran 10p 21.5n 0 50p
+  tran 10p 20n 0 50p
   let hi_at = -1
   let lo_at = -1
-  meas tran hi_at find v(hi) at=21n
-  meas tran lo_at find v(lo) at=21n
+  meas tran hi_at find v(hi) at=19.5n
+  meas tran lo_at find v(lo) at=19.5n
   let hi_v = hi_at
   let lo_v = lo_at
   let th_now = v(xmonitor.th_hi)[0] - v(xmonitor.th_lo)[0]
@@ -131,10 +131,10 @@ while phase lt 3
 
   * sixteen comparator clocks for the majority
   if majority
-    tran 10p 245.5n 0 50p
+    tran 10p 244n 0 50p
     let clock = 0
     while clock lt 16
-      let when = 5e-9 + clock * 16e-9
+      let when = 3.5e-9 + clock * 16e-9
       let hi_at = -1
       let lo_at = -1
       meas tran hi_at find v(hi) at=$&when
