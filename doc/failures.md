@@ -44,6 +44,8 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 
 **One buffer sample read 44.07 % duty.** A tt sample with seed 3 read 44.07 % over every cycle, on a ring netlist that changed while the run was made. The rerun on the current ring reads 49.90 %. The run saved only the clock outputs, so the cause was not found, and the buffer row's mismatch samples are watched for it.
 
+**The buffer bench cost 24 core-minutes a sign-off run.** Each band trial, the tuning step and the buffer run were separate ngspice runs of 30 to 60 ns. benches/buffer.sp now makes them in one session: the band code and vi - vp are altered in place, a band is timed over three ring periods in a 9 ns run, and the search starts from band 8 and jumps by the ratio of 1 GHz to its frequency, so two or three bands are timed at each corner. The ring is steady from its first cycle after the kick, and the buffer's duty read 50.04 % in every cycle from the first at tt, so the buffer run records 24 cycles after 4 ns. The monitor's reference clock halved the time step for no effect on the clock lines, which see the comparators only through 100 kΩ filters, so it is held low in this bench. A sample takes 13 to 15 s.
+
 ## Ring oscillator
 
 **Every band was dead, with ck_p stuck at vdd.** Each stage is non-inverting, because the input pair's positive device drains the negative output, and the crossing that closes the ring had been taken out. Stage 1 now takes ck_n and ck_p crossed.
