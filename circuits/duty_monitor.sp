@@ -18,8 +18,8 @@ xreplica replica vdd replica_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 xreplica_tail replica_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 uA, outbuf tail over 44
 
 * threshold decoupling
-* Every comparator input sees the same 1 pF, so the clock edge kicks all four alike
-* and the kick cancels between the two sides of each comparator.
+* Every comparator input sees the same 1 pF, so what latch kick passes the
+* preamplifiers lands on all four alike and cancels within each comparator.
 xcap_hi th_hi vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, as xcap_p
 xcap_lo th_lo vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, as xcap_p
 
@@ -50,7 +50,7 @@ xamp_b minus in_b tail_b vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd
 xamp_br plus ref_b tail_b vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xamp_a
 xtail_a tail_a nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bias units, 20 uA
 xtail_b tail_b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xtail_a
-xload_plus vdd plus vss sky130_fd_pr__res_high_po w=0.69 l=50 $ 26 kOhm, 0.5 V drop, gain about 5
+xload_plus vdd plus vss sky130_fd_pr__res_high_po w=0.69 l=50 $ about 30 kOhm, 0.6 V drop at tt, gain 4.2 to 5.1 over corners
 xload_minus vdd minus vss sky130_fd_pr__res_high_po w=0.69 l=50 $ matched to xload_plus
 
 * strongarm latch
