@@ -63,6 +63,13 @@ def test_trips_are_not_swapped_with_unequal_windows():
     assert monitor.trip(decisions, "hi") == pytest.approx(53.4, abs=0.05)
 
 
+def test_trips_do_not_depend_on_visit_order():
+    decisions = search(44.7, 55.2)
+    reverse = dict(reversed(list(decisions.items())))
+    assert monitor.trip(reverse, "lo") == monitor.trip(decisions, "lo")
+    assert monitor.trip(reverse, "hi") == monitor.trip(decisions, "hi")
+
+
 def test_flag_never_raised_gives_the_far_end():
     decisions = search(decide=lambda duty: (False, False))
     assert monitor.trip(decisions, "lo") == 0.0
