@@ -38,13 +38,13 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 
 **Comparator offset.** A mismatch sample at tt tripped at 46.95 % and 52.39 % and gave a wrong flag. The latch mismatch dominated, about 13 mV σ, because the strong tail gave little integration gain. Inputs of 10 µm², latch devices of 2 µm² and a w = 2 µm tail bring it to about 4.9 mV σ, which still exceeds the 3 mV budget and stays open. A weaker tail widened the trips to 43.75 % and 55.95 % and made the two-clock decision disagree with the 16-sample majority at 44 %, so it was reverted.
 
-**Comparator offset, preamplifier.** The four-input StrongARM had only about 1.5 of gain ahead of its latch, so it read 4.9 mV σ against 3 mV, and one sign-off sample at ff tripped high at 56.08 %. Each comparator now has a summing preamplifier ahead of a two-input StrongARM: two nfet pairs of 40 µm² a device, each on its own 20 µA tail, share 26 kΩ res_high_po loads, for a gain of 4.2 to 5.1 over the corners. A first try with 20 µm² devices and 21 kΩ gave a gain of only 3.6, because the pairs sat in moderate inversion. In a clocked ramp at tt (10 seeds, 0.4 mV steps) the comparator alone tripped at 0.5 mV mean and 1.2 mV σ. The ladder needed no change: the nominal monitor trips at 45.36 and 54.45 % at tt, 45.45 and 54.45 % at ss and 45.36 and 54.27 % at ff (benches/monitor.sp run alone), against 45.45 and 54.55 % for an exact comparison. Eight ff seeds run alone tripped from 44.98 to 45.55 % and from 54.08 to 54.73 %.
+**Comparator offset, preamplifier.** The four-input StrongARM had only about 1.5 of gain ahead of its latch, so it read 4.9 mV σ against 3 mV, and one sign-off sample at ff tripped high at 56.08 %. Each comparator now has a summing preamplifier ahead of a two-input StrongARM: two nfet pairs of 40 µm² a device, each on its own 20 µA tail, share 26 kΩ res_high_po loads, for a gain of 4.2 to 5.1 over the corners. A first try with 20 µm² devices and 21 kΩ gave a gain of only 3.6, because the pairs sat in moderate inversion. In a clocked ramp at tt (10 seeds, 0.4 mV steps) the comparator alone tripped at 0.5 mV mean and 1.2 mV σ. The ladder needed no change: the nominal monitor trips at 45.36 and 54.45 % at tt, 45.45 and 54.45 % at ss and 45.36 and 54.27 % at ff (benches/monitor.sp run alone), against 45.45 and 54.55 % for an exact comparison. Eight ff seeds run alone tripped from 44.98 to 45.55 % and from 54.08 to 54.73 %. The 30 samples of `signoff sim signoff/agaris.toml monitor -j 2` (schematic) trip from 45.17 to 45.92 % and from 54.08 to 54.92 %, with no wrong flag.
 
-**The monitor bench cost 52 core-minutes a sign-off run.** Every decision was its own ngspice run, and each run loaded the models again. benches/monitor.sp now makes all of a sample's decisions in one session, with the sweep and both bisections in its control block. Changing the duty by alterparam and reset re-read the whole corner header, about 2 s a decision, so the deck alters the clock sources in place instead, and preset sources in series with them hold the filter at its settled level for the operating point in place of .ic. Search variables created after the first analysis belonged to its plot and vanished with it, which ended the loop after one decision, so they are all created in the constant plot first. A sample now takes 17 to 28 s at tt, and the 16-clock majority case has a bench of its own.
+**The monitor bench cost 52 core-minutes a sign-off run.** Every decision was its own ngspice run, and each run loaded the models again. benches/monitor.sp now makes all of a sample's decisions in one session, with the sweep and both bisections in its control block. Changing the duty by alterparam and reset re-read the whole corner header, about 2 s a decision, so the deck alters the clock sources in place instead, and preset sources in series with them hold the filter at its settled level for the operating point in place of .ic. Search variables created after the first analysis belonged to its plot and vanished with it, which ended the loop after one decision, so they are all created in the constant plot first. A sample took 12 to 30 s in the 30 samples of `signoff sim signoff/agaris.toml monitor -j 2` on a machine shared with other runs, and the 16-clock majority case has a bench of its own.
 
 **One buffer sample read 44.07 % duty.** A tt sample with seed 3 read 44.07 % over every cycle, on a ring netlist that changed while the run was made. The rerun on the current ring reads 49.90 %. The run saved only the clock outputs, so the cause was not found, and the buffer row's mismatch samples are watched for it.
 
-**The buffer bench cost 24 core-minutes a sign-off run.** Each band trial, the tuning step and the buffer run were separate ngspice runs of 30 to 60 ns. benches/buffer.sp now makes them in one session: the band code and vi - vp are altered in place, a band is timed over three ring periods in a 9 ns run, and the search starts from band 8 and jumps by the ratio of 1 GHz to its frequency, so two or three bands are timed at each corner. The ring is steady from its first cycle after the kick, and the buffer's duty read 50.04 % in every cycle from the first at tt, so the buffer run records 24 cycles after 4 ns. The monitor's reference clock halved the time step for no effect on the clock lines, which see the comparators only through 100 kΩ filters, so it is held low in this bench. A sample takes 13 to 15 s.
+**The buffer bench cost 24 core-minutes a sign-off run.** Each band trial, the tuning step and the buffer run were separate ngspice runs of 30 to 60 ns. benches/buffer.sp now makes them in one session: the band code and vi - vp are altered in place, a band is timed over three ring periods in a 9 ns run, and the search starts from band 8 and jumps by the ratio of 1 GHz to its frequency, so two or three bands are timed at each corner. The ring is steady from its first cycle after the kick, and the buffer's duty read 50.04 % in every cycle from the first at tt, so the buffer run records 24 cycles after 4 ns. The monitor's reference clock halved the time step for no effect on the clock lines, which see the comparators only through 100 kΩ filters, so it is held low in this bench. A sample took 13 to 15 s run alone, and 18 to 36 s in the 30 samples of `signoff sim signoff/agaris.toml buffer -j 2` on a machine shared with other runs.
 
 ## Ring oscillator
 
