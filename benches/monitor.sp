@@ -1,4 +1,5 @@
 duty monitor trips and wrong flags from a real-edged differential clock
+.include ../circuits/bias.sp
 .include ../circuits/outbuf.sp
 .include ../circuits/duty_monitor.sp
 
