@@ -314,9 +314,21 @@ BAD = {
 }
 
 
+# known answers for the 1 GHz, 1 V sine: 39 rising crossings after t = 0, a
+# 50 % duty, no phase error against itself, sidebands of Kv·A/(2·fm) = 0.3
+GOOD = {
+    "crossings": lambda found: len(found) == 39 and found[0] == pytest.approx(1e-9, abs=1e-12),
+    "frequency": lambda found: found == pytest.approx(1e9, rel=1e-6),
+    "duty_cycle": lambda found: found == pytest.approx(50.0, abs=0.01),
+    "pfd_phase_errors": lambda found: np.max(np.abs(found[0])) < 1e-13 and found[0].size >= 30,
+    "spur_dbc": lambda found: found == pytest.approx(20 * np.log10(0.3), abs=0.05),
+    "average": lambda found: abs(found) < 1e-6,
+}
+
+
 @pytest.mark.parametrize("name", CALLS)
-def test_good_waveform_passes(name):
-    CALLS[name](T, V)
+def test_good_waveform_gives_known_answer(name):
+    assert GOOD[name](CALLS[name](T, V))
 
 
 @pytest.mark.parametrize("bad", BAD)
