@@ -1,0 +1,451 @@
+"""Jitter estimate of the locked loop"""
+
+import argparse
+import math
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from agaris import measure, spice
+from model import linear, noise
+from model.params import Curve, Params, ParamsError
+
+BENCHES = spice.ROOT / "benches"
+BIAS_POINTS = 12
+WHITE_FREQUENCY = 1e9
+STAGES = 3
+TAIL_STEP = 5e-3
+SUPPLY_STEP = 20e-3
+RIPPLE_HZ = 1e6
+RIPPLE_V = 18e-3
+SUPPLY_LIMIT_PP = 15e-12
+LINEARITY_TOLERANCE = 0.15
+MAX_PHASE_GAP = 0.1
+SOURCES = ("ring", "bias", "vmid", "resistor", "pumps", "divider", "detector")
+
+
+class JitterError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"jitter: {message}", file=sys.stderr, flush=True)
+
+
+# Decks
+
+def fill(text, params=None, lists=None):
+    """A deck with .param values and compose lists replaced; each name must be there once."""
+    for name, value in (params or {}).items():
+        pattern = re.compile(rf"^(\.param\b[^\n]*?\s{re.escape(name)}=)(\S+)", re.M)
+        if len(pattern.findall(text)) != 1:
+            raise JitterError(f"deck has no single .param {name}")
+        text = pattern.sub(lambda match: f"{match.group(1)}{value:.9g}", text)
+    for name, values in (lists or {}).items():
+        pattern = re.compile(rf"^(\s*compose\s+{re.escape(name)}\s+values)\s[^\n]*$", re.M)
+        if len(pattern.findall(text)) != 1:
+            raise JitterError(f"deck has no single compose {name}")
+        if len(values) == 0:
+            raise JitterError(f"list {name} is empty")
+        text = pattern.sub(lambda match: match.group(1) + " " + " ".join(f"{value:.9g}" for value in values), text)
+    return text
+
+
+def run_deck(context, name, run_dir, params=None, lists=None):
+    """Run benches/NAME.sp in run_dir/NAME with filled values; its log and folder."""
+    path = BENCHES / f"{name}.sp"
+    if not path.is_file():
+        raise JitterError(f"no deck {path}")
+    lines = fill(path.read_text(), params, lists).splitlines()
+    folder = Path(run_dir) / name
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    output = spice.run(context, "\n".join(lines[1:]), folder, name, title=lines[0])
+    return output, folder
+
+
+def require(found, name, source):
+    if name not in found:
+        raise JitterError(f"{source}: no {name} in the log")
+    return found[name]
+
+
+def read_record(path):
+    """A wrdata record with repeated time points (breakpoints at print precision) dropped."""
+    rows = _table(path)
+    names, data = rows
+    _, keep = np.unique(data[:, 0], return_index=True)
+    data = data[keep]
+    if data.shape[0] < 10:
+        raise measure.MeasureError(f"{path}: too few points")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def _table(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from None
+    names = lines[0].split() if lines else []
+    if not names or any(re.fullmatch(r"[-+0-9.eE]+", name) for name in names):
+        raise measure.MeasureError(f"{path}: no header of names")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise measure.MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(value) for value in fields])
+        except ValueError:
+            raise measure.MeasureError(f"{path}:{number}: not a number") from None
+    data = np.array(rows)
+    if data.ndim != 2 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise measure.MeasureError(f"{path}: no usable rows")
+    return names, data
+
+
+def read_spectrum(path, column):
+    """Frequency and one density column of a .noise wrdata file."""
+    names, data = _table(path)
+    if names[0] != "frequency" or column not in names:
+        raise measure.MeasureError(f"{path}: no frequency and {column} columns")
+    frequency, density = data[:, 0], data[:, names.index(column)]
+    if np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
+        raise measure.MeasureError(f"{path}: frequencies do not rise or a density is not positive")
+    return frequency, density
+
+
+# Ring impulse sensitivity
+
+@dataclass
+class Sensitivity:
+    period: float
+    phases: np.ndarray
+    shifts: np.ndarray
+    charges: np.ndarray
+    coefficients: np.ndarray
+    linearity: float
+    half_phases: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    half_shifts: np.ndarray = field(default_factory=lambda: np.zeros(0))
+
+    def at(self, phases):
+        """ISF in s/C at phases in cycles."""
+        return noise.fourier_eval(self.coefficients, phases)
+
+
+def extract_sensitivity(data):
+    """ISF of a differential charge kick on ck from a kick record."""
+    for name in ("v(ck_p)", "v(ck_n)", "i(vsense_full)", "i(vsense_half)"):
+        if name not in data:
+            raise measure.MeasureError(f"kick record has no {name}")
+    time_axis = data["time"]
+    ring = data["v(ck_p)"] - data["v(ck_n)"]
+    crossings = measure.crossings(time_axis, ring, 0.0, "both")
+    rises = measure.crossings(time_axis, ring, 0.0, "rise")
+    if rises.size < 20:
+        raise measure.MeasureError(f"{rises.size} ring cycles in the kick record")
+    period = float(np.median(np.diff(rises)))
+
+    # Kick times and charges
+    full_times, full_charges = noise.pulses(time_axis, data["i(vsense_full)"])
+    half_times, half_charges = noise.pulses(time_axis, data["i(vsense_half)"])
+    if full_times.size < 2 * noise.HARMONICS + 1 or half_times.size < 2:
+        raise measure.MeasureError(f"{full_times.size} full and {half_times.size} half kicks found")
+    times = np.concatenate([full_times, half_times])
+    order = np.argsort(times)
+    shifts = np.empty_like(times)
+    shifts[order] = noise.kick_shifts(crossings, times[order], period)
+    phases = noise.kick_phases(rises, times, period)
+    full = slice(0, full_times.size)
+    half = slice(full_times.size, None)
+
+    # Fit the full kicks, check the half ones against them
+    gap = noise.largest_gap(phases[full])
+    if gap > MAX_PHASE_GAP:
+        raise measure.MeasureError(f"kick phases leave {gap:.2f} of the cycle unsampled")
+    coefficients = noise.fourier_fit(phases[full], shifts[full] / full_charges)
+    predicted = noise.fourier_eval(coefficients, phases[half]) * half_charges
+    if np.sum(predicted ** 2) == 0:
+        raise measure.MeasureError("the ring shows no sensitivity to the kicks")
+    linearity = float(np.sum(shifts[half] * predicted) / np.sum(predicted ** 2))
+    return Sensitivity(period, phases[full], shifts[full], full_charges, coefficients, linearity,
+                       phases[half], shifts[half])
+
+
+def bias_points(data, sensitivity, count=BIAS_POINTS):
+    """Stage 3's inputs and output sign at count phases of an undisturbed cycle."""
+    time_axis = data["time"]
+    ring = data["v(ck_p)"] - data["v(ck_n)"]
+    rises = measure.crossings(time_axis, ring, 0.0, "rise")
+    first_kick = noise.pulses(time_axis, data["i(vsense_full)"])[0][0]
+    before = rises[rises < first_kick - sensitivity.period]
+    if before.size == 0:
+        raise measure.MeasureError("no whole cycle before the first kick")
+    phases = np.arange(count) / count
+    times = before[-1] + phases * sensitivity.period
+    inputs_p = np.interp(times, time_axis, data["v(dv_p)"])
+    inputs_n = np.interp(times, time_axis, data["v(dv_n)"])
+    sign = np.sign(np.interp(times, time_axis, ring))
+    sign[sign == 0] = 1
+    return phases, inputs_p, inputs_n, sign
+
+
+# Estimate
+
+@dataclass
+class Estimate:
+    carrier: float
+    kv: float
+    trim: int
+    frequency: np.ndarray
+    free: dict
+    shaped: dict
+    figures: dict
+
+
+def _offset(params, band, vi):
+    if band not in params.curves:
+        raise ParamsError(f"no tuning curve for band {band}")
+    offset = float(vi) - params.vmid
+    if not abs(offset) <= params.control_limit:
+        raise ParamsError(f"vi = {vi:.3f} V lies {offset:+.3f} V from vmid, outside the tuning span")
+    return offset
+
+
+def ring_frequency(path):
+    data = read_record(path)
+    return measure.frequency(data["time"], data["v(ck_p)"] - data["v(ck_n)"], 0.0, skip=2)
+
+
+def ring_gains(context, run_dir, band, offset, cases=("base", "tail", "supply")):
+    """Ring frequency at the lock point and its gain to the tail line and to its own supply."""
+    steps = {"base": [(0, 0)], "tail": [(-TAIL_STEP, 0), (TAIL_STEP, 0)], "supply": [(0, -SUPPLY_STEP), (0, SUPPLY_STEP)]}
+    plan = [step for case in cases for step in steps[case]]
+    output, folder = run_deck(context, "jitter_ring", run_dir, {"band": band, "offset": offset},
+                              {"tail_steps": [step[0] for step in plan], "supply_steps": [step[1] for step in plan]})
+    frequencies = [ring_frequency(folder / f"case_{index}.txt") for index in range(len(plan))]
+    result = {"frequency": frequencies[0]}
+    index = 1
+    for case in cases[1:]:
+        low, high = frequencies[index], frequencies[index + 1]
+        step = 2 * (TAIL_STEP if case == "tail" else SUPPLY_STEP)
+        result[case] = (high - low) / step
+        index += 2
+    return result
+
+
+def spectra(context, run_dir, params, band, trim, vi):
+    """Every source's excess-time density at the output, free-running and in the loop."""
+    started = time.time()
+    run_dir = Path(run_dir)
+    offset = _offset(params, band, vi)
+    params.ip(trim)
+    curve = params.curves[band]
+    carrier_guess = curve.at(offset)
+    kv = params.kv(band, offset)
+
+    # Impulse sensitivity from the kick run
+    log(f"kicks on the ring, band {band}, vi - vmid {offset * 1e3:+.1f} mV")
+    output, folder = run_deck(context, "jitter_isf", run_dir,
+                              {"band": band, "offset": offset, "period": 1 / carrier_guess})
+    found = spice.figures(output)
+    tail = require(found, "tail_v", "kick run")
+    level = require(found, "vmid_v", "kick run")
+    if tail < 0.5:
+        raise JitterError(f"the tail line is at {tail:.3f} V, the bias did not start")
+    record = read_record(folder / "isf.txt")
+    sensitivity = extract_sensitivity(record)
+    carrier = 1 / sensitivity.period
+    if abs(sensitivity.linearity - 1) > LINEARITY_TOLERANCE:
+        raise JitterError(f"half kicks moved the ring {sensitivity.linearity:.2f} times the expected half shift")
+
+    # Edge rate of the converter output that clocks the counter
+    divider_edge = edge_rate(record, context.vdd)
+
+    # Stage noise at the cycle's bias points
+    phases, inputs_p, inputs_n, sign = bias_points(record, sensitivity)
+    log(f"stage noise at {phases.size} bias points")
+    _, folder = run_deck(context, "jitter_ring_noise", run_dir,
+                         {"band": band, "offset": offset, "tail": tail, "level": level},
+                         {"inputs_p": inputs_p, "inputs_n": inputs_n})
+    rows = [read_spectrum(folder / f"point_{index}.txt", "inoise_spectrum") for index in range(phases.size)]
+    ring_frequency_axis = rows[0][0]
+    if any(row[0].size != ring_frequency_axis.size or np.any(row[0] != ring_frequency_axis) for row in rows):
+        raise measure.MeasureError("bias points have different frequency axes")
+    stage = np.array([row[1] for row in rows])
+
+    # Other sources
+    log("ring gains to the tail line and supply")
+    gains = ring_gains(context, run_dir, band, offset)
+    log("noise of the bias, vmid and filter, pumps and converter")
+    output, folder = run_deck(context, "jitter_bias_noise", run_dir)
+    bias = read_spectrum(folder / "filtered.txt", "onoise_spectrum")
+    output, folder = run_deck(context, "jitter_filter_noise", run_dir)
+    filter_vp = read_spectrum(folder / "vp.txt", "onoise_spectrum")
+    filter_vmid = read_spectrum(folder / "vmid.txt", "onoise_spectrum")
+    output, folder = run_deck(context, "jitter_pump_noise", run_dir, {"code": trim, "offset": offset})
+    pump_prop = read_spectrum(folder / "prop.txt", "onoise_spectrum")
+    pump_int = read_spectrum(folder / "int.txt", "onoise_spectrum")
+    output, folder = run_deck(context, "jitter_edge_noise", run_dir)
+    edge = read_spectrum(folder / "d.txt", "onoise_spectrum")
+
+    # Free-running excess-time densities
+    frequency = np.logspace(math.log10(noise.BAND[0]), math.log10(noise.BAND[1]), 300)
+    on_grid = np.array([noise.density_on(frequency, ring_frequency_axis, row ** 2) ** 0.5 for row in stage])
+    white = np.array([noise.density_on([WHITE_FREQUENCY], ring_frequency_axis, row ** 2)[0] ** 0.5 for row in stage])
+    isf = sensitivity.at(phases)
+    rate = STAGES * noise.ring_rate_density(
+        np.concatenate([frequency, [WHITE_FREQUENCY]]), isf, sign,
+        np.column_stack([on_grid, white]), WHITE_FREQUENCY)[:-1]
+    free = {"ring": noise.free_time_density(frequency, rate)}
+    free["bias"] = noise.control_time_density(frequency, noise.density_on(frequency, bias[0], bias[1] ** 2),
+                                              gains["tail"], carrier)
+    vp_total = noise.density_on(frequency, filter_vp[0], filter_vp[1] ** 2)
+    vmid_at_vp = noise.density_on(frequency, filter_vmid[0], filter_vmid[1] ** 2) * noise.proportional_divider(frequency, params)
+    free["vmid"] = noise.control_time_density(frequency, np.minimum(vmid_at_vp, vp_total), kv, carrier)
+    free["resistor"] = noise.control_time_density(frequency, np.maximum(vp_total - vmid_at_vp, 0), kv, carrier)
+    duty = min(1.0, params.reset_pulse * params.fref)
+    pumps = noise.pump_voltage_density(frequency, params,
+                                       duty * noise.density_on(frequency, pump_prop[0], pump_prop[1] ** 2),
+                                       duty * noise.density_on(frequency, pump_int[0], pump_int[1] ** 2))
+    free["pumps"] = noise.control_time_density(frequency, pumps, kv, carrier)
+
+    # Edge jitter of the converter, taken alike for the counter's and the detector's edges
+    edge_sigma = edge_jitter(edge, divider_edge, context.vdd)
+    reference = noise.sampled_time_density(edge_sigma, params.fref)
+    free["divider"] = np.full_like(frequency, 2 * reference)
+    free["detector"] = np.full_like(frequency, reference)
+
+    # Shape by the loop
+    inside = noise.error_shaping(frequency, params, kv, trim)
+    outside = noise.reference_shaping(frequency, params, kv, trim)
+    shaped = {name: free[name] * (outside if name in ("divider", "detector") else inside) for name in SOURCES}
+    total = sum(shaped.values())
+
+    figures = {"jitter_rms_ps": 1e12 * noise.integrate_rms(frequency, total)}
+    for name in SOURCES:
+        figures[f"jitter_{name}_ps"] = 1e12 * noise.integrate_rms(frequency, shaped[name])
+    supply = gains["supply"]
+    pp = noise.ripple_jitter_pp(supply, RIPPLE_V, RIPPLE_HZ, carrier, params, kv, trim)
+    figures["supply_jitter_pp_ps"] = 1e12 * pp
+    figures["supply_sensitivity_hz_per_v"] = abs(supply)
+    figures["supply_sensitivity_needed_hz_per_v"] = abs(supply) * SUPPLY_LIMIT_PP / pp if pp > 0 else math.inf
+    figures["ring_mhz"] = carrier / 1e6
+    figures["ring_l1m_dbc_hz"] = float(noise.phase_noise_dbc(np.interp(1e6, frequency, free["ring"]), carrier))
+    figures["isf_peak_ps_per_fc"] = float(np.max(np.abs(sensitivity.at(np.linspace(0, 1, 200))))) * 1e-3
+    figures["isf_linearity"] = sensitivity.linearity
+    figures["tail_gain_mhz_per_v"] = gains["tail"] / 1e6
+    figures["kv_mhz_per_v"] = kv / 1e6
+    figures["divider_edge_jitter_fs"] = edge_sigma * 1e15
+    figures["estimate_seconds"] = time.time() - started
+    return Estimate(carrier, kv, trim, frequency, free, shaped, figures)
+
+
+def edge_rate(data, vdd):
+    """Median rising slope (V/s) of the converter output d through half supply."""
+    if "v(d)" not in data:
+        raise measure.MeasureError("kick record has no v(d)")
+    time_axis, level = data["time"], data["v(d)"]
+    slope = np.gradient(level, time_axis)
+    rises = measure.crossings(time_axis, level, vdd / 2, "rise")
+    if rises.size < 3:
+        raise measure.MeasureError(f"the converter output rises {rises.size} times in the kick record")
+    return float(np.median(np.interp(rises, time_axis, slope)))
+
+
+def edge_jitter(spectrum, rate, swing):
+    """Edge jitter from a node's noise held at its switching point, in s rms.
+
+    The held node has far more gain at low frequency than a passing edge sees, so only
+    the density above the edge's own corner, rate/(2π·swing), is counted.
+    """
+    frequency, density = spectrum
+    if not (rate > 0 and swing > 0):
+        raise measure.MeasureError("edge rate and swing must be positive")
+    corner = rate / (2 * math.pi * swing)
+    if not frequency[0] <= corner <= frequency[-1] / 10:
+        raise measure.MeasureError(f"edge corner {corner:g} Hz lies outside the noise sweep")
+    chosen = frequency >= corner
+    power = float(np.sum(0.5 * (density[chosen][1:] ** 2 + density[chosen][:-1] ** 2) * np.diff(frequency[chosen])))
+    return math.sqrt(power) / rate
+
+
+def estimate(context, run_dir, params, band, trim, vi):
+    """Jitter figures of the loop locked in band with trim and vi (V), all estimates."""
+    return spectra(context, run_dir, params, band, trim, vi).figures
+
+
+# Stand-alone run
+
+def measured_params(context, run_dir, ndiv=16):
+    """Params from a band search around the target at the context's corner."""
+    from agaris.bench import loop
+
+    target = ndiv * loop.FREF
+    sweep = loop.search_bands(context, Path(run_dir) / "bands", target)
+    band, margin, offset, kv = loop.choose_presets(sweep, target)
+    curves = {sweep.bands[row]: Curve(list(sweep.offsets), list(sweep.freq[row])) for row in range(len(sweep.bands))}
+    params = Params(corner=context.corner, source="schematic", fref=loop.FREF, ndiv=ndiv, vdd=context.vdd,
+                    vmid=sweep.vmid, curves=curves)
+    return params, band, params.vmid + offset
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="jitter estimate from .noise and the ring's impulse sensitivity")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--run", help="run folder (default runs/jitter_CORNER)")
+    parser.add_argument("--params", help="loop parameters as JSON instead of a band search")
+    parser.add_argument("--band", type=int, help="band, with --params")
+    parser.add_argument("--vi", type=float, help="vi in V, with --params")
+    parser.add_argument("--trim", type=int, help="trim code (default: the code for a 3 MHz crossover)")
+    parser.add_argument("--plot", nargs="?", const=str(spice.ROOT / "doc" / "phase_noise_tt.png"),
+                        help="write the phase-noise plot (default doc/phase_noise_tt.png)")
+    args = parser.parse_args(argv)
+
+    context = spice.Context.from_environment(args.corner)
+    run_dir = Path(args.run or spice.ROOT / "runs" / f"jitter_{context.corner}")
+    started = time.time()
+
+    # Find the lock point
+    if args.params:
+        if args.band is None or args.vi is None:
+            raise JitterError("--params needs --band and --vi")
+        params, band, vi = Params.from_json(args.params), args.band, args.vi
+    else:
+        log(f"band search at {context.corner}")
+        params, band, vi = measured_params(context, run_dir)
+        params.to_json(run_dir / "params.json")
+        log(f"parameters in {run_dir / 'params.json'}, band {band}, vi {vi:.4f} V")
+    kv = params.kv(band, vi - params.vmid)
+    trim = linear.ideal_code(params, kv) if args.trim is None else args.trim
+    log(f"lock point: band {band}, vi {vi:.4f} V, Kv {kv / 1e6:.0f} MHz/V, trim {trim}")
+
+    # Estimate
+    result = spectra(context, run_dir, params, band, trim, vi)
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"band = {band}")
+    print(f"trim = {trim}")
+    print(f"bandwidth_mhz = {linear.bandwidth(params, kv, trim) / 1e6:.3f}")
+    print(f"wall_seconds = {time.time() - started:.0f}")
+    log("every jitter figure is an estimate from .noise and simulated sensitivities, schematic")
+
+    if args.plot:
+        from agaris import noise_plot
+
+        noise_plot.plot(result, args.plot, context.corner)
+        log(f"wrote {args.plot}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (JitterError, spice.SimulationError, measure.MeasureError, noise.NoiseError, ParamsError) as error:
+        sys.exit(f"jitter: {error}")

@@ -1,0 +1,86 @@
+ring impulse sensitivity, differential charge kicks on the stage 3 outputs
+.include ../circuits/bias.sp
+.include ../circuits/vmid.sp
+.include ../circuits/vco.sp
+.include ../circuits/div2.sp
+.include ../circuits/cml2cmos.sp
+.include ../circuits/tspc_div.sp
+.include ../circuits/outbuf.sp
+
+* lock point and kick plan
+* A kick lands every slot, cycles ring periods and 0.382 of one more, so the kick phases
+* spread over the cycle even when the period guess is a few percent off.
+.param band=8 offset=0 period=1.0075n
+.param charge=1f edge=5p settle=10n cycles=4
+.param full_kicks=36 half_kicks=8
+.param slot={(cycles + 0.382)*period}
+.param half_start={settle + full_kicks*slot}
+.param stop={half_start + half_kicks*slot + cycles*period}
+
+vdd vdd 0 {vdd}
+vdd_ring supply_ring 0 {vdd}
+
+* bias and mid level
+ven en 0 {vdd}
+vfast fast 0 0
+xbias en fast nbias_vco nbias pbias vdd 0 bias
+xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
+cw_nbias_vco nbias_vco 0 12f
+cw_nbias nbias 0 60f
+cw_vmid vmid 0 30f
+cw_vpre_lo vpre_lo 0 16f
+cw_vpre_hi vpre_hi 0 16f
+cw_iref iref 0 12f
+
+* control inputs at the lock point
+vvi vi vmid {offset}
+vvp vp vmid 0
+cw_vi vi 0 20f
+cw_vp vp 0 20f
+
+* band code
+vband3 band3 0 {vdd*floor(band/8)}
+vband2 band2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
+vband1 band1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+vband0 band0 0 {vdd*(band - 2*floor(band/2))}
+
+* ring and its loads
+xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n supply_ring 0 vco
+xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
+xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2
+xconvert q_p q_n d nbias vdd 0 cml2cmos
+xcounter d sel1 sel0 fb vdd 0 tspc_div
+vsel1 sel1 0 {vdd}
+vsel0 sel0 0 0
+cw_ck_p ck_p 0 10f
+cw_ck_n ck_n 0 10f
+cw_dv_p dv_p 0 10f
+cw_dv_n dv_n 0 10f
+cload_p clk_p 0 150f
+cload_n clk_n 0 150f
+cw_q_p q_p 0 4f
+cw_q_n q_n 0 4f
+cw_d d 0 4f
+cw_fb fb 0 20f
+
+* charge kicks into ck_p and out of ck_n, each through a sense source
+ikick_full ck_n kick_full pulse(0 {charge/edge} {settle} {edge} {edge} 0.01p {slot} {full_kicks})
+vsense_full kick_full ck_p 0
+ikick_half ck_n kick_half pulse(0 {charge/(2*edge)} {half_start} {edge} {edge} 0.01p {slot} {half_kicks})
+vsense_half kick_half ck_p 0
+
+* The ring is kicked off its balanced state, which a symmetric netlist would otherwise hold.
+.ic v(ck_p)={vdd} v(ck_n)={vdd-0.4}
+.options method=trap
+.tran {period/200} {stop} 0 {period/200}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+meas tran tail_v avg v(nbias_vco) from=5n
+meas tran vmid_v avg v(vmid) from=5n
+wrdata isf.txt v(ck_p) v(ck_n) v(dv_p) v(dv_n) v(d) i(vsense_full) i(vsense_half)
+.endc
+.end

@@ -1,0 +1,52 @@
+ring stage noise at bias points along the cycle
+.include ../circuits/vco.sp
+
+* lock point; the tail line and the control inputs are held at the levels of the kick run
+.param band=8 offset=0 tail=0.75 level=0.9
+
+vdd vdd 0 {vdd}
+vtail nbias_vco 0 {tail}
+vvi vi 0 {level + offset}
+vvp vp 0 {level}
+
+* band tails, on while the band bit is low
+vband_b3 band_b3 0 {vdd*(1 - floor(band/8))}
+vband_b2 band_b2 0 {vdd*(1 - floor(band/4) + 2*floor(band/8))}
+vband_b1 band_b1 0 {vdd*(1 - floor(band/2) + 2*floor(band/4))}
+vband_b0 band_b0 0 {vdd*(1 - band + 2*floor(band/2))}
+
+* stage 3 frozen at one point of the cycle, driving the next stage
+vin_p in_p 0 1.5
+vin_n in_n 0 1.5
+xstage in_p in_n out_p out_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd 0 vco_stage
+xnext out_p out_n next_p next_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd 0 vco_stage
+cw_out_p out_p 0 10f
+cw_out_n out_n 0 10f
+cw_next_p next_p 0 10f
+cw_next_n next_n 0 10f
+
+* reference for .noise, in the kick run's sense: into out_p, out of out_n
+iref_noise out_n out_p dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+compose inputs_p values 1.5 1.2
+compose inputs_n values 1.2 1.5
+let index = 0
+while index < length(inputs_p)
+  let level_p = inputs_p[index]
+  let level_n = inputs_n[index]
+  alter vin_p dc = $&level_p
+  alter vin_n dc = $&level_n
+  op
+  let output = v(out_p) - v(out_n)
+  echo "output_$&index = $&output"
+  noise v(out_p, out_n) iref_noise dec 10 1k 10g
+  setplot previous
+  wrdata point_{$&index}.txt inoise_spectrum
+  let index = index + 1
+end
+.endc
+.end

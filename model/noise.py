@@ -1,0 +1,242 @@
+"""Phase noise and jitter from device noise"""
+
+import math
+
+import numpy as np
+
+from . import linear
+from .params import ParamsError
+
+BAND = (10e3, 31e6)
+HARMONICS = 6
+BOLTZMANN = 1.380649e-23
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def _finite_array(name, values, min_length=2):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise NoiseError(f"{name} is not numeric") from None
+    if array.ndim != 1 or array.size < min_length:
+        raise NoiseError(f"{name} needs at least {min_length} values in one dimension")
+    if not np.all(np.isfinite(array)):
+        raise NoiseError(f"{name} holds a value that is not finite")
+    return array
+
+
+def density_on(frequency, source_frequency, source_density):
+    """A density (any unit per Hz) moved onto new frequencies, log-log between its points.
+
+    Frequencies outside the source's span are an error, never an extrapolation.
+    """
+    source_frequency = _finite_array("source frequency", source_frequency)
+    source_density = _finite_array("source density", source_density)
+    if source_frequency.size != source_density.size:
+        raise NoiseError("source frequency and density differ in length")
+    if np.any(np.diff(source_frequency) <= 0) or source_frequency[0] <= 0:
+        raise NoiseError("source frequencies must be positive and rising")
+    if np.any(source_density < 0):
+        raise NoiseError("a noise density is negative")
+    frequency = np.asarray(frequency, dtype=float)
+    if np.any(frequency < source_frequency[0] * (1 - 1e-9)) or np.any(frequency > source_frequency[-1] * (1 + 1e-9)):
+        raise NoiseError(f"{frequency.min():g} to {frequency.max():g} Hz lies outside the source's "
+                         f"{source_frequency[0]:g} to {source_frequency[-1]:g} Hz")
+    floor = np.maximum(source_density, 1e-300)
+    return np.exp(np.interp(np.log(frequency), np.log(source_frequency), np.log(floor)))
+
+
+def integrate_rms(frequency, density, low=BAND[0], high=BAND[1], points=4000):
+    """Square root of the integral of a one-sided density from low to high."""
+    frequency = _finite_array("frequency", frequency)
+    density = _finite_array("density", density)
+    if not 0 < low < high:
+        raise NoiseError(f"integration band {low:g} to {high:g} Hz is not in order")
+    grid = np.logspace(math.log10(low), math.log10(high), points)
+    values = density_on(grid, frequency, density)
+    return math.sqrt(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
+
+
+def phase_noise_dbc(time_density, carrier):
+    """Single-sideband phase noise L(f) in dBc/Hz from a one-sided excess-time density (s²/Hz)."""
+    time_density = np.asarray(time_density, dtype=float)
+    return 10 * np.log10(np.maximum((2 * math.pi * carrier) ** 2 * time_density / 2, 1e-300))
+
+
+# Impulse sensitivity
+
+def fourier_fit(phases, values, harmonics=HARMONICS):
+    """Coefficients of a Fourier series of period 1 fitted to samples at phases (cycles)."""
+    phases = _finite_array("phases", np.mod(phases, 1.0), 2 * harmonics + 1)
+    values = _finite_array("values", values, 2 * harmonics + 1)
+    if phases.size != values.size:
+        raise NoiseError("phases and values differ in length")
+    columns = [np.ones_like(phases)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(2 * math.pi * order * phases), np.sin(2 * math.pi * order * phases)]
+    matrix = np.column_stack(columns)
+    coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return coefficients
+
+
+def fourier_eval(coefficients, phases):
+    phases = np.asarray(phases, dtype=float)
+    result = np.full_like(phases, coefficients[0])
+    for order in range(1, (len(coefficients) - 1) // 2 + 1):
+        result += coefficients[2 * order - 1] * np.cos(2 * math.pi * order * phases)
+        result += coefficients[2 * order] * np.sin(2 * math.pi * order * phases)
+    return result
+
+
+def largest_gap(phases):
+    """Widest stretch of the cycle with no sample, in cycles."""
+    ordered = np.sort(np.mod(np.asarray(phases, dtype=float), 1.0))
+    if ordered.size == 0:
+        return 1.0
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 1]]))))
+
+
+def pulses(time, current, threshold=0.02):
+    """Centroid time and charge of each current pulse in a record."""
+    time = _finite_array("time", time)
+    current = np.asarray(current, dtype=float)
+    if current.shape != time.shape or not np.all(np.isfinite(current)):
+        raise NoiseError("pulse current does not match the time axis")
+    peak = float(np.max(np.abs(current)))
+    if peak == 0:
+        return np.zeros(0), np.zeros(0)
+    on = np.abs(current) > threshold * peak
+    change = np.diff(on.astype(int))
+    starts = np.flatnonzero(change == 1)
+    stops = np.flatnonzero(change == -1) + 1
+    if on[0] or on[-1] or starts.size != stops.size:
+        raise NoiseError("a pulse runs over an end of the record")
+    centres, charges = [], []
+    for start, stop in zip(starts, stops + 1):
+        window_time, window_current = time[start:stop], current[start:stop]
+        charge = float(np.sum(0.5 * (window_current[1:] + window_current[:-1]) * np.diff(window_time)))
+        moment = window_current * window_time
+        centre = float(np.sum(0.5 * (moment[1:] + moment[:-1]) * np.diff(window_time))) / charge
+        centres.append(centre)
+        charges.append(charge)
+    return np.array(centres), np.array(charges)
+
+
+def kick_shifts(crossings, kicks, period, settle_cycles=1.5, min_crossings=4):
+    """Time shift of the crossings caused by each kick, positive when they come later.
+
+    Straight lines are fitted to the crossings (both edges) between kicks, leaving out
+    settle_cycles after each kick, and each kick's shift is the step between the lines
+    on either side of it, taken at the kick.
+    """
+    crossings = _finite_array("crossings", crossings, 2 * min_crossings)
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.ndim != 1 or kicks.size == 0:
+        raise NoiseError("no kicks")
+    if np.any(np.diff(crossings) <= 0) or np.any(np.diff(kicks) <= 0):
+        raise NoiseError("crossings and kicks must be in time order")
+    if not period > 0:
+        raise NoiseError("period must be positive")
+    half = period / 2
+    index = np.round((crossings - crossings[0]) / half)
+    bounds = np.concatenate([[crossings[0] - half], kicks, [crossings[-1] + half]])
+
+    # Fit each stretch between kicks
+    lines = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        begin = start + settle_cycles * period if start > crossings[0] else start
+        chosen = (crossings > begin) & (crossings < stop)
+        if chosen.sum() < min_crossings:
+            raise NoiseError(f"{int(chosen.sum())} crossings between kicks at {start:.4g} and {stop:.4g} s, "
+                             f"need {min_crossings}")
+        lines.append(np.polyfit(index[chosen], crossings[chosen], 1))
+
+    # Step at each kick
+    at = (kicks - crossings[0]) / half
+    return np.array([np.polyval(lines[k + 1], at[k]) - np.polyval(lines[k], at[k]) for k in range(kicks.size)])
+
+
+def kick_phases(rises, kicks, period):
+    """Phase in cycles of each kick after the last rising crossing before it."""
+    rises = np.asarray(rises, dtype=float)
+    before = np.searchsorted(rises, kicks) - 1
+    if np.any(before < 0):
+        raise NoiseError("a kick comes before the first rising crossing")
+    return np.mod((kicks - rises[before]) / period, 1.0)
+
+
+# Ring noise through the impulse sensitivity
+
+def ring_rate_density(frequency, sensitivity, sign, spectra, white_frequency):
+    """One-sided density of d(excess time)/dt of one stage, in 1/Hz.
+
+    sensitivity holds the ISF (s/C) at each bias point, sign the direction in which the
+    stage's tail current pushes the output there, spectra the noise current density
+    (A/√Hz) at each bias point on frequency. Noise near the carrier's harmonics is taken
+    white, at its density at white_frequency.
+    """
+    sensitivity = _finite_array("sensitivity", sensitivity, 2)
+    sign = np.asarray(sign, dtype=float)
+    spectra = np.asarray(spectra, dtype=float)
+    if spectra.shape != (sensitivity.size, np.size(frequency)) or sign.shape != sensitivity.shape:
+        raise NoiseError("bias points, signs and spectra do not line up")
+    if not np.all(np.isfinite(spectra)) or np.any(spectra < 0):
+        raise NoiseError("a ring noise spectrum is negative or not finite")
+    white = np.array([density_on([white_frequency], frequency, row ** 2)[0] for row in spectra]) ** 0.5
+    baseband = np.mean((sensitivity * sign)[:, None] * spectra, axis=0) ** 2
+    folded = np.mean(sensitivity ** 2 * white ** 2) - np.mean(sensitivity * sign * white) ** 2
+    return baseband + max(folded, 0.0)
+
+
+# Loop shaping
+
+def free_time_density(frequency, rate_density):
+    """Excess-time density of a free-running oscillator from the density of its rate."""
+    frequency = np.asarray(frequency, dtype=float)
+    return np.asarray(rate_density) / (2 * math.pi * frequency) ** 2
+
+
+def control_time_density(frequency, voltage_density, gain, carrier):
+    """Free-running excess-time density from a voltage density (V²/Hz) on a tuning input of gain Hz/V."""
+    return free_time_density(frequency, (gain / carrier) ** 2 * np.asarray(voltage_density))
+
+
+def error_shaping(frequency, params, kv, code):
+    """|1/(1 + G)|², for the ring and every source inside it."""
+    return np.abs(linear.error_transfer(frequency, params, kv, code)) ** 2
+
+
+def reference_shaping(frequency, params, kv, code):
+    """|G/(1 + G)|², for timing noise at the detector's inputs."""
+    return np.abs(linear.closed_loop(frequency, params, kv, code) / params.ndiv) ** 2
+
+
+def proportional_divider(frequency, params):
+    """|Zp/R|², from a voltage in series with R (vmid or R's own) to vp."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    return np.abs(linear.proportional_impedance(s, params) / params.r) ** 2
+
+
+def pump_voltage_density(frequency, params, proportional, integral):
+    """Voltage density at the ring's control from the pumps' current densities (A²/Hz)."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    return (np.abs(linear.proportional_impedance(s, params)) ** 2 * np.asarray(proportional)
+            + np.abs(linear.integral_impedance(s, params)) ** 2 * np.asarray(integral))
+
+
+def sampled_time_density(sigma, fref):
+    """One-sided density of independent edge errors of rms sigma taken once a reference cycle."""
+    if not (sigma >= 0 and fref > 0):
+        raise NoiseError("edge jitter must be zero or positive and the reference rate positive")
+    return 2 * sigma ** 2 / fref
+
+
+def ripple_jitter_pp(sensitivity, amplitude, ripple, carrier, params, kv, code):
+    """Peak-to-peak output time error for a sine on the supply, amplitude in V, at ripple Hz."""
+    if not (ripple > 0 and carrier > 0 and amplitude >= 0):
+        raise ParamsError("ripple, carrier and amplitude must be positive")
+    free = abs(sensitivity) * amplitude / (2 * math.pi * ripple * carrier)
+    return 2 * free * float(np.abs(linear.error_transfer(ripple, params, kv, code)))

@@ -1,0 +1,146 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import linear, noise
+from model.params import Params, linear_curves
+
+
+def test_flat_density_integrates_to_its_rms():
+    frequency = np.logspace(3, 9, 61)
+    density = np.full(frequency.size, 1e-24)
+    expected = math.sqrt(1e-24 * (31e6 - 10e3))
+    assert noise.integrate_rms(frequency, density) == pytest.approx(expected, rel=1e-3)
+    assert noise.integrate_rms(frequency, 2 * density) == pytest.approx(math.sqrt(2) * expected, rel=1e-3)
+
+
+def test_falling_density_integrates_to_its_rms():
+    frequency = np.logspace(3, 9, 61)
+    density = 1e-10 / frequency ** 2
+    expected = math.sqrt(1e-10 * (1 / 10e3 - 1 / 31e6))
+    assert noise.integrate_rms(frequency, density) == pytest.approx(expected, rel=1e-3)
+
+
+def test_density_outside_its_sweep_fails():
+    frequency = np.logspace(5, 9, 41)
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_rms(frequency, np.ones(frequency.size))
+
+
+@pytest.mark.parametrize("density", [["a", "b", "c"], [1.0, -1.0, 1.0], [1.0, float("nan"), 1.0], [1.0, 1.0]])
+def test_garbled_density_fails(density):
+    with pytest.raises(noise.NoiseError):
+        noise.density_on([2.0], [1.0, 2.0, 3.0], density)
+
+
+def test_phase_noise_of_a_known_time_density():
+    # 1 fs²/Hz at 1 GHz is (2π·1e9)²·1e-30/2 = 1.97e-11, so -107.0 dBc/Hz
+    assert float(noise.phase_noise_dbc(1e-30, 1e9)) == pytest.approx(-107.05, abs=0.02)
+
+
+def test_sampled_edges_integrate_to_their_rms():
+    sigma, fref = 200e-15, 62.5e6
+    density = noise.sampled_time_density(sigma, fref)
+    assert math.sqrt(density * fref / 2) == pytest.approx(sigma)
+    with pytest.raises(noise.NoiseError):
+        noise.sampled_time_density(-1e-15, fref)
+
+
+def test_rate_density_to_time_density():
+    frequency = np.array([1e4, 1e6])
+    assert noise.free_time_density(frequency, [4e-16, 4e-16]) == pytest.approx(4e-16 / (2 * math.pi * frequency) ** 2)
+    voltage = noise.control_time_density(frequency, [1e-16, 1e-16], 600e6, 1e9)
+    assert voltage == pytest.approx(0.36 * 1e-16 / (2 * math.pi * frequency) ** 2)
+
+
+def test_white_stage_noise_follows_the_rms_sensitivity():
+    frequency = np.logspace(3, 10, 8)
+    sensitivity = np.array([1e3, -3e3, 2e3, -2e3])
+    sign = np.array([1, 1, -1, -1])
+    spectra = np.full((4, frequency.size), 1e-11)
+    rate = noise.ring_rate_density(frequency, sensitivity, sign, spectra, 1e9)
+    assert rate == pytest.approx(np.full(frequency.size, np.mean(sensitivity ** 2) * 1e-22))
+
+
+def test_flicker_couples_through_the_signed_mean():
+    frequency = np.array([1e3, 1e6, 1e9, 1e10])
+    sensitivity = np.array([2e3, -2e3])
+    spectra = np.array([[1e-9, 1e-10, 1e-12, 1e-12], [1e-9, 1e-10, 1e-12, 1e-12]])
+    aligned = noise.ring_rate_density(frequency, sensitivity, np.array([1, -1]), spectra, 1e9)
+    opposed = noise.ring_rate_density(frequency, sensitivity, np.array([1, 1]), spectra, 1e9)
+    assert aligned[0] == pytest.approx((2e3 * 1e-9) ** 2 + 0, rel=1e-6)
+    assert opposed[0] == pytest.approx(4e6 * 1e-24, rel=1e-6)
+    assert aligned[0] > 1e5 * opposed[0]
+
+
+def test_ripple_follows_sensitivity_and_error_transfer():
+    params = Params(curves=linear_curves(), pump_rout=1e12)
+    code = linear.ideal_code(params, 600e6)
+    one = noise.ripple_jitter_pp(5e6, 18e-3, 1e6, 1e9, params, 600e6, code)
+    free = 2 * 5e6 * 18e-3 / (2 * math.pi * 1e6 * 1e9)
+    transfer = abs(linear.error_transfer(1e6, params, 600e6, code))
+    assert one == pytest.approx(free * transfer)
+    assert noise.ripple_jitter_pp(10e6, 18e-3, 1e6, 1e9, params, 600e6, code) == pytest.approx(2 * one)
+    assert 0.2 < transfer < 1
+
+
+def test_loop_shaping_passes_low_reference_and_high_ring_noise():
+    params = Params(curves=linear_curves(), pump_rout=1e12)
+    code = linear.ideal_code(params, 600e6)
+    low, high = noise.error_shaping(np.array([1e4, 30e6]), params, 600e6, code)
+    assert low < 1e-4 and high == pytest.approx(1, abs=0.3)
+    low, high = noise.reference_shaping(np.array([1e4, 30e6]), params, 600e6, code)
+    assert low == pytest.approx(1, abs=0.01) and high < 0.1
+
+
+def test_fourier_fit_recovers_a_known_sensitivity():
+    phases = np.linspace(0, 1, 36, endpoint=False) + 0.01
+    values = 3e3 * np.sin(2 * math.pi * phases) - 0.5e3 * np.cos(4 * math.pi * phases) + 100
+    coefficients = noise.fourier_fit(phases, values)
+    test = np.array([0.1, 0.37, 0.8])
+    expected = 3e3 * np.sin(2 * math.pi * test) - 0.5e3 * np.cos(4 * math.pi * test) + 100
+    assert noise.fourier_eval(coefficients, test) == pytest.approx(expected, abs=1)
+    with pytest.raises(noise.NoiseError):
+        noise.fourier_fit(phases[:5], values[:5])
+
+
+def test_kick_shifts_of_a_synthetic_ring():
+    period = 1e-9
+    kicks = np.array([10.3e-9, 14.7e-9, 19.1e-9, 23.55e-9])
+    steps = np.array([2e-12, -1.5e-12, 0.4e-12, -3e-12])
+    crossings = np.arange(0, 60) * period / 2 + 1e-10
+    for kick, step in zip(kicks, steps):
+        crossings[crossings > kick] += step
+    found = noise.kick_shifts(crossings, kicks, period)
+    assert found == pytest.approx(steps, abs=1e-15)
+
+
+def test_kicks_too_close_fail():
+    period = 1e-9
+    crossings = np.arange(0, 40) * period / 2
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(crossings, np.array([5.1e-9, 6.2e-9]), period)
+
+
+def test_pulses_find_charge_and_centre():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.zeros_like(time)
+    for centre, height in ((2e-9, 1e-4), (6e-9, -2e-4)):
+        current += height * np.clip(1 - np.abs(time - centre) / 5e-12, 0, None)
+    centres, charges = noise.pulses(time, current)
+    assert centres == pytest.approx([2e-9, 6e-9], abs=1e-13)
+    assert charges == pytest.approx([5e-16, -1e-15], rel=0.02)
+
+
+def test_pulse_at_the_record_end_fails():
+    time = np.linspace(0, 1e-9, 101)
+    current = np.zeros_like(time)
+    current[-3:] = 1e-4
+    with pytest.raises(noise.NoiseError):
+        noise.pulses(time, current)
+
+
+def test_largest_gap():
+    assert noise.largest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
+    assert noise.largest_gap([0.05, 0.95]) == pytest.approx(0.9)
