@@ -51,7 +51,9 @@ def fill(text, params=None, lists=None):
             raise JitterError(f"deck has no single compose {name}")
         if len(values) == 0:
             raise JitterError(f"list {name} is empty")
-        text = pattern.sub(lambda match: match.group(1) + " " + " ".join(f"{value:.9g}" for value in values), text)
+        # compose reads "1 -2" as a subtraction
+        items = " ".join(f"({value:.9g})" if value < 0 else f"{value:.9g}" for value in values)
+        text = pattern.sub(lambda match: f"{match.group(1)} {items}", text)
     return text
 
 
@@ -312,9 +314,9 @@ def spectra(context, run_dir, params, band, trim, vi):
     free["vmid"] = noise.control_time_density(frequency, np.minimum(vmid_at_vp, vp_total), kv, carrier)
     free["resistor"] = noise.control_time_density(frequency, np.maximum(vp_total - vmid_at_vp, 0), kv, carrier)
     duty = min(1.0, params.reset_pulse * params.fref)
-    pumps = noise.pump_voltage_density(frequency, params,
-                                       duty * noise.density_on(frequency, pump_prop[0], pump_prop[1] ** 2),
-                                       duty * noise.density_on(frequency, pump_int[0], pump_int[1] ** 2))
+    switched = [noise.switched_density(noise.density_on(frequency, pump[0], pump[1] ** 2), pump[1][-1] ** 2, duty)
+                for pump in (pump_prop, pump_int)]
+    pumps = noise.pump_voltage_density(frequency, params, *switched)
     free["pumps"] = noise.control_time_density(frequency, pumps, kv, carrier)
 
     # Edge jitter of the converter, taken alike for the counter's and the detector's edges
@@ -370,7 +372,7 @@ def edge_jitter(spectrum, rate, swing):
     if not (rate > 0 and swing > 0):
         raise measure.MeasureError("edge rate and swing must be positive")
     corner = rate / (2 * math.pi * swing)
-    if not frequency[0] <= corner <= frequency[-1] / 10:
+    if not frequency[0] <= corner <= frequency[-1] / 3:
         raise measure.MeasureError(f"edge corner {corner:g} Hz lies outside the noise sweep")
     chosen = frequency >= corner
     power = float(np.sum(0.5 * (density[chosen][1:] ** 2 + density[chosen][:-1] ** 2) * np.diff(frequency[chosen])))

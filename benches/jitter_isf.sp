@@ -79,8 +79,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-meas tran tail_v avg v(nbias_vco) from=5n
-meas tran vmid_v avg v(vmid) from=5n
+meas tran tail_average avg v(nbias_vco) from=5n
+meas tran vmid_average avg v(vmid) from=5n
+echo "tail_v = $&tail_average"
+echo "vmid_v = $&vmid_average"
 wrdata isf.txt v(ck_p) v(ck_n) v(dv_p) v(dv_n) v(d) i(vsense_full) i(vsense_half)
 .endc
 .end

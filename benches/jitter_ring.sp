@@ -57,19 +57,24 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * read the corner's supply from an operating point
+* Loop vectors live in the const plot, so every transient's plot still sees them. A negative
+* list value is in parentheses, or compose reads it as a subtraction.
 op
-let vdd_level = v(vdd)
-compose tail_steps values 0 -5m 5m 0 0
-compose supply_steps values 0 0 0 -20m 20m
+let level = v(vdd)
+setplot const
+let vdd_level = op1.level
+compose tail_steps values 0 (-5m) 5m 0 0
+compose supply_steps values 0 0 0 (-20m) 20m
 let index = 0
 while index < length(tail_steps)
+  setplot const
   let tail_step = tail_steps[index]
   let supply_level = vdd_level + supply_steps[index]
   alter vtail_step dc = $&tail_step
   alter vdd_ring dc = $&supply_level
   tran 10p 22n 6n 10p
   wrdata case_{$&index}.txt v(ck_p) v(ck_n)
-  echo "tail_step_$&index = $&tail_step"
+  setplot const
   echo "supply_$&index = $&supply_level"
   let index = index + 1
 end

@@ -227,6 +227,20 @@ def pump_voltage_density(frequency, params, proportional, integral):
             + np.abs(linear.integral_impedance(s, params)) ** 2 * np.asarray(integral))
 
 
+def switched_density(density, white, duty):
+    """Density of a noise current passed on for a fraction duty of each reference cycle.
+
+    Slow noise comes through as its average, duty² of its density, while the white part
+    folds down from every harmonic of the switching and keeps duty of its density.
+    """
+    if not 0 < duty <= 1:
+        raise NoiseError(f"duty must lie in (0, 1], not {duty!r}")
+    density = np.asarray(density, dtype=float)
+    if white < 0 or np.any(density < 0):
+        raise NoiseError("a noise density is negative")
+    return duty ** 2 * density + (duty - duty ** 2) * white
+
+
 def sampled_time_density(sigma, fref):
     """One-sided density of independent edge errors of rms sigma taken once a reference cycle."""
     if not (sigma >= 0 and fref > 0):

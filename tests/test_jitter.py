@@ -66,9 +66,9 @@ def test_missing_half_kicks_fail():
 
 def test_fill_sets_values_and_refuses_unknown_names():
     deck = "title\n.param band=8 offset=0\ncompose levels values 1 2\n"
-    filled = jitter.fill(deck, {"offset": -0.125}, {"levels": [0.5, 0.25, 1e-3]})
+    filled = jitter.fill(deck, {"offset": -0.125}, {"levels": [0.5, -0.25, 1e-3]})
     assert ".param band=8 offset=-0.125" in filled
-    assert "compose levels values 0.5 0.25 0.001" in filled
+    assert "compose levels values 0.5 (-0.25) 0.001" in filled
     with pytest.raises(jitter.JitterError):
         jitter.fill(deck, {"period": 1e-9})
     with pytest.raises(jitter.JitterError):

@@ -144,3 +144,12 @@ def test_pulse_at_the_record_end_fails():
 def test_largest_gap():
     assert noise.largest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
     assert noise.largest_gap([0.05, 0.95]) == pytest.approx(0.9)
+
+
+def test_switched_noise_keeps_duty_squared_of_slow_noise():
+    slow = noise.switched_density(np.array([1e-20]), 0.0, 0.01)
+    white = noise.switched_density(np.array([1e-22]), 1e-22, 0.01)
+    assert slow[0] == pytest.approx(1e-24)
+    assert white[0] == pytest.approx(1e-24)
+    with pytest.raises(noise.NoiseError):
+        noise.switched_density(np.array([1e-20]), 0.0, 0.0)
