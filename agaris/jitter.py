@@ -155,7 +155,7 @@ def extract_sensitivity(data):
         raise measure.MeasureError(f"{rises.size} ring cycles in the kick record")
     period = float(np.median(np.diff(rises)))
 
-    # Kick times and charges
+    # Find the kicks and their charges
     full_times, full_charges = noise.pulses(time_axis, data["i(vsense_full)"])
     half_times, half_charges = noise.pulses(time_axis, data["i(vsense_half)"])
     if full_times.size < 2 * noise.HARMONICS + 1 or half_times.size < 2:
@@ -168,7 +168,7 @@ def extract_sensitivity(data):
     full = slice(0, full_times.size)
     half = slice(full_times.size, None)
 
-    # Fit the full kicks, check the half ones against them
+    # Fit the full kicks and check the half ones against them
     gap = noise.largest_gap(phases[full])
     if gap > MAX_PHASE_GAP:
         raise measure.MeasureError(f"kick phases leave {gap:.2f} of the cycle unsampled")
@@ -230,7 +230,7 @@ def ring_gains(context, run_dir, band, offset, cases=("base", "tail", "supply"))
     """Ring frequency at the lock point and its gain to the tail line and to its own supply."""
     steps = {"base": [(0, 0)], "tail": [(-TAIL_STEP, 0), (TAIL_STEP, 0)], "supply": [(0, -SUPPLY_STEP), (0, SUPPLY_STEP)]}
     plan = [step for case in cases for step in steps[case]]
-    output, folder = run_deck(context, "jitter_ring", run_dir, {"band": band, "offset": offset},
+    _, folder = run_deck(context, "jitter_ring", run_dir, {"band": band, "offset": offset},
                               {"tail_steps": [step[0] for step in plan], "supply_steps": [step[1] for step in plan]})
     frequencies = [ring_frequency(folder / f"case_{index}.txt") for index in range(len(plan))]
     result = {"frequency": frequencies[0]}
@@ -253,7 +253,7 @@ def spectra(context, run_dir, params, band, trim, vi):
     carrier_guess = curve.at(offset)
     kv = params.kv(band, offset)
 
-    # Impulse sensitivity from the kick run
+    # Measure the impulse sensitivity
     log(f"kicks on the ring, band {band}, vi - vmid {offset * 1e3:+.1f} mV")
     output, folder = run_deck(context, "jitter_isf", run_dir,
                               {"band": band, "offset": offset, "period": 1 / carrier_guess})
@@ -268,10 +268,10 @@ def spectra(context, run_dir, params, band, trim, vi):
     if abs(sensitivity.linearity - 1) > LINEARITY_TOLERANCE:
         raise JitterError(f"half kicks moved the ring {sensitivity.linearity:.2f} times the expected half shift")
 
-    # Edge rate of the converter output that clocks the counter
+    # Read the edge rate of the converter output
     divider_edge = edge_rate(record, context.vdd)
 
-    # Stage noise at the cycle's bias points
+    # Take the stage noise at the cycle's bias points
     phases, inputs_p, inputs_n, sign = bias_points(record, sensitivity)
     log(f"stage noise at {phases.size} bias points")
     _, folder = run_deck(context, "jitter_ring_noise", run_dir,
@@ -283,22 +283,22 @@ def spectra(context, run_dir, params, band, trim, vi):
         raise measure.MeasureError("bias points have different frequency axes")
     stage = np.array([row[1] for row in rows])
 
-    # Other sources
+    # Run the other sources
     log("ring gains to the tail line and supply")
     gains = ring_gains(context, run_dir, band, offset)
     log("noise of the bias, vmid and filter, pumps and converter")
-    output, folder = run_deck(context, "jitter_bias_noise", run_dir)
+    _, folder = run_deck(context, "jitter_bias_noise", run_dir)
     bias = read_spectrum(folder / "filtered.txt", "onoise_spectrum")
-    output, folder = run_deck(context, "jitter_filter_noise", run_dir)
+    _, folder = run_deck(context, "jitter_filter_noise", run_dir)
     filter_vp = read_spectrum(folder / "vp.txt", "onoise_spectrum")
     filter_vmid = read_spectrum(folder / "vmid.txt", "onoise_spectrum")
-    output, folder = run_deck(context, "jitter_pump_noise", run_dir, {"code": trim, "offset": offset})
+    _, folder = run_deck(context, "jitter_pump_noise", run_dir, {"code": trim, "offset": offset})
     pump_prop = read_spectrum(folder / "prop.txt", "onoise_spectrum")
     pump_int = read_spectrum(folder / "int.txt", "onoise_spectrum")
-    output, folder = run_deck(context, "jitter_edge_noise", run_dir)
+    _, folder = run_deck(context, "jitter_edge_noise", run_dir)
     edge = read_spectrum(folder / "d.txt", "onoise_spectrum")
 
-    # Free-running excess-time densities
+    # Convert each source to a free-running time density
     frequency = np.logspace(math.log10(noise.BAND[0]), math.log10(noise.BAND[1]), 300)
     on_grid = np.array([noise.density_on(frequency, ring_frequency_axis, row ** 2) ** 0.5 for row in stage])
     white = np.array([noise.density_on([WHITE_FREQUENCY], ring_frequency_axis, row ** 2)[0] ** 0.5 for row in stage])
@@ -319,13 +319,14 @@ def spectra(context, run_dir, params, band, trim, vi):
     pumps = noise.pump_voltage_density(frequency, params, *switched)
     free["pumps"] = noise.control_time_density(frequency, pumps, kv, carrier)
 
-    # Edge jitter of the converter, taken alike for the counter's and the detector's edges
+    # The counter's and the detector's edges are taken alike to the converter's, so the
+    # divider line counts two edges and the detector one.
     edge_sigma = edge_jitter(edge, divider_edge, context.vdd)
     reference = noise.sampled_time_density(edge_sigma, params.fref)
     free["divider"] = np.full_like(frequency, 2 * reference)
     free["detector"] = np.full_like(frequency, reference)
 
-    # Shape by the loop
+    # Shape each source by the loop
     inside = noise.error_shaping(frequency, params, kv, trim)
     outside = noise.reference_shaping(frequency, params, kv, trim)
     shaped = {name: free[name] * (outside if name in ("divider", "detector") else inside) for name in SOURCES}
@@ -429,13 +430,13 @@ def main(argv=None):
     trim = linear.ideal_code(params, kv) if args.trim is None else args.trim
     log(f"lock point: band {band}, vi {vi:.4f} V, Kv {kv / 1e6:.0f} MHz/V, trim {trim}")
 
-    # Estimate
+    # Run the estimate
     result = spectra(context, run_dir, params, band, trim, vi)
     for name, value in result.figures.items():
         print(f"{name} = {value:.4g}")
     print(f"band = {band}")
     print(f"trim = {trim}")
-    print(f"bandwidth_mhz = {linear.bandwidth(params, kv, trim) / 1e6:.3f}")
+    print(f"crossover_mhz = {linear.crossover(params, kv, trim) / 1e6:.3f}")
     print(f"wall_seconds = {time.time() - started:.0f}")
     log("every jitter figure is an estimate from .noise and simulated sensitivities, schematic")
 

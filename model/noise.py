@@ -154,7 +154,7 @@ def kick_shifts(crossings, kicks, period, settle_cycles=1.5, min_crossings=4):
                              f"need {min_crossings}")
         lines.append(np.polyfit(index[chosen], crossings[chosen], 1))
 
-    # Step at each kick
+    # Take the step at each kick
     at = (kicks - crossings[0]) / half
     return np.array([np.polyval(lines[k + 1], at[k]) - np.polyval(lines[k], at[k]) for k in range(kicks.size)])
 

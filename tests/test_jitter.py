@@ -122,3 +122,15 @@ def test_vi_outside_the_span_fails():
     with pytest.raises(ParamsError):
         jitter._offset(params, 20, params.vmid)
     assert jitter._offset(params, 8, params.vmid - 0.1) == pytest.approx(-0.1)
+
+
+def test_bias_phase_noise_of_a_known_line():
+    from agaris.bench import bias_noise
+
+    # 1 MHz/V·1 µV/√Hz at 1 MHz offset: (1e6·1e-6)²/(2·1e12) = 5e-13, -123.0 dBc/Hz
+    assert bias_noise.phase_noise_dbc(1e6, 1e-6, 1e6) == pytest.approx(-123.01, abs=0.01)
+    assert bias_noise.phase_noise_dbc(2e6, 1e-6, 1e6) == pytest.approx(-123.01 + 6.02, abs=0.01)
+    spectrum = (np.array([1e3, 1e5, 1e7]), np.array([1e-6, 1e-7, 1e-8]))
+    assert bias_noise.density_at(spectrum, 1e4) == pytest.approx(10 ** -6.5, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        bias_noise.density_at(spectrum, 1e8)

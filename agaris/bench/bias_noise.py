@@ -39,7 +39,7 @@ def main(argv=None):
     context = spice.Context.from_environment(args.corner)
     run_dir = Path(args.run or spice.ROOT / "runs" / f"bias_noise_{context.corner}")
 
-    # Noise on the tail line
+    # Run the tail line's noise
     log(f"noise of the tail line at {context.corner}")
     output, folder = jitter.run_deck(context, "jitter_bias_noise", run_dir)
     tail_volts = jitter.require(spice.figures(output), "nbias_vco_v", "noise run")
@@ -48,14 +48,14 @@ def main(argv=None):
     filtered = jitter.read_spectrum(folder / "filtered.txt", "onoise_spectrum")
     unfiltered = jitter.read_spectrum(folder / "unfiltered.txt", "onoise_spectrum")
 
-    # Sensitivity of the ring to its tail line
+    # Step the ring's tail line
     log(f"ring, band {args.band}, tail line stepped by {jitter.TAIL_STEP * 1e3:g} mV either side")
     gains = jitter.ring_gains(context, run_dir, args.band, 0.0, cases=("base", "tail"))
     kb = gains["tail"]
     if not kb > 0:
         raise measure.MeasureError(f"ring frequency does not rise with nbias_vco ({kb / 1e6:.1f} MHz/V)")
 
-    # Report
+    # Print the figures
     print(f"nbias_vco_v = {tail_volts:.4f}")
     print(f"ring_band = {args.band}")
     print(f"ring_mhz = {gains['frequency'] / 1e6:.2f}")

@@ -83,3 +83,9 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 **Three monitor samples stopped on their own consistency check.** The monitor bench checks that every run of a sample sees the same threshold, so that a decision is never taken on another mismatch draw. It allowed 1 µV, and ngspice's own tolerance moved the threshold by about 1 µV between runs in three of thirty samples. The check now allows 50 µV, still far below the millivolts by which two mismatch draws differ.
 
 **The loop bench failed at tt after locking.** The supply power is averaged over the last 32 reference cycles, and the window ended at the requested stop time. ngspice's last time point fell a few femtoseconds short of it at tt, so the average refused the window and the bench stopped without printing locked. The window now ends at the record's last time point.
+
+## Jitter estimate
+
+**The kicks bunched at one phase of the cycle.** The kick run's first plan stepped each kick a 36th of a period later than a whole number of guessed periods. The ring ran 0.75 % slower than the guess, so the step nearly cancelled and 36 kicks covered only a tenth of the cycle. Each kick now lands 4.382 guessed periods after the last, so the phases spread for any guess within a few percent, and the estimate stops when the kicks leave more than a tenth of the cycle unsampled.
+
+**The ring misses the supply-ripple stretch row.** With its own supply stepped by 20 mV either side at tt (band 8, bias and vmid on a quiet supply), the ring moves 60.6 MHz/V. Through the loop's error transfer at 1 MHz that gives 113 ps peak to peak for 18 mV of ripple amplitude, against 15 ps, which would need about 8 MHz/V. The CML loads hang from the ring's supply, so the swing and the delay follow it. A regulator for the ring is the fix, as planned, and the row stays open.
