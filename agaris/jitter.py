@@ -17,7 +17,7 @@ from model.params import Curve, Params, ParamsError
 BENCHES = spice.ROOT / "benches"
 BIAS_POINTS = 12
 WHITE_FREQUENCY = 1e9
-STAGES = 3
+STAGES = noise.STAGES
 TAIL_STEP = 5e-3
 SUPPLY_STEP = 20e-3
 RIPPLE_HZ = 1e6
@@ -182,7 +182,7 @@ def extract_sensitivity(data):
 
 
 def bias_points(data, sensitivity, count=BIAS_POINTS):
-    """Stage 3's inputs and output sign at count phases of an undisturbed cycle."""
+    """Stage 3's inputs at count phases of an undisturbed cycle."""
     time_axis = data["time"]
     ring = data["v(ck_p)"] - data["v(ck_n)"]
     rises = measure.crossings(time_axis, ring, 0.0, "rise")
@@ -194,9 +194,18 @@ def bias_points(data, sensitivity, count=BIAS_POINTS):
     times = before[-1] + phases * sensitivity.period
     inputs_p = np.interp(times, time_axis, data["v(dv_p)"])
     inputs_n = np.interp(times, time_axis, data["v(dv_n)"])
-    sign = np.sign(np.interp(times, time_axis, ring))
-    sign[sign == 0] = 1
-    return phases, inputs_p, inputs_n, sign
+    return phases, inputs_p, inputs_n
+
+
+def swing_levels(data, sensitivity, cycles=3):
+    """Highest and lowest levels of stage 3's input and output over the cycles before the first kick."""
+    first_kick = noise.pulses(data["time"], data["i(vsense_full)"])[0][0]
+    window = (data["time"] > first_kick - cycles * sensitivity.period) & (data["time"] < first_kick)
+    if window.sum() < 10:
+        raise measure.MeasureError("too few points before the first kick")
+    inputs, outputs = data["v(dv_p)"][window], data["v(ck_p)"][window]
+    return {"in_high": float(inputs.max()), "in_low": float(inputs.min()),
+            "out_high": float(outputs.max()), "out_low": float(outputs.min())}
 
 
 # Estimate
@@ -272,16 +281,26 @@ def spectra(context, run_dir, params, band, trim, vi):
     divider_edge = edge_rate(record, context.vdd)
 
     # Take the stage noise at the cycle's bias points
-    phases, inputs_p, inputs_n, sign = bias_points(record, sensitivity)
+    phases, inputs_p, inputs_n = bias_points(record, sensitivity)
     log(f"stage noise at {phases.size} bias points")
-    _, folder = run_deck(context, "jitter_ring_noise", run_dir,
-                         {"band": band, "offset": offset, "tail": tail, "level": level},
-                         {"inputs_p": inputs_p, "inputs_n": inputs_n})
+    output, folder = run_deck(context, "jitter_ring_noise", run_dir,
+                              {"band": band, "offset": offset, "tail": tail, "level": level},
+                              {"inputs_p": inputs_p, "inputs_n": inputs_n})
+
+    found = spice.figures(output)
+    tail_gain = np.array([require(found, f"tail_gain_{index}", "stage noise run") for index in range(phases.size)])
     rows = [read_spectrum(folder / f"point_{index}.txt", "inoise_spectrum") for index in range(phases.size)]
     ring_frequency_axis = rows[0][0]
     if any(row[0].size != ring_frequency_axis.size or np.any(row[0] != ring_frequency_axis) for row in rows):
         raise measure.MeasureError("bias points have different frequency axes")
     stage = np.array([row[1] for row in rows])
+
+    # Refer the stage's tail noise to vi and to the tail line
+    levels = swing_levels(record, sensitivity)
+    _, folder = run_deck(context, "jitter_tail_noise", run_dir,
+                         {"band": band, "offset": offset, "tail": tail, "level": level, **levels})
+    steer = read_spectrum(folder / "steer.txt", "inoise_spectrum")
+    common = read_spectrum(folder / "common.txt", "inoise_spectrum")
 
     # Run the other sources
     log("ring gains to the tail line and supply")
@@ -303,9 +322,11 @@ def spectra(context, run_dir, params, band, trim, vi):
     on_grid = np.array([noise.density_on(frequency, ring_frequency_axis, row ** 2) ** 0.5 for row in stage])
     white = np.array([noise.density_on([WHITE_FREQUENCY], ring_frequency_axis, row ** 2)[0] ** 0.5 for row in stage])
     isf = sensitivity.at(phases)
-    rate = STAGES * noise.ring_rate_density(
-        np.concatenate([frequency, [WHITE_FREQUENCY]]), isf, sign,
-        np.column_stack([on_grid, white]), WHITE_FREQUENCY)[:-1]
+    slow = noise.tail_rate_density(noise.density_on(frequency, steer[0], steer[1] ** 2),
+                                   noise.density_on(frequency, common[0], common[1] ** 2),
+                                   kv, gains["tail"], carrier)
+    rate = noise.ring_rate_density(np.concatenate([frequency, [WHITE_FREQUENCY]]), isf, np.sign(tail_gain),
+                                   np.column_stack([on_grid, white]), WHITE_FREQUENCY, np.append(slow, 0.0))[:-1]
     free = {"ring": noise.free_time_density(frequency, rate)}
     free["bias"] = noise.control_time_density(frequency, noise.density_on(frequency, bias[0], bias[1] ** 2),
                                               gains["tail"], carrier)
@@ -345,6 +366,7 @@ def spectra(context, run_dir, params, band, trim, vi):
     figures["isf_peak_ps_per_fc"] = float(np.max(np.abs(sensitivity.at(np.linspace(0, 1, 200))))) * 1e-3
     figures["isf_linearity"] = sensitivity.linearity
     figures["tail_gain_mhz_per_v"] = gains["tail"] / 1e6
+    figures["isf_tail_gain_mhz_per_v"] = noise.isf_tail_slope(isf, tail_gain, carrier, STAGES) / 1e6
     figures["kv_mhz_per_v"] = kv / 1e6
     figures["divider_edge_jitter_fs"] = edge_sigma * 1e15
     figures["estimate_seconds"] = time.time() - started

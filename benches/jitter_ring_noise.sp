@@ -32,20 +32,44 @@ iref_noise out_n out_p dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Values that must outlive an analysis's plot are kept in the const plot or in shell variables.
+op
+let tail_node = v(nbias_vco)
+set tail_level = "$&tail_node"
+set tail_high = "$&tail_node + 1m"
+setplot const
 compose inputs_p values 1.5 1.2
 compose inputs_n values 1.2 1.5
 let index = 0
 while index < length(inputs_p)
+  setplot const
   let level_p = inputs_p[index]
   let level_n = inputs_n[index]
+  set point = "$&index"
   alter vin_p dc = $&level_p
   alter vin_n dc = $&level_n
   op
   let output = v(out_p) - v(out_n)
-  echo "output_$&index = $&output"
+  set output = "$&output"
+  echo "output_$point = $output"
+
+  * step the tail line, then the reference current, for the tail's signed gain
+  alter vtail dc = $tail_high
+  op
+  let tail_output = v(out_p) - v(out_n)
+  set tail_output = "$&tail_output"
+  alter vtail dc = $tail_level
+  alter iref_noise dc = 1u
+  op
+  let tail_gain = 1e-6 * (($tail_output) - ($output)) / (1m * (v(out_p) - v(out_n) - ($output)))
+  echo "tail_gain_$point = $&tail_gain"
+  alter iref_noise dc = 0
+
   noise v(out_p, out_n) iref_noise dec 10 1k 10g
   setplot previous
-  wrdata point_{$&index}.txt inoise_spectrum
+  wrdata point_{$point}.txt inoise_spectrum
+  setplot const
   let index = index + 1
 end
 .endc

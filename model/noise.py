@@ -9,6 +9,7 @@ from .params import ParamsError
 
 BAND = (10e3, 31e6)
 HARMONICS = 6
+STAGES = 3
 BOLTZMANN = 1.380649e-23
 
 
@@ -170,25 +171,49 @@ def kick_phases(rises, kicks, period):
 
 # Ring noise through the impulse sensitivity
 
-def ring_rate_density(frequency, sensitivity, sign, spectra, white_frequency):
-    """One-sided density of d(excess time)/dt of one stage, in 1/Hz.
+def ring_rate_density(frequency, sensitivity, sign, spectra, white_frequency, slow):
+    """One-sided density of d(excess time)/dt of the whole ring, in 1/Hz, for three stages.
 
-    sensitivity holds the ISF (s/C) at each bias point, sign the direction in which the
-    stage's tail current pushes the output there, spectra the noise current density
-    (A/√Hz) at each bias point on frequency. Noise near the carrier's harmonics is taken
-    white, at its density at white_frequency.
+    Each stage is held at bias points along its cycle. sensitivity holds the ISF (s/C)
+    there, sign the direction in which the stage's tail current pushes its output, and
+    spectra the output noise current density (A/√Hz) on frequency. Noise near the
+    carrier's harmonics is taken white, at its density at white_frequency, and couples
+    through the ISF's mean square less its signed mean. slow is the rate density of the
+    stage noise near the carrier, which the tails' measured gains give better than the
+    held stages' signed mean.
     """
     sensitivity = _finite_array("sensitivity", sensitivity, 2)
     sign = np.asarray(sign, dtype=float)
     spectra = np.asarray(spectra, dtype=float)
+    slow = np.asarray(slow, dtype=float)
     if spectra.shape != (sensitivity.size, np.size(frequency)) or sign.shape != sensitivity.shape:
         raise NoiseError("bias points, signs and spectra do not line up")
+    if slow.shape != np.shape(frequency) or np.any(slow < 0) or not np.all(np.isfinite(slow)):
+        raise NoiseError("the slow rate density does not match the frequencies")
     if not np.all(np.isfinite(spectra)) or np.any(spectra < 0):
         raise NoiseError("a ring noise spectrum is negative or not finite")
     white = np.array([density_on([white_frequency], frequency, row ** 2)[0] for row in spectra]) ** 0.5
-    baseband = np.mean((sensitivity * sign)[:, None] * spectra, axis=0) ** 2
     folded = np.mean(sensitivity ** 2 * white ** 2) - np.mean(sensitivity * sign * white) ** 2
-    return baseband + max(folded, 0.0)
+    return slow + STAGES * max(folded, 0.0)
+
+
+def tail_rate_density(steer_density, common_density, kv, tail_slope, carrier):
+    """Rate density from each stage's own tail noise, referred to vi (V²/Hz) and to the tail line.
+
+    The stages' noise is independent, while kv and tail_slope move all of them at once.
+    """
+    if not carrier > 0:
+        raise NoiseError("carrier must be positive")
+    steer = np.asarray(steer_density, dtype=float)
+    common = np.asarray(common_density, dtype=float)
+    if np.any(steer < 0) or np.any(common < 0):
+        raise NoiseError("a noise density is negative")
+    return (kv ** 2 * steer + tail_slope ** 2 * common) / (STAGES * carrier ** 2)
+
+
+def isf_tail_slope(sensitivity, tail_gain, carrier, stages=3):
+    """The ring's gain from its tail line (Hz/V) as the ISF and the held stages predict it."""
+    return abs(stages * carrier * float(np.mean(np.asarray(sensitivity) * np.asarray(tail_gain))))
 
 
 # Loop shaping

@@ -54,24 +54,37 @@ def test_rate_density_to_time_density():
     assert voltage == pytest.approx(0.36 * 1e-16 / (2 * math.pi * frequency) ** 2)
 
 
-def test_white_stage_noise_follows_the_rms_sensitivity():
+def test_white_stage_noise_folds_through_the_isf():
     frequency = np.logspace(3, 10, 8)
     sensitivity = np.array([1e3, -3e3, 2e3, -2e3])
     sign = np.array([1, 1, -1, -1])
     spectra = np.full((4, frequency.size), 1e-11)
-    rate = noise.ring_rate_density(frequency, sensitivity, sign, spectra, 1e9)
-    assert rate == pytest.approx(np.full(frequency.size, np.mean(sensitivity ** 2) * 1e-22))
+    rate = noise.ring_rate_density(frequency, sensitivity, sign, spectra, 1e9, np.zeros(frequency.size))
+    signed_mean = np.mean(sensitivity * sign)
+    expected = 3 * (np.mean(sensitivity ** 2) - signed_mean ** 2) * 1e-22
+    assert rate == pytest.approx(np.full(frequency.size, expected))
+    slow = np.linspace(1e-16, 2e-16, frequency.size)
+    louder = noise.ring_rate_density(frequency, sensitivity, sign, spectra, 1e9, slow)
+    assert louder - rate == pytest.approx(slow)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_rate_density(frequency, sensitivity, sign, spectra, 1e9, -slow)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_rate_density(frequency, sensitivity, sign[:3], spectra, 1e9, slow)
 
 
-def test_flicker_couples_through_the_signed_mean():
-    frequency = np.array([1e3, 1e6, 1e9, 1e10])
-    sensitivity = np.array([2e3, -2e3])
-    spectra = np.array([[1e-9, 1e-10, 1e-12, 1e-12], [1e-9, 1e-10, 1e-12, 1e-12]])
-    aligned = noise.ring_rate_density(frequency, sensitivity, np.array([1, -1]), spectra, 1e9)
-    opposed = noise.ring_rate_density(frequency, sensitivity, np.array([1, 1]), spectra, 1e9)
-    assert aligned[0] == pytest.approx((2e3 * 1e-9) ** 2 + 0, rel=1e-6)
-    assert opposed[0] == pytest.approx(4e6 * 1e-24, rel=1e-6)
-    assert aligned[0] > 1e5 * opposed[0]
+def test_tail_noise_reaches_the_ring_through_both_gains():
+    steer = noise.tail_rate_density([1e-14], [0.0], 500e6, 2e9, 1e9)
+    common = noise.tail_rate_density([0.0], [1e-14], 500e6, 2e9, 1e9)
+    assert steer[0] == pytest.approx(0.25 * 1e-14 / 3)
+    assert common[0] == pytest.approx(4 * 1e-14 / 3)
+    assert noise.tail_rate_density([2e-14], [0.0], 500e6, 2e9, 1e9)[0] == pytest.approx(2 * steer[0])
+    with pytest.raises(noise.NoiseError):
+        noise.tail_rate_density([-1e-14], [0.0], 500e6, 2e9, 1e9)
+
+
+def test_isf_tail_slope():
+    assert noise.isf_tail_slope([1e3, -1e3], [2e-3, -2e-3], 1e9) == pytest.approx(3 * 1e9 * 2.0)
+    assert noise.isf_tail_slope([1e3, -1e3], [-2e-3, 2e-3], 1e9) == pytest.approx(6e9)
 
 
 def test_ripple_follows_sensitivity_and_error_transfer():
