@@ -238,9 +238,11 @@ def ring_frequency(path):
 def ring_gains(context, run_dir, band, offset, cases=("base", "tail", "supply")):
     """Ring frequency at the lock point and its gain to the tail line and to its own supply."""
     steps = {"base": [(0, 0)], "tail": [(-TAIL_STEP, 0), (TAIL_STEP, 0)], "supply": [(0, -SUPPLY_STEP), (0, SUPPLY_STEP)]}
+    if not cases or cases[0] != "base" or any(case not in steps for case in cases[1:]) or "base" in cases[1:]:
+        raise JitterError(f"ring cases must be base and then any of tail and supply, not {cases}")
     plan = [step for case in cases for step in steps[case]]
     _, folder = run_deck(context, "jitter_ring", run_dir, {"band": band, "offset": offset},
-                              {"tail_steps": [step[0] for step in plan], "supply_steps": [step[1] for step in plan]})
+                         {"tail_steps": [step[0] for step in plan], "supply_steps": [step[1] for step in plan]})
     frequencies = [ring_frequency(folder / f"case_{index}.txt") for index in range(len(plan))]
     result = {"frequency": frequencies[0]}
     index = 1

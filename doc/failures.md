@@ -89,3 +89,5 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 **The kicks bunched at one phase of the cycle.** The kick run's first plan stepped each kick a 36th of a period later than a whole number of guessed periods. The ring ran 0.75 % slower than the guess, so the step nearly cancelled and 36 kicks covered only a tenth of the cycle. Each kick now lands 4.382 guessed periods after the last, so the phases spread for any guess within a few percent, and the estimate stops when the kicks leave more than a tenth of the cycle unsampled.
 
 **The ring misses the supply-ripple stretch row.** With its own supply stepped by 20 mV either side at tt (band 8, bias and vmid on a quiet supply), the ring moves 60.6 MHz/V. Through the loop's error transfer at 1 MHz that gives 113 ps peak to peak for 18 mV of ripple amplitude, against 15 ps, which would need about 8 MHz/V. The CML loads hang from the ring's supply, so the swing and the delay follow it. A regulator for the ring is the fix, as planned, and the row stays open.
+
+**The held stages overstated the tail's pull on the ring six times.** The first estimate coupled each stage's slow noise through the signed mean of the ISF over the cycle, with the direction of the noise current taken first from the kick run's output (3.3 ps from the ring at tt) and then from the held stage's own output (6.5 ps). As a check, the same sums predicted the ring's gain from its tail line at 11.7 GHz/V, while stepping the tail line in a transient gave 1.95 GHz/V. A held stage adds the input and cross-coupled tails' pulls, while in a running stage the cross-coupled pair opposes each transition, so the two nearly cancel. Slow noise is now referred to vi (tails steering against each other) and to the tail line (all tails together) with the outputs held in the matching states, and reaches the frequency through the measured Kv and tail gain. The ISF keeps the white noise folded down from the harmonics. The ring's line is 4.1 ps at tt with L(1 MHz) of -91 dBc/Hz free running.
