@@ -37,7 +37,8 @@ def ring_record(scale=1.0, half=True):
             current += charge / EDGE * np.clip(1 - np.abs(time - kick) / EDGE, 0, None)
         return current
 
-    return {"time": time, "v(ck_p)": 0.9 + wave, "v(ck_n)": 0.9 - wave,
+    inputs = 0.3 * np.sin(2 * np.pi * ((time - excess) / PERIOD + 1 / 6))
+    return {"time": time, "v(ck_p)": 0.9 + wave, "v(ck_n)": 0.9 - wave, "v(dv_p)": 1.5 + inputs, "v(dv_n)": 1.5 - inputs,
             "i(vsense_full)": kick_current(full_times, 1e-15), "i(vsense_half)": kick_current(half_times, 0.5e-15)}
 
 
@@ -134,3 +135,14 @@ def test_bias_phase_noise_of_a_known_line():
     assert bias_noise.density_at(spectrum, 1e4) == pytest.approx(10 ** -6.5, rel=1e-6)
     with pytest.raises(measure.MeasureError):
         bias_noise.density_at(spectrum, 1e8)
+
+
+def test_bias_points_and_levels_come_from_an_undisturbed_cycle():
+    record = ring_record()
+    found = jitter.extract_sensitivity(record)
+    phases, inputs_p, inputs_n = jitter.bias_points(record, found, count=12)
+    expected = 1.5 + 0.3 * np.sin(2 * np.pi * (phases + 1 / 6))
+    assert inputs_p == pytest.approx(expected, abs=0.01)
+    assert inputs_n == pytest.approx(3.0 - expected, abs=0.01)
+    levels = jitter.swing_levels(record, found)
+    assert levels["in_high"] == pytest.approx(1.8, abs=1e-3) and levels["out_low"] == pytest.approx(0.6, abs=1e-3)
