@@ -101,3 +101,11 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 **The trim constant was rounded up by two.** The RTL held 103769 for 128·2π·3 MHz·2·96·14/62.5 MHz, which is 103767. The unit test of the trim rule caught it.
 
 **A lock flag on one 32-cycle window is not caught.** With the RTL changed to declare lock on the first exact window after 32 quiet cycles, every case of the logic bench still passed, because the model's loop is within 30 ps of lock when lock_win first stays low (cold start at N = 14 and both R2-1 cases, the worst). Lock windows counted on fb's rising edge also passed at first, because with ±100 ps of jitter they only delay lock by a window or two. The jitter case now holds the lock for 20 windows and requires each to read exactly 32, which that slip misses in 5 of 20. The one-window slip is still not caught and is not used as the logic fault. The fault holds the detector in reset only during the bias start, which the band-count, gain and crossover cases catch.
+
+## Jitter estimate
+
+**The kicks bunched at one phase of the cycle.** The kick run's first plan stepped each kick a 36th of a period later than a whole number of guessed periods. The ring ran 0.75 % slower than the guess, so the step nearly cancelled and 36 kicks covered only a tenth of the cycle. Each kick now lands 4.382 guessed periods after the last, so the phases spread for any guess within a few percent, and the estimate stops when the kicks leave more than a tenth of the cycle unsampled.
+
+**The ring misses the supply-ripple stretch row.** With its own supply stepped by 20 mV either side at tt (band 8, bias and vmid on a quiet supply), the ring moves 60.6 MHz/V. Through the loop's error transfer at 1 MHz that gives 113 ps peak to peak for 18 mV of ripple amplitude, against 15 ps, which would need about 8 MHz/V. The CML loads hang from the ring's supply, so the swing and the delay follow it. A regulator for the ring is the fix, as planned, and the row stays open.
+
+**The held stages overstated the tail's pull on the ring six times.** The first estimate coupled each stage's slow noise through the signed mean of the ISF over the cycle, with the direction of the noise current taken first from the kick run's output (3.3 ps from the ring at tt) and then from the held stage's own output (6.5 ps). As a check, the same sums predicted the ring's gain from its tail line at 11.7 GHz/V, while stepping the tail line in a transient gave 1.95 GHz/V. A held stage adds the input and cross-coupled tails' pulls, while in a running stage the cross-coupled pair opposes each transition, so the two nearly cancel. Slow noise is now referred to vi (tails steering against each other) and to the tail line (all tails together) with the outputs held in the matching states, and reaches the frequency through the measured Kv and tail gain. The ISF keeps the white noise folded down from the harmonics. The ring's line is 4.1 ps at tt with L(1 MHz) of -91 dBc/Hz free running.
