@@ -1,0 +1,108 @@
+"""Results table from a sign-off run"""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss", "ff")
+
+
+class ResultsError(ValueError):
+    pass
+
+
+def read_values(path):
+    """Rows of values.csv as {row: {corner: [values]}} with their unit and netlist."""
+    path = Path(path)
+    try:
+        with path.open(newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except FileNotFoundError as error:
+        raise ResultsError(f"no values file {path}") from error
+    table = {}
+    for number, record in enumerate(records, start=2):
+        try:
+            row, where, value = record["row"], record["where"], float(record["value"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise ResultsError(f"{path}:{number}: unreadable line {record}") from error
+        corner = where.split()[0] if where else ""
+        if corner not in CORNERS:
+            raise ResultsError(f"{path}:{number}: unknown corner in {where!r}")
+        entry = table.setdefault(row, {"unit": record.get("unit", ""), "netlist": record.get("netlist", ""),
+                                       "values": {}})
+        entry["values"].setdefault(corner, []).append(value)
+    if not table:
+        raise ResultsError(f"{path} holds no values")
+    return table
+
+
+def read_limits(*configs):
+    """Each [[spec]] row's bounds from the locked limits and the project's configurations."""
+    limits = {}
+    for config in configs:
+        data = tomllib.loads(Path(config).read_text())
+        included = data.get("include", [])
+        for path in [included] if isinstance(included, str) else included:
+            limits.update(read_limits(path))
+        for spec in data.get("spec", []):
+            limits[spec["name"]] = spec
+    return limits
+
+
+def bound(spec):
+    low, high = spec.get("min"), spec.get("max")
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}{unit}"
+    if low is not None:
+        return f"≥ {low:g}{unit}"
+    if high is not None:
+        return f"≤ {high:g}{unit}"
+    return "recorded"
+
+
+def shown(values):
+    """One figure, or the range over mismatch samples with their count."""
+    if not values:
+        return ""
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    if min(values) == max(values):
+        return f"{values[0]:.4g} ({len(values)} samples)"
+    return f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
+
+
+def markdown(table, limits, run):
+    lines = ["| Row | Limit | tt | ss | ff | Source | Run |", "|---|---|---|---|---|---|---|"]
+    for row, entry in table.items():
+        spec = limits.get(row, {})
+        if spec.get("stretch"):
+            row = f"{row} (stretch)"
+        cells = [shown(entry["values"].get(corner, [])) for corner in CORNERS]
+        lines.append(f"| {row} | {bound(spec)} | {' | '.join(cells)} | {entry['netlist']} | {run} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print the results table of a sign-off run as Markdown")
+    parser.add_argument("values", nargs="+", help="spec/values.csv of each configuration's run")
+    parser.add_argument("--run", required=True, help="the run that made the values, as the table names it")
+    parser.add_argument("--config", action="append", default=None,
+                        help="configuration whose limits label the rows (default both of signoff/)")
+    args = parser.parse_args(argv)
+    configs = args.config or ["signoff/agaris.toml", "signoff/vco.toml"]
+    try:
+        limits = read_limits(*configs)
+        table = {}
+        for path in args.values:
+            for row, entry in read_values(path).items():
+                table[row if row not in table else f"{row} ({Path(path).parts[-3]})"] = entry
+    except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
+        sys.exit(f"results: {error}")
+    sys.stdout.write(markdown(table, limits, args.run))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,49 @@
+"""Results table from values.csv."""
+
+import pytest
+
+from agaris import results
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_samples_give_a_range_and_corners_stay_apart(tmp_path):
+    values = write(tmp_path / "values.csv",
+                   "row,where,value,unit,netlist\n"
+                   "duty,tt sample 1,49.5,%,schematic\n"
+                   "duty,tt sample 2,50.4,%,schematic\n"
+                   "duty,ss sample 1,48.0,%,schematic\n"
+                   "locked,tt,1,,schematic\n")
+    table = results.read_values(values)
+    assert table["duty"]["values"] == {"tt": [49.5, 50.4], "ss": [48.0]}
+    text = results.markdown(table, {"duty": {"min": 47, "max": 53, "unit": "%"}}, "run A")
+    assert "| duty | 47 to 53 % | 49.5 to 50.4 (2 samples) | 48 |  | schematic | run A |" in text
+    assert "| locked | recorded | 1 |  |  | schematic | run A |" in text
+
+
+def test_bounds_in_both_senses():
+    assert results.bound({"max": -35, "unit": "dBc"}) == "≤ -35 dBc"
+    assert results.bound({"min": 4, "unit": "%"}) == "≥ 4 %"
+
+
+def test_garbled_values_fail(tmp_path):
+    with pytest.raises(results.ResultsError, match="no values file"):
+        results.read_values(tmp_path / "absent.csv")
+    bad = write(tmp_path / "bad.csv", "row,where,value,unit,netlist\nduty,tt,abc,%,schematic\n")
+    with pytest.raises(results.ResultsError, match="unreadable"):
+        results.read_values(bad)
+    corner = write(tmp_path / "corner.csv", "row,where,value,unit,netlist\nduty,nokit,1,%,schematic\n")
+    with pytest.raises(results.ResultsError, match="unknown corner"):
+        results.read_values(corner)
+    empty = write(tmp_path / "empty.csv", "row,where,value,unit,netlist\n")
+    with pytest.raises(results.ResultsError, match="no values"):
+        results.read_values(empty)
+
+
+def test_limits_come_from_the_locked_file():
+    limits = results.read_limits("signoff/agaris.toml")
+    assert limits["ref_spur"]["max"] == -35
+    assert limits["jitter_stretch"]["stretch"] is True
