@@ -35,21 +35,28 @@ xivp5 trimb5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * quarter-scale copy of Ip for the sink
 * The reference runs at a quarter of Ip to stay inside the current budget, so its units are drawn four times longer.
-xurb nref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ quarter of Iu, 8 base units
-xur0 nref gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of Iu, 1 unit
-xur1 nref gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ quarter of Iu, 2 units
-xur2 nref gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ quarter of Iu, 4 units
-xur3 nref gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ quarter of Iu, 8 units
-xur4 nref gate4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ quarter of Iu, 16 units
-xur5 nref gate5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32 $ quarter of Iu, 32 units
-xnd nref nref nsref vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ sets the sink gate line
+xurb ncas iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ quarter of Iu, 8 base units
+xur0 ncas gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of Iu, 1 unit
+xur1 ncas gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ quarter of Iu, 2 units
+xur2 ncas gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ quarter of Iu, 4 units
+xur3 ncas gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ quarter of Iu, 8 units
+xur4 ncas gate4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ quarter of Iu, 16 units
+xur5 ncas gate5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32 $ quarter of Iu, 32 units
+* self-biased cascode mirror for the sink
+* The reference current drops I R across xrb, which lifts the cascode gates above the mirror gate.
+* The sink's drain then sits at the replica's level, so the sink copies the reference at any vp and code.
+* The ratio is 4.81, not 4, because the long reference units give less than a quarter of Iu. It centres the sink's error over codes 0 to 63, vp = vmid +/- 0.3 V and the three corners.
+xrb ncas nref vss sky130_fd_pr__res_high_po w=1.41 l=17 $ about 4.3 kohm, 0.36 V at code 63
+xnrc nref ncas nxr vss sky130_fd_pr__nfet_01v8 w=9.98 l=0.5 ad=2.894 as=2.894 pd=20.54 ps=20.54 $ replica of the sink cascode, 1/4.81
+xnd nxr nref nsref vss sky130_fd_pr__nfet_01v8 w=4.57 l=0.5 ad=1.325 as=1.325 pd=9.72 ps=9.72 $ sets the sink gate line, 1/4.81 of the sink
 xnsw nsref vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter replica of the up switch
 * Decouple the sink gate line, because the source-switched device kicks it through its gate-source capacitance at every up edge.
 xcd nref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, keeps the kick near 1 %
 
-* sink on up, switched at the source
-* The sink device is 4.9 times the diode, not 4. The long reference units give less than a quarter of Iu, and the up edges pull the gate line down a little.
-xno vp nref nsrc vss sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74 $ 4.9x reference, 0.25 V overdrive at 400 uA
+* sink on up, switched at the source under a cascode
+* The cascode also keeps the switched device's channel charge off vp.
+xnc vp ncas nx vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ wide for headroom at vp = vmid - 0.3 V, l=0.5 for output resistance
+xno nx nref nsrc vss sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74 $ 4.81x reference, 0.25 V overdrive at 400 uA
 xupsw nsrc up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 mV drop at 100 uA
 xupdm nsrc upb nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half size, cancels switch charge
 
@@ -61,11 +68,25 @@ xuo2 steer gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xuo3 steer gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ unit w=2 l=1, 8 units
 xuo4 steer gate4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ unit w=2 l=1, 16 units
 xuo5 steer gate5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32 $ unit w=2 l=1, 32 units
-xdnsw vp dnb steer vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 45 mV drop at 100 uA
-xdndm vp dn vp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half size, cancels switch charge
-xidsw dump dn steer vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the dn switch
-xdmp dump dump vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ idle level near vmid at 100 uA
-
+xdnsw vp dnb steer vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ wide, keeps the DAC in saturation at code 63 and vp = vmid + 0.3 V
+xdndm vp dn vp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half size, cancels switch charge
+xidsw dump dn steer vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ matches the dn switch
+* dump diode in code-switched units
+* Each unit carries one Iu at every code, so the dump sits at about 0.92 V like vmid, an nfet level, and the DAC sees the same drain voltage idle and pumping.
+xdmb dump dump dsb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 0.92 V at Iu, 8 base units
+xdm0 dump dump ds0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.92 V at Iu, 1 unit
+xdm1 dump dump ds1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ 0.92 V at Iu, 2 units
+xdm2 dump dump ds2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 0.92 V at Iu, 4 units
+xdm3 dump dump ds3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 0.92 V at Iu, 8 units
+xdm4 dump dump ds4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16 $ 0.92 V at Iu, 16 units
+xdm5 dump dump ds5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32 $ 0.92 V at Iu, 32 units
+xdsb dsb vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, 0.5 um a unit
+xds0 ds0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um a unit, about 3 mV drop
+xds1 ds1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a unit, about 3 mV drop
+xds2 ds2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a unit, about 3 mV drop
+xds3 ds3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 um a unit, about 3 mV drop
+xds4 ds4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 0.5 um a unit, about 3 mV drop
+xds5 ds5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 0.5 um a unit, about 3 mV drop
 * estimated wiring
 cw_gate0 gate0 vss 5f $ wire, about 20 um
 cw_trimb0 trimb0 vss 1.6f $ wire, about 3 um
@@ -82,6 +103,16 @@ cw_trimb5 trimb5 vss 1.6f $ wire, about 3 um
 cw_nref nref vss 5f $ wire, about 20 um
 cw_nsref nsref vss 1.6f $ wire, about 3 um
 cw_nsrc nsrc vss 2f $ wire, about 5 um
+cw_nx nx vss 2f $ wire, about 5 um
+cw_nxr nxr vss 1f $ wire, about 3 um
+cw_ncas ncas vss 3f $ wire, about 10 um
 cw_steer steer vss 7f $ wire, about 30 um
-cw_dump dump vss 2f $ wire, about 5 um
+cw_dump dump vss 4f $ wire, about 20 um
+cw_dsb dsb vss 1f $ wire, about 3 um
+cw_ds0 ds0 vss 1f $ wire, about 3 um
+cw_ds1 ds1 vss 1f $ wire, about 3 um
+cw_ds2 ds2 vss 1f $ wire, about 3 um
+cw_ds3 ds3 vss 1f $ wire, about 3 um
+cw_ds4 ds4 vss 1f $ wire, about 3 um
+cw_ds5 ds5 vss 1f $ wire, about 3 um
 .ends cp_prop

@@ -19,9 +19,9 @@ def main(argv=None):
         run_dir = Path(args.run or os.environ.get("SIGNOFF_DIR")
                        or spice.ROOT / "runs" / f"pump_sign_{context.corner}")
         pump.log(f"sign case at {context.corner}, run folder {run_dir}")
-        pump.check_cells(context)
+        pump.check_cells(context, ("bias", "vmid", "cp_prop", "cp_int", "loop_filter"))
         dvi, dvp = pump.sign_case(context, run_dir)
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, OSError) as error:
         sys.exit(f"pump sign: {error}")
 
     # Report both changes, then the verdict
