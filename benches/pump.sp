@@ -25,8 +25,8 @@ cw_vpre_hi vpre_hi 0 16f
 cw_iref iref 0 12f
 
 * ref and fb through kit clock buffers, fb late by offset
-vref_in ref_in 0 pulse(0 {vdd} {first} {edge} {edge} {period/2-edge} {period})
-vfb_in fb_in 0 pulse(0 {vdd} {first+offset} {edge} {edge} {period/2-edge} {period})
+vref_in ref_in 0 pulse(0 {vdd} {first} {edge} {edge} {period/2-4*edge} {period})
+vfb_in fb_in 0 pulse(0 {vdd} {first+offset} {edge} {edge} {period/2-4*edge} {period})
 xref_buffer ref_in 0 0 vdrive vdrive ref sky130_fd_sc_hd__clkbuf_4
 xfb_buffer fb_in 0 0 vdrive vdrive fb sky130_fd_sc_hd__clkbuf_4
 cw_ref ref 0 20f
@@ -81,15 +81,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* zero phase error at three vi levels, two cycles each
+* zero phase error at three vi levels, three cycles each
 alter vvi_offset dc = -0.3
-tran 10p 30n 0 20p
+tran 10p 46n 0 20p
 wrdata zero_lo.txt i(vammeter) v(vi) v(vmid)
 alter vvi_offset dc = 0.3
-tran 10p 30n 0 20p
+tran 10p 46n 0 20p
 wrdata zero_hi.txt i(vammeter) v(vi) v(vmid)
 alter vvi_offset dc = 0
-tran 10p 30n 0 20p
+tran 10p 46n 0 20p
 wrdata zero_mid.txt i(vammeter) v(vi) v(vmid)
 
 * Move the fb edges by altering its source, because a reset for each step costs more than the step.
@@ -100,7 +100,7 @@ set high = $&supply
 * phase steps at vmid, one cycle each
 foreach step 10p -10p 20p -20p 50p -50p 100p -100p
   let delay = 6n + $step
-  alter @vfb_in[pulse] = [ 0 $high $&delay 50p 50p 7.95n 16n ]
+  alter @vfb_in[pulse] = [ 0 $high $&delay 50p 50p 7.8n 16n ]
   tran 10p 14n 0 20p
   wrdata step{$step}.txt i(vammeter) v(vi) v(vmid)
 end

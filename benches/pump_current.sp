@@ -77,7 +77,8 @@ echo "r_ohm = $&resistor"
 let supply = v(vdd)[0]
 set high = $&supply
 * Set the code by altering the bit sources, because a reset costs more than the sweep.
-foreach level 0 10 32 63
+set codes = ( 0 10 32 63 )
+foreach level $codes
   let code = $level
   let bit = $high * (floor(code / 1) - 2 * floor(code / 2))
   alter vtrim0 dc = $&bit

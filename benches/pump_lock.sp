@@ -25,8 +25,8 @@ cw_vpre_hi vpre_hi 0 16f
 cw_iref iref 0 12f
 
 * ref and fb through kit clock buffers, fb late by offset
-vref_in ref_in 0 pulse(0 {vdd} {first} {edge} {edge} {period/2-edge} {period})
-vfb_in fb_in 0 pulse(0 {vdd} {first+offset} {edge} {edge} {period/2-edge} {period})
+vref_in ref_in 0 pulse(0 {vdd} {first} {edge} {edge} {period/2-4*edge} {period})
+vfb_in fb_in 0 pulse(0 {vdd} {first+offset} {edge} {edge} {period/2-4*edge} {period})
 xref_buffer ref_in 0 0 vdrive vdrive ref sky130_fd_sc_hd__clkbuf_4
 xfb_buffer fb_in 0 0 vdrive vdrive fb sky130_fd_sc_hd__clkbuf_4
 cw_ref ref 0 20f

@@ -42,13 +42,25 @@ xur2 ncas gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 xur3 ncas gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ quarter of Iu, 8 units
 xur4 ncas gate4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ quarter of Iu, 16 units
 xur5 ncas gate5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32 $ quarter of Iu, 32 units
+* local switch drivers
+* The wide steering switches would load the detector outputs four times more than before, and the detector's
+* pulse widths move with that load, so each line drives one inverter of about the old switch's gate area.
+xdrdnbp sdnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ on dn, as the old dump switch and dummy
+xdrdnbn sdnb dn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ on dn, as the old dump switch and dummy
+xdrdnp sdn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on dnb, as the old dn switch
+xdrdnn sdn dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on dnb, as the old dn switch
+xdrupp sup upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ on upb, as the old up dummy
+xdrupn sup upb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ on upb, as the old up dummy
+xdrupbp supb up vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ on up, as the old up switch
+xdrupbn supb up vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ on up, as the old up switch
+
 * self-biased cascode mirror for the sink
 * The reference current drops I R across xrb, which lifts the cascode gates above the mirror gate.
 * The sink's drain then sits at the replica's level, so the sink copies the reference at any vp and code.
-* The ratio is 4.81, not 4, because the long reference units give less than a quarter of Iu. It centres the sink's error over codes 0 to 63, vp = vmid +/- 0.3 V and the three corners.
+* The ratio is 4.72, not 4, because the long reference units give less than a quarter of Iu. It centres the sink's error over codes 0 to 63, vp = vmid +/- 0.3 V and the three corners.
 xrb ncas nref vss sky130_fd_pr__res_high_po w=1.41 l=17 $ about 4.3 kohm, 0.36 V at code 63
-xnrc nref ncas nxr vss sky130_fd_pr__nfet_01v8 w=9.98 l=0.5 ad=2.894 as=2.894 pd=20.54 ps=20.54 $ replica of the sink cascode, 1/4.81
-xnd nxr nref nsref vss sky130_fd_pr__nfet_01v8 w=4.57 l=0.5 ad=1.325 as=1.325 pd=9.72 ps=9.72 $ sets the sink gate line, 1/4.81 of the sink
+xnrc nref ncas nxr vss sky130_fd_pr__nfet_01v8 w=10.17 l=0.5 ad=2.949 as=2.949 pd=20.92 ps=20.92 $ replica of the sink cascode, 1/4.72
+xnd nxr nref nsref vss sky130_fd_pr__nfet_01v8 w=4.66 l=0.5 ad=1.351 as=1.351 pd=9.9 ps=9.9 $ sets the sink gate line, 1/4.72 of the sink
 xnsw nsref vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter replica of the up switch
 * Decouple the sink gate line, because the source-switched device kicks it through its gate-source capacitance at every up edge.
 xcd nref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, keeps the kick near 1 %
@@ -56,9 +68,9 @@ xcd nref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, keeps the kick n
 * sink on up, switched at the source under a cascode
 * The cascode also keeps the switched device's channel charge off vp.
 xnc vp ncas nx vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ wide for headroom at vp = vmid - 0.3 V, l=0.5 for output resistance
-xno nx nref nsrc vss sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74 $ 4.81x reference, 0.25 V overdrive at 400 uA
-xupsw nsrc up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 mV drop at 100 uA
-xupdm nsrc upb nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half size, cancels switch charge
+xno nx nref nsrc vss sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74 $ 4.72x reference, 0.25 V overdrive at 400 uA
+xupsw nsrc sup vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 mV drop at 100 uA
+xupdm nsrc supb nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half size, cancels switch charge
 
 * source on dn, steered from a standing DAC
 xuob steer iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ unit w=2 l=1, 8 base units
@@ -68,9 +80,9 @@ xuo2 steer gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xuo3 steer gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ unit w=2 l=1, 8 units
 xuo4 steer gate4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ unit w=2 l=1, 16 units
 xuo5 steer gate5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32 $ unit w=2 l=1, 32 units
-xdnsw vp dnb steer vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ wide, keeps the DAC in saturation at code 63 and vp = vmid + 0.3 V
-xdndm vp dn vp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half size, cancels switch charge
-xidsw dump dn steer vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ matches the dn switch
+xdnsw vp sdnb steer vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ wide, keeps the DAC in saturation at code 63 and vp = vmid + 0.3 V
+xdndm vp sdn vp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half size, cancels switch charge
+xidsw dump sdn steer vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ matches the dn switch
 * dump diode in code-switched units
 * Each unit carries one Iu at every code, so the dump sits at about 0.92 V like vmid, an nfet level, and the DAC sees the same drain voltage idle and pumping.
 xdmb dump dump dsb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 0.92 V at Iu, 8 base units
@@ -107,6 +119,10 @@ cw_nx nx vss 2f $ wire, about 5 um
 cw_nxr nxr vss 1f $ wire, about 3 um
 cw_ncas ncas vss 3f $ wire, about 10 um
 cw_steer steer vss 7f $ wire, about 30 um
+cw_sdn sdn vss 2f $ wire, about 10 um
+cw_sdnb sdnb vss 2f $ wire, about 10 um
+cw_sup sup vss 1f $ wire, about 5 um
+cw_supb supb vss 1f $ wire, about 5 um
 cw_dump dump vss 4f $ wire, about 20 um
 cw_dsb dsb vss 1f $ wire, about 3 um
 cw_ds0 ds0 vss 1f $ wire, about 3 um

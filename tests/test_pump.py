@@ -258,6 +258,8 @@ def test_deck_replaces_parameters_and_lists():
         pump.deck("pump_gain", lists={"nothing": [1]})
     with pytest.raises(spice.SimulationError):
         pump.deck("no_such_deck")
+    _, body = pump.deck("pump_current", lists={"codes": [5, 40]})
+    assert "set codes = ( 5 40 )" in body
 
 
 def test_held_deck_steps_cover_both_signs():

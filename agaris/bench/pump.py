@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from agaris import measure, spice
+from agaris import corners, measure, spice
 
 BENCHES = spice.ROOT / "benches"
 FREF = 62.5e6
@@ -28,6 +28,7 @@ ROW_CODES = (0, 32, 63)
 CURRENT_OFFSETS = np.linspace(-0.3, 0.3, 7)
 INTEGRAL_CODES = (10, 32)
 LEVELS = {"lo": -0.3, "mid": 0.0, "hi": 0.3}
+ZERO_CYCLES = 3
 SIGN_PULSES = 10
 CHARGE_LIMIT_FC = 0.3
 
@@ -197,27 +198,30 @@ def oscillator_gain(context, run_dir):
 
 # Proportional pump current
 
-def pump_currents(context, run_dir):
+def pump_currents(context, run_dir, codes=CURRENT_CODES):
     """Unit current, filter resistor, vmid, and the pump currents at each code.
 
     currents holds ("sink", code) and ("source", code) of cp_prop against vp - vmid over
     CURRENT_OFFSETS, ("integral", code) of cp_int's up current with vi at vmid (repeated over the
     same sweep), and "integral_vi", cp_int's up current at code 10 with vi at vmid and vmid + 0.3 V.
     """
-    found = vectors(run_deck(context, run_dir, "pump_current"))
+    codes = [int(code) for code in codes]
+    if not codes or any(not 0 <= code < 2 ** TRIM_BITS for code in codes):
+        raise measure.MeasureError(f"codes must lie in 0 to {2 ** TRIM_BITS - 1}, got {codes}")
+    found = vectors(run_deck(context, run_dir, "pump_current", lists={"codes": codes}))
     unit = scalar(found, "iu_a", "pump_current")
     resistor = scalar(found, "r_ohm", "pump_current")
     vmid_level = scalar(found, "vmid_v", "pump_current")
     if not 1e-6 < unit < 30e-6 or not 1e3 < resistor < 20e3:
         raise measure.MeasureError(f"Iu {unit * 1e6:.2f} uA or R {resistor:.0f} ohm out of range")
     currents = {}
-    for code in CURRENT_CODES:
+    for code in codes:
         for side in ("sink", "source"):
             key = f"{side}{code}"
             if key not in found or found[key].size != CURRENT_OFFSETS.size:
                 raise measure.MeasureError(f"pump_current: no {CURRENT_OFFSETS.size} values of {key}")
             currents[side, code] = found[key]
-    for code in CURRENT_CODES:
+    for code in codes:
         key = f"integral{code}"
         if key not in found or found[key].size != CURRENT_OFFSETS.size:
             raise measure.MeasureError(f"pump_current: no {CURRENT_OFFSETS.size} values of {key}")
@@ -351,7 +355,9 @@ def zero_charge_offset(zero_charge, slope):
 def held_charges(context, run_dir, code, vmid_level):
     """Net charge a cycle at zero error at three vi levels, and the first cycle's charge against phase error.
 
-    The phase steps run one cycle each, so they are compared with the first cycle of the zero-error run.
+    The zero-error figure is the last of three cycles, because the matching loop moves the second
+    cycle's charge by about 0.06 fC. The phase steps run one cycle each, so they are compared with
+    the first cycle of the zero-error run.
     """
     run_deck(context, run_dir, "pump", {"code": code, "vmid_level": vmid_level})
     folder = Path(run_dir)
@@ -360,7 +366,7 @@ def held_charges(context, run_dir, code, vmid_level):
         raise measure.MeasureError(f"vmid is {level:.4f} V in the held run and {vmid_level:.4f} V in the current run")
     zero, first = {}, None
     for name in LEVELS:
-        charges = run_charges(folder / f"zero_{name}.txt", 2)
+        charges = run_charges(folder / f"zero_{name}.txt", ZERO_CYCLES)
         zero[name] = float(charges[-1])
         if name == "mid":
             first = float(charges[0])
@@ -503,7 +509,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         figures = run(args.corner, args.run)
-    except (spice.SimulationError, measure.MeasureError, KeyError, IndexError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, corners.CornerError, KeyError, IndexError, OSError) as error:
         sys.exit(f"pump: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

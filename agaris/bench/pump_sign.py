@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from agaris import measure, spice
+from agaris import corners, measure, spice
 from agaris.bench import pump
 
 
@@ -21,7 +21,7 @@ def main(argv=None):
         pump.log(f"sign case at {context.corner}, run folder {run_dir}")
         pump.check_cells(context, ("bias", "vmid", "cp_prop", "cp_int", "loop_filter"))
         dvi, dvp = pump.sign_case(context, run_dir)
-    except (spice.SimulationError, measure.MeasureError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, corners.CornerError, OSError) as error:
         sys.exit(f"pump sign: {error}")
 
     # Report both changes, then the verdict

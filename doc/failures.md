@@ -83,3 +83,45 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 **Three monitor samples stopped on their own consistency check.** The monitor bench checks that every run of a sample sees the same threshold, so that a decision is never taken on another mismatch draw. It allowed 1 µV, and ngspice's own tolerance moved the threshold by about 1 µV between runs in three of thirty samples. The check now allows 50 µV, still far below the millivolts by which two mismatch draws differ.
 
 **The loop bench failed at tt after locking.** The supply power is averaged over the last 32 reference cycles, and the window ended at the requested stop time. ngspice's last time point fell a few femtoseconds short of it at tt, so the average refused the window and the bench stopped without printing locked. The window now ends at the record's last time point.
+
+## Charge pumps and the pump bench
+
+Figures in this section come from the schematic with estimated wire loads, from `python3 -m agaris.bench.pump --corner C` or from single decks of that bench run by hand, as stated.
+
+**The proportional current left its code line.** The pump_current deck (DC, vp = vmid ± 0.3 V) read the sink at +9.7 % of Iu·(8 + code) at code 0 and +0.3 % at code 63 (tt, vp = vmid), and +13.0 % at code 0 with vp = vmid + 0.3 V. The sink mirror's drain sat at vp while its diode's drain sat at its own gate voltage, 0.70 to 0.99 V over the codes. The source read -8.8 % at code 63 and vp = vmid + 0.3 V, because the dump diode rose to 1.48 V and the dn switch dropped 0.55 V, leaving the DAC out of saturation. Five arrangements were tried, each over tt, ss and ff:
+
+| Attempt | Sink error over codes 0, 32, 63 and vp = vmid ± 0.3 V | Other result |
+|---|---|---|
+| Dn and dump switches w = 24 µm, dump of code-switched diode units, sink w = 44 l = 1 | -4.1 to +6.5 % | source within ±3 % |
+| Sink w = 44 l = 2, ratio 4.84, 4 pF on its gate line | -4.1 to +4.8 % | ripple 26.9 mV and ref spur -37.1 dBc at tt, against 8.2 mV and -50.2 dBc with the first sink, because the switched sink's channel charge lands on vp |
+| Quarter reference as four w = 2 l = 1 units in series | +3.3 to +10.3 % at ss | the corner shift is not the l = 4 reference's |
+| Sink w = 22 l = 2 | up to +10.9 % | |
+| Self-biased cascode mirror with l = 0.15 cascodes | +3.4 to +9.3 % at code 0 (tt) | the short cascodes give little output resistance at 50 µA |
+
+The sink is now a self-biased cascode mirror (l = 0.5 cascodes, 4.3 kΩ res_high_po between the cascode and mirror gates, ratio 4.72) under the first w = 22 l = 0.5 source-switched device, and the source keeps the w = 24 µm switches and the code-switched dump. The worst error is 2.65 % at ss (source, code 63, vp = vmid + 0.3 V) and 3.63 % at ff (sink, code 0, vp = vmid + 0.3 V).
+
+**The wide switches moved the detector's pulses.** With the w = 24 µm dn and dump switches on the detector's dn and dnb lines, the integral pump's net charge at ff rose from +0.24 to +1.45 fC a cycle at vi = vmid and the pump gain lost half its slope for 10 ps errors, a 10 ps dead zone (held deck at ff, code 5). The detector's pulse widths depend on the load on its outputs. cp_prop now drives its four switch groups from local inverters whose gates load each detector line about as the first switches did. That removed the dead zone, but the ff charge at vi = vmid + 0.3 V is 1.28 fC against 0.74 fC before.
+
+**The reference spur at the lock offset.** The spur is now taken with fb offset by the integral pump's zero-charge offset. The bench gives -42.9 dBc at ss (-9.9 ps) and -39.9 dBc at ff (-29.7 ps), against -50.5 and -44.8 dBc from the earlier bench with identical edges and the first cp_prop.
+
+**The integral pump's net charge still misses 0.3 fC.** Six further changes to cp_int were tried on the held deck (code 12 at tt, the bench's code at ss and ff, cycle 3 unless noted), after the five driver arrangements recorded above. They ran with the w = 24 µm cp_prop switches directly on the detector lines, so their offsets carry that load's shift:
+
+| Attempt | tt (lo, mid, hi) fC | ss | ff |
+|---|---|---|---|
+| First circuit, cycle 2 | -0.97, +0.58, +0.89 | | |
+| Half-size dummy switches on vi | +1.14, +2.36, +2.46 (cycle 2) | | |
+| Cascodes between the steering switches and vi or idle (l = 0.15) | +1.72, +1.76, +1.69 (cycle 2) | | |
+| Cascodes, up switches w = 1 µm | +0.86, +0.91, +0.86 (cycle 2) | | |
+| Cascodes, dn switches w = 2 µm | +0.99, +1.03, +0.97 (cycle 2) | | |
+| Cascodes, up w = 1 µm, dn w = 2.2 µm | +0.02, +0.15, +0.10 | +0.58, +0.29, -0.42 | -0.36, -0.20, -0.07 |
+| Cascodes of l = 0.5 | +1.24, +1.29, +1.33 | +2.05, +1.46, +1.49 | +0.63, +0.68, +0.73 |
+
+The cascodes remove the dependence on vi at tt, which confirms that the residue comes from switch terminals that follow vi. The best variant fails at ss and ff, and at ss its up path leaves the DAC 0.18 V of 1.71 V: the DC up current per unit fell from 0.88 µA at code 0 to 0.40 µA at code 63. The l = 0.5 cascodes did not settle within three cycles. With the first cp_prop the first cp_int reads -0.59, +0.24 and +0.74 fC at ff. cp_int keeps its first circuit. With the current cp_prop the bench reads -0.55, +0.42 and +0.55 fC at ss and -0.44, +0.90 and +1.28 fC at ff.
+
+**Held charge against time step.** The held deck's net charge at tt read -0.53 fC with a 50 ps maximum step, -0.85 fC with 20 ps and -0.81 fC with 10 ps, so the deck keeps 20 ps. The second cycle after the detector's release reads about 0.06 fC below the settled value, so the zero-error runs take the third.
+
+**A held vi with a second operating point.** Holding vi at a copy of vmid plus an offset let the operating point settle with vi at -0.83 V, because the preset pass switches then conduct and close a loop back to vmid. 1 mA flowed into vi at vmid - 0.3 V. vi is now held by a fixed source at the vmid that the current deck measured, and the bench checks vmid in the held run against it.
+
+**A run that ended on a clock edge stopped.** A transient ending exactly where ref and fb fall stopped with "timestep too small". Both now fall 150 ps earlier in the cycle.
+
+**Control-language traps.** `wrdata step_{$&index}.txt` wrote step_.txt, and a vector made before a `tran` is not found after it, because each analysis opens a new plot. File names now come from the loop variable itself.
