@@ -43,10 +43,11 @@ xur3 ncas gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 xur4 ncas gate4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ quarter of Iu, 16 units
 xur5 ncas gate5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32 $ quarter of Iu, 32 units
 * local switch drivers
-* The wide steering switches would load the detector outputs four times more than before, and the detector's
-* pulse widths move with that load, so each line drives one inverter of about the old switch's gate area.
-xdrdnbp sdnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ on dn, as the old dump switch and dummy
-xdrdnbn sdnb dn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ on dn, as the old dump switch and dummy
+* The detector's pulse balance moves with the load on its outputs, so each line drives one small inverter
+* instead of the wide steering switches. The dn inverter is half the old switch load, which puts the
+* integral pump's zero-error charge back where the first switches had it at ff.
+xdrdnbp sdnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ on dn, half the old dump switch and dummy
+xdrdnbn sdnb dn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on dn, half the old dump switch and dummy
 xdrdnp sdn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on dnb, as the old dn switch
 xdrdnn sdn dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on dnb, as the old dn switch
 xdrupp sup upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ on upb, as the old up dummy

@@ -98,11 +98,11 @@ Figures in this section come from the schematic with estimated wire loads, from 
 | Sink w = 22 l = 2 | up to +10.9 % | |
 | Self-biased cascode mirror with l = 0.15 cascodes | +3.4 to +9.3 % at code 0 (tt) | the short cascodes give little output resistance at 50 µA |
 
-The sink is now a self-biased cascode mirror (l = 0.5 cascodes, 4.3 kΩ res_high_po between the cascode and mirror gates, ratio 4.72) under the first w = 22 l = 0.5 source-switched device, and the source keeps the w = 24 µm switches and the code-switched dump. The worst error is 2.65 % at ss (source, code 63, vp = vmid + 0.3 V) and 3.63 % at ff (sink, code 0, vp = vmid + 0.3 V).
+The sink is now a self-biased cascode mirror (l = 0.5 cascodes, 4.3 kΩ res_high_po between the cascode and mirror gates, ratio 4.72) under the first w = 22 l = 0.5 source-switched device, and the source keeps the w = 24 µm switches and the code-switched dump. The worst error is 2.89 % at tt (sink, code 63, vp = vmid - 0.3 V), 2.65 % at ss (source, code 63, vp = vmid + 0.3 V) and 3.63 % at ff (sink, code 0, vp = vmid + 0.3 V).
 
-**The wide switches moved the detector's pulses.** With the w = 24 µm dn and dump switches on the detector's dn and dnb lines, the integral pump's net charge at ff rose from +0.24 to +1.45 fC a cycle at vi = vmid and the pump gain lost half its slope for 10 ps errors, a 10 ps dead zone (held deck at ff, code 5). The detector's pulse widths depend on the load on its outputs. cp_prop now drives its four switch groups from local inverters whose gates load each detector line about as the first switches did. That removed the dead zone, but the ff charge at vi = vmid + 0.3 V is 1.28 fC against 0.74 fC before.
+**The wide switches moved the detector's pulses.** With the w = 24 µm dn and dump switches on the detector's dn and dnb lines, the integral pump's net charge at ff rose from +0.24 to +1.45 fC a cycle at vi = vmid and the pump gain lost half its slope for 10 ps errors, a 10 ps dead zone (held deck at ff, code 5). The detector's pulse widths depend on the load on its outputs. cp_prop now drives its four switch groups from local inverters. With each inverter about as large as the switch gates it replaced, the dead zone was gone but the charge at vi = vmid read +1.03 fC at tt and +0.90 fC at ff. The dn line sets the balance: at tt and vi = vmid its inverter at 9 and 4.5 µm gave +1.83 fC, at 6 and 3 µm +1.03 fC, at 3 and 1.5 µm +0.39 fC and at minimum size 0.00 fC, while the up line's inverter moved nothing. The 3 and 1.5 µm inverter is kept, because it returns ff to the first switches' -0.60, +0.26 and +0.75 fC without slowing the source switch further.
 
-**The reference spur at the lock offset.** The spur is now taken with fb offset by the integral pump's zero-charge offset. The bench gives -42.9 dBc at ss (-9.9 ps) and -39.9 dBc at ff (-29.7 ps), against -50.5 and -44.8 dBc from the earlier bench with identical edges and the first cp_prop.
+**The reference spur at the lock offset.** The spur is now taken with fb offset by the integral pump's zero-charge offset. The bench gives -43.7 dBc at tt (offset -9.1 ps), -43.5 dBc at ss (-0.1 ps) and -41.6 dBc at ff (-8.5 ps), against -52.9, -50.5 and -44.8 dBc from the earlier bench with identical edges and the first cp_prop. The cascode under the sink accounts for most of the change (-43.5 against -50.2 dBc at tt in the same lock deck).
 
 **The integral pump's net charge still misses 0.3 fC.** Six further changes to cp_int were tried on the held deck (code 12 at tt, the bench's code at ss and ff, cycle 3 unless noted), after the five driver arrangements recorded above. They ran with the w = 24 µm cp_prop switches directly on the detector lines, so their offsets carry that load's shift:
 
@@ -116,7 +116,7 @@ The sink is now a self-biased cascode mirror (l = 0.5 cascodes, 4.3 kΩ res_high
 | Cascodes, up w = 1 µm, dn w = 2.2 µm | +0.02, +0.15, +0.10 | +0.58, +0.29, -0.42 | -0.36, -0.20, -0.07 |
 | Cascodes of l = 0.5 | +1.24, +1.29, +1.33 | +2.05, +1.46, +1.49 | +0.63, +0.68, +0.73 |
 
-The cascodes remove the dependence on vi at tt, which confirms that the residue comes from switch terminals that follow vi. The best variant fails at ss and ff, and at ss its up path leaves the DAC 0.18 V of 1.71 V: the DC up current per unit fell from 0.88 µA at code 0 to 0.40 µA at code 63. The l = 0.5 cascodes did not settle within three cycles. With the first cp_prop the first cp_int reads -0.59, +0.24 and +0.74 fC at ff. cp_int keeps its first circuit. With the current cp_prop the bench reads -0.55, +0.42 and +0.55 fC at ss and -0.44, +0.90 and +1.28 fC at ff.
+The cascodes remove the dependence on vi at tt, which confirms that the residue comes from switch terminals that follow vi. The best variant fails at ss and ff, and at ss its up path leaves the DAC 0.18 V of 1.71 V: the DC up current per unit fell from 0.88 µA at code 0 to 0.40 µA at code 63. The l = 0.5 cascodes did not settle within three cycles. With the first cp_prop the first cp_int reads -0.59, +0.24 and +0.74 fC at ff. cp_int keeps its first circuit. With the current cp_prop the bench reads -0.67, +0.38 and +0.69 fC at tt, -0.76, +0.00 and +0.15 fC at ss, and -0.60, +0.26 and +0.75 fC at ff (lo, mid, hi), so the best figure is 0.76 fC.
 
 **Held charge against time step.** The held deck's net charge at tt read -0.53 fC with a 50 ps maximum step, -0.85 fC with 20 ps and -0.81 fC with 10 ps, so the deck keeps 20 ps. The second cycle after the detector's release reads about 0.06 fC below the settled value, so the zero-error runs take the third.
 
