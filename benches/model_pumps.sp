@@ -48,6 +48,7 @@ vvi vi 0 0.9
 
 .control
 set num_threads=1
+set codes = ( 0 63 )
 op
 echo "vmid_v = $&v(vmid)"
 let step = v(vpre_hi) - v(vmid)
@@ -57,62 +58,64 @@ set supply = "$&level"
 let level = v(vmid)
 set middle = "$&level"
 
-* Offsets run outwards from vmid, one operating point each
+* Offsets run outwards from vmid, one operating point each, because an operating point
+* found alone at vmid - 0.4 V can land on the mid-level buffer's dead state.
 set names = ( p0 p2 p4 m2 m4 )
 set offsets = ( 0 0.2 0.4 -0.2 -0.4 )
+foreach code $codes
+  alterparam code = $code
+  reset
 
-* idle
-alter vup dc = 0
-alter vupb dc = $supply
-alter vdn dc = 0
-alter vdnb dc = $supply
-set index = 1
-foreach offset $offsets
-  let level = $middle + $offset
-  alter vvp dc = $&level
-  alter vvi dc = $&level
-  op
-  echo "prop_idle_$names[$index] = $&i(vvp)"
-  echo "int_idle_$names[$index] = $&i(vvi)"
-  echo "vmid_idle_$names[$index] = $&v(vmid)"
-  let next = $index + 1
-  set index = "$&next"
-end
+  * idle
+  alter vup dc = 0
+  alter vupb dc = $supply
+  alter vdn dc = 0
+  alter vdnb dc = $supply
+  set index = 1
+  foreach offset $offsets
+    let level = $middle + $offset
+    alter vvp dc = $&level
+    alter vvi dc = $&level
+    op
+    echo "prop_idle_{$code}_$names[$index] = $&i(vvp)"
+    echo "int_idle_{$code}_$names[$index] = $&i(vvi)"
+    let next = $index + 1
+    set index = "$&next"
+  end
 
-* up
-alter vup dc = $supply
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $supply
-set index = 1
-foreach offset $offsets
-  let level = $middle + $offset
-  alter vvp dc = $&level
-  alter vvi dc = $&level
-  op
-  echo "prop_up_$names[$index] = $&i(vvp)"
-  echo "int_up_$names[$index] = $&i(vvi)"
-  echo "vmid_up_$names[$index] = $&v(vmid)"
-  let next = $index + 1
-  set index = "$&next"
-end
+  * up
+  alter vup dc = $supply
+  alter vupb dc = 0
+  alter vdn dc = 0
+  alter vdnb dc = $supply
+  set index = 1
+  foreach offset $offsets
+    let level = $middle + $offset
+    alter vvp dc = $&level
+    alter vvi dc = $&level
+    op
+    echo "prop_up_{$code}_$names[$index] = $&i(vvp)"
+    echo "int_up_{$code}_$names[$index] = $&i(vvi)"
+    let next = $index + 1
+    set index = "$&next"
+  end
 
-* dn
-alter vup dc = 0
-alter vupb dc = $supply
-alter vdn dc = $supply
-alter vdnb dc = 0
-set index = 1
-foreach offset $offsets
-  let level = $middle + $offset
-  alter vvp dc = $&level
-  alter vvi dc = $&level
-  op
-  echo "prop_dn_$names[$index] = $&i(vvp)"
-  echo "int_dn_$names[$index] = $&i(vvi)"
-  echo "vmid_dn_$names[$index] = $&v(vmid)"
-  let next = $index + 1
-  set index = "$&next"
+  * dn
+  alter vup dc = 0
+  alter vupb dc = $supply
+  alter vdn dc = $supply
+  alter vdnb dc = 0
+  set index = 1
+  foreach offset $offsets
+    let level = $middle + $offset
+    alter vvp dc = $&level
+    alter vvi dc = $&level
+    op
+    echo "prop_dn_{$code}_$names[$index] = $&i(vvp)"
+    echo "int_dn_{$code}_$names[$index] = $&i(vvi)"
+    let next = $index + 1
+    set index = "$&next"
+  end
 end
 .endc
 .end

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -12,6 +13,7 @@ from agaris import measure, spice, vco_sweep
 
 RATES = (750e6, 875e6, 1000e6)
 KV_RATE = 1000e6
+TEMPERATURES = (-40.0, 125.0)
 
 
 def log(message):
@@ -46,7 +48,42 @@ def local_slope(offsets, row, rate):
     if nearest.size < 3:
         raise measure.MeasureError("need at least three offsets for a slope")
     curve = np.polyfit(offsets[nearest], row[nearest], 2)
+
+    # move the crossing onto the quadratic, whose root lies next to the straight-line one
+    roots = np.roots(curve - np.array([0.0, 0.0, rate]))
+    roots = roots[np.isreal(roots)].real
+    if roots.size:
+        closest = roots[np.argmin(np.abs(roots - crossing))]
+        if abs(closest - crossing) <= np.max(np.diff(offsets)):
+            crossing = float(closest)
     return float(np.polyval(np.polyder(curve), crossing))
+
+
+def at_temperature(context, temp):
+    """The run's context with its header's temperature replaced."""
+    header, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", context.header, flags=re.M)
+    if count != 1:
+        raise spice.SimulationError("the corner header has no single .temp line")
+    return spice.Context(f"{context.corner}_{temp:g}C", header, context.netlist, context.signoff)
+
+
+def centre_at(context, run_dir, band, temp, expected):
+    """One band's frequency at vi = vmid at another temperature, planned around an expected frequency."""
+    hot_or_cold = at_temperature(context, temp)
+    try:
+        freq, _, _ = vco_sweep.run_band(hot_or_cold, run_dir, band, [0.0], [expected])
+    except vco_sweep.GuessError as error:
+        log(f"{error}, rerunning on the default span")
+        freq, _, _ = vco_sweep.run_band(hot_or_cold, run_dir, band, [0.0])
+    return float(freq[0])
+
+
+def drift_pct(frequencies):
+    """Spread of the ring's frequency over temperature at fixed codes, in percent of the first."""
+    values = np.asarray(frequencies, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasureError(f"drift needs two or more positive frequencies, not {frequencies!r}")
+    return float(100 * (values.max() - values.min()) / values[0])
 
 
 def figures(result):
@@ -93,6 +130,16 @@ def run(corner=None, run_dir=None):
     np.savetxt(run_dir / "bands.csv", np.column_stack([result.bands, result.freq]), delimiter=",", header=header)
 
     found, problem = figures(result)
+
+    # drift at fixed codes over the temperature range, 1 GHz band at vi = vmid
+    band = found["band_1000"]
+    row = result.bands.index(band)
+    centre = int(np.argmin(np.abs(result.offsets)))
+    frequencies = [float(result.freq[row, centre])]
+    for temp in TEMPERATURES:
+        frequencies.append(centre_at(context, run_dir / f"drift_{temp:g}", band, temp, frequencies[0]))
+        log(f"band {band} at {temp:g} C: {frequencies[-1] / 1e9:.4f} GHz")
+    found["drift_pct"] = drift_pct(frequencies)
     found["wall_seconds"] = time.time() - started
     return found, problem
 

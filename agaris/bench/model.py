@@ -1,0 +1,428 @@
+"""Model bench"""
+
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from agaris import corners, measure, spice, vco_sweep
+from agaris.bench import vco
+from model import linear, temperature
+from model.params import Curve, Params, ParamsError
+
+FREF = 62.5e6
+RATES = {16: 1000e6, 14: 875e6, 12: 750e6}
+SELECT = {12: (0, 0), 14: (0, 1), 16: (1, 0)}
+DECKS = spice.ROOT / "benches"
+DESIGN_KV = 600e6
+CROSSOVER = 3e6
+PHASE_MARGIN_MIN = 50.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def deck_body(name, **values):
+    """A deck from benches/ without its title line, with .param and list lines filled in."""
+    text = (DECKS / name).read_text()
+    body = text.split("\n", 1)[1]
+    for key, value in values.items():
+        pattern = rf"^(\.param\b.*\b{key}=)\S+"
+        if re.search(pattern, body, re.M):
+            body = re.sub(pattern, rf"\g<1>{value}", body, count=1, flags=re.M)
+            continue
+        pattern = rf"^set {key} = \(.*\)$"
+        if not re.search(pattern, body, re.M):
+            raise BenchError(f"{name} has no parameter {key}")
+        body = re.sub(pattern, f"set {key} = ( {value} )", body, count=1, flags=re.M)
+    return body
+
+
+def run_deck(context, run_dir, name, **values):
+    stem = Path(name).stem
+    log(f"running {name} {' '.join(f'{key}={value}' for key, value in values.items())}")
+    output = spice.run(context, deck_body(name, **values), run_dir / stem, stem, f"agaris {stem}")
+    return spice.figures(output)
+
+
+def need(found, *names, where=""):
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise BenchError(f"{where}: no {', '.join(missing)} in the log")
+    return [found[name] for name in names]
+
+
+# loop filter
+def measure_filter(context, run_dir):
+    r, cr, ci = need(run_deck(context, run_dir, "model_filter.sp"), "r_ohm", "cr_f", "ci_f", where="model_filter")
+    if not (r > 0 and cr > 0 and ci > 0):
+        raise BenchError(f"loop filter reads R {r}, Cr {cr}, Ci {ci}")
+    return {"r": r, "cr": cr, "ci": ci}
+
+
+# pumps
+def pump_currents(found, code):
+    """Proportional (mean of up and dn) and integral (up) currents at vmid for one code.
+
+    The integral pump's down current comes from a sink that its own matching loop sets
+    to the source current, so it has no meaning in a static operating point.
+    """
+    names = [f"prop_up_{code}_p0", f"prop_dn_{code}_p0", f"int_up_{code}_p0", f"prop_idle_{code}_p0",
+             f"int_idle_{code}_p0"]
+    prop_up, prop_dn, int_up, prop_idle, int_idle = need(found, *names, where="model_pumps")
+    sink = -(prop_up - prop_idle)
+    source = prop_dn - prop_idle
+    if sink <= 0 or source <= 0 or int_up - int_idle <= 0:
+        raise BenchError(f"pump currents at code {code} have the wrong sign: sink {sink}, source {source}, "
+                         f"integral {int_up - int_idle}")
+    return {"ip": (sink + source) / 2, "ii": int_up - int_idle, "mismatch": source / sink - 1}
+
+
+def measure_pumps(context, run_dir, codes):
+    found = run_deck(context, run_dir, "model_pumps.sp", codes=" ".join(str(code) for code in codes))
+    vmid, step = need(found, "vmid_v", "preset_step_v", where="model_pumps")
+    currents = {code: pump_currents(found, code) for code in codes}
+
+    # idle leakage and output resistance over vmid ± 0.4 V
+    first = codes[0]
+    leak_low, leak_high, int_low, int_high, int_mid = need(
+        found, f"prop_idle_{first}_m4", f"prop_idle_{first}_p4", f"int_idle_{first}_m4", f"int_idle_{first}_p4",
+        f"int_idle_{first}_p0", where="model_pumps")
+    conductance = max(abs(leak_high - leak_low), abs(int_high - int_low)) / 0.8
+    rout = float(np.clip(1 / conductance if conductance > 0 else 1e12, 1e6, 1e12))
+    return {"vmid": vmid, "preset_step": step, "currents": currents, "pump_rout": rout, "leakage": -int_mid}
+
+
+def unit_fit(currents):
+    """Iu and the integral ratio from Ip = Iu·(8 + code) over the measured codes."""
+    codes = np.array(sorted(currents), dtype=float)
+    ip = np.array([currents[int(code)]["ip"] for code in codes])
+    ii = np.array([currents[int(code)]["ii"] for code in codes])
+    units = 8 + codes
+    unit = float(np.sum(ip * units) / np.sum(units ** 2))
+    return unit, float(np.mean(ii / ip))
+
+
+# detector and divider
+def measure_timing(context, run_dir, band, ndiv):
+    sel1, sel0 = SELECT[ndiv]
+    found = run_deck(context, run_dir, "model_timing.sp", band=band, sel1=sel1, sel0=sel0)
+    reset, delay, duty = need(found, "reset_pulse_ps", "divider_delay_ps", "fb_duty", where="model_timing")
+    if not (0 < reset < 2000 and 0 < delay < 5000 and 0.2 < duty < 0.8):
+        raise BenchError(f"reset pulse {reset} ps, divider latency {delay} ps, fb duty {duty} out of range")
+    return {"reset_pulse": reset * 1e-12, "divider_delay": delay * 1e-12, "fb_duty": duty}
+
+
+# ring
+class Ring:
+    """Band centres at vmid and whole tuning curves, each simulated once."""
+
+    def __init__(self, context, run_dir):
+        self.context = context
+        self.run_dir = run_dir
+        self.centres = {}
+        self.curves = {}
+        self.offsets = np.array(vco_sweep.OFFSETS)
+        self.vmid = None
+
+    def guess(self, band, offsets):
+        """Expected frequencies from the nearest known centre, 6 % a band and 37.5 %/V of tuning."""
+        if not self.centres:
+            return None
+        nearest = min(self.centres, key=lambda known: abs(known - band))
+        centre = self.centres[nearest] * 1.06 ** (band - nearest)
+        return [centre * (1 + 0.375 * offset) for offset in offsets]
+
+    def measure(self, band, offsets, folder):
+        """One band at the given offsets, planned from a guess and rerun on the default span if it was wrong."""
+        if self.vmid is None:
+            vco_sweep.neighbours(self.context)
+        guess = self.guess(band, offsets)
+        try:
+            freq, _, level = vco_sweep.run_band(self.context, self.run_dir / folder, band, offsets, guess)
+        except vco_sweep.GuessError as error:
+            log(f"{error}, rerunning on the default span")
+            freq, _, level = vco_sweep.run_band(self.context, self.run_dir / folder, band, offsets)
+        self.vmid = level
+        log(f"band {band}: " + ", ".join(f"{value / 1e9:.4f}" for value in freq) + " GHz")
+        return freq
+
+    def centre(self, band):
+        if band not in self.centres:
+            if band in self.curves:
+                self.centres[band] = float(np.interp(0.0, self.offsets, self.curves[band]))
+            else:
+                self.centres[band] = float(self.measure(band, np.array([0.0]), "centres")[0])
+        return self.centres[band]
+
+    def curve(self, band):
+        if band not in self.curves:
+            self.curves[band] = self.measure(band, self.offsets, "curves")
+            self.centres[band] = float(np.interp(0.0, self.offsets, self.curves[band]))
+        return self.curves[band]
+
+    def search(self, target):
+        """Binary search at vmid as the sequencer runs it, then the nearer bracketing band."""
+        low, high = 0, 15
+        while low < high:
+            middle = (low + high) // 2
+            if self.centre(middle) < target:
+                low = middle + 1
+            else:
+                high = middle
+        bracket = [band for band in (low - 1, low) if 0 <= band <= 15]
+        for band in bracket:
+            self.curve(band)
+        return min(bracket, key=lambda band: abs(math.log(self.centres[band] / target)))
+
+    def all_curves(self):
+        """Every band's curve: measured ones as they are, the rest scaled from the nearest measured shape.
+
+        A band never measured gets its centre by geometric interpolation between measured
+        centres. Only the sequencer's passes through such bands use them, and the bench
+        fails if the sequencer settles in one.
+        """
+        if not self.curves:
+            raise BenchError("no band was measured")
+        known = sorted(self.centres)
+        logs = np.log([self.centres[band] for band in known])
+        if len(known) > 1:
+            slope = (logs[-1] - logs[0]) / (known[-1] - known[0])
+        else:
+            slope = math.log(1.06)
+        curves = {}
+        for band in range(16):
+            if band in self.curves:
+                row = self.curves[band]
+            else:
+                if band < known[0]:
+                    centre = math.exp(logs[0] + slope * (band - known[0]))
+                elif band > known[-1]:
+                    centre = math.exp(logs[-1] + slope * (band - known[-1]))
+                else:
+                    centre = math.exp(float(np.interp(band, known, logs)))
+                nearest = min(self.curves, key=lambda measured: abs(measured - band))
+                shape = self.curves[nearest]
+                row = shape * centre / np.interp(0.0, self.offsets, shape)
+            curves[band] = Curve(list(self.offsets), list(row))
+        return curves
+
+
+def slope_figures(curve, target, step):
+    """Local slope at the lock point, the secant over the presets, and their ratio."""
+    control = curve.control_for(target)
+    if control is None:
+        raise BenchError(f"{target / 1e6:.0f} MHz lies outside the band's tuning")
+    local = vco.local_slope(np.array(curve.control), np.array(curve.frequency), target)
+    secant = (curve.at(step) - curve.at(-step)) / (2 * step)
+    return control, local, secant, local / secant
+
+
+# ring start from a supply ramp
+def measure_start(context, run_dir, band):
+    try:
+        from agaris import start
+    except ImportError as error:
+        raise BenchError(f"the ring's start from a supply ramp (agaris.start) is not available: {error}") from None
+    result = start.run(context, run_dir / "start", band)
+    times = np.asarray(result.times, dtype=float)
+    frequency = np.asarray(result.frequency, dtype=float)
+    if times.ndim != 1 or times.size < 2 or times.size != frequency.size or not frequency[-1] > 0:
+        raise BenchError("the start record holds no settled ring frequency")
+    fractions = np.clip(frequency / frequency[-1], 0, None)
+    return [[float(moment), float(fraction)] for moment, fraction in zip(times, fractions)]
+
+
+# the sequencer around the model
+def run_logic(params_path, case, out_dir):
+    try:
+        from agaris.logic import run as logic_run
+    except ImportError as error:
+        raise BenchError(f"the control logic's bench (agaris.logic.run) is not available: {error}") from None
+    log(f"running the RTL around the model, {case}, {params_path.name}")
+    found = logic_run.simulate(str(params_path), case, str(out_dir))
+    if not isinstance(found, dict):
+        raise BenchError(f"the logic bench returned {found!r} for {case}")
+    return found
+
+
+def logic_codes(found, case, curves):
+    for name in ("band", "trim"):
+        value = found.get(name)
+        if not (isinstance(value, (int, float)) and float(value).is_integer()):
+            raise BenchError(f"{case}: the logic bench gave no whole {name}: {value!r}")
+    band, trim = int(found["band"]), int(found["trim"])
+    if not (0 <= band <= 15 and 0 <= trim <= 63):
+        raise BenchError(f"{case}: band {band} or trim {trim} out of range")
+    if band not in curves:
+        raise BenchError(f"{case}: the sequencer settled in band {band}, whose curve was not measured")
+    return band, trim
+
+
+def loop_figures(params, curve, trim, pumps):
+    """Crossover and phase margin with the measured pump currents at the trim code."""
+    at_code = pumps[trim]
+    params = Params(**{**params.__dict__, "unit_current": at_code["ip"] / (8 + trim),
+                       "integral_ratio": at_code["ii"] / at_code["ip"]})
+    control = curve.control_for(params.target)
+    if control is None:
+        raise BenchError(f"{params.target / 1e6:.0f} MHz lies outside the band's tuning")
+    kv = vco.local_slope(np.array(curve.control), np.array(curve.frequency), params.target)
+    return {"crossover": linear.crossover(params, kv, trim), "phase_margin": linear.phase_margin(params, kv, trim),
+            "closed_loop_3db": linear.bandwidth(params, kv, trim), "kv": kv, "control": control}
+
+
+def filter_only(context, run_dir):
+    """Phase margin from the filter and pumps on the circuit, at the design Kv and the code for 3 MHz."""
+    parts = measure_filter(context, run_dir)
+    pumps = measure_pumps(context, run_dir, [0, 63])
+    unit, ratio = unit_fit(pumps["currents"])
+    params = Params(corner=context.corner, source="schematic", vmid=pumps["vmid"], unit_current=unit,
+                    integral_ratio=ratio, r=parts["r"], cr=parts["cr"], ci=parts["ci"], pump_rout=pumps["pump_rout"])
+    code = linear.ideal_code(params, DESIGN_KV, CROSSOVER)
+    return {
+        "r_kohm": parts["r"] / 1e3, "cr_pf": parts["cr"] * 1e12, "ci_pf": parts["ci"] * 1e12,
+        "filter_code": code,
+        "filter_crossover_mhz": linear.crossover(params, DESIGN_KV, code) / 1e6,
+        "filter_phase_margin_deg": linear.phase_margin(params, DESIGN_KV, code),
+    }
+
+
+def run(corner=None, run_dir=None, only_filter=False):
+    started = time.time()
+    context = spice.Context.from_environment(corner)
+    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"model_{context.corner}")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    log(f"corner {context.corner}, vdd {context.vdd:g} V, {context.temp:g} C, run folder {run_dir}")
+    figures = {}
+    if only_filter:
+        figures.update(filter_only(context, run_dir))
+        figures["wall_seconds"] = time.time() - started
+        return figures
+
+    # passives and pumps
+    parts = measure_filter(context, run_dir)
+    pumps = measure_pumps(context, run_dir, [0, 63])
+    unit, ratio = unit_fit(pumps["currents"])
+    figures.update({"r_kohm": parts["r"] / 1e3, "cr_pf": parts["cr"] * 1e12, "ci_pf": parts["ci"] * 1e12,
+                    "iu_ua": unit * 1e6, "integral_ratio": ratio, "vmid_v": pumps["vmid"]})
+
+    # ring bands near each rate
+    ring = Ring(context, run_dir / "vco")
+    expected = {ndiv: ring.search(rate) for ndiv, rate in RATES.items()}
+    curves = ring.all_curves()
+    measured = sorted(ring.curves)
+    log("measured curves of bands " + ", ".join(map(str, measured)) + ", centres of "
+        + ", ".join(map(str, sorted(ring.centres))))
+
+    # detector, divider and the ring's start, in the 1 GHz band
+    timing = measure_timing(context, run_dir, expected[16], 16)
+    figures.update({"reset_pulse_ps": timing["reset_pulse"] * 1e12, "divider_delay_ps": timing["divider_delay"] * 1e12})
+    start = measure_start(context, run_dir, expected[16])
+
+    # one parameter file for each rate
+    paths, params_by_rate = {}, {}
+    for ndiv, rate in RATES.items():
+        band = expected[ndiv]
+        _, local, secant, ratio_slope = slope_figures(curves[band], rate, pumps["preset_step"])
+        params = Params(corner=context.corner, source="schematic", fref=FREF, ndiv=ndiv, vdd=context.vdd,
+                        vmid=pumps["vmid"], preset_step=pumps["preset_step"], unit_current=unit,
+                        integral_ratio=ratio, r=parts["r"], cr=parts["cr"], ci=parts["ci"],
+                        pump_rout=pumps["pump_rout"], leakage=pumps["leakage"],
+                        reset_pulse=timing["reset_pulse"], divider_delay=timing["divider_delay"],
+                        fb_duty=timing["fb_duty"], slope_ratio=ratio_slope, curves=curves, start=start)
+        paths[ndiv] = run_dir / f"params_{ndiv}.json"
+        params.to_json(paths[ndiv])
+        params_by_rate[ndiv] = params
+        log(f"N = {ndiv}: band {band} expected, Kv {local / 1e6:.0f} MHz/V, secant {secant / 1e6:.0f} MHz/V")
+
+    # sequencer around the model
+    found = run_logic(paths[16], "cold_start", run_dir / "logic_cold_16")
+    figures["cold_lock_us"] = need(found, "cold_lock_us", where="cold_start")[0]
+    codes = {16: logic_codes(found, "cold_start", ring.curves)}
+    found = run_logic(paths[16], "relock", run_dir / "logic_relock_16")
+    figures["relock_us"] = need(found, "relock_us", where="relock")[0]
+    if logic_codes(found, "relock", ring.curves) != codes[16]:
+        raise BenchError(f"relock changed the codes from {codes[16]} to {found.get('band')}, {found.get('trim')}")
+    for ndiv in (12, 14):
+        found = run_logic(paths[ndiv], "cold_start", run_dir / f"logic_cold_{ndiv}")
+        codes[ndiv] = logic_codes(found, "cold_start", ring.curves)
+        figures[f"cold_lock_{ndiv}_us"] = need(found, "cold_lock_us", where=f"cold_start at N = {ndiv}")[0]
+
+    # loop dynamics with the sequencer's own codes and the pumps measured at them
+    trims = sorted({trim for _, trim in codes.values()})
+    at_codes = measure_pumps(context, run_dir / "at_codes", trims)["currents"]
+    for ndiv in (16, 14, 12):
+        band, trim = codes[ndiv]
+        result = loop_figures(params_by_rate[ndiv], curves[band], trim, at_codes)
+        suffix = "" if ndiv == 16 else f"_{ndiv}"
+        figures[f"bandwidth{suffix}_mhz"] = result["crossover"] / 1e6
+        figures[f"phase_margin{suffix}_deg"] = result["phase_margin"]
+        figures[f"closed_loop_3db{suffix}_mhz"] = result["closed_loop_3db"] / 1e6
+        figures[f"kv{suffix}_mhz_per_v"] = result["kv"] / 1e6
+        figures[f"band{suffix}"] = band
+        figures[f"trim{suffix}"] = trim
+        figures[f"ip{suffix}_ua"] = at_codes[trim]["ip"] * 1e6
+
+    # temperature ramp at fixed codes, with the ring's centre drift from both ends of the range
+    worst = []
+    for ndiv in (16, 14, 12):
+        band, trim = codes[ndiv]
+        scales = {}
+        for temp in (-40.0, 125.0):
+            frequency = vco.centre_at(context, run_dir / f"drift_{temp:g}", band, temp, ring.centre(band))
+            scales[temp] = frequency / ring.centre(band)
+        ramp = temperature.ramp(params_by_rate[ndiv], scales[-40.0], scales[125.0])
+        log(f"N = {ndiv}: ring scale {scales[-40.0]:.4f} cold, {scales[125.0]:.4f} hot, band {ramp.band}, "
+            f"trim {ramp.trim}, control {ramp.control_low:+.3f} to {ramp.control_high:+.3f} V")
+        worst.append(ramp)
+    figures["ramp_lock_kept"] = int(all(ramp.kept for ramp in worst))
+    figures["ramp_worst_error_ps"] = max(ramp.worst_error for ramp in worst) * 1e12
+    figures["ramp_control_used_pct"] = max(ramp.control_used for ramp in worst) * 100
+
+    # jitter estimate at the typical corner
+    if context.corner == "tt":
+        try:
+            from agaris import jitter
+        except ImportError as error:
+            raise BenchError(f"the jitter estimate (agaris.jitter) is not available: {error}") from None
+        band, trim = codes[16]
+        vi = pumps["vmid"] + curves[band].control_for(RATES[16])
+        estimate = jitter.estimate(context, run_dir / "jitter", params_by_rate[16], band, trim, vi)
+        for name in ("jitter_rms_ps", "supply_jitter_pp_ps"):
+            figures[name] = need(estimate, name, where="jitter estimate")[0]
+        figures.update({name: value for name, value in estimate.items() if name not in figures})
+
+    figures["wall_seconds"] = time.time() - started
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="block measurements, the phase-domain model and the RTL around it")
+    parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
+    parser.add_argument("--run", help="run folder")
+    parser.add_argument("--filter-only", action="store_true",
+                        help="measure the filter and pumps alone and judge the phase margin at the design gain")
+    args = parser.parse_args(argv)
+    try:
+        figures = run(args.corner, args.run, args.filter_only)
+    except (BenchError, ParamsError, spice.SimulationError, measure.MeasureError, corners.CornerError) as error:
+        sys.exit(f"model: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if args.filter_only and figures["filter_phase_margin_deg"] < PHASE_MARGIN_MIN:
+        sys.exit(f"model: phase margin below {PHASE_MARGIN_MIN:g} degrees from the loop filter")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,127 @@
+import math
+
+import numpy as np
+import pytest
+
+from agaris.bench import model as bench
+from model import temperature
+from model.params import Curve, Params, ParamsError, linear_curves
+
+
+def pump_log(code, sink, source, integral, idle=1e-12):
+    return {f"prop_up_{code}_p0": -sink + idle, f"prop_dn_{code}_p0": source + idle,
+            f"int_up_{code}_p0": integral + idle, f"prop_idle_{code}_p0": idle, f"int_idle_{code}_p0": idle}
+
+
+def test_pump_currents_take_the_right_signs():
+    found = pump_log(10, 100e-6, 96e-6, 20e-6)
+    currents = bench.pump_currents(found, 10)
+    assert currents["ip"] == pytest.approx(98e-6)
+    assert currents["ii"] == pytest.approx(20e-6)
+    assert currents["mismatch"] == pytest.approx(-0.04)
+
+
+def test_pump_currents_of_the_wrong_sign_fail():
+    with pytest.raises(bench.BenchError):
+        bench.pump_currents(pump_log(10, -100e-6, 96e-6, 20e-6), 10)
+    with pytest.raises(bench.BenchError):
+        bench.pump_currents(pump_log(10, 100e-6, 96e-6, -20e-6), 10)
+    with pytest.raises(bench.BenchError):
+        bench.pump_currents({"prop_up_10_p0": 1.0}, 10)
+
+
+def test_unit_current_fit():
+    currents = {code: {"ip": 5e-6 * (8 + code), "ii": 1e-6 * (8 + code)} for code in (0, 63)}
+    unit, ratio = bench.unit_fit(currents)
+    assert unit == pytest.approx(5e-6)
+    assert ratio == pytest.approx(0.2)
+    currents[63]["ip"] *= 2
+    assert bench.unit_fit(currents)[0] > 9e-6
+
+
+def test_deck_parameters_are_filled_in():
+    body = bench.deck_body("model_timing.sp", band=11, sel1=0, sel0=1)
+    assert ".param band=11 sel1=0 sel0=1 code=32" in body
+    assert not body.startswith("model")
+    body = bench.deck_body("model_pumps.sp", codes="5 17")
+    assert "set codes = ( 5 17 )" in body
+    with pytest.raises(bench.BenchError):
+        bench.deck_body("model_filter.sp", nokit=1)
+
+
+def test_missing_figures_fail():
+    with pytest.raises(bench.BenchError, match="cr_f"):
+        bench.need({"r_ohm": 5e3, "cr_f": float("nan")}, "r_ohm", "cr_f", where="model_filter")
+    assert bench.need({"a": 1.0}, "a") == [1.0]
+
+
+class FakeRing(bench.Ring):
+    def __init__(self, centres, curves):
+        self.centres = dict(centres)
+        self.offsets = np.array([-0.4, -0.2, 0.0, 0.2, 0.4])
+        self.curves = {band: np.array(row) for band, row in curves.items()}
+
+
+def test_unmeasured_bands_are_interpolated_between_centres():
+    shape = 1 + 0.5 * np.array([-0.4, -0.2, 0.0, 0.2, 0.4])
+    ring = FakeRing({0: 0.5e9, 8: 1.0e9}, {8: 1.0e9 * shape})
+    curves = ring.all_curves()
+    assert curves[8].at(0.2) == pytest.approx(1.1e9)
+    assert curves[4].at(0.0) == pytest.approx(math.sqrt(0.5) * 1e9)
+    assert curves[4].at(0.4) == pytest.approx(math.sqrt(0.5) * 1.2e9)
+    assert curves[12].at(0.0) == pytest.approx(math.sqrt(2) * 1e9)
+    assert len(curves) == 16
+
+
+def test_search_ends_on_the_nearer_band():
+    centres = {band: 0.6e9 * 1.06 ** band for band in range(16)}
+    ring = FakeRing(centres, {})
+    ring.curve = lambda band: None
+    for target in (0.8e9, 1.0e9, 1.2e9):
+        band = ring.search(target)
+        best = min(range(16), key=lambda other: abs(math.log(centres[other] / target)))
+        assert band == best
+
+
+def test_slope_ratio_of_a_bent_curve():
+    control = [-0.4, -0.2, 0.0, 0.2, 0.4]
+    curve = Curve(control, [1e9 + 500e6 * x + 250e6 * x * x for x in control])
+    _, local, secant, ratio = bench.slope_figures(curve, 1e9, 0.2)
+    assert local == pytest.approx(500e6, rel=1e-6)
+    assert secant == pytest.approx(500e6, rel=1e-6)
+    _, local, _, ratio = bench.slope_figures(curve, 1e9 + 500e6 * 0.2 + 250e6 * 0.04, 0.2)
+    assert ratio == pytest.approx(1.2, rel=1e-3)
+    with pytest.raises(bench.BenchError):
+        bench.slope_figures(curve, 2e9, 0.2)
+
+
+def test_logic_codes_must_be_whole_and_measured():
+    curves = {8: None}
+    assert bench.logic_codes({"band": 8, "trim": 20.0}, "cold_start", curves) == (8, 20)
+    with pytest.raises(bench.BenchError):
+        bench.logic_codes({"band": 8}, "cold_start", curves)
+    with pytest.raises(bench.BenchError):
+        bench.logic_codes({"band": 8, "trim": 20.5}, "cold_start", curves)
+    with pytest.raises(bench.BenchError):
+        bench.logic_codes({"band": 9, "trim": 20}, "cold_start", curves)
+    with pytest.raises(bench.BenchError):
+        bench.logic_codes({"band": 8, "trim": 64}, "cold_start", curves)
+
+
+def test_ramp_holds_a_small_drift_and_loses_a_large_one():
+    params = Params(curves=linear_curves())
+    small = temperature.ramp(params, 1.03, 0.975, cycles=800)
+    assert small.kept and small.flagged_cycles == 0 and small.worst_error < 100e-12
+    assert small.control_high > small.control_low
+    large = temperature.ramp(params, 1.12, 0.88, cycles=800)
+    assert not large.kept and large.flagged_cycles > 0
+
+
+def test_ramp_garbled_input_fails():
+    params = Params(curves=linear_curves())
+    with pytest.raises(ParamsError):
+        temperature.ramp(params, 0.0, 1.0)
+    with pytest.raises(ParamsError):
+        temperature.ramp(params, float("nan"), 1.0)
+    with pytest.raises(ParamsError):
+        temperature.ramp(Params(curves={8: linear_curves()[8]}), 1.0, 1.0)
