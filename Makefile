@@ -4,10 +4,13 @@ PYTHON ?= python3
 CORNER ?= tt
 SETUP := runs/.setup
 
-.PHONY: loop test bands behavioural signoff pending clean
+.PHONY: loop model test bands behavioural signoff pending clean
 
 loop: $(SETUP)
 	$(PYTHON) -m agaris.bench.loop --corner $(CORNER)
+
+model: $(SETUP)
+	$(PYTHON) -m agaris.bench.model --corner $(CORNER) --sources
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests

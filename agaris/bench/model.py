@@ -22,6 +22,13 @@ DECKS = spice.ROOT / "benches"
 DESIGN_KV = 600e6
 CROSSOVER = 3e6
 PHASE_MARGIN_MIN = 50.0
+TIE = 0.03
+
+
+# Where each printed figure comes from; the rest are the model's
+SCHEMATIC = ("r_kohm", "cr_pf", "ci_pf", "iu_ua", "integral_ratio", "vmid_v", "reset_pulse_ps",
+             "divider_delay_ps", "kv", "ip", "wall_seconds")
+ESTIMATE = ("jitter", "supply_jitter")
 
 
 class BenchError(RuntimeError):
@@ -182,8 +189,16 @@ class Ring:
                 high = middle
         bracket = [band for band in (low - 1, low) if 0 <= band <= 15]
         for band in bracket:
-            self.curve(band)
-        return min(bracket, key=lambda band: abs(math.log(self.centres[band] / target)))
+            self.centre(band)
+        distance = {band: abs(math.log(self.centres[band] / target)) for band in bracket}
+        nearer = min(bracket, key=distance.get)
+
+        # The sequencer compares counts of limited resolution, so a near tie could go
+        # either way and both curves are needed then.
+        for band in bracket:
+            if band == nearer or distance[band] - distance[nearer] < TIE:
+                self.curve(band)
+        return nearer
 
     def all_curves(self):
         """Every band's curve: measured ones as they are, the rest scaled from the nearest measured shape.
@@ -407,19 +422,27 @@ def run(corner=None, run_dir=None, only_filter=False):
     return figures
 
 
+def source(name):
+    if name.startswith(ESTIMATE):
+        return "model estimate"
+    return "schematic" if name.startswith(SCHEMATIC) else "model"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block measurements, the phase-domain model and the RTL around it")
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--run", help="run folder")
     parser.add_argument("--filter-only", action="store_true",
                         help="measure the filter and pumps alone and judge the phase margin at the design gain")
+    parser.add_argument("--sources", action="store_true", help="name each figure's source after it")
     args = parser.parse_args(argv)
     try:
         figures = run(args.corner, args.run, args.filter_only)
     except (BenchError, ParamsError, spice.SimulationError, measure.MeasureError, corners.CornerError) as error:
         sys.exit(f"model: {error}")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        text = f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
+        print(f"{text:40s} ({source(name)})" if args.sources else text)
     if args.filter_only and figures["filter_phase_margin_deg"] < PHASE_MARGIN_MIN:
         sys.exit(f"model: phase margin below {PHASE_MARGIN_MIN:g} degrees from the loop filter")
 
