@@ -313,6 +313,39 @@ def filter_only(context, run_dir):
     }
 
 
+def measure_blocks(context, run_dir, rates=RATES):
+    """Filter, pumps, the ring's bands near each rate, and the detector and divider timing."""
+    blocks = measure_filter(context, run_dir)
+    blocks["pumps"] = pumps = measure_pumps(context, run_dir, [0, 63])
+    blocks["unit_current"], blocks["integral_ratio"] = unit_fit(pumps["currents"])
+
+    # ring bands near each rate
+    blocks["ring"] = ring = Ring(context, run_dir / "vco")
+    blocks["bands"] = {ndiv: ring.search(rate) for ndiv, rate in rates.items()}
+    blocks["curves"] = ring.all_curves()
+    log("measured curves of bands " + ", ".join(map(str, sorted(ring.curves))) + ", centres of "
+        + ", ".join(map(str, sorted(ring.centres))))
+
+    # detector and divider, in the band of the highest rate
+    highest = max(rates, key=rates.get)
+    blocks["timing"] = measure_timing(context, run_dir, blocks["bands"][highest], highest)
+    return blocks
+
+
+def block_params(context, blocks, ndiv, start=()):
+    """Params at one N from measure_blocks, with the slope ratio of the band expected for that N."""
+    band = blocks["bands"][ndiv]
+    pumps, timing = blocks["pumps"], blocks["timing"]
+    _, local, secant, ratio = slope_figures(blocks["curves"][band], RATES[ndiv], pumps["preset_step"])
+    log(f"N = {ndiv}: band {band} expected, Kv {local / 1e6:.0f} MHz/V, secant {secant / 1e6:.0f} MHz/V")
+    return Params(corner=context.corner, source="schematic", fref=FREF, ndiv=ndiv, vdd=context.vdd,
+                  vmid=pumps["vmid"], preset_step=pumps["preset_step"], unit_current=blocks["unit_current"],
+                  integral_ratio=blocks["integral_ratio"], r=blocks["r"], cr=blocks["cr"], ci=blocks["ci"],
+                  pump_rout=pumps["pump_rout"], leakage=pumps["leakage"], reset_pulse=timing["reset_pulse"],
+                  divider_delay=timing["divider_delay"], fb_duty=timing["fb_duty"], slope_ratio=ratio,
+                  curves=blocks["curves"], start=[list(point) for point in start])
+
+
 def run(corner=None, run_dir=None, only_filter=False):
     started = time.time()
     context = spice.Context.from_environment(corner)
@@ -325,41 +358,21 @@ def run(corner=None, run_dir=None, only_filter=False):
         figures["wall_seconds"] = time.time() - started
         return figures
 
-    # passives and pumps
-    parts = measure_filter(context, run_dir)
-    pumps = measure_pumps(context, run_dir, [0, 63])
-    unit, ratio = unit_fit(pumps["currents"])
-    figures.update({"r_kohm": parts["r"] / 1e3, "cr_pf": parts["cr"] * 1e12, "ci_pf": parts["ci"] * 1e12,
-                    "iu_ua": unit * 1e6, "integral_ratio": ratio, "vmid_v": pumps["vmid"]})
-
-    # ring bands near each rate
-    ring = Ring(context, run_dir / "vco")
-    expected = {ndiv: ring.search(rate) for ndiv, rate in RATES.items()}
-    curves = ring.all_curves()
-    measured = sorted(ring.curves)
-    log("measured curves of bands " + ", ".join(map(str, measured)) + ", centres of "
-        + ", ".join(map(str, sorted(ring.centres))))
-
-    # detector, divider and the ring's start, in the 1 GHz band
-    timing = measure_timing(context, run_dir, expected[16], 16)
-    figures.update({"reset_pulse_ps": timing["reset_pulse"] * 1e12, "divider_delay_ps": timing["divider_delay"] * 1e12})
-    start = measure_start(context, run_dir, expected[16])
+    blocks = measure_blocks(context, run_dir)
+    pumps, timing = blocks["pumps"], blocks["timing"]
+    curves, ring = blocks["curves"], blocks["ring"]
+    figures.update({"r_kohm": blocks["r"] / 1e3, "cr_pf": blocks["cr"] * 1e12, "ci_pf": blocks["ci"] * 1e12,
+                    "iu_ua": blocks["unit_current"] * 1e6, "integral_ratio": blocks["integral_ratio"],
+                    "vmid_v": pumps["vmid"], "reset_pulse_ps": timing["reset_pulse"] * 1e12,
+                    "divider_delay_ps": timing["divider_delay"] * 1e12})
+    start = measure_start(context, run_dir, blocks["bands"][16])
 
     # one parameter file for each rate
     paths, params_by_rate = {}, {}
-    for ndiv, rate in RATES.items():
-        band = expected[ndiv]
-        _, local, secant, ratio_slope = slope_figures(curves[band], rate, pumps["preset_step"])
-        params = Params(corner=context.corner, source="schematic", fref=FREF, ndiv=ndiv, vdd=context.vdd,
-                        vmid=pumps["vmid"], preset_step=pumps["preset_step"], unit_current=unit,
-                        integral_ratio=ratio, r=parts["r"], cr=parts["cr"], ci=parts["ci"],
-                        pump_rout=pumps["pump_rout"], leakage=pumps["leakage"],
-                        reset_pulse=timing["reset_pulse"], divider_delay=timing["divider_delay"],
-                        fb_duty=timing["fb_duty"], slope_ratio=ratio_slope, curves=curves, start=start)
+    for ndiv in RATES:
+        params_by_rate[ndiv] = block_params(context, blocks, ndiv, start)
         paths[ndiv] = run_dir / f"params_{ndiv}.json"
-        params.to_json(paths[ndiv])
-        params_by_rate[ndiv] = params
-        log(f"N = {ndiv}: band {band} expected, Kv {local / 1e6:.0f} MHz/V, secant {secant / 1e6:.0f} MHz/V")
+        params_by_rate[ndiv].to_json(paths[ndiv])
 
     # sequencer around the model
     found = run_logic(paths[16], "cold_start", run_dir / "logic_cold_16")
