@@ -128,6 +128,10 @@ class Params:
     def ii(self, code):
         return self.ip(code) * self.integral_ratio
 
+    def leakage_for_offset(self, code, offset):
+        """Leakage from vi that holds the lock point offset seconds late (early when negative)."""
+        return offset * self.ii(code) * self.fref
+
     @property
     def target(self):
         return self.ndiv * self.fref

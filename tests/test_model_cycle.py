@@ -144,6 +144,14 @@ def test_static_offset_from_leakage():
     assert np.mean(errors[-32:]) == pytest.approx(expected, rel=0.1)
 
 
+def test_static_offsets_of_either_sign():
+    for offset in (61e-12, -61e-12):
+        params = nominal()
+        params = nominal(leakage=params.leakage_for_offset(10, offset))
+        errors = cycle.phase_step(params, 8, 10, lock_point(params), 100e-12, 1500)
+        assert np.mean(errors[-32:]) == pytest.approx(offset, rel=0.1)
+
+
 def test_garbled_settings_fail():
     params = nominal()
     loop = cycle.Loop(params, 8, 10)

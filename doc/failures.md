@@ -83,3 +83,11 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 **Three monitor samples stopped on their own consistency check.** The monitor bench checks that every run of a sample sees the same threshold, so that a decision is never taken on another mismatch draw. It allowed 1 µV, and ngspice's own tolerance moved the threshold by about 1 µV between runs in three of thirty samples. The check now allows 50 µV, still far below the millivolts by which two mismatch draws differ.
 
 **The loop bench failed at tt after locking.** The supply power is averaged over the last 32 reference cycles, and the window ended at the requested stop time. ngspice's last time point fell a few femtoseconds short of it at tt, so the average refused the window and the bench stopped without printing locked. The window now ends at the record's last time point.
+
+## Phase-domain model
+
+**The pump deck found vmid at -0.7 V.** Operating points taken with vp and vi held at vmid - 0.2 V or vmid - 0.4 V by copies of vmid (controlled sources) landed on a state with vmid below ground and milliamperes in the pumps. The copies closed a loop from vmid through the held outputs. vp and vi are now held by plain sources at levels computed from the first operating point's vmid, and every operating point at vmid ± 0.4 V is then normal.
+
+**The integral pump's down current read 267 µA at every code.** In a static operating point with dn high, the sink's matching loop has no idle current to balance and drives the sink gate to its rail. The model bench takes the integral current from the up state and the down current equal to it, which is what the matching loop enforces while the switches move.
+
+**The model's first cycle after an early fb edge was lost.** phase_step first started the plant at the reference edge, so the part of the dn pulse before that edge moved nothing and the second cycle repeated the initial error. The plant is now released half a period ahead, as the loop bench releases hold, and steps of either sign settle as mirror images.

@@ -1,0 +1,45 @@
+# Phase-domain model
+
+The model is the loop from the detector to the divider in Python (model/), fitted to block simulations made at the corner being judged. It serves three purposes. You read the bandwidth and phase margin after trim from its linear loop, the control logic runs its cold start and relock against its cycle-by-cycle plant, and the loop bench compares its phase-step response with the transistor loop.
+
+## Linear loop
+
+model.linear holds G(s) = Kv/(N·s)·(Ip·Zp + Ii·Zi)·exp(-s·Tref/2), where Zp is R in parallel with Cr and the pumps' output resistance, and Zi is Ci with the same resistance. The bandwidth that the specification bounds is the open loop's unity-gain frequency (linear.crossover). The closed loop's -3 dB frequency (linear.bandwidth) lies about 1.8 times higher and is printed for reference only.
+
+## Cycle-by-cycle plant
+
+model.cycle.Loop steps from one reference edge to the next. Between events it integrates vi, vp and the divider's phase with fourth-order Runge-Kutta steps of at most a thirty-second of the reference period, and it places every feedback edge by Newton iteration on the phase's cubic interpolant. It models:
+
+- a three-state detector with its reset pulse, a dead band that delays a lone pulse's current, and hold, which resets the detector;
+- the proportional pump sinking from vp on up and sourcing on dn, the integral pump sourcing into vi on up, both falling off within pump_headroom of either rail;
+- R to vmid with Cr on vp, Ci on vi, the pumps' output resistance to vmid, leakage from vi, and a preset switch that pulls vi to vmid or vmid ∓ preset_step;
+- the ring's frequency from the band's tuning curve at vi - vp (held at the curve's ends), times the start curve after bias_on, times a free scale for temperature;
+- the divider's latency and fb duty.
+
+Each cycle returns the fb edges it saw, the up and dn widths, the lock window flag (a pulse over 1 ns) and the phase error. The phase error is fb rise minus ref rise at the detector, positive when fb lags, taken at the fb rise nearest the reference edge as the transistor loop's measurement takes it.
+
+model.cycle.phase_step releases the loop half a reference period before the first reference edge, as the loop bench releases hold, and places the first fb edge so that the first cycle shows the given error. model.compare.model_error runs it from the circuit's first-cycle error and returns the largest per-cycle difference in percent of that error.
+
+## Model bench
+
+`python3 -m agaris.bench.model` (or `make model CORNER=ss`, which names each figure's source) measures these blocks at the corner and then runs the model.
+
+| Quantity | Deck or script | Source |
+|---|---|---|
+| R, Cr, Ci | benches/model_filter.sp (operating point and AC at 1 MHz) | schematic |
+| Ip, Ii, vmid, preset step, idle leakage | benches/model_pumps.sp (operating points at codes 0 and 63, and at the sequencer's codes) | schematic |
+| Tuning curves | agaris.vco_sweep, the bands of a binary search at vmid and the nearer bracketing band for 750, 875 and 1000 MHz | schematic |
+| Reset pulse, divider latency, fb duty | benches/model_timing.sp (the ring, divider chain, detector and both pumps) | schematic |
+| Ring start from a supply ramp | agaris.start | schematic |
+| Band, trim, cold start and relock | agaris.logic around model.cycle | model |
+| Bandwidth and phase margin | model.linear with the sequencer's trim and the pumps measured at it | model |
+| Temperature ramp | model.temperature with the ring's drift measured at -40 and 125 °C | model |
+| Jitter (tt only) | agaris.jitter | model estimate |
+
+Bands that the search does not reach get their curve from the nearest measured one, scaled to a centre interpolated between measured centres. The sequencer only passes through them, and the bench fails if it settles in one. The integral pump's down current is not measured in an operating point, because its sink is set by a matching loop that only works with the steering switches moving. The model takes the down current equal to the up current, which is what that loop enforces.
+
+`python3 -m agaris.bench.model --filter-only` measures only the filter and the pumps and computes the phase margin at the design Kv of 600 MHz/V with the code for a 3 MHz crossover. It exits non-zero below 50°, and the ripple capacitor fault is caught by it.
+
+## Temperature ramp
+
+model.temperature.ramp calibrates with the ring running at its -40 °C speed (band search at vmid ending on the nearer band, trim for a 3 MHz crossover at the local slope), then ramps the ring's scale to its 125 °C value over 3,000 reference cycles and back, with 200 settled cycles at each end. Lock counts as kept when no cycle raises the lock window, no phase error exceeds half a reference period and no feedback edge is gained or lost. The scale is the centre frequency ratio of the sequencer's band at each end of the range, applied to every band.
