@@ -55,7 +55,7 @@ class Loop:
         self.scale = 1.0
         self._bias_on = True
         self._bias_since = -math.inf
-        self._skip_reference = False
+        self._edge_pending = True
 
         # detector state and the fb edges on their way to it
         self._up = self._dn = False
@@ -265,19 +265,32 @@ class Loop:
     # one reference cycle
     def run_cycle(self, ref_edge, hold):
         """Advance from the last reference edge to ref_edge; the edge at the start opens the cycle."""
-        if not (isinstance(ref_edge, (int, float)) and math.isfinite(ref_edge) and ref_edge > self.time):
-            raise ParamsError(f"reference edge {ref_edge!r} does not follow {self.time}")
+        return self._run(ref_edge, hold, True)
+
+    def advance(self, moment, hold, edge=False):
+        """Advance to moment, opening a reference edge still pending, with a reference edge at moment if edge.
+
+        This carries the loop through a missing reference: a run of advance calls can
+        change hold inside the gap, and the last one, with edge true, ends on the first
+        reference edge after it.
+        """
+        return self._run(moment, hold, edge)
+
+    def _run(self, stop_time, hold, edge):
+        if not (isinstance(stop_time, (int, float)) and math.isfinite(stop_time) and stop_time > self.time):
+            raise ParamsError(f"reference edge {stop_time!r} does not follow {self.time}")
+        ref_edge = stop_time
         start = self.time
         cycle = Cycle(ref_edge=start)
         previous_rise = self._last_rise
+        opening = self._edge_pending
+        self._edge_pending = bool(edge)
 
         # reference edge, or the detector held in reset
         if hold:
             self._reset(start, cycle)
             cycle.up_width = cycle.dn_width = 0.0
-        elif self._skip_reference:
-            self._skip_reference = False
-        elif not self._up:
+        elif opening and not self._up:
             self._up = True
             self._up_since = start
             if self._dn:
@@ -310,6 +323,8 @@ class Loop:
         cycle.lock_win = max(cycle.up_width, cycle.dn_width) > LOCK_WINDOW
 
         # nearest fb rise to the opening reference edge
+        if not opening:
+            return cycle
         candidates = cycle.fb_rises[:1]
         if previous_rise is not None:
             candidates.append(previous_rise)
@@ -368,7 +383,7 @@ def _stepped_loop(params, band, trim, vi, rise):
     loop._next_rise = math.floor(loop._theta) + 1.0
     fall = math.floor(loop._theta) + params.fb_duty
     loop._next_fall = fall if fall > loop._theta else fall + 1.0
-    loop._skip_reference = True
+    loop._edge_pending = False
     loop.run_cycle(0.0, False)
     return loop
 

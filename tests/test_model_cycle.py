@@ -152,6 +152,33 @@ def test_static_offsets_of_either_sign():
         assert np.mean(errors[-32:]) == pytest.approx(offset, rel=0.1)
 
 
+def test_missing_reference_with_hold_keeps_vi():
+    params = nominal()
+    vi = lock_point(params)
+    loop = cycle._stepped_loop(params, 8, 10, vi, 0.0)
+    for index in range(50):
+        loop.run_cycle((index + 1) * PERIOD, False)
+    settled = loop.vi
+
+    # reference stops after the edge at 50 periods; dn runs from the next fb edge until hold
+    last = 50 * PERIOD
+    before_hold = loop.advance(last + 3 * PERIOD, False)
+    assert before_hold.dn_width > 1.5 * PERIOD
+    assert loop.vi < settled
+    dropped = loop.vi
+    gap = loop.advance(last + 2e-6, True, edge=True)
+    assert gap.up_width == 0 and gap.dn_width == 0
+    assert loop.vi == pytest.approx(dropped, abs=1e-3)
+    assert loop.vp == pytest.approx(params.vmid, abs=1e-3)
+    assert len(gap.fb_rises) > 100
+    assert math.isnan(gap.phase_error)
+
+    # the first edge after the gap opens a normal cycle
+    after = loop.run_cycle(last + 2e-6 + PERIOD, False)
+    assert math.isfinite(after.phase_error)
+    assert after.up_width > 0 or after.dn_width > 0
+
+
 def test_garbled_settings_fail():
     params = nominal()
     loop = cycle.Loop(params, 8, 10)
