@@ -18,6 +18,8 @@ model.cycle.Loop steps from one reference edge to the next. Between events it in
 
 Each cycle returns the fb edges it saw, the up and dn widths, the lock window flag (a pulse over 1 ns) and the phase error. The phase error is fb rise minus ref rise at the detector, positive when fb lags, taken at the fb rise nearest the reference edge as the transistor loop's measurement takes it.
 
+A missing reference is stepped with Loop.advance(moment, hold, edge), which opens a reference edge still pending and ends at moment, on a reference edge only if edge is true. A run of advance calls can then raise hold inside the gap, as the reference-loss detector does a few feedback cycles after the last edge.
+
 model.cycle.phase_step releases the loop half a reference period before the first reference edge, as the loop bench releases hold, and places the first fb edge so that the first cycle shows the given error. model.compare.model_error runs it from the circuit's first-cycle error and returns the largest per-cycle difference in percent of that error.
 
 ## Model bench
