@@ -56,6 +56,7 @@ class Loop:
         self._bias_on = True
         self._bias_since = -math.inf
         self._edge_pending = True
+        self._skip_reference = False
 
         # detector state and the fb edges on their way to it
         self._up = self._dn = False
@@ -283,8 +284,9 @@ class Loop:
         start = self.time
         cycle = Cycle(ref_edge=start)
         previous_rise = self._last_rise
-        opening = self._edge_pending
+        opening = self._edge_pending and not self._skip_reference
         self._edge_pending = bool(edge)
+        self._skip_reference = False
 
         # reference edge, or the detector held in reset
         if hold:

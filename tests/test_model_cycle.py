@@ -179,6 +179,23 @@ def test_missing_reference_with_hold_keeps_vi():
     assert after.up_width > 0 or after.dn_width > 0
 
 
+def test_skipped_reference_matches_advance():
+    params = nominal()
+    vi = lock_point(params)
+    stepped = cycle._stepped_loop(params, 8, 10, vi, 300e-12)
+    skipped = cycle._stepped_loop(params, 8, 10, vi, 300e-12)
+    stepped.advance(PERIOD, False)
+    skipped.run_cycle(PERIOD, False)
+    stepped.advance(1.5 * PERIOD, False)
+    stepped.advance(2 * PERIOD, True, edge=True)
+    skipped._skip_reference = True
+    skipped.run_cycle(1.5 * PERIOD, False)
+    skipped._skip_reference = True
+    skipped.run_cycle(2 * PERIOD, True)
+    assert skipped.vi == stepped.vi and skipped.vp == stepped.vp
+    assert skipped.run_cycle(3 * PERIOD, False).phase_error == stepped.run_cycle(3 * PERIOD, False).phase_error
+
+
 def test_garbled_settings_fail():
     params = nominal()
     loop = cycle.Loop(params, 8, 10)
