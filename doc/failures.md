@@ -38,7 +38,13 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 
 **Comparator offset.** A mismatch sample at tt tripped at 46.95 % and 52.39 % and gave a wrong flag. The latch mismatch dominated, about 13 mV σ, because the strong tail gave little integration gain. Inputs of 10 µm², latch devices of 2 µm² and a w = 2 µm tail bring it to about 4.9 mV σ, which still exceeds the 3 mV budget and stays open. A weaker tail widened the trips to 43.75 % and 55.95 % and made the two-clock decision disagree with the 16-sample majority at 44 %, so it was reverted.
 
+**Comparator offset, preamplifier.** The four-input StrongARM had only about 1.5 of gain ahead of its latch, so it read 4.9 mV σ against 3 mV, and one sign-off sample at ff tripped high at 56.08 %. Each comparator now has a summing preamplifier ahead of a two-input StrongARM: two nfet pairs of 40 µm² a device, each on its own 20 µA tail, share 26 kΩ res_high_po loads, for a gain of 4.2 to 5.1 over the corners. A first try with 20 µm² devices and 21 kΩ gave a gain of only 3.6, because the pairs sat in moderate inversion. In a clocked ramp at tt (10 seeds, 0.4 mV steps) the comparator alone tripped at 0.5 mV mean and 1.2 mV σ. The ladder needed no change: the nominal monitor trips at 45.36 and 54.45 % at tt, 45.45 and 54.45 % at ss and 45.36 and 54.27 % at ff (benches/monitor.sp run alone), against 45.45 and 54.55 % for an exact comparison. Eight ff seeds run alone tripped from 44.98 to 45.55 % and from 54.08 to 54.73 %. The 30 samples of `signoff sim signoff/agaris.toml monitor -j 2` (schematic) trip from 45.17 to 45.92 % and from 54.08 to 54.92 %, with no wrong flag.
+
+**The monitor bench cost 52 core-minutes a sign-off run.** Every decision was its own ngspice run, and each run loaded the models again. benches/monitor.sp now makes all of a sample's decisions in one session, with the sweep and both bisections in its control block. Changing the duty by alterparam and reset re-read the whole corner header, about 2 s a decision, so the deck alters the clock sources in place instead, and preset sources in series with them hold the filter at its settled level for the operating point in place of .ic. Search variables created after the first analysis belonged to its plot and vanished with it, which ended the loop after one decision, so they are all created in the constant plot first. A sample took 12 to 30 s in the 30 samples of `signoff sim signoff/agaris.toml monitor -j 2` on a machine shared with other runs, and the 16-clock majority case has a bench of its own.
+
 **One buffer sample read 44.07 % duty.** A tt sample with seed 3 read 44.07 % over every cycle, on a ring netlist that changed while the run was made. The rerun on the current ring reads 49.90 %. The run saved only the clock outputs, so the cause was not found, and the buffer row's mismatch samples are watched for it.
+
+**The buffer bench cost 24 core-minutes a sign-off run.** Each band trial, the tuning step and the buffer run were separate ngspice runs of 30 to 60 ns. benches/buffer.sp now makes them in one session: the band code and vi - vp are altered in place, a band is timed over three ring periods in a 9 ns run, and the search starts from band 8 and jumps by the ratio of 1 GHz to its frequency, so two or three bands are timed at each corner. The ring is steady from its first cycle after the kick, and the buffer's duty read 50.04 % in every cycle from the first at tt, so the buffer run records 24 cycles after 4 ns. The monitor's reference clock halved the time step for no effect on the clock lines, which see the comparators only through 100 kΩ filters, so it is held low in this bench. A sample took 13 to 15 s run alone, and 18 to 36 s in the 30 samples of `signoff sim signoff/agaris.toml buffer -j 2` on a machine shared with other runs.
 
 ## Ring oscillator
 
@@ -91,3 +97,23 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 **The integral pump's down current read 267 µA at every code.** In a static operating point with dn high, the sink's matching loop has no idle current to balance and drives the sink gate to its rail. The model bench takes the integral current from the up state and the down current equal to it, which is what the matching loop enforces while the switches move.
 
 **The model's first cycle after an early fb edge was lost.** phase_step first started the plant at the reference edge, so the part of the dn pulse before that edge moved nothing and the second cycle repeated the initial error. The plant is now released half a period ahead, as the loop bench releases hold, and steps of either sign settle as mirror images.
+
+## Control logic
+
+**The reference-loss detector could not use a one-bit flag.** A flag that toggles on every reference edge, sampled by fb, reads as still whenever fb runs near half the reference or below, which the slow bands do during the search at N = 16 (34 MHz at band 0). The reference side now runs a 3-bit Gray ticker, which reads as changed on every fb sample for any fb above fref/8.
+
+**Hold rose at reset release.** The fb domain left reset before the reference domain's synchroniser had released, saw the ticker standing still for three fb cycles and asserted hold, which sent the first bias start to the hold state. The detector now arms on the first tick that it sees.
+
+**A gap during loop closure relocked on uncalibrated state.** The case with a 2 µs gap in the close state entered relock instead of the band search, because the codes were marked valid when the division ended, eight cycles before the loop closed. They are now marked valid when the loop closes.
+
+**The trim constant was rounded up by two.** The RTL held 103769 for 128·2π·3 MHz·2·96·14/62.5 MHz, which is 103767. The unit test of the trim rule caught it.
+
+**A lock flag on one 32-cycle window is not caught.** With the RTL changed to declare lock on the first exact window after 32 quiet cycles, every case of the logic bench still passed, because the model's loop is within 30 ps of lock when lock_win first stays low (cold start at N = 14 and both R2-1 cases, the worst). Lock windows counted on fb's rising edge also passed at first, because with ±100 ps of jitter they only delay lock by a window or two. The jitter case now holds the lock for 20 windows and requires each to read exactly 32, which that slip misses in 5 of 20. The one-window slip is still not caught and is not used as the logic fault. The fault holds the detector in reset only during the bias start, which the band-count, gain and crossover cases catch.
+
+## Jitter estimate
+
+**The kicks bunched at one phase of the cycle.** The kick run's first plan stepped each kick a 36th of a period later than a whole number of guessed periods. The ring ran 0.75 % slower than the guess, so the step nearly cancelled and 36 kicks covered only a tenth of the cycle. Each kick now lands 4.382 guessed periods after the last, so the phases spread for any guess within a few percent, and the estimate stops when the kicks leave more than a tenth of the cycle unsampled.
+
+**The ring misses the supply-ripple stretch row.** With its own supply stepped by 20 mV either side at tt (band 8, bias and vmid on a quiet supply), the ring moves 60.6 MHz/V. Through the loop's error transfer at 1 MHz that gives 113 ps peak to peak for 18 mV of ripple amplitude, against 15 ps, which would need about 8 MHz/V. The CML loads hang from the ring's supply, so the swing and the delay follow it. A regulator for the ring is the fix, as planned, and the row stays open.
+
+**The held stages overstated the tail's pull on the ring six times.** The first estimate coupled each stage's slow noise through the signed mean of the ISF over the cycle, with the direction of the noise current taken first from the kick run's output (3.3 ps from the ring at tt) and then from the held stage's own output (6.5 ps). As a check, the same sums predicted the ring's gain from its tail line at 11.7 GHz/V, while stepping the tail line in a transient gave 1.95 GHz/V. A held stage adds the input and cross-coupled tails' pulls, while in a running stage the cross-coupled pair opposes each transition, so the two nearly cancel. Slow noise is now referred to vi (tails steering against each other) and to the tail line (all tails together) with the outputs held in the matching states, and reaches the frequency through the measured Kv and tail gain. The ISF keeps the white noise folded down from the harmonics. The ring's line is 4.1 ps at tt with L(1 MHz) of -91 dBc/Hz free running.
