@@ -125,3 +125,41 @@ def test_ramp_garbled_input_fails():
         temperature.ramp(params, float("nan"), 1.0)
     with pytest.raises(ParamsError):
         temperature.ramp(Params(curves={8: linear_curves()[8]}), 1.0, 1.0)
+
+
+class FakeStart:
+    def __init__(self, times, frequency, en_time):
+        self.times, self.frequency, self.en_time = times, frequency, en_time
+
+
+def fake_start_module(monkeypatch, result):
+    import sys
+    import types
+
+    module = types.ModuleType("agaris.start")
+    module.run = lambda context, run_dir, band: result
+    monkeypatch.setitem(sys.modules, "agaris.start", module)
+    import agaris
+    monkeypatch.setattr(agaris, "start", module, raising=False)
+
+
+def test_start_curve_counts_from_en_and_ends_at_one(monkeypatch, tmp_path):
+    times = 300e-9 + np.arange(1, 101) * 1e-9
+    frequency = np.minimum(1.0, np.arange(1, 101) / 50) * 1e9
+    fake_start_module(monkeypatch, FakeStart(times, frequency, 300e-9))
+    curve = bench.measure_start(None, tmp_path, 8)
+    assert curve[0] == [0.0, 0.0]
+    assert curve[1][0] == pytest.approx(1e-9)
+    assert curve[25][1] == pytest.approx(0.5)
+    assert curve[-1][1] == pytest.approx(1.0)
+    Params(start=curve)
+
+
+def test_start_record_too_short_or_before_en_fails(monkeypatch, tmp_path):
+    fake_start_module(monkeypatch, FakeStart(np.arange(1, 6) * 1e-9, np.ones(5) * 1e9, 0.0))
+    with pytest.raises(bench.BenchError):
+        bench.measure_start(None, tmp_path, 8)
+    times = np.arange(1, 101) * 1e-9
+    fake_start_module(monkeypatch, FakeStart(times, np.ones(100) * 1e9, 50e-9))
+    with pytest.raises(bench.BenchError):
+        bench.measure_start(None, tmp_path, 8)

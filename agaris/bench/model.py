@@ -23,6 +23,7 @@ DESIGN_KV = 600e6
 CROSSOVER = 3e6
 PHASE_MARGIN_MIN = 50.0
 TIE = 0.03
+SETTLED_CYCLES = 20
 
 
 # Where each printed figure comes from; the rest are the model's
@@ -245,6 +246,7 @@ def slope_figures(curve, target, step):
 
 # ring start from a supply ramp
 def measure_start(context, run_dir, band):
+    """Start curve from the corner's start run: ring frequency over its settled value against time from en."""
     try:
         from agaris import start
     except ImportError as error:
@@ -252,10 +254,27 @@ def measure_start(context, run_dir, band):
     result = start.run(context, run_dir / "start", band)
     times = np.asarray(result.times, dtype=float)
     frequency = np.asarray(result.frequency, dtype=float)
-    if times.ndim != 1 or times.size < 2 or times.size != frequency.size or not frequency[-1] > 0:
+    if times.ndim != 1 or times.size < SETTLED_CYCLES or times.size != frequency.size:
+        raise BenchError("the start record holds too few ring cycles")
+    settled = float(np.mean(frequency[-SETTLED_CYCLES:]))
+    if not settled > 0:
         raise BenchError("the start record holds no settled ring frequency")
-    fractions = np.clip(frequency / frequency[-1], 0, None)
-    return [[float(moment), float(fraction)] for moment, fraction in zip(times, fractions)]
+
+    # times count from en, which the record's own en waveform gives when the result does not
+    en_time = getattr(result, "en_time", None)
+    if en_time is None:
+        record = measure.read_wrdata(run_dir / "start" / "start.txt")
+        if "v(en)" not in record:
+            raise BenchError("the start record has no en waveform")
+        edges = measure.crossings(record["time"], record["v(en)"], context.vdd / 2, "rise")
+        if edges.size < 1:
+            raise BenchError("en never rose in the start record")
+        en_time = float(edges[0])
+    times = times - en_time
+    if times[0] < 0:
+        raise BenchError("the start record has ring cycles before en")
+    fractions = np.clip(frequency / settled, 0, None)
+    return [[0.0, 0.0]] + [[float(moment), float(fraction)] for moment, fraction in zip(times, fractions)]
 
 
 # the sequencer around the model
