@@ -26,10 +26,12 @@ TIE = 0.03
 SETTLED_CYCLES = 20
 
 
-# Where each printed figure comes from; the rest are the model's
+# Figures measured on the schematic; the rest are the model's
 SCHEMATIC = ("r_kohm", "cr_pf", "ci_pf", "iu_ua", "integral_ratio", "vmid_v", "reset_pulse_ps",
-             "divider_delay_ps", "kv", "ip", "wall_seconds")
-ESTIMATE = ("jitter", "supply_jitter")
+             "divider_delay_ps", "kv", "ip")
+
+
+ESTIMATED = set()
 
 
 class BenchError(RuntimeError):
@@ -449,14 +451,17 @@ def run(corner=None, run_dir=None, only_filter=False):
         for name in ("jitter_rms_ps", "supply_jitter_pp_ps"):
             figures[name] = need(estimate, name, where="jitter estimate")[0]
         figures.update({name: value for name, value in estimate.items() if name not in figures})
+        ESTIMATED.update(estimate)
 
     figures["wall_seconds"] = time.time() - started
     return figures
 
 
 def source(name):
-    if name.startswith(ESTIMATE):
+    if name in ESTIMATED:
         return "model estimate"
+    if name == "wall_seconds":
+        return "run"
     return "schematic" if name.startswith(SCHEMATIC) else "model"
 
 
