@@ -98,6 +98,8 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 
 **The model's first cycle after an early fb edge was lost.** phase_step first started the plant at the reference edge, so the part of the dn pulse before that edge moved nothing and the second cycle repeated the initial error. The plant is now released half a period ahead, as the loop bench releases hold, and steps of either sign settle as mirror images.
 
+**The ring drifts most in the low bands.** At tt the vco bench's drift row reads 5.50 % (band 8, `signoff sim signoff/agaris.toml vco --corner tt`, schematic) against 3 %, as the review expected from the load resistors. The model bench measures the drift of each rate's band as well: from -40 to 125 °C at vi = vmid, band 8 moves 5.5 %, band 5 10.5 % and band 2 18.5 % of its 25 °C frequency (`python3 -m agaris.bench.model --corner tt` in a copy that held the ring's start script before it landed, schematic). The temperature-ramp case still holds lock at every N at tt, but at N = 12 it uses 98 % of the band's tuning. Nothing in the model hides this. The ring's coefficient is what has to change.
+
 ## Control logic
 
 **The reference-loss detector could not use a one-bit flag.** A flag that toggles on every reference edge, sampled by fb, reads as still whenever fb runs near half the reference or below, which the slow bands do during the search at N = 16 (34 MHz at band 0). The reference side now runs a 3-bit Gray ticker, which reads as changed on every fb sample for any fb above fref/8.
