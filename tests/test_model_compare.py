@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -52,3 +54,15 @@ def test_garbled_record_fails():
         compare.model_error(params, 8, 10, vi, ["x", "y"])
     with pytest.raises((ParamsError, measure.MeasureError)):
         compare.model_error(params, 8, 10, vi, [0.0, 0.0])
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_model_against_the_transistor_loop_at_tt():
+    # both inputs were made by the project's benches at tt; the file headers name the commands
+    params = Params.from_json(CASES / "model_tt_params.json")
+    record = np.loadtxt(CASES / "loop_tt_phase_error.txt")
+    error = compare.model_error(params, 8, 12, 0.92461, record)
+    assert error == pytest.approx(8.3, abs=0.5)
+    assert error < 20

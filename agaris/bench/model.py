@@ -367,15 +367,28 @@ def block_params(context, blocks, ndiv, start=()):
                   curves=blocks["curves"], start=[list(point) for point in start])
 
 
-def run(corner=None, run_dir=None, only_filter=False):
+def params_only(context, run_dir):
+    """Blocks at the corner and the Params at N = 16, without a start curve, the sequencer or the ramp."""
+    blocks = measure_blocks(context, run_dir, {16: RATES[16]})
+    params = block_params(context, blocks, 16)
+    params.source = f"schematic, python3 -m agaris.bench.model --params-only --corner {context.corner}"
+    params.to_json(run_dir / "params_16.json")
+    log(f"wrote {run_dir / 'params_16.json'}")
+    return {"r_kohm": blocks["r"] / 1e3, "cr_pf": blocks["cr"] * 1e12, "ci_pf": blocks["ci"] * 1e12,
+            "iu_ua": blocks["unit_current"] * 1e6, "integral_ratio": blocks["integral_ratio"],
+            "vmid_v": params.vmid, "reset_pulse_ps": params.reset_pulse * 1e12,
+            "divider_delay_ps": params.divider_delay * 1e12}
+
+
+def run(corner=None, run_dir=None, only_filter=False, only_params=False):
     started = time.time()
     context = spice.Context.from_environment(corner)
     run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"model_{context.corner}")
     run_dir.mkdir(parents=True, exist_ok=True)
     log(f"corner {context.corner}, vdd {context.vdd:g} V, {context.temp:g} C, run folder {run_dir}")
     figures = {}
-    if only_filter:
-        figures.update(filter_only(context, run_dir))
+    if only_filter or only_params:
+        figures.update(filter_only(context, run_dir) if only_filter else params_only(context, run_dir))
         figures["wall_seconds"] = time.time() - started
         return figures
 
@@ -471,10 +484,12 @@ def main(argv=None):
     parser.add_argument("--run", help="run folder")
     parser.add_argument("--filter-only", action="store_true",
                         help="measure the filter and pumps alone and judge the phase margin at the design gain")
+    parser.add_argument("--params-only", action="store_true",
+                        help="measure the blocks and write the Params at N = 16 for a phase-step comparison")
     parser.add_argument("--sources", action="store_true", help="name each figure's source after it")
     args = parser.parse_args(argv)
     try:
-        figures = run(args.corner, args.run, args.filter_only)
+        figures = run(args.corner, args.run, args.filter_only, args.params_only)
     except (BenchError, ParamsError, spice.SimulationError, measure.MeasureError, corners.CornerError) as error:
         sys.exit(f"model: {error}")
     for name, value in figures.items():

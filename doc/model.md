@@ -40,6 +40,8 @@ model.cycle.phase_step releases the loop half a reference period before the firs
 
 Bands that the search does not reach get their curve from the nearest measured one, scaled to a centre interpolated between measured centres. The sequencer only passes through them, and the bench fails if it settles in one. The integral pump's down current is not measured in an operating point, because its sink is set by a matching loop that only works with the steering switches moving. The model takes the down current equal to the up current, which is what that loop enforces.
 
+`python3 -m agaris.bench.model --params-only` measures the blocks for N = 16 alone and writes params_16.json in the run folder, without a start curve, for a phase-step comparison with the transistor loop.
+
 `python3 -m agaris.bench.model --filter-only` measures only the filter and the pumps and computes the phase margin at the design Kv of 600 MHz/V with the code for a 3 MHz crossover. It exits non-zero below 50°, and the ripple capacitor fault is caught by it.
 
 ## Temperature ramp
