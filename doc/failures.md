@@ -90,6 +90,16 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 
 **The loop bench failed at tt after locking.** The supply power is averaged over the last 32 reference cycles, and the window ended at the requested stop time. ngspice's last time point fell a few femtoseconds short of it at tt, so the average refused the window and the bench stopped without printing locked. The window now ends at the record's last time point.
 
+## Phase-domain model
+
+**The pump deck found vmid at -0.7 V.** Operating points taken with vp and vi held at vmid - 0.2 V or vmid - 0.4 V by copies of vmid (controlled sources) landed on a state with vmid below ground and milliamperes in the pumps. The copies closed a loop from vmid through the held outputs. vp and vi are now held by plain sources at levels computed from the first operating point's vmid, and every operating point at vmid ± 0.4 V is then normal.
+
+**The integral pump's down current read 267 µA at every code.** In a static operating point with dn high, the sink's matching loop has no idle current to balance and drives the sink gate to its rail. The model bench takes the integral current from the up state and the down current equal to it, which is what the matching loop enforces while the switches move.
+
+**The model's first cycle after an early fb edge was lost.** phase_step first started the plant at the reference edge, so the part of the dn pulse before that edge moved nothing and the second cycle repeated the initial error. The plant is now released half a period ahead, as the loop bench releases hold, and steps of either sign settle as mirror images.
+
+**The ring drifts most in the low bands.** At tt the vco bench's drift row reads 5.50 % (band 8, `signoff sim signoff/agaris.toml vco --corner tt`, schematic) against 3 %, as the review expected from the load resistors. The model bench measures the drift of each rate's band as well: from -40 to 125 °C at vi = vmid, band 8 moves 5.5 %, band 5 10.5 % and band 2 18.5 % of its 25 °C frequency (`python3 -m agaris.bench.model --corner tt` in a copy that held the ring's start script before it landed, schematic). The temperature-ramp case still holds lock at every N at tt, but at N = 12 it uses 98 % of the band's tuning. Nothing in the model hides this. The ring's coefficient is what has to change.
+
 ## Control logic
 
 **The reference-loss detector could not use a one-bit flag.** A flag that toggles on every reference edge, sampled by fb, reads as still whenever fb runs near half the reference or below, which the slow bands do during the search at N = 16 (34 MHz at band 0). The reference side now runs a 3-bit Gray ticker, which reads as changed on every fb sample for any fb above fref/8.
