@@ -113,6 +113,40 @@ def figures(result):
     return found, problem
 
 
+def bands_near(context, run_dir, rate):
+    """Bisect the band code at vi = vmid, then sweep the two bands around rate."""
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high) // 2
+        centre = vco_sweep.sweep(context, run_dir / f"centre{middle:02d}", bands=[middle], offsets=(0.0,))
+        log(f"band {middle} runs at {centre.freq[0, 0] / 1e9:.3f} GHz at vmid")
+        if centre.freq[0, 0] < rate:
+            low = middle + 1
+        else:
+            high = middle
+    bands = [band for band in (low - 1, low) if 0 <= band <= 15]
+    return vco_sweep.sweep(context, run_dir / "bands", bands=bands)
+
+
+def run_rate(rate, corner=None, run_dir=None):
+    """Margin for one rate from the bands around it, for the ring's own configuration."""
+    started = time.time()
+    context = spice.Context.from_environment(corner)
+    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"vco_{context.corner}")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    log(f"corner {context.corner}, {rate / 1e6:g} MHz only, run folder {run_dir}")
+    result = bands_near(context, run_dir, rate)
+    index, margin = measure.best_band(result.band_table(), rate)
+    found = {f"margin_{rate / 1e6:.0f}_pct": margin, f"band_{rate / 1e6:.0f}": result.bands[index]}
+    problem = None
+    try:
+        found[f"kv_{rate / 1e6:.0f}_mhz_per_v"] = local_slope(result.offsets, result.freq[index], rate) / 1e6
+    except measure.MeasureError as error:
+        problem = f"no gain at {rate / 1e9:g} GHz: {error}"
+    found["wall_seconds"] = time.time() - started
+    return found, problem
+
+
 def run(corner=None, run_dir=None):
     started = time.time()
     context = spice.Context.from_environment(corner)
@@ -148,9 +182,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="oscillator band table, margins and gain")
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--run", help="run folder")
+    parser.add_argument("--rate", type=float, choices=[rate / 1e6 for rate in RATES],
+                        help="measure only this rate's margin, in MHz, from the bands around it")
     args = parser.parse_args(argv)
     try:
-        found, problem = run(args.corner, args.run)
+        if args.rate:
+            found, problem = run_rate(args.rate * 1e6, args.corner, args.run)
+        else:
+            found, problem = run(args.corner, args.run)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         sys.exit(f"vco: {error}")
     for name, value in found.items():
