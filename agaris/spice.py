@@ -13,6 +13,7 @@ from . import corners
 
 ROOT = corners.ROOT
 CIRCUITS = ROOT / "circuits"
+BENCHES = ROOT / "benches"
 TOP_ONLY = {"pll.sp"}
 
 
@@ -74,13 +75,19 @@ class Context:
 
 
 def strip_cells(deck):
-    """Drop a deck's own includes of cell files, which the context supplies."""
+    """Drop a deck's own includes of cell files, which the context supplies.
+
+    Any other relative include is taken from benches/, where the decks live, because
+    the deck itself runs in a run folder.
+    """
     names = {path.name for path in cell_files()}
     kept = []
     for line in deck.splitlines():
         match = re.match(r"\s*\.include\s+\"?([^\"\s]+)", line, re.I)
         if match and Path(match.group(1)).name in names and "circuits" in match.group(1):
             continue
+        if match and not Path(match.group(1)).is_absolute() and "$" not in match.group(1):
+            line = f".include {(BENCHES / match.group(1)).resolve()}"
         kept.append(line)
     return "\n".join(kept) + "\n"
 

@@ -1,4 +1,5 @@
 divider chain, div2 to cml2cmos to tspc_div
+.include ../circuits/bias.sp
 .include ../circuits/div2.sp
 .include ../circuits/cml2cmos.sp
 .include ../circuits/tspc_div.sp
@@ -13,9 +14,13 @@ vsense_div2 vdd vdd_div2 0
 vsense_cml2cmos vdd vdd_cml2cmos 0
 vsense_tspc vdd vdd_tspc 0
 
-* bias reference as in the bias block
-ibias vdd nbias 10u
-xbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias block on, its filter bypass off, both through kit buffers
+ven_src en_src 0 {vdd}
+vfast_src fast_src 0 0
+xen_buf en_src vss vss vdd vdd en sky130_fd_sc_hd__clkbuf_1
+xfast_buf fast_src vss vss vdd vdd fast sky130_fd_sc_hd__clkbuf_1
+xbias en fast nbias_vco nbias pbias vdd vss bias
+cw_nbias nbias vss 60f $ route to every nbias consumer
 
 * ring stage 2 output, trapezoid edges through its load resistance
 * The complement is mirrored from the true side, because two pulse sources put

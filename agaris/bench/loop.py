@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -14,12 +15,23 @@ from agaris import corners, measure, spice, vco_sweep
 FREF = 62.5e6
 CROSSOVER = 3e6
 DIVIDE = {12: 0, 14: 1, 16: 2}
-CLOCK_LOAD = 150e-15
-FIRST_EDGE = 1e-9
+DECK = spice.ROOT / "benches" / "loop.sp"
+STEPS_PER_CYCLE = 50
+HELD = 1.0
+LOCK_CYCLES = 32
 
-# The probe normally takes two minutes. A longer one is stuck in ngspice's transient
-# operating point, so it is stopped and the bench fails.
-PROBE_LIMIT = 900
+# probe timing, the ring and counter run steadily after PROBE_SETTLE
+PROBE_STOP = 100e-9
+PROBE_SETTLE = 60e-9
+
+# The reference buffer's delay, measured at tt, places the first reference edge. The
+# initial error is read from the record itself, so a corner's other delay only moves it.
+REF_BUFFER_DELAY = 0.1e-9
+
+# The probe normally takes under two minutes and the closed run about a quarter of an
+# hour. A run far beyond that is stuck, so it is stopped and the bench fails.
+PROBE_LIMIT = 400
+CLOSED_LIMIT = 3600
 
 
 def log(message):
@@ -62,77 +74,30 @@ def trim_code(kv, vmid, ndiv):
     return min(max(code, 0), 63)
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
+def loop_deck(values):
+    """benches/loop.sp with the given .param values in place of its own."""
+    lines = DECK.read_text().splitlines()
+    title, body = lines[0], "\n".join(lines[1:])
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\b[^\n]*?\s{name}=)(\S+)", re.M)
+        body, count = pattern.subn(lambda match: f"{match.group(1)}{value:.6g}", body)
+        if count != 1:
+            raise spice.SimulationError(f"{DECK.name} has {count} .param entries for {name}, expected 1")
+    return title, body
 
 
-def reference_pwl(vdd, tstop, release=None, shifted_edge=None):
-    """Reference edges every period from FIRST_EDGE, and after release from shifted_edge on.
-
-    A probe and its closed run see the same edges up to the release, so the ring
-    starts alike in both and the feedback edge found by the probe holds.
-    """
-    period, ramp = 1 / FREF, 100e-12
-    rises = []
-    edge = FIRST_EDGE
-    while edge < tstop:
-        if release is None or edge + period / 2 + ramp < release:
-            rises.append(edge)
-        edge += period
-    if release is not None:
-        edge = shifted_edge
-        while edge < tstop:
-            rises.append(edge)
-            edge += period
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        points += [(rise, 0.0), (rise + ramp, vdd), (rise + period / 2, vdd), (rise + period / 2 + ramp, 0.0)]
-    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+def deck_values(presets, tstop, ref_delay=HELD, hold_release=HELD):
+    """Parameters of one run; HELD keeps the reference still or the detector held."""
+    return {"band": presets["band"], "trim": presets["trim"], "divide_code": DIVIDE[presets["ndiv"]],
+            "vi_start": presets["vi"], "vp_start": presets["vmid"], "ref_delay": ref_delay,
+            "hold_release": hold_release, "tstep": 1 / (presets["frequency"] * STEPS_PER_CYCLE),
+            "tstop": tstop}
 
 
-def loop_deck(presets, tstop, vdd, release=None, shifted_edge=None):
-    """The top with its codes, a buffered reference and hold, and the clock loads."""
-    band = bits(presets["band"], 4)
-    trim = bits(presets["trim"], 6)
-    sel = bits(DIVIDE[presets["ndiv"]], 2)
-    level = lambda bit: f"{vdd * bit:g}"
-    lines = [f".include {spice.CIRCUITS / 'pll.sp'}", ""]
-
-    # supplies; the bench's own drivers have a supply of their own
-    lines += ["vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}", ""]
-
-    # reference and hold through kit clock buffers
-    hold = f"0 {vdd:g}"
-    if release is not None:
-        hold += f" {release:.6e} {vdd:g} {release + 100e-12:.6e} 0"
-    lines += [f"vref_in ref_in 0 pwl({reference_pwl(vdd, tstop, release, shifted_edge)})",
-              "xref_buffer ref_in 0 0 vdrive vdrive ref sky130_fd_sc_hd__clkbuf_2",
-              f"vhold_in hold_in 0 pwl({hold})",
-              "xhold_buffer hold_in 0 0 vdrive vdrive hold sky130_fd_sc_hd__clkbuf_1", ""]
-
-    # static codes
-    codes = {f"band{3 - i}": b for i, b in enumerate(band)}
-    codes.update({f"trim{5 - i}": b for i, b in enumerate(trim)})
-    codes.update({"sel1": sel[0], "sel0": sel[1], "preset": 0, "preset_sel1": 0,
-                  "preset_sel0": 0, "en": 1, "fast": 0})
-    lines += [f"v{name} {name} 0 {level(value)}" for name, value in codes.items()]
-    lines.append("")
-
-    # the top, loaded like its pins
-    lines += ["xpll ref band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0 sel1 sel0",
-              "+ preset preset_sel1 preset_sel0 hold en fast clk_p clk_n fb lock_win hi lo vdd 0 pll",
-              f"cload_p clk_p 0 {CLOCK_LOAD:g}", f"cload_n clk_n 0 {CLOCK_LOAD:g}", ""]
-
-    # start at the preset control voltage
-    lines += [f".ic v(xpll.vi)={presets['vi']:.5f} v(xpll.vp)={presets['vmid']:.5f}"]
-
-    # kick the ring off its balanced state
-    lines += [f".ic v(xpll.ck_p)={vdd:g} v(xpll.ck_n)={vdd - 0.4:g}"]
-    step = 1 / (presets["frequency"] * 50)
-    lines += [".options method=trap", f".tran {step:.3e} {tstop:.6e}",
-              ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata loop.txt v(ref) v(fb) v(xpll.vi) v(xpll.vp) i(vdd)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def run_deck(context, run_dir, name, values, timeout):
+    title, body = loop_deck(values)
+    spice.run(context, body, run_dir, name, title, timeout=timeout)
+    return measure.read_wrdata(run_dir / "loop.txt")
 
 
 def edges(data, name, vdd, after=0.0):
@@ -170,39 +135,34 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=1.6e-6, giv
     log(f"band {band} ({margin:.1f} % margin), vi {presets['vi']:.3f} V, "
         f"Kv {kv / 1e6:.0f} MHz/V, trim {presets['trim']}")
 
-    # find the feedback edges with the detector held
-    probe_stop = 110e-9
-    deck = loop_deck(presets, probe_stop, vdd)
-    spice.run(context, deck, run_dir, "probe", "agaris loop probe", timeout=PROBE_LIMIT)
-    probe = measure.read_wrdata(run_dir / "loop.txt")
-    fb_edges = edges(probe, "v(fb)", vdd, after=70e-9)
-    ref_edges = edges(probe, "v(ref)", vdd)
-    if len(fb_edges) < 1 or len(ref_edges) < 2:
-        raise measure.MeasureError("probe run shows no feedback or reference edges")
+    # find the feedback edges with the detector held and the reference still
+    probe = run_deck(context, run_dir, "probe", deck_values(presets, PROBE_STOP), PROBE_LIMIT)
+    fb_edges = edges(probe, "v(fb)", vdd, after=PROBE_SETTLE)
+    if len(fb_edges) < 1:
+        raise measure.MeasureError(f"probe run shows no feedback edge after {PROBE_SETTLE * 1e9:.0f} ns")
     period = 1 / FREF
-    buffer_delay = ref_edges[0] - FIRST_EDGE
     target_edge = fb_edges[0] - phase_error
     hold_release = target_edge - period / 2
     log(f"feedback edge {fb_edges[0] * 1e9:.3f} ns, reference edge placed at {target_edge * 1e9:.3f} ns")
 
     # settle from the phase error
     tstop = target_edge + settle
-    deck = loop_deck(presets, tstop, vdd, hold_release, target_edge - buffer_delay)
+    values = deck_values(presets, tstop, target_edge - REF_BUFFER_DELAY, hold_release)
     log(f"closed loop to {tstop * 1e6:.2f} us")
-    spice.run(context, deck, run_dir, "loop", "agaris closed loop", timeout=7200)
-    data = measure.read_wrdata(run_dir / "loop.txt")
+    data = run_deck(context, run_dir, "loop", values, CLOSED_LIMIT)
 
     # per-cycle phase error and lock
     closed = data["time"] >= hold_release - 1e-9
     errors, slipped = measure.pfd_phase_errors(data["time"][closed], data["v(ref)"][closed],
                                                data["v(fb)"][closed], vdd)
-    lock = measure.lock_figures(errors, slipped)
+    lock = measure.lock_figures(errors, slipped, window=LOCK_CYCLES)
     np.savetxt(run_dir / "phase_error.txt", errors, header="phase error per reference cycle (s)")
 
-    # supply power over the last 32 cycles
+    # supply power and reference spur over the last 32 cycles
     end = float(data["time"][-1])
-    current = -measure.average(data["time"], data[supply_name(data)], end - 32 / FREF, end)
-    minutes = (time.time() - started) / 60
+    window = data["time"] >= end - LOCK_CYCLES / FREF - 2 * values["tstep"]
+    current = -measure.average(data["time"], data[supply_name(data)], end - LOCK_CYCLES / FREF, end)
+    control = data["v(xpll.vi)"] - data["v(xpll.vp)"]
     figures = {
         "locked": int(lock.locked),
         "static_phase_error_ps": lock.static_phase_error * 1e12,
@@ -215,8 +175,12 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=1.6e-6, giv
         "vi_start_v": presets["vi"],
         "kv_mhz_per_v": kv / 1e6,
         "cycles": len(errors),
-        "wall_seconds": minutes * 60,
     }
+    if math.isfinite(kv):
+        figures["spur_dbc"] = measure.spur_dbc(data["time"][window], control[window], FREF, kv)
+    else:
+        log("no spur figure, because the given presets come without a measured Kv")
+    figures["wall_seconds"] = time.time() - started
     return figures
 
 

@@ -83,3 +83,9 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 **Three monitor samples stopped on their own consistency check.** The monitor bench checks that every run of a sample sees the same threshold, so that a decision is never taken on another mismatch draw. It allowed 1 µV, and ngspice's own tolerance moved the threshold by about 1 µV between runs in three of thirty samples. The check now allows 50 µV, still far below the millivolts by which two mismatch draws differ.
 
 **The loop bench failed at tt after locking.** The supply power is averaged over the last 32 reference cycles, and the window ended at the requested stop time. ngspice's last time point fell a few femtoseconds short of it at tt, so the average refused the window and the bench stopped without printing locked. The window now ends at the record's last time point.
+
+## Corners of the closed loop
+
+**The divider chain had no DC state with the ring at balance.** At ff the whole loop found no operating point, because cml2cmos is AC-coupled and self-biased, so d rested near 1.29 V with the counter's clocked devices half on. The driving half's restoring inverter now trips high (pfet w = 1.1 µm) and the output driver trips low (nfet as wide as its pfet), which parks d at 43 mV at ff. The operating point of the whole loop now converges at tt, ss and ff in gmin stepping.
+
+**The first skew took d's duty down to 26 % at ss.** A restoring pfet of w = 2.5 µm, l = 0.5 µm nfet, and then w = 1.4 µm, parked d well but moved the crossing of y_n, whose edges are slow at ss, so the divider bench failed its 40 to 60 % window on d. A pull-up on the coupled input fixed the DC state too, but a self-biased inverter then holds its output's average away from mid-rail, which sets the duty of y_n (17 %). The kept skew is split between the restoring inverter and the output driver, and d runs at 42 to 47 % duty over 0.6 to 1.4 GHz at tt, ss and ff.
