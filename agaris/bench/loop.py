@@ -64,11 +64,18 @@ def choose_presets(sweep, target):
     offset = float(np.interp(target, row, offsets))
     slope = np.gradient(row, offsets)
     kv = float(np.interp(offset, offsets, slope))
+    if margin <= 0:
+        raise measure.MeasureError(f"no band reaches {target / 1e9:.3f} GHz, best margin {margin:.1f} %")
     return band, margin, offset, kv
 
 
 def trim_code(kv, vmid, ndiv):
     """Code for Kv·Ip·R = 2π·N·fc, with Ip·R = Vmid·(8 + code)/32."""
+    for name, value in (("kv", kv), ("vmid", vmid)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise measure.MeasureError(f"{name} must be a positive number, got {value!r}")
+    if ndiv not in DIVIDE:
+        raise measure.MeasureError(f"divide ratio {ndiv!r} is not one of {sorted(DIVIDE)}")
     ip_r = 2 * math.pi * ndiv * CROSSOVER / kv
     code = round(32 * ip_r / vmid - 8)
     return min(max(code, 0), 63)
