@@ -1,4 +1,6 @@
 pfd bench
+.include ../circuits/bias.sp
+.include ../circuits/vmid.sp
 .include ../circuits/pfd.sp
 .include ../circuits/cp_prop.sp
 .include ../circuits/loop_filter.sp
@@ -26,13 +28,20 @@ vt3 trim3 0 {vdd}
 vt2 trim2 0 0
 vt1 trim1 0 {vdd}
 vt0 trim0 0 0
-iref iref 0 45u
-xdiode iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
 xcp up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 iref vp vdd 0 cp_prop
 xlf vp vi vmid 0 loop_filter
-vmid vmid_src 0 0.9
-rmid vmid_src vmid 10
-vvi vi 0 0.9
+
+* pump reference and mid level from their own blocks, vi held at vmid
+ven_src en_src 0 {vdd}
+vfast_src fast_src 0 0
+xen_buf en_src 0 0 vdd vdd en sky130_fd_sc_hd__clkbuf_1
+xfast_buf fast_src 0 0 vdd vdd fast sky130_fd_sc_hd__clkbuf_1
+xbias en fast nbias_vco nbias pbias vdd 0 bias
+xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
+vvi vi vmid 0
+cw_nbias nbias 0 60f
+cw_vmid vmid 0 30f
+cw_iref iref 0 12f
 
 * integral pump switch gates
 xgup 0 up 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -59,22 +68,23 @@ set names = ( lead2000 lead100 lead10 zero lag10 lag100 lag2000 )
 set offsets = ( -2n -100p -10p 0 10p 100p 2n )
 set index = 1
 set worst_skew = 0
+set reset_ps = -1
 foreach offset $offsets
   set name = $names[$index]
   echo "pfd bench: fb late by $offset"
   alterparam offset = $offset
   reset
-  tran 2p 52n 0 5p
-  meas tran up_rise when v(up)=$half_v rise=1 td=33n
-  meas tran up_fall when v(up)=$half_v fall=1 td=33n
-  meas tran dn_rise when v(dn)=$half_v rise=1 td=33n
-  meas tran dn_fall when v(dn)=$half_v fall=1 td=33n
-  meas tran upb_fall when v(upb)=$half_v fall=1 td=33n
-  meas tran upb_rise when v(upb)=$half_v rise=1 td=33n
-  meas tran dnb_fall when v(dnb)=$half_v fall=1 td=33n
-  meas tran dnb_rise when v(dnb)=$half_v rise=1 td=33n
-  meas tran window find v(lock_win) at=49n
-  meas tran supply_avg avg i(vpfd) from=20n to=52n
+  tran 2p 38n 0 10p
+  meas tran up_rise when v(up)=$half_v rise=1 td=17n
+  meas tran up_fall when v(up)=$half_v fall=1 td=17n
+  meas tran dn_rise when v(dn)=$half_v rise=1 td=17n
+  meas tran dn_fall when v(dn)=$half_v fall=1 td=17n
+  meas tran upb_fall when v(upb)=$half_v fall=1 td=17n
+  meas tran upb_rise when v(upb)=$half_v rise=1 td=17n
+  meas tran dnb_fall when v(dnb)=$half_v fall=1 td=17n
+  meas tran dnb_rise when v(dnb)=$half_v rise=1 td=17n
+  meas tran window find v(lock_win) at=33n
+  meas tran supply_avg avg i(vpfd) from=18n to=34n
 
   * widths, overlap and skew of this case
   let up_ps = (up_fall - up_rise) * 1e12
@@ -110,19 +120,33 @@ foreach offset $offsets
   echo "lock_win_$name = $&lock_flag"
   let supply_ua = -supply_avg * 1e6
   echo "pfd_current_ua_$name = $&supply_ua"
+
+  * the reset pulse is the wider output at zero phase error
+  if $index = 4
+    set reset_ps = "$&up_ps"
+    if dn_ps gt up_ps
+      set reset_ps = "$&dn_ps"
+    end
+  end
   let next = $index + 1
   set index = "$&next"
 end
 echo "worst_skew_ps = $worst_skew"
+let reset_pulse = $reset_ps
+if reset_pulse lt 0
+  echo "pfd bench: no reset pulse measured at zero phase error"
+  quit 1
+end
+echo "reset_pulse_ps = $&reset_pulse"
 
 * hold asserted with fb late by 2 ns
 echo "pfd bench: hold asserted"
 alterparam offset = 2n
 alterparam hold_level = 1
 reset
-tran 2p 52n 0 5p
-meas tran up_hold_max max v(up) from=33n to=50n
-meas tran dn_hold_max max v(dn) from=33n to=50n
+tran 2p 38n 0 10p
+meas tran up_hold_max max v(up) from=17n to=36n
+meas tran dn_hold_max max v(dn) from=17n to=36n
 echo "up_max_in_hold_v = $&up_hold_max"
 echo "dn_max_in_hold_v = $&dn_hold_max"
 .endc

@@ -89,3 +89,7 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 **The divider chain had no DC state with the ring at balance.** At ff the whole loop found no operating point, because cml2cmos is AC-coupled and self-biased, so d rested near 1.29 V with the counter's clocked devices half on. The driving half's restoring inverter now trips high (pfet w = 1.1 µm) and the output driver trips low (nfet as wide as its pfet), which parks d at 43 mV at ff. The operating point of the whole loop now converges at tt, ss and ff in gmin stepping.
 
 **The first skew took d's duty down to 26 % at ss.** A restoring pfet of w = 2.5 µm, l = 0.5 µm nfet, and then w = 1.4 µm, parked d well but moved the crossing of y_n, whose edges are slow at ss, so the divider bench failed its 40 to 60 % window on d. A pull-up on the coupled input fixed the DC state too, but a self-biased inverter then holds its output's average away from mid-rail, which sets the duty of y_n (17 %). The kept skew is split between the restoring inverter and the output driver, and d runs at 42 to 47 % duty over 0.6 to 1.4 GHz at tt, ss and ff.
+
+**vmid took about 1 µs to start, twice the bias start's 32 cycles.** From a supply ramp with fast high, the shorted replica filter (5.5 pF) charged from the replica's 10 µA, the iref line (5.5 pF and the pump gates) slewed on a 20 µA tail, and the Iref amplifier's inputs carried no current until vmid was nearly up. At ss the last level, Iref, settled 1.0 µs after en. The replica now runs at 80 µA at the same density, its pfet diode at 40 µA, vmid's source at 320 µA with its diode current kept at a sixteenth, and the Iref amplifier on 12 units. vmid, vpre_lo, vpre_hi and Iref now settle to 1 % in 399, 498 and 315 ns after en at tt, ss and ff. The block draws about 0.45 mA more.
+
+**Wider preset followers did not help.** vpre_lo loaded by Ci settled in 680 ns at tt. Followers of 10 and 20 units sank no more than 33 µA, because at a 0.7 V input the nfet pair leaves its tail without headroom. The start bench now presets vi to vmid, as the band search does, and vpre_lo carries Ci only from the gain step on.
