@@ -21,12 +21,16 @@ HELD = 1.0
 LOCK_CYCLES = 32
 
 # probe timing, the ring and counter run steadily after PROBE_SETTLE
-PROBE_STOP = 100e-9
+PROBE_STOP = 85e-9
 PROBE_SETTLE = 60e-9
 
-# The reference buffer's delay, measured at tt, places the first reference edge. The
-# initial error is read from the record itself, so a corner's other delay only moves it.
-REF_BUFFER_DELAY = 0.1e-9
+# The lock rule was first met after 63 cycles at ff, so the settling run is 78 cycles.
+SETTLE = 78 / FREF
+
+# The reference input's delay to the detector, from the pulse's start to half supply at ff,
+# places the first reference edge. The initial error is read from the record itself, so
+# another corner's delay only moves it.
+REF_BUFFER_DELAY = 0.28e-9
 
 # The probe normally takes under two minutes and the closed run about a quarter of an
 # hour. A run far beyond that is stuck, so it is stopped and the bench fails.
@@ -119,7 +123,7 @@ def supply_name(data):
     raise measure.MeasureError(f"no supply current in the record: {sorted(data)}")
 
 
-def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=1.6e-6, given=None):
+def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=SETTLE, given=None):
     started = time.time()
     context = spice.Context.from_environment(corner)
     run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"loop_{context.corner}")
@@ -196,7 +200,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--run", help="run folder")
     parser.add_argument("--ndiv", type=int, default=16, choices=sorted(DIVIDE))
-    parser.add_argument("--settle", type=float, default=1.6e-6, help="settling run after the phase step, s")
+    parser.add_argument("--settle", type=float, default=SETTLE, help="settling run after the phase step, s")
     parser.add_argument("--presets", nargs=3, type=float, metavar=("BAND", "VI", "TRIM"),
                         help="skip the ring measurement and start from these codes and vi")
     args = parser.parse_args(argv)
