@@ -93,3 +93,5 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 **vmid took about 1 µs to start, twice the bias start's 32 cycles.** From a supply ramp with fast high, the shorted replica filter (5.5 pF) charged from the replica's 10 µA, the iref line (5.5 pF and the pump gates) slewed on a 20 µA tail, and the Iref amplifier's inputs carried no current until vmid was nearly up. At ss the last level, Iref, settled 1.0 µs after en. The replica now runs at 80 µA at the same density, its pfet diode at 40 µA, vmid's source at 320 µA with its diode current kept at a sixteenth, and the Iref amplifier on 12 units. vmid, vpre_lo, vpre_hi and Iref now settle to 1 % in 399, 498 and 315 ns after en at tt, ss and ff. The block draws about 0.45 mA more.
 
 **Wider preset followers did not help.** vpre_lo loaded by Ci settled in 680 ns at tt. Followers of 10 and 20 units sank no more than 33 µA, because at a 0.7 V input the nfet pair leaves its tail without headroom. The start bench now presets vi to vmid, as the band search does, and vpre_lo carries Ci only from the gain step on.
+
+**The loop bench cost 35 minutes a corner.** The settling run was 100 cycles long while the lock rule was first met after 63 cycles at ff, and the probe ran 110 ns. The settling run is now 78 cycles, the probe 85 ns, and the probe keeps the reference still, so its ring matches the closed run's without a shared reference record.
