@@ -24,8 +24,9 @@ LOCK_CYCLES = 32
 PROBE_STOP = 85e-9
 PROBE_SETTLE = 60e-9
 
-# The lock rule was first met after 63 cycles at ff, so the settling run is 78 cycles.
-SETTLE = 78 / FREF
+# The lock rule was first met after 56, 63 and 65 cycles at ss, ff and tt, and 72 cycles
+# leave the last window's spread about 10 ps inside its 25 ps.
+SETTLE = 72 / FREF
 
 # The reference input's delay to the detector, from the pulse's start to half supply at ff,
 # places the first reference edge. The initial error is read from the record itself, so

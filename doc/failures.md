@@ -94,4 +94,4 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 
 **Wider preset followers did not help.** vpre_lo loaded by Ci settled in 680 ns at tt. Followers of 10 and 20 units sank no more than 33 µA, because at a 0.7 V input the nfet pair leaves its tail without headroom. The start bench now presets vi to vmid, as the band search does, and vpre_lo carries Ci only from the gain step on.
 
-**The loop bench cost 35 minutes a corner.** The settling run was 100 cycles long while the lock rule was first met after 63 cycles at ff, and the probe ran 110 ns. The settling run is now 78 cycles, the probe 85 ns, and the probe keeps the reference still, so its ring matches the closed run's without a shared reference record.
+**The loop bench cost 35 minutes a corner.** The settling run was 100 cycles long while the lock rule was first met after 63 cycles at ff, and the probe ran 110 ns. The settling run is now 72 cycles (the rule is first met after 56, 63 and 65 cycles at ss, ff and tt), the probe 85 ns, and the probe keeps the reference still, so its ring matches the closed run's without a shared reference record.
