@@ -11,6 +11,7 @@ from agaris import measure, spice
 
 DECK = spice.ROOT / "benches" / "start.sp"
 MIN_CYCLES = 20
+MIN_SWING = 0.05
 
 
 @dataclass
@@ -39,10 +40,26 @@ def deck_body(band, tstop=None):
     return title, body
 
 
-def cycles(time, ring, after):
-    """Times of the ring's rising zero crossings after `after`, and each cycle's frequency."""
-    edges = measure.crossings(time, ring, 0.0, "rise")
-    edges = edges[edges > after]
+def cycles(time, ring, after, swing=MIN_SWING):
+    """Times of the ring's rising zero crossings after `after`, and each cycle's frequency.
+
+    A crossing counts once the ring has been below -swing since the last one and rises
+    above +swing before the next, so the bias's start-up wiggles are not taken as cycles.
+    """
+    rises = measure.crossings(time, ring, 0.0, "rise")
+    below = measure.crossings(time, ring, -swing, "fall")
+    above = measure.crossings(time, ring, swing, "rise")
+    rises = rises[rises > after]
+    edges = []
+    last = after
+    for index, edge in enumerate(rises):
+        following = rises[index + 1] if index + 1 < rises.size else np.inf
+        armed = np.any((below > last) & (below < edge))
+        lifted = np.any((above > edge) & (above < following))
+        if armed and lifted:
+            edges.append(edge)
+            last = edge
+    edges = np.array(edges)
     if edges.size < MIN_CYCLES + 1:
         raise measure.MeasureError(f"the ring made {max(edges.size - 1, 0)} cycles after en, "
                                    f"need at least {MIN_CYCLES}")

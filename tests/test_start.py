@@ -55,3 +55,12 @@ def test_deck_takes_the_band():
 def test_deck_refuses_a_bad_band(band):
     with pytest.raises(spice.SimulationError, match="band"):
         start.deck_body(band)
+
+
+def test_cycles_skip_small_wiggles_before_the_ring_starts():
+    time = np.arange(0.0, 100e-9, 1e-12)
+    wiggle = 0.01 * np.sin(2 * np.pi * 30e9 * time)
+    signal = np.where(time < 20e-9, wiggle, 0.4 * np.sin(2 * np.pi * 1e9 * (time - 20e-9)))
+    times, frequency = start.cycles(time, signal, after=0.0)
+    assert times[0] > 20e-9
+    assert frequency == pytest.approx(np.full(frequency.size, 1e9), rel=1e-3)
