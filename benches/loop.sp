@@ -55,6 +55,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ref) v(fb) v(xpll.vi) v(xpll.vp) i(vdd)
+wrdata loop.txt v(ref) v(fb) v(xpll.vi) v(xpll.vp) v(xpll.vmid) i(vdd)
 .endc
 .end

@@ -79,7 +79,7 @@ def test_deck_gets_every_parameter():
     presets = {"band": 9, "trim": 17, "ndiv": 14, "vi": 0.95, "vmid": 0.91, "frequency": 0.875e9}
     title, body = loop.loop_deck(loop.deck_values(presets, 1.2e-6, 72.5e-9, 64.5e-9))
     assert title.startswith("*")
-    assert ".param band=9 trim=17 divide_code=1 vi_start=0.95 vp_start=0.91" in body
+    assert ".param band=9 trim=17 divide_code=1 vi_start=0.95 vp_start=1.01" in body
     assert "ref_delay=7.25e-08 hold_release=6.45e-08" in body
     assert f"tstep={1 / (0.875e9 * 50):.6g} tstop=1.2e-06" in body
 
@@ -87,3 +87,14 @@ def test_deck_gets_every_parameter():
 def test_deck_refuses_an_unknown_parameter():
     with pytest.raises(loop.spice.SimulationError, match="nosuchparam"):
         loop.loop_deck({"nosuchparam": 1})
+
+
+def test_hold_offset_reads_the_last_nanoseconds():
+    time = np.linspace(0, 85e-9, 851)
+    vmid = np.full_like(time, 0.91)
+    vp = vmid + 0.1 * np.exp(-time / 10.5e-9)
+    data = {"time": time, "v(xpll.vp)": vp, "v(xpll.vmid)": vmid}
+    expected = 0.1 * np.mean(np.exp(-time[time >= time[-1] - 5e-9] / 10.5e-9))
+    assert loop.hold_offset(data) == pytest.approx(expected, rel=1e-6)
+    data["v(xpll.vp)"] = vmid - 0.1 * np.exp(-time / 10.5e-9)
+    assert loop.hold_offset(data) == pytest.approx(expected, rel=1e-6)

@@ -11,6 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from agaris import corners, measure, spice, vco_sweep
+from agaris.bench import model as model_bench
+from model import compare
+from model.params import Curve, Params, ParamsError
 
 FREF = 62.5e6
 CROSSOVER = 3e6
@@ -27,6 +30,11 @@ PROBE_SETTLE = 60e-9
 # The lock rule was first met after 56, 63 and 65 cycles at ss, ff and tt, and 72 cycles
 # leave the last window's spread about 10 ps inside its 25 ps.
 SETTLE = 72 / FREF
+
+# vp starts this far above vmid, so the held probe shows it relax to vmid through R as in
+# the calibration state
+VP_START_OFFSET = 0.1
+HOLD_WINDOW = 5e-9
 
 # The reference input's delay to the detector, from the pulse's start to half supply at ff,
 # places the first reference edge. The initial error is read from the record itself, so
@@ -101,7 +109,7 @@ def loop_deck(values):
 def deck_values(presets, tstop, ref_delay=HELD, hold_release=HELD):
     """Parameters of one run; HELD keeps the reference still or the detector held."""
     return {"band": presets["band"], "trim": presets["trim"], "divide_code": DIVIDE[presets["ndiv"]],
-            "vi_start": presets["vi"], "vp_start": presets["vmid"], "ref_delay": ref_delay,
+            "vi_start": presets["vi"], "vp_start": presets["vmid"] + VP_START_OFFSET, "ref_delay": ref_delay,
             "hold_release": hold_release, "tstep": 1 / (presets["frequency"] * STEPS_PER_CYCLE),
             "tstop": tstop}
 
@@ -122,6 +130,26 @@ def supply_name(data):
         if name in data:
             return name
     raise measure.MeasureError(f"no supply current in the record: {sorted(data)}")
+
+
+def hold_offset(data):
+    """Mean |vp - vmid| over the last few nanoseconds of a run with the detector held."""
+    window = data["time"] >= data["time"][-1] - HOLD_WINDOW
+    return float(np.mean(np.abs(data["v(xpll.vp)"][window] - data["v(xpll.vmid)"][window])))
+
+
+def model_params(context, run_dir, sweep, band, ndiv):
+    """The model's parameters at this corner: the loop's own band curves and the blocks measured alone."""
+    filter_parts = model_bench.measure_filter(context, run_dir)
+    pumps = model_bench.measure_pumps(context, run_dir, [0, 63])
+    unit, ratio = model_bench.unit_fit(pumps["currents"])
+    timing = model_bench.measure_timing(context, run_dir, band, ndiv)
+    curves = {row_band: Curve(list(sweep.offsets), list(row)) for row_band, row in zip(sweep.bands, sweep.freq)}
+    return Params(corner=context.corner, source="schematic", fref=FREF, ndiv=ndiv, vdd=context.vdd,
+                  vmid=pumps["vmid"], preset_step=pumps["preset_step"], unit_current=unit, integral_ratio=ratio,
+                  r=filter_parts["r"], cr=filter_parts["cr"], ci=filter_parts["ci"], pump_rout=pumps["pump_rout"],
+                  leakage=pumps["leakage"], reset_pulse=timing["reset_pulse"],
+                  divider_delay=timing["divider_delay"], fb_duty=timing["fb_duty"], curves=curves)
 
 
 def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=SETTLE, given=None):
@@ -152,6 +180,8 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=SETTLE, giv
     fb_edges = edges(probe, "v(fb)", vdd, after=PROBE_SETTLE)
     if len(fb_edges) < 1:
         raise measure.MeasureError(f"probe run shows no feedback edge after {PROBE_SETTLE * 1e9:.0f} ns")
+    held_offset = hold_offset(probe)
+    log(f"vp within {held_offset * 1e3:.3f} mV of vmid at the end of the held probe")
     period = 1 / FREF
     target_edge = fb_edges[0] - phase_error
     hold_release = target_edge - period / 2
@@ -185,6 +215,7 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=SETTLE, giv
         "band": band,
         "trim": presets["trim"],
         "vi_start_v": presets["vi"],
+        "hold_vp_offset_mv": held_offset * 1e3,
         "kv_mhz_per_v": kv / 1e6,
         "cycles": len(errors),
     }
@@ -192,6 +223,14 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=SETTLE, giv
         figures["spur_dbc"] = measure.spur_dbc(data["time"][window], control[window], FREF, kv)
     else:
         log("no spur figure, because the given presets come without a measured Kv")
+
+    # the model from the same presets and the same first-cycle error
+    if not given:
+        params = model_params(context, run_dir / "model", sweep, band, ndiv)
+        params.to_json(run_dir / "model_params.json")
+        vi = presets["vi"] - params.vmid + vmid
+        figures["model_error_pct"] = compare.model_error(params, band, presets["trim"], vi, errors)
+        log(f"model against the transistors: {figures['model_error_pct']:.1f} % of the initial error")
     figures["wall_seconds"] = time.time() - started
     return figures
 
@@ -213,7 +252,8 @@ def main(argv=None):
         given = (int(band), vi, int(trim))
     try:
         figures = run(args.corner, args.run, args.ndiv, settle=args.settle, given=given)
-    except (spice.SimulationError, measure.MeasureError, corners.CornerError) as error:
+    except (spice.SimulationError, measure.MeasureError, corners.CornerError, model_bench.BenchError,
+            ParamsError) as error:
         sys.exit(f"loop: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
