@@ -92,6 +92,18 @@ def strip_cells(deck):
     return "\n".join(kept) + "\n"
 
 
+def deck_with_params(path, values):
+    """A deck's title and body with the given .param values in place of its own."""
+    lines = Path(path).read_text().splitlines()
+    title, body = lines[0], "\n".join(lines[1:])
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\b[^\n]*?\s{name}=)(\S+)", re.M)
+        body, count = pattern.subn(lambda match: f"{match.group(1)}{value:.6g}", body)
+        if count != 1:
+            raise SimulationError(f"{Path(path).name} has {count} .param entries for {name}, expected 1")
+    return title, body
+
+
 def compose(context, body, title="agaris run"):
     """A whole deck: title, corner header, cells, then the body."""
     return f"{title}\n{context.header}\n{context.netlist}\n{strip_cells(body)}"

@@ -1,6 +1,5 @@
 """Ring start-up from a cold supply."""
 
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -27,17 +26,10 @@ def deck_body(band, tstop=None):
     """benches/start.sp with its band, and its stop time when given."""
     if not isinstance(band, int) or isinstance(band, bool) or not 0 <= band <= 15:
         raise spice.SimulationError(f"band must be an integer 0 to 15, got {band!r}")
-    lines = DECK.read_text().splitlines()
-    title, body = lines[0], "\n".join(lines[1:])
     values = {"band": band}
     if tstop is not None:
         values["tstop"] = tstop
-    for name, value in values.items():
-        pattern = re.compile(rf"^(\.param\b[^\n]*?\s{name}=)(\S+)", re.M)
-        body, count = pattern.subn(lambda match: f"{match.group(1)}{value:.6g}", body)
-        if count != 1:
-            raise spice.SimulationError(f"{DECK.name} has {count} .param entries for {name}, expected 1")
-    return title, body
+    return spice.deck_with_params(DECK, values)
 
 
 def cycles(time, ring, after, swing=MIN_SWING):

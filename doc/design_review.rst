@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and again in a second reading of the plan against the specification. Each finding below gives the failing case, its severity, the fix that was taken and the test or run that covers it. A finding whose test needs a part that is not built yet says "open" and names the part that will cover it, and that part stands on the pending list (signoff/pending).
+The plan was reviewed before any design work by reviewers who had no part in it, again in a second reading of the plan against the specification, and the first landing was read as a design review would read it. Each finding below gives the failing case, its severity, the fix that was taken and the test or run that covers it. A finding whose test needs a part that is not built yet says "open" and names the part that will cover it, and that part stands on the pending list (signoff/pending).
 
 First review
 ------------
@@ -19,22 +19,22 @@ First review
      - During cold start only vi is preset, so the detector and cp_prop close a type-I loop that pulls the ring by up to 300 MHz, every band near the target reads the target count and the gain step cancels.
      - Breaks calibration
      - cal_hold from the sequencer, ORed with the reference-loss hold, keeps the detector in reset from bias start until loop closure, and vp relaxes to vmid through R.
-     - Open. The control logic and its bench around the model cover it (logic bench with a live proportional path, and a short transistor run in the calibration state).
+     - Logic bench case DR-01, whose plant keeps the proportional path live whenever the detector is out of reset (band counts step one band per code, the gain count matches the plant's Kv), and the logic fault that holds the detector only during the bias start, which that bench catches. Row cal_hold_vp on the transistor loop at every corner: with the detector held, vp falls from 100 mV above vmid to within 5 mV of it in the loop bench's probe run.
    * - DR-02
      - A 2 µs reference gap while locked leaves locked high, and the count window across the gap restarts the band search, so relock takes 7.4 µs.
      - Breaks relock and the lock flag
      - locked is the lock state AND NOT hold, and hold enters a relock state that keeps band and trim.
-     - Open. Logic-bench relock cases and the model's relock time cover it.
+     - Logic bench relock cases with the gap starting at window cycles 1, 16 and 31 (band and trim kept, the search never entered, locked low within 6 feedback cycles of the last reference edge), and row relock (model bench, the RTL around the model at every corner).
    * - DR-03
      - A 64-cycle count of fb's rising edges measures the gain to ± 26 %, so the trimmed crossover reaches 1.9 or 4.5 MHz.
      - Breaks bandwidth
      - Both fb edges are counted over 96-cycle windows, the trim target is scaled by the secant-to-slope ratio, and the search ends on the nearer band.
-     - Open. Logic-bench gain cases and the model's bandwidth at every corner with the RTL's trim cover it.
+     - Logic bench gain cases at Kv = 300, 350 and 900 MHz/V and N = 12 and 16 with the window start swept (crossover within 3 MHz ± 25 %), and rows bandwidth and phase_margin at every corner from the model with the RTL's own trim code, with bandwidth_12, bandwidth_14, phase_margin_12 and phase_margin_14 at the other rates.
    * - DR-04
      - At ss and 125 °C the reset pulse, skew, leakage and a switched-source cp_int add up to 91 to 107 ps of static phase error.
      - Breaks static phase error at ss
      - cp_int is current steering with its idle branch held at vi by a unity-gain buffer, and up and down match to 2 % at the actual vi.
-     - pump bench rows integral_charge (net cp_int charge a cycle at vi = vmid and vmid ± 0.3 V, at most 0.3 fC) and pump_dead_zone (no dead zone down to 10 ps), and static_phase_error on the transistor loop. The charge row is not met yet (0.74 fC at worst) and stands on the pending list.
+     - pump bench rows integral_charge (net cp_int charge a cycle at vi = vmid and vmid ± 0.3 V, at most 0.3 fC) and pump_dead_zone (no dead zone down to 10 ps), and static_phase_error on the transistor loop at every corner. integral_charge is not met (0.76 fC at worst after seven attempts, see the failure log) and stands on the pending list.
    * - DR-05
      - A sourcing cp_prop puts a right-half-plane pole in the loop.
      - Breaks lock
@@ -44,27 +44,27 @@ First review
      - Calibrated cold and heated while locked, the ring slows about 9 % and vi runs out of range.
      - Breaks holding lock over temperature
      - The ring's tail line has a compensating temperature coefficient, and the search ends on the nearer band.
-     - Open. The ring's drift at fixed codes is measured on the schematic (see the datasheet), and the model's temperature-ramp case comes with the model.
+     - Rows ring_drift (the vco bench's drift at fixed codes from -40 to 125 °C) and temperature_ramp (the model bench calibrates cold, ramps hot and back at each N and must keep lock). Both miss and stand on the pending list: 5.5 % at band 8 at tt, and lock lost at ff for N = 14.
    * - DR-07
      - The extracted ring runs at 0.45 to 0.8 of the schematic, so a union sized to 1.09 GHz tops out near 0.96 GHz at ss.
      - Breaks the band rows and bandwidth after layout
      - The schematic union with wire loads reaches 1.25 GHz at ss, and the trim DAC has 6 bits.
-     - vco bench rows band_union_top (at least 1.25 GHz) and band_union_bottom (at most 0.68 GHz) at every corner. The extracted view comes with the layout.
+     - vco bench rows band_union_top (at least 1.25 GHz) and band_union_bottom (at most 0.68 GHz) at every corner, and the ring's own configuration with band_1000. The extracted view and the model's bandwidth on it come with the layout.
    * - DR-08
      - nbias straight from the beta multiplier gives L(1 MHz) of -84 to -78 dBc/Hz from bias alone.
      - Breaks jitter
      - RC filter on the tail line (200 kΩ, 20 pF) with a start bypass.
-     - bias_noise bench and its row bias_phase_noise at tt: the bias path's L(1 MHz) from .noise and the ring's simulated sensitivity, at most -100 dBc/Hz. The model adds bias as a listed jitter source.
+     - bias_noise bench and its row bias_phase_noise at tt (the bias path's L(1 MHz) at most -100 dBc/Hz), and the model bench's jitter estimate, which lists bias as a source of its own.
    * - DR-09
      - Lock declared 32 cycles after lock_win falls leaves up to 188 ps of error after the flag.
      - Breaks cold start and relock as defined
      - 64 cycles with lock_win low and two 32-cycle counts of exactly 32.
-     - Open. Model cold start and relock with forced trims and static offsets cover it.
+     - Logic bench cases with the trim forced to give 2 and 3 MHz and static offsets of ± 61 ps (error within 100 ps after the flag), and rows cold_start and relock from the RTL around the model at every corner.
    * - DR-10
      - The loop has about 460 devices and the monitor bench as first written needs 810 transients, which costs the 30-minute CI aim.
      - Costs CI time
      - A monitor decision is two comparator clocks with the filter preset, and each bench prints its wall time.
-     - .ci/run prints wall time per bench and corner. The monitor bench's unit case compares one decision with the 16-sample majority at 44, 47, 53 and 56 %.
+     - .ci/run prints each bench run's wall time and the sum in core-minutes. Row majority_mismatches: one two-clock decision against the 16-clock majority at 44, 47, 53 and 56 % at every corner.
 
 Second review
 -------------
@@ -82,24 +82,107 @@ Second review
      - A rate inside an end band's tuning but beyond its centre reads high at vi = vmid, so the search ends at an end code and sets cal_fail (750 MHz at ff, and 1.0 GHz on the extracted ring at ss).
      - Breaks cold start at a corner
      - At an end code cal_fail is set only if the target lies outside that band's tuning less 4 % (control logic description).
-     - Open. Cold-start cases at 750 MHz on fast-corner curves and at 1.0 GHz on extracted slow-corner curves come with the logic and the model.
+     - Logic bench cases at 750 MHz on fast-corner curves and at 1.0 GHz on slow-corner curves scaled by 0.6, each locking in its end band without cal_fail. The cold start on the extracted ring's curves comes with the layout and stands on the pending list.
    * - R2-2
      - Lock counts sampled on fb's rising edge change just as ref samples them, so a 32-cycle window reads 31, 32 or 33 in perfect lock.
      - Delays or prevents lock declaration
      - The lock windows are counted on fb's falling edge, and the divider's fb duty keeps that edge clear of ref's rising edge.
-     - The divider bench prints fb's duty (50 % for 6 and 8, 57 % for 7, the falling edge at least three d cycles from the rising edge). The logic case with jitter across the sampling instant is open and comes with the logic.
+     - The logic counts its lock windows on fb's falling edge, and the logic bench's jitter case puts ± 100 ps of seeded jitter on fb across the sampling instant and requires 20 windows of exactly 32 in lock.
    * - R2-3
      - A reference gap during the gain count leaves a trim from a wrong count, and the loop still locks.
      - Breaks bandwidth silently
      - A hold before calibration has finished restarts the band search, and relock needs valid codes (control logic description).
-     - Open. A logic case with a gap in each calibration state comes with the logic.
+     - Logic bench cases with a 2 µs reference gap in each calibration state: the search restarts and locked never rises on a trim that was not calculated.
    * - R2-4
      - No bench starts the transistor bias from off, so a beta multiplier that stays off or starts slowly passes every row.
      - Breaks cold start
      - The bias bench starts the bias from zero supply at tt, ss and ff and prints whether it started and how long it took.
-     - bias_start bench rows bias_starts and bias_settles at every corner. The model's plant with the measured frequency against time is open and comes with the model.
+     - Rows bias_starts, bias_settles and vmid_settles from a supply ramp at every corner, and the model bench, which starts bias, vmid and the ring on transistors from a supply ramp at every corner and feeds the plant the measured frequency against time. The bench fails if they do not start.
    * - R2-5
      - With the tail filter in circuit during the search, a band step droops the tail line and the ring needs 4 µs to recover, which biases the gain count by about 12 %.
      - Breaks bandwidth
      - bias_fast stays asserted until the gain measurement ends (control logic description).
-     - benches/band_step.sp on transistors: a band step from code 7 to 8 droops the tail line by 1.76 mV and the ring settles to 0.5 % in 6.8 ns with the filter in circuit, because the band switches sit on the tail drains and add no gate charge to the line. The case does not hold for this ring, and the rule is kept in the logic description.
+     - Logic bench case R2-5 (bias_fast high until the gain measurement ends) and row band_step_settles on transistors. The ring settles within the 8 cycles allowed after a band step with the filter bypassed, and also with it in circuit (about 7 ns, 1.7 mV of droop), because the band switches sit on the tail drains. The case does not hold for this ring, and the rule is kept.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR-01
+     - cml2cmos rested near mid-supply at its operating point, so at ff the TSPC ring had only a metastable solution and the whole loop found no operating point.
+     - Breaks lock at ff
+     - In the half that drives d the restoring inverter trips high and the output driver low, so d rests low at DC. The probe limit is 400 s.
+     - Rows lock_corners and static_phase_error on the transistor loop at tt, ss and ff, and divider_ratios at every corner.
+   * - LR-02
+     - vmid's replica and bias gate sat behind 5.5 µs filters with no bypass, so vmid, the presets and Iref were wrong for tens of microseconds after the bias started.
+     - Breaks cold start and calibration
+     - vmid has en and fast inputs, fast shorts both filters and follows bias_fast, and the replica and Iref amplifier were sized to settle inside the bias start.
+     - Row vmid_settles: vmid, vpre_lo, vpre_hi and Iref within 1 % inside 32 reference cycles of en from a supply ramp, at every corner.
+   * - LR-03
+     - The kit's install path was written into bench scripts and decks.
+     - Breaks CI on another machine
+     - Every kit path comes from $PDK_ROOT through agaris.corners, and signoff's decks get the standard cells from the configurations' [spice] include.
+     - CI, which reaches the kit only through $PDK_ROOT.
+   * - LR-04
+     - The sign-off run was about 215 core-minutes of work.
+     - Breaks every landing on a 2-core machine
+     - The monitor and buffer make each sample's runs in one ngspice session, the pump bench runs only what its rows use, the loop settles for 72 cycles after an 85 ns probe, and the ring's own configuration sweeps only the bands around 1 GHz.
+     - .ci/run prints each bench run's time and the sum in core-minutes.
+   * - LR-05
+     - The spur was measured with ref and fb edges identical, not at the lock point's offset.
+     - Optimistic spur row
+     - The pump bench finds the integral pump's zero-charge offset and measures the spur there, with the Kv it measures itself.
+     - Row ref_spur at every corner, and the loop bench's spur_dbc from the first harmonic of vi - vp over its last 32 cycles as a cross-check.
+   * - LR-06
+     - The monitor comparator's offset was 4.9 mV sigma against 3 mV, and one of 30 samples tripped high at 56.08 %.
+     - Breaks monitor_high_trip
+     - A preamplifier with a gain of 4.2 to 5.1 ahead of the latch (1.2 mV sigma at tt).
+     - Rows monitor_low_trip, monitor_high_trip and monitor_sweep on 10 mismatch samples at each of tt, ss and ff.
+   * - LR-07
+     - The integral pump's residue is its steering switches' channel charge, which follows vi.
+     - Misses integral_charge
+     - Attempts with cascoded switches, gate swings referred to idle and drivers of their own, each recorded in the failure log.
+     - Row integral_charge at every corner, not met and on the pending list.
+   * - LR-08
+     - The ring's loads move it 5.9 % over temperature at fixed codes.
+     - Misses the 3 % drift of DR-06
+     - None yet. A band line less PTAT than the input units is the planned fix.
+     - Row ring_drift, not met and on the pending list.
+   * - LR-09
+     - The drawn ring must keep at least 0.74 of the wired schematic's speed at ss for band_1000.
+     - Breaks band_1000 at ss after layout
+     - One stage is drawn and its extraction factor measured before the whole ring.
+     - Open. Comes with the ring's layout, on the pending list.
+   * - LR-10
+     - cp_prop at code 63 and ss had almost no compliance left.
+     - Risks bandwidth and the model's agreement at ss
+     - Steering switches 24 µm wide, a dump level that follows the code, a cascoded sink, and local switch drivers.
+     - Row prop_current: Ip within 5 % of Iu·(8 + code) at codes 0, 32 and 63 over vp = vmid ± 0.3 V, at every corner.
+   * - LR-11
+     - The divider row ran on an ideal current source.
+     - Breaks the rule against ideal sources
+     - The divider deck runs on the bias block.
+     - Row divider_ratios at every corner.
+   * - LR-12
+     - Seven decks ran in no configuration, so the detector's reset pulse was judged by no row.
+     - Budgets unguarded
+     - pfd, vmid_start and band_step run as deck benches with rows. outbuf, cp_prop, cp_int, vmid and vco_tran were removed, because the buffer, pump and vmid_start benches cover what they showed.
+     - Rows reset_pulse (at most 240 ps), vmid_settles and band_step_settles at every corner.
+   * - LR-13
+     - Measurement code that makes sign-off figures had no tests, and one test asserted nothing.
+     - A factor of 2 or a swapped sign would pass
+     - Known-answer tests in both orders and garbled inputs for the monitor's trip search and wrong flags, the band union and local slope, the pump's linearity and cycle charges, the noise integration, and the trim and preset choice. The good-waveform test now checks known answers.
+     - The unit tests, and row majority_mismatches.
+   * - LR-14
+     - The README's figures named commands and mixed hand runs with the sign-off run.
+     - Figures cannot be traced
+     - The README's results table is made by agaris.results from the sign-off run's values.csv and names that run.
+     - The README's table against spec/values.csv of the named run.

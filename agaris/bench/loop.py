@@ -3,15 +3,15 @@
 import argparse
 import math
 import os
-import re
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from agaris import corners, measure, spice, vco_sweep
+from agaris import corners, measure, spice
 from agaris.bench import model as model_bench
+from agaris.bench import vco
 from model import compare
 from model.params import Curve, Params, ParamsError
 
@@ -53,17 +53,7 @@ def log(message):
 
 def search_bands(context, run_dir, target):
     """Bisect the band code at vi = vmid, then sweep the two bands around the target."""
-    low, high = 0, 15
-    while low < high:
-        middle = (low + high) // 2
-        centre = vco_sweep.sweep(context, run_dir / f"centre{middle:02d}", bands=[middle], offsets=(0.0,))
-        log(f"band {middle} runs at {centre.freq[0, 0] / 1e9:.3f} GHz at vmid")
-        if centre.freq[0, 0] < target:
-            low = middle + 1
-        else:
-            high = middle
-    bands = [band for band in (low - 1, low) if 0 <= band <= 15]
-    return vco_sweep.sweep(context, run_dir / "bands", bands=bands)
+    return vco.bands_near(context, run_dir, target)
 
 
 def choose_presets(sweep, target):
@@ -96,14 +86,7 @@ def trim_code(kv, vmid, ndiv):
 
 def loop_deck(values):
     """benches/loop.sp with the given .param values in place of its own."""
-    lines = DECK.read_text().splitlines()
-    title, body = lines[0], "\n".join(lines[1:])
-    for name, value in values.items():
-        pattern = re.compile(rf"^(\.param\b[^\n]*?\s{name}=)(\S+)", re.M)
-        body, count = pattern.subn(lambda match: f"{match.group(1)}{value:.6g}", body)
-        if count != 1:
-            raise spice.SimulationError(f"{DECK.name} has {count} .param entries for {name}, expected 1")
-    return title, body
+    return spice.deck_with_params(DECK, values)
 
 
 def deck_values(presets, tstop, ref_delay=HELD, hold_release=HELD):
