@@ -57,7 +57,7 @@ The project's own rows in signoff/agaris.toml hold the design-review cases: the 
 
 ## Using the design
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, Python 3.11 and the `signoff` command, which is the project's sign-off tool. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog, Python 3.11 and the `signoff` command, which is the project's sign-off tool. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 Two commands do all the set-up on a fresh machine and install the Python packages on first use:
 
@@ -66,7 +66,7 @@ Two commands do all the set-up on a fresh machine and install the Python package
 | `make loop` | Measures the ring at the corner, picks the preset band, vi and trim, and runs the whole transistor loop from a 2 ns phase error until it has settled (`CORNER=tt` by default, also `ss` and `ff`) |
 | `make test` | Runs the unit tests, which is what CI runs before the sign-off |
 
-Other targets are `make bands` (the band table at every corner), `make behavioural` (the ideal loop that set the loop numbers) and `make signoff` (the whole sign-off run). The targets `make model`, `make layout`, `make bist` and `make datasheet` belong to parts that are not built yet, and they stand on the pending list.
+Other targets are `make model` (the block measurements at CORNER, the control logic around the model, and the model's figures with their sources), `make bands` (the band table at every corner), `make behavioural` (the ideal loop that set the loop numbers) and `make signoff` (the sign-off run of signoff/agaris.toml; CI also runs signoff/vco.toml, the ring alone). The targets `make layout`, `make bist` and `make datasheet` belong to parts that are not built yet, and they stand on the pending list.
 
 A bench deck can be run alone at any corner with `python3 -m agaris.spice benches/DECK.sp --corner ss`. It adds the corner's models and every block. The corners are tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), plus the range crossings ss_cold, ff_hot, tt_rhigh and tt_rlow.
 
@@ -74,22 +74,22 @@ A bench deck can be run alone at any corner with `python3 -m agaris.spice benche
 
 Each block is one subcircuit in circuits/, with the reason for each device's size beside it, junction areas on every transistor and estimated wire loads on its internal nets. The top, circuits/pll.sp, joins them and carries the wire loads between blocks.
 
-| Block | What it is | Current at tt |
-|---|---|---|
-| bias | Beta multiplier on res_high_po with start-up and power-down, 10 µA lines nbias and pbias, and the ring's tail line nbias_vco behind a 200 kΩ, 20 pF filter that fast bypasses | 0.14 mA (0.31 mA with fast) |
-| vmid | Replica of the control pair at balance, buffered to about 210 Ω and decoupled, the presets vmid ∓ 0.2 V, and the pump reference Iref = Vmid/4R on the pfet gate line iref | 0.28 mA |
-| vco | Three differential CML stages with res_high_po loads and cross-coupled pairs, band tails (1, 2, 4, 8 units) on the cross-coupled pair, and a degenerated control pair per stage that steers current between the input and cross-coupled tails by vi - vp | 2.8 mA |
-| div2 | CML master-slave divide-by-2 with hold pairs three times the sense pairs | 0.63 mA |
-| cml2cmos | AC-coupled self-biased inverters and a restoring inverter, d in phase with q_p | 0.07 mA |
-| tspc_div | Four TSPC flip-flops in a twisted ring with lock-up removal, divide by 6, 7 or 8 | 0.03 mA |
-| pfd | Static CMOS three-state detector with reset by AOI gate and hold, aligned complementary outputs, and lock_win from flops sampling up and dn about 1.1 ns after each edge | 0.05 mA |
-| cp_prop | Proportional pump, Ip = Iu·(8 + trim) from iref, sinking on up through a source-switched nfet and sourcing on dn by current steering | 0.12 mA |
-| cp_int | Integral pump at Ip/5, current steering with its idle node held at vi by a rail-to-rail buffer, a matching loop on the sink, and the preset selector | 0.05 mA |
-| loop_filter | R = 5 kΩ res_high_po from vp to vmid, Cr = 2.1 pF and Ci = 10.6 pF MIM | 0 |
-| outbuf | Two CML stages, 0.6 mA and 2.2 mA, into 150 fF a side | 2.7 mA |
-| duty_monitor | 100 kΩ, 1 pF filters on clk_p and clk_n, a replica of the buffer swing with a resistor ladder for ± Vth = ± A/11, and two StrongARM comparators clocked by ref with latched outputs hi and lo | 0.05 mA |
+| Block | What it is |
+|---|---|
+| bias | Beta multiplier on res_high_po with start-up and power-down, 10 µA lines nbias and pbias, and the ring's tail line nbias_vco behind a 200 kΩ, 20 pF filter that fast bypasses |
+| vmid | Replica of the control pair at balance, buffered and decoupled, the presets vmid ∓ 7/32·Vmid, and the pump reference Iref = Vmid/4R on the pfet gate line iref. en turns it on, and fast shorts its two noise filters so that every level settles inside the bias start |
+| vco | Three differential CML stages with res_high_po loads and cross-coupled pairs, band tails (1, 2, 4, 8 units) on the cross-coupled pair, and a degenerated control pair per stage that steers current between the input and cross-coupled tails by vi - vp |
+| div2 | CML master-slave divide-by-2 with hold pairs three times the sense pairs |
+| cml2cmos | AC-coupled self-biased inverters and a restoring inverter, d in phase with q_p. The half that drives d is skewed so that d rests low at DC and the divider has a defined state at the operating point |
+| tspc_div | Four TSPC flip-flops in a twisted ring with lock-up removal, divide by 6, 7 or 8 |
+| pfd | Static CMOS three-state detector with reset by AOI gate and hold, aligned complementary outputs, and lock_win from flops sampling up and dn about 1.1 ns after each edge |
+| cp_prop | Proportional pump, Ip = Iu·(8 + trim) from iref, sinking on up through a cascoded mirror and sourcing on dn by current steering, with 24 µm steering switches, a dump level that follows the code, and local switch drivers |
+| cp_int | Integral pump at Ip/5, current steering with its idle node held at vi by a rail-to-rail buffer, a matching loop on the sink, and the preset selector |
+| loop_filter | R = 5 kΩ res_high_po from vp to vmid, Cr = 2.1 pF and Ci = 10.6 pF MIM |
+| outbuf | Two CML stages, 0.6 mA and 2.2 mA, into 150 fF a side |
+| duty_monitor | 100 kΩ, 1 pF filters on clk_p and clk_n, a replica of the buffer swing with a resistor ladder for ± Vth, and two comparators clocked by ref, each a preamplifier with a gain of about 4.5 ahead of a StrongARM latch, with latched outputs hi and lo |
 
-The currents are from each block's own bench at tt on the schematic.
+The control logic, agaris_ctrl in rtl/, is SystemVerilog for sky130_fd_sc_hd. It starts the bias, searches the band, measures the band's gain, sets the pump trim, closes the loop and declares lock, and it holds the loop through a lost reference. doc/logic.md describes its sequence, ports and registers. The phase-domain model in model/ holds the linear loop and a cycle-by-cycle plant, and doc/model.md describes it and the model bench.
 
 ## Layout of the repository
 
@@ -99,5 +99,7 @@ The currents are from each block's own bench at tt on the schematic.
 | benches/ | Plain ngspice decks, one or more a block, and the behavioural loop in benches/behavioural/ |
 | agaris/ | Measurement code, the corner headers, the ring sweep and the sign-off benches in agaris/bench/ |
 | signoff/ | The configuration, the locked limits and the pending list |
+| rtl/ | The control logic |
+| model/ | The phase-domain model |
 | tests/ | Unit tests, their own inputs in tests/cases/ and the deliberate test bugs in tests/faults/ |
-| doc/ | The design review, the failure log and the control logic's description |
+| doc/ | The design review, the failure log, the control logic's and the model's descriptions, and the plots |
