@@ -57,10 +57,10 @@ def test_figures_reads_name_value_lines():
 
 
 def test_cell_includes_are_dropped():
-    deck = ".include ../circuits/vco.sp\n.include /opt/pdk/x.spice\nv1 a 0 1\n"
+    deck = ".include ../circuits/vco.sp\n.include /models/x.spice\nv1 a 0 1\n"
     body = spice.strip_cells(deck)
     assert "vco.sp" not in body
-    assert "/opt/pdk/x.spice" in body
+    assert "/models/x.spice" in body
 
 
 def test_failed_run_raises(tmp_path):
