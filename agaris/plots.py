@@ -22,7 +22,7 @@ def lock(run_dir, output, vdd):
     data = measure.read_wrdata(run_dir / "loop.txt")
 
     # start where the deck releases the detector's hold
-    match = re.search(r"^vhold_in hold_in 0 pwl\(0 \S+ (\S+)", (run_dir / "loop.sp").read_text(), re.M)
+    match = re.search(r"^\.param\b[^\n]*?\shold_release=(\S+)", (run_dir / "loop.sp").read_text(), re.M)
     if not match:
         raise measure.MeasureError(f"no hold release in {run_dir / 'loop.sp'}")
     closed = data["time"] >= float(match.group(1)) - 1e-9

@@ -74,14 +74,29 @@ def shown(values):
     return f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
 
 
+# rows that the model makes from blocks measured on the netlist
+MODEL_BENCHES = {"model": "model", "logic": "model, with the RTL in Icarus"}
+ESTIMATES = ("jitter_rms_ps", "supply_jitter_pp_ps")
+
+
+def source(spec, netlist):
+    """Whether a row's figure comes from the model, the schematic or an extracted layout."""
+    bench, _, figure = spec.get("figure", "").partition(".")
+    if figure in ESTIMATES:
+        return f"model estimate, blocks on the {netlist}"
+    if bench in MODEL_BENCHES:
+        return MODEL_BENCHES[bench] if bench == "logic" else f"model, blocks on the {netlist}"
+    return netlist
+
+
 def markdown(table, limits, run):
     lines = ["| Row | Limit | tt | ss | ff | Source | Run |", "|---|---|---|---|---|---|---|"]
     for row, entry in table.items():
-        spec = limits.get(row, {})
+        spec = limits.get(entry.get("name", row), {})
         if spec.get("stretch"):
             row = f"{row} (stretch)"
         cells = [shown(entry["values"].get(corner, [])) for corner in CORNERS]
-        lines.append(f"| {row} | {bound(spec)} | {' | '.join(cells)} | {entry['netlist']} | {run} |")
+        lines.append(f"| {row} | {bound(spec)} | {' | '.join(cells)} | {source(spec, entry['netlist'])} | {run} |")
     return "\n".join(lines) + "\n"
 
 
@@ -98,6 +113,7 @@ def main(argv=None):
         table = {}
         for path in args.values:
             for row, entry in read_values(path).items():
+                entry["name"] = row
                 table[row if row not in table else f"{row} ({Path(path).parts[-3]})"] = entry
     except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"results: {error}")

@@ -188,8 +188,12 @@ def run_band(context, run_dir, band, offsets, guess=None):
     return np.array(freq), np.array(supply), float(np.mean(vmid))
 
 
-def sweep(context, run_dir, bands=range(16), offsets=OFFSETS):
-    """Frequency of every band at each offset of vi from vmid, vp at vmid."""
+def sweep(context, run_dir, bands=range(16), offsets=OFFSETS, guess=None):
+    """Frequency of every band at each offset of vi from vmid, vp at vmid.
+
+    guess is the first band's expected frequency at each offset; later bands are planned
+    from the band before them.
+    """
     started = time.time()
     bands = list(bands)
     offsets = np.array(offsets, dtype=float)
@@ -203,7 +207,6 @@ def sweep(context, run_dir, bands=range(16), offsets=OFFSETS):
     freq = np.zeros((len(bands), offsets.size))
     supply = np.zeros_like(freq)
     levels = []
-    guess = None
     for row, band in enumerate(bands):
         try:
             freq[row], supply[row], level = run_band(context, run_dir, band, offsets, guess)

@@ -47,3 +47,10 @@ def test_limits_come_from_the_locked_file():
     limits = results.read_limits("signoff/agaris.toml")
     assert limits["ref_spur"]["max"] == -35
     assert limits["jitter_stretch"]["stretch"] is True
+
+
+def test_model_rows_say_so():
+    assert results.source({"figure": "model.bandwidth_mhz"}, "schematic") == "model, blocks on the schematic"
+    assert results.source({"figure": "model.jitter_rms_ps"}, "schematic").startswith("model estimate")
+    assert results.source({"figure": "logic.failures"}, "configured") == "model, with the RTL in Icarus"
+    assert results.source({"figure": "loop.locked"}, "schematic") == "schematic"
