@@ -15,6 +15,10 @@ RATES = (750e6, 875e6, 1000e6)
 KV_RATE = 1000e6
 TEMPERATURES = (-40.0, 125.0)
 
+# The margins and the union need only the ends of each band's tuning, and the gain
+# at 1 GHz a quadratic through three points, so the full table runs three offsets.
+TABLE_OFFSETS = (-0.4, 0.0, 0.4)
+
 
 def log(message):
     print(f"vco: {message}", file=sys.stderr, flush=True)
@@ -171,7 +175,7 @@ def run(corner=None, run_dir=None):
     log(f"corner {context.corner}, vdd {context.vdd:g} V, {context.temp:g} C, run folder {run_dir}")
 
     # Sweep every band
-    result = vco_sweep.sweep(context, run_dir)
+    result = vco_sweep.sweep(context, run_dir, offsets=TABLE_OFFSETS)
     log(f"vmid {result.vmid:.3f} V")
     for band, (low, high) in zip(result.bands, result.band_table()):
         log(f"band {band:2d}: {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
