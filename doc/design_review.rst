@@ -135,7 +135,7 @@ Review of the first landing
      - The sign-off run was about 215 core-minutes of work.
      - Breaks every landing on a 2-core machine
      - The monitor and buffer make each sample's runs in one ngspice session, the pump bench runs only what its rows use, the loop settles for 72 cycles after an 85 ns probe, and the ring's own configuration sweeps only the bands around 1 GHz.
-     - .ci/run prints each bench run's time and the sum in core-minutes.
+     - .ci/run prints each bench run's time and the sum in core-minutes. Not met yet: the last whole run came to 186.7 core-minutes, and the item stands on the pending list.
    * - LR-05
      - The spur was measured with ref and fb edges identical, not at the lock point's offset.
      - Optimistic spur row
