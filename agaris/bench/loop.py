@@ -13,7 +13,7 @@ from agaris import corners, measure, spice
 from agaris.bench import model as model_bench
 from agaris.bench import vco
 from model import compare
-from model.params import Curve, Params, ParamsError
+from model.params import Curve, ParamsError
 
 FREF = 62.5e6
 CROSSOVER = 3e6
@@ -123,16 +123,13 @@ def hold_offset(data):
 
 def model_params(context, run_dir, sweep, band, ndiv):
     """The model's parameters at this corner: the loop's own band curves and the blocks measured alone."""
-    filter_parts = model_bench.measure_filter(context, run_dir)
-    pumps = model_bench.measure_pumps(context, run_dir, [0, 63])
-    unit, ratio = model_bench.unit_fit(pumps["currents"])
-    timing = model_bench.measure_timing(context, run_dir, band, ndiv)
-    curves = {row_band: Curve(list(sweep.offsets), list(row)) for row_band, row in zip(sweep.bands, sweep.freq)}
-    return Params(corner=context.corner, source="schematic", fref=FREF, ndiv=ndiv, vdd=context.vdd,
-                  vmid=pumps["vmid"], preset_step=pumps["preset_step"], unit_current=unit, integral_ratio=ratio,
-                  r=filter_parts["r"], cr=filter_parts["cr"], ci=filter_parts["ci"], pump_rout=pumps["pump_rout"],
-                  leakage=pumps["leakage"], reset_pulse=timing["reset_pulse"],
-                  divider_delay=timing["divider_delay"], fb_duty=timing["fb_duty"], curves=curves)
+    blocks = model_bench.measure_filter(context, run_dir)
+    blocks["pumps"] = pumps = model_bench.measure_pumps(context, run_dir, [0, 63])
+    blocks["unit_current"], blocks["integral_ratio"] = model_bench.unit_fit(pumps["currents"])
+    blocks["timing"] = model_bench.measure_timing(context, run_dir, band, ndiv)
+    blocks["curves"] = {row_band: Curve(list(sweep.offsets), list(row)) for row_band, row in zip(sweep.bands, sweep.freq)}
+    blocks["bands"] = {ndiv: band}
+    return model_bench.block_params(context, blocks, ndiv)
 
 
 def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=SETTLE, given=None):
@@ -211,7 +208,7 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=SETTLE, giv
     if not given:
         params = model_params(context, run_dir / "model", sweep, band, ndiv)
         params.to_json(run_dir / "model_params.json")
-        vi = presets["vi"] - params.vmid + vmid
+        vi = params.vmid + (presets["vi"] - vmid)
         figures["model_error_pct"] = compare.model_error(params, band, presets["trim"], vi, errors)
         log(f"model against the transistors: {figures['model_error_pct']:.1f} % of the initial error")
     figures["wall_seconds"] = time.time() - started
