@@ -2,9 +2,11 @@
 
 import argparse
 import os
+import queue
 import re
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -104,6 +106,9 @@ def deck_with_params(path, values):
     return title, body
 
 
+FATAL = re.compile(r"^.*(?:Error|error:|aborted|Fatal|singular matrix|timestep too small).*$", re.M)
+
+
 def compose(context, body, title="agaris run"):
     """A whole deck: title, corner header, cells, then the body."""
     return f"{title}\n{context.header}\n{context.netlist}\n{strip_cells(body)}"
@@ -126,13 +131,106 @@ def run(context, body, run_dir, name="run", title=None, timeout=3600):
     log = result.stdout + result.stderr
     (run_dir / f"{name}.log").write_text(log)
     elapsed = time.time() - started
-    fatal = re.findall(r"^.*(?:Error|error:|aborted|Fatal|singular matrix|timestep too small).*$", log, re.M)
-    fatal = [line for line in fatal if "Warning" not in line]
+    fatal = [line for line in FATAL.findall(log) if "Warning" not in line]
     if result.returncode != 0 or fatal:
         detail = fatal[0] if fatal else f"exit code {result.returncode}"
         raise SimulationError(f"{deck}: {detail}")
     print(f"  {name}: {elapsed:.1f} s", file=sys.stderr)
     return log
+
+
+def strip_control(body):
+    """A deck's body without its .control block, for a session that sends its own commands."""
+    stripped, count = re.subn(r"(?ims)^\s*\.control\b.*?^\s*\.endc\b[^\n]*\n?", "", body)
+    if count > 1:
+        raise SimulationError(f"deck has {count} .control blocks, expected at most 1")
+    return stripped
+
+
+class Session:
+    """One ngspice process fed commands through a pipe, so a transient can stop and resume.
+
+    Each command batch ends with an echo of a marker, and the reply is read up to it.
+    """
+
+    def __init__(self, context, body, run_dir, name="run", title=None):
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        deck = self.run_dir / f"{name}.sp"
+        deck.write_text(compose(context, strip_control(body), title or f"agaris {name}"))
+        self.log = (self.run_dir / f"{name}.log").open("w")
+        self.lines = queue.Queue()
+        self.batches = 0
+        self.started = time.time()
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.run_dir, text=True,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, bufsize=1)
+        except FileNotFoundError as error:
+            self.log.close()
+            raise SimulationError("ngspice not found on PATH") from error
+        threading.Thread(target=self._read, daemon=True).start()
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, *commands, timeout=600):
+        """Send commands, wait for ngspice to finish them, and return what it printed."""
+        self.batches += 1
+        marker = f"agaris_batch_{self.batches}_done"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in (*commands, f"echo {marker}")))
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError) as error:
+            raise SimulationError(f"{self.name}: ngspice has gone ({error})") from error
+
+        # read up to the marker, which ngspice prints on a line of its own
+        deadline = time.time() + timeout
+        reply = []
+        while True:
+            try:
+                line = self.lines.get(timeout=max(deadline - time.time(), 0.01))
+            except queue.Empty:
+                self.process.kill()
+                self.process.wait()
+                self.log.write("".join(reply))
+                raise SimulationError(f"{self.name}: no reply to {commands[-1]!r} within {timeout} s") from None
+            if line is None:
+                self.log.write("".join(reply))
+                raise SimulationError(f"{self.name}: ngspice ended while running {commands[-1]!r}")
+            if line.strip() == marker:
+                break
+            reply.append(line)
+        text = "".join(reply)
+        self.log.write(text)
+        self.log.flush()
+
+        fatal = [line for line in FATAL.findall(text) if "Warning" not in line]
+        if fatal:
+            raise SimulationError(f"{self.name}: {fatal[0]}")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+            print(f"  {self.name}: {time.time() - self.started:.1f} s", file=sys.stderr)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        self.close()
 
 
 def figures(log):

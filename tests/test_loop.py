@@ -77,11 +77,60 @@ def test_trim_code_refuses_bad_input(kv, vmid, ndiv):
 
 def test_deck_gets_every_parameter():
     presets = {"band": 9, "trim": 17, "ndiv": 14, "vi": 0.95, "vmid": 0.91, "frequency": 0.875e9}
-    title, body = loop.loop_deck(loop.deck_values(presets, 1.2e-6, 72.5e-9, 64.5e-9))
+    title, body = loop.loop_deck(loop.deck_values(presets, 1.2e-6))
     assert title.startswith("*")
     assert ".param band=9 trim=17 divide_code=1 vi_start=0.95 vp_start=1.01" in body
-    assert "ref_delay=7.25e-08 hold_release=6.45e-08" in body
+    assert "ref_delay=1 hold_release=1" in body
     assert f"tstep={1 / (0.875e9 * 50):.6g} tstop=1.2e-06" in body
+    assert ".param ref_period=1.6e-08 edge=1e-10" in body
+
+
+def test_release_commands_match_the_deck_sources():
+    reference, hold = loop.release_commands(1.8, 97.72e-9, 90e-9)
+    assert reference == "alter @vref_in[pulse] = [ 0 1.8 9.772e-08 1e-10 1e-10 7.9e-09 1.6e-08 ]"
+    assert hold == "alter @vhold_in[pwl] = [ 0 1.8 9e-08 1.8 9.01e-08 0 ]"
+    _, body = loop.loop_deck({})
+    assert "vref_in ref_in 0 pulse(0 {vdd} {ref_delay} {edge} {edge} {ref_period/2-edge} {ref_period})" in body
+    assert "vhold_in hold_in 0 pwl(0 {vdd} {hold_release} {vdd} {hold_release+edge} 0)" in body
+
+
+def test_next_edge_counts_on_from_the_last_edge():
+    assert loop.next_edge([61e-9, 77e-9], 16e-9, 96e-9) == pytest.approx(109e-9)
+    assert loop.next_edge([61e-9], 16e-9, 93e-9) == pytest.approx(93e-9)
+    assert loop.next_edge([61e-9], 16e-9, 50e-9) == pytest.approx(77e-9)
+
+
+@pytest.mark.parametrize("seen, period", [([], 16e-9), ([61e-9], 0.0), ([61e-9], float("nan"))])
+def test_next_edge_refuses_bad_input(seen, period):
+    with pytest.raises(MeasureError):
+        loop.next_edge(seen, period, 90e-9)
+
+
+def clocks(errors, vdd=1.8, period=16e-9, step=20e-12):
+    """ref and fb square waves, fb late by each cycle's error."""
+    time = np.arange(0, (len(errors) + 0.75) * period, step)
+    ref = np.where((time % period) < period / 2, vdd, 0.0)
+    fb = np.zeros_like(time)
+    for index, error in enumerate(errors):
+        start = index * period + period / 4 + error
+        fb[(time >= start) & (time < start + period / 2)] = vdd
+    ref[time < period / 4] = 0.0
+    ref = np.roll(ref, int(round(period / 4 / step)))
+    return {"time": time, "v(ref)": ref, "v(fb)": fb}
+
+
+def test_lock_check_needs_a_whole_window():
+    record = clocks(np.full(20, 10e-12))
+    assert loop.locked_after(record, 1.8, 0.0) == (20, False)
+
+
+def test_lock_check_follows_the_rule():
+    settled = np.concatenate([np.linspace(400e-12, 30e-12, 10), np.full(34, 30e-12)])
+    counted, locked = loop.locked_after(clocks(settled), 1.8, 0.0)
+    assert counted == 44 and locked
+    ringing = settled.copy()
+    ringing[-20] = 90e-12
+    assert loop.locked_after(clocks(ringing), 1.8, 0.0) == (44, False)
 
 
 def test_deck_refuses_an_unknown_parameter():

@@ -26,10 +26,14 @@ LOCK_CYCLES = 32
 # probe timing, the ring and counter run steadily after PROBE_SETTLE
 PROBE_STOP = 85e-9
 PROBE_SETTLE = 60e-9
+EDGE = 100e-12
 
-# The lock rule was first met after 56, 63 and 65 cycles at ss, ff and tt, and 72 cycles
-# leave the last window's spread about 10 ps inside its 25 ps.
-SETTLE = 72 / FREF
+# The settling run ends once the lock rule has held for HOLD_CYCLES more cycles, or after
+# SETTLE_CYCLES in any case. The rule was first met after 56, 63 and 65 cycles at ss, ff
+# and tt, so it is first checked after FIRST_CHECK.
+FIRST_CHECK = 40
+HOLD_CYCLES = 4
+SETTLE_CYCLES = 72
 
 # vp starts this far above vmid, so the held probe shows it relax to vmid through R as in
 # the calibration state
@@ -41,10 +45,13 @@ HOLD_WINDOW = 5e-9
 # another corner's delay only moves it.
 REF_BUFFER_DELAY = 0.28e-9
 
-# The probe normally takes under two minutes and the closed run about a quarter of an
-# hour. A run far beyond that is stuck, so it is stopped and the bench fails.
+# The held probe normally takes under two minutes and the whole session about 25. A run
+# far beyond that is stuck, so it is stopped and the bench fails.
 PROBE_LIMIT = 400
 CLOSED_LIMIT = 3600
+
+RECORD = "v(ref) v(fb) v(xpll.vi) v(xpll.vp) v(xpll.vmid) i(vdd)"
+PROBE_RECORD = "v(fb) v(xpll.vp) v(xpll.vmid) v(xpll.ck_p) v(xpll.ck_n)"
 
 
 def log(message):
@@ -89,18 +96,45 @@ def loop_deck(values):
     return spice.deck_with_params(DECK, values)
 
 
-def deck_values(presets, tstop, ref_delay=HELD, hold_release=HELD):
-    """Parameters of one run; HELD keeps the reference still or the detector held."""
+def deck_values(presets, tstop):
+    """Parameters of the session, which starts with the reference still and the detector held."""
     return {"band": presets["band"], "trim": presets["trim"], "divide_code": DIVIDE[presets["ndiv"]],
-            "vi_start": presets["vi"], "vp_start": presets["vmid"] + VP_START_OFFSET, "ref_delay": ref_delay,
-            "hold_release": hold_release, "tstep": 1 / (presets["frequency"] * STEPS_PER_CYCLE),
-            "tstop": tstop}
+            "vi_start": presets["vi"], "vp_start": presets["vmid"] + VP_START_OFFSET, "ref_delay": HELD,
+            "hold_release": HELD, "tstep": 1 / (presets["frequency"] * STEPS_PER_CYCLE), "tstop": tstop,
+            "ref_period": 1 / FREF, "edge": EDGE}
 
 
-def run_deck(context, run_dir, name, values, timeout):
-    title, body = loop_deck(values)
-    spice.run(context, body, run_dir, name, title, timeout=timeout)
-    return measure.read_wrdata(run_dir / "loop.txt")
+def release_commands(vdd, ref_delay, hold_release):
+    """alter commands that start the reference and release the hold, shaped as in the deck."""
+    period = 1 / FREF
+    reference = [0, vdd, ref_delay, EDGE, EDGE, period / 2 - EDGE, period]
+    hold = [0, vdd, hold_release, vdd, hold_release + EDGE, 0]
+    return [f"alter @vref_in[pulse] = [ {' '.join(f'{value:.9g}' for value in reference)} ]",
+            f"alter @vhold_in[pwl] = [ {' '.join(f'{value:.9g}' for value in hold)} ]"]
+
+
+def next_edge(edges_seen, period, after):
+    """First edge of a steady clock later than after, counted on from its last edge seen."""
+    if len(edges_seen) < 1 or not period > 0:
+        raise measure.MeasureError("need an edge and a positive period to count on from")
+    last = float(edges_seen[-1])
+    return last + max(math.ceil((after - last) / period), 1) * period
+
+
+def ring_frequency(data, after):
+    """Mean frequency of the ring's differential output after a given time."""
+    keep = data["time"] >= after
+    return measure.frequency(data["time"][keep], data["v(xpll.ck_p)"][keep] - data["v(xpll.ck_n)"][keep], 0.0)
+
+
+def locked_after(record, vdd, start):
+    """Reference cycles since start, and whether the lock rule holds at the end of the record."""
+    keep = record["time"] >= start
+    errors, slipped = measure.pfd_phase_errors(record["time"][keep], record["v(ref)"][keep],
+                                               record["v(fb)"][keep], vdd)
+    if len(errors) < LOCK_CYCLES:
+        return len(errors), False
+    return len(errors), measure.lock_figures(errors, slipped, window=LOCK_CYCLES).locked
 
 
 def edges(data, name, vdd, after=0.0):
@@ -115,9 +149,12 @@ def supply_name(data):
     raise measure.MeasureError(f"no supply current in the record: {sorted(data)}")
 
 
-def hold_offset(data):
-    """Mean |vp - vmid| over the last few nanoseconds of a run with the detector held."""
-    window = data["time"] >= data["time"][-1] - HOLD_WINDOW
+def hold_offset(data, end=None):
+    """Mean |vp - vmid| over the few nanoseconds before end (the record's end by default)."""
+    end = data["time"][-1] if end is None else end
+    window = (data["time"] >= end - HOLD_WINDOW) & (data["time"] <= end)
+    if not window.any():
+        raise measure.MeasureError(f"no samples in the {HOLD_WINDOW * 1e9:.0f} ns before {end * 1e9:.1f} ns")
     return float(np.mean(np.abs(data["v(xpll.vp)"][window] - data["v(xpll.vmid)"][window])))
 
 
@@ -132,13 +169,14 @@ def model_params(context, run_dir, sweep, band, ndiv):
     return model_bench.block_params(context, blocks, ndiv)
 
 
-def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=SETTLE, given=None):
+def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, cycles=SETTLE_CYCLES, given=None):
     started = time.time()
     context = spice.Context.from_environment(corner)
     run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"loop_{context.corner}")
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = context.vdd
     target = ndiv * FREF
+    period = 1 / FREF
 
     # measure the ring at this corner, unless the presets are given
     if given:
@@ -155,23 +193,54 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=SETTLE, giv
     log(f"band {band} ({margin:.1f} % margin), vi {presets['vi']:.3f} V, "
         f"Kv {kv / 1e6:.0f} MHz/V, trim {presets['trim']}")
 
-    # find the feedback edges with the detector held and the reference still
-    probe = run_deck(context, run_dir, "probe", deck_values(presets, PROBE_STOP), PROBE_LIMIT)
-    fb_edges = edges(probe, "v(fb)", vdd, after=PROBE_SETTLE)
-    if len(fb_edges) < 1:
-        raise measure.MeasureError(f"probe run shows no feedback edge after {PROBE_SETTLE * 1e9:.0f} ns")
-    held_offset = hold_offset(probe)
-    log(f"vp within {held_offset * 1e3:.3f} mV of vmid at the end of the held probe")
-    period = 1 / FREF
-    target_edge = fb_edges[0] - phase_error
-    hold_release = target_edge - period / 2
-    log(f"feedback edge {fb_edges[0] * 1e9:.3f} ns, reference edge placed at {target_edge * 1e9:.3f} ns")
+    # One ngspice session holds the whole run. The ring starts with the detector held and
+    # the reference still, the reference is then placed ahead of a feedback edge, and the
+    # settling run stops once the lock rule has held for a few cycles.
+    tstop = PROBE_STOP + 3 * period + cycles * period
+    title, body = loop_deck(deck_values(presets, tstop))
+    deadline = time.time() + CLOSED_LIMIT
+    with spice.Session(context, body, run_dir, "loop", title) as session:
+        session.command("set norefvalue", "set wr_singlescale", "set wr_vecnames", timeout=60)
 
-    # settle from the phase error
-    tstop = target_edge + settle
-    values = deck_values(presets, tstop, target_edge - REF_BUFFER_DELAY, hold_release)
-    log(f"closed loop to {tstop * 1e6:.2f} us")
-    data = run_deck(context, run_dir, "loop", values, CLOSED_LIMIT)
+        # find the feedback edges with the detector held
+        session.command(f"stop when time > {PROBE_STOP:.6g}", "run", f"wrdata probe.txt {PROBE_RECORD}",
+                        timeout=PROBE_LIMIT)
+        probe = measure.read_wrdata(run_dir / "probe.txt")
+        fb_edges = edges(probe, "v(fb)", vdd, after=PROBE_SETTLE)
+        if len(fb_edges) < 1:
+            raise measure.MeasureError(f"probe shows no feedback edge after {PROBE_SETTLE * 1e9:.0f} ns")
+        fb_period = ndiv / ring_frequency(probe, PROBE_SETTLE)
+
+        # place the reference phase_error ahead of a feedback edge, after the hold's release
+        now = float(probe["time"][-1])
+        fb_edge = next_edge(fb_edges, fb_period, now + period / 2 + phase_error + 1e-9)
+        target_edge = fb_edge - phase_error
+        hold_release = target_edge - period / 2
+        end = target_edge + cycles * period
+        if end > tstop:
+            raise measure.MeasureError(f"settling run would end at {end * 1e9:.1f} ns, past the deck's "
+                                       f"{tstop * 1e9:.1f} ns (feedback period {fb_period * 1e9:.2f} ns)")
+        log(f"feedback edge {fb_edge * 1e9:.3f} ns, reference edge placed at {target_edge * 1e9:.3f} ns")
+        session.command("delete all", *release_commands(vdd, target_edge - REF_BUFFER_DELAY, hold_release),
+                        timeout=60)
+
+        # settle until the lock rule has held HOLD_CYCLES cycles, or for cycles at most
+        stop = target_edge + min(FIRST_CHECK, cycles) * period
+        held = 0
+        while True:
+            log(f"closed loop to {stop * 1e9:.1f} ns")
+            session.command("delete all", f"stop when time > {stop:.6g}", "resume", "wrdata phase.txt v(ref) v(fb)",
+                            timeout=max(deadline - time.time(), 1))
+            counted, locked = locked_after(measure.read_wrdata(run_dir / "phase.txt"), vdd, hold_release - 1e-9)
+            held = held + 1 if locked else 0
+            if held > HOLD_CYCLES or stop >= end:
+                break
+            stop = min(stop + period, end)
+        log(f"stopped after {counted} cycles, lock rule held for the last {held}")
+        session.command(f"wrdata loop.txt {RECORD}", timeout=120)
+    data = measure.read_wrdata(run_dir / "loop.txt")
+    held_offset = hold_offset(data, hold_release)
+    log(f"vp within {held_offset * 1e3:.3f} mV of vmid at the hold's release")
 
     # per-cycle phase error and lock
     closed = data["time"] >= hold_release - 1e-9
@@ -181,9 +250,9 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, settle=SETTLE, giv
     np.savetxt(run_dir / "phase_error.txt", errors, header="phase error per reference cycle (s)")
 
     # supply power and reference spur over the last 32 cycles
-    end = float(data["time"][-1])
-    window = data["time"] >= end - LOCK_CYCLES / FREF - 2 * values["tstep"]
-    current = -measure.average(data["time"], data[supply_name(data)], end - LOCK_CYCLES / FREF, end)
+    last = float(data["time"][-1])
+    window = data["time"] >= last - LOCK_CYCLES * period - 2 / (target * STEPS_PER_CYCLE)
+    current = -measure.average(data["time"], data[supply_name(data)], last - LOCK_CYCLES * period, last)
     control = data["v(xpll.vi)"] - data["v(xpll.vp)"]
     figures = {
         "locked": int(lock.locked),
@@ -220,10 +289,13 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--run", help="run folder")
     parser.add_argument("--ndiv", type=int, default=16, choices=sorted(DIVIDE))
-    parser.add_argument("--settle", type=float, default=SETTLE, help="settling run after the phase step, s")
+    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES,
+                        help="longest settling run after the phase step, in reference cycles")
     parser.add_argument("--presets", nargs=3, type=float, metavar=("BAND", "VI", "TRIM"),
                         help="skip the ring measurement and start from these codes and vi")
     args = parser.parse_args(argv)
+    if args.cycles < LOCK_CYCLES:
+        parser.error(f"--cycles must be at least the lock rule's {LOCK_CYCLES}")
     given = None
     if args.presets:
         band, vi, trim = args.presets
@@ -231,7 +303,7 @@ def main(argv=None):
             parser.error("BAND must be an integer 0 to 15 and TRIM an integer 0 to 63")
         given = (int(band), vi, int(trim))
     try:
-        figures = run(args.corner, args.run, args.ndiv, settle=args.settle, given=given)
+        figures = run(args.corner, args.run, args.ndiv, cycles=args.cycles, given=given)
     except (spice.SimulationError, measure.MeasureError, corners.CornerError, model_bench.BenchError,
             ParamsError) as error:
         sys.exit(f"loop: {error}")
