@@ -67,6 +67,14 @@ def kit_cells():
     return cells
 
 
+def kit_spinit():
+    """The kit's own ngspice settings."""
+    spinit = kit_path("libs.tech", "ngspice", "spinit")
+    if not spinit.is_file():
+        raise CornerError(f"kit ngspice settings not found at {spinit}")
+    return spinit
+
+
 def header(name, seed=None):
     """Model includes, temperature and supply for one corner; seed turns mismatch on."""
     table = corners()

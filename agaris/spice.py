@@ -106,6 +106,23 @@ def deck_with_params(path, values):
     return title, body
 
 
+# Under signoff ngspice reads signoff's own init file. A run of our own reads the kit's
+# settings (ngbehavior, model checks) and the same run settings, so both give the same figures.
+RUN_SETTINGS = "set num_threads=1\nset norefvalue\nset numdgt=10\n"
+
+
+def environment(context, run_dir):
+    """ngspice's environment for a run in run_dir."""
+    if context.signoff:
+        return None
+    try:
+        kit = corners.kit_spinit().read_text()
+    except (corners.CornerError, OSError) as error:
+        raise SimulationError(str(error)) from error
+    (Path(run_dir) / ".spiceinit").write_text(kit.rstrip("\n") + "\n" + RUN_SETTINGS)
+    return dict(os.environ, SPICE_USERINIT_DIR=str(Path(run_dir).resolve()))
+
+
 FATAL = re.compile(r"^.*(?:Error|error:|aborted|Fatal|singular matrix|timestep too small).*$", re.M)
 
 
@@ -122,7 +139,7 @@ def run(context, body, run_dir, name="run", title=None, timeout=3600):
     deck.write_text(compose(context, body, title or f"agaris {name}"))
     started = time.time()
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=environment(context, run_dir),
                                 capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError as error:
         raise SimulationError("ngspice not found on PATH") from error
@@ -159,12 +176,14 @@ class Session:
         self.name = name
         deck = self.run_dir / f"{name}.sp"
         deck.write_text(compose(context, strip_control(body), title or f"agaris {name}"))
+        env = environment(context, self.run_dir)
         self.log = (self.run_dir / f"{name}.log").open("w")
         self.lines = queue.Queue()
         self.batches = 0
         self.started = time.time()
         try:
             self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.run_dir, text=True,
+                                            env=env,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                             stderr=subprocess.STDOUT, bufsize=1)
         except FileNotFoundError as error:

@@ -53,3 +53,22 @@ def test_session_fails_when_ngspice_is_too_slow(tmp_path):
     with spice.Session(context(), RC_DECK.replace("60n", "60u"), tmp_path, "rc") as session:
         with pytest.raises(spice.SimulationError, match="within 0.2 s"):
             session.command("run", timeout=0.2)
+
+
+def test_own_runs_read_the_kit_settings(tmp_path):
+    env = spice.environment(context(), tmp_path)
+    init = (tmp_path / ".spiceinit").read_text()
+    assert env["SPICE_USERINIT_DIR"] == str(tmp_path.resolve())
+    assert "ngbehavior=hsa" in init and "numdgt=10" in init and "num_threads=1" in init
+
+
+def test_signoff_runs_keep_signoff_settings(tmp_path):
+    signoff = spice.Context("tt", "* header\n", "", True)
+    assert spice.environment(signoff, tmp_path) is None
+    assert not (tmp_path / ".spiceinit").exists()
+
+
+def test_own_runs_fail_without_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SimulationError, match="nokit"):
+        spice.environment(context(), tmp_path)

@@ -29,9 +29,9 @@ PROBE_SETTLE = 60e-9
 EDGE = 100e-12
 
 # The settling run ends once the lock rule has held for HOLD_CYCLES more cycles, or after
-# SETTLE_CYCLES in any case. The rule was first met after 56, 63 and 65 cycles at ss, ff
+# SETTLE_CYCLES in any case. The rule was first met after 67, 60 and 65 cycles at ss, ff
 # and tt, so it is first checked after FIRST_CHECK.
-FIRST_CHECK = 40
+FIRST_CHECK = 48
 HOLD_CYCLES = 4
 SETTLE_CYCLES = 72
 

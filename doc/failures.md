@@ -173,3 +173,5 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 **Wider preset followers did not help.** vpre_lo loaded by Ci settled in 680 ns at tt. Followers of 10 and 20 units sank no more than 33 µA, because at a 0.7 V input the nfet pair leaves its tail without headroom. The start bench now presets vi to vmid, as the band search does, and vpre_lo carries Ci only from the gain step on.
 
 **The loop bench cost 35 minutes a corner.** The settling run was 100 cycles long while the lock rule was first met after 63 cycles at ff, and the probe ran 110 ns. The settling run is now 72 cycles (the rule is first met after 56, 63 and 65 cycles at ss, ff and tt), the probe 85 ns, and the probe keeps the reference still, so its ring matches the closed run's without a shared reference record.
+
+**The loop bench still cost 28 to 30 core-minutes a corner.** The closed run repeated the probe's 85 ns from time zero, and it ran the full 72 cycles although the lock rule was first met after 60 cycles at ff. The bench now keeps one ngspice session, driven through a pipe. The ring starts with the detector held and the reference still, the session stops at 85 ns, the next feedback edge is counted on from the ring's measured frequency, and the reference and the hold's release are altered in place before the run resumes. From cycle 48 on the run stops after every reference cycle, and it ends once the lock rule has held for four more cycles after it was first met, or at 72 cycles. A stop and resume moved the feedback edges by at most 0.5 ps over 150 ns at tt against an uninterrupted run. At tt the session ran 1205 ns in place of 1305 and stopped after 69 cycles, with a static phase error of 17.5 ps against 19.9 ps over the old run's last window. At ss and ff it stopped after 71 and 64 cycles (37.9 and 10.1 ps). The figures are from `signoff sim signoff/agaris.toml loop --corner C -j 1` on the schematic. The earlier note's 56 cycles at ss was wrong, because the rule is first met after 67 cycles there.
