@@ -5,18 +5,35 @@ pfd bench
 .include ../circuits/cp_prop.sp
 .include ../circuits/loop_filter.sp
 .options method=trap
-.param offset=0 hold_level=0
+.param period=16n first=4n
+.param error_lead2000=-2n error_lead100=-100p error_lead10=-10p error_zero=0
+.param error_lag10=10p error_lag100=100p error_lag2000=2n error_hold=2n
 
 * supplies
 vdd vdd 0 {vdd}
 vpfd vdd_pfd 0 {vdd}
 
-* reference and feedback, fb late by offset
-vref ref_src 0 pulse(0 {vdd} 4n 50p 50p 7.95n 16n)
-vfb fb_src 0 pulse(0 {vdd} {4n+offset} 50p 50p 7.95n 16n)
+* Each reference cycle carries its own phase error, because the detector resets every cycle.
+* A case that changes the state of the lock window's flip-flops runs twice and is measured
+* the second time, so that their switching stays out of the detector current.
+* cycles: lead100, lead10, zero, lag10, lag100, lead2000 twice, lag2000 twice, hold
+vref ref_src 0 pulse(0 {vdd} {first} 50p 50p 7.95n {period})
+vfb fb_src 0 pwl(
++ {first+error_lead100} 0 {first+error_lead100+50p} {vdd} {first+error_lead100+8n} {vdd} {first+error_lead100+8.05n} 0
++ {first+1*period+error_lead10} 0 {first+1*period+error_lead10+50p} {vdd} {first+1*period+error_lead10+8n} {vdd} {first+1*period+error_lead10+8.05n} 0
++ {first+2*period+error_zero} 0 {first+2*period+error_zero+50p} {vdd} {first+2*period+error_zero+8n} {vdd} {first+2*period+error_zero+8.05n} 0
++ {first+3*period+error_lag10} 0 {first+3*period+error_lag10+50p} {vdd} {first+3*period+error_lag10+8n} {vdd} {first+3*period+error_lag10+8.05n} 0
++ {first+4*period+error_lag100} 0 {first+4*period+error_lag100+50p} {vdd} {first+4*period+error_lag100+8n} {vdd} {first+4*period+error_lag100+8.05n} 0
++ {first+5*period+error_lead2000} 0 {first+5*period+error_lead2000+50p} {vdd} {first+5*period+error_lead2000+8n} {vdd} {first+5*period+error_lead2000+8.05n} 0
++ {first+6*period+error_lead2000} 0 {first+6*period+error_lead2000+50p} {vdd} {first+6*period+error_lead2000+8n} {vdd} {first+6*period+error_lead2000+8.05n} 0
++ {first+7*period+error_lag2000} 0 {first+7*period+error_lag2000+50p} {vdd} {first+7*period+error_lag2000+8n} {vdd} {first+7*period+error_lag2000+8.05n} 0
++ {first+8*period+error_lag2000} 0 {first+8*period+error_lag2000+50p} {vdd} {first+8*period+error_lag2000+8n} {vdd} {first+8*period+error_lag2000+8.05n} 0
++ {first+9*period+error_hold} 0 {first+9*period+error_hold+50p} {vdd} {first+9*period+error_hold+8n} {vdd} {first+9*period+error_hold+8.05n} 0 )
 xbref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 xbfb fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_4
-vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.1n {hold_level*vdd})
+
+* hold released at 1 ns, asserted again 1.5 ns ahead of the last cycle
+vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {first+9*period-1.5n} 0 {first+9*period-1.4n} {vdd})
 
 * detector under test
 xpfd ref fb hold up upb dn dnb lock_win vdd_pfd 0 pfd
@@ -58,33 +75,47 @@ cw_lock_win lock_win 0 5f
 
 .control
 set num_threads=1
-op
-let half = v(vdd) / 2
-set half_v = "$&half"
-echo "pfd bench: supply $&v(vdd) V"
 
-* sweep the phase error, fb late when the offset is positive
-set names = ( lead2000 lead100 lead10 zero lag10 lag100 lag2000 )
-set offsets = ( -2n -100p -10p 0 10p 100p 2n )
+* all cases in one run
+tran 2p 164n 0 10p
+let half = v(vdd)[0] / 2
+set half_v = "$&half"
+let supply = v(vdd)[0]
+echo "pfd bench: supply $&supply V"
+
+* cases and their reference cycles, fb late when the error is positive
+set names = ( lead100 lead10 zero lag10 lag100 lead2000 lag2000 )
+set cycles = ( 0 1 2 3 4 6 8 )
 set index = 1
 set worst_skew = 0
 set reset_ps = -1
-foreach offset $offsets
-  set name = $names[$index]
-  echo "pfd bench: fb late by $offset"
-  alterparam offset = $offset
-  reset
-  tran 2p 38n 0 10p
-  meas tran up_rise when v(up)=$half_v rise=1 td=17n
-  meas tran up_fall when v(up)=$half_v fall=1 td=17n
-  meas tran dn_rise when v(dn)=$half_v rise=1 td=17n
-  meas tran dn_fall when v(dn)=$half_v fall=1 td=17n
-  meas tran upb_fall when v(upb)=$half_v fall=1 td=17n
-  meas tran upb_rise when v(upb)=$half_v rise=1 td=17n
-  meas tran dnb_fall when v(dnb)=$half_v fall=1 td=17n
-  meas tran dnb_rise when v(dnb)=$half_v rise=1 td=17n
-  meas tran window find v(lock_win) at=33n
-  meas tran supply_avg avg i(vpfd) from=18n to=34n
+foreach name $names
+  let edge = 4n + $cycles[$index] * 16n
+  let t_from = edge - 3n
+  let t_window = edge + 13n
+  let t_avg_from = edge - 2n
+  let t_avg_to = edge + 14n
+  echo "pfd bench: case $name at $&edge s"
+  meas tran up_rise when v(up)=$half_v rise=1 td=$&t_from
+  meas tran up_fall when v(up)=$half_v fall=1 td=$&t_from
+  meas tran dn_rise when v(dn)=$half_v rise=1 td=$&t_from
+  meas tran dn_fall when v(dn)=$half_v fall=1 td=$&t_from
+  meas tran upb_fall when v(upb)=$half_v fall=1 td=$&t_from
+  meas tran upb_rise when v(upb)=$half_v rise=1 td=$&t_from
+  meas tran dnb_fall when v(dnb)=$half_v fall=1 td=$&t_from
+  meas tran dnb_rise when v(dnb)=$half_v rise=1 td=$&t_from
+  meas tran window find v(lock_win) at=$&t_window
+  meas tran supply_avg avg i(vpfd) from=$&t_avg_from to=$&t_avg_to
+
+  * a failed measurement keeps its old value, so check each edge lies in this cycle
+  if up_rise lt t_from or up_fall gt t_avg_to or dn_rise lt t_from or dn_fall gt t_avg_to
+    echo "pfd bench: edges of case $name outside its cycle"
+    quit 1
+  end
+  if upb_fall lt t_from or upb_rise gt t_avg_to or dnb_fall lt t_from or dnb_rise gt t_avg_to
+    echo "pfd bench: complement edges of case $name outside its cycle"
+    quit 1
+  end
 
   * widths, overlap and skew of this case
   let up_ps = (up_fall - up_rise) * 1e12
@@ -122,7 +153,7 @@ foreach offset $offsets
   echo "pfd_current_ua_$name = $&supply_ua"
 
   * the reset pulse is the wider output at zero phase error
-  if $index = 4
+  if $index = 3
     set reset_ps = "$&up_ps"
     if dn_ps gt up_ps
       set reset_ps = "$&dn_ps"
@@ -139,14 +170,12 @@ if reset_pulse lt 0
 end
 echo "reset_pulse_ps = $&reset_pulse"
 
-* hold asserted with fb late by 2 ns
+* hold asserted ahead of cycle 9, fb late by 2 ns
 echo "pfd bench: hold asserted"
-alterparam offset = 2n
-alterparam hold_level = 1
-reset
-tran 2p 38n 0 10p
-meas tran up_hold_max max v(up) from=17n to=36n
-meas tran dn_hold_max max v(dn) from=17n to=36n
+let hold_from = 4n + 9 * 16n - 1.5n
+let hold_to = 4n + 10 * 16n
+meas tran up_hold_max max v(up) from=$&hold_from to=$&hold_to
+meas tran dn_hold_max max v(dn) from=$&hold_from to=$&hold_to
 echo "up_max_in_hold_v = $&up_hold_max"
 echo "dn_max_in_hold_v = $&dn_hold_max"
 .endc
