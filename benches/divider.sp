@@ -80,22 +80,24 @@ foreach rate 600 1000 1400
     end
     reset
 
-    * run 9 output periods at about 50 steps an input cycle
+    * run 5 output periods and the start at about 50 steps an input cycle
     * The count is odd, because a step that divides the half period puts a time
     * point one rounding error from a source breakpoint and stops the transient.
+    * The stop leaves 18 input cycles for the start, because the first output rise
+    * came as late as 15 cycles in at 1.4 GHz.
     let tstep = 1 / fin / 47
-    let tstop = (9 * divide + 4) / fin
+    let tstop = (5 * divide + 18) / fin
     echo "running {$rate} MHz, sel = $code"
     tran $&tstep $&tstop
     let vhalf = v(vdd)[0] / 2
     let runs = runs + 1
 
-    * output period over cycles 4 to 8
+    * output period over cycles 2 to 6
     let t_first = -1
     let t_last = -1
     let t_fall = -1
-    meas tran t_first when v(fb)=vhalf rise=4
-    meas tran t_last when v(fb)=vhalf rise=8
+    meas tran t_first when v(fb)=vhalf rise=2
+    meas tran t_last when v(fb)=vhalf rise=6
     meas tran t_fall when v(fb)=vhalf fall=1 td=t_first
     if t_first < 0 or t_last < 0 or t_fall < 0
       echo "no output at {$rate} MHz, sel = $code"
