@@ -7,17 +7,18 @@
 
 vdd vdd 0 {vdd}
 
-* bias on, fast raised at 0.5 us
+* bias on, fast set for each case
+.param fast_level=0
 ven_src en_src 0 {vdd}
-vfast_src fast_src 0 pwl(0 0 0.5u 0 0.51u {vdd})
+vfast_src fast_src 0 {fast_level*vdd}
 xen_buf en_src 0 0 vdd vdd en sky130_fd_sc_hd__clkbuf_4
 xfast_buf fast_src 0 0 vdd vdd fast sky130_fd_sc_hd__clkbuf_4
 xbias en fast nbias_vco nbias pbias vdd 0 bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 
-* band 7 to 8 at 0.1 us with fast low, back to 7 at 0.7 us and to 8 at 1.0 us with fast high
-vb3_src b3_src 0 pwl(0 0 0.1u 0 0.11u {vdd} 0.7u {vdd} 0.71u 0 1.0u 0 1.01u {vdd})
-vb2_src b2_src 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0 0.7u 0 0.71u {vdd} 1.0u {vdd} 1.01u 0)
+* band 7 to 8 at 0.1 us
+vb3_src b3_src 0 pwl(0 0 0.1u 0 0.11u {vdd})
+vb2_src b2_src 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0)
 xb3_buf b3_src 0 0 vdd vdd band3 sky130_fd_sc_hd__clkbuf_4
 xb2_buf b2_src 0 0 vdd vdd band2 sky130_fd_sc_hd__clkbuf_4
 xb1_buf b2_src 0 0 vdd vdd band1 sky130_fd_sc_hd__clkbuf_4
@@ -51,25 +52,23 @@ cw_band0 band0 0 20f
 
 .ic v(ck_p)={vdd} v(ck_n)={vdd-0.4}
 .options method=trap
-.tran 10p 1.4u 0 20p
 
 .control
 set num_threads=1
-run
 
-* bias level and its excursion after each step
-let ckdiff = v(ck_p) - v(ck_n)
-let bound = 128n
-let steps = vector(2)
-let steps[0] = 0.1u
-let steps[1] = 1.0u
-let ends = vector(2)
-let ends[0] = 0.5u
-let ends[1] = 1.4u
-let case = 0
-while case lt 2
-  let t_step = steps[case]
-  let t_end = ends[case]
+* one run from the operating point for each case, fast low then high
+* Each case starts from its own operating point, because raising fast in a run moves the
+* tail line by 40 mV and vmid by 20 mV, and they take about 500 ns to return.
+foreach fast 0 1
+  alterparam fast_level = $fast
+  reset
+  tran 10p 0.5u 0 20p
+
+  * bias level and its excursion after the step
+  let bound = 128n
+  let t_step = 0.1u
+  let t_end = 0.5u
+  let ckdiff = v(ck_p) - v(ck_n)
   let t_before = t_step - 5n
   let t_settled = t_end - 60n
   meas tran tail_before find v(nbias_vco) at=$&t_before
@@ -109,11 +108,7 @@ while case lt 2
   let within = settle_ns lt bound*1e9
   let f_before = 1e-6/period_before
   let f_after = 1e-6/period
-  if case eq 0
-    set tag = fast0
-  else
-    set tag = fast1
-  end
+  set tag = fast$fast
   echo "ring_before_mhz_$tag = $&f_before"
   echo "ring_after_mhz_$tag = $&f_after"
   echo "nbias_vco_droop_mv_$tag = $&droop_mv"
@@ -121,7 +116,6 @@ while case lt 2
   echo "nbias_vco_offset_at_window_end_mv_$tag = $&end_mv"
   echo "ring_settle_ns_$tag = $&settle_ns"
   echo "ring_settle_within_8_cycles_$tag = $&within"
-  let case = case + 1
 end
 .endc
 .end
