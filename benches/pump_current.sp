@@ -63,13 +63,12 @@ vunit unit_drain vmid_copy 0
 .control
 set num_threads=1
 
-* unit current and resistor, pumps idle
-op
-let iu = i(vunit)
-let level = v(vmid)
+* unit current and resistor, pumps idle, Iu and vmid at the middle point
+dc vvp_offset -0.3 0.3 0.3
+let iu = i(vunit)[1]
+let level = v(vmid)[1]
 echo "iu_a = $&iu"
 echo "vmid_v = $&level"
-dc vvp_offset -0.3 0.3 0.3
 let resistor = 0.6 / ((i(vammeter)[2] - i(vvp_offset)[2]) - (i(vammeter)[0] - i(vvp_offset)[0]))
 echo "r_ohm = $&resistor"
 

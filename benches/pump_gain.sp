@@ -57,7 +57,8 @@ set offsets = ( 0 )
 let index = 0
 foreach offset $offsets
   alter vvi dc = $offset
-  tran 20p 30n 6n
+  * stop once twelve periods fit after 6 ns at 0.67 GHz, below the bands near 1 GHz
+  tran 20p 24n 6n
   let diff = v(ck_p) - v(ck_n)
   let swing = (vecmax(diff) - vecmin(diff)) / 2
   let first = 0
