@@ -173,3 +173,13 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 **Wider preset followers did not help.** vpre_lo loaded by Ci settled in 680 ns at tt. Followers of 10 and 20 units sank no more than 33 µA, because at a 0.7 V input the nfet pair leaves its tail without headroom. The start bench now presets vi to vmid, as the band search does, and vpre_lo carries Ci only from the gain step on.
 
 **The loop bench cost 35 minutes a corner.** The settling run was 100 cycles long while the lock rule was first met after 63 cycles at ff, and the probe ran 110 ns. The settling run is now 72 cycles (the rule is first met after 56, 63 and 65 cycles at ss, ff and tt), the probe 85 ns, and the probe keeps the reference still, so its ring matches the closed run's without a shared reference record.
+
+## Detector, divider, band step and pump benches
+
+**The detector bench ran eight transients from time zero.** Each phase-error case and the hold case had its own 38 ns run, whose first reference cycle only settled the detector. The detector resets every cycle, so benches/pfd.sp now gives each reference cycle its own fb edge in one 164 ns run. A case measured right after one that flips the lock window's flip-flops drew 2.1 to 2.6 µA more supply current at tt, which is those flip-flops switching, so lead2000 and lag2000 each run twice and are measured the second time. Every width, skew and overlap stays within 0.4 ps of the eight-run bench and every supply current within 0.04 µA (`signoff sim signoff/agaris.toml pfd` at tt and ff, schematic). The run takes 16650 time points against 30966 for the eight runs at tt.
+
+**The divider bench ran 9 output periods when 5 are measured.** The period is now taken over output rises 2 to 6 instead of 4 to 8, and each run stops 18 input cycles after five output periods instead of 4 cycles after nine. The first output rise came 15 input cycles in at 1.4 GHz, so the 18 cycles leave room for a later start. At tt, ss and ff the ratios stay within 0.0012, the duties within 0.03 %, the delays within 0.1 ps and the currents within 0.1 % (`signoff sim signoff/agaris.toml divider`, schematic), and the nine runs take 47573 time points against 70257 at tt.
+
+**The band step bench spent 500 ns between its two cases.** Raising fast in the run moved nbias_vco by 40 mV and vmid by 20 mV, and both took about 500 ns to return before the fast-high step could start. benches/band_step.sp now runs each case from its own operating point, fast low and then fast high, each 0.5 µs with the step at 0.1 µs. The fast-low figures are unchanged at ss. With fast high the ring settles in 7.38 ns against 7.24 ns, and the tail line ends 0.36 mV above its level before the step against 0.26 mV, because the old case still carried the recovery from raising fast. The two runs take 50030 time points against 70033 for the 1.4 µs run at ss.
+
+**The pump bench had little to cut.** The oscillator gain runs stopped at 30 ns although the last edge they time came by 20 ns at every corner, so they now stop at 24 ns, which still times twelve periods after 6 ns at 0.67 GHz. The current deck now reads Iu and vmid at the middle point of the resistor sweep instead of from an operating point of its own. The held-vi deck needs three cycles at each vi level (the third cycle's charge still moves 0.003 to 0.013 fC from the second at tt) and one cycle from the operating point for each phase step. The lock run's control voltage still moves 0.04 mV a period in its four measured periods. So those runs were left as they were, and every pump figure is unchanged at tt, ss and ff (`signoff sim signoff/agaris.toml pump`, schematic).
