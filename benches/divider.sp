@@ -83,8 +83,8 @@ foreach rate 600 1000 1400
     * run 5 output periods and the start at about 50 steps an input cycle
     * The count is odd, because a step that divides the half period puts a time
     * point one rounding error from a source breakpoint and stops the transient.
-    * The stop leaves 18 input cycles for the start, because the first output rise
-    * came as late as 15 cycles in at 1.4 GHz.
+    * The stop lets rise 2 come as late as one output period and 18 input cycles
+    * in, and it came 17 input cycles in at the latest (1.4 GHz, ss).
     let tstep = 1 / fin / 47
     let tstop = (5 * divide + 18) / fin
     echo "running {$rate} MHz, sel = $code"
