@@ -84,7 +84,8 @@ foreach rate 600 1000 1400
     * The count is odd, because a step that divides the half period puts a time
     * point one rounding error from a source breakpoint and stops the transient.
     * The stop lets rise 2 come as late as one output period and 18 input cycles
-    * in, and it came 17 input cycles in at the latest (1.4 GHz, ss).
+    * in, and it came one output period and 5 input cycles in at the latest
+    * (1.4 GHz, ss).
     let tstep = 1 / fin / 47
     let tstop = (5 * divide + 18) / fin
     echo "running {$rate} MHz, sel = $code"

@@ -178,7 +178,7 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 
 **The detector bench ran eight transients from time zero.** Each phase-error case and the hold case had its own 38 ns run, whose first reference cycle only settled the detector. The detector resets every cycle, so benches/pfd.sp now gives each reference cycle its own fb edge in one 164 ns run. A case measured right after one that flips the lock window's flip-flops drew 2.1 to 2.6 µA more supply current at tt, which is those flip-flops switching, so lead2000 and lag2000 each run twice and are measured the second time. Every width, skew and overlap stays within 0.4 ps of the eight-run bench and every supply current within 0.04 µA (`signoff sim signoff/agaris.toml pfd` at tt and ff, schematic). The run takes 16650 time points against 30966 for the eight runs at tt.
 
-**The divider bench ran 9 output periods when 5 are measured.** The period is now taken over output rises 2 to 6 instead of 4 to 8, and each run stops 18 input cycles after five output periods instead of 4 cycles after nine. Rise 2 came at most 17 input cycles in (1.4 GHz, ss), and the stop lets it come as late as one output period and 18 cycles in. At tt, ss and ff the ratios stay within 0.0012, the duties within 0.03 %, the delays within 0.1 ps and the currents within 0.1 % (`signoff sim signoff/agaris.toml divider`, schematic), and the nine runs take 47573 time points against 70257 at tt.
+**The divider bench ran 9 output periods when 5 are measured.** The period is now taken over output rises 2 to 6 instead of 4 to 8, and each run stops 18 input cycles after five output periods instead of 4 cycles after nine. Rise 2 came at most one output period and 5 input cycles in (1.4 GHz, ss), and the stop lets it come as late as one output period and 18 cycles in. At tt, ss and ff the ratios stay within 0.0012, the duties within 0.03 %, the delays within 0.1 ps and the currents within 0.1 % (`signoff sim signoff/agaris.toml divider`, schematic), and the nine runs take 47573 time points against 70257 at tt.
 
 **The band step bench spent 500 ns between its two cases.** Raising fast in the run moved nbias_vco by 40 mV and vmid by 20 mV, and both took about 500 ns to return before the fast-high step could start. benches/band_step.sp now runs each case from its own operating point, fast low and then fast high, each 0.5 µs with the step at 0.1 µs. The fast-low figures are unchanged at ss. With fast high the ring settles in 7.38 ns against 7.24 ns, and the tail line ends 0.36 mV above its level before the step against 0.26 mV, because the old case still carried the recovery from raising fast. The two runs take 50030 time points against 70033 for the 1.4 µs run at ss.
 
