@@ -18,8 +18,13 @@ MIN_SWING = 0.05
 # Transient timing, and the span assumed before any band is measured
 SETTLE = 6e-9
 STEPS_PER_CYCLE = 50
-CYCLES = 12
+CYCLES = 8
 DEFAULT_FREQ = (0.3e9, 2.0e9)
+
+# Band 7's centre at vmid on the schematic at tt, which plans the length of a first run.
+# That run keeps the default span's step, and a slower ring reruns on the default span.
+NOMINAL_BAND = 7
+NOMINAL_CENTRE = 0.95e9
 
 # Fixed port lists
 PORTS = {
@@ -145,18 +150,33 @@ def timing(low, high):
     return 1 / (STEPS_PER_CYCLE * high), SETTLE + (CYCLES + 3) / low
 
 
-def run_band(context, run_dir, band, offsets, guess=None):
+def nominal(band, offsets):
+    """Expected frequencies of a band before anything is measured, 6 % a band and 37.5 %/V."""
+    centre = NOMINAL_CENTRE * 1.06 ** (band - NOMINAL_BAND)
+    return [centre * (1 + 0.375 * offset) for offset in offsets]
+
+
+def run_plan(count, guess=None, fine=False):
+    """Step and stop time of each of count runs, from the guess or the default span."""
+    if guess is None:
+        return [timing(*DEFAULT_FREQ)] * count
+    if len(guess) != count or not all(expected > 0 for expected in guess):
+        raise ValueError(f"a plan for {count} runs needs as many positive frequencies, not {guess!r}")
+    if fine:
+        return [timing(0.8 * expected, DEFAULT_FREQ[1]) for expected in guess]
+    return [timing(0.8 * expected, 1.25 * expected) for expected in guess]
+
+
+def run_band(context, run_dir, band, offsets, guess=None, fine=False):
     """Frequency and ring supply current at each offset of one band.
 
     guess is an expected frequency at each offset, which sets the step and run length;
-    without it every offset gets the default span.
+    without it every offset gets the default span. fine keeps the default span's step
+    and takes only the run length from the guess.
     """
     name = f"band{band:02d}"
     band_dir = Path(run_dir) / name
-    if guess is None:
-        plan = [timing(*DEFAULT_FREQ)] * len(offsets)
-    else:
-        plan = [timing(0.8 * expected, 1.25 * expected) for expected in guess]
+    plan = run_plan(len(offsets), guess, fine)
     # Clear old waveforms
     for stale in band_dir.glob("offset*.txt"):
         stale.unlink()
@@ -192,7 +212,8 @@ def sweep(context, run_dir, bands=range(16), offsets=OFFSETS, guess=None):
     """Frequency of every band at each offset of vi from vmid, vp at vmid.
 
     guess is the first band's expected frequency at each offset; later bands are planned
-    from the band before them.
+    from the band before them. Without a guess the first band gets a fine run planned
+    from the nominal centres.
     """
     started = time.time()
     bands = list(bands)
@@ -207,13 +228,16 @@ def sweep(context, run_dir, bands=range(16), offsets=OFFSETS, guess=None):
     freq = np.zeros((len(bands), offsets.size))
     supply = np.zeros_like(freq)
     levels = []
+    fine = guess is None
+    if fine:
+        guess = nominal(bands[0], offsets)
     for row, band in enumerate(bands):
         try:
-            freq[row], supply[row], level = run_band(context, run_dir, band, offsets, guess)
+            freq[row], supply[row], level = run_band(context, run_dir, band, offsets, guess, fine)
         except GuessError as error:
             log(f"{error}, rerunning with the default span")
             freq[row], supply[row], level = run_band(context, run_dir, band, offsets)
-        guess = freq[row]
+        guess, fine = freq[row], False
         levels.append(level)
         log(f"band {band:2d}: {freq[row].min() / 1e9:.3f} to {freq[row].max() / 1e9:.3f} GHz, "
             f"{1e3 * supply[row].mean():.2f} mA")

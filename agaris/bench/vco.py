@@ -118,12 +118,16 @@ def figures(result):
 
 
 def bands_near(context, run_dir, rate):
-    """Bisect the band code at vi = vmid, then sweep the two bands around rate."""
+    """Bisect the band code at vi = vmid, then sweep the two bands around rate.
+
+    Each centre after the first is planned from the nearest one already measured.
+    """
     low, high = 0, 15
     centres = {}
     while low < high:
         middle = (low + high) // 2
-        centre = vco_sweep.sweep(context, run_dir / f"centre{middle:02d}", bands=[middle], offsets=(0.0,))
+        guess = planned_curve(centres, middle, (0.0,))
+        centre = vco_sweep.sweep(context, run_dir / f"centre{middle:02d}", bands=[middle], offsets=(0.0,), guess=guess)
         centres[middle] = float(centre.freq[0, 0])
         log(f"band {middle} runs at {centres[middle] / 1e9:.3f} GHz at vmid")
         if centres[middle] < rate:
@@ -191,6 +195,10 @@ def run(corner=None, run_dir=None):
     centre = int(np.argmin(np.abs(result.offsets)))
     frequencies = [float(result.freq[row, centre])]
     for temp in TEMPERATURES:
+        # the table already holds the run temperature's centre
+        if temp == context.temp:
+            log(f"band {band} at {temp:g} C is the table's own centre")
+            continue
         frequencies.append(centre_at(context, run_dir / f"drift_{temp:g}", band, temp, frequencies[0]))
         log(f"band {band} at {temp:g} C: {frequencies[-1] / 1e9:.4f} GHz")
     found["drift_pct"] = drift_pct(frequencies)
