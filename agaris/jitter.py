@@ -235,18 +235,23 @@ def ring_frequency(path):
     return measure.frequency(data["time"], data["v(ck_p)"] - data["v(ck_n)"], 0.0, skip=2)
 
 
-def ring_gains(context, run_dir, band, offset, cases=("base", "tail", "supply")):
-    """Ring frequency at the lock point and its gain to the tail line and to its own supply."""
+def ring_gains(context, run_dir, band, offset, cases=("tail", "supply")):
+    """Ring gains to the tail line and to its own supply, and with base its frequency at the lock point."""
     steps = {"base": [(0, 0)], "tail": [(-TAIL_STEP, 0), (TAIL_STEP, 0)], "supply": [(0, -SUPPLY_STEP), (0, SUPPLY_STEP)]}
-    if not cases or cases[0] != "base" or any(case not in steps for case in cases[1:]) or "base" in cases[1:]:
-        raise JitterError(f"ring cases must be base and then any of tail and supply, not {cases}")
+    if (not cases or any(case not in steps for case in cases) or len(set(cases)) != len(cases)
+            or "base" in cases[1:]):
+        raise JitterError(f"ring cases must be any of base, tail and supply, base first, not {cases}")
     plan = [step for case in cases for step in steps[case]]
     _, folder = run_deck(context, "jitter_ring", run_dir, {"band": band, "offset": offset},
                          {"tail_steps": [step[0] for step in plan], "supply_steps": [step[1] for step in plan]})
     frequencies = [ring_frequency(folder / f"case_{index}.txt") for index in range(len(plan))]
-    result = {"frequency": frequencies[0]}
-    index = 1
-    for case in cases[1:]:
+    result = {}
+    index = 0
+    for case in cases:
+        if case == "base":
+            result["frequency"] = frequencies[index]
+            index += 1
+            continue
         low, high = frequencies[index], frequencies[index + 1]
         step = 2 * (TAIL_STEP if case == "tail" else SUPPLY_STEP)
         result[case] = (high - low) / step

@@ -12,7 +12,7 @@ ring impulse sensitivity, differential charge kicks on the stage 3 outputs
 * spread over the cycle even when the period guess is a few percent off.
 .param band=8 offset=0 period=1.0075n
 .param charge=1f edge=5p settle=10n cycles=4
-.param full_kicks=36 half_kicks=8
+.param full_kicks=24 half_kicks=8
 .param slot={(cycles + 0.382)*period}
 .param half_start={settle + full_kicks*slot}
 .param stop={half_start + half_kicks*slot + cycles*period}
@@ -71,6 +71,8 @@ vsense_half kick_half ck_p 0
 
 * The ring is kicked off its balanced state, which a symmetric netlist would otherwise hold.
 .ic v(ck_p)={vdd} v(ck_n)={vdd-0.4}
+* keep only the vectors that are measured or written out
+.save v(ck_p) v(ck_n) v(dv_p) v(dv_n) v(d) v(nbias_vco) v(vmid) i(vsense_full) i(vsense_half)
 .options method=trap
 .tran {period/200} {stop} 0 {period/200}
 

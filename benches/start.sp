@@ -64,6 +64,8 @@ cw_band2 band2 0 20f
 cw_band1 band1 0 20f
 cw_band0 band0 0 20f
 
+* keep only the vectors that are written out, which saves memory and time on a long run
+.save v(ck_p) v(ck_n) v(nbias_vco) v(vmid) v(en)
 .options method=trap
 .tran {tstep} {tstop}
 

@@ -146,3 +146,37 @@ def test_bias_points_and_levels_come_from_an_undisturbed_cycle():
     assert inputs_n == pytest.approx(3.0 - expected, abs=0.01)
     levels = jitter.swing_levels(record, found)
     assert levels["in_high"] == pytest.approx(1.8, abs=1e-3) and levels["out_low"] == pytest.approx(0.6, abs=1e-3)
+
+
+def fake_ring_runs(monkeypatch, folder, frequencies):
+    """ring_gains with the deck's cases replaced by given frequencies; the filled lists are kept."""
+    filled = {}
+
+    def run_deck(context, name, run_dir, params=None, lists=None):
+        filled.update(lists)
+        return "", folder
+
+    monkeypatch.setattr(jitter, "run_deck", run_deck)
+    monkeypatch.setattr(jitter, "ring_frequency", lambda path: frequencies[int(path.stem.split("_")[1])])
+    return filled
+
+
+def test_ring_gains_take_each_case_in_order(monkeypatch, tmp_path):
+    filled = fake_ring_runs(monkeypatch, tmp_path, [1.00e9, 1.01e9, 0.99e9, 1.02e9])
+    gains = jitter.ring_gains(None, tmp_path, 8, 0.0)
+    assert set(gains) == {"tail", "supply"}
+    assert gains["tail"] == pytest.approx(10e6 / (2 * jitter.TAIL_STEP))
+    assert gains["supply"] == pytest.approx(30e6 / (2 * jitter.SUPPLY_STEP))
+    assert filled["tail_steps"] == [-jitter.TAIL_STEP, jitter.TAIL_STEP, 0, 0]
+    assert filled["supply_steps"] == [0, 0, -jitter.SUPPLY_STEP, jitter.SUPPLY_STEP]
+
+    fake_ring_runs(monkeypatch, tmp_path, [0.9e9, 1.02e9, 1.00e9])
+    gains = jitter.ring_gains(None, tmp_path, 8, 0.0, cases=("base", "tail"))
+    assert gains["frequency"] == pytest.approx(0.9e9)
+    assert gains["tail"] == pytest.approx(-20e6 / (2 * jitter.TAIL_STEP))
+
+
+@pytest.mark.parametrize("cases", [(), ("tail", "base"), ("tail", "tail"), ("drift",)])
+def test_ring_gains_refuse_bad_cases(cases):
+    with pytest.raises(jitter.JitterError):
+        jitter.ring_gains(None, ".", 8, 0.0, cases=cases)

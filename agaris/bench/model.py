@@ -154,12 +154,19 @@ class Ring:
         return [centre * (1 + 0.375 * offset) for offset in offsets]
 
     def measure(self, band, offsets, folder):
-        """One band at the given offsets, planned from a guess and rerun on the default span if it was wrong."""
+        """One band at the given offsets, planned from a guess and rerun on the default span if it was wrong.
+
+        The first run, with no centre known yet, keeps the default span's step and takes
+        its length from the nominal centres.
+        """
         if self.vmid is None:
             vco_sweep.neighbours(self.context)
         guess = self.guess(band, offsets)
+        fine = guess is None
+        if fine:
+            guess = vco_sweep.nominal(band, offsets)
         try:
-            freq, _, level = vco_sweep.run_band(self.context, self.run_dir / folder, band, offsets, guess)
+            freq, _, level = vco_sweep.run_band(self.context, self.run_dir / folder, band, offsets, guess, fine)
         except vco_sweep.GuessError as error:
             log(f"{error}, rerunning on the default span")
             freq, _, level = vco_sweep.run_band(self.context, self.run_dir / folder, band, offsets)
@@ -177,8 +184,16 @@ class Ring:
 
     def curve(self, band):
         if band not in self.curves:
-            self.curves[band] = self.measure(band, self.offsets, "curves")
-            self.centres[band] = float(np.interp(0.0, self.offsets, self.curves[band]))
+            # reuse the centre the search has already run
+            if band in self.centres and 0.0 in self.offsets:
+                middle = int(np.flatnonzero(self.offsets == 0.0)[0])
+                others = np.delete(self.offsets, middle)
+                row = np.insert(self.measure(band, others, "curves"), middle, self.centres[band])
+                log(f"band {band}: {self.centres[band] / 1e9:.4f} GHz at vmid from the search")
+                self.curves[band] = row
+            else:
+                self.curves[band] = self.measure(band, self.offsets, "curves")
+                self.centres[band] = float(np.interp(0.0, self.offsets, self.curves[band]))
         return self.curves[band]
 
     def search(self, target):
@@ -442,6 +457,10 @@ def run(corner=None, run_dir=None, only_filter=False, only_params=False):
         band, trim = codes[ndiv]
         scales = {}
         for temp in (-40.0, 125.0):
+            # the run temperature's centre is already measured
+            if temp == context.temp:
+                scales[temp] = 1.0
+                continue
             frequency = vco.centre_at(context, run_dir / f"drift_{temp:g}", band, temp, ring.centre(band))
             scales[temp] = frequency / ring.centre(band)
         ramp = temperature.ramp(params_by_rate[ndiv], scales[-40.0], scales[125.0])

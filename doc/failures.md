@@ -173,3 +173,11 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 **Wider preset followers did not help.** vpre_lo loaded by Ci settled in 680 ns at tt. Followers of 10 and 20 units sank no more than 33 µA, because at a 0.7 V input the nfet pair leaves its tail without headroom. The start bench now presets vi to vmid, as the band search does, and vpre_lo carries Ci only from the gain step on.
 
 **The loop bench cost 35 minutes a corner.** The settling run was 100 cycles long while the lock rule was first met after 63 cycles at ff, and the probe ran 110 ns. The settling run is now 72 cycles (the rule is first met after 56, 63 and 65 cycles at ss, ff and tt), the probe 85 ns, and the probe keeps the reference still, so its ring matches the closed run's without a shared reference record.
+
+## Model bench and ring benches
+
+**The model and ring benches took about a quarter of the sign-off run's work.** The first ring run of a search or sweep, with nothing measured yet, ran 56 ns at the default span's 10 ps step. It now keeps that step but is only as long as a ring near the nominal centres needs (band 7 at 0.95 GHz, 6 % a band), and a slower ring reruns on the default span. The bisection's centres are planned from the nearest centre already run, as the model bench's were. A ring frequency is averaged over 8 cycles instead of 12. Over the 229 band runs of the last whole sign-off run, the shorter record moved no frequency by more than 0.005 %. A tuning curve reuses the centre that the search has already run, and the drift point at the run's own temperature (125 °C at ss, -40 °C at ff) is not run again. The kick run has 24 full kicks instead of 36. On the last whole run's tt record, the fit to the first 24 kicks keeps the ISF's rms over the 12 bias points within 0.3 % of the fit to all 36, and the ring's jitter came out at 4.345 ps against 4.349. The ring-gain run no longer repeats the lock point, whose frequency nothing used. The start and kick runs save only the vectors that they write out.
+
+**The ring's start run cannot be shorter.** At ss the ring is within 1 % of its final frequency 0.56 µs after en, but the start curve is read against its last 20 cycles, and the sequencer's band search runs while the ring is still settling. On the last whole run's ss record, a run cut at 0.95 µs reads the settled frequency 0.24 % low, and the sequencer around the model then ends at trim 20 instead of 19, with relock at 1.648 µs instead of 1.664. A run cut at 0.9 µs ends in band 11 instead of 12, with relock at 2.16 µs. The start run stays at 1.1 µs.
+
+**The pump operating points depend on the one before.** Leaving out the up and dn operating points away from vmid in benches/model_pumps.sp, which nothing reads, moved the proportional up current at code 63 from 399.2 to 404.1 µA at tt (1.2 %), while code 0 read the same to six digits. The operating points follow one another in one session, and at code 63 the solution depends on the one before it. The deck keeps its whole walk, so the model's unit current is unchanged.
