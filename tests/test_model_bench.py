@@ -83,6 +83,27 @@ def test_search_ends_on_the_nearer_band():
         assert band == best
 
 
+def test_curve_reuses_the_centre_the_search_ran():
+    ring = FakeRing({8: 1.0e9}, {})
+    asked = []
+
+    def measure(band, offsets, folder):
+        asked.append(list(offsets))
+        return 1.0e9 * (1 + 0.5 * np.asarray(offsets))
+
+    ring.measure = measure
+    row = ring.curve(8)
+    assert asked == [[-0.4, -0.2, 0.2, 0.4]]
+    assert list(row) == pytest.approx([0.8e9, 0.9e9, 1.0e9, 1.1e9, 1.2e9])
+    ring.centres[8] = 2.0e9
+    assert ring.curve(8)[2] == pytest.approx(1.0e9)
+    assert len(asked) == 1
+
+    row = ring.curve(5)
+    assert asked[-1] == [-0.4, -0.2, 0.0, 0.2, 0.4]
+    assert ring.centres[5] == pytest.approx(1.0e9)
+
+
 def test_slope_ratio_of_a_bent_curve():
     control = [-0.4, -0.2, 0.0, 0.2, 0.4]
     curve = Curve(control, [1e9 + 500e6 * x + 250e6 * x * x for x in control])
