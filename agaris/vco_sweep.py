@@ -16,9 +16,9 @@ CLOCK_LOAD = "150f"
 MIN_SWING = 0.05
 
 # Transient timing, and the span assumed before any band is measured
-SETTLE = 6e-9
+SETTLE = 4e-9
 STEPS_PER_CYCLE = 50
-CYCLES = 8
+CYCLES = 6
 DEFAULT_FREQ = (0.3e9, 2.0e9)
 
 # Band 7's centre at vmid on the schematic at tt, which plans the length of a first run.

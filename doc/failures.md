@@ -176,7 +176,7 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 
 ## Model bench and ring benches
 
-**The model and ring benches took about a quarter of the sign-off run's work.** The first ring run of a search or sweep, with nothing measured yet, ran 56 ns at the default span's 10 ps step. It now keeps that step but is only as long as a ring near the nominal centres needs (band 7 at 0.95 GHz, 6 % a band), and a slower ring reruns on the default span. The bisection's centres are planned from the nearest centre already run, as the model bench's were. A ring frequency is averaged over 8 cycles instead of 12. Over the 229 band runs of the last whole sign-off run, the shorter record moved no frequency by more than 0.005 %. A tuning curve reuses the centre that the search has already run, and the drift point at the run's own temperature (125 °C at ss, -40 °C at ff) is not run again. The kick run has 24 full kicks instead of 36. On the last whole run's tt record, the fit to the first 24 kicks keeps the ISF's rms over the 12 bias points within 0.3 % of the fit to all 36, and the ring's jitter came out at 4.345 ps against 4.349. The ring-gain run no longer repeats the lock point, whose frequency nothing used. The start and kick runs save only the vectors that they write out.
+**The model and ring benches took about a quarter of the sign-off run's work.** The first ring run of a search or sweep, with nothing measured yet, ran 56 ns at the default span's 10 ps step. It now keeps that step but is only as long as a ring near the nominal centres needs (band 7 at 0.95 GHz, 6 % a band), and a slower ring reruns on the default span. The bisection's centres are planned from the nearest centre already run, as the model bench's were. A band run now settles for 4 ns instead of 6 and then records at least 6 cycles instead of 12. Cut to the shorter record, the 229 band runs of the last whole sign-off run moved no frequency by more than 0.007 %. The slowest start seen, band 15 at ff with vi at vmid + 0.4 V, runs 3.4 % fast in its first cycle and is within 0.01 % by 4.4 ns, and starting the record at 4 ns instead of 6 moved band 15 at ff and band 0 at ss by at most 0.001 %. A tuning curve reuses the centre that the search has already run, and the drift point at the run's own temperature (125 °C at ss, -40 °C at ff) is not run again. The kick run has 24 full kicks instead of 36. On the last whole run's tt record, the fit to the first 24 kicks keeps the ISF's rms over the 12 bias points within 0.3 % of the fit to all 36, and the ring's jitter came out at 4.345 ps against 4.349. The ring-gain run no longer repeats the lock point, whose frequency nothing used. The start and kick runs save only the vectors that they write out.
 
 **The ring's start run cannot be shorter.** At ss the ring is within 1 % of its final frequency 0.56 µs after en, but the start curve is read against its last 20 cycles, and the sequencer's band search runs while the ring is still settling. On the last whole run's ss record, a run cut at 0.95 µs reads the settled frequency 0.24 % low, and the sequencer around the model then ends at trim 20 instead of 19, with relock at 1.648 µs instead of 1.664. A run cut at 0.9 µs ends in band 11 instead of 12, with relock at 2.16 µs. The start run stays at 1.1 µs.
 
