@@ -457,7 +457,7 @@ def run(corner=None, run_dir=None, only_filter=False, only_params=False):
         band, trim = codes[ndiv]
         scales = {}
         for temp in (-40.0, 125.0):
-            # the run temperature's centre is already measured
+            # skip the run temperature, whose centre is already measured
             if temp == context.temp:
                 scales[temp] = 1.0
                 continue

@@ -195,7 +195,7 @@ def run(corner=None, run_dir=None):
     centre = int(np.argmin(np.abs(result.offsets)))
     frequencies = [float(result.freq[row, centre])]
     for temp in TEMPERATURES:
-        # the table already holds the run temperature's centre
+        # skip the run temperature, whose centre the table holds
         if temp == context.temp:
             log(f"band {band} at {temp:g} C is the table's own centre")
             continue
