@@ -19,7 +19,7 @@ First review
      - During cold start only vi is preset, so the detector and cp_prop close a type-I loop that pulls the ring by up to 300 MHz, every band near the target reads the target count and the gain step cancels.
      - Breaks calibration
      - cal_hold from the sequencer, ORed with the reference-loss hold, keeps the detector in reset from bias start until loop closure, and vp relaxes to vmid through R.
-     - Logic bench case DR-01, whose plant keeps the proportional path live whenever the detector is out of reset (band counts step one band per code, the gain count matches the plant's Kv), and the logic fault that holds the detector only during the bias start, which that bench catches. Row cal_hold_vp on the transistor loop at every corner: with the detector held, vp falls from 100 mV above vmid to within 5 mV of it in the loop bench's probe run.
+     - Logic bench case DR-01, whose plant keeps the proportional path live whenever the detector is out of reset (band counts step one band per code, the gain count matches the plant's Kv), and the logic fault that holds the detector only during the bias start, which that bench catches. Row cal_hold_vp on the transistor loop at every corner: with the detector held, vp falls from 100 mV above vmid to within 5 mV of it by the time the loop bench releases the hold.
    * - DR-02
      - A 2 µs reference gap while locked leaves locked high, and the count window across the gap restarts the band search, so relock takes 7.4 µs.
      - Breaks relock and the lock flag
@@ -119,7 +119,7 @@ Review of the first landing
    * - LR-01
      - cml2cmos rested near mid-supply at its operating point, so at ff the TSPC ring had only a metastable solution and the whole loop found no operating point.
      - Breaks lock at ff
-     - In the half that drives d the restoring inverter trips high and the output driver low, so d rests low at DC. The probe limit is 400 s.
+     - In the half that drives d the restoring inverter trips high and the output driver low, so d rests low at DC. The held probe at the start of the loop bench must finish within 400 s.
      - Rows lock_corners and static_phase_error on the transistor loop at tt, ss and ff, and divider_ratios at every corner.
    * - LR-02
      - vmid's replica and bias gate sat behind 5.5 µs filters with no bypass, so vmid, the presets and Iref were wrong for tens of microseconds after the bias started.
@@ -134,8 +134,8 @@ Review of the first landing
    * - LR-04
      - The sign-off run was about 215 core-minutes of work.
      - Breaks every landing on a 2-core machine
-     - The monitor and buffer make each sample's runs in one ngspice session, the pump bench runs only what its rows use, the loop settles for 72 cycles after an 85 ns probe, and the ring's own configuration sweeps only the bands around 1 GHz.
-     - .ci/run prints each bench run's time and the sum in core-minutes. Not met yet: the last whole run came to 186.7 core-minutes, and the item stands on the pending list.
+     - The monitor and buffer make each sample's runs in one ngspice session, and the pump bench runs only what its rows use. The loop bench is one ngspice session that stops after the held probe, places the reference and runs on until the lock rule has held for four cycles (72 at most). The detector's cases are successive cycles of one transient, the ring's band runs record only the cycles they time, and the ring's own configuration sweeps only the bands around 1 GHz.
+     - .ci/run prints each bench run's time and the sum in core-minutes. CI 7e1dd1b came to 124.1 core-minutes, of which the transistor loop took 54.
    * - LR-05
      - The spur was measured with ref and fb edges identical, not at the lock point's offset.
      - Optimistic spur row
