@@ -135,7 +135,7 @@ Review of the first landing
      - The sign-off run was about 215 core-minutes of work.
      - Breaks every landing on a 2-core machine
      - The monitor and buffer make each sample's runs in one ngspice session, and the pump bench runs only what its rows use. The loop bench is one ngspice session that stops after the held probe, places the reference and runs on until the lock rule has held for four cycles (72 at most). The detector's cases are successive cycles of one transient, the ring's band runs record only the cycles they time, and the ring's own configuration sweeps only the bands around 1 GHz.
-     - .ci/run prints each bench run's time and the sum in core-minutes. CI 7e1dd1b came to 124.1 core-minutes, of which the transistor loop took 54.
+     - .ci/run prints each bench run's time and the sum in core-minutes. CI 7359b21 came to 147.8 core-minutes, of which the transistor loop took 67, and CI 7e1dd1b to 124.1.
    * - LR-05
      - The spur was measured with ref and fb edges identical, not at the lock point's offset.
      - Optimistic spur row
