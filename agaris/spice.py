@@ -126,6 +126,11 @@ def environment(context, run_dir):
 FATAL = re.compile(r"^.*(?:Error|error:|aborted|Fatal|singular matrix|timestep too small).*$", re.M)
 
 
+def fatal_lines(log):
+    """Lines of an ngspice log that end a run, warnings left out."""
+    return [line for line in FATAL.findall(log) if "Warning" not in line]
+
+
 def compose(context, body, title="agaris run"):
     """A whole deck: title, corner header, cells, then the body."""
     return f"{title}\n{context.header}\n{context.netlist}\n{strip_cells(body)}"
@@ -148,7 +153,7 @@ def run(context, body, run_dir, name="run", title=None, timeout=3600):
     log = result.stdout + result.stderr
     (run_dir / f"{name}.log").write_text(log)
     elapsed = time.time() - started
-    fatal = [line for line in FATAL.findall(log) if "Warning" not in line]
+    fatal = fatal_lines(log)
     if result.returncode != 0 or fatal:
         detail = fatal[0] if fatal else f"exit code {result.returncode}"
         raise SimulationError(f"{deck}: {detail}")
@@ -227,7 +232,7 @@ class Session:
         self.log.write(text)
         self.log.flush()
 
-        fatal = [line for line in FATAL.findall(text) if "Warning" not in line]
+        fatal = fatal_lines(text)
         if fatal:
             raise SimulationError(f"{self.name}: {fatal[0]}")
         return text

@@ -200,7 +200,7 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, cycles=SETTLE_CYCL
     title, body = loop_deck(deck_values(presets, tstop))
     deadline = time.time() + CLOSED_LIMIT
     with spice.Session(context, body, run_dir, "loop", title) as session:
-        session.command("set norefvalue", "set wr_singlescale", "set wr_vecnames", timeout=60)
+        session.command("set wr_singlescale", "set wr_vecnames", timeout=60)
 
         # find the feedback edges with the detector held
         session.command(f"stop when time > {PROBE_STOP:.6g}", "run", f"wrdata probe.txt {PROBE_RECORD}",
