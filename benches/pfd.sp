@@ -6,6 +6,7 @@ pfd bench
 .include ../circuits/loop_filter.sp
 .options method=trap
 .param period=16n first=4n
+.csparam period={period} first={first}
 .param error_lead2000=-2n error_lead100=-100p error_lead10=-10p error_zero=0
 .param error_lag10=10p error_lag100=100p error_lag2000=2n error_hold=2n
 
@@ -90,7 +91,7 @@ set index = 1
 set worst_skew = 0
 set reset_ps = -1
 foreach name $names
-  let edge = 4n + $cycles[$index] * 16n
+  let edge = first + $cycles[$index] * period
   let t_from = edge - 3n
   let t_window = edge + 13n
   let t_avg_from = edge - 2n
@@ -172,8 +173,8 @@ echo "reset_pulse_ps = $&reset_pulse"
 
 * hold asserted ahead of cycle 9, fb late by 2 ns
 echo "pfd bench: hold asserted"
-let hold_from = 4n + 9 * 16n - 1.5n
-let hold_to = 4n + 10 * 16n
+let hold_from = first + 9 * period - 1.5n
+let hold_to = first + 10 * period
 meas tran up_hold_max max v(up) from=$&hold_from to=$&hold_to
 meas tran dn_hold_max max v(dn) from=$&hold_from to=$&hold_to
 echo "up_max_in_hold_v = $&up_hold_max"
