@@ -150,10 +150,22 @@ def timing(low, high):
     return 1 / (STEPS_PER_CYCLE * high), SETTLE + (CYCLES + 3) / low
 
 
-def nominal(band, offsets):
-    """Expected frequencies of a band before anything is measured, 6 % a band and 37.5 %/V."""
-    centre = NOMINAL_CENTRE * 1.06 ** (band - NOMINAL_BAND)
+def planned_curve(centres, band, offsets):
+    """Expected frequencies of a band at each offset from the nearest measured centre.
+
+    Bands sit about 6 % apart and tune about 37.5 %/V, so the guess only plans the run's
+    step and length; a wrong one reruns on the default span.
+    """
+    if not centres:
+        return None
+    nearest = min(centres, key=lambda known: abs(known - band))
+    centre = centres[nearest] * 1.06 ** (band - nearest)
     return [centre * (1 + 0.375 * offset) for offset in offsets]
+
+
+def nominal(band, offsets):
+    """Expected frequencies of a band before anything is measured."""
+    return planned_curve({NOMINAL_BAND: NOMINAL_CENTRE}, band, offsets)
 
 
 def run_plan(count, guess=None, fine=False):
@@ -208,6 +220,20 @@ def run_band(context, run_dir, band, offsets, guess=None, fine=False):
     return np.array(freq), np.array(supply), float(np.mean(vmid))
 
 
+def measure_band(context, run_dir, band, offsets, guess=None):
+    """run_band planned from guess, and rerun on the default span if the guess was wrong.
+
+    Without a guess the run keeps the default span's step and takes its length from the
+    nominal centres.
+    """
+    fine = guess is None
+    try:
+        return run_band(context, run_dir, band, offsets, nominal(band, offsets) if fine else guess, fine)
+    except GuessError as error:
+        log(f"{error}, rerunning on the default span")
+        return run_band(context, run_dir, band, offsets)
+
+
 def sweep(context, run_dir, bands=range(16), offsets=OFFSETS, guess=None):
     """Frequency of every band at each offset of vi from vmid, vp at vmid.
 
@@ -228,16 +254,9 @@ def sweep(context, run_dir, bands=range(16), offsets=OFFSETS, guess=None):
     freq = np.zeros((len(bands), offsets.size))
     supply = np.zeros_like(freq)
     levels = []
-    fine = guess is None
-    if fine:
-        guess = nominal(bands[0], offsets)
     for row, band in enumerate(bands):
-        try:
-            freq[row], supply[row], level = run_band(context, run_dir, band, offsets, guess, fine)
-        except GuessError as error:
-            log(f"{error}, rerunning with the default span")
-            freq[row], supply[row], level = run_band(context, run_dir, band, offsets)
-        guess, fine = freq[row], False
+        freq[row], supply[row], level = measure_band(context, run_dir, band, offsets, guess)
+        guess = freq[row]
         levels.append(level)
         log(f"band {band:2d}: {freq[row].min() / 1e9:.3f} to {freq[row].max() / 1e9:.3f} GHz, "
             f"{1e3 * supply[row].mean():.2f} mA")

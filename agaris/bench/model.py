@@ -145,14 +145,6 @@ class Ring:
         self.offsets = np.array(vco_sweep.OFFSETS)
         self.vmid = None
 
-    def guess(self, band, offsets):
-        """Expected frequencies from the nearest known centre, 6 % a band and 37.5 %/V of tuning."""
-        if not self.centres:
-            return None
-        nearest = min(self.centres, key=lambda known: abs(known - band))
-        centre = self.centres[nearest] * 1.06 ** (band - nearest)
-        return [centre * (1 + 0.375 * offset) for offset in offsets]
-
     def measure(self, band, offsets, folder):
         """One band at the given offsets, planned from a guess and rerun on the default span if it was wrong.
 
@@ -161,15 +153,8 @@ class Ring:
         """
         if self.vmid is None:
             vco_sweep.neighbours(self.context)
-        guess = self.guess(band, offsets)
-        fine = guess is None
-        if fine:
-            guess = vco_sweep.nominal(band, offsets)
-        try:
-            freq, _, level = vco_sweep.run_band(self.context, self.run_dir / folder, band, offsets, guess, fine)
-        except vco_sweep.GuessError as error:
-            log(f"{error}, rerunning on the default span")
-            freq, _, level = vco_sweep.run_band(self.context, self.run_dir / folder, band, offsets)
+        guess = vco_sweep.planned_curve(self.centres, band, offsets)
+        freq, _, level = vco_sweep.measure_band(self.context, self.run_dir / folder, band, offsets, guess)
         self.vmid = level
         log(f"band {band}: " + ", ".join(f"{value / 1e9:.4f}" for value in freq) + " GHz")
         return freq

@@ -126,7 +126,7 @@ def bands_near(context, run_dir, rate):
     centres = {}
     while low < high:
         middle = (low + high) // 2
-        guess = planned_curve(centres, middle, (0.0,))
+        guess = vco_sweep.planned_curve(centres, middle, (0.0,))
         centre = vco_sweep.sweep(context, run_dir / f"centre{middle:02d}", bands=[middle], offsets=(0.0,), guess=guess)
         centres[middle] = float(centre.freq[0, 0])
         log(f"band {middle} runs at {centres[middle] / 1e9:.3f} GHz at vmid")
@@ -135,21 +135,8 @@ def bands_near(context, run_dir, rate):
         else:
             high = middle
     bands = [band for band in (low - 1, low) if 0 <= band <= 15]
-    guess = planned_curve(centres, bands[0], vco_sweep.OFFSETS)
+    guess = vco_sweep.planned_curve(centres, bands[0], vco_sweep.OFFSETS)
     return vco_sweep.sweep(context, run_dir / "bands", bands=bands, guess=guess)
-
-
-def planned_curve(centres, band, offsets):
-    """Expected frequencies of a band at each offset from the nearest measured centre.
-
-    Bands sit about 6 % apart and tune about 37.5 %/V, so the guess only plans the run's
-    step and length; a wrong one reruns on the default span.
-    """
-    if not centres:
-        return None
-    nearest = min(centres, key=lambda known: abs(known - band))
-    centre = centres[nearest] * 1.06 ** (band - nearest)
-    return [centre * (1 + 0.375 * offset) for offset in offsets]
 
 
 def run_rate(rate, corner=None, run_dir=None):
