@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SETUP := runs/.setup
 
-.PHONY: loop model test bands behavioural signoff pending clean
+.PHONY: loop model test bands behavioural signoff pending clean gds layout
 
 loop: $(SETUP)
 	$(PYTHON) -m agaris.bench.loop --corner $(CORNER)
@@ -20,6 +20,22 @@ bands: $(SETUP)
 
 behavioural: $(SETUP)
 	$(PYTHON) -m agaris.bench.behavioural
+
+# the drawn ring: GDS, picture and the benches' netlist
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds: build/pex/vco.spice
+
+build/pex/vco.magic.spice: layout/vco.tcl layout/picture.py
+	rm -f build/gds/vco.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
+	test -s build/gds/vco.gds && test -s $@
+
+build/pex/vco.spice: build/pex/vco.magic.spice circuits/vco.sp agaris/pex.py
+	$(PYTHON) -m agaris.pex $< $@ --schematic circuits/vco.sp --cell vco
+
+layout: gds $(SETUP)
+	$(PYTHON) -m agaris.bench.loop --corner $(CORNER) --extracted
 
 signoff: $(SETUP)
 	signoff run signoff/agaris.toml

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from agaris import measure, spice
+from agaris import measure, spice, vco_sweep
 from model import linear, noise
 from model.params import Curve, Params, ParamsError
 
@@ -68,6 +68,27 @@ def run_deck(context, name, run_dir, params=None, lists=None):
         stale.unlink()
     output = spice.run(context, "\n".join(lines[1:]), folder, name, title=lines[0])
     return output, folder
+
+
+def with_stage(context, run_dir):
+    """The context with the ring stage's schematic added where its netlist has no vco_stage.
+
+    A drawn ring comes as one flat cell, so the stage-noise decks take the stage from
+    circuits/vco.sp. Its device noise at the bias points does not depend on the wiring,
+    and the bias points, levels and impulse sensitivity still come from the drawn ring.
+    """
+    if vco_sweep.subckt_ports(context, "vco_stage") is not None:
+        return context
+    schematic = (spice.CIRCUITS / "vco.sp").read_text()
+    match = re.search(r"^\.subckt\s+vco_stage\s.*?^\.ends\b[^\n]*$", schematic, re.I | re.M | re.S)
+    if not match:
+        raise JitterError("circuits/vco.sp has no vco_stage")
+    folder = Path(run_dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "vco_stage.sp").write_text(f"* vco_stage, copied from circuits/vco.sp\n{match.group(0)}\n")
+    log("the ring is one flat cell, so the stage noise runs on the stage's schematic")
+    return spice.Context(context.corner, context.header,
+                         context.netlist + f".include {(folder / 'vco_stage.sp').resolve()}\n", context.signoff)
 
 
 def require(found, name, source):
@@ -290,7 +311,8 @@ def spectra(context, run_dir, params, band, trim, vi):
     # Take the stage noise at the cycle's bias points
     phases, inputs_p, inputs_n = bias_points(record, sensitivity)
     log(f"stage noise at {phases.size} bias points")
-    output, folder = run_deck(context, "jitter_ring_noise", run_dir,
+    staged = with_stage(context, run_dir)
+    output, folder = run_deck(staged, "jitter_ring_noise", run_dir,
                               {"band": band, "offset": offset, "tail": tail, "level": level},
                               {"inputs_p": inputs_p, "inputs_n": inputs_n})
 
@@ -304,7 +326,7 @@ def spectra(context, run_dir, params, band, trim, vi):
 
     # Refer the stage's tail noise to vi and to the tail line
     levels = swing_levels(record, sensitivity)
-    _, folder = run_deck(context, "jitter_tail_noise", run_dir,
+    _, folder = run_deck(staged, "jitter_tail_noise", run_dir,
                          {"band": band, "offset": offset, "tail": tail, "level": level, **levels})
     steer = read_spectrum(folder / "steer.txt", "inoise_spectrum")
     common = read_spectrum(folder / "common.txt", "inoise_spectrum")

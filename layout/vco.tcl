@@ -512,11 +512,18 @@ proc save_cell {name} {
     save $name
 }
 
-# Draw, then write the GDS that sign-off reads and the flat extraction that agaris.pex
-# turns into the benches' netlist
-draw_ring
+# Draw, then write the GDS that sign-off reads, its picture, and the flat extraction
+# that agaris.pex turns into the benches' netlist
+if {[catch {draw_ring} problem]} {
+    puts stderr "layout: $problem"
+    exit 1
+}
 save_cell vco
 gds write $out_gds/vco.gds
+if {![info exists ::env(PYTHON_EXE)] || [catch {exec $::env(PYTHON_EXE) layout/picture.py $out_gds/vco.gds doc/vco_layout.png} problem]} {
+    puts stderr "layout: no picture: [expr {[info exists problem] ? $problem : {PYTHON_EXE is not set}}]"
+    exit 1
+}
 
 # The kit's resistor cells carry properties that hide their devices from ext2spice, so
 # the extraction runs on a flattened copy.
@@ -532,5 +539,8 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -p build/pex -o build/pex/vco.magic.spice vco_flat
+if {[catch {ext2spice -p build/pex -o build/pex/vco.magic.spice vco_flat} problem]} {
+    puts stderr "layout: extraction failed: $problem"
+    exit 1
+}
 if {![info exists keep_open]} { quit -noprompt }
