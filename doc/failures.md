@@ -193,3 +193,13 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 **The ring's start run cannot be shorter.** At ss the ring is within 1 % of its final frequency 0.56 µs after en, but the start curve is read against its last 20 cycles, and the sequencer's band search runs while the ring is still settling. On the last whole run's ss record, a run cut at 0.95 µs reads the settled frequency 0.24 % low, and the sequencer around the model then ends at trim 20 instead of 19, with relock at 1.648 µs instead of 1.664. A run cut at 0.9 µs ends in band 11 instead of 12, with relock at 2.16 µs. The start run stays at 1.1 µs.
 
 **The pump operating points depend on the one before.** Leaving out the up and dn operating points away from vmid in benches/model_pumps.sp, which nothing reads, moved the proportional up current at code 63 from 399.2 to 404.1 µA at tt (1.2 %), while code 0 read the same to six digits. The operating points follow one another in one session, and at code 63 the solution depends on the one before it. The deck keeps its whole walk, so the model's unit current is unchanged.
+
+## Ring layout
+
+**The kit's resistor cells hid their devices from Magic's netlist.** The load and degeneration resistors are placed with the kit's Magic generator, and an extraction of the hierarchical ring left out all nine resistors, so the benches' netlist would have had open loads. The layout script now extracts a flattened copy of the ring, where the resistor layers are plain shapes, and LVS of that netlist against circuits/vco.sp matches 71 devices and 13 ports.
+
+**The extracted ring simulated three times slower than its schematic.** Magic writes each finger as a transistor of its own, so the ring had 251 instances against 71 in the schematic, and a band run of band 15 took 11.9 s against 3.9 s at tt. agaris.pex merges fingers that share all four nets and their size into one transistor with m, taking the mean of their junction areas and perimeters, which is exact because both enter the models linearly. The merged netlist has 62 transistors and gave band 15 at 1.2772919 GHz against 1.2772936 GHz unmerged (tt, one stage drawn), in 4.6 s.
+
+**Floating dummy poly added 24 nodes and a third of the capacitors.** The end dummies of each finger row were left floating, so each was a node of its own with only coupling capacitors (276 of 758, 28.8 fF), which slowed every bench. They are now tied to the substrate taps, and the ring's top band at vi = vmid moved by less than 0.01 %.
+
+**A capacitor with a trailing comment kept its Magic node name.** Magic marks some substrate capacitors with a "$ **FLOATING" comment, which the first version of agaris.pex did not read as a capacitor, so those lines kept names such as a_10080_520# while the transistors on the same nets were renamed. Every band run then failed to oscillate on a singular matrix. agaris.pex now reads the comment and fails on any line that it cannot read.
