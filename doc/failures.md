@@ -198,8 +198,8 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 
 **The kit's resistor cells hid their devices from Magic's netlist.** The load and degeneration resistors are placed with the kit's Magic generator, and an extraction of the hierarchical ring left out all nine resistors, so the benches' netlist would have had open loads. The layout script now extracts a flattened copy of the ring, where the resistor layers are plain shapes, and LVS of that netlist against circuits/vco.sp matches 71 devices and 13 ports.
 
-**The extracted ring simulated three times slower than its schematic.** Magic writes each finger as a transistor of its own, so the ring had 251 instances against 71 in the schematic, and a band run of band 15 took 11.9 s against 3.9 s at tt. agaris.pex merges fingers that share all four nets and their size into one transistor with m, taking the mean of their junction areas and perimeters, which is exact because both enter the models linearly. The merged netlist has 62 transistors and gave band 15 at 1.2772919 GHz against 1.2772936 GHz unmerged (tt, one stage drawn), in 4.6 s.
+**The extracted ring simulated three times slower than its schematic.** Magic writes each finger as a transistor of its own, so the drawn ring has 251 instances against 71 in the schematic. With one stage drawn and repeated three times, a run of band 15 at vi = vmid took 11.9 s against 3.9 s for the schematic at tt. agaris.pex merges fingers that share all four nets and their size into one transistor with m, taking the mean of their junction areas and perimeters, which is exact because both enter the models linearly. Merged, the same run gave 1.2772920 GHz against 1.2772936 GHz unmerged, in 4.6 s. The whole ring merges to 62 transistors.
 
-**Floating dummy poly added 24 nodes and a third of the capacitors.** The end dummies of each finger row were left floating, so each was a node of its own with only coupling capacitors (276 of 758, 28.8 fF), which slowed every bench. They are now tied to the substrate taps, and the ring's top band at vi = vmid moved by less than 0.01 %.
+**Floating dummy poly added 24 nodes and a third of the capacitors.** The end dummies of each finger row were left floating, so each was a node of its own with only coupling capacitors (276 of 758, 28.8 fF), which slowed every bench. They are now tied to the substrate taps, and the ring's top band at vi = vmid moved from 1.2040 to 1.2041 GHz at tt.
 
 **A capacitor with a trailing comment kept its Magic node name.** Magic marks some substrate capacitors with a "$ **FLOATING" comment, which the first version of agaris.pex did not read as a capacitor, so those lines kept names such as a_10080_520# while the transistors on the same nets were renamed. Every band run then failed to oscillate on a singular matrix. agaris.pex now reads the comment and fails on any line that it cannot read.
