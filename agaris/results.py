@@ -78,9 +78,13 @@ def shown(values):
 MODEL_BENCHES = {"model": "model", "logic": "model, with the RTL in Icarus"}
 ESTIMATES = ("jitter_rms_ps", "supply_jitter_pp_ps")
 
+# signoff tags a run on the drawn cells' extractions as "layout"
+NETLISTS = {"layout": "extracted ring"}
+
 
 def source(spec, netlist):
     """Whether a row's figure comes from the model, the schematic or an extracted layout."""
+    netlist = NETLISTS.get(netlist, netlist)
     bench, _, figure = spec.get("figure", "").partition(".")
     if figure in ESTIMATES:
         return f"model estimate, blocks on the {netlist}"
@@ -89,35 +93,49 @@ def source(spec, netlist):
     return netlist
 
 
-def markdown(table, limits, run):
+def markdown(table, limits, run, earlier=()):
+    """The table of one run; each row is followed by the same row of each earlier (run, table)."""
     lines = ["| Row | Limit | tt | ss | ff | Source | Run |", "|---|---|---|---|---|---|---|"]
     for row, entry in table.items():
         spec = limits.get(entry.get("name", row), {})
-        if spec.get("stretch"):
-            row = f"{row} (stretch)"
-        cells = [shown(entry["values"].get(corner, [])) for corner in CORNERS]
-        lines.append(f"| {row} | {bound(spec)} | {' | '.join(cells)} | {source(spec, entry['netlist'])} | {run} |")
+        label = f"{row} (stretch)" if spec.get("stretch") else row
+        for name, values in [(run, entry)] + [(other, found[row]) for other, found in earlier if row in found]:
+            cells = [shown(values["values"].get(corner, [])) for corner in CORNERS]
+            lines.append(f"| {label} | {bound(spec)} | {' | '.join(cells)} | {source(spec, values['netlist'])} | {name} |")
     return "\n".join(lines) + "\n"
+
+
+def read_run(paths):
+    """The rows of a run's values files; a row in two files is named after the second's configuration."""
+    table = {}
+    for path in paths:
+        for row, entry in read_values(path).items():
+            entry["name"] = row
+            table[row if row not in table else f"{row} ({Path(path).parts[-3]})"] = entry
+    return table
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="print the results table of a sign-off run as Markdown")
     parser.add_argument("values", nargs="+", help="spec/values.csv of each configuration's run")
     parser.add_argument("--run", required=True, help="the run that made the values, as the table names it")
+    parser.add_argument("--earlier", nargs="+", action="append", default=[], metavar="RUN VALUES",
+                        help="an earlier run's name and its values files, shown under each row")
     parser.add_argument("--config", action="append", default=None,
                         help="configuration whose limits label the rows (default both of signoff/)")
     args = parser.parse_args(argv)
     configs = args.config or ["signoff/agaris.toml", "signoff/vco.toml"]
     try:
         limits = read_limits(*configs)
-        table = {}
-        for path in args.values:
-            for row, entry in read_values(path).items():
-                entry["name"] = row
-                table[row if row not in table else f"{row} ({Path(path).parts[-3]})"] = entry
+        table = read_run(args.values)
+        earlier = []
+        for group in args.earlier:
+            if len(group) < 2:
+                raise ResultsError(f"--earlier needs a run's name and at least one values file, not {group}")
+            earlier.append((group[0], read_run(group[1:])))
     except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"results: {error}")
-    sys.stdout.write(markdown(table, limits, args.run))
+    sys.stdout.write(markdown(table, limits, args.run, earlier))
 
 
 if __name__ == "__main__":

@@ -54,3 +54,19 @@ def test_model_rows_say_so():
     assert results.source({"figure": "model.jitter_rms_ps"}, "schematic").startswith("model estimate")
     assert results.source({"figure": "logic.failures"}, "configured") == "model, with the RTL in Icarus"
     assert results.source({"figure": "loop.locked"}, "schematic") == "schematic"
+
+
+def test_extracted_rows_say_so_and_earlier_runs_follow(tmp_path):
+    new = results.read_values(write(tmp_path / "new.csv", "row,where,value,unit,netlist\nband_1000,ss,9.7,%,layout\n"))
+    old = results.read_values(write(tmp_path / "old.csv", "row,where,value,unit,netlist\nband_1000,ss,10.4,%,schematic\n"))
+    text = results.markdown(new, {"band_1000": {"min": 4, "unit": "%"}}, "run B", [("run A", old)])
+    lines = text.splitlines()
+    assert lines[2] == "| band_1000 | ≥ 4 % |  | 9.7 |  | extracted ring | run B |"
+    assert lines[3] == "| band_1000 | ≥ 4 % |  | 10.4 |  | schematic | run A |"
+    assert results.source({"figure": "model.bandwidth_mhz"}, "layout") == "model, blocks on the extracted ring"
+
+
+def test_an_earlier_run_without_values_fails(tmp_path):
+    values = write(tmp_path / "values.csv", "row,where,value,unit,netlist\nduty,tt,50,%,schematic\n")
+    with pytest.raises(SystemExit, match="--earlier"):
+        results.main([str(values), "--run", "B", "--earlier", "A"])
