@@ -17,6 +17,8 @@ ROOT = corners.ROOT
 CIRCUITS = ROOT / "circuits"
 BENCHES = ROOT / "benches"
 TOP_ONLY = {"pll.sp"}
+RING = CIRCUITS / "vco.sp"
+RING_WIRES = BENCHES / "vco_wires.sp"
 
 
 class SimulationError(RuntimeError):
@@ -74,6 +76,52 @@ class Context:
         if not match:
             raise SimulationError("corner header has no vdd")
         return float(match.group(1))
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    first: int
+    last: int
+
+
+def logical_lines(text):
+    """A netlist's lines with every + continuation joined to the line before it."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text, where="netlist"):
+    """The .subckt blocks of a netlist in order, as indices into its logical lines."""
+    found = []
+    block = None
+    for index, line in enumerate(logical_lines(text)):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise SimulationError(f"{where}: a .subckt line without a name at line {index + 1}")
+            if block:
+                raise SimulationError(f"{where}: .subckt {words[1]} opens inside {block.name} at line {index + 1}")
+            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            block = Subcircuit(words[1].lower(), ports, index, -1)
+        elif keyword == ".ends":
+            if block is None:
+                raise SimulationError(f"{where}: .ends without a .subckt at line {index + 1}")
+            if len(words) > 1 and words[1].lower() != block.name:
+                raise SimulationError(f"{where}: .ends {words[1]} closes {block.name} at line {index + 1}")
+            block.last = index
+            found.append(block)
+            block = None
+    if block:
+        raise SimulationError(f"{where}: .subckt {block.name} has no .ends")
+    return found
 
 
 def strip_cells(deck):

@@ -34,17 +34,6 @@ xctl_deg ctl_si ctl_sp vss sky130_fd_pr__res_high_po w=0.69 l=4.5 $ about 2.5 ko
 xunit_ci ctl_si nbias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 tail units a side
 xunit_cp ctl_sp nbias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 tail units a side
 
-* wire loads
-cw_out_p out_p vss 7f $ wire, about 30 um
-cw_out_n out_n vss 7f $ wire, about 30 um
-cw_tail_in tail_in vss 3f $ wire, about 10 um
-cw_tail_cross tail_cross vss 3f $ wire, about 10 um
-cw_ctl_si ctl_si vss 2f $ wire, about 5 um
-cw_ctl_sp ctl_sp vss 2f $ wire, about 5 um
-cw_band_u0 band_u0 vss 1.4f $ wire, about 2 um
-cw_band_u1 band_u1 vss 1.4f $ wire, about 2 um
-cw_band_u2 band_u2 vss 1.8f $ wire, about 4 um
-cw_band_u3 band_u3 vss 2.2f $ wire, about 6 um
 .ends vco_stage
 
 .subckt vco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd vss
@@ -69,12 +58,4 @@ xdummy_p vdd ring1_p dummy_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 a
 xdummy_n vdd ring1_n dummy_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of a next-block input
 xunit_dummy dummy_tail nbias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 tail unit, keeps the pair in saturation
 
-* wire loads
-cw_ring1_p ring1_p vss 11f $ wire, about 50 um to the dummy, as to div2
-cw_ring1_n ring1_n vss 11f $ wire, about 50 um to the dummy, as to div2
-cw_dummy_tail dummy_tail vss 1.6f $ wire, about 3 um
-cw_band_b0 band_b0 vss 5f $ wire, about 20 um
-cw_band_b1 band_b1 vss 5f $ wire, about 20 um
-cw_band_b2 band_b2 vss 5f $ wire, about 20 um
-cw_band_b3 band_b3 vss 5f $ wire, about 20 um
 .ends vco
