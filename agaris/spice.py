@@ -124,6 +124,62 @@ def subcircuits(text, where="netlist"):
     return found
 
 
+def inline_includes(netlist):
+    """A netlist with each .include line replaced by the text of its file."""
+    parts = []
+    for line in netlist.splitlines():
+        match = re.match(r"\s*\.include\s+\"?([^\"\s]+)", line, re.I)
+        if not match:
+            parts.append(line)
+            continue
+        path = Path(match.group(1))
+        try:
+            parts.append(path.read_text())
+        except OSError as error:
+            raise SimulationError(f"netlist includes {path}, which cannot be read ({error.strerror})") from None
+    return "\n".join(parts) + "\n"
+
+
+def ring_cell(text, where):
+    """The one vco subcircuit of a netlist, with the schematic's ports."""
+    rings = [block for block in subcircuits(text, where) if block.name == "vco"]
+    if not rings:
+        raise SimulationError(f"{where} has no vco subcircuit")
+    if len(rings) > 1:
+        raise SimulationError(f"{where} has {len(rings)} vco subcircuits, expected 1")
+    expected = ring_cell_ports()
+    if rings[0].ports != expected:
+        raise SimulationError(f"{where}: vco ports are {' '.join(rings[0].ports)}, expected {' '.join(expected)}")
+    return rings[0]
+
+
+def ring_cell_ports():
+    schematic = [block for block in subcircuits(RING.read_text(), str(RING)) if block.name == "vco"]
+    if len(schematic) != 1:
+        raise SimulationError(f"{RING} must hold exactly one vco subcircuit")
+    return schematic[0].ports
+
+
+def wired_netlist(netlist):
+    """The netlist with its ring replaced by the schematic and its estimated wire loads.
+
+    The ring's cells are dropped whichever view they are, the extracted flat one or the
+    schematic with its stages. The wire loads name nodes inside instance xvco.
+    """
+    text = inline_includes(netlist)
+    ring_cell(text, "the run's netlist")
+    names = {block.name for block in subcircuits(RING.read_text(), str(RING))}
+    lines = logical_lines(text)
+    dropped = set()
+    for block in subcircuits(text):
+        if block.name in names:
+            dropped.update(range(block.first, block.last + 1))
+    kept = [line for index, line in enumerate(lines) if index not in dropped]
+    if not RING_WIRES.is_file():
+        raise SimulationError(f"no ring wire loads at {RING_WIRES}")
+    return "\n".join(kept) + f"\n.include {RING}\n.include {RING_WIRES}\n"
+
+
 def strip_cells(deck):
     """Drop a deck's own includes of cell files, which the context supplies.
 

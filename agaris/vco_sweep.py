@@ -25,6 +25,7 @@ DEFAULT_FREQ = (0.3e9, 2.0e9)
 # That run keeps the default span's step, and a slower ring reruns on the default span.
 NOMINAL_BAND = 7
 NOMINAL_CENTRE = 0.95e9
+BAND_STEP = 1.06
 
 # Fixed port lists
 PORTS = {
@@ -159,7 +160,7 @@ def planned_curve(centres, band, offsets):
     if not centres:
         return None
     nearest = min(centres, key=lambda known: abs(known - band))
-    centre = centres[nearest] * 1.06 ** (band - nearest)
+    centre = centres[nearest] * BAND_STEP ** (band - nearest)
     return [centre * (1 + 0.375 * offset) for offset in offsets]
 
 

@@ -1,6 +1,7 @@
 """Oscillator band bench."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -14,6 +15,11 @@ from agaris import measure, spice, vco_sweep
 RATES = (750e6, 875e6, 1000e6)
 KV_RATE = 1000e6
 TEMPERATURES = (-40.0, 125.0)
+TOP_BAND = 15
+
+# The band search places its first probes next to the crossing that the measured
+# centres predict, then falls back to bisection.
+GUIDED_PROBES = 3
 
 # The margins and the union need only the ends of each band's tuning, and the gain
 # at 1 GHz a quadratic through three points, so the full table runs three offsets.
@@ -117,15 +123,46 @@ def figures(result):
     return found, problem
 
 
-def bands_near(context, run_dir, rate):
-    """Bisect the band code at vi = vmid, then sweep the two bands around rate.
+def next_probe(centres, low, high, rate, guided=True):
+    """Band to measure next, from low to high - 1.
 
-    Each centre after the first is planned from the nearest one already measured.
+    A guided probe is the band just below the crossing predicted from the measured
+    centres nearest the range, with the band step between two of them or, from one
+    centre, BAND_STEP. Otherwise the probe is the middle.
     """
-    low, high = 0, 15
-    centres = {}
+    middle = (low + high) // 2
+    if not guided or not centres:
+        return middle
+    nearest = sorted(centres, key=lambda band: (max(low - band, band - high, 0), band))
+    step = vco_sweep.BAND_STEP
+    if len(nearest) > 1:
+        first, second = nearest[:2]
+        measured = (centres[first] / centres[second]) ** (1 / (first - second))
+        if math.isfinite(measured) and 1.01 <= measured <= 1.5:
+            step = measured
+    steps = math.log(rate / centres[nearest[0]]) / math.log(step)
+    predicted = nearest[0] + math.ceil(round(steps, 9))
+    return min(max(predicted - 1, low), high - 1)
+
+
+def bands_near(context, run_dir, rate, centres=None):
+    """Search the band code at vi = vmid, then sweep the two bands around rate.
+
+    The search finds the lowest band whose centre reaches rate, or the top band. centres
+    holds centres already measured, which bound the search, and each probe is planned
+    from the nearest one.
+    """
+    centres = dict(centres or {})
+    low, high = 0, TOP_BAND
+    for band, centre in centres.items():
+        if centre < rate:
+            low = max(low, min(band + 1, TOP_BAND))
+        else:
+            high = min(high, band)
+    probes = 0
     while low < high:
-        middle = (low + high) // 2
+        middle = next_probe(centres, low, high, rate, guided=probes < GUIDED_PROBES)
+        probes += 1
         guess = vco_sweep.planned_curve(centres, middle, (0.0,))
         centre = vco_sweep.sweep(context, run_dir / f"centre{middle:02d}", bands=[middle], offsets=(0.0,), guess=guess)
         centres[middle] = float(centre.freq[0, 0])
@@ -134,9 +171,36 @@ def bands_near(context, run_dir, rate):
             low = middle + 1
         else:
             high = middle
-    bands = [band for band in (low - 1, low) if 0 <= band <= 15]
+    bands = [band for band in (low - 1, low) if 0 <= band <= TOP_BAND]
     guess = vco_sweep.planned_curve(centres, bands[0], vco_sweep.OFFSETS)
     return vco_sweep.sweep(context, run_dir / "bands", bands=bands, guess=guess)
+
+
+def wired(context):
+    """The run's context with the ring as its schematic and estimated wire loads."""
+    return spice.Context(context.corner, context.header, spice.wired_netlist(context.netlist), context.signoff)
+
+
+def top_band_wired(context, run_dir, expected):
+    """The top band at vi = vmid on the wired schematic, planned from the given ring's figure.
+
+    The run keeps the default span's step, because the wired ring may be up to twice as
+    fast as an extracted one.
+    """
+    schematic = wired(context)
+    try:
+        freq, _, _ = vco_sweep.run_band(schematic, run_dir / "wired", TOP_BAND, [0.0], [expected], fine=True)
+    except vco_sweep.GuessError as error:
+        log(f"{error}, rerunning on the default span")
+        freq, _, _ = vco_sweep.run_band(schematic, run_dir / "wired", TOP_BAND, [0.0])
+    return float(freq[0])
+
+
+def extraction_figures(context, run_dir, top):
+    """The top band at vmid on the given netlist and on the wired schematic, and their ratio."""
+    top_wired = top_band_wired(context, run_dir, top)
+    log(f"top band at vmid: {top / 1e9:.4f} GHz on the given netlist, {top_wired / 1e9:.4f} GHz wired")
+    return {"top_band_ghz": top / 1e9, "top_band_wired_ghz": top_wired / 1e9, "extraction_factor": top / top_wired}
 
 
 def run_rate(rate, corner=None, run_dir=None):
@@ -146,7 +210,12 @@ def run_rate(rate, corner=None, run_dir=None):
     run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"vco_{context.corner}")
     run_dir.mkdir(parents=True, exist_ok=True)
     log(f"corner {context.corner}, {rate / 1e6:g} MHz only, run folder {run_dir}")
-    result = bands_near(context, run_dir, rate)
+
+    # measure the top band first, for the extraction factor and to bound the search
+    top = vco_sweep.sweep(context, run_dir / f"centre{TOP_BAND:02d}", bands=[TOP_BAND], offsets=(0.0,))
+    top = float(top.freq[0, 0])
+    log(f"band {TOP_BAND} runs at {top / 1e9:.3f} GHz at vmid")
+    result = bands_near(context, run_dir, rate, {TOP_BAND: top})
     index, margin = measure.best_band(result.band_table(), rate)
     found = {f"margin_{rate / 1e6:.0f}_pct": margin, f"band_{rate / 1e6:.0f}": result.bands[index]}
     problem = None
@@ -154,6 +223,7 @@ def run_rate(rate, corner=None, run_dir=None):
         found[f"kv_{rate / 1e6:.0f}_mhz_per_v"] = local_slope(result.offsets, result.freq[index], rate) / 1e6
     except measure.MeasureError as error:
         problem = f"no gain at {rate / 1e9:g} GHz: {error}"
+    found.update(extraction_figures(context, run_dir, top))
     found["wall_seconds"] = time.time() - started
     return found, problem
 
@@ -189,6 +259,10 @@ def run(corner=None, run_dir=None):
         frequencies.append(centre_at(context, run_dir / f"drift_{temp:g}", band, temp, frequencies[0]))
         log(f"band {band} at {temp:g} C: {frequencies[-1] / 1e9:.4f} GHz")
     found["drift_pct"] = drift_pct(frequencies)
+
+    # the table's top band against the wired schematic
+    top = float(result.freq[result.bands.index(TOP_BAND), centre])
+    found.update(extraction_figures(context, run_dir, top))
     found["wall_seconds"] = time.time() - started
     return found, problem
 
