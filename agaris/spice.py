@@ -19,6 +19,8 @@ BENCHES = ROOT / "benches"
 TOP_ONLY = {"pll.sp"}
 RING = CIRCUITS / "vco.sp"
 RING_WIRES = BENCHES / "vco_wires.sp"
+EXTRACTED_RING = ROOT / "build" / "extracted" / "vco.spice"
+RING_LAYOUT = ROOT / "build" / "gds" / "vco.gds"
 
 
 class SimulationError(RuntimeError):
@@ -51,17 +53,23 @@ class Context:
         return cls(os.environ.get("SIGNOFF_CORNER", "unknown"), header, netlist, True)
 
     @classmethod
-    def for_corner(cls, corner, seed=None):
+    def for_corner(cls, corner, seed=None, extracted=False):
+        """The corner's header and the cells in circuits/, with the extracted ring if asked."""
+        files = cell_files()
+        if extracted:
+            files = [extracted_ring() if path.name == RING.name else path for path in files]
         header = corners.header(corner, seed)
-        netlist = "".join(f".include {path}\n" for path in cell_files())
+        netlist = "".join(f".include {path}\n" for path in files)
         return cls(corner, header, netlist, False)
 
     @classmethod
-    def from_environment(cls, corner=None, seed=None):
+    def from_environment(cls, corner=None, seed=None, extracted=False):
         """signoff's files when it runs us, else the corner's own header."""
         if os.environ.get("SIGNOFF_HEADER"):
+            if extracted:
+                raise SimulationError("--extracted is for runs outside signoff, which chooses the ring's view itself")
             return cls.from_signoff()
-        return cls.for_corner(corner or os.environ.get("CORNER", "tt"), seed)
+        return cls.for_corner(corner or os.environ.get("CORNER", "tt"), seed, extracted)
 
     @property
     def temp(self):
@@ -178,6 +186,26 @@ def wired_netlist(netlist):
     if not RING_WIRES.is_file():
         raise SimulationError(f"no ring wire loads at {RING_WIRES}")
     return "\n".join(kept) + f"\n.include {RING}\n.include {RING_WIRES}\n"
+
+
+def extracted_ring():
+    """build/extracted/vco.spice, refused when missing, malformed or older than its sources."""
+    rerun = "run signoff extract signoff/vco.toml vco"
+    if not EXTRACTED_RING.is_file():
+        raise SimulationError(f"no extracted ring at {EXTRACTED_RING}; {rerun}")
+    if not RING_LAYOUT.is_file():
+        raise SimulationError(f"no layout at {RING_LAYOUT} behind {EXTRACTED_RING}")
+    extracted_time = EXTRACTED_RING.stat().st_mtime
+    for source in (RING, RING_LAYOUT):
+        if source.stat().st_mtime > extracted_time:
+            raise SimulationError(f"{EXTRACTED_RING} is older than {source}; {rerun}")
+    ring_cell(EXTRACTED_RING.read_text(errors="replace"), str(EXTRACTED_RING))
+    return EXTRACTED_RING
+
+
+def view_suffix(extracted):
+    """Run folder suffix that keeps runs on the extracted ring apart."""
+    return "_extracted" if extracted else ""
 
 
 def strip_cells(deck):
@@ -377,6 +405,8 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, help="turn mismatch on with this seed")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the ring's extracted view from build/extracted")
     parser.add_argument("--run", help="run folder (default runs/DECK_CORNER)")
     args = parser.parse_args(argv)
     deck = Path(args.deck)
@@ -384,9 +414,9 @@ def main(argv=None):
         sys.exit(f"spice: no deck {deck}")
     lines = deck.read_text().splitlines()
     title, body = lines[0], "\n".join(lines[1:])
-    run_dir = Path(args.run or ROOT / "runs" / f"{deck.stem}_{args.corner}")
+    run_dir = Path(args.run or ROOT / "runs" / f"{deck.stem}_{args.corner}{view_suffix(args.extracted)}")
     try:
-        context = Context.for_corner(args.corner, args.seed)
+        context = Context.for_corner(args.corner, args.seed, args.extracted)
         log = run(context, body, run_dir, name=deck.stem, title=title)
     except (SimulationError, corners.CornerError) as error:
         sys.exit(f"spice: {error}")

@@ -169,10 +169,11 @@ def model_params(context, run_dir, sweep, band, ndiv):
     return model_bench.block_params(context, blocks, ndiv)
 
 
-def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, cycles=SETTLE_CYCLES, given=None):
+def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, cycles=SETTLE_CYCLES, given=None, extracted=False):
     started = time.time()
-    context = spice.Context.from_environment(corner)
-    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"loop_{context.corner}")
+    context = spice.Context.from_environment(corner, extracted=extracted)
+    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR")
+                   or spice.ROOT / "runs" / f"loop_{context.corner}{spice.view_suffix(extracted)}")
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = context.vdd
     target = ndiv * FREF
@@ -293,6 +294,8 @@ def main(argv=None):
                         help="longest settling run after the phase step, in reference cycles")
     parser.add_argument("--presets", nargs=3, type=float, metavar=("BAND", "VI", "TRIM"),
                         help="skip the ring measurement and start from these codes and vi")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the ring's extracted view from build/extracted, outside signoff")
     args = parser.parse_args(argv)
     if args.cycles < LOCK_CYCLES:
         parser.error(f"--cycles must be at least the lock rule's {LOCK_CYCLES}")
@@ -303,7 +306,7 @@ def main(argv=None):
             parser.error("BAND must be an integer 0 to 15 and TRIM an integer 0 to 63")
         given = (int(band), vi, int(trim))
     try:
-        figures = run(args.corner, args.run, args.ndiv, cycles=args.cycles, given=given)
+        figures = run(args.corner, args.run, args.ndiv, cycles=args.cycles, given=given, extracted=args.extracted)
     except (spice.SimulationError, measure.MeasureError, corners.CornerError, model_bench.BenchError,
             ParamsError) as error:
         sys.exit(f"loop: {error}")

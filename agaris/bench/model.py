@@ -380,10 +380,11 @@ def params_only(context, run_dir):
             "divider_delay_ps": params.divider_delay * 1e12}
 
 
-def run(corner=None, run_dir=None, only_filter=False, only_params=False):
+def run(corner=None, run_dir=None, only_filter=False, only_params=False, extracted=False):
     started = time.time()
-    context = spice.Context.from_environment(corner)
-    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"model_{context.corner}")
+    context = spice.Context.from_environment(corner, extracted=extracted)
+    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR")
+                   or spice.ROOT / "runs" / f"model_{context.corner}{spice.view_suffix(extracted)}")
     run_dir.mkdir(parents=True, exist_ok=True)
     log(f"corner {context.corner}, vdd {context.vdd:g} V, {context.temp:g} C, run folder {run_dir}")
     figures = {}
@@ -491,9 +492,11 @@ def main(argv=None):
     parser.add_argument("--params-only", action="store_true",
                         help="measure the blocks and write the Params at N = 16 for a phase-step comparison")
     parser.add_argument("--sources", action="store_true", help="name each figure's source after it")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the ring's extracted view from build/extracted, outside signoff")
     args = parser.parse_args(argv)
     try:
-        figures = run(args.corner, args.run, args.filter_only, args.params_only)
+        figures = run(args.corner, args.run, args.filter_only, args.params_only, args.extracted)
     except (BenchError, ParamsError, spice.SimulationError, measure.MeasureError, corners.CornerError) as error:
         sys.exit(f"model: {error}")
     for name, value in figures.items():

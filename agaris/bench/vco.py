@@ -203,11 +203,12 @@ def extraction_figures(context, run_dir, top):
     return {"top_band_ghz": top / 1e9, "top_band_wired_ghz": top_wired / 1e9, "extraction_factor": top / top_wired}
 
 
-def run_rate(rate, corner=None, run_dir=None):
+def run_rate(rate, corner=None, run_dir=None, extracted=False):
     """Margin for one rate from the bands around it, for the ring's own configuration."""
     started = time.time()
-    context = spice.Context.from_environment(corner)
-    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"vco_{context.corner}")
+    context = spice.Context.from_environment(corner, extracted=extracted)
+    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR")
+                   or spice.ROOT / "runs" / f"vco_{context.corner}{spice.view_suffix(extracted)}")
     run_dir.mkdir(parents=True, exist_ok=True)
     log(f"corner {context.corner}, {rate / 1e6:g} MHz only, run folder {run_dir}")
 
@@ -228,10 +229,11 @@ def run_rate(rate, corner=None, run_dir=None):
     return found, problem
 
 
-def run(corner=None, run_dir=None):
+def run(corner=None, run_dir=None, extracted=False):
     started = time.time()
-    context = spice.Context.from_environment(corner)
-    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"vco_{context.corner}")
+    context = spice.Context.from_environment(corner, extracted=extracted)
+    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR")
+                   or spice.ROOT / "runs" / f"vco_{context.corner}{spice.view_suffix(extracted)}")
     run_dir.mkdir(parents=True, exist_ok=True)
     log(f"corner {context.corner}, vdd {context.vdd:g} V, {context.temp:g} C, run folder {run_dir}")
 
@@ -273,12 +275,14 @@ def main(argv=None):
     parser.add_argument("--run", help="run folder")
     parser.add_argument("--rate", type=float, choices=[rate / 1e6 for rate in RATES],
                         help="measure only this rate's margin, in MHz, from the bands around it")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the ring's extracted view from build/extracted, outside signoff")
     args = parser.parse_args(argv)
     try:
         if args.rate:
-            found, problem = run_rate(args.rate * 1e6, args.corner, args.run)
+            found, problem = run_rate(args.rate * 1e6, args.corner, args.run, args.extracted)
         else:
-            found, problem = run(args.corner, args.run)
+            found, problem = run(args.corner, args.run, args.extracted)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         sys.exit(f"vco: {error}")
     for name, value in found.items():
