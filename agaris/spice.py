@@ -188,6 +188,14 @@ def wired_netlist(netlist):
     return "\n".join(kept) + f"\n.include {RING}\n.include {RING_WIRES}\n"
 
 
+def ring_view(netlist):
+    """The ring's view in a netlist: the schematic comes with its stage cell, an extraction is flat."""
+    names = {block.name for block in subcircuits(inline_includes(netlist))}
+    if "vco" not in names:
+        raise SimulationError("the run's netlist has no vco subcircuit")
+    return "schematic" if "vco_stage" in names else "extracted layout"
+
+
 def extracted_ring():
     """build/extracted/vco.spice, refused when missing, malformed or older than its sources."""
     rerun = "run signoff extract signoff/vco.toml vco"

@@ -95,3 +95,22 @@ def test_benches_stop_clearly_without_an_extraction(tree, main, monkeypatch, cap
     with pytest.raises(SystemExit) as stop:
         main(argv)
     assert "no extracted ring" in str(stop.value.code)
+
+
+def test_ring_view_follows_the_netlist():
+    print("naming the ring's view of a schematic and of a flat netlist")
+    assert spice.ring_view(f".include {spice.RING}\n") == "schematic"
+    assert spice.ring_view(FLAT_RING) == "extracted layout"
+    with pytest.raises(spice.SimulationError, match="no vco subcircuit"):
+        spice.ring_view("* nothing\n")
+
+
+def test_model_labels_the_gain_with_the_ring_view(monkeypatch):
+    monkeypatch.setitem(model.VIEW, "ring", "extracted layout")
+    assert model.source("kv_mhz_per_v") == "extracted layout"
+    assert model.source("iu_ua") == "schematic"
+    assert model.source("bandwidth_mhz") == "model"
+    assert model.blocks_source() == "schematic, ring from its extracted layout"
+    monkeypatch.setitem(model.VIEW, "ring", "schematic")
+    assert model.source("kv_14_mhz_per_v") == "schematic"
+    assert model.blocks_source() == "schematic"

@@ -160,6 +160,7 @@ def hold_offset(data, end=None):
 
 def model_params(context, run_dir, sweep, band, ndiv):
     """The model's parameters at this corner: the loop's own band curves and the blocks measured alone."""
+    model_bench.VIEW["ring"] = spice.ring_view(context.netlist)
     blocks = model_bench.measure_filter(context, run_dir)
     blocks["pumps"] = pumps = model_bench.measure_pumps(context, run_dir, [0, 63])
     blocks["unit_current"], blocks["integral_ratio"] = model_bench.unit_fit(pumps["currents"])

@@ -26,12 +26,14 @@ TIE = 0.03
 SETTLED_CYCLES = 20
 
 
-# Figures measured on the schematic; the rest are the model's
+# Figures measured on the schematic and on the ring's own view; the rest are the model's
 SCHEMATIC = ("r_kohm", "cr_pf", "ci_pf", "iu_ua", "integral_ratio", "vmid_v", "reset_pulse_ps",
-             "divider_delay_ps", "kv", "ip")
+             "divider_delay_ps", "ip")
+RING_FIGURES = ("kv",)
 
 
 ESTIMATED = set()
+VIEW = {"ring": "schematic"}
 
 
 class BenchError(RuntimeError):
@@ -323,7 +325,7 @@ def filter_only(context, run_dir):
     parts = measure_filter(context, run_dir)
     pumps = measure_pumps(context, run_dir, [0, 63])
     unit, ratio = unit_fit(pumps["currents"])
-    params = Params(corner=context.corner, source="schematic", vmid=pumps["vmid"], unit_current=unit,
+    params = Params(corner=context.corner, source=blocks_source(), vmid=pumps["vmid"], unit_current=unit,
                     integral_ratio=ratio, r=parts["r"], cr=parts["cr"], ci=parts["ci"], pump_rout=pumps["pump_rout"])
     code = linear.ideal_code(params, DESIGN_KV, CROSSOVER)
     return {
@@ -359,7 +361,7 @@ def block_params(context, blocks, ndiv, start=()):
     pumps, timing = blocks["pumps"], blocks["timing"]
     _, local, secant, ratio = slope_figures(blocks["curves"][band], RATES[ndiv], pumps["preset_step"])
     log(f"N = {ndiv}: band {band} expected, Kv {local / 1e6:.0f} MHz/V, secant {secant / 1e6:.0f} MHz/V")
-    return Params(corner=context.corner, source="schematic", fref=FREF, ndiv=ndiv, vdd=context.vdd,
+    return Params(corner=context.corner, source=blocks_source(), fref=FREF, ndiv=ndiv, vdd=context.vdd,
                   vmid=pumps["vmid"], preset_step=pumps["preset_step"], unit_current=blocks["unit_current"],
                   integral_ratio=blocks["integral_ratio"], r=blocks["r"], cr=blocks["cr"], ci=blocks["ci"],
                   pump_rout=pumps["pump_rout"], leakage=pumps["leakage"], reset_pulse=timing["reset_pulse"],
@@ -371,7 +373,7 @@ def params_only(context, run_dir):
     """Blocks at the corner and the Params at N = 16, without a start curve, the sequencer or the ramp."""
     blocks = measure_blocks(context, run_dir, {16: RATES[16]})
     params = block_params(context, blocks, 16)
-    params.source = f"schematic, python3 -m agaris.bench.model --params-only --corner {context.corner}"
+    params.source = f"{blocks_source()}, python3 -m agaris.bench.model --params-only --corner {context.corner}"
     params.to_json(run_dir / "params_16.json")
     log(f"wrote {run_dir / 'params_16.json'}")
     return {"r_kohm": blocks["r"] / 1e3, "cr_pf": blocks["cr"] * 1e12, "ci_pf": blocks["ci"] * 1e12,
@@ -386,7 +388,9 @@ def run(corner=None, run_dir=None, only_filter=False, only_params=False, extract
     run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR")
                    or spice.ROOT / "runs" / f"model_{context.corner}{spice.view_suffix(extracted)}")
     run_dir.mkdir(parents=True, exist_ok=True)
-    log(f"corner {context.corner}, vdd {context.vdd:g} V, {context.temp:g} C, run folder {run_dir}")
+    VIEW["ring"] = spice.ring_view(context.netlist)
+    log(f"corner {context.corner}, vdd {context.vdd:g} V, {context.temp:g} C, ring {VIEW['ring']}, "
+        f"run folder {run_dir}")
     figures = {}
     if only_filter or only_params:
         figures.update(filter_only(context, run_dir) if only_filter else params_only(context, run_dir))
@@ -475,11 +479,20 @@ def run(corner=None, run_dir=None, only_filter=False, only_params=False, extract
     return figures
 
 
+def blocks_source():
+    """Where the blocks' parameters come from, with the ring's view where it is not the schematic."""
+    if VIEW["ring"] == "schematic":
+        return "schematic"
+    return f"schematic, ring from its {VIEW['ring']}"
+
+
 def source(name):
     if name in ESTIMATED:
         return "model estimate"
     if name == "wall_seconds":
         return "run"
+    if name.startswith(RING_FIGURES):
+        return VIEW["ring"]
     return "schematic" if name.startswith(SCHEMATIC) else "model"
 
 
