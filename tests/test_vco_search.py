@@ -73,3 +73,24 @@ def test_probe_sits_below_the_predicted_crossing():
     assert vco.next_probe(centres, 0, 15, 1.0, guided=False) == 7
     assert vco.next_probe({7: 1.0}, 0, 15, 1.06 ** 2) == 8
     assert vco.next_probe({7: 1.0}, 8, 15, 0.5) == 8
+
+
+def test_extraction_factor_is_the_given_ring_over_the_wired_one(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "top_band_wired", lambda context, run_dir, expected: 1.5e9)
+    found = vco.extraction_figures(None, tmp_path, 1.2e9)
+    assert found == pytest.approx({"top_band_ghz": 1.2, "top_band_wired_ghz": 1.5, "extraction_factor": 0.8})
+
+
+def test_wired_run_reruns_on_the_default_span(monkeypatch, tmp_path):
+    plans = []
+
+    def run_band(context, run_dir, band, offsets, guess=None, fine=False):
+        plans.append((band, guess, fine))
+        if guess is not None:
+            raise vco_sweep.GuessError("outside the planned span")
+        return np.array([1.4e9]), np.array([2e-3]), 0.9
+
+    monkeypatch.setattr(vco, "wired", lambda context: context)
+    monkeypatch.setattr(vco_sweep, "run_band", run_band)
+    assert vco.top_band_wired(None, tmp_path, 0.9e9) == 1.4e9
+    assert plans == [(15, [0.9e9], True), (15, None, False)]
