@@ -343,6 +343,8 @@ def measure_blocks(context, run_dir, rates=RATES):
     blocks["unit_current"], blocks["integral_ratio"] = unit_fit(pumps["currents"])
 
     # ring bands near each rate
+    VIEW["ring"] = spice.ring_view(context.netlist)
+    log(f"ring from its {VIEW['ring']}")
     blocks["ring"] = ring = Ring(context, run_dir / "vco")
     blocks["bands"] = {ndiv: ring.search(rate) for ndiv, rate in rates.items()}
     blocks["curves"] = ring.all_curves()
@@ -388,9 +390,7 @@ def run(corner=None, run_dir=None, only_filter=False, only_params=False, extract
     run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR")
                    or spice.ROOT / "runs" / f"model_{context.corner}{spice.view_suffix(extracted)}")
     run_dir.mkdir(parents=True, exist_ok=True)
-    VIEW["ring"] = spice.ring_view(context.netlist)
-    log(f"corner {context.corner}, vdd {context.vdd:g} V, {context.temp:g} C, ring {VIEW['ring']}, "
-        f"run folder {run_dir}")
+    log(f"corner {context.corner}, vdd {context.vdd:g} V, {context.temp:g} C, run folder {run_dir}")
     figures = {}
     if only_filter or only_params:
         figures.update(filter_only(context, run_dir) if only_filter else params_only(context, run_dir))
