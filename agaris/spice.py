@@ -17,6 +17,10 @@ ROOT = corners.ROOT
 CIRCUITS = ROOT / "circuits"
 BENCHES = ROOT / "benches"
 TOP_ONLY = {"pll.sp"}
+RING = CIRCUITS / "vco.sp"
+RING_WIRES = BENCHES / "vco_wires.sp"
+EXTRACTED_RING = ROOT / "build" / "extracted" / "vco.spice"
+RING_LAYOUT = ROOT / "build" / "gds" / "vco.gds"
 
 
 class SimulationError(RuntimeError):
@@ -49,17 +53,23 @@ class Context:
         return cls(os.environ.get("SIGNOFF_CORNER", "unknown"), header, netlist, True)
 
     @classmethod
-    def for_corner(cls, corner, seed=None):
+    def for_corner(cls, corner, seed=None, extracted=False):
+        """The corner's header and the cells in circuits/, with the extracted ring if asked."""
+        files = cell_files()
+        if extracted:
+            files = [extracted_ring() if path.name == RING.name else path for path in files]
         header = corners.header(corner, seed)
-        netlist = "".join(f".include {path}\n" for path in cell_files())
+        netlist = "".join(f".include {path}\n" for path in files)
         return cls(corner, header, netlist, False)
 
     @classmethod
-    def from_environment(cls, corner=None, seed=None):
+    def from_environment(cls, corner=None, seed=None, extracted=False):
         """signoff's files when it runs us, else the corner's own header."""
         if os.environ.get("SIGNOFF_HEADER"):
+            if extracted:
+                raise SimulationError("--extracted is for runs outside signoff, which chooses the ring's view itself")
             return cls.from_signoff()
-        return cls.for_corner(corner or os.environ.get("CORNER", "tt"), seed)
+        return cls.for_corner(corner or os.environ.get("CORNER", "tt"), seed, extracted)
 
     @property
     def temp(self):
@@ -74,6 +84,136 @@ class Context:
         if not match:
             raise SimulationError("corner header has no vdd")
         return float(match.group(1))
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    first: int
+    last: int
+
+
+def logical_lines(text):
+    """A netlist's lines with every + continuation joined to the line before it."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text, where="netlist"):
+    """The .subckt blocks of a netlist in order, as indices into its logical lines."""
+    found = []
+    block = None
+    for index, line in enumerate(logical_lines(text)):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise SimulationError(f"{where}: a .subckt line without a name at line {index + 1}")
+            if block:
+                raise SimulationError(f"{where}: .subckt {words[1]} opens inside {block.name} at line {index + 1}")
+            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            block = Subcircuit(words[1].lower(), ports, index, -1)
+        elif keyword == ".ends":
+            if block is None:
+                raise SimulationError(f"{where}: .ends without a .subckt at line {index + 1}")
+            if len(words) > 1 and words[1].lower() != block.name:
+                raise SimulationError(f"{where}: .ends {words[1]} closes {block.name} at line {index + 1}")
+            block.last = index
+            found.append(block)
+            block = None
+    if block:
+        raise SimulationError(f"{where}: .subckt {block.name} has no .ends")
+    return found
+
+
+def inline_includes(netlist):
+    """A netlist with each .include line replaced by the text of its file."""
+    parts = []
+    for line in netlist.splitlines():
+        match = re.match(r"\s*\.include\s+\"?([^\"\s]+)", line, re.I)
+        if not match:
+            parts.append(line)
+            continue
+        path = Path(match.group(1))
+        try:
+            parts.append(path.read_text())
+        except OSError as error:
+            raise SimulationError(f"netlist includes {path}, which cannot be read ({error.strerror})") from None
+    return "\n".join(parts) + "\n"
+
+
+def ring_cell(text, where):
+    """The one vco subcircuit of a netlist, with the schematic's ports."""
+    rings = [block for block in subcircuits(text, where) if block.name == "vco"]
+    if not rings:
+        raise SimulationError(f"{where} has no vco subcircuit")
+    if len(rings) > 1:
+        raise SimulationError(f"{where} has {len(rings)} vco subcircuits, expected 1")
+    expected = ring_cell_ports()
+    if rings[0].ports != expected:
+        raise SimulationError(f"{where}: vco ports are {' '.join(rings[0].ports)}, expected {' '.join(expected)}")
+    return rings[0]
+
+
+def ring_cell_ports():
+    schematic = [block for block in subcircuits(RING.read_text(), str(RING)) if block.name == "vco"]
+    if len(schematic) != 1:
+        raise SimulationError(f"{RING} must hold exactly one vco subcircuit")
+    return schematic[0].ports
+
+
+def wired_netlist(netlist):
+    """The netlist with its ring replaced by the schematic and its estimated wire loads.
+
+    The ring's cells are dropped whichever view they are, the extracted flat one or the
+    schematic with its stages. The wire loads name nodes inside instance xvco.
+    """
+    text = inline_includes(netlist)
+    ring_cell(text, "the run's netlist")
+    names = {block.name for block in subcircuits(RING.read_text(), str(RING))}
+    lines = logical_lines(text)
+    dropped = set()
+    for block in subcircuits(text):
+        if block.name in names:
+            dropped.update(range(block.first, block.last + 1))
+    kept = [line for index, line in enumerate(lines) if index not in dropped]
+    if not RING_WIRES.is_file():
+        raise SimulationError(f"no ring wire loads at {RING_WIRES}")
+    return "\n".join(kept) + f"\n.include {RING}\n.include {RING_WIRES}\n"
+
+
+def ring_view(netlist):
+    """The ring's view in a netlist: the schematic comes with its stage cell, an extraction is flat."""
+    names = {block.name for block in subcircuits(inline_includes(netlist))}
+    if "vco" not in names:
+        raise SimulationError("the run's netlist has no vco subcircuit")
+    return "schematic" if "vco_stage" in names else "extracted layout"
+
+
+def extracted_ring():
+    """build/extracted/vco.spice, refused when missing, malformed or older than its sources."""
+    rerun = "run signoff extract signoff/vco.toml vco"
+    if not EXTRACTED_RING.is_file():
+        raise SimulationError(f"no extracted ring at {EXTRACTED_RING}; {rerun}")
+    if not RING_LAYOUT.is_file():
+        raise SimulationError(f"no layout at {RING_LAYOUT} behind {EXTRACTED_RING}")
+    extracted_time = EXTRACTED_RING.stat().st_mtime
+    for source in (RING, RING_LAYOUT):
+        if source.stat().st_mtime > extracted_time:
+            raise SimulationError(f"{EXTRACTED_RING} is older than {source}; {rerun}")
+    ring_cell(EXTRACTED_RING.read_text(errors="replace"), str(EXTRACTED_RING))
+    return EXTRACTED_RING
+
+
+def view_suffix(extracted):
+    """Run folder suffix that keeps runs on the extracted ring apart."""
+    return "_extracted" if extracted else ""
 
 
 def strip_cells(deck):
@@ -273,6 +413,8 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, help="turn mismatch on with this seed")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the ring's extracted view from build/extracted")
     parser.add_argument("--run", help="run folder (default runs/DECK_CORNER)")
     args = parser.parse_args(argv)
     deck = Path(args.deck)
@@ -280,9 +422,9 @@ def main(argv=None):
         sys.exit(f"spice: no deck {deck}")
     lines = deck.read_text().splitlines()
     title, body = lines[0], "\n".join(lines[1:])
-    run_dir = Path(args.run or ROOT / "runs" / f"{deck.stem}_{args.corner}")
+    run_dir = Path(args.run or ROOT / "runs" / f"{deck.stem}_{args.corner}{view_suffix(args.extracted)}")
     try:
-        context = Context.for_corner(args.corner, args.seed)
+        context = Context.for_corner(args.corner, args.seed, args.extracted)
         log = run(context, body, run_dir, name=deck.stem, title=title)
     except (SimulationError, corners.CornerError) as error:
         sys.exit(f"spice: {error}")

@@ -26,12 +26,14 @@ TIE = 0.03
 SETTLED_CYCLES = 20
 
 
-# Figures measured on the schematic; the rest are the model's
+# Figures measured on the schematic and on the ring's own view; the rest are the model's
 SCHEMATIC = ("r_kohm", "cr_pf", "ci_pf", "iu_ua", "integral_ratio", "vmid_v", "reset_pulse_ps",
-             "divider_delay_ps", "kv", "ip")
+             "divider_delay_ps", "ip")
+RING_FIGURES = ("kv",)
 
 
 ESTIMATED = set()
+VIEW = {"ring": "schematic"}
 
 
 class BenchError(RuntimeError):
@@ -323,7 +325,7 @@ def filter_only(context, run_dir):
     parts = measure_filter(context, run_dir)
     pumps = measure_pumps(context, run_dir, [0, 63])
     unit, ratio = unit_fit(pumps["currents"])
-    params = Params(corner=context.corner, source="schematic", vmid=pumps["vmid"], unit_current=unit,
+    params = Params(corner=context.corner, source=blocks_source(), vmid=pumps["vmid"], unit_current=unit,
                     integral_ratio=ratio, r=parts["r"], cr=parts["cr"], ci=parts["ci"], pump_rout=pumps["pump_rout"])
     code = linear.ideal_code(params, DESIGN_KV, CROSSOVER)
     return {
@@ -341,6 +343,8 @@ def measure_blocks(context, run_dir, rates=RATES):
     blocks["unit_current"], blocks["integral_ratio"] = unit_fit(pumps["currents"])
 
     # ring bands near each rate
+    VIEW["ring"] = spice.ring_view(context.netlist)
+    log(f"ring from its {VIEW['ring']}")
     blocks["ring"] = ring = Ring(context, run_dir / "vco")
     blocks["bands"] = {ndiv: ring.search(rate) for ndiv, rate in rates.items()}
     blocks["curves"] = ring.all_curves()
@@ -359,7 +363,7 @@ def block_params(context, blocks, ndiv, start=()):
     pumps, timing = blocks["pumps"], blocks["timing"]
     _, local, secant, ratio = slope_figures(blocks["curves"][band], RATES[ndiv], pumps["preset_step"])
     log(f"N = {ndiv}: band {band} expected, Kv {local / 1e6:.0f} MHz/V, secant {secant / 1e6:.0f} MHz/V")
-    return Params(corner=context.corner, source="schematic", fref=FREF, ndiv=ndiv, vdd=context.vdd,
+    return Params(corner=context.corner, source=blocks_source(), fref=FREF, ndiv=ndiv, vdd=context.vdd,
                   vmid=pumps["vmid"], preset_step=pumps["preset_step"], unit_current=blocks["unit_current"],
                   integral_ratio=blocks["integral_ratio"], r=blocks["r"], cr=blocks["cr"], ci=blocks["ci"],
                   pump_rout=pumps["pump_rout"], leakage=pumps["leakage"], reset_pulse=timing["reset_pulse"],
@@ -371,7 +375,7 @@ def params_only(context, run_dir):
     """Blocks at the corner and the Params at N = 16, without a start curve, the sequencer or the ramp."""
     blocks = measure_blocks(context, run_dir, {16: RATES[16]})
     params = block_params(context, blocks, 16)
-    params.source = f"schematic, python3 -m agaris.bench.model --params-only --corner {context.corner}"
+    params.source = f"{blocks_source()}, python3 -m agaris.bench.model --params-only --corner {context.corner}"
     params.to_json(run_dir / "params_16.json")
     log(f"wrote {run_dir / 'params_16.json'}")
     return {"r_kohm": blocks["r"] / 1e3, "cr_pf": blocks["cr"] * 1e12, "ci_pf": blocks["ci"] * 1e12,
@@ -380,10 +384,11 @@ def params_only(context, run_dir):
             "divider_delay_ps": params.divider_delay * 1e12}
 
 
-def run(corner=None, run_dir=None, only_filter=False, only_params=False):
+def run(corner=None, run_dir=None, only_filter=False, only_params=False, extracted=False):
     started = time.time()
-    context = spice.Context.from_environment(corner)
-    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"model_{context.corner}")
+    context = spice.Context.from_environment(corner, extracted=extracted)
+    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR")
+                   or spice.ROOT / "runs" / f"model_{context.corner}{spice.view_suffix(extracted)}")
     run_dir.mkdir(parents=True, exist_ok=True)
     log(f"corner {context.corner}, vdd {context.vdd:g} V, {context.temp:g} C, run folder {run_dir}")
     figures = {}
@@ -474,11 +479,20 @@ def run(corner=None, run_dir=None, only_filter=False, only_params=False):
     return figures
 
 
+def blocks_source():
+    """Where the blocks' parameters come from, with the ring's view where it is not the schematic."""
+    if VIEW["ring"] == "schematic":
+        return "schematic"
+    return f"schematic, ring from its {VIEW['ring']}"
+
+
 def source(name):
     if name in ESTIMATED:
         return "model estimate"
     if name == "wall_seconds":
         return "run"
+    if name.startswith(RING_FIGURES):
+        return VIEW["ring"]
     return "schematic" if name.startswith(SCHEMATIC) else "model"
 
 
@@ -491,9 +505,11 @@ def main(argv=None):
     parser.add_argument("--params-only", action="store_true",
                         help="measure the blocks and write the Params at N = 16 for a phase-step comparison")
     parser.add_argument("--sources", action="store_true", help="name each figure's source after it")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the ring's extracted view from build/extracted, outside signoff")
     args = parser.parse_args(argv)
     try:
-        figures = run(args.corner, args.run, args.filter_only, args.params_only)
+        figures = run(args.corner, args.run, args.filter_only, args.params_only, args.extracted)
     except (BenchError, ParamsError, spice.SimulationError, measure.MeasureError, corners.CornerError) as error:
         sys.exit(f"model: {error}")
     for name, value in figures.items():
