@@ -93,7 +93,9 @@ cw_pump_vi pump_vi 0 20f
 .options method=trap
 .control
 set num_threads=1
-tran 20p 26n
+
+* The drawn ring starts later than the schematic, so its third fb edge comes near 27 ns at ss.
+tran 20p 34n
 let half = v(vdd)[0] / 2
 
 * reset pulse, from the first pair of equal edges after hold
