@@ -19,7 +19,7 @@ BENCHES = ROOT / "benches"
 TOP_ONLY = {"pll.sp"}
 RING = CIRCUITS / "vco.sp"
 RING_WIRES = BENCHES / "vco_wires.sp"
-EXTRACTED_RING = ROOT / "build" / "extracted" / "vco.spice"
+EXTRACTED_RING = ROOT / "build" / "pex" / "vco.spice"
 RING_LAYOUT = ROOT / "build" / "gds" / "vco.gds"
 
 
@@ -197,8 +197,8 @@ def ring_view(netlist):
 
 
 def extracted_ring():
-    """build/extracted/vco.spice, refused when missing, malformed or older than its sources."""
-    rerun = "run signoff extract signoff/vco.toml vco"
+    """build/pex/vco.spice from make gds, refused when missing, malformed or older than its sources."""
+    rerun = "run make gds"
     if not EXTRACTED_RING.is_file():
         raise SimulationError(f"no extracted ring at {EXTRACTED_RING}; {rerun}")
     if not RING_LAYOUT.is_file():
@@ -414,7 +414,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, help="turn mismatch on with this seed")
     parser.add_argument("--extracted", action="store_true",
-                        help="simulate the ring's extracted view from build/extracted")
+                        help="simulate the ring's extracted view from build/pex (make gds)")
     parser.add_argument("--run", help="run folder (default runs/DECK_CORNER)")
     args = parser.parse_args(argv)
     deck = Path(args.deck)

@@ -1,12 +1,11 @@
 # Agaris ring oscillator layout
 
-# Run from the project root:
+# Run from the project root (make gds):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vco.tcl
-# Writes build/gds/vco.gds and build/layout/vco.mag. Every size is in um.
+# Writes build/gds/vco.gds, doc/vco_layout.png and build/pex/vco.magic.spice. Every size is in um.
 
 set out_gds build/gds
-set out_mag build/layout
-file mkdir $out_gds $out_mag
+file mkdir $out_gds
 
 # shapes
 proc um {value} { return [format %.3fum $value] }
@@ -449,7 +448,6 @@ proc draw_ring {} {
     set right [expr {3 * $width + $::right_width}]
 
     draw_stage
-    save_cell vco_stage
     cellname create vco
     load vco
 
@@ -507,18 +505,12 @@ proc draw_ring {} {
     pin vss m1 $left 0 [expr {$left + 0.3}] 2.0
 }
 
-proc save_cell {name} {
-    cellname filepath $name $::out_mag
-    save $name
-}
-
 # Draw, then write the GDS that sign-off reads, its picture, and the flat extraction
 # that agaris.pex turns into the benches' netlist
 if {[catch {draw_ring} problem]} {
     puts stderr "layout: $problem"
     exit 1
 }
-save_cell vco
 gds write $out_gds/vco.gds
 if {![info exists ::env(PYTHON_EXE)] || [catch {exec $::env(PYTHON_EXE) layout/picture.py $out_gds/vco.gds doc/vco_layout.png} problem]} {
     puts stderr "layout: no picture: [expr {[info exists problem] ? $problem : {PYTHON_EXE is not set}}]"

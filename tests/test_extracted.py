@@ -37,7 +37,7 @@ def test_fresh_extraction_is_taken(tree):
 
 def test_missing_extraction_fails(tree):
     tree[2].unlink()
-    with pytest.raises(spice.SimulationError, match="no extracted ring.*signoff extract"):
+    with pytest.raises(spice.SimulationError, match="no extracted ring.*make gds"):
         spice.extracted_ring()
 
 

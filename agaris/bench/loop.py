@@ -296,7 +296,7 @@ def main(argv=None):
     parser.add_argument("--presets", nargs=3, type=float, metavar=("BAND", "VI", "TRIM"),
                         help="skip the ring measurement and start from these codes and vi")
     parser.add_argument("--extracted", action="store_true",
-                        help="simulate the ring's extracted view from build/extracted, outside signoff")
+                        help="simulate the ring's extracted view from build/pex (make gds), outside signoff")
     args = parser.parse_args(argv)
     if args.cycles < LOCK_CYCLES:
         parser.error(f"--cycles must be at least the lock rule's {LOCK_CYCLES}")

@@ -506,7 +506,7 @@ def main(argv=None):
                         help="measure the blocks and write the Params at N = 16 for a phase-step comparison")
     parser.add_argument("--sources", action="store_true", help="name each figure's source after it")
     parser.add_argument("--extracted", action="store_true",
-                        help="simulate the ring's extracted view from build/extracted, outside signoff")
+                        help="simulate the ring's extracted view from build/pex (make gds), outside signoff")
     args = parser.parse_args(argv)
     try:
         figures = run(args.corner, args.run, args.filter_only, args.params_only, args.extracted)

@@ -203,6 +203,24 @@ def extraction_figures(context, run_dir, top):
     return {"top_band_ghz": top / 1e9, "top_band_wired_ghz": top_wired / 1e9, "extraction_factor": top / top_wired}
 
 
+def wired_union(context, run_dir, result):
+    """Ends of the band union on the wired schematic: band 0 at the lowest offset, the top band at the highest.
+
+    The schematic's table has no gaps between bands, so its union runs from end to end.
+    Each run is planned from the given ring's figure, which is the slower one.
+    """
+    schematic = wired(context)
+    ends = {}
+    for name, band, column in (("union_low_wired_ghz", 0, int(np.argmin(result.offsets))),
+                               ("union_high_wired_ghz", TOP_BAND, int(np.argmax(result.offsets)))):
+        offset = float(result.offsets[column])
+        expected = float(result.freq[result.bands.index(band), column])
+        freq, _, _ = vco_sweep.measure_band(schematic, run_dir / f"wired_end{band:02d}", band, [offset], [expected])
+        ends[name] = float(freq[0]) / 1e9
+    log(f"wired union {ends['union_low_wired_ghz']:.3f} to {ends['union_high_wired_ghz']:.3f} GHz")
+    return ends
+
+
 def run_rate(rate, corner=None, run_dir=None, extracted=False):
     """Margin for one rate from the bands around it, for the ring's own configuration."""
     started = time.time()
@@ -265,6 +283,7 @@ def run(corner=None, run_dir=None, extracted=False):
     # the table's top band against the wired schematic
     top = float(result.freq[result.bands.index(TOP_BAND), centre])
     found.update(extraction_figures(context, run_dir, top))
+    found.update(wired_union(context, run_dir, result))
     found["wall_seconds"] = time.time() - started
     return found, problem
 
@@ -276,7 +295,7 @@ def main(argv=None):
     parser.add_argument("--rate", type=float, choices=[rate / 1e6 for rate in RATES],
                         help="measure only this rate's margin, in MHz, from the bands around it")
     parser.add_argument("--extracted", action="store_true",
-                        help="simulate the ring's extracted view from build/extracted, outside signoff")
+                        help="simulate the ring's extracted view from build/pex (make gds), outside signoff")
     args = parser.parse_args(argv)
     try:
         if args.rate:
