@@ -203,3 +203,9 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 **Floating dummy poly added 24 nodes and a third of the capacitors.** The end dummies of each finger row were left floating, so each was a node of its own with only coupling capacitors (276 of 758, 28.8 fF), which slowed every bench. They are now tied to the substrate taps, and the ring's top band at vi = vmid moved from 1.2040 to 1.2041 GHz at tt.
 
 **A capacitor with a trailing comment kept its Magic node name.** Magic marks some substrate capacitors with a "$ **FLOATING" comment, which the first version of agaris.pex did not read as a capacitor, so those lines kept names such as a_10080_520# while the transistors on the same nets were renamed. Every band run then failed to oscillate on a singular matrix. agaris.pex now reads the comment and fails on any line that it cannot read.
+
+**A wire load on a stage output floated.** When the ring's wire loads moved out of circuits/vco.sp into benches/vco_wires.sp, a load written on a stage's output as xvco.xstage1.out_p made a new floating node, because a port of vco_stage has no node of its own inside the instance, and the ring stopped on a singular matrix. Each output's load now sits on the net that the stage drives (xvco.ring1_p inside the ring, and the deck's dv and ck nets). At tt the ring with benches/vco_wires.sp runs band 15 at 1.42565 GHz at vi = vmid, the same as the schematic that still held its loads.
+
+**The timing deck stopped before the drawn ring's third fb edge.** benches/model_timing.sp ran 26 ns and measures the duty up to the third fb rise, which came at 24.8 ns on the schematic at ss. The drawn ring starts later, and its third rise came near 27 ns at ss, so the model bench failed with fb_next out of interval. The deck now runs 34 ns.
+
+**The stage-noise decks needed a stage that the extraction does not have.** benches/jitter_ring_noise.sp and jitter_tail_noise.sp instantiate vco_stage, and the drawn ring comes as one flat vco, so the jitter estimate failed with an unknown subcircuit. The decks now take vco_stage from circuits/vco.sp when the run's netlist has none (agaris.jitter.with_stage). The ring's bias points and impulse sensitivity still come from the drawn ring.

@@ -30,13 +30,15 @@ model.cycle.phase_step releases the loop half a reference period before the firs
 |---|---|---|
 | R, Cr, Ci | benches/model_filter.sp (operating point and AC at 1 MHz) | schematic |
 | Ip, Ii, vmid, preset step, idle leakage | benches/model_pumps.sp (operating points at codes 0 and 63, and at the sequencer's codes) | schematic |
-| Tuning curves | agaris.vco_sweep, the bands of a binary search at vmid and the nearer bracketing band for 750, 875 and 1000 MHz | schematic |
-| Reset pulse, divider latency, fb duty | benches/model_timing.sp (the ring, divider chain, detector and both pumps) | schematic |
-| Ring start from a supply ramp | agaris.start | schematic |
+| Tuning curves | agaris.vco_sweep, the bands of a binary search at vmid and the nearer bracketing band for 750, 875 and 1000 MHz | extracted ring |
+| Reset pulse, divider latency, fb duty | benches/model_timing.sp (the ring, divider chain, detector and both pumps) | extracted ring, other blocks schematic |
+| Ring start from a supply ramp | agaris.start | extracted ring, other blocks schematic |
 | Band, trim, cold start and relock | agaris.logic around model.cycle | model |
 | Bandwidth and phase margin | model.linear with the sequencer's trim and the pumps measured at it | model |
 | Temperature ramp | model.temperature with the ring's drift measured at -40 and 125 °C | model |
 | Jitter (tt only) | agaris.jitter | model estimate |
+
+Under signoff the ring is its extracted view (build/pex/vco.spice from `make gds`), so the oscillator gain, the bands and the trim that the model uses all come from the drawn ring at the corner. The stage noise of the jitter estimate is the one exception: its decks need a single stage, which the flat extraction does not have, so they take vco_stage from circuits/vco.sp. A stage's device noise at given bias points does not depend on its wiring, and the bias points and the impulse sensitivity still come from the drawn ring. A run of your own uses the schematic unless you add `--extracted`.
 
 Bands that the search does not reach get their curve from the nearest measured one, scaled to a centre interpolated between measured centres. The sequencer only passes through them, and the bench fails if it settles in one. The integral pump's down current is not measured in an operating point, because its sink is set by a matching loop that only works with the steering switches moving. The model takes the down current equal to the up current, which is what that loop enforces.
 
