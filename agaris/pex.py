@@ -12,6 +12,10 @@ from pathlib import Path
 MOSFET = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)\s+(.*)$", re.I)
 CAPACITOR = re.compile(r"^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*(\$.*)?$", re.I)
 JUNCTIONS = ("ad", "as", "pd", "ps")
+
+# Capacitors under 0.1 fF hold about 1 % of the ring's wiring capacitance but a sixth
+# of its simulation time; leaving them out moved band 12 at tt by 0.1 %.
+MIN_CAPACITANCE = 0.1e-15
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 
 
@@ -65,8 +69,9 @@ def ordered_header(line, cell, ports):
     return f".subckt {cell} {' '.join(ports)}"
 
 
-def merge(text, cell=None, ports=None):
-    """The netlist with parallel fingers merged, zero capacitors dropped and plain net names.
+def merge(text, cell=None, ports=None, min_capacitance=0.0):
+    """The netlist with parallel fingers merged, capacitors under min_capacitance dropped
+    and plain net names.
 
     Returns the text and the numbers of fingers and transistors.
     """
@@ -84,7 +89,7 @@ def merge(text, cell=None, ports=None):
         capacitor = CAPACITOR.match(line)
         if capacitor:
             name, first, second, value, _ = capacitor.groups()
-            if farads(value, number) > 0:
+            if farads(value, number) > 0 and farads(value, number) >= min_capacitance:
                 order.append(f"{name} {net(first)} {net(second)} {value}")
             continue
         match = MOSFET.match(line)
@@ -129,6 +134,10 @@ def merge(text, cell=None, ports=None):
     return "\n".join(merged) + "\n", before, count
 
 
+def total_capacitance(text):
+    return sum(farads(match.group(4), 0) for match in map(CAPACITOR.match, text.splitlines()) if match)
+
+
 def schematic_ports(path, cell):
     text = re.sub(r"\n\+", " ", Path(path).read_text())
     match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.I | re.M)
@@ -149,13 +158,15 @@ def main(argv=None):
     try:
         text = args.source.read_text()
         ports = schematic_ports(args.schematic, args.cell) if args.schematic else None
-        merged, before, after = merge(text, args.cell, ports)
+        merged, before, after = merge(text, args.cell, ports, MIN_CAPACITANCE)
     except (OSError, PexError) as error:
         sys.exit(f"pex: {error}")
     args.target.parent.mkdir(parents=True, exist_ok=True)
-    note = f"* written by agaris.pex from {args.source.name}: {before} fingers as {after} transistors\n"
+    kept = total_capacitance(merged)
+    note = (f"* written by agaris.pex from {args.source.name}: {before} fingers as {after} transistors, "
+            f"{kept * 1e15:.1f} of {total_capacitance(text) * 1e15:.1f} fF of capacitors kept\n")
     args.target.write_text(note + merged)
-    print(f"pex: {before} fingers as {after} transistors in {args.target}")
+    print(note[2:].rstrip())
 
 
 if __name__ == "__main__":

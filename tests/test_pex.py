@@ -83,3 +83,10 @@ def test_command_line_leaves_nothing_on_a_bad_source(tmp_path):
     assert not target.exists()
     pex.main([str(CASE), str(target)])
     assert re.search(r"4 fingers as 2 transistors", target.read_text())
+
+
+def test_small_capacitors_can_be_left_out():
+    merged, _, _ = pex.merge(CASE.read_text(), min_capacitance=2e-15)
+    assert "C0 a b 2.5f" in merged and "C1" not in merged
+    assert pex.total_capacitance(merged) == pytest.approx(2.5e-15)
+    assert pex.total_capacitance(CASE.read_text()) == pytest.approx(3.5e-15)
