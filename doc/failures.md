@@ -210,4 +210,4 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 
 **The stage-noise decks needed a stage that the extraction does not have.** benches/jitter_ring_noise.sp and jitter_tail_noise.sp instantiate vco_stage, and the drawn ring comes as one flat vco, so the jitter estimate failed with an unknown subcircuit. The decks now take vco_stage from circuits/vco.sp when the run's netlist has none (agaris.jitter.with_stage). The ring's bias points and impulse sensitivity still come from the drawn ring.
 
-**The first sign-off run on the drawn ring took 250.9 core-minutes.** In CI ea9efc6 the benches that hold the ring took 1.5 to 2.3 times as long as in CI 7359b21 (the loop 104.7 core-minutes against 67.4, the model bench 40.0 against 18.6). Part of that was other runs on the machine, because benches without the ring also took 1.2 to 1.5 times as long. The rest was the extraction's coupling capacitors. A ring start run of 0.4 µs at tt, five runs side by side, took 75.3 s on the schematic, 87.9 s on the full extraction and 78.0 s without the 344 capacitors under 0.1 fF, which hold 6.4 of the ring's 619.8 fF. agaris.pex now leaves those out. Band 12 at tt moved by 0.1 % (0.9977 to 0.9987 GHz at vi = vmid).
+**The first sign-off run on the drawn ring took 250.9 core-minutes.** In CI ea9efc6 the benches that hold the ring took 1.5 to 2.3 times as long as in CI 7359b21 (the loop 104.7 core-minutes against 67.4, the model bench 40.0 against 18.6). Part of that was other runs on the machine, because benches without the ring also took 1.2 to 1.5 times as long. The rest was the extraction's coupling capacitors. A ring start run of 0.4 µs at tt, five runs side by side, took 75.3 s on the schematic, 87.9 s on the full extraction and 78.0 s without the 206 capacitors under 0.1 fF, which hold 6.4 of the ring's 619.8 fF. agaris.pex now leaves those out. Band 12 at tt moved by 0.1 % (0.9977 to 0.9987 GHz at vi = vmid).
