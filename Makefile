@@ -15,8 +15,8 @@ model: $(SETUP)
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-bands: $(SETUP)
-	for corner in tt ss ff; do $(PYTHON) -m agaris.bench.vco --corner $$corner || exit 1; done
+bands: gds $(SETUP)
+	for corner in tt ss ff; do $(PYTHON) -m agaris.bench.vco --corner $$corner --extracted || exit 1; done
 
 behavioural: $(SETUP)
 	$(PYTHON) -m agaris.bench.behavioural

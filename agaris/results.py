@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -39,16 +40,49 @@ def read_values(path):
 
 
 def read_limits(*configs):
-    """Each [[spec]] row's bounds from the locked limits and the project's configurations."""
+    """Each [[spec]] row's bounds from the locked limits and the project's configurations.
+
+    A row also learns which drawn cells its bench simulated, from the bench's cell list
+    or its deck's includes and the configuration's [[cell]] layouts.
+    """
     limits = {}
     for config in configs:
         data = tomllib.loads(Path(config).read_text())
+        rows = {}
         included = data.get("include", [])
         for path in [included] if isinstance(included, str) else included:
-            limits.update(read_limits(path))
-        for spec in data.get("spec", []):
-            limits[spec["name"]] = spec
+            rows.update(read_limits(path))
+        rows.update({spec["name"]: spec for spec in data.get("spec", [])})
+        drawn = drawn_cells(data)
+        benches = {bench["name"]: bench_cells(bench) for bench in data.get("bench", [])}
+        for name, spec in rows.items():
+            bench = spec.get("figure", "").partition(".")[0]
+            found = sorted(benches.get(bench, set()) & drawn)
+            limits[name] = dict(spec, drawn=found or spec.get("drawn", []))
     return limits
+
+
+def drawn_cells(config):
+    """Cells that a configuration gives a layout."""
+    library = config.get("library", {})
+    cells = set(library.get("cells", [])) if library.get("layout") else set()
+    for cell in config.get("cell", []):
+        if cell.get("layout") or cell.get("extracted"):
+            cells.add(cell["name"])
+        elif cell.get("layout") == "":
+            cells.discard(cell["name"])
+    return cells
+
+
+def bench_cells(bench):
+    """The cells a bench simulates: its cell list, or the circuits its deck includes."""
+    if "cell" in bench:
+        cells = bench["cell"]
+        return {cells} if isinstance(cells, str) else set(cells)
+    if "deck" in bench and Path(bench["deck"]).is_file():
+        text = Path(bench["deck"]).read_text()
+        return set(re.findall(r"^\s*\.include\s+\S*circuits/(\w+)\.sp", text, re.M | re.I))
+    return set()
 
 
 def bound(spec):
@@ -78,13 +112,19 @@ def shown(values):
 MODEL_BENCHES = {"model": "model", "logic": "model, with the RTL in Icarus"}
 ESTIMATES = ("jitter_rms_ps", "supply_jitter_pp_ps")
 
-# signoff tags a run on the drawn cells' extractions as "layout"
+# signoff tags a run on the drawn cells' extractions alone as "layout"
 NETLISTS = {"layout": "extracted ring"}
+DRAWN_NAMES = {"vco": "ring"}
 
 
 def source(spec, netlist):
     """Whether a row's figure comes from the model, the schematic or an extracted layout."""
     netlist = NETLISTS.get(netlist, netlist)
+    if "_wired" in spec.get("figure", ""):
+        netlist = "schematic with its estimated wire loads"
+    elif netlist == "schematic" and spec.get("drawn"):
+        names = " and ".join(DRAWN_NAMES.get(cell, cell) for cell in spec["drawn"])
+        netlist = f"schematic with the extracted {names}"
     bench, _, figure = spec.get("figure", "").partition(".")
     if figure in ESTIMATES:
         return f"model estimate, blocks on the {netlist}"
@@ -99,9 +139,11 @@ def markdown(table, limits, run, earlier=()):
     for row, entry in table.items():
         spec = limits.get(entry.get("name", row), {})
         label = f"{row} (stretch)" if spec.get("stretch") else row
-        for name, values in [(run, entry)] + [(other, found[row]) for other, found in earlier if row in found]:
+        # an earlier run's source is its own netlist column; the drawn cells are today's
+        for name, values, row_spec in [(run, entry, spec)] + [(other, found[row], dict(spec, drawn=[]))
+                                                             for other, found in earlier if row in found]:
             cells = [shown(values["values"].get(corner, [])) for corner in CORNERS]
-            lines.append(f"| {label} | {bound(spec)} | {' | '.join(cells)} | {source(spec, values['netlist'])} | {name} |")
+            lines.append(f"| {label} | {bound(spec)} | {' | '.join(cells)} | {source(row_spec, values['netlist'])} | {name} |")
     return "\n".join(lines) + "\n"
 
 

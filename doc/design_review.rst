@@ -44,12 +44,12 @@ First review
      - Calibrated cold and heated while locked, the ring slows about 9 % and vi runs out of range.
      - Breaks holding lock over temperature
      - The ring's tail line has a compensating temperature coefficient, and the search ends on the nearer band.
-     - Rows ring_drift (the vco bench's drift at fixed codes from -40 to 125 °C) and temperature_ramp (the model bench calibrates cold, ramps hot and back at each N and must keep lock). Both miss and stand on the pending list: 5.5 % at band 8 at tt, and lock lost at ff for N = 14.
+     - Rows ring_drift (the vco bench's drift at fixed codes from -40 to 125 °C) and temperature_ramp (the model bench calibrates cold, ramps hot and back at each N and must keep lock). On the extracted ring temperature_ramp holds at every corner (CI ea3072a). ring_drift still misses (3.5 % at tt and 7.5 % at ff in CI ea3072a) and stands on the pending list.
    * - DR-07
      - The extracted ring runs at 0.45 to 0.8 of the schematic, so a union sized to 1.09 GHz tops out near 0.96 GHz at ss.
      - Breaks the band rows and bandwidth after layout
      - The schematic union with wire loads reaches 1.25 GHz at ss, and the trim DAC has 6 bits.
-     - vco bench rows band_union_top (at least 1.25 GHz) and band_union_bottom (at most 0.68 GHz) at every corner, and the ring's own configuration with band_1000. The extracted view and the model's bandwidth on it come with the layout.
+     - The ring is drawn and every bench simulates its extraction. Rows band_750, band_875 and band_1000 on the extracted ring at every corner, in signoff/agaris.toml and in the ring's own configuration (band_1000). Rows band_union_top (at least 1.25 GHz) and band_union_bottom (at most 0.68 GHz) on the schematic with its estimated wire loads, whose end bands the vco bench runs beside the extraction. Rows bandwidth and phase_margin from the model with the extracted ring's Kv at every corner (CI ea3072a: bandwidth 3.15, 3.13 and 3.22 MHz and phase margin 59.2, 58.4 and 58.3° at tt, ss and ff).
    * - DR-08
      - nbias straight from the beta multiplier gives L(1 MHz) of -84 to -78 dBc/Hz from bias alone.
      - Breaks jitter
@@ -82,7 +82,7 @@ Second review
      - A rate inside an end band's tuning but beyond its centre reads high at vi = vmid, so the search ends at an end code and sets cal_fail (750 MHz at ff, and 1.0 GHz on the extracted ring at ss).
      - Breaks cold start at a corner
      - At an end code cal_fail is set only if the target lies outside that band's tuning less 4 % (control logic description).
-     - Logic bench cases at 750 MHz on fast-corner curves and at 1.0 GHz on slow-corner curves scaled by 0.6, each locking in its end band without cal_fail. The cold start on the extracted ring's curves comes with the layout and stands on the pending list.
+     - Logic bench cases at 750 MHz on fast-corner curves and at 1.0 GHz on slow-corner curves scaled by 0.6, each locking in its end band without cal_fail. Row cold_start at ss on the extracted ring's curves, which in CI ea3072a ends in band 15, the top band, and locks without cal_fail in 8.3 µs.
    * - R2-2
      - Lock counts sampled on fb's rising edge change just as ref samples them, so a 32-cycle window reads 31, 32 or 33 in perfect lock.
      - Delays or prevents lock declaration
@@ -160,7 +160,7 @@ Review of the first landing
      - The drawn ring must keep at least 0.74 of the wired schematic's speed at ss for band_1000.
      - Breaks band_1000 at ss after layout
      - One stage is drawn and its extraction factor measured before the whole ring.
-     - Open. Comes with the ring's layout, on the pending list.
+     - A stand-alone run of band 15 at vi = vmid on one extracted stage repeated three times gave 0.90 at ss and 0.89 at ff, so the ring kept its sizes. The vco bench prints extraction_factor at every corner in both configurations: 0.845, 0.849 and 0.842 at tt, ss and ff for the whole drawn ring (CI ea3072a), and band_1000 holds at ss with 9.63 % on the extracted ring.
    * - LR-10
      - cp_prop at code 63 and ss had almost no compliance left.
      - Risks bandwidth and the model's agreement at ss

@@ -70,3 +70,17 @@ def test_an_earlier_run_without_values_fails(tmp_path):
     values = write(tmp_path / "values.csv", "row,where,value,unit,netlist\nduty,tt,50,%,schematic\n")
     with pytest.raises(SystemExit, match="--earlier"):
         results.main([str(values), "--run", "B", "--earlier", "A"])
+
+
+def test_rows_of_benches_on_a_drawn_cell_say_so(tmp_path):
+    limits = results.read_limits("signoff/agaris.toml")
+    assert limits["lock_corners"]["drawn"] == ["vco"]
+    assert limits["band_step_settles"]["drawn"] == ["vco"]
+    assert limits["monitor_low_trip"]["drawn"] == []
+    assert results.source(limits["lock_corners"], "schematic") == "schematic with the extracted ring"
+    assert results.source(limits["bandwidth"], "schematic") == "model, blocks on the schematic with the extracted ring"
+    assert results.source(limits["monitor_low_trip"], "schematic") == "schematic"
+    assert results.source(limits["band_union_top"], "schematic") == "schematic with its estimated wire loads"
+    old = results.read_values(write(tmp_path / "old.csv", "row,where,value,unit,netlist\nlock_corners,tt,1,,schematic\n"))
+    text = results.markdown(old, limits, "run B", [("run A", old)])
+    assert "| schematic with the extracted ring | run B |" in text and "| schematic | run A |" in text
