@@ -79,13 +79,14 @@ def with_stage(context, run_dir):
     """
     if vco_sweep.subckt_ports(context, "vco_stage") is not None:
         return context
-    schematic = (spice.CIRCUITS / "vco.sp").read_text()
-    match = re.search(r"^\.subckt\s+vco_stage\s.*?^\.ends\b[^\n]*$", schematic, re.I | re.M | re.S)
-    if not match:
+    schematic = spice.RING.read_text()
+    stages = [block for block in spice.subcircuits(schematic, str(spice.RING)) if block.name == "vco_stage"]
+    if not stages:
         raise JitterError("circuits/vco.sp has no vco_stage")
+    stage = "\n".join(spice.logical_lines(schematic)[stages[0].first:stages[0].last + 1])
     folder = Path(run_dir)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "vco_stage.sp").write_text(f"* vco_stage, copied from circuits/vco.sp\n{match.group(0)}\n")
+    (folder / "vco_stage.sp").write_text(f"* vco_stage, copied from circuits/vco.sp\n{stage}\n")
     log("the ring is one flat cell, so the stage noise runs on the stage's schematic")
     return spice.Context(context.corner, context.header,
                          context.netlist + f".include {(folder / 'vco_stage.sp').resolve()}\n", context.signoff)

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from agaris import spice
+
 # Magic writes every finger as its own transistor, so a drawn ring has four times the
 # instances of its schematic and simulates about three times slower. Fingers that share
 # all four nets and their size are one device with m, which the models treat the same:
@@ -89,7 +91,8 @@ def merge(text, cell=None, ports=None, min_capacitance=0.0):
         capacitor = CAPACITOR.match(line)
         if capacitor:
             name, first, second, value, _ = capacitor.groups()
-            if farads(value, number) > 0 and farads(value, number) >= min_capacitance:
+            capacitance = farads(value, number)
+            if capacitance > 0 and capacitance >= min_capacitance:
                 order.append(f"{name} {net(first)} {net(second)} {value}")
             continue
         match = MOSFET.match(line)
@@ -139,11 +142,13 @@ def total_capacitance(text):
 
 
 def schematic_ports(path, cell):
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.I | re.M)
-    if not match:
+    try:
+        blocks = [block for block in spice.subcircuits(Path(path).read_text(), str(path)) if block.name == cell.lower()]
+    except spice.SimulationError as error:
+        raise PexError(str(error)) from None
+    if not blocks:
         raise PexError(f"{path} has no cell {cell}")
-    return [port for port in match.group(1).split() if "=" not in port]
+    return blocks[0].ports
 
 
 def main(argv=None):

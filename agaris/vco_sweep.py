@@ -221,15 +221,15 @@ def run_band(context, run_dir, band, offsets, guess=None, fine=False):
     return np.array(freq), np.array(supply), float(np.mean(vmid))
 
 
-def measure_band(context, run_dir, band, offsets, guess=None):
+def measure_band(context, run_dir, band, offsets, guess=None, fine=False):
     """run_band planned from guess, and rerun on the default span if the guess was wrong.
 
     Without a guess the run keeps the default span's step and takes its length from the
-    nominal centres.
+    nominal centres. fine keeps the default span's step with a guess too.
     """
-    fine = guess is None
+    fine = fine or guess is None
     try:
-        return run_band(context, run_dir, band, offsets, nominal(band, offsets) if fine else guess, fine)
+        return run_band(context, run_dir, band, offsets, nominal(band, offsets) if guess is None else guess, fine)
     except GuessError as error:
         log(f"{error}, rerunning on the default span")
         return run_band(context, run_dir, band, offsets)

@@ -79,12 +79,7 @@ def at_temperature(context, temp):
 
 def centre_at(context, run_dir, band, temp, expected):
     """One band's frequency at vi = vmid at another temperature, planned around an expected frequency."""
-    hot_or_cold = at_temperature(context, temp)
-    try:
-        freq, _, _ = vco_sweep.run_band(hot_or_cold, run_dir, band, [0.0], [expected])
-    except vco_sweep.GuessError as error:
-        log(f"{error}, rerunning on the default span")
-        freq, _, _ = vco_sweep.run_band(hot_or_cold, run_dir, band, [0.0])
+    freq, _, _ = vco_sweep.measure_band(at_temperature(context, temp), run_dir, band, [0.0], [expected])
     return float(freq[0])
 
 
@@ -181,35 +176,29 @@ def wired(context):
     return spice.Context(context.corner, context.header, spice.wired_netlist(context.netlist), context.signoff)
 
 
-def top_band_wired(context, run_dir, expected):
+def top_band_wired(schematic, run_dir, expected):
     """The top band at vi = vmid on the wired schematic, planned from the given ring's figure.
 
     The run keeps the default span's step, because the wired ring may be up to twice as
     fast as an extracted one.
     """
-    schematic = wired(context)
-    try:
-        freq, _, _ = vco_sweep.run_band(schematic, run_dir / "wired", TOP_BAND, [0.0], [expected], fine=True)
-    except vco_sweep.GuessError as error:
-        log(f"{error}, rerunning on the default span")
-        freq, _, _ = vco_sweep.run_band(schematic, run_dir / "wired", TOP_BAND, [0.0])
+    freq, _, _ = vco_sweep.measure_band(schematic, run_dir / "wired", TOP_BAND, [0.0], [expected], fine=True)
     return float(freq[0])
 
 
-def extraction_figures(context, run_dir, top):
+def extraction_figures(schematic, run_dir, top):
     """The top band at vmid on the given netlist and on the wired schematic, and their ratio."""
-    top_wired = top_band_wired(context, run_dir, top)
+    top_wired = top_band_wired(schematic, run_dir, top)
     log(f"top band at vmid: {top / 1e9:.4f} GHz on the given netlist, {top_wired / 1e9:.4f} GHz wired")
     return {"top_band_ghz": top / 1e9, "top_band_wired_ghz": top_wired / 1e9, "extraction_factor": top / top_wired}
 
 
-def wired_union(context, run_dir, result):
+def wired_union(schematic, run_dir, result):
     """Ends of the band union on the wired schematic: band 0 at the lowest offset, the top band at the highest.
 
     The schematic's table has no gaps between bands, so its union runs from end to end.
     Each run is planned from the given ring's figure, which is the slower one.
     """
-    schematic = wired(context)
     ends = {}
     for name, band, column in (("union_low_wired_ghz", 0, int(np.argmin(result.offsets))),
                                ("union_high_wired_ghz", TOP_BAND, int(np.argmax(result.offsets)))):
@@ -242,7 +231,7 @@ def run_rate(rate, corner=None, run_dir=None, extracted=False):
         found[f"kv_{rate / 1e6:.0f}_mhz_per_v"] = local_slope(result.offsets, result.freq[index], rate) / 1e6
     except measure.MeasureError as error:
         problem = f"no gain at {rate / 1e9:g} GHz: {error}"
-    found.update(extraction_figures(context, run_dir, top))
+    found.update(extraction_figures(wired(context), run_dir, top))
     found["wall_seconds"] = time.time() - started
     return found, problem
 
@@ -282,8 +271,9 @@ def run(corner=None, run_dir=None, extracted=False):
 
     # the table's top band against the wired schematic
     top = float(result.freq[result.bands.index(TOP_BAND), centre])
-    found.update(extraction_figures(context, run_dir, top))
-    found.update(wired_union(context, run_dir, result))
+    schematic = wired(context)
+    found.update(extraction_figures(schematic, run_dir, top))
+    found.update(wired_union(schematic, run_dir, result))
     found["wall_seconds"] = time.time() - started
     return found, problem
 
