@@ -1,6 +1,7 @@
 """Wall time of each bench run that signoff made."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -26,9 +27,29 @@ def core_minutes(rows):
     return sum(seconds for _, _, seconds in rows) / 60
 
 
+CPU_BUDGET = 170
+TIMES_FIELD = re.compile(r"^(\d+)m(\d+(?:\.\d+)?)s$")
+
+
+def cpu_minutes(text):
+    """User and system minutes of the children from bash's times builtin (its second line)."""
+    lines = [line.split() for line in text.strip().splitlines()]
+    if len(lines) != 2 or any(len(fields) != 2 for fields in lines):
+        raise ValueError(f"times printed {text!r}, not two lines of user and system time")
+    minutes = []
+    for field in lines[1]:
+        match = TIMES_FIELD.match(field)
+        if not match:
+            raise ValueError(f"cannot read {field!r} as a time of the form 1m2.345s")
+        minutes.append(int(match.group(1)) + float(match.group(2)) / 60)
+    return tuple(minutes)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="print each bench run's wall time and the core-minutes of all of them")
     parser.add_argument("spec_dirs", nargs="+", metavar="spec_dir")
+    parser.add_argument("--cpu-times", metavar="FILE",
+                        help="output of bash's times builtin at the end of the whole run")
     args = parser.parse_args(argv)
     total = 0.0
     for spec_dir in args.spec_dirs:
@@ -46,7 +67,16 @@ def main(argv=None):
         for bench, minutes in benches.items():
             print(f"{bench:<16} {'all':<20} {'':>8} {minutes:9.2f}")
         total += core_minutes(rows)
-    print(f"work of the sign-off runs: {total:.1f} core-minutes (budget 180)")
+    print(f"wall time of the sign-off runs: {total:.1f} core-minutes")
+
+    # the budget is judged on CPU time, which leaves out the time a run waits for a core
+    if args.cpu_times:
+        try:
+            user, system = cpu_minutes(Path(args.cpu_times).read_text())
+        except (OSError, ValueError) as error:
+            sys.exit(f"walltime: {error}")
+        print(f"CPU time of the whole run and its children: {user + system:.1f} minutes "
+              f"(user {user:.1f}, system {system:.1f}, budget {CPU_BUDGET})")
 
 
 if __name__ == "__main__":
