@@ -33,8 +33,16 @@ module agaris_ctrl (
     localparam int GAIN_WINDOW = 96;
     localparam int CLOSE_CYCLES = 8;
     localparam int LOCK_WINDOW = 32;
-    localparam int RELOCK_CYCLES = 160;
+    localparam int QUIET_CYCLES = 64;
     localparam int ACQUIRE_LIMIT = 1023;
+
+    // relock limit from the 3 us relock budget (187 cycles)
+    // A window ending at relock age A flags lock A + 8 cycles after the first reference
+    // edge (6 through the loss synchroniser and hold, 1 to decide, 1 to the flag), so
+    // only windows that end by age 179 can flag lock in time.
+    localparam int RELOCK_BUDGET = 187;
+    localparam int RELOCK_LATENCY = 8;
+    localparam int RELOCK_CYCLES = LOCK_WINDOW * ((RELOCK_BUDGET - RELOCK_LATENCY) / LOCK_WINDOW);
 
     // 8 + code = round(GAIN_NUMERATOR / (delta * slope)), slope in 1/128 units.
     // 2 pi 3 MHz 2 96 14 / 62.5 MHz = 810.68, times 128.
@@ -206,7 +214,7 @@ module agaris_ctrl (
 
     // crossings into ref
     logic [7:0] rise_sync1, rise_sync2, fall_sync1, fall_sync2;
-    logic [1:0] lost_sync;
+    logic [1:0] reference_lost_sync;
     logic [1:0] lock_win_sync;
     logic duty_hi_sample, duty_lo_sample;
 
@@ -216,7 +224,7 @@ module agaris_ctrl (
             rise_sync2 <= '0;
             fall_sync1 <= '0;
             fall_sync2 <= '0;
-            lost_sync <= '0;
+            reference_lost_sync <= '0;
             lock_win_sync <= '0;
             duty_hi_sample <= 1'b0;
             duty_lo_sample <= 1'b0;
@@ -225,7 +233,7 @@ module agaris_ctrl (
             rise_sync2 <= rise_sync1;
             fall_sync1 <= fall_gray;
             fall_sync2 <= fall_sync1;
-            lost_sync <= {lost_sync[0], reference_lost};
+            reference_lost_sync <= {reference_lost_sync[0], reference_lost};
             lock_win_sync <= {lock_win_sync[0], lock_win};
             duty_hi_sample <= duty_hi;
             duty_lo_sample <= duty_lo;
@@ -236,7 +244,7 @@ module agaris_ctrl (
     logic lost, late_window;
     assign rises = from_gray(rise_sync2);
     assign falls = from_gray(fall_sync2);
-    assign lost = lost_sync[1];
+    assign lost = reference_lost_sync[1];
     assign late_window = lock_win_sync[1];
 
     // register file
@@ -283,6 +291,8 @@ module agaris_ctrl (
         end
     end
 
+    logic status_hold, status_locked;
+
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             reg_rdata <= '0;
@@ -292,7 +302,7 @@ module agaris_ctrl (
                 ADDR_SLOPE: reg_rdata <= slope_reg;
                 ADDR_TRIM_FORCE: reg_rdata <= {2'd0, trim_force_reg};
                 ADDR_STATUS: reg_rdata <= {bad_access, valid_codes, duty_lo_flag, duty_hi_flag, freq_flag,
-                                           hold, locked, cal_fail};
+                                           status_hold, status_locked, cal_fail};
                 ADDR_STATE: reg_rdata <= {4'd0, state};
                 ADDR_BAND: reg_rdata <= {4'd0, band_reg};
                 ADDR_TRIM: reg_rdata <= {2'd0, trim_reg};
@@ -413,6 +423,11 @@ module agaris_ctrl (
     assign in_range = (band_reg != 4'd0 && band_reg != 4'd15)
                       || (top_reach >= 12'(RANGE_TOP) && bottom_reach <= 12'(RANGE_BOTTOM));
 
+    // lock after two exact windows and 64 cycles without lock_win
+    logic lock_earned;
+    assign lock_earned = window_end && lock_count == 8'(LOCK_WINDOW) && good_windows != 2'd0
+                         && quiet_run >= 7'(QUIET_CYCLES);
+
     // search and window starts
     // A hold before calibration ends goes back to the search, because a
     // count across the gap is wrong and its trim was never calculated.
@@ -422,7 +437,7 @@ module agaris_ctrl (
 
     assign steady = !restart && !(lost && state != S_IDLE && state != S_FAIL);
     assign begin_search = steady && ((state == S_BIAS && tick == 10'(BIAS_CYCLES - 1))
-                                     || (state == S_RELOCK && age == 10'(RELOCK_CYCLES - 1))
+                                     || (state == S_RELOCK && age == 10'(RELOCK_CYCLES - 1) && !lock_earned)
                                      || (state == S_ACQUIRE && age == 10'(ACQUIRE_LIMIT - 1))
                                      || (state == S_LOCKED && loss_delay[1])
                                      || (state == S_HOLD && !lost && !valid_codes));
@@ -564,13 +579,12 @@ module agaris_ctrl (
                         valid_codes <= 1'b1;
                     end
 
-                    // lock after two exact windows and 64 cycles without lock_win
                     S_ACQUIRE, S_RELOCK: begin
                         if (window_end) begin
                             tick <= '0;
                             fall_start <= falls;
+                            if (lock_earned) state <= S_LOCKED;
                             if (lock_count == 8'(LOCK_WINDOW)) begin
-                                if (good_windows != 2'd0 && quiet_run >= 7'd64) state <= S_LOCKED;
                                 if (good_windows != 2'd2) good_windows <= good_windows + 2'd1;
                             end else begin
                                 good_windows <= '0;
@@ -589,10 +603,12 @@ module agaris_ctrl (
                 endcase
             end
 
+            // count quiet cycles from closure, because lock_win stays low while the detector is held
             if (begin_window) begin
                 tick <= '0;
                 age <= '0;
                 good_windows <= '0;
+                quiet_run <= '0;
                 fall_start <= falls;
             end
 
@@ -638,14 +654,18 @@ module agaris_ctrl (
             preset <= calibrating || state == S_DIVIDE || state == S_CLOSE || state == S_FAIL;
             preset_sel <= (state == S_GAIN_LO) ? PRESET_LO
                           : (state == S_GAIN_HI || state == S_DIVIDE) ? PRESET_HI : PRESET_MID;
-            cal_hold <= !(state == S_ACQUIRE || state == S_LOCKED || state == S_RELOCK
-                          || (state == S_HOLD && valid_codes));
-            lock_state <= state == S_LOCKED;
+            cal_hold <= restart || !(state == S_ACQUIRE || state == S_LOCKED || state == S_RELOCK
+                                     || (state == S_HOLD && valid_codes));
+            lock_state <= state == S_LOCKED && !restart;
             cal_fail <= fail_flag;
         end
     end
 
     assign hold = reference_lost | cal_hold;
     assign locked = lock_state & ~hold;
+
+    // status reads the synchronised loss flag, never reference_lost itself
+    assign status_hold = cal_hold | lost;
+    assign status_locked = lock_state & ~status_hold;
 
 endmodule

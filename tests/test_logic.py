@@ -3,12 +3,14 @@
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from agaris.bench.logic import summarise
-from agaris.logic import checks, run
+from agaris.logic import cases, checks, harness, run
 from model import linear
+from model.cycle import Loop
 from model.params import ParamsError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,7 +18,7 @@ RTL = ROOT / "rtl" / "agaris_ctrl.sv"
 
 
 def rtl_constant(name):
-    match = re.search(rf"localparam\s+(?:logic\s*\[[^\]]*\]\s*)?{name}\s*=\s*(?:\d+'d)?(\d+)", RTL.read_text())
+    match = re.search(rf"localparam\s+(?:int\s+|logic\s*\[[^\]]*\]\s*)?{name}\s*=\s*(?:\d+'d)?(\d+)", RTL.read_text())
     assert match, f"no {name} in the RTL"
     return int(match.group(1))
 
@@ -58,6 +60,11 @@ def test_slope_register_scales_the_trim():
     assert rtl_trim(23, 64) > rtl_trim(23, 128) > rtl_trim(46, 128)
 
 
+def test_relock_budget_in_reference_cycles():
+    assert rtl_constant("RELOCK_BUDGET") == math.floor(3e-6 * 62.5e6)
+    assert rtl_constant("QUIET_CYCLES") == cases.QUIET_CYCLES
+
+
 # plant set-ups
 def test_expected_count_of_a_band_on_target():
     params = checks.nominal(16)
@@ -78,6 +85,64 @@ def test_corner_curves_tune_15_percent():
     curve = checks.corner(16, 0.8e9).curves[8]
     assert curve.frequency[-1] / 0.8e9 == pytest.approx(1.15)
     assert curve.frequency[0] / 0.8e9 == pytest.approx(0.85)
+
+
+def test_delay_fb_moves_the_next_edge_later():
+    params = checks.nominal(16)
+    period = 1 / params.fref
+    errors = {}
+    for shift in (0.0, 900e-12, -300e-12):
+        bench = harness.Bench.__new__(harness.Bench)
+        bench.loop, bench.ndiv = Loop(params, band=8, trim=0, phase=0.95), 16
+        bench.loop.run_cycle(period, True)
+        bench.delay_fb(shift)
+        errors[shift] = bench.loop.run_cycle(2 * period, True).phase_error
+    assert errors[900e-12] - errors[0.0] == pytest.approx(900e-12, abs=2e-12)
+    assert errors[-300e-12] - errors[0.0] == pytest.approx(-300e-12, abs=2e-12)
+
+
+def test_delay_fb_refuses_a_stopped_ring_or_a_large_shift():
+    bench = harness.Bench.__new__(harness.Bench)
+    bench.loop, bench.ndiv = Loop(checks.nominal(16), band=8, trim=0), 16
+    with pytest.raises(harness.HarnessError):
+        bench.delay_fb(5e-9)
+    bench.loop.bias_on = False
+    with pytest.raises(harness.HarnessError):
+        bench.delay_fb(100e-12)
+
+
+def status_run(loss_at=None, read_raw=False):
+    """Samples of a locked run read at STATUS, with reference_lost high for two cycles at loss_at."""
+    samples, synchroniser = [], [0, 0]
+    for index in range(130):
+        raw = int(loss_at is not None and loss_at <= index < loss_at + 2)
+        samples.append({"time": index * 16e-9, "reg_addr": cases.STATUS, "cal_hold": 0, "lock_state": 1,
+                        "reference_lost": raw, "lost_synchronised": synchroniser[1]})
+        synchroniser = [raw, synchroniser[0]]
+    for previous, sample in zip(samples, samples[1:]):
+        hold = sample["reference_lost"] if read_raw else previous["lost_synchronised"]
+        sample["reg_rdata"] = (hold << 2) | ((1 - hold) << 1)
+    samples[0]["reg_rdata"] = 0b010
+    return SimpleNamespace(samples=samples, release=0.0, period=16e-9)
+
+
+def test_status_check_passes_the_synchronised_flag():
+    outcome = cases.Outcome("status")
+    cases.check_status(status_run(loss_at=60), outcome)
+    assert outcome.failures == []
+    assert outcome.figures["status_loss_cycles"] == 4
+
+
+def test_status_check_catches_a_raw_read():
+    outcome = cases.Outcome("status")
+    cases.check_status(status_run(loss_at=60, read_raw=True), outcome)
+    assert any("synchronised" in failure for failure in outcome.failures)
+
+
+def test_status_check_needs_a_loss_to_tell():
+    outcome = cases.Outcome("status")
+    cases.check_status(status_run(), outcome)
+    assert outcome.failures == ["the raw and synchronised loss flags never differed at a read"]
 
 
 # bench figures
@@ -128,6 +193,15 @@ def test_simulate_refuses_bad_arguments(tmp_path):
     params.write_text("{not json")
     with pytest.raises(ParamsError):
         run.simulate(params, "cold_start", tmp_path)
+
+
+def test_slope_register_ignores_the_corner(tmp_path):
+    trims = []
+    for ratio in (0.8, 1.25):
+        params = tmp_path / f"params_{ratio}.json"
+        checks.nominal(16, slope_ratio=ratio).to_json(params)
+        trims.append(run.simulate(params, "cold_start", tmp_path / f"run_{ratio}")["trim"])
+    assert trims[0] == trims[1]
 
 
 def test_command_line_fails_on_a_missing_file(tmp_path, capsys):

@@ -22,6 +22,8 @@ LOCKED, SEARCH, ACQUIRE, RELOCK, BIAS = (state_code(name) for name in ("locked",
 CYCLES_AFTER_LOCK = 96
 JITTER_WINDOWS = 20
 COLD_LIMIT_CYCLES = 1400
+QUIET_CYCLES = 64
+LOCK_WIN_LATENCY = 3
 
 
 class Outcome:
@@ -132,8 +134,12 @@ async def case_counts(dut, name):
 
 
 # DR-02: relock after a 2 us gap starting at a given window cycle
-async def relock_after_gap(bench, outcome, window_cycle):
-    """Run in lock to the window cycle, drop the reference, return the relock time or None."""
+async def relock_after_gap(bench, outcome, window_cycle, acquire_cycles=0):
+    """Run in lock to the window cycle, drop the reference, return the relock time or None.
+
+    With acquire_cycles, lock_win is driven high for that many reference cycles after the gap,
+    as a slow acquisition would drive it.
+    """
     sample = await bench.run_until(lambda sample: sample["state"] == LOCKED
                                    and int(bench.dut.tick.value) == window_cycle - 1, 64)
     if not outcome.check(sample is not None, "window cycle %d not reached in lock" % window_cycle):
@@ -147,6 +153,8 @@ async def relock_after_gap(bench, outcome, window_cycle):
         outcome.figures["lock_fall_fb_cycles"] = cycles
         outcome.check(cycles <= 6, "locked still high %d fb cycles after the last reference edge" % cycles)
     resume = bench.time
+    if acquire_cycles:
+        bench.lock_win_until = resume + acquire_cycles * bench.period
     sample = await bench.run_until(lambda sample: sample["locked"] and sample["time"] > resume, 400)
     after = bench.samples[[s["time"] for s in bench.samples].index(resume):]
     outcome.check(all(state != SEARCH for state in (s["state"] for s in after)), "band search entered after the gap")
@@ -171,6 +179,111 @@ async def case_gap(dut, name, window_cycle, params=None):
         outcome.figures["relock_us"] = relock * 1e6
     outcome.figures["band"] = bench.samples[-1]["band"]
     outcome.figures["trim"] = bench.samples[-1]["trim"]
+    return outcome, bench
+
+
+# LR-15: an acquisition after the gap that ends near the relock limit
+async def case_slow_relock(dut, name, acquire_cycles):
+    outcome = Outcome(name)
+    bench = Bench(dut, nominal(16))
+    if await cold_start(bench, outcome) is None:
+        return outcome, bench
+    relock = await relock_after_gap(bench, outcome, 1, acquire_cycles)
+    if relock is not None:
+        outcome.figures["slow_relock_us"] = relock * 1e6
+    outcome.figures["band"] = bench.samples[-1]["band"]
+    outcome.figures["trim"] = bench.samples[-1]["trim"]
+    return outcome, bench
+
+
+# LR-18: a slow loop closed with an error under lock_win's threshold
+async def case_quiet_close(dut, name, error, crossover_hz=2e6):
+    outcome = Outcome(name)
+    # The plant's lock_win is a pump pulse over 1 ns, reset pulse included, so the
+    # reset pulse is cut to 50 ps to keep 900 ps of error under it.
+    params = nominal(16, kv=300e6)
+    params.reset_pulse = 50e-12
+    kv = lock_point_kv(params, 8)
+    code = code_for(params, kv, crossover_hz)
+    bench = Bench(dut, params)
+    await bench.reset()
+    bench.write(TRIM_FORCE, code)
+    bench.write(CTRL, DIVIDE_CODES[16] | 0x4)
+    closing = await bench.run_until(lambda sample: sample["state"] == ACQUIRE or sample["cal_fail"], 600)
+    if not outcome.check(closing is not None and not closing["cal_fail"], "the loop never closed"):
+        return outcome, bench
+
+    # put fb the planted error behind ref as the detector is released
+    bench.delay_fb(error - closing["phase_error"])
+    released = bench.time
+    flag = await bench.run_until(lambda sample: sample["locked"], COLD_LIMIT_CYCLES)
+    if not outcome.check(flag is not None, "no lock after closing"):
+        return outcome, bench
+    closed = [s for s in bench.samples if released <= s["time"] <= flag["time"]]
+    first = closed[0]["phase_error"]
+    outcome.check(abs(first - error) < 50e-12, "closed with %.0f ps, %.0f ps planted" % (first * 1e12, error * 1e12))
+    outcome.check(not any(s["lock_win"] for s in closed), "lock_win rose after closing")
+    outcome.check(closed[0]["band"] == 8 and closed[0]["trim"] == code, "codes %d, %d in use" % (closed[0]["band"],
+                                                                                               closed[0]["trim"]))
+
+    # 64 quiet cycles from the release, seen through lock_win's synchroniser, before the flag
+    cycles = round((flag["time"] - released) / bench.period)
+    outcome.figures.update(trim=code, crossover_mhz=linear.crossover(params, kv, code) / 1e6,
+                           closed_error_ps=first * 1e12, flag_cycles=cycles, flag_error_ps=flag["phase_error"] * 1e12)
+    outcome.check(cycles >= QUIET_CYCLES + LOCK_WIN_LATENCY,
+                  "locked %d cycles after closing, under %d quiet cycles" % (cycles, QUIET_CYCLES))
+    await bench.run(CYCLES_AFTER_LOCK)
+    check_errors_after_flag(bench, outcome, flag["time"])
+    return outcome, bench
+
+
+# LR-19: status from the synchronised loss flag, and div_sel written in lock
+def check_status(bench, outcome):
+    """STATUS's hold and locked bits against the synchronised loss flag of the cycle before each read."""
+    wrong, apart, reads = [], 0, 0
+
+    # from a few cycles after rst_n, once ref's reset synchroniser has released
+    start = bench.release + 4 * bench.period
+    for previous, sample in zip(bench.samples, bench.samples[1:]):
+        if previous["time"] < start or sample["reg_addr"] != STATUS:
+            continue
+        reads += 1
+        hold = previous["cal_hold"] | previous["lost_synchronised"]
+        locked = previous["lock_state"] & (1 - hold)
+        read = ((sample["reg_rdata"] >> 2) & 1, (sample["reg_rdata"] >> 1) & 1)
+        if read != (hold, locked):
+            wrong.append(sample["time"])
+        if hold != (previous["cal_hold"] | sample["reference_lost"]):
+            apart += 1
+    outcome.figures.update(status_reads=reads, status_loss_cycles=apart)
+    outcome.check(reads >= 100, "%d status reads" % reads)
+    outcome.check(apart >= 1, "the raw and synchronised loss flags never differed at a read")
+    outcome.check(not wrong, "status hold or locked not from the synchronised loss flag at %s us"
+                  % ", ".join("%.3f" % (moment * 1e6) for moment in wrong[:4]))
+
+
+async def case_div_sel_status(dut, name):
+    outcome = Outcome(name)
+    bench = Bench(dut, nominal(16), status=True)
+    bench.read_address = STATUS
+    if await cold_start(bench, outcome) is None:
+        return outcome, bench
+    if await relock_after_gap(bench, outcome, 16) is None:
+        return outcome, bench
+
+    # div_sel from N = 16 to 14 in lock
+    written = bench.time
+    bench.write(CTRL, DIVIDE_CODES[14])
+    await bench.run(6)
+    after = [s for s in bench.samples if s["time"] >= written]
+    change = next((index for index, s in enumerate(after) if s["div_sel"] == DIVIDE_CODES[14]), None)
+    if outcome.check(change is not None and change > 0, "div_sel did not change after the write"):
+        before, changed = after[change - 1], after[change]
+        outcome.check(before["locked"] == 1, "not locked before div_sel changed")
+        outcome.check(changed["locked"] == 0, "locked high in the cycle div_sel changed")
+        outcome.check(changed["hold"] == 1, "detector not held in the cycle div_sel changed")
+        outcome.figures["write_to_div_sel_cycles"] = change
+    check_status(bench, outcome)
     return outcome, bench
 
 
@@ -361,5 +474,9 @@ def registry():
     cases["cal_fail_too_slow"] = (case_cal_fail, {"ndiv": 16, "centre": 0.5e9})
     cases["cal_fail_too_fast"] = (case_cal_fail, {"ndiv": 12, "centre": 1.7e9})
     cases["div_sel_write"] = (case_div_sel, {})
+    for acquire in (75, 90):
+        cases[f"lr15_relock_acquire{acquire}"] = (case_slow_relock, {"acquire_cycles": acquire})
+    cases["lr18_close_900ps"] = (case_quiet_close, {"error": 900e-12})
+    cases["lr19_div_sel_status"] = (case_div_sel_status, {})
     cases["bad_addresses"] = (case_registers, {})
     return cases

@@ -42,7 +42,7 @@ def level(signal, name):
 class Bench:
     """The RTL in the simulator and model.cycle.Loop around it, one reference cycle at a time."""
 
-    def __init__(self, dut, params, phase=0.0, jitter=0.0, seed=1, slope=None):
+    def __init__(self, dut, params, phase=0.0, jitter=0.0, seed=1, status=False):
         self.dut = dut
         self.params = copy.deepcopy(params)
         self.ndiv = self.params.ndiv
@@ -60,7 +60,8 @@ class Bench:
         self.fb_rises = []
         self.writes = []
         self.read_address = 0
-        self.slope = self.params.slope_ratio if slope is None else slope
+        self.lock_win_until = None
+        self.status = status
 
     # time
     def sim_ps(self, seconds):
@@ -72,6 +73,12 @@ class Bench:
         sample = {name: level(getattr(dut, name), name) for name in OUTPUTS}
         sample["state"] = level(dut.state, "state")
         sample["time"] = self.time
+        if self.status:
+            sample["reg_addr"] = level(dut.reg_addr, "reg_addr")
+            sample["cal_hold"] = level(dut.cal_hold, "cal_hold")
+            sample["reference_lost"] = level(dut.reference_lost, "reference_lost")
+            sample["lost_synchronised"] = level(dut.reference_lost_sync, "reference_lost_sync") >> 1
+            sample["lock_state"] = level(dut.lock_state, "lock_state")
         loop = self.loop
         loop.band = sample["band"]
         loop.trim = sample["trim"]
@@ -96,7 +103,8 @@ class Bench:
         for moment in cycle.fb_falls:
             events.append((moment + self.random.uniform(-self.jitter, self.jitter), "fb_clk", 0))
         if lock_win_at is not None:
-            events.append((lock_win_at, "lock_win", int(cycle.lock_win)))
+            forced = self.lock_win_until is not None and lock_win_at < self.lock_win_until
+            events.append((lock_win_at, "lock_win", int(cycle.lock_win or forced)))
         if events:
             cocotb.start_soon(self.drive(events))
 
@@ -167,6 +175,16 @@ class Bench:
             await Timer(self.sim_ps(moment) - get_sim_time("ps"), "ps")
         self.time = stop
 
+    # plant phase
+    def delay_fb(self, seconds):
+        """Move the plant's divider so that fb comes the given time later (earlier when negative)."""
+        rate = self.loop.frequency / self.ndiv
+        if rate <= 0:
+            raise HarnessError("the ring is stopped, so fb cannot be moved")
+        if abs(seconds) * rate >= 0.25:
+            raise HarnessError(f"a shift of {seconds * 1e12:.0f} ps is over a quarter of an fb period")
+        self.loop._theta -= seconds * rate
+
     # register port
     def write(self, address, data):
         self.writes.append((address, data))
@@ -176,7 +194,10 @@ class Bench:
         await self.run(3)
         return self.samples[-1]["reg_rdata"]
 
-    # reset with the port idle, then the slope register from the parameters
+    # reset with the port idle, then the divider
+    # SLOPE keeps its reset value at every corner and rate, because a chip has one value,
+    # and a corner's own slope_ratio written here would give the bandwidth rows a
+    # correction that silicon cannot make.
     async def reset(self, cycles=4):
         dut = self.dut
         dut.rst_n.value = 0
@@ -199,11 +220,6 @@ class Bench:
         await self.run(3)
         if self.ndiv != 16:
             self.write(CTRL, DIVIDE_CODES[self.ndiv])
-        code = int(round(128 * self.slope))
-        if not 1 <= code <= 255:
-            raise HarnessError(f"slope ratio {self.slope} does not fit the SLOPE register (1/128 to 255/128)")
-        if code != 128:
-            self.write(SLOPE, code)
 
     # results
     def lock_time(self, after=None):

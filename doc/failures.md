@@ -112,6 +112,14 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 
 **A lock flag on one 32-cycle window is not caught.** With the RTL changed to declare lock on the first exact window after 32 quiet cycles, every case of the logic bench still passed, because the model's loop is within 30 ps of lock when lock_win first stays low (cold start at N = 14 and both R2-1 cases, the worst). Lock windows counted on fb's rising edge also passed at first, because with ±100 ps of jitter they only delay lock by a window or two. The jitter case now holds the lock for 20 windows and requires each to read exactly 32, which that slip misses in 5 of 20. The one-window slip is still not caught and is not used as the logic fault. The fault holds the detector in reset only during the bias start, which the band-count, gain and crossover cases catch.
 
+**A lock earned in the last relock window was thrown away.** With lock_win held high for 75 cycles after a 2 µs gap, the relock met the lock rule in the window that ends at relock age 159, and the 160-cycle timeout, assigned after the lock decision on that same cycle, sent the sequencer to the band search. The timeout now waits for the lock decision of its own cycle, so a window that ends on the limit is judged first, and the limit is sized from the 3 µs relock budget. The case relocks in 2.67 µs with band and trim kept.
+
+**Lock could rest on two exact windows alone.** lock_win is low while the detector is held, so the quiet-cycle count stood at 127 when the loop closed, and a loop closing with 900 ps of error was flagged 64 cycles after closing. The count now restarts at closure and at the start of relock, and the same case is flagged after 96 cycles. The error at the flag does not tell the two apart on the plant, because a 2 MHz loop on it settles from 900 ps to 2.7 ps within 64 cycles. The case therefore also checks the number of cycles from closure to the flag.
+
+**STATUS sampled the fb-domain loss flag directly, and locked fell a cycle late after a CTRL write.** The STATUS register took its hold bit from reference_lost with no synchroniser, and after a CTRL write locked stayed high in the cycle in which div_sel had already changed. STATUS now reads the loss synchroniser's output, and a CTRL write raises cal_hold and drops the lock state in the cycle that div_sel changes. The first run of the new case failed on its own STATUS check during the reset, before ref's reset synchroniser had released, so the check starts four cycles after rst_n.
+
+**The bandwidth rows knew the corner.** The logic harness wrote the SLOPE register from each corner's and rate's own slope ratio, a correction that one chip cannot make. SLOPE now keeps its reset value of 1.0 at every corner and rate, within one code of the geometric mean of the three rates' ratios at tt (1.001). On the parameter files of the sign-off run of commit 5faa041 this moved three RTL trims by one code (tt at N = 12 from 10 to 9, ss at N = 12 and 14 from 15 and 19 to 16 and 20), and every crossover from model.linear stays between 3.01 and 3.19 MHz.
+
 ## Jitter estimate
 
 **The kicks bunched at one phase of the cycle.** The kick run's first plan stepped each kick a 36th of a period later than a whole number of guessed periods. The ring ran 0.75 % slower than the guess, so the step nearly cancelled and 36 kicks covered only a tenth of the cycle. Each kick now lands 4.382 guessed periods after the last, so the phases spread for any guess within a few percent, and the estimate stops when the kicks leave more than a tenth of the cycle unsampled.

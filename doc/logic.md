@@ -20,9 +20,11 @@ The control logic, agaris_ctrl in rtl/agaris_ctrl.sv, is synthesisable SystemVer
 
 Every output except hold and locked comes from a flop on ref_clk. hold and locked are combinational, so that a lost reference drops locked from the fb domain while the ref domain is frozen.
 
+reference_lost, the fb-domain loss flag, enters the ref domain only through reference_lost_sync[1:0], a plain two-flop synchroniser. The sequencer and the STATUS register read its output, and only the hold and locked ports carry reference_lost itself. A timing constraint that excludes this crossing can therefore name it by those two flops.
+
 ## Sequence
 
-The sequence starts when rst_n is released and again after any write of the CTRL register (div_sel). Counts are taken on both edges of fb, so a band on target reads 2 per reference cycle whatever N is.
+The sequence starts when rst_n is released and again after any write of the CTRL register (div_sel). The new div_sel reaches the divider one cycle after the write, and in that same cycle cal_hold rises and locked falls, so the detector never compares edges across a ratio change under a lock flag. Counts are taken on both edges of fb, so a band on target reads 2 per reference cycle whatever N is.
 
 | State | Outputs | Leaves when |
 |---|---|---|
@@ -32,10 +34,10 @@ The sequence starts when rst_n is released and again after any write of the CTRL
 | gain_lo, gain_hi | bias_fast, cal_hold, preset to vpre_lo, then vpre_hi | 8 + 96 cycles each |
 | divide | cal_hold, preset to vpre_hi | 20 cycles of division, or cal_fail |
 | close | cal_hold, preset to vmid, new trim | 8 cycles, then the codes are valid |
-| acquire | loop closed | two exact lock windows, or 1023 cycles (back to search) |
+| acquire | loop closed | lock, or 1023 cycles (back to search) |
 | locked | locked | loss of lock (search) or a lost reference (hold) |
 | hold | cal_hold if the codes are not valid | the reference returns: relock with valid codes, search without |
-| relock | loop closed, band and trim kept | lock, or 160 cycles (back to search) |
+| relock | loop closed, band and trim kept | lock, or a fifth lock window that fails (back to search) |
 | fail | cal_hold, preset to vmid, cal_fail | a CTRL write |
 
 The search is a successive approximation over the four band bits. A trial band is kept when its 16-cycle count is at most 32, so the search ends on the highest band that is not fast. The near state counts that band again and compares its distance from 32 with that of the band above, whose count is known from the search. At band 15 the band is kept.
@@ -48,11 +50,23 @@ The gain windows give Δ, the difference of the two both-edge counts over W = 96
 
 8 + code = 2π·3 MHz·2W·14 / (fref·Δ·s) = 810.68 / (Δ·s)
 
-where s is the ratio of the local slope at the lock point to the measured secant. s is the SLOPE register in units of 1/128 (reset value 128, that is 1.0). The model bench writes it from the ring's curves at the corner. The RTL rounds 103767/(Δ·SLOPE) to the nearest integer by restoring division, one quotient bit a cycle, and holds the code to 0 to 63. A Δ of zero or less, or a SLOPE of zero, ends in cal_fail.
+where s is the ratio of the local slope at the lock point to the measured secant. s is the SLOPE register in units of 1/128 (reset value 128, that is 1.0). A chip has one value of s for every corner and rate, so the logic testbench and the model bench leave SLOPE at its reset value everywhere, and never write a corner's own ratio.
+
+The value was chosen at tt. The parameter files that the model bench wrote in `signoff run signoff/agaris.toml` on commit 5faa041 (blocks on the schematic with the extracted ring) give s = 0.972, 1.033 and 0.998 at N = 12, 14 and 16 at tt. Their geometric mean is 1.001 (code 128.1), so the reset value stands. Over ss, tt and ff in the same run s lies between 0.972 and 1.040. The RTL's cold start on each of those files with SLOPE at 128, through `agaris.logic.run.simulate`, gives the codes at which model.linear finds these crossovers and phase margins (model, with the pump currents of each file's fit rather than measured at the code):
+
+| Corner | N = 12 | N = 14 | N = 16 |
+|---|---|---|---|
+| tt | 3.01 MHz, 59.6° | 3.02 MHz, 59.5° | 3.10 MHz, 59.3° |
+| ss | 3.19 MHz, 58.0° | 3.09 MHz, 58.5° | 3.09 MHz, 58.6° |
+| ff | 3.09 MHz, 58.4° | 3.16 MHz, 58.3° | 3.18 MHz, 58.3° |
+
+The RTL rounds 103767/(Δ·SLOPE) to the nearest integer by restoring division, one quotient bit a cycle, and holds the code to 0 to 63. A Δ of zero or less, or a SLOPE of zero, ends in cal_fail.
 
 ## Lock and loss of lock
 
-Lock is declared after two consecutive 32-cycle windows whose count of fb falling edges is exactly 32, with lock_win low for the last 64 cycles. The windows count falling edges because in lock the rising edges of fb and ref coincide, so a rising-edge count could read 31, 32 or 33 in perfect lock.
+Lock is declared at the end of a 32-cycle window when that window and the one before it each counted exactly 32 fb falling edges and lock_win has been low for the last 64 cycles. The windows count falling edges because in lock the rising edges of fb and ref coincide, so a rising-edge count could read 31, 32 or 33 in perfect lock.
+
+The count of quiet cycles restarts when the loop closes and when relock starts, because lock_win stays low while the detector is held. A loop that closes with an error just under lock_win's threshold is therefore flagged no earlier than the third window, 96 cycles after closing, and never on two exact windows alone.
 
 In the locked state, lock_win high in 4 of the last 8 cycles, or a window count off by two or more, restarts the band search. The decision is taken two cycles late. A returning reference is seen through the hold synchroniser first, so a window that spans a gap is never taken as a loss of lock.
 
@@ -60,7 +74,9 @@ In the locked state, lock_win high in 4 of the last 8 cycles, or a window count 
 
 The reference domain runs a 3-bit Gray ticker that fb samples through two flops on its falling edge. A single toggle flag would not do, because fb slower than half the reference would alias it to a standing value. After three fb cycles with no change, hold is asserted, which resets the detector and freezes both pumps. In lock this is 5 fb cycles after the last reference edge. Hold is released after two changes are seen again. The detector arms on its first tick after reset, so a reference domain still in reset is not taken as lost.
 
-A hold that starts before the loop has closed sends the sequencer back to the band search when the reference returns, because counts taken across the gap are wrong and a trim from them was never calculated. With valid codes the sequencer enters relock, which keeps band and trim, restarts the lock windows when hold falls and masks loss of lock. If no lock comes within 160 cycles the search runs.
+A hold that starts before the loop has closed sends the sequencer back to the band search when the reference returns, because counts taken across the gap are wrong and a trim from them was never calculated. With valid codes the sequencer enters relock, which keeps band and trim, restarts the lock windows when hold falls and masks loss of lock. The relock limit is 160 cycles, five lock windows, and the window that ends on the limit's last cycle is judged first. Only when that window fails does the search run.
+
+The limit comes from the relock budget of 3 µs, which is 187 reference cycles. The flag of a lock earned in a window that ends at relock age A rises A + 8 cycles after the first reference edge, because the loss synchroniser and the hold state take 6 cycles and the decision and the flag one each. The fifth window (A = 159) flags lock at 2.67 µs, and a sixth (A = 191) would flag it at 3.18 µs, past the budget.
 
 ## End bands and cal_fail
 
@@ -74,10 +90,10 @@ The duty flags count duty_hi and duty_lo over 64 reference cycles and are set wh
 
 | Address | Name | Access | Reset | Fields |
 |---|---|---|---|---|
-| 0x0 | CTRL | RW | 0x02 | [1:0] div_sel, [2] trim_force. Any write restarts the sequence |
+| 0x0 | CTRL | RW | 0x02 | [1:0] div_sel, [2] trim_force. Any write restarts the sequence, and drops locked in the cycle div_sel changes |
 | 0x1 | SLOPE | RW | 0x80 | local slope over secant, 1/128 units |
 | 0x2 | TRIM_FORCE | RW | 0x00 | [5:0] trim used while trim_force is set |
-| 0x3 | STATUS | RO | 0x04 | [0] cal_fail, [1] locked, [2] hold, [3] frequency flag, [4] duty high flag, [5] duty low flag, [6] codes valid, [7] access error |
+| 0x3 | STATUS | RO | 0x04 | [0] cal_fail, [1] locked, [2] hold, [3] frequency flag, [4] duty high flag, [5] duty low flag, [6] codes valid, [7] access error. hold and locked are taken from the synchronised loss flag |
 | 0x4 | STATE | RO | 0x00 | [3:0] sequencer state, numbered as in the Sequence table from 0 (idle) |
 | 0x5 | BAND | RO | 0x08 | [3:0] chosen band |
 | 0x6 | TRIM | RO | 0x00 | [5:0] calculated trim |
@@ -88,7 +104,7 @@ The duty flags count duty_hi and duty_lo over 64 reference cycles and are set wh
 | 0xB | ERROR | RW1C | 0x00 | [0] access error, cleared by writing 1 |
 | 0xC to 0xF | | | | unmapped, read 0 |
 
-A write to a read-only or unmapped address changes nothing and sets the sticky access error bit. The state numbers are idle 0, bias 1, search 2, near 3, gain_lo 4, gain_hi 5, divide 6, close 7, acquire 8, locked 9, hold 10, relock 11 and fail 12.
+A write to a read-only or unmapped address changes nothing and sets the sticky access error bit. STATUS's hold and locked bits follow a reference loss two cycles after the ports do, because they pass through reference_lost_sync. The state numbers are idle 0, bias 1, search 2, near 3, gain_lo 4, gain_hi 5, divide 6, close 7, acquire 8, locked 9, hold 10, relock 11 and fail 12.
 
 ## Testbench
 
@@ -123,6 +139,9 @@ cold_start prints cold_lock_us, band, trim, cal_fail and final_error_ps (the lar
 | r25_bias_fast | bias_fast high to the end of the gain measurement and low after |
 | cal_fail_too_slow, cal_fail_too_fast | bands ±15 % that cannot reach 1 GHz (N = 16) or 750 MHz (N = 12): cal_fail, locked never high |
 | div_sel_write | CTRL written in lock at N = 16 to N = 14: restart, locked low, lock at 875 MHz |
+| lr15_relock_acquire75, _acquire90 | lock_win held high for 75 or 90 cycles after a 2 µs gap: relock in the fifth window with band and trim kept, the search never entered, relock within 3 µs |
+| lr18_close_900ps | trim forced for a 2 MHz crossover, fb moved 900 ps behind ref as the loop closes (plant reset pulse 50 ps, so lock_win stays low): locked no earlier than 67 cycles after closing (64 quiet cycles and lock_win's synchroniser), error within 100 ps after the flag |
+| lr19_div_sel_status | STATUS read every cycle through a lock, a 2 µs gap, relock and a div_sel write: STATUS hold and locked equal the synchronised loss flag of the cycle before each read, locked low and hold high in the cycle div_sel changes |
 | bad_addresses | writes to read-only and unmapped addresses change nothing and set the error bit, unmapped reads are 0 |
 
 The reset test drives every input but the clocks unknown, releases rst_n, and counts the outputs that are X or Z at any of 700 reference cycles, first with fb_clk unknown and then with fb_clk running.
@@ -131,11 +150,11 @@ The bench prints each case by name with its misses, then failures (failed checks
 
 ## Results
 
-From `signoff sim signoff/agaris.toml logic -j 1`, the RTL around the model at nominal parameters (source: model):
+From `signoff sim signoff/agaris.toml logic -j 1` on this RTL, the RTL around the model at nominal parameters (source: model):
 
 | Figure | Value |
 |---|---|
-| failures | 0 of 44 cases |
+| failures | 0 of 48 cases |
 | cal_fail_detected | 2 |
 | reset_unknown_outputs | 0 |
 | cold_lock_us_mean | 7.82 µs (N = 12, 14 and 16) |
@@ -143,9 +162,12 @@ From `signoff sim signoff/agaris.toml logic -j 1`, the RTL around the model at n
 | trimmed crossover, DR-03 cases | 2.97 to 3.22 MHz |
 | error after the flag, DR-09 cases | 62.3 ps at most, with ±61 ps planted |
 | cold start, R2-1 cases | 8.35 µs (750 MHz on band 0), 7.79 µs (1.0 GHz on band 15) |
+| relock, LR-15 cases | 2.67 µs with lock_win held high for 75 and for 90 cycles |
+| LR-18 case | closed with 899 ps, flagged 96 cycles later with 0.0 ps of error |
+| LR-19 case | 830 STATUS reads, 4 of them where the raw and synchronised loss flags differ |
 
-The run took 61 s on one core. With the logic fault applied (tests/faults/cal_hold_only_in_bias_start.patch) the same bench reported 29 failures.
+The run took 59 s on one core. With the logic fault applied (tests/faults/cal_hold_only_in_bias_start.patch) the same cases reported 33 failures.
 
 ## Limits of the bench
 
-The plant's loop settles within 30 ps by the time lock_win stays low, so no case tells a lock flag on one 32-cycle window from the rule above. Lock windows counted on fb's rising edge are caught only by the jitter case, which holds the lock for 20 more windows and requires each to read exactly 32 (5 of 20 read 31 or 33 with that slip). The corner cases use straight curves set by hand. The model bench runs cold start and relock on the curves measured at each corner.
+The plant's loop settles within 30 ps by the time lock_win stays low, so no case tells a lock flag on one 32-cycle window from the rule above. For the same reason the error at the flag of lr18_close_900ps would pass with the quiet count left standing through calibration (2.7 ps at a flag 64 cycles after closing, on the RTL before the count restarted), and only its count of cycles from closure to the flag catches that. Lock windows counted on fb's rising edge are caught only by the jitter case, which holds the lock for 20 more windows and requires each to read exactly 32 (5 of 20 read 31 or 33 with that slip). The corner cases use straight curves set by hand. The model bench runs cold start and relock on the curves measured at each corner.
