@@ -186,3 +186,56 @@ Review of the first landing
      - Figures cannot be traced
      - The README's results table is made by agaris.results from the sign-off run's values.csv and names that run.
      - The README's table against spec/values.csv of the named run.
+
+Review of the logic, model and layout landing
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR-15
+     - In relock the timeout at age 159 was assigned after the lock decision of the same cycle, so a lock earned in the fifth window started the whole calibration again.
+     - Breaks relock at ss
+     - The timeout waits for the lock decision of its own cycle. The limit stays at five windows (160 cycles), because the fifth window flags lock 2.67 µs after the gap ends and a sixth would flag it at 3.18 µs, past the 3 µs budget.
+     - Logic bench cases lr15_relock_acquire75 and lr15_relock_acquire90 (lock_win high for 75 and 90 cycles after a 2 µs gap): relock in 2.67 µs with band and trim kept and the search never entered.
+   * - LR-16
+     - The temperature ramp picked its own band and an ideal trim, and ring_drift judged only the 1 GHz band.
+     - temperature_ramp judged on codes the chip does not use, ring_drift understated
+     - LR16_FIX
+     - LR16_TEST
+   * - LR-17
+     - The logic harness wrote the secant-to-slope register from each corner's and rate's own curves.
+     - bandwidth and phase_margin judged with knowledge of the corner
+     - SLOPE keeps its reset value of 1.0 at every corner and rate. At tt the three rates' ratios on the extracted ring are 0.972, 1.033 and 0.998, whose geometric mean (1.001) is within one code of it (control logic description).
+     - Rows bandwidth, phase_margin, bandwidth_12, phase_margin_12, bandwidth_14 and phase_margin_14 at every corner from the RTL's own trim with SLOPE at 1.0.
+   * - LR-18
+     - quiet_run stood at 127 when the loop closed, so lock rested on two exact windows alone.
+     - The lock rule of DR-09 was not what the RTL did
+     - quiet_run restarts when the loop closes and when relock starts.
+     - Logic bench case lr18_close_900ps (trim for 2 MHz, 900 ps of error at closure): locked no earlier than 67 cycles after closure and the error within 100 ps at the flag. On the plant the error alone does not tell the two rules apart, because the loop settles to 2.7 ps within 64 cycles, so the case also counts the cycles from closure to the flag.
+   * - LR-19
+     - STATUS sampled the fb-domain reference_lost with no synchroniser, and locked stayed high for a cycle after a CTRL write changed div_sel.
+     - A metastable status read and a lock flag over a changed ratio
+     - STATUS reads reference_lost_sync, the two-flop synchroniser's output, and a CTRL write raises cal_hold and drops the lock state in the cycle that div_sel changes.
+     - Logic bench case lr19_div_sel_status (STATUS read every cycle through lock, a gap, relock and a div_sel write). The flow's constraint file, which names the crossing it excludes, is not built yet and stands on the pending list.
+   * - LR-20
+     - LR20_CASE
+     - Breaks the loop and model benches at N = 12
+     - LR20_FIX
+     - LR20_TEST
+   * - LR-21
+     - LR21_CASE
+     - Minor
+     - LR21_FIX
+     - LR21_TEST
+   * - LR-22
+     - LR22_CASE
+     - Every landing on a 2-core machine at risk
+     - LR22_FIX
+     - .ci/run prints the CPU time (user and system) of the whole run and its children beside the wall-time table, against a budget of 170 minutes. LR22_TEST
