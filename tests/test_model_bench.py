@@ -129,23 +129,85 @@ def test_logic_codes_must_be_whole_and_measured():
         bench.logic_codes({"band": 8, "trim": 64}, "cold_start", curves)
 
 
-def test_ramp_holds_a_small_drift_and_loses_a_large_one():
-    params = Params(curves=linear_curves())
-    small = temperature.ramp(params, 1.03, 0.975, cycles=800)
-    assert small.kept and small.flagged_cycles == 0 and small.worst_error < 100e-12
-    assert small.control_high > small.control_low
-    large = temperature.ramp(params, 1.12, 0.88, cycles=800)
-    assert not large.kept and large.flagged_cycles > 0
+def scaled(curve, factor):
+    return Curve(curve.control, [value * factor for value in curve.frequency])
 
 
-def test_ramp_garbled_input_fails():
+def test_band_over_temperature_is_linear_between_measured_curves():
+    cold = linear_curves()[8]
+    over = temperature.BandOverTemperature({-40.0: cold, 25.0: scaled(cold, 0.9), 125.0: scaled(cold, 0.7)})
+    assert over.at(-40.0).at(0.2) == pytest.approx(cold.at(0.2))
+    assert over.at(-7.5).at(0.2) == pytest.approx(0.95 * cold.at(0.2))
+    assert over.at(75.0).at(-0.3) == pytest.approx(0.8 * cold.at(-0.3))
+    assert over.at(125.0).at(0.4) == pytest.approx(0.7 * cold.at(0.4))
+    with pytest.raises(ParamsError):
+        over.at(130.0)
+
+
+def test_band_over_temperature_reads_curves_of_other_points():
+    cold = Curve([-0.4, -0.2, 0.0, 0.2, 0.4], [0.8e9, 0.9e9, 1.0e9, 1.1e9, 1.2e9])
+    hot = Curve([-0.4, 0.0, 0.4], [0.6e9, 0.8e9, 1.0e9])
+    over = temperature.BandOverTemperature({125.0: hot, -40.0: cold})
+    assert list(over.control) == pytest.approx([-0.4, -0.2, 0.0, 0.2, 0.4])
+    assert over.at(42.5).at(0.2) == pytest.approx((1.1e9 + 0.9e9) / 2)
+
+
+def test_ramp_on_the_given_codes_follows_a_known_drift():
     params = Params(curves=linear_curves())
+    cold = params.curves[7]
+    ramp = temperature.ramp(params, 7, 17, {-40.0: cold, 125.0: scaled(cold, 0.9)}, settle=200, cycles=800)
+    assert (ramp.band, ramp.trim) == (7, 17)
+    assert ramp.kept and ramp.flagged_cycles == 0 and not ramp.reason
+    assert ramp.worst_error < 200e-12
+
+    # band 7 runs at 1 GHz / 1.06 at vmid and tunes 60 %/V
+    centre = 1 / 1.06
+    cold_control = (1 / centre - 1) / 0.6
+    hot_control = (1 / (0.9 * centre) - 1) / 0.6
+    assert ramp.control_low == pytest.approx(cold_control, abs=5e-3)
+    assert ramp.control_high == pytest.approx(hot_control, abs=5e-3)
+    assert ramp.control_used == pytest.approx(hot_control / 0.4, abs=0.02)
+
+
+def test_ramp_fails_when_the_band_runs_out_at_hot():
+    params = Params(curves=linear_curves())
+    cold = params.curves[8]
+    ramp = temperature.ramp(params, 8, 10, {-40.0: cold, 125.0: scaled(cold, 0.7)}, settle=200, cycles=800)
+    assert not ramp.kept and ramp.flagged_cycles > 0
+    assert "125 °C" in ramp.reason and "1000 MHz" in ramp.reason and "0.868 GHz" in ramp.reason
+
+    # the band's top at 1.24 GHz·scale falls below 1 GHz at 66.7 °C
+    assert 66.7 < ramp.lost_at < 80
+    assert ramp.control_high > 0.4
+
+
+def test_ramp_fails_when_the_band_misses_the_rate_cold():
+    params = Params(curves=linear_curves())
+    cold = params.curves[15]
+    ramp = temperature.ramp(params, 15, 10, {-40.0: cold, 125.0: scaled(cold, 0.95)}, settle=20, cycles=20)
+    assert not ramp.kept and "-40 °C" in ramp.reason
+
+
+def test_ramp_garbled_or_missing_input_fails():
+    params = Params(curves=linear_curves())
+    cold = params.curves[8]
+    both = {-40.0: cold, 125.0: cold}
+    with pytest.raises(ParamsError, match="125"):
+        temperature.ramp(params, 8, 10, {-40.0: cold})
     with pytest.raises(ParamsError):
-        temperature.ramp(params, 0.0, 1.0)
+        temperature.ramp(params, 8, 10, {-40.0: cold, "hot": cold, 125.0: cold})
     with pytest.raises(ParamsError):
-        temperature.ramp(params, float("nan"), 1.0)
+        temperature.ramp(params, 8, 10, {-40.0: cold, 125.0: [1e9, 1.1e9]})
     with pytest.raises(ParamsError):
-        temperature.ramp(Params(curves={8: linear_curves()[8]}), 1.0, 1.0)
+        temperature.ramp(params, 8, 10, {-40.0: cold, 125.0: {"control": [0, 1], "frequency": [2e9, 1e9]}})
+    with pytest.raises(ParamsError):
+        temperature.ramp(params, 8, 10, {-40.0: cold, 125.0: Curve([0.5, 0.9], [1e9, 1.1e9])})
+    with pytest.raises(ParamsError):
+        temperature.ramp(params, 16, 10, both)
+    with pytest.raises(ParamsError):
+        temperature.ramp(params, 8, 64, both)
+    with pytest.raises(ParamsError):
+        temperature.ramp(params, 8, 10, None)
 
 
 class FakeStart:

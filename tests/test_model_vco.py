@@ -1,3 +1,5 @@
+import types
+
 import numpy as np
 import pytest
 
@@ -58,3 +60,89 @@ def test_drift_spread_in_percent_of_the_first():
         vco.drift_pct([1.0e9, -1.0])
     with pytest.raises(measure.MeasureError):
         vco.drift_pct([1.0e9, float("nan")])
+
+
+CENTRES = 0.5e9 * 1.06 ** np.arange(16)
+
+
+def test_search_ends_on_the_nearer_band_or_both_in_a_near_tie():
+    # 0.5·1.06^7 = 0.752 GHz sits just above 750 MHz, 0.5·1.06^6 = 0.709 GHz well below it
+    assert vco.search_bands(CENTRES, 0.75e9) == [7]
+    assert vco.search_bands(CENTRES, 1.0e9) == [12]
+    # 875 MHz lies 3.5 % above band 9 and 2.3 % below band 10
+    assert vco.search_bands(CENTRES, 0.875e9) == [9, 10]
+    assert vco.search_bands(CENTRES, 0.4e9) == [0]
+    assert vco.search_bands(CENTRES, 2.0e9) == [15]
+    for rate in np.linspace(0.6e9, 1.2e9, 25):
+        nearest = int(np.argmin(np.abs(np.log(CENTRES / rate))))
+        assert nearest in vco.search_bands(CENTRES, rate)
+
+
+def test_search_needs_every_band():
+    with pytest.raises(measure.MeasureError):
+        vco.search_bands(CENTRES[:15], 1e9)
+    garbled = CENTRES.copy()
+    garbled[3] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        vco.search_bands(garbled, 1e9)
+
+
+def test_worst_drift_in_either_order():
+    assert vco.worst_drift({750e6: 20.0, 875e6: 13.0, 1000e6: 7.5}) == 750e6
+    assert vco.worst_drift({1000e6: 7.5, 875e6: 13.0, 750e6: 20.0}) == 750e6
+    assert vco.worst_drift({750e6: 2.0, 875e6: 1.0, 1000e6: 9.0}) == 1000e6
+    assert vco.worst_drift({1000e6: 9.0, 875e6: 1.0, 750e6: 2.0}) == 1000e6
+
+
+def test_worst_drift_of_garbled_input_fails():
+    for drifts in ({}, None, [3.0], {750e6: float("nan")}, {750e6: -1.0}, {750e6: "3.5"}, {750e6: 2.0, 875e6: None}):
+        with pytest.raises(measure.MeasureError):
+            vco.worst_drift(drifts)
+
+
+class FakeSweep:
+    def __init__(self, offsets=(-0.4, 0.0, 0.4), bands=range(16)):
+        self.offsets = np.array(offsets)
+        self.bands = list(bands)
+        self.freq = np.column_stack([CENTRES * (1 + 0.3 * offset) for offset in offsets])
+
+
+def fake_centres(monkeypatch, hot_loss):
+    """centre_at with the band's own loss at 125 °C and 2 % gain at -40 °C; returns the list of runs."""
+    runs = []
+
+    def centre_at(context, run_dir, band, temp, expected):
+        runs.append((band, temp))
+        return expected * (1 - hot_loss(band) if temp > 0 else 1.02)
+
+    monkeypatch.setattr(vco, "centre_at", centre_at)
+    return runs
+
+
+def test_rate_drifts_run_each_band_once_and_skip_the_run_temperature(monkeypatch, tmp_path):
+    runs = fake_centres(monkeypatch, lambda band: 0.01 * band)
+    drifts = vco.rate_drifts(types.SimpleNamespace(temp=-40.0), tmp_path, FakeSweep())
+    assert drifts[750e6] == (7, pytest.approx(7.0))
+    assert drifts[875e6] == (10, pytest.approx(10.0))
+    assert drifts[1000e6] == (12, pytest.approx(12.0))
+    assert sorted(runs) == [(7, 125.0), (9, 125.0), (10, 125.0), (12, 125.0)]
+
+    runs.clear()
+    drifts = vco.rate_drifts(types.SimpleNamespace(temp=25.0), tmp_path, FakeSweep())
+    assert len(runs) == 8
+    assert drifts[875e6] == (10, pytest.approx(100 * (1.02 - 0.90)))
+
+
+def test_rate_drifts_take_the_worse_band_of_a_near_tie_in_either_order(monkeypatch, tmp_path):
+    fake_centres(monkeypatch, lambda band: 0.01 * (20 - band))
+    drifts = vco.rate_drifts(types.SimpleNamespace(temp=-40.0), tmp_path, FakeSweep())
+    assert drifts[875e6] == (9, pytest.approx(11.0))
+    assert drifts[750e6] == (7, pytest.approx(13.0))
+
+
+def test_rate_drifts_need_the_centre_of_every_band(tmp_path):
+    context = types.SimpleNamespace(temp=25.0)
+    with pytest.raises(measure.MeasureError):
+        vco.rate_drifts(context, tmp_path, FakeSweep(offsets=(-0.4, 0.4)))
+    with pytest.raises(measure.MeasureError):
+        vco.rate_drifts(context, tmp_path, FakeSweep(bands=range(4, 16)))

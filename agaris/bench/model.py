@@ -248,6 +248,27 @@ def slope_figures(curve, target, step):
     return control, local, secant, local / secant
 
 
+# one band at both ends of the temperature range
+RAMP_OFFSETS = (-0.4, 0.0, 0.4)
+
+
+def band_over_temperature(context, run_dir, band, curve):
+    """The band's curves by temperature: the run's own curve, and one run at each other end of the range.
+
+    Each run is planned from the run temperature's curve, and a band that has drifted
+    outside the plan reruns on the default span.
+    """
+    curves = {context.temp: curve}
+    for temp in (temperature.COLD, temperature.HOT):
+        if temp == context.temp:
+            continue
+        expected = [curve.at(offset) for offset in RAMP_OFFSETS]
+        freq = vco.curve_at(context, run_dir / f"ramp_{temp:g}", band, temp, RAMP_OFFSETS, expected)
+        log(f"band {band} at {temp:g} C: " + ", ".join(f"{value / 1e9:.4f}" for value in freq) + " GHz")
+        curves[temp] = Curve(list(RAMP_OFFSETS), list(freq))
+    return curves
+
+
 # ring start from a supply ramp
 def measure_start(context, run_dir, band):
     """Start curve from the corner's start run: ring frequency over its settled value against time from en."""
@@ -441,25 +462,24 @@ def run(corner=None, run_dir=None, only_filter=False, only_params=False, extract
         figures[f"trim{suffix}"] = trim
         figures[f"ip{suffix}_ua"] = at_codes[trim]["ip"] * 1e6
 
-    # temperature ramp at fixed codes, with the ring's centre drift from both ends of the range
-    worst = []
+    # temperature ramp on the sequencer's codes, each band's own curves over the range
+    over, ramps = {}, []
     for ndiv in (16, 14, 12):
         band, trim = codes[ndiv]
-        scales = {}
-        for temp in (-40.0, 125.0):
-            # skip the run temperature, whose centre is already measured
-            if temp == context.temp:
-                scales[temp] = 1.0
-                continue
-            frequency = vco.centre_at(context, run_dir / f"drift_{temp:g}", band, temp, ring.centre(band))
-            scales[temp] = frequency / ring.centre(band)
-        ramp = temperature.ramp(params_by_rate[ndiv], scales[-40.0], scales[125.0])
-        log(f"N = {ndiv}: ring scale {scales[-40.0]:.4f} cold, {scales[125.0]:.4f} hot, band {ramp.band}, "
-            f"trim {ramp.trim}, control {ramp.control_low:+.3f} to {ramp.control_high:+.3f} V")
-        worst.append(ramp)
-    figures["ramp_lock_kept"] = int(all(ramp.kept for ramp in worst))
-    figures["ramp_worst_error_ps"] = max(ramp.worst_error for ramp in worst) * 1e12
-    figures["ramp_control_used_pct"] = max(ramp.control_used for ramp in worst) * 100
+        if band not in over:
+            over[band] = band_over_temperature(context, run_dir, band, curves[band])
+        ramp = temperature.ramp(params_by_rate[ndiv], band, trim, over[band])
+        log(f"N = {ndiv}: band {band}, trim {trim}, control {ramp.control_low:+.3f} to {ramp.control_high:+.3f} V, "
+            f"{100 * ramp.control_used:.0f} % of the limit, lock {'kept' if ramp.kept else 'lost: ' + ramp.reason}")
+        figures.update({f"ramp_band_{ndiv}": band, f"ramp_trim_{ndiv}": trim,
+                        f"ramp_control_low_{ndiv}_v": ramp.control_low,
+                        f"ramp_control_high_{ndiv}_v": ramp.control_high,
+                        f"ramp_control_used_{ndiv}_pct": ramp.control_used * 100,
+                        f"ramp_kept_{ndiv}": int(ramp.kept)})
+        ramps.append(ramp)
+    figures["ramp_lock_kept"] = int(all(ramp.kept for ramp in ramps))
+    figures["ramp_worst_error_ps"] = max(ramp.worst_error for ramp in ramps) * 1e12
+    figures["ramp_control_used_pct"] = max(ramp.control_used for ramp in ramps) * 100
 
     # jitter estimate at the typical corner
     if context.corner == "tt":

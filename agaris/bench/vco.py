@@ -21,6 +21,9 @@ TOP_BAND = 15
 # centres predict, then falls back to bisection.
 GUIDED_PROBES = 3
 
+# Near ties of the band search, in log frequency, as the model bench takes them
+SEARCH_TIE = 0.03
+
 # The margins and the union need only the ends of each band's tuning, and the gain
 # at 1 GHz a quadratic through three points, so the full table runs three offsets.
 TABLE_OFFSETS = (-0.4, 0.0, 0.4)
@@ -77,10 +80,18 @@ def at_temperature(context, temp):
     return spice.Context(f"{context.corner}_{temp:g}C", header, context.netlist, context.signoff)
 
 
+def curve_at(context, run_dir, band, temp, offsets, expected):
+    """One band's frequency at each offset of vi from vmid at another temperature, in one run.
+
+    expected holds a frequency for each offset, which plans the run.
+    """
+    freq, _, _ = vco_sweep.measure_band(at_temperature(context, temp), run_dir, band, list(offsets), list(expected))
+    return freq
+
+
 def centre_at(context, run_dir, band, temp, expected):
     """One band's frequency at vi = vmid at another temperature, planned around an expected frequency."""
-    freq, _, _ = vco_sweep.measure_band(at_temperature(context, temp), run_dir, band, [0.0], [expected])
-    return float(freq[0])
+    return float(curve_at(context, run_dir, band, temp, [0.0], [expected])[0])
 
 
 def drift_pct(frequencies):
@@ -89,6 +100,70 @@ def drift_pct(frequencies):
     if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise measure.MeasureError(f"drift needs two or more positive frequencies, not {frequencies!r}")
     return float(100 * (values.max() - values.min()) / values[0])
+
+
+def search_bands(centres, rate):
+    """Bands the sequencer's search can end on: bisection at vmid, then the nearer of the two bands around rate.
+
+    centres holds every band's frequency at vmid, band 0 first. The search compares edge
+    counts of about 3 % resolution, so both bands are returned when neither is nearer by
+    SEARCH_TIE in log frequency.
+    """
+    values = np.asarray(centres, dtype=float)
+    if values.shape != (TOP_BAND + 1,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasureError(f"the search needs a positive centre for each of {TOP_BAND + 1} bands")
+    low, high = 0, TOP_BAND
+    while low < high:
+        middle = (low + high) // 2
+        if values[middle] < rate:
+            low = middle + 1
+        else:
+            high = middle
+    bracket = [band for band in (low - 1, low) if band >= 0]
+    distance = {band: abs(math.log(values[band] / rate)) for band in bracket}
+    nearer = min(bracket, key=distance.get)
+    return [band for band in bracket if band == nearer or distance[band] - distance[nearer] < SEARCH_TIE]
+
+
+def worst_drift(drifts):
+    """Rate whose band drifts most, from a drift in percent for each rate."""
+    if not isinstance(drifts, dict) or not drifts:
+        raise measure.MeasureError(f"no drift to judge in {drifts!r}")
+    for rate, value in drifts.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise measure.MeasureError(f"drift for rate {rate!r} is not a spread in percent: {value!r}")
+    return max(drifts, key=drifts.get)
+
+
+def rate_drifts(context, run_dir, result):
+    """Band and drift from -40 to 125 °C at vi = vmid for each rate, in the band the search picks.
+
+    Where the search can end on either band around a rate, the one that drifts more counts.
+    The run temperature's centre comes from the table, and a band shared by two rates runs once.
+    """
+    centre = int(np.argmin(np.abs(result.offsets)))
+    if result.offsets[centre] != 0.0 or list(result.bands) != list(range(TOP_BAND + 1)):
+        raise measure.MeasureError("the drift needs every band's centre at vmid in the table")
+    centres = result.freq[:, centre]
+    drifts, measured = {}, {}
+    for rate in RATES:
+        bands = search_bands(centres, rate)
+        for band in bands:
+            if band in measured:
+                continue
+            frequencies = [float(centres[band])]
+            for temp in TEMPERATURES:
+                if temp == context.temp:
+                    continue
+                frequencies.append(centre_at(context, run_dir / f"drift_{temp:g}", band, temp, frequencies[0]))
+                log(f"band {band} at {temp:g} C: {frequencies[-1] / 1e9:.4f} GHz")
+            measured[band] = drift_pct(frequencies)
+            log(f"band {band} drifts {measured[band]:.2f} % from {TEMPERATURES[0]:g} to {TEMPERATURES[-1]:g} C")
+        worst = max(bands, key=measured.get)
+        if len(bands) > 1:
+            log(f"{rate / 1e6:g} MHz: the search can end on band {bands[0]} or {bands[1]}, band {worst} drifts more")
+        drifts[rate] = (worst, measured[worst])
+    return drifts
 
 
 def figures(result):
@@ -255,21 +330,17 @@ def run(corner=None, run_dir=None, extracted=False):
 
     found, problem = figures(result)
 
-    # drift at fixed codes over the temperature range, 1 GHz band at vi = vmid
-    band = found["band_1000"]
-    row = result.bands.index(band)
-    centre = int(np.argmin(np.abs(result.offsets)))
-    frequencies = [float(result.freq[row, centre])]
-    for temp in TEMPERATURES:
-        # skip the run temperature, whose centre the table holds
-        if temp == context.temp:
-            log(f"band {band} at {temp:g} C is the table's own centre")
-            continue
-        frequencies.append(centre_at(context, run_dir / f"drift_{temp:g}", band, temp, frequencies[0]))
-        log(f"band {band} at {temp:g} C: {frequencies[-1] / 1e9:.4f} GHz")
-    found["drift_pct"] = drift_pct(frequencies)
+    # drift at fixed codes over the temperature range, each rate's band at vi = vmid
+    drifts = rate_drifts(context, run_dir, result)
+    for rate, (band, value) in drifts.items():
+        found[f"drift_band_{rate / 1e6:.0f}"] = band
+        found[f"drift_{rate / 1e6:.0f}_pct"] = value
+    worst = worst_drift({rate: value for rate, (_, value) in drifts.items()})
+    found["drift_band"] = drifts[worst][0]
+    found["drift_pct"] = drifts[worst][1]
 
     # the table's top band against the wired schematic
+    centre = int(np.argmin(np.abs(result.offsets)))
     top = float(result.freq[result.bands.index(TOP_BAND), centre])
     schematic = wired(context)
     found.update(extraction_figures(schematic, run_dir, top))

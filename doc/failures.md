@@ -100,6 +100,8 @@ Each entry gives what was seen, its cause and the fix. Entries are in the order 
 
 **The ring drifts most in the low bands.** At tt the vco bench's drift row reads 5.50 % (band 8, `signoff sim signoff/agaris.toml vco --corner tt`, schematic) against 3 %, as the review expected from the load resistors. The model bench measures the drift of each rate's band as well: from -40 to 125 °C at vi = vmid, band 8 moves 5.5 %, band 5 10.5 % and band 2 18.5 % of its 25 °C frequency (`python3 -m agaris.bench.model --corner tt` in a copy that held the ring's start script before it landed, schematic). The temperature-ramp case still holds lock at every N at tt, but at N = 12 it uses 98 % of the band's tuning. Nothing in the model hides this. The ring's coefficient is what has to change.
 
+**The temperature ramp ran on codes that the sequencer does not choose.** model.temperature searched its own band, set an ideal trim and scaled that band by the centre drift of the sequencer's band. At ff on the extracted ring the sequencer ends on band 3 with trim 4 at N = 12, while the ramp ran band 4 with trim 3 on band 3's scale and used at most 77 % of the control range. The two bands lie within one count of a tie in the search (0.724 and 0.775 GHz at vmid), so the count decides. The ramp now starts from the sequencer's codes and runs each band on its own curves at -40 and 125 °C. At ff band 3 needs vi - vp = 0.351 V at 125 °C, 88 % of the range, and lock is kept at every N (`python3 -m agaris.bench.model --corner ff --extracted`). The drift row had the same blind spot, because it judged only the 1 GHz band (7.5 % at ff, band 9) while band 3 drifts 20.1 %. It now takes the worst of the bands that the search can pick for the three rates, both bands of a near tie included, and reads 20.1 % in band 3 at ff and 8.3 % in band 6 at tt (`python3 -m agaris.bench.vco --corner ff --extracted` and `--corner tt --extracted`).
+
 ## Control logic
 
 **The reference-loss detector could not use a one-bit flag.** A flag that toggles on every reference edge, sampled by fb, reads as still whenever fb runs near half the reference or below, which the slow bands do during the search at N = 16 (34 MHz at band 0). The reference side now runs a 3-bit Gray ticker, which reads as changed on every fb sample for any fb above fref/8.

@@ -35,7 +35,7 @@ model.cycle.phase_step releases the loop half a reference period before the firs
 | Ring start from a supply ramp | agaris.start | extracted ring, other blocks schematic |
 | Band, trim, cold start and relock | agaris.logic around model.cycle | model |
 | Bandwidth and phase margin | model.linear with the sequencer's trim and the pumps measured at it | model |
-| Temperature ramp | model.temperature with the ring's drift measured at -40 and 125 °C | model |
+| Temperature ramp | model.temperature on the sequencer's codes, with each band's curve at -40 and 125 °C from agaris.vco_sweep | model, curves from the extracted ring |
 | Jitter (tt only) | agaris.jitter | model estimate |
 
 Under signoff the ring is its extracted view (build/pex/vco.spice from `make gds`), so the oscillator gain, the bands and the trim that the model uses all come from the drawn ring at the corner. The stage noise of the jitter estimate is the one exception: its decks need a single stage, which the flat extraction does not have, so they take vco_stage from circuits/vco.sp. A stage's device noise at given bias points does not depend on its wiring, and the bias points and the impulse sensitivity still come from the drawn ring. A run of your own uses the schematic unless you add `--extracted`.
@@ -48,4 +48,8 @@ Bands that the search does not reach get their curve from the nearest measured o
 
 ## Temperature ramp
 
-model.temperature.ramp calibrates with the ring running at its -40 °C speed (band search at vmid ending on the nearer band, trim for a 3 MHz crossover at the local slope), then ramps the ring's scale to its 125 °C value over 3,000 reference cycles and back, with 200 settled cycles at each end. Lock counts as kept when no cycle raises the lock window, no phase error exceeds half a reference period and no feedback edge is gained or lost. The scale is the centre frequency ratio of the sequencer's band at each end of the range, applied to every band.
+The ramp runs at each N on the band and trim that the control logic chose in its cold start at the corner. The loop starts locked at -40 °C on that band, the ring is ramped to 125 °C over 3,000 reference cycles and back, and 200 settled cycles are held at each end. Lock counts as kept when no cycle raises the lock window, no phase error exceeds half a reference period and no feedback edge is gained or lost.
+
+The band's tuning curve is measured at -40 and 125 °C, at vi - vmid = -0.4, 0 and +0.4 V in one ngspice run for each band and temperature. The corner's own curve from the band search stands in for its temperature (ss runs at 125 °C, ff at -40 °C and tt adds its 25 °C curve between them). At any other temperature the frequency at each control voltage is interpolated linearly in temperature between the two measured curves around it, each read linearly in control between its own points.
+
+A band that cannot reach the rate at a measured temperature fails the ramp for that N. The bench still runs the ramp, and it logs the band's span at that temperature and the temperature at which lock was lost. For each N the bench prints the band and trim (ramp_band_16, ramp_trim_16), the range of vi - vp that the loop used (ramp_control_low_16_v, ramp_control_high_16_v), its larger end as a share of the 0.4 V control limit (ramp_control_used_16_pct) and whether lock was kept (ramp_kept_16). The row's figure ramp_lock_kept is 1 only if lock was kept at every N.
