@@ -2,12 +2,20 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+NDIV ?= 16
 SETUP := runs/.setup
+
+# refuse a divide ratio that the loop cannot run
+ifneq ($(filter loop layout,$(or $(MAKECMDGOALS),loop)),)
+ifeq ($(and $(filter 1,$(words $(NDIV))),$(filter 12 14 16,$(NDIV))),)
+$(error NDIV must be 12, 14 or 16, not "$(NDIV)")
+endif
+endif
 
 .PHONY: loop model test bands behavioural signoff pending clean gds layout
 
 loop: $(SETUP)
-	$(PYTHON) -m agaris.bench.loop --corner $(CORNER)
+	$(PYTHON) -m agaris.bench.loop --corner $(CORNER) --ndiv $(NDIV)
 
 model: $(SETUP)
 	$(PYTHON) -m agaris.bench.model --corner $(CORNER) --sources
@@ -35,7 +43,7 @@ build/pex/vco.spice: build/pex/vco.magic.spice circuits/vco.sp agaris/pex.py
 	$(PYTHON) -m agaris.pex $< $@ --schematic circuits/vco.sp --cell vco
 
 layout: gds $(SETUP)
-	$(PYTHON) -m agaris.bench.loop --corner $(CORNER) --extracted
+	$(PYTHON) -m agaris.bench.loop --corner $(CORNER) --ndiv $(NDIV) --extracted
 
 signoff: $(SETUP)
 	signoff run signoff/agaris.toml

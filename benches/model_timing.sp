@@ -12,6 +12,10 @@ model detector reset pulse and divider latency
 .include ../circuits/outbuf.sp
 .param band=8 sel1=1 sel0=0 code=32
 
+* stop just past fb's third rise, which the model bench places from the band's period and N
+* (34 ns suits band 8 at N = 16)
+.param tstop=34n
+
 * supplies, bias and mid level
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
@@ -87,15 +91,17 @@ cw_vp vp 0 20f
 cw_pump_vi pump_vi 0 20f
 
 * ring kicked off balance, counter out of its lock-up state
+* From this state the first fb rise at N = 16 is a two-cycle pulse, and at N = 12 and 14 it
+* comes before the divider chain has settled, so every N is measured from rise 2 to rise 3.
 .ic v(ck_p)={vdd} v(ck_n)={vdd-0.4}
 .ic v(xcounter.xflop1.qb)={vdd} v(xcounter.xflop2.qb)=0 v(xcounter.xflop3.qb)={vdd} v(xcounter.xflop4.qb)=0
 
 .options method=trap
+.tran 20p {tstop}
+
 .control
 set num_threads=1
-
-* The drawn ring starts later than the schematic, so its third fb edge comes near 27 ns at ss.
-tran 20p 34n
+run
 let half = v(vdd)[0] / 2
 
 * reset pulse, from the first pair of equal edges after hold
@@ -118,7 +124,9 @@ let cut = half_cross - 1n
 meas tran ring_cross when v(dv_p)=v(dv_n) fall=1 td=cut
 let latency_ps = 1e12 * (fb_rise - ring_cross)
 let duty = (fb_fall - fb_rise) / (fb_next - fb_rise)
+let fb_period_ps = 1e12 * (fb_next - fb_rise)
 echo "divider_delay_ps = $&latency_ps"
 echo "fb_duty = $&duty"
+echo "fb_period_ps = $&fb_period_ps"
 .endc
 .end

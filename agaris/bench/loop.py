@@ -164,8 +164,8 @@ def model_params(context, run_dir, sweep, band, ndiv):
     blocks = model_bench.measure_filter(context, run_dir)
     blocks["pumps"] = pumps = model_bench.measure_pumps(context, run_dir, [0, 63])
     blocks["unit_current"], blocks["integral_ratio"] = model_bench.unit_fit(pumps["currents"])
-    blocks["timing"] = model_bench.measure_timing(context, run_dir, band, ndiv)
     blocks["curves"] = {row_band: Curve(list(sweep.offsets), list(row)) for row_band, row in zip(sweep.bands, sweep.freq)}
+    blocks["timing"] = {ndiv: model_bench.measure_timing(context, run_dir, band, ndiv, blocks["curves"][band].at(0.0))}
     blocks["bands"] = {ndiv: band}
     return model_bench.block_params(context, blocks, ndiv)
 

@@ -27,8 +27,8 @@ SETTLED_CYCLES = 20
 
 
 # Figures measured on the schematic and on the ring's own view; the rest are the model's
-SCHEMATIC = ("r_kohm", "cr_pf", "ci_pf", "iu_ua", "integral_ratio", "vmid_v", "reset_pulse_ps",
-             "divider_delay_ps", "ip")
+SCHEMATIC = ("r_kohm", "cr_pf", "ci_pf", "iu_ua", "integral_ratio", "vmid_v", "reset_pulse_",
+             "divider_delay_", "fb_duty_", "ip")
 RING_FIGURES = ("kv",)
 
 
@@ -126,13 +126,56 @@ def unit_fit(currents):
 
 
 # detector and divider
-def measure_timing(context, run_dir, band, ndiv):
+# Ring cycles from time zero to fb's third rise in benches/model_timing.sp, whose counter
+# starts in one fixed state. The counter can miss the first divided clock while the chain
+# starts (it does at ss), which moves every edge two ring cycles later.
+THIRD_RISE_CYCLES = {16: 24, 12: 26, 14: 30}
+MISSED_START_CYCLES = 2
+# the chain's delay from a ring edge to fb (1.0 ns at ss) and the ring's start, with margin
+TIMING_TAIL = 2e-9
+FB_PERIOD_TOLERANCE = 0.03
+
+
+def timing_stop(period, ndiv):
+    """Stop time of the timing deck for a ring period and divide ratio: just past fb's third rise."""
+    if ndiv not in THIRD_RISE_CYCLES:
+        raise BenchError(f"divide ratio {ndiv!r} is not one of {sorted(THIRD_RISE_CYCLES)}")
+    if not isinstance(period, (int, float)) or not math.isfinite(period) or period <= 0:
+        raise BenchError(f"ring period must be a positive number, got {period!r}")
+    return (THIRD_RISE_CYCLES[ndiv] + MISSED_START_CYCLES) * period + TIMING_TAIL
+
+
+def measure_timing(context, run_dir, band, ndiv, frequency):
+    """Reset pulse, divider latency and fb duty in the band of one rate, with the ring at frequency."""
+    if not isinstance(frequency, (int, float)) or not frequency > 0:
+        raise BenchError(f"band {band} needs a positive ring frequency for the timing deck, got {frequency!r}")
     sel1, sel0 = SELECT[ndiv]
-    found = run_deck(context, run_dir, "model_timing.sp", band=band, sel1=sel1, sel0=sel0)
-    reset, delay, duty = need(found, "reset_pulse_ps", "divider_delay_ps", "fb_duty", where="model_timing")
+    stop = timing_stop(1 / frequency, ndiv)
+    found = run_deck(context, run_dir / f"timing_{ndiv}", "model_timing.sp", band=band, sel1=sel1, sel0=sel0,
+                     tstop=f"{stop:.4g}")
+    reset, delay, duty, fb_period = need(found, "reset_pulse_ps", "divider_delay_ps", "fb_duty", "fb_period_ps",
+                                         where=f"model_timing at N = {ndiv}")
     if not (0 < reset < 2000 and 0 < delay < 5000 and 0.2 < duty < 0.8):
         raise BenchError(f"reset pulse {reset} ps, divider latency {delay} ps, fb duty {duty} out of range")
+
+    # a period that is not N ring cycles means the deck timed the wrong pair of fb edges
+    expected = ndiv / frequency * 1e12
+    if abs(fb_period / expected - 1) > FB_PERIOD_TOLERANCE:
+        raise BenchError(f"model_timing at N = {ndiv}: fb period {fb_period:.0f} ps against {expected:.0f} ps "
+                         f"for band {band} at {frequency / 1e9:.4f} GHz")
+    log(f"N = {ndiv}: reset pulse {reset:.1f} ps, divider latency {delay:.1f} ps, fb duty {duty:.4f}")
     return {"reset_pulse": reset * 1e-12, "divider_delay": delay * 1e-12, "fb_duty": duty}
+
+
+def timing_figures(timing):
+    """Each rate's timing as figures, N = 16's without a suffix."""
+    figures = {}
+    for ndiv, found in timing.items():
+        suffix = "" if ndiv == 16 else f"_{ndiv}"
+        figures[f"reset_pulse{suffix}_ps"] = found["reset_pulse"] * 1e12
+        figures[f"divider_delay{suffix}_ps"] = found["divider_delay"] * 1e12
+        figures[f"fb_duty{suffix}_pct"] = found["fb_duty"] * 100
+    return figures
 
 
 # ring
@@ -351,16 +394,16 @@ def measure_blocks(context, run_dir, rates=RATES):
     log("measured curves of bands " + ", ".join(map(str, sorted(ring.curves))) + ", centres of "
         + ", ".join(map(str, sorted(ring.centres))))
 
-    # detector and divider, in the band of the highest rate
-    highest = max(rates, key=rates.get)
-    blocks["timing"] = measure_timing(context, run_dir, blocks["bands"][highest], highest)
+    # detector and divider in the band of each rate
+    blocks["timing"] = {ndiv: measure_timing(context, run_dir, band, ndiv, ring.centre(band))
+                        for ndiv, band in blocks["bands"].items()}
     return blocks
 
 
 def block_params(context, blocks, ndiv, start=()):
     """Params at one N from measure_blocks, with the slope ratio of the band expected for that N."""
     band = blocks["bands"][ndiv]
-    pumps, timing = blocks["pumps"], blocks["timing"]
+    pumps, timing = blocks["pumps"], blocks["timing"][ndiv]
     _, local, secant, ratio = slope_figures(blocks["curves"][band], RATES[ndiv], pumps["preset_step"])
     log(f"N = {ndiv}: band {band} expected, Kv {local / 1e6:.0f} MHz/V, secant {secant / 1e6:.0f} MHz/V")
     return Params(corner=context.corner, source=blocks_source(), fref=FREF, ndiv=ndiv, vdd=context.vdd,
@@ -402,8 +445,7 @@ def run(corner=None, run_dir=None, only_filter=False, only_params=False, extract
     curves, ring = blocks["curves"], blocks["ring"]
     figures.update({"r_kohm": blocks["r"] / 1e3, "cr_pf": blocks["cr"] * 1e12, "ci_pf": blocks["ci"] * 1e12,
                     "iu_ua": blocks["unit_current"] * 1e6, "integral_ratio": blocks["integral_ratio"],
-                    "vmid_v": pumps["vmid"], "reset_pulse_ps": timing["reset_pulse"] * 1e12,
-                    "divider_delay_ps": timing["divider_delay"] * 1e12})
+                    "vmid_v": pumps["vmid"], **timing_figures(timing)})
     start = measure_start(context, run_dir, blocks["bands"][16])
 
     # one parameter file for each rate
