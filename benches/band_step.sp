@@ -79,14 +79,24 @@ foreach fast 0 1
   let rise_mv = (tail_high - tail_before)*1e3
   let end_mv = (tail_end - tail_before)*1e3
 
-  * final period from 40 cycles at the end of the window
+  * final period over the whole cycles of the last 60 ns
+  * Both periods count the cycles that fit from the ring's own first period, so a slow
+  * corner neither runs past the window nor times band 7 across the step.
   meas tran final_a when ckdiff=0 rise=1 td=$&t_settled
-  meas tran final_b when ckdiff=0 rise=41 td=$&t_settled
-  let period = (final_b - final_a)/40
+  meas tran final_next when ckdiff=0 rise=2 td=$&t_settled
+  let cycles = floor((t_end - final_a)/(final_next - final_a)) - 1
+  let count = cycles + 1
+  meas tran final_b when ckdiff=0 rise=$&count td=$&t_settled
+  let period = (final_b - final_a)/cycles
+
+  * period before the step over the whole cycles of the 45 ns before it
   let t_reference = t_before - 45n
   meas tran before_a when ckdiff=0 rise=1 td=$&t_reference
-  meas tran before_b when ckdiff=0 rise=41 td=$&t_reference
-  let period_before = (before_b - before_a)/40
+  meas tran before_next when ckdiff=0 rise=2 td=$&t_reference
+  let cycles = floor((t_before - before_a)/(before_next - before_a)) - 1
+  let count = cycles + 1
+  meas tran before_b when ckdiff=0 rise=$&count td=$&t_reference
+  let period_before = (before_b - before_a)/cycles
 
   * last cycle outside 0.5 % of the final period
   let k = 1

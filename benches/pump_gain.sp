@@ -57,15 +57,27 @@ set offsets = ( 0 )
 let index = 0
 foreach offset $offsets
   alter vvi dc = $offset
-  * stop once twelve periods fit after 6 ns at 0.67 GHz, below the bands near 1 GHz
   tran 20p 24n 6n
   let diff = v(ck_p) - v(ck_n)
   let swing = (vecmax(diff) - vecmin(diff)) / 2
+
+  * time the whole cycles that fit in the record, counted from the ring's own first period
+  * A failed count leaves a frequency of zero, which the pump bench refuses.
   let first = 0
+  let next = 0
   let last = 0
+  let cycles = 1
   meas tran first when diff=0 rise=2
-  meas tran last when diff=0 rise=12
-  let freq = 10 / (last - first)
+  meas tran next when diff=0 rise=3
+  if next gt first
+    let cycles = floor((24n - first) / (next - first)) - 1
+  end
+  let count = cycles + 2
+  meas tran last when diff=0 rise=$&count
+  let freq = 0
+  if last gt first
+    let freq = cycles / (last - first)
+  end
   let level = mean(v(vmid))
   let tail = mean(v(nbias_vco))
   echo "freq_$&index = $&freq"

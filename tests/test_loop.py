@@ -147,3 +147,24 @@ def test_hold_offset_reads_the_last_nanoseconds():
     assert loop.hold_offset(data) == pytest.approx(expected, rel=1e-6)
     data["v(xpll.vp)"] = vmid - 0.1 * np.exp(-time / 10.5e-9)
     assert loop.hold_offset(data) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("ndiv", ["13", "8", "x", ""])
+def test_a_wrong_divide_ratio_is_refused_before_any_run(monkeypatch, capsys, ndiv):
+    monkeypatch.setattr(loop, "run", lambda *args, **values: pytest.fail("the loop ran"))
+    with pytest.raises(SystemExit) as stop:
+        loop.main(["--ndiv", ndiv])
+    assert stop.value.code == 2
+    assert "--ndiv" in capsys.readouterr().err
+
+
+def test_the_divide_ratio_reaches_the_run(monkeypatch, capsys):
+    seen = {}
+
+    def fake_run(corner, run_dir, ndiv, **values):
+        seen["ndiv"] = ndiv
+        return {"locked": 1}
+
+    monkeypatch.setattr(loop, "run", fake_run)
+    loop.main(["--ndiv", "12", "--extracted"])
+    assert seen["ndiv"] == 12

@@ -49,6 +49,109 @@ def test_deck_parameters_are_filled_in():
         bench.deck_body("model_filter.sp", nokit=1)
 
 
+def test_timing_stop_covers_the_third_fb_rise():
+    # third rise 24, 26 and 30 ring cycles in, two more for a missed first clock, 2 ns tail
+    assert bench.timing_stop(1e-9, 16) == pytest.approx(28e-9)
+    assert bench.timing_stop(1.36e-9, 12) == pytest.approx(40.08e-9)
+    assert bench.timing_stop(1.115e-9, 14) == pytest.approx(37.68e-9)
+    assert bench.timing_stop(2e-9, 16) == pytest.approx(54e-9)
+
+    # past the third rise seen at ss (N = 16, 26.32 ns) and at tt (N = 12, 36.07 ns)
+    assert 26.32e-9 < bench.timing_stop(0.97425e-9, 16) < 26.32e-9 + 16 * 0.97425e-9
+    assert 36.07e-9 < bench.timing_stop(1.3595e-9, 12) < 36.07e-9 + 12 * 1.3595e-9
+
+
+@pytest.mark.parametrize("period, ndiv", [(1e-9, 13), (1e-9, 8), (1e-9, None), (1e-9, "16"), (0.0, 16),
+                                          (-1e-9, 12), (float("nan"), 14), (float("inf"), 14), ("1n", 16),
+                                          (None, 16)])
+def test_timing_stop_refuses_bad_input(period, ndiv):
+    with pytest.raises(bench.BenchError):
+        bench.timing_stop(period, ndiv)
+
+
+def timing_log(fb_period_ps, delay_ps=750.0, duty=0.5):
+    return {"reset_pulse_ps": 157.6, "divider_delay_ps": delay_ps, "fb_duty": duty, "fb_period_ps": fb_period_ps}
+
+
+def test_timing_deck_gets_its_stop_folder_and_ratio(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(context, run_dir, name, **values):
+        calls.append((run_dir, name, values))
+        return timing_log(12 / 0.7356e9 * 1e12, delay_ps=751.0, duty=0.5012)
+
+    monkeypatch.setattr(bench, "run_deck", fake_run)
+    timing = bench.measure_timing(None, tmp_path, 6, 12, 0.7356e9)
+    run_dir, name, values = calls[0]
+    assert run_dir == tmp_path / "timing_12" and name == "model_timing.sp"
+    assert (values["band"], values["sel1"], values["sel0"]) == (6, 0, 0)
+    assert float(values["tstop"]) == pytest.approx(bench.timing_stop(1 / 0.7356e9, 12), rel=1e-3)
+    assert timing["divider_delay"] == pytest.approx(751e-12)
+    assert timing["fb_duty"] == pytest.approx(0.5012)
+    body = bench.deck_body(name, **values)
+    assert f".param tstop={values['tstop']}" in body and ".tran 20p {tstop}" in body
+
+
+@pytest.mark.parametrize("fb_period_ps", [12 / 0.7356e9 * 1e12 / 2, 12 / 0.7356e9 * 1e12 * 2,
+                                          14 / 0.7356e9 * 1e12, float("nan")])
+def test_timing_deck_with_the_wrong_fb_period_fails(monkeypatch, tmp_path, fb_period_ps):
+    monkeypatch.setattr(bench, "run_deck", lambda *args, **values: timing_log(fb_period_ps))
+    with pytest.raises(bench.BenchError):
+        bench.measure_timing(None, tmp_path, 6, 12, 0.7356e9)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -1e9, None])
+def test_timing_deck_needs_a_ring_frequency(monkeypatch, tmp_path, frequency):
+    monkeypatch.setattr(bench, "run_deck", lambda *args, **values: pytest.fail("the deck ran"))
+    with pytest.raises(bench.BenchError):
+        bench.measure_timing(None, tmp_path, 6, 12, frequency)
+
+
+def test_timing_figures_carry_each_rate():
+    timing = {16: {"reset_pulse": 150e-12, "divider_delay": 777e-12, "fb_duty": 0.50},
+              12: {"reset_pulse": 160e-12, "divider_delay": 751e-12, "fb_duty": 0.52}}
+    figures = bench.timing_figures(timing)
+    assert figures["divider_delay_ps"] == pytest.approx(777)
+    assert figures["divider_delay_12_ps"] == pytest.approx(751)
+    assert figures["reset_pulse_12_ps"] == pytest.approx(160)
+    assert figures["fb_duty_pct"] == pytest.approx(50)
+    assert figures["fb_duty_12_pct"] == pytest.approx(52)
+    assert all(bench.source(name) == "schematic" for name in figures)
+
+
+class Corner:
+    corner = "tt"
+    vdd = 1.8
+
+
+def hand_blocks(timing):
+    curves = linear_curves()
+    bands = {16: 8, 14: 6, 12: 3}
+    return {"bands": bands, "curves": curves, "timing": timing, "unit_current": 5e-6, "integral_ratio": 0.2,
+            "r": 5e3, "cr": 2.1e-12, "ci": 10.6e-12,
+            "pumps": {"vmid": 0.9, "preset_step": 0.2, "pump_rout": 1e9, "leakage": 0.0}}
+
+
+@pytest.mark.parametrize("first, second", [(700e-12, 800e-12), (800e-12, 700e-12)])
+def test_block_params_take_each_rate_own_timing(first, second):
+    timing = {16: {"reset_pulse": 150e-12, "divider_delay": first, "fb_duty": 0.50},
+              14: {"reset_pulse": 155e-12, "divider_delay": 760e-12, "fb_duty": 0.57},
+              12: {"reset_pulse": 160e-12, "divider_delay": second, "fb_duty": 0.52}}
+    blocks = hand_blocks(timing)
+    at_16 = bench.block_params(Corner(), blocks, 16)
+    at_12 = bench.block_params(Corner(), blocks, 12)
+    at_14 = bench.block_params(Corner(), blocks, 14)
+    assert (at_16.divider_delay, at_16.fb_duty, at_16.reset_pulse) == (first, 0.50, 150e-12)
+    assert (at_12.divider_delay, at_12.fb_duty, at_12.reset_pulse) == (second, 0.52, 160e-12)
+    assert (at_14.divider_delay, at_14.fb_duty) == (760e-12, 0.57)
+
+
+def test_block_params_without_the_rate_timing_fail():
+    blocks = hand_blocks({16: {"reset_pulse": 150e-12, "divider_delay": 777e-12, "fb_duty": 0.5}})
+    with pytest.raises(bench.BenchError, match="N = 12"):
+        bench.block_params(Corner(), blocks, 12)
+
+
 def test_missing_figures_fail():
     with pytest.raises(bench.BenchError, match="cr_f"):
         bench.need({"r_ohm": 5e3, "cr_f": float("nan")}, "r_ohm", "cr_f", where="model_filter")

@@ -403,6 +403,8 @@ def measure_blocks(context, run_dir, rates=RATES):
 def block_params(context, blocks, ndiv, start=()):
     """Params at one N from measure_blocks, with the slope ratio of the band expected for that N."""
     band = blocks["bands"][ndiv]
+    if ndiv not in blocks["timing"]:
+        raise BenchError(f"no detector and divider timing was measured at N = {ndiv}")
     pumps, timing = blocks["pumps"], blocks["timing"][ndiv]
     _, local, secant, ratio = slope_figures(blocks["curves"][band], RATES[ndiv], pumps["preset_step"])
     log(f"N = {ndiv}: band {band} expected, Kv {local / 1e6:.0f} MHz/V, secant {secant / 1e6:.0f} MHz/V")

@@ -125,6 +125,18 @@ In CI ea3072a signoff/vco.toml ended SIGNOFF PASS: DRC in KLayout and Magic, LVS
 
 The transistor loop starts from a 2 ns phase error with its presets and runs until the lock rule has held for four cycles after it was first met, which took 68, 63 and 63 reference cycles at tt, ss and ff in CI ea3072a. The model, started from the same first-cycle error, follows it to within 6 to 14 % of that error. At tt the control logic's cold start around the model takes 7.8 µs and its relock after a 2 µs gap 1.6 µs.
 
+The loop at N = 12 was run once to its end with `make layout NDIV=12` at tt on commit b0c7bb6, which runs `python3 -m agaris.bench.loop --corner tt --ndiv 12 --extracted` on the schematic with the extracted ring. Sign-off runs the loop bench at N = 16 only, and N = 14 has not been run through the transistor loop.
+
+| Figure | N = 12 at tt |
+|---|---|
+| Band and trim | band 6 (19.7 % tuning margin), trim 9, Kv 464 MHz/V |
+| Lock | locked, the run ending after 70 reference cycles with the lock rule met in the last five |
+| Static phase error | 14.1 ps |
+| Model agreement | 10.8 % of the 1974 ps first-cycle error |
+| Power | 14.0 mW |
+| Reference spur | -44.7 dBc |
+| Run time | 1592 s wall, of which the transistor session took 1456 s, on a machine shared with other runs |
+
 The sign-off run's work came to 180.0 core-minutes in CI ea3072a, of which the transistor loop took 74, against 147.8 in CI 7359b21. About a third of the rise is the drawn ring and the vco bench's runs on the wired schematic. The rest is this machine: the benches without the ring took 5 to 20 % longer than in CI 7359b21, and a run shares the machine's eight cores with seven others. The stage-noise kick run (benches/jitter_isf.sp at tt) took 115 s on the schematic and 117 s on the extracted ring with two runs side by side, against 179 s in CI ea3072a. On a 2-core machine, with two runs at a time, the same work takes less.
 
 ![Phase error of the transistor loop at tt after a 2 ns step, from the loop bench at tt in run CI ea3072a on the extracted ring, drawn by python3 -m agaris.plots lock](doc/lock_tt.png)
@@ -151,15 +163,15 @@ Two commands do all the set-up on a fresh machine and install the Python package
 
 | Command | What it does |
 |---|---|
-| `make loop` | Measures the ring at the corner, picks the preset band, vi and trim, and runs the whole transistor loop from a 2 ns phase error until it has settled (`CORNER=tt` by default, also `ss` and `ff`) |
+| `make loop` | Measures the ring at the corner, picks the preset band, vi and trim, and runs the whole transistor loop from a 2 ns phase error until it has settled (`CORNER=tt` by default, also `ss` and `ff`, and `NDIV=16` by default, also `12` and `14`) |
 | `make test` | Runs the unit tests, which is what CI runs before the sign-off |
 
-Other targets are listed below. Each runs at CORNER where a corner applies, and the times are wall times on the development machine, one simulation a core.
+Other targets are listed below. Each runs at CORNER where a corner applies and the loop targets at NDIV, and the times are wall times on the development machine, one simulation a core. Any NDIV other than 12, 14 or 16 stops make with an error before anything runs.
 
 | Command | What it does | Time |
 |---|---|---|
 | `make gds` | Draws the ring with layout/vco.tcl in Magic, writes build/gds/vco.gds and doc/vco_layout.png, and turns Magic's flat extraction into build/pex/vco.spice | 3 s |
-| `make layout` | `make gds`, then the whole transistor loop on the extracted ring | 22 to 26 min |
+| `make layout` | `make gds`, then the whole transistor loop on the extracted ring | 22 to 27 min |
 | `make model` | The block measurements, the control logic around the model, and the model's figures with their sources | 11 to 17 min |
 | `make bands` | `make gds`, then the band table of the extracted ring at every corner | 17 min |
 | `make behavioural` | The ideal loop that set the loop numbers | 4 s |

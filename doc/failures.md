@@ -211,3 +211,9 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 **The stage-noise decks needed a stage that the extraction does not have.** benches/jitter_ring_noise.sp and jitter_tail_noise.sp instantiate vco_stage, and the drawn ring comes as one flat vco, so the jitter estimate failed with an unknown subcircuit. The decks now take vco_stage from circuits/vco.sp when the run's netlist has none (agaris.jitter.with_stage). The ring's bias points and impulse sensitivity still come from the drawn ring.
 
 **The first sign-off run on the drawn ring took 250.9 core-minutes.** In CI ea9efc6 the benches that hold the ring took 1.5 to 2.3 times as long as in CI 7359b21 (the loop 104.7 core-minutes against 67.4, the model bench 40.0 against 18.6). Part of that was other runs on the machine, because benches without the ring also took 1.2 to 1.5 times as long. The rest was the extraction's coupling capacitors. A ring start run of 0.4 µs at tt, five runs side by side, took 75.3 s on the schematic, 87.9 s on the full extraction and 78.0 s without the 206 capacitors under 0.1 fF, which hold 6.4 of the ring's 619.8 fF. agaris.pex now leaves those out. Band 12 at tt moved by 0.1 % (0.9977 to 0.9987 GHz at vi = vmid).
+
+## Loop at N = 12 and 14
+
+**The timing deck stopped before fb's third rise at N = 12.** benches/model_timing.sp ran a fixed 34 ns, a length set from the slowest case met at N = 16. At N = 12 the extracted ring runs band 6 at 0.736 GHz at tt, so fb's second rise came at 19.8 ns and its third at 36.1 ns, and `python3 -m agaris.bench.loop --ndiv 12 --extracted` failed on fb_next out of interval after its transistor session had run for 1827 s and locked. The deck's counter starts in one fixed state, so fb's third rise comes 24, 26 and 30 ring cycles in at N = 16, 12 and 14, or two cycles later when the counter misses the first divided clock, as it does at ss. The model bench now sets the deck's stop to that count plus two cycles of the band's measured period, plus 2 ns for the chain's delay (1.0 ns at ss), and fails when the fb period that the deck timed is not N ring periods within 3 %. At tt the deck stops at 28.1, 37.7 and 40.1 ns at N = 16, 14 and 12, and the N = 16 figures are unchanged from the 34 ns run.
+
+**Two ring decks counted a fixed number of cycles in a fixed window.** benches/band_step.sp timed band 7 over 40 cycles from 45 ns before the step, and at ss band 7 runs at 0.651 GHz, so those cycles reached past the step and read 655.4 MHz instead of 651.4 MHz. benches/pump_gain.sp timed the ring from its 2nd to its 12th rise in an 18 ns record, which band 7 at ss (0.651 GHz) does not, and band 8 (0.687 GHz), the pump bench's first probe, only just does. Both decks now take the number of whole cycles that fit in their window from the ring's own first period. The settling figures of the band step are unchanged at ss, and the pump bench's band 12 at ss moved by 2 ppm (`python3 -m agaris.spice benches/band_step.sp --corner ss --extracted` and the pump bench's band runs on the extracted ring, before and after).
