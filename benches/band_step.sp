@@ -56,10 +56,13 @@ cw_band0 band0 0 20f
 .control
 set num_threads=1
 
-* one run from the operating point for each case, fast low then high
-* Each case starts from its own operating point, because raising fast in a run moves the
-* tail line by 40 mV and vmid by 20 mV, and they take about 500 ns to return.
-foreach fast 0 1
+* one run from the operating point for each case
+* Only the search's own case runs, with fast high as the sequencer holds it until the gain
+* measurement ends. List 0 as well for the case with the tail filter in circuit, which
+* settled within about 7 ns. Each case starts from its own operating point, because raising
+* fast in a run moves the tail line by 40 mV and vmid by 20 mV, and they take about 500 ns
+* to return.
+foreach fast 1
   alterparam fast_level = $fast
   reset
   tran 10p 0.5u 0 20p

@@ -7,7 +7,10 @@
 .include ../circuits/cml2cmos.sp
 
 * The ring settles within 1 % by 0.82 us at ss, so 1.1 us leaves its last 20 cycles settled.
-.param band=8 tstep=20p tstop=1.1u
+* The 40 ps step is about 25 steps a cycle at 1 GHz, because the run gives the model each
+* cycle's frequency as a fraction of the settled one, which 50 steps a cycle moved by 0.2 %
+* at most at 1.9 times the cost.
+.param band=8 tstep=40p tstop=1.1u
 
 * ramp the supply from zero
 vdd vdd 0 pwl(0 0 200n {vdd})
