@@ -207,8 +207,8 @@ Review of the logic, model and layout landing
    * - LR-16
      - The temperature ramp picked its own band and an ideal trim, and ring_drift judged only the 1 GHz band.
      - temperature_ramp judged on codes the chip does not use, ring_drift understated
-     - LR16_FIX
-     - LR16_TEST
+     - The ramp starts locked at -40 °C on the band and trim that the RTL chose at the run's corner, with that band's own curves measured at -40 and 125 °C (and the run's own curve between them), and ramps to 125 °C and back. ring_drift is the worst drift at vi = vmid of the bands that the search can end on for 750, 875 and 1000 MHz, both bands of a near tie included.
+     - Rows temperature_ramp (lock kept at N = 12, 14 and 16, with the band, trim and control range used printed for each N) and ring_drift at every corner. ring_drift misses in the 750 MHz band (LR16_FIGURES) and stands on the pending list, because the loads' resistor coefficient moves the ring and the fix of LR-08 is not built.
    * - LR-17
      - The logic harness wrote the secant-to-slope register from each corner's and rate's own curves.
      - bandwidth and phase_margin judged with knowledge of the corner
@@ -225,10 +225,10 @@ Review of the logic, model and layout landing
      - STATUS reads reference_lost_sync, the two-flop synchroniser's output, and a CTRL write raises cal_hold and drops the lock state in the cycle that div_sel changes.
      - Logic bench case lr19_div_sel_status (STATUS read every cycle through lock, a gap, relock and a div_sel write). The flow's constraint file, which names the crossing it excludes, is not built yet and stands on the pending list.
    * - LR-20
-     - LR20_CASE
+     - benches/model_timing.sp stopped at 34 ns, set from N = 16, so at N = 12 fb's third rise came after the run's end and the loop and model benches failed.
      - Breaks the loop and model benches at N = 12
-     - LR20_FIX
-     - LR20_TEST
+     - The model bench sets the timing deck's stop from the band's measured period and N, and times the detector and divider in the band of every rate. benches/band_step.sp and benches/pump_gain.sp count the whole ring cycles that fit in their windows. `make loop` and `make layout` take NDIV.
+     - The model bench's timing runs at N = 12, 14 and 16 at every corner, and `make layout NDIV=12` run to its end at tt on the extracted ring (locked after 70 cycles, static phase error 14.1 ps, model agreement 10.8 %, figures in the README).
    * - LR-21
      - LR21_CASE
      - Minor
