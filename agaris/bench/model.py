@@ -534,10 +534,12 @@ def run(corner=None, run_dir=None, only_filter=False, only_params=False, extract
         band, trim = codes[16]
         vi = pumps["vmid"] + curves[band].control_for(RATES[16])
         estimate = jitter.estimate(context, run_dir / "jitter", params_by_rate[16], band, trim, vi)
+        # tag only the estimate's own figures, not the ring's gain that it repeats
+        added = {name: value for name, value in estimate.items() if name not in figures}
         for name in ("jitter_rms_ps", "supply_jitter_pp_ps"):
-            figures[name] = need(estimate, name, where="jitter estimate")[0]
-        figures.update({name: value for name, value in estimate.items() if name not in figures})
-        ESTIMATED.update(estimate)
+            added[name] = need(estimate, name, where="jitter estimate")[0]
+        figures.update(added)
+        ESTIMATED.update(added)
 
     figures["wall_seconds"] = time.time() - started
     return figures
