@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from agaris import measure, spice, vco_sweep
+from agaris import measure, presets, spice, vco_sweep
 from model import linear, noise
 from model.params import Curve, Params, ParamsError
 
@@ -441,14 +441,12 @@ def estimate(context, run_dir, params, band, trim, vi):
 
 def measured_params(context, run_dir, ndiv=16):
     """Params from a band search around the target at the context's corner."""
-    from agaris.bench import loop
-
-    target = ndiv * loop.FREF
-    sweep = loop.search_bands(context, Path(run_dir) / "bands", target)
-    band, margin, offset, kv = loop.choose_presets(sweep, target)
+    target = ndiv * presets.FREF
+    sweep = presets.search_bands(context, Path(run_dir) / "bands", target)
+    band, margin, offset, kv = presets.choose_presets(sweep, target)
     curves = {sweep.bands[row]: Curve(list(sweep.offsets), list(sweep.freq[row])) for row in range(len(sweep.bands))}
-    params = Params(corner=context.corner, source="schematic", fref=loop.FREF, ndiv=ndiv, vdd=context.vdd,
-                    vmid=sweep.vmid, curves=curves)
+    params = Params(corner=context.corner, source=spice.ring_view(context.netlist), fref=presets.FREF, ndiv=ndiv,
+                    vdd=context.vdd, vmid=sweep.vmid, curves=curves)
     return params, band, params.vmid + offset
 
 

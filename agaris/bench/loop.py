@@ -11,11 +11,10 @@ import numpy as np
 
 from agaris import corners, measure, spice
 from agaris.bench import model as model_bench
-from agaris.bench import vco
+from agaris.presets import FREF, choose_presets, search_bands
 from model import compare
 from model.params import Curve, ParamsError
 
-FREF = 62.5e6
 CROSSOVER = 3e6
 DIVIDE = {12: 0, 14: 1, 16: 2}
 DECK = spice.ROOT / "benches" / "loop.sp"
@@ -56,27 +55,6 @@ PROBE_RECORD = "v(fb) v(xpll.vp) v(xpll.vmid) v(xpll.ck_p) v(xpll.ck_n)"
 
 def log(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
-
-
-def search_bands(context, run_dir, target):
-    """Bisect the band code at vi = vmid, then sweep the two bands around the target."""
-    return vco.bands_near(context, run_dir, target)
-
-
-def choose_presets(sweep, target):
-    """Band with the most tuning left, and the vi that puts it on target."""
-    offsets = np.asarray(sweep.offsets)
-    index, margin = measure.best_band(sweep.band_table(), target)
-    band = sweep.bands[index]
-    row = sweep.freq[index]
-    if not np.all(np.diff(row) > 0):
-        raise measure.MeasureError(f"band {band} does not tune upwards with vi: {row}")
-    offset = float(np.interp(target, row, offsets))
-    slope = np.gradient(row, offsets)
-    kv = float(np.interp(offset, offsets, slope))
-    if margin <= 0:
-        raise measure.MeasureError(f"no band reaches {target / 1e9:.3f} GHz, best margin {margin:.1f} %")
-    return band, margin, offset, kv
 
 
 def trim_code(kv, vmid, ndiv):
