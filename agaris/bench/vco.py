@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from agaris import measure, spice, vco_sweep
+from agaris import measure, spice, stages, vco_sweep
 
 RATES = (750e6, 875e6, 1000e6)
 KV_RATE = 1000e6
@@ -210,6 +210,23 @@ def wired_union(schematic, run_dir, result):
     return ends
 
 
+def stage_loads(context, schematic):
+    """Capacitance on each stage output in fF, on the given ring and on the wired schematic.
+
+    The bare schematic has no wiring, so its loads are listed wired only.
+    """
+    found = {}
+    for suffix, netlist in (("", context.netlist), ("_wired", schematic.netlist)):
+        if not suffix and spice.ring_view(netlist) == "schematic":
+            log("the ring's schematic carries no wire loads, so they are listed on the wired schematic only")
+            continue
+        for net, parts in stages.summary(stages.loads(netlist)).items():
+            found[f"load_{net}{suffix}_ff"] = parts["total"] * 1e15
+            log(f"{'wired ' if suffix else ''}{net}: " + ", ".join(f"{name} {value * 1e15:.2f}"
+                                                                  for name, value in parts.items()) + " fF")
+    return found
+
+
 def run_rate(rate, corner=None, run_dir=None, extracted=False):
     """Margin for one rate from the bands around it, for the ring's own configuration."""
     started = time.time()
@@ -232,6 +249,7 @@ def run_rate(rate, corner=None, run_dir=None, extracted=False):
     except measure.MeasureError as error:
         problem = f"no gain at {rate / 1e9:g} GHz: {error}"
     found.update(extraction_figures(wired(context), run_dir, top))
+    found.update(stage_loads(context, wired(context)))
     found["wall_seconds"] = time.time() - started
     return found, problem
 
@@ -274,6 +292,7 @@ def run(corner=None, run_dir=None, extracted=False):
     schematic = wired(context)
     found.update(extraction_figures(schematic, run_dir, top))
     found.update(wired_union(schematic, run_dir, result))
+    found.update(stage_loads(context, schematic))
     found["wall_seconds"] = time.time() - started
     return found, problem
 
