@@ -10,22 +10,32 @@ from pathlib import Path
 
 import numpy as np
 
-from agaris import measure, presets, spice, vco_sweep
+from agaris import measure, presets, spice, stages, vco_sweep
 from model import linear, noise
 from model.params import Curve, Params, ParamsError
 
 BENCHES = spice.ROOT / "benches"
 BIAS_POINTS = 12
 WHITE_FREQUENCY = 1e9
-STAGES = noise.STAGES
+STAGES = tuple(stages.OUTPUTS)
 TAIL_STEP = 5e-3
 SUPPLY_STEP = 20e-3
 RIPPLE_HZ = 1e6
 RIPPLE_V = 18e-3
 SUPPLY_LIMIT_PP = 15e-12
 LINEARITY_TOLERANCE = 0.15
-MAX_PHASE_GAP = 0.1
 SOURCES = ("ring", "bias", "vmid", "resistor", "pumps", "divider", "detector")
+SOURCES_BY_VIEW = {"schematic": "schematic", "extracted layout": "schematic with the extracted ring"}
+
+# Each stage's ISF is fitted to four harmonics from 13 kicks, so no gap in its kicks'
+# phases may exceed 0.6 of the fourth harmonic's period.
+HARMONICS = 4
+MAX_PHASE_GAP = 0.15
+
+# The ring's shifts read the same to 0.05 % whether a cycle, half or two are left out
+# after each kick, so a stretch between kicks needs only three crossings after one cycle.
+KICK_SETTLE = 1.0
+KICK_CROSSINGS = 3
 
 
 class JitterError(RuntimeError):
@@ -38,8 +48,9 @@ def log(message):
 
 # Decks
 
-def fill(text, params=None, lists=None):
-    """A deck with .param values and compose lists replaced; each name must be there once."""
+def fill(text, params=None, lists=None, nodes=None):
+    """A deck with .param values and compose lists replaced, each name there once, and
+    nodes renamed wherever they stand as a whole word."""
     for name, value in (params or {}).items():
         pattern = re.compile(rf"^(\.param\b[^\n]*?\s{re.escape(name)}=)(\S+)", re.M)
         if len(pattern.findall(text)) != 1:
@@ -54,16 +65,20 @@ def fill(text, params=None, lists=None):
         # compose reads "1 -2" as a subtraction
         items = " ".join(f"({value:.9g})" if value < 0 else f"{value:.9g}" for value in values)
         text = pattern.sub(lambda match: f"{match.group(1)} {items}", text)
+    for name, new in (nodes or {}).items():
+        text, count = re.subn(rf"(?<=\s){re.escape(name)}(?=\s|$)", new, text, flags=re.M)
+        if count == 0:
+            raise JitterError(f"deck has no node {name}")
     return text
 
 
-def run_deck(context, name, run_dir, params=None, lists=None):
-    """Run benches/NAME.sp in run_dir/NAME with filled values; its log and folder."""
+def run_deck(context, name, run_dir, params=None, lists=None, nodes=None, folder=None):
+    """Run benches/NAME.sp in run_dir/NAME (or run_dir/folder) with filled values; its log and folder."""
     path = BENCHES / f"{name}.sp"
     if not path.is_file():
         raise JitterError(f"no deck {path}")
-    lines = fill(path.read_text(), params, lists).splitlines()
-    folder = Path(run_dir) / name
+    lines = fill(path.read_text(), params, lists, nodes).splitlines()
+    folder = Path(run_dir) / (folder or name)
     for stale in folder.glob("*.txt"):
         stale.unlink()
     output = spice.run(context, "\n".join(lines[1:]), folder, name, title=lines[0])
@@ -90,6 +105,11 @@ def with_stage(context, run_dir):
     log("the ring is one flat cell, so the stage noise runs on the stage's schematic")
     return spice.Context(context.corner, context.header,
                          context.netlist + f".include {(folder / 'vco_stage.sp').resolve()}\n", context.signoff)
+
+
+def squared(spectrum):
+    """A spectrum's frequencies and its density squared."""
+    return spectrum[0], spectrum[1] ** 2
 
 
 def require(found, name, source):
@@ -150,82 +170,123 @@ def read_spectrum(path, column):
 
 @dataclass
 class Sensitivity:
+    """One stage's ISF against the phase of ck, from kicks on that stage's outputs."""
+    stage: int
     period: float
     phases: np.ndarray
     shifts: np.ndarray
     charges: np.ndarray
     coefficients: np.ndarray
-    linearity: float
     half_phases: np.ndarray = field(default_factory=lambda: np.zeros(0))
     half_shifts: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    half_charges: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
     def at(self, phases):
         """ISF in s/C at phases in cycles."""
         return noise.fourier_eval(self.coefficients, phases)
 
+    def rms(self):
+        """ISF's rms over the cycle, in s/C."""
+        harmonics = self.coefficients[1:]
+        return math.sqrt(self.coefficients[0] ** 2 + float(np.sum(harmonics ** 2)) / 2)
 
-def extract_sensitivity(data):
-    """ISF of a differential charge kick on ck from a kick record."""
-    for name in ("v(ck_p)", "v(ck_n)", "i(vsense_full)", "i(vsense_half)"):
+
+def column(net, kind="v"):
+    return f"{kind}({net})"
+
+
+def extract_sensitivity(data, harmonics=HARMONICS):
+    """Each stage's ISF from a record of kicks on the stages' outputs in turn, and the
+    half kicks' shifts against the fits' prediction (1 when the ring is linear)."""
+    names = [column("ck_p"), column("ck_n")]
+    names += [column(f"vsense_{size}{stage}", "i") for stage in STAGES for size in ("full", "half")]
+    for name in names:
         if name not in data:
             raise measure.MeasureError(f"kick record has no {name}")
     time_axis = data["time"]
-    ring = data["v(ck_p)"] - data["v(ck_n)"]
+    ring = data[column("ck_p")] - data[column("ck_n")]
     crossings = measure.crossings(time_axis, ring, 0.0, "both")
     rises = measure.crossings(time_axis, ring, 0.0, "rise")
     if rises.size < 20:
         raise measure.MeasureError(f"{rises.size} ring cycles in the kick record")
     period = float(np.median(np.diff(rises)))
 
-    # Find the kicks and their charges
-    full_times, full_charges = noise.pulses(time_axis, data["i(vsense_full)"])
-    half_times, half_charges = noise.pulses(time_axis, data["i(vsense_half)"])
-    if full_times.size < 2 * noise.HARMONICS + 1 or half_times.size < 2:
-        raise measure.MeasureError(f"{full_times.size} full and {half_times.size} half kicks found")
-    times = np.concatenate([full_times, half_times])
+    # Find every stage's kicks and their charges
+    kicks = {}
+    for stage in STAGES:
+        full = noise.pulses(time_axis, data[column(f"vsense_full{stage}", "i")])
+        half = noise.pulses(time_axis, data[column(f"vsense_half{stage}", "i")])
+        if full[0].size < 2 * harmonics + 1 or half[0].size < 1:
+            raise measure.MeasureError(f"stage {stage}: {full[0].size} full and {half[0].size} half kicks found")
+        kicks[stage] = (full, half)
+    times = np.concatenate([part[0] for stage in STAGES for part in kicks[stage]])
+    if np.unique(times).size != times.size:
+        raise measure.MeasureError("two kicks land at the same time")
     order = np.argsort(times)
     shifts = np.empty_like(times)
-    shifts[order] = noise.kick_shifts(crossings, times[order], period)
+    shifts[order] = noise.kick_shifts(crossings, times[order], period, KICK_SETTLE, KICK_CROSSINGS)
     phases = noise.kick_phases(rises, times, period)
-    full = slice(0, full_times.size)
-    half = slice(full_times.size, None)
 
-    # Fit the full kicks and check the half ones against them
-    gap = noise.largest_gap(phases[full])
-    if gap > MAX_PHASE_GAP:
-        raise measure.MeasureError(f"kick phases leave {gap:.2f} of the cycle unsampled")
-    coefficients = noise.fourier_fit(phases[full], shifts[full] / full_charges)
-    predicted = noise.fourier_eval(coefficients, phases[half]) * half_charges
+    # Fit each stage's full kicks and keep its half ones
+    found = []
+    start = 0
+    for stage in STAGES:
+        (full_times, full_charges), (half_times, half_charges) = kicks[stage]
+        full = slice(start, start + full_times.size)
+        half = slice(full.stop, full.stop + half_times.size)
+        start = half.stop
+        gap = noise.largest_gap(phases[full])
+        if gap > MAX_PHASE_GAP:
+            raise measure.MeasureError(f"stage {stage}: kick phases leave {gap:.2f} of the cycle unsampled")
+        coefficients = noise.fourier_fit(phases[full], shifts[full] / full_charges, harmonics)
+        found.append(Sensitivity(stage, period, phases[full], shifts[full], full_charges, coefficients,
+                                 phases[half], shifts[half], half_charges))
+
+    # Check the half kicks against the fits
+    predicted = np.concatenate([item.at(item.half_phases) * item.half_charges for item in found])
+    measured = np.concatenate([item.half_shifts for item in found])
     if np.sum(predicted ** 2) == 0:
         raise measure.MeasureError("the ring shows no sensitivity to the kicks")
-    linearity = float(np.sum(shifts[half] * predicted) / np.sum(predicted ** 2))
-    return Sensitivity(period, phases[full], shifts[full], full_charges, coefficients, linearity,
-                       phases[half], shifts[half])
+    return found, float(np.sum(measured * predicted) / np.sum(predicted ** 2))
 
 
-def bias_points(data, sensitivity, count=BIAS_POINTS):
-    """Stage 3's inputs at count phases of an undisturbed cycle."""
+def kick_nodes(netlist):
+    """The kick deck's names for stage 1's outputs, as the run's ring names them."""
+    nets = stages.output_nets(netlist)
+    return {f"xvco.{net}": f"xvco.{nets[net]}" for net in stages.OUTPUTS[1] if nets[net] != net}
+
+
+def first_kick(data):
+    firsts = [noise.pulses(data["time"], data[column(f"vsense_full{stage}", "i")])[0] for stage in STAGES]
+    if any(times.size == 0 for times in firsts):
+        raise measure.MeasureError("a stage has no kick in the record")
+    return min(float(times[0]) for times in firsts)
+
+
+def bias_points(data, period, stage, count=BIAS_POINTS):
+    """A stage's inputs at count phases of ck in an undisturbed cycle."""
     time_axis = data["time"]
-    ring = data["v(ck_p)"] - data["v(ck_n)"]
+    ring = data[column("ck_p")] - data[column("ck_n")]
     rises = measure.crossings(time_axis, ring, 0.0, "rise")
-    first_kick = noise.pulses(time_axis, data["i(vsense_full)"])[0][0]
-    before = rises[rises < first_kick - sensitivity.period]
+    before = rises[rises < first_kick(data) - period]
     if before.size == 0:
         raise measure.MeasureError("no whole cycle before the first kick")
     phases = np.arange(count) / count
-    times = before[-1] + phases * sensitivity.period
-    inputs_p = np.interp(times, time_axis, data["v(dv_p)"])
-    inputs_n = np.interp(times, time_axis, data["v(dv_n)"])
-    return phases, inputs_p, inputs_n
+    times = before[-1] + phases * period
+    net_p, net_n = stages.INPUTS[stage]
+    for net in (net_p, net_n):
+        if column(net) not in data:
+            raise measure.MeasureError(f"kick record has no {column(net)}")
+    return phases, np.interp(times, time_axis, data[column(net_p)]), np.interp(times, time_axis, data[column(net_n)])
 
 
-def swing_levels(data, sensitivity, cycles=3):
-    """Highest and lowest levels of stage 3's input and output over the cycles before the first kick."""
-    first_kick = noise.pulses(data["time"], data["i(vsense_full)"])[0][0]
-    window = (data["time"] > first_kick - cycles * sensitivity.period) & (data["time"] < first_kick)
+def swing_levels(data, period, stage, cycles=3):
+    """Highest and lowest levels of a stage's input and output over the cycles before the first kick."""
+    start = first_kick(data)
+    window = (data["time"] > start - cycles * period) & (data["time"] < start)
     if window.sum() < 10:
         raise measure.MeasureError("too few points before the first kick")
-    inputs, outputs = data["v(dv_p)"][window], data["v(ck_p)"][window]
+    inputs, outputs = data[column(stages.INPUTS[stage][0])][window], data[column(stages.OUTPUTS[stage][0])][window]
     return {"in_high": float(inputs.max()), "in_low": float(inputs.min()),
             "out_high": float(outputs.max()), "out_low": float(outputs.min())}
 
@@ -241,6 +302,7 @@ class Estimate:
     free: dict
     shaped: dict
     figures: dict
+    source: str = "schematic"
 
 
 def _offset(params, band, vi):
@@ -287,54 +349,62 @@ def spectra(context, run_dir, params, band, trim, vi):
     run_dir = Path(run_dir)
     offset = _offset(params, band, vi)
     params.ip(trim)
-    curve = params.curves[band]
-    carrier_guess = curve.at(offset)
     kv = params.kv(band, offset)
 
-    # Measure the impulse sensitivity
-    log(f"kicks on the ring, band {band}, vi - vmid {offset * 1e3:+.1f} mV")
+    # Time the ring at the lock point, which places the kicks, and take its gains
+    log(f"ring at band {band}, vi - vmid {offset * 1e3:+.1f} mV, and its gains to the tail line and supply")
+    gains = ring_gains(context, run_dir, band, offset, cases=("base", "tail", "supply"))
+
+    # Measure each stage's impulse sensitivity
+    log(f"kicks on the ring's stages at {gains['frequency'] / 1e6:.1f} MHz")
     output, folder = run_deck(context, "jitter_isf", run_dir,
-                              {"band": band, "offset": offset, "period": 1 / carrier_guess})
+                              {"band": band, "offset": offset, "period": 1 / gains["frequency"]},
+                              nodes=kick_nodes(context.netlist))
     found = spice.figures(output)
     tail = require(found, "tail_v", "kick run")
     level = require(found, "vmid_v", "kick run")
     if tail < 0.5:
         raise JitterError(f"the tail line is at {tail:.3f} V, the bias did not start")
     record = read_record(folder / "isf.txt")
-    sensitivity = extract_sensitivity(record)
-    carrier = 1 / sensitivity.period
-    if abs(sensitivity.linearity - 1) > LINEARITY_TOLERANCE:
-        raise JitterError(f"half kicks moved the ring {sensitivity.linearity:.2f} times the expected half shift")
+    sensitivities, linearity = extract_sensitivity(record)
+    period = sensitivities[0].period
+    carrier = 1 / period
+    if abs(linearity - 1) > LINEARITY_TOLERANCE:
+        raise JitterError(f"half kicks moved the ring {linearity:.2f} times the expected half shift")
 
     # Read the edge rate of the converter output
     divider_edge = edge_rate(record, context.vdd)
 
-    # Take the stage noise at the cycle's bias points
-    phases, inputs_p, inputs_n = bias_points(record, sensitivity)
-    log(f"stage noise at {phases.size} bias points")
+    # Take each stage's noise at its own bias points, all in one run
+    points = [bias_points(record, period, stage) for stage in STAGES]
+    phases = points[0][0]
+    count = len(STAGES) * phases.size
+    log(f"stage noise at {phases.size} bias points of each stage")
     staged = with_stage(context, run_dir)
     output, folder = run_deck(staged, "jitter_ring_noise", run_dir,
                               {"band": band, "offset": offset, "tail": tail, "level": level},
-                              {"inputs_p": inputs_p, "inputs_n": inputs_n})
-
+                              {"inputs_p": np.concatenate([point[1] for point in points]),
+                               "inputs_n": np.concatenate([point[2] for point in points])})
     found = spice.figures(output)
-    tail_gain = np.array([require(found, f"tail_gain_{index}", "stage noise run") for index in range(phases.size)])
-    rows = [read_spectrum(folder / f"point_{index}.txt", "inoise_spectrum") for index in range(phases.size)]
+    tail_gain = np.array([require(found, f"tail_gain_{index}", "stage noise run") for index in range(count)])
+    rows = [read_spectrum(folder / f"point_{index}.txt", "inoise_spectrum") for index in range(count)]
     ring_frequency_axis = rows[0][0]
     if any(row[0].size != ring_frequency_axis.size or np.any(row[0] != ring_frequency_axis) for row in rows):
         raise measure.MeasureError("bias points have different frequency axes")
-    stage = np.array([row[1] for row in rows])
+    stage_noise = np.array([row[1] for row in rows]).reshape(len(STAGES), phases.size, -1)
+    tail_gain = tail_gain.reshape(len(STAGES), phases.size)
 
-    # Refer the stage's tail noise to vi and to the tail line
-    levels = swing_levels(record, sensitivity)
-    _, folder = run_deck(staged, "jitter_tail_noise", run_dir,
-                         {"band": band, "offset": offset, "tail": tail, "level": level, **levels})
-    steer = read_spectrum(folder / "steer.txt", "inoise_spectrum")
-    common = read_spectrum(folder / "common.txt", "inoise_spectrum")
+    # Refer each stage's tail noise to vi and to the tail line, at its own swing
+    steer, common = [], []
+    for stage in STAGES:
+        levels = swing_levels(record, period, stage)
+        _, folder = run_deck(staged, "jitter_tail_noise", run_dir,
+                             {"band": band, "offset": offset, "tail": tail, "level": level, **levels},
+                             folder=f"jitter_tail_noise_{stage}")
+        steer.append(read_spectrum(folder / "steer.txt", "inoise_spectrum"))
+        common.append(read_spectrum(folder / "common.txt", "inoise_spectrum"))
 
     # Run the other sources
-    log("ring gains to the tail line and supply")
-    gains = ring_gains(context, run_dir, band, offset)
     log("noise of the bias, vmid and filter, pumps and converter")
     _, folder = run_deck(context, "jitter_bias_noise", run_dir)
     bias = read_spectrum(folder / "filtered.txt", "onoise_spectrum")
@@ -349,14 +419,23 @@ def spectra(context, run_dir, params, band, trim, vi):
 
     # Convert each source to a free-running time density
     frequency = np.logspace(math.log10(noise.BAND[0]), math.log10(noise.BAND[1]), 300)
-    on_grid = np.array([noise.density_on(frequency, ring_frequency_axis, row ** 2) ** 0.5 for row in stage])
-    white = np.array([noise.density_on([WHITE_FREQUENCY], ring_frequency_axis, row ** 2)[0] ** 0.5 for row in stage])
-    isf = sensitivity.at(phases)
-    slow = noise.tail_rate_density(noise.density_on(frequency, steer[0], steer[1] ** 2),
-                                   noise.density_on(frequency, common[0], common[1] ** 2),
-                                   kv, gains["tail"], carrier)
-    rate = noise.ring_rate_density(np.concatenate([frequency, [WHITE_FREQUENCY]]), isf, np.sign(tail_gain),
-                                   np.column_stack([on_grid, white]), WHITE_FREQUENCY, np.append(slow, 0.0))[:-1]
+    isf = np.array([item.at(phases) for item in sensitivities])
+    shares = noise.stage_shares(isf, tail_gain)
+    steering = noise.steering(tail_gain)
+    stage_rates = []
+    for index in range(len(STAGES)):
+        slow = noise.tail_rate_density([noise.density_on(frequency, *squared(steer[index]))],
+                                       [noise.density_on(frequency, *squared(common[index]))],
+                                       kv, gains["tail"], carrier, shares[index:index + 1])
+
+        # the white point rides along as one more frequency
+        points_noise = np.array([np.append(noise.density_on(frequency, ring_frequency_axis, row ** 2),
+                                           noise.density_on([WHITE_FREQUENCY], ring_frequency_axis, row ** 2)) ** 0.5
+                                 for row in stage_noise[index]])
+        stage_rates.append(noise.ring_rate_density(np.append(frequency, WHITE_FREQUENCY), isf[index:index + 1],
+                                                   steering[index:index + 1], points_noise[None],
+                                                   WHITE_FREQUENCY, np.append(slow, 0.0))[:-1])
+    rate = sum(stage_rates)
     free = {"ring": noise.free_time_density(frequency, rate)}
     free["bias"] = noise.control_time_density(frequency, noise.density_on(frequency, bias[0], bias[1] ** 2),
                                               gains["tail"], carrier)
@@ -393,14 +472,22 @@ def spectra(context, run_dir, params, band, trim, vi):
     figures["supply_sensitivity_needed_hz_per_v"] = abs(supply) * SUPPLY_LIMIT_PP / pp if pp > 0 else math.inf
     figures["ring_mhz"] = carrier / 1e6
     figures["ring_l1m_dbc_hz"] = float(noise.phase_noise_dbc(np.interp(1e6, frequency, free["ring"]), carrier))
-    figures["isf_peak_ps_per_fc"] = float(np.max(np.abs(sensitivity.at(np.linspace(0, 1, 200))))) * 1e-3
-    figures["isf_linearity"] = sensitivity.linearity
+    cycle = np.linspace(0, 1, 200, endpoint=False)
+    for item, share, stage_rate in zip(sensitivities, shares, stage_rates):
+        stage_time = noise.free_time_density(frequency, stage_rate) * inside
+        figures[f"jitter_ring_stage{item.stage}_ps"] = 1e12 * noise.integrate_rms(frequency, stage_time)
+        figures[f"isf_stage{item.stage}_peak_ps_per_fc"] = float(np.max(np.abs(item.at(cycle)))) * 1e-3
+        figures[f"isf_stage{item.stage}_rms_ps_per_fc"] = item.rms() * 1e-3
+        figures[f"tail_share_stage{item.stage}"] = float(share)
+    figures["isf_peak_ps_per_fc"] = max(figures[f"isf_stage{stage}_peak_ps_per_fc"] for stage in STAGES)
+    figures["isf_linearity"] = linearity
     figures["tail_gain_mhz_per_v"] = gains["tail"] / 1e6
-    figures["isf_tail_gain_mhz_per_v"] = noise.isf_tail_slope(isf, tail_gain, carrier, STAGES) / 1e6
+    figures["isf_tail_gain_mhz_per_v"] = noise.isf_tail_slope(isf, tail_gain, carrier) / 1e6
     figures["kv_mhz_per_v"] = kv / 1e6
     figures["divider_edge_jitter_fs"] = edge_sigma * 1e15
     figures["estimate_seconds"] = time.time() - started
-    return Estimate(carrier, kv, trim, frequency, free, shaped, figures)
+    source = SOURCES_BY_VIEW[spice.ring_view(context.netlist)]
+    return Estimate(carrier, kv, trim, frequency, free, shaped, figures, source)
 
 
 def edge_rate(data, vdd):
@@ -460,10 +547,12 @@ def main(argv=None):
     parser.add_argument("--trim", type=int, help="trim code (default: the code for a 3 MHz crossover)")
     parser.add_argument("--plot", nargs="?", const=str(spice.ROOT / "doc" / "phase_noise_tt.png"),
                         help="write the phase-noise plot (default doc/phase_noise_tt.png)")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the ring's extracted view from build/pex (make gds), outside signoff")
     args = parser.parse_args(argv)
 
-    context = spice.Context.from_environment(args.corner)
-    run_dir = Path(args.run or spice.ROOT / "runs" / f"jitter_{context.corner}")
+    context = spice.Context.from_environment(args.corner, extracted=args.extracted)
+    run_dir = Path(args.run or spice.ROOT / "runs" / f"jitter_{context.corner}{spice.view_suffix(args.extracted)}")
     started = time.time()
 
     # Find the lock point
@@ -488,7 +577,7 @@ def main(argv=None):
     print(f"trim = {trim}")
     print(f"crossover_mhz = {linear.crossover(params, kv, trim) / 1e6:.3f}")
     print(f"wall_seconds = {time.time() - started:.0f}")
-    log("every jitter figure is an estimate from .noise and simulated sensitivities, schematic")
+    log(f"every jitter figure is an estimate from .noise and simulated sensitivities, {result.source}")
 
     if args.plot:
         from agaris import noise_plot
@@ -500,5 +589,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (JitterError, spice.SimulationError, measure.MeasureError, noise.NoiseError, ParamsError) as error:
+    except (JitterError, spice.SimulationError, measure.MeasureError, noise.NoiseError, ParamsError,
+            stages.StageError) as error:
         sys.exit(f"jitter: {error}")

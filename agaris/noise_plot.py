@@ -26,7 +26,8 @@ def plot(result, output, corner):
     axis.set_ylim(top - 70, top + 10)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"phase noise in lock at {corner}, {result.carrier / 1e6:.0f} MHz, schematic estimate", fontsize=9)
+    axis.set_title(f"phase noise in lock at {corner}, {result.carrier / 1e6:.0f} MHz, estimate on the {result.source}",
+                   fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, loc="lower left", ncol=2)
     figure.text(0.99, 0.01, NOTE, ha="right", fontsize=6, color="0.5")

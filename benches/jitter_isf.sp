@@ -1,4 +1,4 @@
-ring impulse sensitivity, differential charge kicks on the stage 3 outputs
+ring impulse sensitivity, differential charge kicks on each stage's outputs
 .include ../circuits/bias.sp
 .include ../circuits/vmid.sp
 .include ../circuits/vco.sp
@@ -8,14 +8,17 @@ ring impulse sensitivity, differential charge kicks on the stage 3 outputs
 .include ../circuits/outbuf.sp
 
 * lock point and kick plan
-* A kick lands every slot, cycles ring periods and 0.382 of one more, so the kick phases
-* spread over the cycle even when the period guess is a few percent off.
+* A kick lands every slot, on stage 1, 2 and 3 in turn. A slot is cycles ring periods and
+* 0.794 of one more, so each stage's kicks step 0.382 of a cycle and spread over it. The
+* spread holds only for a period within about 0.1 % of the ring's, so agaris.jitter takes
+* it from a run of the ring at the same lock point. Kick counts are per stage.
 .param band=8 offset=0 period=1.0075n
-.param charge=1f edge=5p settle=10n cycles=4
-.param full_kicks=24 half_kicks=8
-.param slot={(cycles + 0.382)*period}
-.param half_start={settle + full_kicks*slot}
-.param stop={half_start + half_kicks*slot + cycles*period}
+.param charge=1f edge=5p settle=10n cycles=2
+.param full_kicks=13 half_kicks=2
+.param slot={(cycles + 0.794)*period}
+.param turn={3*slot}
+.param half_start={settle + full_kicks*turn}
+.param stop={half_start + half_kicks*turn + cycles*period}
 
 vdd vdd 0 {vdd}
 vdd_ring supply_ring 0 {vdd}
@@ -63,16 +66,30 @@ cw_q_n q_n 0 4f
 cw_d d 0 4f
 cw_fb fb 0 20f
 
-* charge kicks into ck_p and out of ck_n, each through a sense source
-ikick_full ck_n kick_full pulse(0 {charge/edge} {settle} {edge} {edge} 0.01p {slot} {full_kicks})
-vsense_full kick_full ck_p 0
-ikick_half ck_n kick_half pulse(0 {charge/(2*edge)} {half_start} {edge} {edge} 0.01p {slot} {half_kicks})
-vsense_half kick_half ck_p 0
+* Stage 1's outputs are brought out of the ring through 0 V sources. The extracted ring
+* names them after Magic's labels, which agaris.jitter puts in place of ring1_p and ring1_n.
+vring1_p ring1_p xvco.ring1_p 0
+vring1_n ring1_n xvco.ring1_n 0
+
+* charge kicks into each stage's p output and out of its n output, each through a sense source
+ikick_full1 ring1_n kick_full1 pulse(0 {charge/edge} {settle} {edge} {edge} 0.01p {turn} {full_kicks})
+vsense_full1 kick_full1 ring1_p 0
+ikick_full2 dv_n kick_full2 pulse(0 {charge/edge} {settle + slot} {edge} {edge} 0.01p {turn} {full_kicks})
+vsense_full2 kick_full2 dv_p 0
+ikick_full3 ck_n kick_full3 pulse(0 {charge/edge} {settle + 2*slot} {edge} {edge} 0.01p {turn} {full_kicks})
+vsense_full3 kick_full3 ck_p 0
+ikick_half1 ring1_n kick_half1 pulse(0 {charge/(2*edge)} {half_start} {edge} {edge} 0.01p {turn} {half_kicks})
+vsense_half1 kick_half1 ring1_p 0
+ikick_half2 dv_n kick_half2 pulse(0 {charge/(2*edge)} {half_start + slot} {edge} {edge} 0.01p {turn} {half_kicks})
+vsense_half2 kick_half2 dv_p 0
+ikick_half3 ck_n kick_half3 pulse(0 {charge/(2*edge)} {half_start + 2*slot} {edge} {edge} 0.01p {turn} {half_kicks})
+vsense_half3 kick_half3 ck_p 0
 
 * The ring is kicked off its balanced state, which a symmetric netlist would otherwise hold.
 .ic v(ck_p)={vdd} v(ck_n)={vdd-0.4}
 * keep only the vectors that are measured or written out
-.save v(ck_p) v(ck_n) v(dv_p) v(dv_n) v(d) v(nbias_vco) v(vmid) i(vsense_full) i(vsense_half)
+.save v(ck_p) v(ck_n) v(dv_p) v(dv_n) v(ring1_p) v(ring1_n) v(d) v(nbias_vco) v(vmid)
++ i(vsense_full1) i(vsense_full2) i(vsense_full3) i(vsense_half1) i(vsense_half2) i(vsense_half3)
 .options method=trap
 .tran {period/200} {stop} 0 {period/200}
 
@@ -85,6 +102,6 @@ meas tran tail_average avg v(nbias_vco) from=5n
 meas tran vmid_average avg v(vmid) from=5n
 echo "tail_v = $&tail_average"
 echo "vmid_v = $&vmid_average"
-wrdata isf.txt v(ck_p) v(ck_n) v(dv_p) v(dv_n) v(d) i(vsense_full) i(vsense_half)
+wrdata isf.txt v(ck_p) v(ck_n) v(dv_p) v(dv_n) v(ring1_p) v(ring1_n) v(d) i(vsense_full1) i(vsense_full2) i(vsense_full3) i(vsense_half1) i(vsense_half2) i(vsense_half3)
 .endc
 .end

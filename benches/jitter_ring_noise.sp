@@ -15,7 +15,7 @@ vband_b2 band_b2 0 {vdd*(1 - floor(band/4) + 2*floor(band/8))}
 vband_b1 band_b1 0 {vdd*(1 - floor(band/2) + 2*floor(band/4))}
 vband_b0 band_b0 0 {vdd*(1 - band + 2*floor(band/2))}
 
-* stage 3 frozen at one point of the cycle, driving the next stage
+* one stage frozen at a point of its cycle, driving the next stage
 vin_p in_p 0 1.5
 vin_n in_n 0 1.5
 xstage in_p in_n out_p out_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd 0 vco_stage

@@ -16,7 +16,7 @@ vband_b2 band_b2 0 {vdd*(1 - floor(band/4) + 2*floor(band/8))}
 vband_b1 band_b1 0 {vdd*(1 - floor(band/2) + 2*floor(band/4))}
 vband_b0 band_b0 0 {vdd*(1 - band + 2*floor(band/2))}
 
-* stage 3 with its input pair pulling out_n
+* one stage with its input pair pulling out_n
 vin_p in_p 0 {in_high}
 vin_n in_n 0 {in_low}
 xstage in_p in_n out_p out_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd 0 vco_stage

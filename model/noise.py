@@ -9,7 +9,6 @@ from .params import ParamsError
 
 BAND = (10e3, 31e6)
 HARMONICS = 6
-STAGES = 3
 BOLTZMANN = 1.380649e-23
 
 
@@ -129,9 +128,11 @@ def pulses(time, current, threshold=0.02):
 def kick_shifts(crossings, kicks, period, settle_cycles=1.5, min_crossings=4):
     """Time shift of the crossings caused by each kick, positive when they come later.
 
-    Straight lines are fitted to the crossings (both edges) between kicks, leaving out
-    settle_cycles after each kick, and each kick's shift is the step between the lines
-    on either side of it, taken at the kick.
+    The crossings (both edges, in order) are fitted as one line with a common slope, an
+    offset between rising and falling edges, and an intercept of its own for each
+    stretch between kicks. settle_cycles after each kick are left out, and the stretch
+    before the first kick starts as far before it as the kicks are apart. Each kick's
+    shift is the step between the intercepts on either side of it.
     """
     crossings = _finite_array("crossings", crossings, 2 * min_crossings)
     kicks = np.asarray(kicks, dtype=float)
@@ -141,23 +142,31 @@ def kick_shifts(crossings, kicks, period, settle_cycles=1.5, min_crossings=4):
         raise NoiseError("crossings and kicks must be in time order")
     if not period > 0:
         raise NoiseError("period must be positive")
-    half = period / 2
-    index = np.round((crossings - crossings[0]) / half)
-    bounds = np.concatenate([[crossings[0] - half], kicks, [crossings[-1] + half]])
+    spacing = np.diff(crossings)
+    if np.any(spacing < 0.25 * period) or np.any(spacing > 0.75 * period):
+        raise NoiseError("crossings are not half a period apart, so one is missing or doubled")
 
-    # Fit each stretch between kicks
-    lines = []
-    for start, stop in zip(bounds[:-1], bounds[1:]):
-        begin = start + settle_cycles * period if start > crossings[0] else start
-        chosen = (crossings > begin) & (crossings < stop)
+    # Sort the settled crossings into stretches
+    lead = float(np.min(np.diff(kicks))) if kicks.size > 1 else kicks[0] - crossings[0]
+    starts = np.concatenate([[kicks[0] - lead], kicks])
+    stops = np.concatenate([kicks, [crossings[-1] + period]])
+    stretch = np.full(crossings.size, -1)
+    for number, (start, stop) in enumerate(zip(starts, stops)):
+        chosen = (crossings > start + settle_cycles * period) & (crossings < stop)
         if chosen.sum() < min_crossings:
             raise NoiseError(f"{int(chosen.sum())} crossings between kicks at {start:.4g} and {stop:.4g} s, "
                              f"need {min_crossings}")
-        lines.append(np.polyfit(index[chosen], crossings[chosen], 1))
+        stretch[chosen] = number
 
-    # Take the step at each kick
-    at = (kicks - crossings[0]) / half
-    return np.array([np.polyval(lines[k + 1], at[k]) - np.polyval(lines[k], at[k]) for k in range(kicks.size)])
+    # Fit every stretch at once, in periods from the first crossing
+    used = stretch >= 0
+    index = np.arange(crossings.size)[used]
+    matrix = np.zeros((index.size, starts.size + 2))
+    matrix[np.arange(index.size), stretch[used]] = 1.0
+    matrix[:, -2] = index / 2
+    matrix[:, -1] = index % 2
+    solution, *_ = np.linalg.lstsq(matrix, (crossings[used] - crossings[0]) / period, rcond=None)
+    return np.diff(solution[:starts.size]) * period
 
 
 def kick_phases(rises, kicks, period):
@@ -171,49 +180,96 @@ def kick_phases(rises, kicks, period):
 
 # Ring noise through the impulse sensitivity
 
-def ring_rate_density(frequency, sensitivity, sign, spectra, white_frequency, slow):
-    """One-sided density of d(excess time)/dt of the whole ring, in 1/Hz, for three stages.
+def _stage_table(name, values, stages=None):
+    table = np.asarray(values, dtype=float)
+    if table.ndim != 2 or table.shape[0] < 1 or (stages is not None and table.shape[0] != stages):
+        raise NoiseError(f"{name} needs one row a stage")
+    if not np.all(np.isfinite(table)):
+        raise NoiseError(f"{name} holds a value that is not finite")
+    return table
 
-    Each stage is held at bias points along its cycle. sensitivity holds the ISF (s/C)
-    there, sign the direction in which the stage's tail current pushes its output, and
-    spectra the output noise current density (A/√Hz) on frequency. Noise near the
-    carrier's harmonics is taken white, at its density at white_frequency, and couples
-    through the ISF's mean square less its signed mean. slow is the rate density of the
-    stage noise near the carrier, which the tails' measured gains give better than the
-    held stages' signed mean.
+
+def ring_rate_density(frequency, sensitivity, steering, spectra, white_frequency, slow):
+    """One-sided density of d(excess time)/dt of the ring, in 1/Hz, summed over its stages.
+
+    Each stage is held at bias points along the cycle, one row a stage. sensitivity
+    holds the stage's own ISF (s/C) there, steering the signed part of its tail current
+    that reaches its output (see steering), and spectra its output noise current density
+    (A/√Hz) on frequency, indexed stage, point, frequency. Noise near the carrier's
+    harmonics is taken white, at its density at white_frequency, and couples through the
+    ISF's mean square less its steered mean. slow is the rate density of the stage noise
+    near the carrier, which the tails' measured gains give better than the held stages'
+    steered mean.
     """
-    sensitivity = _finite_array("sensitivity", sensitivity, 2)
-    sign = np.asarray(sign, dtype=float)
+    sensitivity = _stage_table("sensitivity", sensitivity)
+    steering = np.asarray(steering, dtype=float)
     spectra = np.asarray(spectra, dtype=float)
     slow = np.asarray(slow, dtype=float)
-    if spectra.shape != (sensitivity.size, np.size(frequency)) or sign.shape != sensitivity.shape:
-        raise NoiseError("bias points, signs and spectra do not line up")
+    if spectra.shape != sensitivity.shape + (np.size(frequency),) or steering.shape != sensitivity.shape:
+        raise NoiseError("bias points, steering and spectra do not line up")
+    if not np.all(np.abs(steering) <= 1):
+        raise NoiseError("steering must lie between -1 and 1")
     if slow.shape != np.shape(frequency) or np.any(slow < 0) or not np.all(np.isfinite(slow)):
         raise NoiseError("the slow rate density does not match the frequencies")
     if not np.all(np.isfinite(spectra)) or np.any(spectra < 0):
         raise NoiseError("a ring noise spectrum is negative or not finite")
-    white = np.array([density_on([white_frequency], frequency, row ** 2)[0] for row in spectra]) ** 0.5
-    folded = np.mean(sensitivity ** 2 * white ** 2) - np.mean(sensitivity * sign * white) ** 2
-    return slow + STAGES * max(folded, 0.0)
+    total = slow.copy()
+    for isf, steered, rows in zip(sensitivity, steering, spectra):
+        white = np.array([density_on([white_frequency], frequency, row ** 2)[0] for row in rows]) ** 0.5
+        folded = np.mean(isf ** 2 * white ** 2) - np.mean(isf * steered * white) ** 2
+        total = total + max(folded, 0.0)
+    return total
 
 
-def tail_rate_density(steer_density, common_density, kv, tail_slope, carrier):
+def steering(tail_gain):
+    """Each bias point's tail gain over its stage's largest, the signed part of the tail
+    current that reaches the output: ±1 where one side takes it all, 0 at balance."""
+    tail_gain = _stage_table("tail gain", tail_gain)
+    largest = np.max(np.abs(tail_gain), axis=1, keepdims=True)
+    if np.any(largest == 0):
+        raise NoiseError("a stage's tail moves its output at none of its bias points")
+    return tail_gain / largest
+
+
+def stage_shares(sensitivity, tail_gain):
+    """Each stage's part of the ring's gain from its tail line, from the ISF and the held stages.
+
+    The stages' parts must all pull the same way; they add up to 1.
+    """
+    sensitivity = _stage_table("sensitivity", sensitivity)
+    tail_gain = _stage_table("tail gain", tail_gain, sensitivity.shape[0])
+    if tail_gain.shape != sensitivity.shape:
+        raise NoiseError("sensitivity and tail gain do not line up")
+    weights = np.mean(sensitivity * tail_gain, axis=1)
+    if not (np.all(weights > 0) or np.all(weights < 0)):
+        raise NoiseError(f"the stages' tail gains do not pull the same way: {weights}")
+    return weights / np.sum(weights)
+
+
+def tail_rate_density(steer_density, common_density, kv, tail_slope, carrier, shares):
     """Rate density from each stage's own tail noise, referred to vi (V²/Hz) and to the tail line.
 
-    The stages' noise is independent, while kv and tail_slope move all of them at once.
+    The stages' noise is independent, while kv and tail_slope move all of them at once,
+    each stage by its share. The densities have one row a stage.
     """
     if not carrier > 0:
         raise NoiseError("carrier must be positive")
+    shares = np.asarray(shares, dtype=float)
     steer = np.asarray(steer_density, dtype=float)
     common = np.asarray(common_density, dtype=float)
+    if shares.ndim != 1 or steer.shape[:1] != shares.shape or common.shape != steer.shape:
+        raise NoiseError("tail densities need one row for each stage's share")
     if np.any(steer < 0) or np.any(common < 0):
         raise NoiseError("a noise density is negative")
-    return (kv ** 2 * steer + tail_slope ** 2 * common) / (STAGES * carrier ** 2)
+    parts = (kv ** 2 * steer + tail_slope ** 2 * common) / carrier ** 2
+    return np.tensordot(shares ** 2, parts, axes=1)
 
 
-def isf_tail_slope(sensitivity, tail_gain, carrier, stages=3):
-    """The ring's gain from its tail line (Hz/V) as the ISF and the held stages predict it."""
-    return abs(stages * carrier * float(np.mean(np.asarray(sensitivity) * np.asarray(tail_gain))))
+def isf_tail_slope(sensitivity, tail_gain, carrier):
+    """The ring's gain from its tail line (Hz/V) as the stages' ISFs and held stages predict it."""
+    sensitivity = _stage_table("sensitivity", sensitivity)
+    tail_gain = _stage_table("tail gain", tail_gain, sensitivity.shape[0])
+    return abs(carrier * float(np.sum(np.mean(sensitivity * tail_gain, axis=1))))
 
 
 # Loop shaping

@@ -6,63 +6,109 @@ import pytest
 from agaris import jitter, measure
 
 PERIOD = 1e-9
-SLOT = 4.382 * PERIOD
+SLOT = 2.794 * PERIOD
 SETTLE = 10e-9
 EDGE = 5e-12
+FULL = 16
+HALF = 2
+
+# Each stage's ISF differs in size and phase
+SCALES = {1: 1.0, 2: 0.8, 3: 1.2}
+DELAYS = {1: 1 / 3, 2: 2 / 3, 3: 0.0}
 
 
-def sensitivity(phase, scale=1.0):
-    return scale * (3e3 * np.sin(2 * np.pi * phase) + 500)
+def sensitivity(phase, scale=1.0, stage=3):
+    shifted = np.asarray(phase) - DELAYS[stage]
+    return scale * SCALES[stage] * (3e3 * np.sin(2 * np.pi * shifted) + 500 + 400 * np.cos(4 * np.pi * shifted))
 
 
-def ring_record(scale=1.0, half=True):
-    """Kick record of an ideal ring whose ISF is known."""
-    full_times = SETTLE + SLOT * np.arange(36)
-    half_times = SETTLE + SLOT * (36 + np.arange(8)) if half else np.zeros(0)
-    stop = SETTLE + SLOT * 45
+def kick_plan(half=True, order=(1, 2, 3)):
+    """(time, stage, charge) of every kick, the stages kicked in turn."""
+    plan = []
+    for index in range(FULL * 3):
+        plan.append((SETTLE + SLOT * index, order[index % 3], 1e-15))
+    for index in range(HALF * 3 if half else 0):
+        plan.append((SETTLE + SLOT * (FULL * 3 + index), order[index % 3], 0.5e-15))
+    return plan
+
+
+def ring_record(scale=1.0, half=True, order=(1, 2, 3)):
+    """Kick record of an ideal ring whose stages' ISFs are known."""
+    plan = kick_plan(half, order)
+    stop = plan[-1][0] + 4 * PERIOD
     time = np.arange(0, stop, 1e-12)
 
     # Step the ring's excess time at each kick
     excess = np.zeros_like(time)
     shift = 0.0
-    for kick, charge in sorted([(t, 1e-15) for t in full_times] + [(t, 0.5e-15) for t in half_times]):
+    for kick, stage, charge in plan:
         phase = ((kick - shift) / PERIOD) % 1.0
-        shift += sensitivity(phase, scale) * charge
+        shift += sensitivity(phase, scale, stage) * charge
         excess[time > kick] = shift
-    wave = 0.3 * np.sin(2 * np.pi * (time - excess) / PERIOD)
 
-    def kick_current(times, charge):
+    def kick_current(stage, charge):
         current = np.zeros_like(time)
-        for kick in times:
-            current += charge / EDGE * np.clip(1 - np.abs(time - kick) / EDGE, 0, None)
+        for kick, kicked, size in plan:
+            if kicked == stage and size == charge:
+                current += charge / EDGE * np.clip(1 - np.abs(time - kick) / EDGE, 0, None)
         return current
 
-    inputs = 0.3 * np.sin(2 * np.pi * ((time - excess) / PERIOD + 1 / 6))
-    return {"time": time, "v(ck_p)": 0.9 + wave, "v(ck_n)": 0.9 - wave, "v(dv_p)": 1.5 + inputs, "v(dv_n)": 1.5 - inputs,
-            "i(vsense_full)": kick_current(full_times, 1e-15), "i(vsense_half)": kick_current(half_times, 0.5e-15)}
+    def wave(delay, level):
+        return level + 0.3 * np.sin(2 * np.pi * ((time - excess) / PERIOD + delay))
+
+    record = {"time": time}
+    for delay, (net_p, net_n) in ((0.0, ("ck_p", "ck_n")), (1 / 6, ("dv_p", "dv_n")), (1 / 3, ("ring1_p", "ring1_n"))):
+        record[f"v({net_p})"] = wave(delay, 1.5)
+        record[f"v({net_n})"] = 3.0 - record[f"v({net_p})"]
+    for stage in (1, 2, 3):
+        record[f"i(vsense_full{stage})"] = kick_current(stage, 1e-15)
+        record[f"i(vsense_half{stage})"] = kick_current(stage, 0.5e-15)
+    return record
 
 
-def test_sensitivity_of_a_known_ring():
-    found = jitter.extract_sensitivity(ring_record())
+def test_sensitivity_of_each_stage_of_a_known_ring():
+    print("fitting each stage's ISF from kicks in turn")
+    found, linearity = jitter.extract_sensitivity(ring_record(), harmonics=4)
     phases = np.array([0.05, 0.25, 0.6, 0.75])
-    assert found.period == pytest.approx(PERIOD, rel=1e-4)
-    assert found.at(phases) == pytest.approx(sensitivity(phases), abs=60)
-    assert found.linearity == pytest.approx(1.0, abs=0.03)
+    assert [item.stage for item in found] == [1, 2, 3]
+    for item in found:
+        assert item.period == pytest.approx(PERIOD, rel=1e-4)
+        assert item.at(phases) == pytest.approx(sensitivity(phases, stage=item.stage), abs=60)
+        expected = math.sqrt(500 ** 2 + (3e3 ** 2 + 400 ** 2) / 2) * SCALES[item.stage]
+        assert item.rms() == pytest.approx(expected, rel=0.02)
+    assert linearity == pytest.approx(1.0, abs=0.03)
+
+
+def test_stages_keep_their_own_sensitivity_in_any_kick_order():
+    print("kicking the stages in another order")
+    found, _ = jitter.extract_sensitivity(ring_record(order=(3, 1, 2)), harmonics=4)
+    for item in found:
+        assert item.at([0.2])[0] == pytest.approx(sensitivity(0.2, stage=item.stage), abs=60)
 
 
 def test_sensitivity_keeps_its_sign_and_scale():
-    base = jitter.extract_sensitivity(ring_record())
-    flipped = jitter.extract_sensitivity(ring_record(scale=-2.0))
-    assert flipped.at([0.25])[0] == pytest.approx(-2 * base.at([0.25])[0], rel=0.03)
+    base, _ = jitter.extract_sensitivity(ring_record(), harmonics=4)
+    flipped, _ = jitter.extract_sensitivity(ring_record(scale=-2.0), harmonics=4)
+    for one, other in zip(base, flipped):
+        assert other.at([0.25])[0] == pytest.approx(-2 * one.at([0.25])[0], rel=0.03)
 
 
-def test_missing_half_kicks_fail():
+def test_missing_kicks_fail():
     record = ring_record()
-    del record["i(vsense_half)"]
+    del record["i(vsense_half2)"]
     with pytest.raises(measure.MeasureError):
         jitter.extract_sensitivity(record)
     with pytest.raises(measure.MeasureError):
         jitter.extract_sensitivity(ring_record(half=False))
+    record = ring_record()
+    record["i(vsense_full1)"][:] = 0
+    with pytest.raises(measure.MeasureError):
+        jitter.extract_sensitivity(record)
+
+
+def test_too_few_kicks_for_the_harmonics_fail():
+    with pytest.raises(measure.MeasureError):
+        jitter.extract_sensitivity(ring_record(), harmonics=8)
 
 
 def test_fill_sets_values_and_refuses_unknown_names():
@@ -73,7 +119,16 @@ def test_fill_sets_values_and_refuses_unknown_names():
     with pytest.raises(jitter.JitterError):
         jitter.fill(deck, {"period": 1e-9})
     with pytest.raises(jitter.JitterError):
+        jitter.fill(deck, nodes={"xvco.ring1_p": "xvco.inner"})
+    with pytest.raises(jitter.JitterError):
         jitter.fill(deck, lists={"levels": []})
+
+
+def test_fill_renames_whole_nodes_only():
+    deck = "title\nvring1_p ring1_p xvco.ring1_p 0\ncw xvco.ring1_pp 0 1f\nc2 a xvco.ring1_p\n"
+    filled = jitter.fill(deck, nodes={"xvco.ring1_p": "xvco.xstage2_in_p"})
+    assert "vring1_p ring1_p xvco.xstage2_in_p 0" in filled
+    assert "cw xvco.ring1_pp 0 1f" in filled and filled.rstrip().endswith("c2 a xvco.xstage2_in_p")
 
 
 def test_spectrum_reader(tmp_path):
@@ -138,14 +193,18 @@ def test_bias_phase_noise_of_a_known_line():
 
 
 def test_bias_points_and_levels_come_from_an_undisturbed_cycle():
+    print("reading each stage's inputs before the first kick")
     record = ring_record()
-    found = jitter.extract_sensitivity(record)
-    phases, inputs_p, inputs_n = jitter.bias_points(record, found, count=12)
-    expected = 1.5 + 0.3 * np.sin(2 * np.pi * (phases + 1 / 6))
-    assert inputs_p == pytest.approx(expected, abs=0.01)
-    assert inputs_n == pytest.approx(3.0 - expected, abs=0.01)
-    levels = jitter.swing_levels(record, found)
-    assert levels["in_high"] == pytest.approx(1.8, abs=1e-3) and levels["out_low"] == pytest.approx(0.6, abs=1e-3)
+    for stage, delay in ((1, 0.5), (2, 1 / 3), (3, 1 / 6)):
+        phases, inputs_p, inputs_n = jitter.bias_points(record, PERIOD, stage, count=12)
+        expected = 1.5 + 0.3 * np.sin(2 * np.pi * (phases + delay))
+        assert inputs_p == pytest.approx(expected, abs=0.01)
+        assert inputs_n == pytest.approx(3.0 - expected, abs=0.01)
+    levels = jitter.swing_levels(record, PERIOD, 3)
+    assert levels["in_high"] == pytest.approx(1.8, abs=1e-3) and levels["out_low"] == pytest.approx(1.2, abs=1e-3)
+    del record["v(ring1_n)"]
+    with pytest.raises(measure.MeasureError):
+        jitter.bias_points(record, PERIOD, 2)
 
 
 def fake_ring_runs(monkeypatch, folder, frequencies):

@@ -20,3 +20,16 @@ def test_a_schematic_ring_keeps_its_own_stage(tmp_path):
     netlist = f".include {spice.CIRCUITS / 'vco.sp'}\n"
     assert jitter.with_stage(context(netlist), tmp_path).netlist == netlist
     assert not (tmp_path / "vco_stage.sp").exists()
+
+
+def test_kick_deck_reaches_stage_one_in_either_view(tmp_path):
+    print("naming stage 1's outputs for the kick deck")
+    schematic = f".include {spice.CIRCUITS / 'vco.sp'}\n"
+    assert jitter.kick_nodes(schematic) == {}
+    flat = tmp_path / "vco.spice"
+    pair = "sky130_fd_pr__nfet_01v8 w=5 l=0.35"
+    flat.write_text(FLAT.replace(".ends", f"XM1 tail a_1_2 dv_n vss {pair}\nXM2 tail a_3_4 dv_p vss {pair}\n.ends"))
+    nodes = jitter.kick_nodes(f".include {flat}\n")
+    assert nodes == {"xvco.ring1_p": "xvco.a_1_2", "xvco.ring1_n": "xvco.a_3_4"}
+    deck = jitter.fill((jitter.BENCHES / "jitter_isf.sp").read_text(), nodes=nodes)
+    assert "vring1_p ring1_p xvco.a_1_2 0" in deck and "xvco.ring1_n" not in deck

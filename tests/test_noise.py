@@ -54,37 +54,96 @@ def test_rate_density_to_time_density():
     assert voltage == pytest.approx(0.36 * 1e-16 / (2 * math.pi * frequency) ** 2)
 
 
-def test_white_stage_noise_folds_through_the_isf():
+def test_white_stage_noise_folds_through_each_stage_isf():
+    print("folding white stage noise through three equal stages, then unequal ones")
     frequency = np.logspace(3, 10, 8)
     sensitivity = np.array([1e3, -3e3, 2e3, -2e3])
     sign = np.array([1, 1, -1, -1])
-    spectra = np.full((4, frequency.size), 1e-11)
-    rate = noise.ring_rate_density(frequency, sensitivity, sign, spectra, 1e9, np.zeros(frequency.size))
+    spectra = np.full((3, 4, frequency.size), 1e-11)
+    equal = np.tile(sensitivity, (3, 1))
+    rate = noise.ring_rate_density(frequency, equal, np.tile(sign, (3, 1)), spectra, 1e9, np.zeros(frequency.size))
     signed_mean = np.mean(sensitivity * sign)
     expected = 3 * (np.mean(sensitivity ** 2) - signed_mean ** 2) * 1e-22
     assert rate == pytest.approx(np.full(frequency.size, expected))
+
+    # stage 2 at twice the ISF counts four times, whichever row it is in
+    for row in range(3):
+        unequal = equal.copy()
+        unequal[row] *= 2
+        louder = noise.ring_rate_density(frequency, unequal, np.tile(sign, (3, 1)), spectra, 1e9,
+                                         np.zeros(frequency.size))
+        assert louder == pytest.approx(np.full(frequency.size, expected * 6 / 3))
+
     slow = np.linspace(1e-16, 2e-16, frequency.size)
-    louder = noise.ring_rate_density(frequency, sensitivity, sign, spectra, 1e9, slow)
+    louder = noise.ring_rate_density(frequency, equal, np.tile(sign, (3, 1)), spectra, 1e9, slow)
     assert louder - rate == pytest.approx(slow)
     with pytest.raises(noise.NoiseError):
-        noise.ring_rate_density(frequency, sensitivity, sign, spectra, 1e9, -slow)
+        noise.ring_rate_density(frequency, equal, np.tile(sign, (3, 1)), spectra, 1e9, -slow)
     with pytest.raises(noise.NoiseError):
-        noise.ring_rate_density(frequency, sensitivity, sign[:3], spectra, 1e9, slow)
+        noise.ring_rate_density(frequency, equal, np.tile(sign[:3], (3, 1)), spectra, 1e9, slow)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_rate_density(frequency, sensitivity, sign, spectra[0], 1e9, slow)
+
+
+def test_steering_runs_from_one_side_through_balance():
+    gain = np.array([[2e-3, 1e-3, 0.0, -1e-3, -2e-3], [0.5e-3, 4e-3, -4e-3, 1e-3, 0.0]])
+    assert noise.steering(gain) == pytest.approx(np.array([[1, 0.5, 0, -0.5, -1], [0.125, 1, -1, 0.25, 0]]))
+    with pytest.raises(noise.NoiseError):
+        noise.steering([[0.0, 0.0, 0.0]])
+    with pytest.raises(noise.NoiseError):
+        noise.steering([1e-3, -1e-3])
+
+
+def test_a_point_at_balance_subtracts_nothing():
+    print("a stage whose tail gain is zero at every point folds its whole white noise")
+    frequency = np.logspace(3, 10, 8)
+    sensitivity = np.array([[1e3, -3e3, 2e3, -2e3]])
+    spectra = np.full((1, 4, frequency.size), 1e-11)
+    rate = noise.ring_rate_density(frequency, sensitivity, np.zeros((1, 4)), spectra, 1e9, np.zeros(frequency.size))
+    assert rate == pytest.approx(np.full(frequency.size, np.mean(sensitivity ** 2) * 1e-22))
+    with pytest.raises(noise.NoiseError):
+        noise.ring_rate_density(frequency, sensitivity, np.full((1, 4), 1.5), spectra, 1e9, np.zeros(frequency.size))
 
 
 def test_tail_noise_reaches_the_ring_through_both_gains():
-    steer = noise.tail_rate_density([1e-14], [0.0], 500e6, 2e9, 1e9)
-    common = noise.tail_rate_density([0.0], [1e-14], 500e6, 2e9, 1e9)
+    third = np.full(3, 1 / 3)
+    steer = noise.tail_rate_density(np.full((3, 1), 1e-14), np.zeros((3, 1)), 500e6, 2e9, 1e9, third)
+    common = noise.tail_rate_density(np.zeros((3, 1)), np.full((3, 1), 1e-14), 500e6, 2e9, 1e9, third)
     assert steer[0] == pytest.approx(0.25 * 1e-14 / 3)
     assert common[0] == pytest.approx(4 * 1e-14 / 3)
-    assert noise.tail_rate_density([2e-14], [0.0], 500e6, 2e9, 1e9)[0] == pytest.approx(2 * steer[0])
+    double = noise.tail_rate_density(np.full((3, 1), 2e-14), np.zeros((3, 1)), 500e6, 2e9, 1e9, third)
+    assert double[0] == pytest.approx(2 * steer[0])
+
+    # one stage with all the gain passes its own noise whole
+    alone = noise.tail_rate_density([[1e-14], [5e-14], [5e-14]], np.zeros((3, 1)), 500e6, 2e9, 1e9, [1.0, 0, 0])
+    assert alone[0] == pytest.approx(0.25 * 1e-14)
     with pytest.raises(noise.NoiseError):
-        noise.tail_rate_density([-1e-14], [0.0], 500e6, 2e9, 1e9)
+        noise.tail_rate_density(np.full((3, 1), -1e-14), np.zeros((3, 1)), 500e6, 2e9, 1e9, third)
+    with pytest.raises(noise.NoiseError):
+        noise.tail_rate_density(np.full((2, 1), 1e-14), np.zeros((2, 1)), 500e6, 2e9, 1e9, third)
+
+
+def test_stage_shares_follow_isf_and_tail_gain():
+    sensitivity = np.array([[1e3, -1e3], [2e3, -2e3], [1e3, -1e3]])
+    gain = np.array([[2e-3, -2e-3]] * 3)
+    assert noise.stage_shares(sensitivity, gain) == pytest.approx([0.25, 0.5, 0.25])
+    assert noise.stage_shares(sensitivity[::-1], gain) == pytest.approx([0.25, 0.5, 0.25])
+    assert noise.stage_shares(-sensitivity, gain) == pytest.approx([0.25, 0.5, 0.25])
+    against = sensitivity.copy()
+    against[1] *= -1
+    with pytest.raises(noise.NoiseError):
+        noise.stage_shares(against, gain)
+    with pytest.raises(noise.NoiseError):
+        noise.stage_shares(sensitivity, gain[:2])
 
 
 def test_isf_tail_slope():
-    assert noise.isf_tail_slope([1e3, -1e3], [2e-3, -2e-3], 1e9) == pytest.approx(3 * 1e9 * 2.0)
-    assert noise.isf_tail_slope([1e3, -1e3], [-2e-3, 2e-3], 1e9) == pytest.approx(6e9)
+    stage = np.array([[1e3, -1e3]])
+    assert noise.isf_tail_slope(np.repeat(stage, 3, 0), [[2e-3, -2e-3]] * 3, 1e9) == pytest.approx(3 * 1e9 * 2.0)
+    assert noise.isf_tail_slope(np.repeat(stage, 3, 0), [[-2e-3, 2e-3]] * 3, 1e9) == pytest.approx(6e9)
+    assert noise.isf_tail_slope([[1e3, -1e3], [3e3, -3e3]], [[2e-3, -2e-3]] * 2, 1e9) == pytest.approx(8e9)
+    with pytest.raises(noise.NoiseError):
+        noise.isf_tail_slope([1e3, -1e3], [2e-3, -2e-3], 1e9)
 
 
 def test_ripple_follows_sensitivity_and_error_transfer():
@@ -127,6 +186,25 @@ def test_kick_shifts_of_a_synthetic_ring():
         crossings[crossings > kick] += step
     found = noise.kick_shifts(crossings, kicks, period)
     assert found == pytest.approx(steps, abs=1e-15)
+
+
+def test_kick_shifts_ignore_the_edges_own_offset():
+    print("a ring whose falling crossings sit 0.5 ps late, kicked four times")
+    period = 1.0007e-9
+    kicks = np.array([10.3e-9, 14.1e-9, 17.9e-9, 21.7e-9])
+    for steps in (np.array([1.7e-12, -1.2e-12, 0.3e-12, 2.5e-12]), np.array([2.5e-12, 0.3e-12, -1.2e-12, 1.7e-12])):
+        crossings = np.arange(0, 52) * period / 2 + 1e-10 + 0.5e-12 * (np.arange(52) % 2)
+        for kick, step in zip(kicks, steps):
+            crossings[crossings > kick] += step
+        for settle in (1.0, 1.5):
+            assert noise.kick_shifts(crossings, kicks, 1e-9, settle_cycles=settle) == pytest.approx(steps, abs=1e-17)
+
+
+def test_a_missing_crossing_fails():
+    period = 1e-9
+    crossings = np.delete(np.arange(0, 60) * period / 2, 30)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(crossings, np.array([10.3e-9, 20.1e-9]), period)
 
 
 def test_kicks_too_close_fail():
