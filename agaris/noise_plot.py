@@ -26,7 +26,7 @@ def plot(result, output, corner):
     axis.set_ylim(top - 70, top + 10)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"phase noise in lock at {corner}, {result.carrier / 1e6:.0f} MHz, estimate on the {result.source}",
+    axis.set_title(f"phase noise in lock at {corner}, {result.carrier / 1e6:.0f} MHz\nestimate on the {result.source}",
                    fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, loc="lower left", ncol=2)

@@ -4,7 +4,7 @@ import re
 
 from agaris import pex, spice
 
-# Each stage's outputs as the schematic names them; stage 1's lie inside the ring
+# Each stage's outputs and inputs as the schematic names them
 OUTPUTS = {1: ("ring1_p", "ring1_n"), 2: ("dv_p", "dv_n"), 3: ("ck_p", "ck_n")}
 INPUTS = {1: ("ck_n", "ck_p"), 2: ("ring1_p", "ring1_n"), 3: ("dv_p", "dv_n")}
 NETS = tuple(net for pair in OUTPUTS.values() for net in pair)
@@ -142,7 +142,7 @@ def loads(netlist, instance="xvco"):
             found += _capacitors(stage_lines, lambda node: in_ring(connection.get(node, f"{prefix}.{node}")),
                                  f"vco_stage in {prefix}")
 
-    # Wire loads placed from the top level
+    # Add the wire loads placed from the top level
     def from_top(node):
         if node in GROUND:
             return "vss"

@@ -221,11 +221,12 @@ def fake_ring_runs(monkeypatch, folder, frequencies):
 
 
 def test_ring_gains_take_each_case_in_order(monkeypatch, tmp_path):
-    filled = fake_ring_runs(monkeypatch, tmp_path, [1.00e9, 1.01e9, 0.99e9, 1.02e9])
+    filled = fake_ring_runs(monkeypatch, tmp_path, [1.00e9, 1.01e9, 0.98e9, 1.02e9])
     gains = jitter.ring_gains(None, tmp_path, 8, 0.0)
-    assert set(gains) == {"tail", "supply"}
+    assert set(gains) == {"tail", "supply", "tail_centre", "supply_centre"}
     assert gains["tail"] == pytest.approx(10e6 / (2 * jitter.TAIL_STEP))
-    assert gains["supply"] == pytest.approx(30e6 / (2 * jitter.SUPPLY_STEP))
+    assert gains["supply"] == pytest.approx(40e6 / (2 * jitter.SUPPLY_STEP))
+    assert gains["tail_centre"] == pytest.approx(1.005e9) and gains["supply_centre"] == pytest.approx(1.0e9)
     assert filled["tail_steps"] == [-jitter.TAIL_STEP, jitter.TAIL_STEP, 0, 0]
     assert filled["supply_steps"] == [0, 0, -jitter.SUPPLY_STEP, jitter.SUPPLY_STEP]
 
