@@ -234,7 +234,7 @@ def steering(tail_gain):
 def stage_shares(sensitivity, tail_gain):
     """Each stage's part of the ring's gain from its tail line, from the ISF and the held stages.
 
-    The stages' parts must all pull the same way; they add up to 1.
+    The stages' parts must all pull the same way, and they add up to 1.
     """
     sensitivity = _stage_table("sensitivity", sensitivity)
     tail_gain = _stage_table("tail gain", tail_gain, sensitivity.shape[0])

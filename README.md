@@ -131,7 +131,7 @@ The sign-off run's work came to 180.0 core-minutes in CI ea3072a, of which the t
 
 ![Band tuning curves of the extracted ring at tt, from the vco bench at tt in run CI ea3072a, drawn by python3 -m agaris.plots bands](doc/bands_tt.png)
 
-![Phase noise in lock at tt by source, from python3 -m agaris.jitter --corner tt --plot on the schematic, an estimate from .noise and the ring's simulated impulse sensitivity](doc/phase_noise_tt.png)
+![Phase noise in lock at tt by source on the extracted ring, an estimate from .noise and each ring stage's simulated impulse sensitivity, from python3 -m agaris.jitter --corner tt --extracted --params params_16.json --band 12 --vi 0.9163436199 --trim 14 --plot at commit de0db5f, with the parameters, band, vi and trim of python3 -m agaris.bench.model --corner tt --extracted](doc/phase_noise_tt.png)
 
 ## The drawn ring
 

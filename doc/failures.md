@@ -194,6 +194,10 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 
 **The pump operating points depend on the one before.** Leaving out the up and dn operating points away from vmid in benches/model_pumps.sp, which nothing reads, moved the proportional up current at code 63 from 399.2 to 404.1 µA at tt (1.2 %), while code 0 read the same to six digits. The operating points follow one another in one session, and at code 63 the solution depends on the one before it. The deck keeps its whole walk, so the model's unit current is unchanged.
 
+**The kick shifts depended on the crossings that each fit began with.** The shift of a kick was the step between straight lines fitted through ck's crossings, both edges, on either side of it, each line with a slope of its own. Rising and falling crossings of ck sit a fraction of a picosecond apart, and over a stretch of three or four cycles that offset moved each line by a different amount depending on the edge it began with. The shifts are about 1.7 ps, so on the one-stage kick record of the extracted ring at tt the ISF's rms read 1.695, 1.772 and 1.900 ps/fC when one, one and a half and two and a half cycles were left out after each kick. The shifts now come from one fit over the whole record, with a common slope, an offset between the edges and an intercept for each stretch between kicks, and the same record reads 1.729 ps/fC whatever is left out from half a cycle to 2.8 cycles. With stage 3 multiplied by three as before, the jitter estimate went from 4.581 to 4.535 ps at tt on the extracted ring.
+
+**A bias point at balance counted as fully steered.** The ring's white noise folds through the ISF less the part that moves with the stage's tail, and that part was weighted by the sign of the tail gain at each bias point. With each stage's own bias points, two of stage 1's twelve fell where its inputs balance and its tail gain is 2e-13 and -4e-5 A/V against 2.9e-3 elsewhere, and each still counted as fully steered. Stage 1's folded noise then read 1.7 times that of stages 2 and 3, whose points fall beside balance. A point's weight is now its tail gain over the stage's largest, and the three stages' folded noise lies within 25 % of each other. With the stages' own ISFs and noise the estimate read 4.662 ps with the sign and reads 4.765 ps with the weight, from the same run.
+
 ## Ring layout
 
 **The kit's resistor cells hid their devices from Magic's netlist.** The load and degeneration resistors are placed with the kit's Magic generator, and an extraction of the hierarchical ring left out all nine resistors, so the benches' netlist would have had open loads. The layout script now extracts a flattened copy of the ring, where the resistor layers are plain shapes, and LVS of that netlist against circuits/vco.sp matches 71 devices and 13 ports.

@@ -46,6 +46,48 @@ Bands that the search does not reach get their curve from the nearest measured o
 
 `python3 -m agaris.bench.model --filter-only` measures only the filter and the pumps and computes the phase margin at the design Kv of 600 MHz/V with the code for a 3 MHz crossover. It exits non-zero below 50°, and the ripple capacitor fault is caught by it.
 
+## Jitter estimate
+
+At tt the model bench estimates the locked loop's rms jitter from 10 kHz to 31 MHz with agaris.jitter. ngspice has no periodic noise analysis and its devices are silent in a transient, so the estimate joins .noise at held operating points with the ring's impulse sensitivity function (ISF) from a noiseless transient. Every jitter figure is an estimate. You can run it alone with `python3 -m agaris.jitter --corner tt --extracted`, which searches the band itself and takes nominal loop parameters. With `--params params_16.json --band B --vi V --trim T` from a model bench run it repeats that bench's estimate, and `--plot` draws the phase noise by source.
+
+The ring's part is taken stage by stage:
+
+| Step | Deck | What it gives |
+|---|---|---|
+| Ring at the lock point | benches/jitter_ring.sp | the ring's gains to the tail line and to its supply, and the mean frequency of the supply steps, which times the kicks |
+| Kicks | benches/jitter_isf.sp | each stage's ISF against the phase of ck, from 1 fC differential kicks on its own outputs |
+| Stage noise | benches/jitter_ring_noise.sp | each stage's output noise current and tail gain at 12 points of its own input waveform, one run for all three stages |
+| Tail noise | benches/jitter_tail_noise.sp | each stage's tail noise referred to vi and to the tail line, at its own swing |
+
+The kick run places a kick every 2.794 ring periods on stage 1, 2 and 3 in turn, 13 on each stage, so each stage's kicks step 0.382 of a cycle. Two half kicks on each stage follow, and their shifts must come within 15 % of half the fitted ones. The kicks spread over the cycle only if the deck's period is within about 0.1 % of the ring's, which is why the ring run comes first. Stage 1's outputs lie inside the ring, so the deck brings them out through 0 V sources on xvco.ring1_p and xvco.ring1_n. The extraction names these nets after Magic's labels, and agaris.jitter puts those names in (agaris.stages finds them as the gates of stage 2's input pair). The shifts come from one fit over all of ck's crossings, with a common slope, an offset between rising and falling crossings and an intercept for each stretch between kicks, leaving out one cycle after each kick. Each stage's ISF is fitted to four harmonics.
+
+The ring's rate noise is the sum of its stages' parts. A stage's white noise folds through its ISF as the mean square over its bias points less the steered mean, where a point's steering is its tail gain over the stage's largest (1 where one side takes the whole tail current, 0 at balance). A stage's slow tail noise reaches the ring through that stage's share of the ring's tail gain, which is its ISF times its held tail gain, averaged over its bias points.
+
+### Unequal stages of the drawn ring
+
+The drawn ring's stages do not carry equal loads. The six stage outputs run on met4 in the order ck_p, ck_n, ring1_p, ring1_n, dv_p, dv_n, so ck_n and ring1_p, and ring1_n and dv_p, couple across stages, while ck_p and dv_n have one neighbour each. The dummy that loads stage 1 is one 4/0.15 nfet a side, against outbuf's 12/0.3 input pair on ck and div2's two 4/0.15 gates a side on dv. The ring was not redrawn. The jitter estimate takes each stage's own ISF and noise instead of three times stage 3's.
+
+The vco bench lists the capacitance on each stage output (load_NET_ff from the ring's own netlist, load_NET_wired_ff from the schematic with benches/vco_wires.sp). It counts every capacitor on the net, to ground and to every other net, but not the gate capacitance of the devices, which lies in their models. The figures below are as `signoff sim signoff/vco.toml vco --corner tt -j 1` printed them at commit de0db5f, on the extraction that `make gds` draws, and they do not depend on the corner. Both views also get 10 fF a side on ck and dv from the benches' own wire loads, outside the ring's netlist.
+
+| Output | Stage | Extracted (fF) | To ground | To its partner | To other stages | To other nets | Wired schematic (fF) |
+|---|---|---|---|---|---|---|---|
+| ring1_p | 1 | 50.2 | 5.6 | 16.9 | 14.0 | 13.7 | 18 |
+| ring1_n | 1 | 47.9 | 5.2 | 16.9 | 14.2 | 11.6 | 18 |
+| dv_p | 2 | 47.9 | 4.6 | 16.3 | 13.8 | 13.2 | 7 |
+| dv_n | 2 | 41.3 | 6.3 | 16.3 | 5.5 | 13.2 | 7 |
+| ck_p | 3 | 41.8 | 6.1 | 16.6 | 5.9 | 13.3 | 7 |
+| ck_n | 3 | 46.3 | 4.6 | 16.6 | 13.9 | 11.3 | 7 |
+
+Each stage's figures below are from `python3 -m agaris.jitter --corner tt --extracted` at commit de0db5f, with the parameters, band 12, vi and trim 14 of a run of `python3 -m agaris.bench.model --corner tt --extracted`. The extracted ring runs at 1000.76 MHz there.
+
+| Stage | ISF rms (ps/fC) | ISF peak (ps/fC) | Share of the tail gain | Ring jitter from the stage (ps) |
+|---|---|---|---|---|
+| 1 | 1.675 | 2.725 | 0.293 | 2.319 |
+| 2 | 1.642 | 2.759 | 0.345 | 2.410 |
+| 3 | 1.752 | 2.896 | 0.362 | 2.551 |
+
+The stages' ring jitter adds in quadrature to 4.206 ps, and the whole estimate comes to 4.765 ps. At this lock point stage 3's ISF from 13 kicks a stage, fitted to four harmonics, came within 1.4 % in rms over its bias points, and within 5.3 % of the peak at every bias point, of a run with 24 kicks on ck alone fitted to six harmonics. A run with 24 kicks a stage at vi - vmid = +2.0 mV, fitted to six harmonics, gave each stage's ISF rms within 0.8 % of the 13-kick fits and within 4 % of the peak at every bias point. The kick run with all three stages is 138 ns long and took 139 s of CPU time, against 154 ns and 157 s for the run with ck alone, the two run side by side at tt.
+
 ## Temperature ramp
 
 model.temperature.ramp calibrates with the ring running at its -40 °C speed (band search at vmid ending on the nearer band, trim for a 3 MHz crossover at the local slope), then ramps the ring's scale to its 125 °C value over 3,000 reference cycles and back, with 200 settled cycles at each end. Lock counts as kept when no cycle raises the lock window, no phase error exceeds half a reference period and no feedback edge is gained or lost. The scale is the centre frequency ratio of the sequencer's band at each end of the range, applied to every band.
