@@ -230,10 +230,10 @@ Review of the logic, model and layout landing
      - The model bench sets the timing deck's stop from the band's measured period and N, and times the detector and divider in the band of every rate. benches/band_step.sp and benches/pump_gain.sp count the whole ring cycles that fit in their windows. `make loop` and `make layout` take NDIV.
      - The model bench's timing runs at N = 12, 14 and 16 at every corner, and `make layout NDIV=12` run to its end at tt on the extracted ring (locked after 70 cycles, static phase error 14.1 ps, model agreement 10.8 %, figures in the README).
    * - LR-21
-     - LR21_CASE
+     - In the drawn ring two stage outputs couple to another stage's output on met4 while two have one neighbour each, and the dummy on stage 1 is smaller than outbuf's and div2's inputs, while the jitter estimate multiplied one stage's sensitivity by three.
      - Minor
-     - LR21_FIX
-     - LR21_TEST
+     - The ring was not redrawn. The jitter estimate takes each stage's own impulse sensitivity (13 kicks on each stage's outputs in one transient) and each stage's own noise, and adds the three stages.
+     - The vco bench prints the load on each of the six stage outputs, from the extraction and from the wired schematic: 50.2, 47.9, 47.9, 41.3, 41.8 and 46.3 fF on ring1_p, ring1_n, dv_p, dv_n, ck_p and ck_n of the extracted ring (`signoff sim signoff/vco.toml vco --corner tt`). The per-stage estimate gives 2.32, 2.41 and 2.55 ps of ring jitter from stages 1, 2 and 3 and 4.765 ps in all at tt (model estimate on the extracted ring, model bench at tt outside signoff), against 4.581 ps from stage 3 times three in CI ea3072a. The model description lists the per-stage figures.
    * - LR-22
      - LR22_CASE
      - Every landing on a 2-core machine at risk
