@@ -231,3 +231,11 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 **The timing deck stopped before fb's third rise at N = 12.** benches/model_timing.sp ran a fixed 34 ns, a length set from the slowest case met at N = 16. At N = 12 the extracted ring runs band 6 at 0.736 GHz at tt, so fb's second rise came at 19.8 ns and its third at 36.1 ns, and `python3 -m agaris.bench.loop --ndiv 12 --extracted` failed on fb_next out of interval after its transistor session had run for 1827 s and locked. The deck's counter starts in one fixed state, so fb's third rise comes 24, 26 and 30 ring cycles in at N = 16, 12 and 14, or two cycles later when the counter misses the first divided clock, as it does at ss. The model bench now sets the deck's stop to that count plus two cycles of the band's measured period, plus 2 ns for the chain's delay (1.0 ns at ss), and fails when the fb period that the deck timed is not N ring periods within 3 %. At tt the deck stops at 28.1, 37.7 and 40.1 ns at N = 16, 14 and 12, and the N = 16 figures are unchanged from the 34 ns run.
 
 **Two ring decks counted a fixed number of cycles in a fixed window.** benches/band_step.sp timed band 7 over 40 cycles from 45 ns before the step, and at ss band 7 runs at 0.651 GHz, so those cycles reached past the step and read 655.4 MHz instead of 651.4 MHz. benches/pump_gain.sp timed the ring from its 2nd to its 12th rise in an 18 ns record, which band 7 at ss (0.651 GHz) does not, and band 8 (0.687 GHz), the pump bench's first probe, only just does. Both decks now take the number of whole cycles that fit in their window from the ring's own first period. The settling figures of the band step are unchanged at ss, and the pump bench's band 12 at ss moved by 2 ppm (`python3 -m agaris.spice benches/band_step.sp --corner ss --extracted` and the pump bench's band runs on the extracted ring, before and after).
+
+## CI's CPU time
+
+**A coarser step in the transistor loop changed its dynamics.** The loop's session is nine tenths of the loop bench and about two fifths of the sign-off run's work, so it was tried at 25 steps a ring cycle instead of 50. On the 110 ns probe deck at tt (extracted ring) the coarser step cut the CPU time from 160 s to 101 s and moved the feedback period by only 0.05 %. Over the whole settling run (`python3 -m agaris.bench.loop --corner tt --extracted --presets 12 0.916 14`) it cut the CPU time from 1776 s to 1043 s, but the per-cycle phase error moved by up to 181 ps (437 ps against 264 ps four cycles after the step), the overshoot fell from 278 to 166 ps, the error at the end of the run rose from 22 to 36 ps and the lock rule was met 6 cycles earlier. The pumps' charge a cycle depends on the step, as in the pump bench, where 100 ps steps moved the integral pump's charge from 0.41 to 1.28 fC. The loop keeps 50 steps a cycle, and the pump decks keep 20 ps.
+
+**The start run took two fifths of the model bench.** benches/start.sp ran 1.1 µs at 20 ps steps. The model reads each ring cycle's frequency as a fraction of the settled one, and at 40 ps steps (band 12 on the schematic at tt, `python3 -m agaris.start --corner tt --band 12`) those fractions moved by 0.2 % at most and the first cycle by 0.8 ns, while the settled frequency read 0.64 % lower (1.2493 against 1.2574 GHz) and the CPU time fell from 319 to 171 s. The start run now steps at 40 ps.
+
+**The band step ran a case that no row reads.** benches/band_step.sp ran the band step twice, with the tail filter bypassed (the search's own case, which the row judges) and in circuit, 0.5 µs each. The case with the filter in circuit settled within about 7 ns in CI 7359b21 and is no longer run in sign-off, which halves the bench.
