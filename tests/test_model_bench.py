@@ -152,6 +152,25 @@ def test_block_params_without_the_rate_timing_fail():
         bench.block_params(Corner(), blocks, 12)
 
 
+def test_every_rate_is_timed_at_tt_and_the_highest_elsewhere():
+    rates = {16: 12, 14: 9, 12: 6}
+    assert bench.timed_rates("tt", rates) == [12, 14, 16]
+    assert bench.timed_rates("ss", rates) == [16]
+    assert bench.timed_rates("ff", {12: 3, 16: 9}) == [16]
+    with pytest.raises(bench.BenchError):
+        bench.timed_rates("ss", {})
+
+
+def test_block_params_take_the_named_rate_timing():
+    blocks = hand_blocks({16: {"reset_pulse": 150e-12, "divider_delay": 777e-12, "fb_duty": 0.5}})
+    blocks["timing_from"] = {16: 16, 14: 16, 12: 16}
+    at_12 = bench.block_params(Corner(), blocks, 12)
+    assert (at_12.divider_delay, at_12.fb_duty, at_12.reset_pulse) == (777e-12, 0.5, 150e-12)
+    blocks["timing_from"][14] = 14
+    with pytest.raises(bench.BenchError, match="N = 14"):
+        bench.block_params(Corner(), blocks, 14)
+
+
 def test_missing_figures_fail():
     with pytest.raises(bench.BenchError, match="cr_f"):
         bench.need({"r_ohm": 5e3, "cr_f": float("nan")}, "r_ohm", "cr_f", where="model_filter")

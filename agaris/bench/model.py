@@ -134,6 +134,7 @@ MISSED_START_CYCLES = 2
 # the chain's delay from a ring edge to fb (1.0 ns at ss) and the ring's start, with margin
 TIMING_TAIL = 2e-9
 FB_PERIOD_TOLERANCE = 0.03
+PER_RATE_TIMING_CORNER = "tt"
 
 
 def timing_stop(period, ndiv):
@@ -415,18 +416,36 @@ def measure_blocks(context, run_dir, rates=RATES):
     log("measured curves of bands " + ", ".join(map(str, sorted(ring.curves))) + ", centres of "
         + ", ".join(map(str, sorted(ring.centres))))
 
-    # detector and divider in the band of each rate
-    blocks["timing"] = {ndiv: measure_timing(context, run_dir, band, ndiv, ring.centre(band))
-                        for ndiv, band in blocks["bands"].items()}
+    # detector and divider in the band of each rate at tt, and of the highest rate elsewhere
+    timed = timed_rates(context.corner, blocks["bands"])
+    blocks["timing"] = {ndiv: measure_timing(context, run_dir, blocks["bands"][ndiv], ndiv,
+                                             ring.centre(blocks["bands"][ndiv])) for ndiv in timed}
+    blocks["timing_from"] = {ndiv: ndiv if ndiv in timed else max(timed) for ndiv in blocks["bands"]}
     return blocks
+
+
+def timed_rates(corner, rates):
+    """Divide ratios whose detector and divider timing the corner's run measures.
+
+    At tt each rate gets its own run. The other corners time only the highest rate and
+    give its timing to the others, because at tt the other rates' own timing moved none of
+    the model's figures, and each run costs about a minute of CPU time.
+    """
+    ratios = sorted(rates)
+    if not ratios:
+        raise BenchError("no divide ratio to time")
+    return ratios if corner == PER_RATE_TIMING_CORNER else [max(ratios)]
 
 
 def block_params(context, blocks, ndiv, start=()):
     """Params at one N from measure_blocks, with the slope ratio of the band expected for that N."""
     band = blocks["bands"][ndiv]
-    if ndiv not in blocks["timing"]:
+    timed = blocks.get("timing_from", {}).get(ndiv, ndiv)
+    if timed not in blocks["timing"]:
         raise BenchError(f"no detector and divider timing was measured at N = {ndiv}")
-    pumps, timing = blocks["pumps"], blocks["timing"][ndiv]
+    if timed != ndiv:
+        log(f"N = {ndiv}: detector and divider timing from N = {timed}")
+    pumps, timing = blocks["pumps"], blocks["timing"][timed]
     _, local, secant, ratio = slope_figures(blocks["curves"][band], RATES[ndiv], pumps["preset_step"])
     log(f"N = {ndiv}: band {band} expected, Kv {local / 1e6:.0f} MHz/V, secant {secant / 1e6:.0f} MHz/V")
     return Params(corner=context.corner, source=blocks_source(), fref=FREF, ndiv=ndiv, vdd=context.vdd,

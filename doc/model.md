@@ -31,7 +31,7 @@ model.cycle.phase_step releases the loop half a reference period before the firs
 | R, Cr, Ci | benches/model_filter.sp (operating point and AC at 1 MHz) | schematic |
 | Ip, Ii, vmid, preset step, idle leakage | benches/model_pumps.sp (operating points at codes 0 and 63, and at the sequencer's codes) | schematic |
 | Tuning curves | agaris.vco_sweep, the bands of a binary search at vmid and the nearer bracketing band for 750, 875 and 1000 MHz | extracted ring |
-| Reset pulse, divider latency, fb duty at N = 12, 14 and 16 | benches/model_timing.sp (the ring in the band of each rate, the divider chain at that N, the detector and both pumps) | extracted ring, other blocks schematic |
+| Reset pulse, divider latency, fb duty at N = 12, 14 and 16 at tt, and at N = 16 at ss and ff | benches/model_timing.sp (the ring in the band of each rate, the divider chain at that N, the detector and both pumps) | extracted ring, other blocks schematic |
 | Ring start from a supply ramp | agaris.start | extracted ring, other blocks schematic |
 | Band, trim, cold start and relock | agaris.logic around model.cycle | model |
 | Bandwidth and phase margin | model.linear with the sequencer's trim and the pumps measured at it | model |
@@ -40,7 +40,7 @@ model.cycle.phase_step releases the loop half a reference period before the firs
 
 Under signoff the ring is its extracted view (build/pex/vco.spice from `make gds`), so the oscillator gain, the bands and the trim that the model uses all come from the drawn ring at the corner. The stage noise of the jitter estimate is the one exception: its decks need a single stage, which the flat extraction does not have, so they take vco_stage from circuits/vco.sp. A stage's device noise at given bias points does not depend on its wiring, and the bias points and the impulse sensitivity still come from the drawn ring. A run of your own uses the schematic unless you add `--extracted`.
 
-Each rate's model takes the reset pulse, divider latency and fb duty measured in its own band and at its own N. The timing deck runs only until just past fb's third rise, which the bench places from the band's measured frequency and N, and the bench fails when the fb period that the deck timed is not N ring periods within 3 %.
+At tt each rate's model takes the reset pulse, divider latency and fb duty measured in its own band and at its own N. At ss and ff the timing deck runs at N = 16 only and the other rates take its figures, because at tt the other rates' own timing moved none of the model's figures in their sixth digit (`python3 -m agaris.bench.model --corner tt --extracted`), and each run of the deck costs about a minute of CPU time. The timing deck runs only until just past fb's third rise, which the bench places from the band's measured frequency and N, and the bench fails when the fb period that the deck timed is not N ring periods within 3 %.
 
 Bands that the search does not reach get their curve from the nearest measured one, scaled to a centre interpolated between measured centres. The sequencer only passes through them, and the bench fails if it settles in one. The integral pump's down current is not measured in an operating point, because its sink is set by a matching loop that only works with the steering switches moving. The model takes the down current equal to the up current, which is what that loop enforces.
 
