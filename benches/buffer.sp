@@ -203,9 +203,9 @@ end
 echo "tune_v = $&offset"
 alter vtune = $&offset
 
-* buffer run, 4 ns of start-up and 24 cycles
-tran 10p 28n 4n 20p
-meas tran supply_a avg i(vdd_buffer) from=4n to=28n
+* buffer run, 4 ns of start-up and 12 cycles
+tran 10p 16n 4n 20p
+meas tran supply_a avg i(vdd_buffer) from=4n to=16n
 echo "buffer_supply_a = $&supply_a"
 wrdata buffer.txt v(clk_p) v(clk_n) v(ck_p) v(ck_n)
 echo "search done"

@@ -43,7 +43,7 @@ def test_half_rate_clock_reads_its_own_frequency():
 
 def test_too_few_cycles_fail():
     with pytest.raises(MeasureError, match="whole cycles"):
-        buffer.waveform_figures(differential(50.0, cycles=15))
+        buffer.waveform_figures(differential(50.0, cycles=6))
 
 
 def test_missing_column_fails():

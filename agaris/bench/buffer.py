@@ -13,7 +13,7 @@ from agaris import corners, measure, spice
 
 DECK = spice.ROOT / "benches" / "buffer.sp"
 BANDS = 16
-MIN_CYCLES = 20
+MIN_CYCLES = 8
 SKIP_EDGES = 2
 MIN_NBIAS = 0.3
 

@@ -239,3 +239,7 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 **The start run took two fifths of the model bench.** benches/start.sp ran 1.1 µs at 20 ps steps. The model reads each ring cycle's frequency as a fraction of the settled one, and at 40 ps steps (band 12 on the schematic at tt, `python3 -m agaris.start --corner tt --band 12`) those fractions moved by 0.2 % at most and the first cycle by 0.8 ns, while the settled frequency read 0.64 % lower (1.2493 against 1.2574 GHz) and the CPU time fell from 319 to 171 s. The start run now steps at 40 ps.
 
 **The band step ran a case that no row reads.** benches/band_step.sp ran the band step twice, with the tail filter bypassed (the search's own case, which the row judges) and in circuit, 0.5 µs each. The case with the filter in circuit settled within about 7 ns in CI 7359b21 and is no longer run in sign-off, so the bench runs one 0.5 µs transient instead of two (136 s of CPU time at tt, `signoff sim signoff/agaris.toml band_step --corner tt`).
+
+**The buffer run recorded more cycles than the duty needs.** Each mismatch sample's buffer run recorded 24 ring cycles after 4 ns, and in a noiseless run every cycle has the same duty. It now records 12 and the duty is taken over at least 8 whole cycles. At ss, seeds 3 and 7 of `python3 -m agaris.bench.buffer --corner ss --seed N` read 49.9436 and 50.1603 % against 49.9418 and 50.1588 % before, and each sample took about 5 s less CPU time (24.1 and 28.4 s against 29.2 and 33.5 s).
+
+**The detector deck cannot step coarser.** benches/pfd.sp runs its cases at 10 ps steps at most, 146 s of CPU time at ss. At 20 ps it took 68 s, and the cases' pulse widths moved by about 1 ps, but the 2 ns lag case lost its edges ("edges of case lag2000 outside its cycle") and the run printed no reset pulse. The deck keeps 10 ps.
