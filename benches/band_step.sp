@@ -59,18 +59,18 @@ set num_threads=1
 * one run from the operating point for each case
 * Only the search's own case runs, with fast high as the sequencer holds it until the gain
 * measurement ends. List 0 as well for the case with the tail filter in circuit, which
-* settled within about 7 ns. Each case starts from its own operating point, because raising
-* fast in a run moves the tail line by 40 mV and vmid by 20 mV, and they take about 500 ns
-* to return.
+* settled within about 7 ns, and run it to 0.5 us, because its tail line takes that long to
+* return. Each case starts from its own operating point, because raising fast in a run moves
+* the tail line by 40 mV and vmid by 20 mV.
 foreach fast 1
   alterparam fast_level = $fast
   reset
-  tran 10p 0.5u 0 20p
+  tran 10p 0.3u 0 20p
 
   * bias level and its excursion after the step
   let bound = 128n
   let t_step = 0.1u
-  let t_end = 0.5u
+  let t_end = 0.3u
   let ckdiff = v(ck_p) - v(ck_n)
   let t_before = t_step - 5n
   let t_settled = t_end - 60n

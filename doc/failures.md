@@ -243,3 +243,5 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 **The buffer run recorded more cycles than the duty needs.** Each mismatch sample's buffer run recorded 24 ring cycles after 4 ns, and in a noiseless run every cycle has the same duty. It now records 12 and the duty is taken over at least 8 whole cycles. At ss, seeds 3 and 7 of `python3 -m agaris.bench.buffer --corner ss --seed N` read 49.9436 and 50.1603 % against 49.9418 and 50.1588 % before, and each sample took about 5 s less CPU time (24.1 and 28.4 s against 29.2 and 33.5 s).
 
 **The detector deck cannot step coarser.** benches/pfd.sp runs its cases at 10 ps steps at most, 146 s of CPU time at ss. At 20 ps it took 68 s, and the cases' pulse widths moved by about 1 ps, but the 2 ns lag case lost its edges ("edges of case lag2000 outside its cycle") and the run printed no reset pulse. The deck keeps 10 ps.
+
+**The band step ran 0.2 µs longer than its search case needs.** With the tail filter bypassed the ring settles within 7 ns of the step, and the window's end only serves to read the final period. At 0.3 µs instead of 0.5 µs, `python3 -m agaris.spice benches/band_step.sp --corner ss --extracted` gave the same settling time (6.7952 ns), a final frequency of 687.552 MHz against 687.601 MHz, and 59 s of CPU time against 98 s.
