@@ -18,7 +18,10 @@ from model.params import Curve, ParamsError
 CROSSOVER = 3e6
 DIVIDE = {12: 0, 14: 1, 16: 2}
 DECK = spice.ROOT / "benches" / "loop.sp"
-STEPS_PER_CYCLE = 50
+
+# 40 steps a ring cycle moved the per-cycle phase error by 31 ps at most against 50, and the
+# static phase error by 0.4 ps, for three quarters of the CPU time. 25 steps moved it by 181 ps.
+STEPS_PER_CYCLE = 40
 HELD = 1.0
 LOCK_CYCLES = 32
 
@@ -31,7 +34,7 @@ EDGE = 100e-12
 # SETTLE_CYCLES in any case. The rule was first met after 67, 60 and 65 cycles at ss, ff
 # and tt, so it is first checked after FIRST_CHECK.
 FIRST_CHECK = 48
-HOLD_CYCLES = 4
+HOLD_CYCLES = 2
 SETTLE_CYCLES = 72
 
 # vp starts this far above vmid, so the held probe shows it relax to vmid through R as in

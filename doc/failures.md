@@ -245,3 +245,5 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 **The detector deck cannot step coarser.** benches/pfd.sp runs its cases at 10 ps steps at most, 146 s of CPU time at ss. At 20 ps it took 68 s, and the cases' pulse widths moved by about 1 ps, but the 2 ns lag case lost its edges ("edges of case lag2000 outside its cycle") and the run printed no reset pulse. The deck keeps 10 ps.
 
 **The band step ran 0.2 µs longer than its search case needs.** With the tail filter bypassed the ring settles within 7 ns of the step, and the window's end only serves to read the final period. At 0.3 µs instead of 0.5 µs, `python3 -m agaris.spice benches/band_step.sp --corner ss --extracted` gave the same settling time (6.7952 ns), a final frequency of 687.552 MHz against 687.601 MHz, and 59 s of CPU time against 98 s.
+
+**A step of 40 ps in the loop's settling run kept its dynamics, 25 did not.** At tt on the extracted ring the whole loop bench (`python3 -m agaris.bench.loop --corner tt --extracted`) took 1953 s of CPU time at 50 steps a ring cycle and 1482 s at 40. The per-cycle phase error moved by 31 ps at most (cycle 5 of the 2 ns step), the static phase error from 17.74 to 17.36 ps, the model's agreement from 7.8 to 6.3 %, and the lock rule was met two cycles earlier. The loop now runs 40 steps a cycle, and stops once the lock rule has held for two more cycles after it was first met instead of four. A 1 ns step instead of 2 ns was also tried. It ended after 59 cycles instead of 68, but the model's agreement went from 7.8 to 13.3 % of the smaller step, close to the 20 % allowed where ss already reads 13.3 % on the 2 ns step, so the step stays at 2 ns.
