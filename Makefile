@@ -24,7 +24,7 @@ test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 bands: gds $(SETUP)
-	for corner in tt ss ff; do $(PYTHON) -m agaris.bench.vco --corner $$corner --extracted || exit 1; done
+	for corner in tt ss ff; do $(PYTHON) -m agaris.bench.vco --corner $$corner --extracted --table || exit 1; done
 
 behavioural: $(SETUP)
 	$(PYTHON) -m agaris.bench.behavioural

@@ -100,13 +100,6 @@ def test_worst_drift_of_garbled_input_fails():
             vco.worst_drift(drifts)
 
 
-class FakeSweep:
-    def __init__(self, offsets=(-0.4, 0.0, 0.4), bands=range(16)):
-        self.offsets = np.array(offsets)
-        self.bands = list(bands)
-        self.freq = np.column_stack([CENTRES * (1 + 0.3 * offset) for offset in offsets])
-
-
 def fake_centres(monkeypatch, hot_loss):
     """centre_at with the band's own loss at 125 °C and 2 % gain at -40 °C; returns the list of runs."""
     runs = []
@@ -121,21 +114,21 @@ def fake_centres(monkeypatch, hot_loss):
 
 def test_rate_drifts_run_each_band_once_and_skip_the_run_temperature(monkeypatch, tmp_path):
     runs = fake_centres(monkeypatch, lambda band: 0.01 * band)
-    drifts = vco.rate_drifts(types.SimpleNamespace(temp=-40.0), tmp_path, FakeSweep())
+    drifts = vco.rate_drifts(types.SimpleNamespace(temp=-40.0), tmp_path, CENTRES)
     assert drifts[750e6] == (7, pytest.approx(7.0))
     assert drifts[875e6] == (10, pytest.approx(10.0))
     assert drifts[1000e6] == (12, pytest.approx(12.0))
     assert sorted(runs) == [(7, 125.0), (9, 125.0), (10, 125.0), (12, 125.0)]
 
     runs.clear()
-    drifts = vco.rate_drifts(types.SimpleNamespace(temp=25.0), tmp_path, FakeSweep())
+    drifts = vco.rate_drifts(types.SimpleNamespace(temp=25.0), tmp_path, CENTRES)
     assert len(runs) == 8
     assert drifts[875e6] == (10, pytest.approx(100 * (1.02 - 0.90)))
 
 
 def test_rate_drifts_take_the_worse_band_of_a_near_tie_in_either_order(monkeypatch, tmp_path):
     fake_centres(monkeypatch, lambda band: 0.01 * (20 - band))
-    drifts = vco.rate_drifts(types.SimpleNamespace(temp=-40.0), tmp_path, FakeSweep())
+    drifts = vco.rate_drifts(types.SimpleNamespace(temp=-40.0), tmp_path, CENTRES)
     assert drifts[875e6] == (9, pytest.approx(11.0))
     assert drifts[750e6] == (7, pytest.approx(13.0))
 
@@ -143,6 +136,65 @@ def test_rate_drifts_take_the_worse_band_of_a_near_tie_in_either_order(monkeypat
 def test_rate_drifts_need_the_centre_of_every_band(tmp_path):
     context = types.SimpleNamespace(temp=25.0)
     with pytest.raises(measure.MeasureError):
-        vco.rate_drifts(context, tmp_path, FakeSweep(offsets=(-0.4, 0.4)))
+        vco.rate_drifts(context, tmp_path, CENTRES[4:])
+    garbled = CENTRES.copy()
+    garbled[12] = -1.0
     with pytest.raises(measure.MeasureError):
-        vco.rate_drifts(context, tmp_path, FakeSweep(bands=range(4, 16)))
+        vco.rate_drifts(context, tmp_path, garbled)
+
+
+class CountedCentres(vco.Centres):
+    """Centres whose runs are counted instead of simulated."""
+
+    def __init__(self, values):
+        super().__init__(None, "/nonexistent")
+        self.values = values
+        self.asked = []
+
+    def __call__(self, band):
+        if band not in self.known:
+            self.asked.append(band)
+            self.known[band] = float(self.values[band])
+        return self.known[band]
+
+
+def test_bracket_is_the_bisection_and_asks_each_centre_once():
+    centres = CountedCentres(CENTRES)
+    assert vco.bracket(centres, 1.0e9) == [11, 12]
+    assert vco.bracket(centres, 0.875e9) == [9, 10]
+    assert vco.bracket(centres, 0.4e9) == [0]
+    assert vco.bracket(centres, 2.0e9) == [14, 15]
+    assert len(centres.asked) == len(set(centres.asked))
+    assert len(centres.asked) < 16
+    assert vco.search_bands(centres, 1.0e9) == vco.search_bands(CENTRES, 1.0e9)
+
+
+def test_rate_bands_sweep_only_the_bands_around_each_rate(monkeypatch, tmp_path):
+    swept = {}
+
+    def sweep(context, run_dir, bands, offsets, guess):
+        swept["bands"], swept["offsets"] = list(bands), tuple(offsets)
+        return "sweep"
+
+    monkeypatch.setattr(vco.vco_sweep, "sweep", sweep)
+    centres = CountedCentres(CENTRES)
+    assert vco.rate_bands(None, tmp_path, centres) == "sweep"
+    # 750 MHz lies between bands 6 and 7, 875 MHz between 9 and 10, 1 GHz between 11 and 12
+    assert swept["bands"] == [6, 7, 9, 10, 11, 12]
+    assert swept["offsets"] == vco.TABLE_OFFSETS
+
+
+def test_union_ends_from_the_table_or_planned_from_the_centres():
+    class Table:
+        bands = list(range(16))
+        offsets = np.array(vco.TABLE_OFFSETS)
+        freq = np.column_stack([CENTRES * (1 + 0.3 * offset) for offset in vco.TABLE_OFFSETS])
+
+    ends = vco.union_ends(Table())
+    assert ends[0] == (-0.4, pytest.approx(CENTRES[0] * 0.88))
+    assert ends[15] == (0.4, pytest.approx(CENTRES[15] * 1.12))
+    centres = CountedCentres(CENTRES)
+    centres(15)
+    planned = vco.union_ends(centres=centres)
+    assert planned[15][1] == pytest.approx(CENTRES[15] * (1 + 0.375 * 0.4))
+    assert planned[0][1] < planned[15][1]

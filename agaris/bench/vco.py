@@ -102,27 +102,73 @@ def drift_pct(frequencies):
     return float(100 * (values.max() - values.min()) / values[0])
 
 
-def search_bands(centres, rate):
-    """Bands the sequencer's search can end on: bisection at vmid, then the nearer of the two bands around rate.
+class Centres:
+    """Each band's frequency at vi = vmid, simulated once, when the search first needs it."""
 
-    centres holds every band's frequency at vmid, band 0 first. The search compares edge
-    counts of about 3 % resolution, so both bands are returned when neither is nearer by
-    SEARCH_TIE in log frequency.
+    def __init__(self, context, run_dir, known=None):
+        self.context = context
+        self.run_dir = Path(run_dir)
+        self.known = dict(known or {})
+
+    def __call__(self, band):
+        if not (isinstance(band, int) and 0 <= band <= TOP_BAND):
+            raise measure.MeasureError(f"no band {band!r}")
+        if band not in self.known:
+            guess = vco_sweep.planned_curve(self.known, band, (0.0,))
+            run = vco_sweep.sweep(self.context, self.run_dir / f"centre{band:02d}", bands=[band], offsets=(0.0,),
+                                  guess=guess)
+            self.known[band] = float(run.freq[0, 0])
+            log(f"band {band} runs at {self.known[band] / 1e9:.4f} GHz at vmid")
+        return self.known[band]
+
+
+def centre_lookup(centres):
+    """A band's centre from a callable, or from a sequence of every band's centre, checked either way."""
+    if not callable(centres):
+        values = np.asarray(centres, dtype=float)
+        if values.shape != (TOP_BAND + 1,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise measure.MeasureError(f"the search needs a positive centre for each of {TOP_BAND + 1} bands")
+
+        def centres(band):
+            return float(values[band])
+
+    def checked(band):
+        value = centres(band)
+        if not (isinstance(value, float) and math.isfinite(value) and value > 0):
+            raise measure.MeasureError(f"band {band} has no positive centre: {value!r}")
+        return value
+
+    return checked
+
+
+def bracket(centres, rate):
+    """The bands around rate from a bisection at vmid: the highest below it and the lowest that reaches it.
+
+    A rate below band 0's centre gets band 0 alone.
     """
-    values = np.asarray(centres, dtype=float)
-    if values.shape != (TOP_BAND + 1,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise measure.MeasureError(f"the search needs a positive centre for each of {TOP_BAND + 1} bands")
+    centre = centre_lookup(centres)
     low, high = 0, TOP_BAND
     while low < high:
         middle = (low + high) // 2
-        if values[middle] < rate:
+        if centre(middle) < rate:
             low = middle + 1
         else:
             high = middle
-    bracket = [band for band in (low - 1, low) if band >= 0]
-    distance = {band: abs(math.log(values[band] / rate)) for band in bracket}
-    nearer = min(bracket, key=distance.get)
-    return [band for band in bracket if band == nearer or distance[band] - distance[nearer] < SEARCH_TIE]
+    return [band for band in (low - 1, low) if band >= 0]
+
+
+def search_bands(centres, rate):
+    """Bands the sequencer's search can end on: bisection at vmid, then the nearer of the two bands around rate.
+
+    centres is every band's frequency at vmid, band 0 first, or a callable that gives one
+    band's. The search compares edge counts of about 3 % resolution, so both bands are
+    returned when neither is nearer by SEARCH_TIE in log frequency.
+    """
+    centre = centre_lookup(centres)
+    bands = bracket(centre, rate)
+    distance = {band: abs(math.log(centre(band) / rate)) for band in bands}
+    nearer = min(bands, key=distance.get)
+    return [band for band in bands if band == nearer or distance[band] - distance[nearer] < SEARCH_TIE]
 
 
 def worst_drift(drifts):
@@ -135,23 +181,21 @@ def worst_drift(drifts):
     return max(drifts, key=drifts.get)
 
 
-def rate_drifts(context, run_dir, result):
+def rate_drifts(context, run_dir, centres):
     """Band and drift from -40 to 125 °C at vi = vmid for each rate, in the band the search picks.
 
     Where the search can end on either band around a rate, the one that drifts more counts.
-    The run temperature's centre comes from the table, and a band shared by two rates runs once.
+    centres gives each band's centre at the run temperature (a Centres, or every band's
+    centre in a sequence), and a band shared by two rates runs once.
     """
-    centre = int(np.argmin(np.abs(result.offsets)))
-    if result.offsets[centre] != 0.0 or list(result.bands) != list(range(TOP_BAND + 1)):
-        raise measure.MeasureError("the drift needs every band's centre at vmid in the table")
-    centres = result.freq[:, centre]
+    centre = centre_lookup(centres)
     drifts, measured = {}, {}
     for rate in RATES:
-        bands = search_bands(centres, rate)
+        bands = search_bands(centre, rate)
         for band in bands:
             if band in measured:
                 continue
-            frequencies = [float(centres[band])]
+            frequencies = [centre(band)]
             for temp in TEMPERATURES:
                 if temp == context.temp:
                     continue
@@ -166,8 +210,16 @@ def rate_drifts(context, run_dir, result):
     return drifts
 
 
-def figures(result):
-    """Margins, union, gain and chosen bands of one sweep."""
+def rate_bands(context, run_dir, centres):
+    """The two bands around each rate at the table's offsets, found by bisection at vmid."""
+    bands = sorted({band for rate in RATES for band in bracket(centres, rate)})
+    log("bands around the rates: " + ", ".join(map(str, bands)))
+    guess = vco_sweep.planned_curve(centres.known, bands[0], TABLE_OFFSETS)
+    return vco_sweep.sweep(context, run_dir, bands=bands, offsets=TABLE_OFFSETS, guess=guess)
+
+
+def figures(result, whole=True):
+    """Margins, gain and chosen bands of one sweep, and the union where the sweep holds every band."""
     table = result.band_table()
     found = {}
     chosen = {}
@@ -175,9 +227,10 @@ def figures(result):
         index, margin = measure.best_band(table, rate)
         chosen[rate] = index
         found[f"margin_{rate / 1e6:.0f}_pct"] = margin
-    low, high = union(table)
-    found["union_low_ghz"] = low / 1e9
-    found["union_high_ghz"] = high / 1e9
+    if whole:
+        low, high = union(table)
+        found["union_low_ghz"] = low / 1e9
+        found["union_high_ghz"] = high / 1e9
 
     # Gain and current in the 1 GHz band at vi = vmid
     row = chosen[KV_RATE]
@@ -268,21 +321,36 @@ def extraction_figures(schematic, run_dir, top):
     return {"top_band_ghz": top / 1e9, "top_band_wired_ghz": top_wired / 1e9, "extraction_factor": top / top_wired}
 
 
-def wired_union(schematic, run_dir, result):
+def wired_union(schematic, run_dir, ends):
     """Ends of the band union on the wired schematic: band 0 at the lowest offset, the top band at the highest.
 
     The schematic's table has no gaps between bands, so its union runs from end to end.
-    Each run is planned from the given ring's figure, which is the slower one.
+    ends gives each end's offset and the given ring's expected frequency there, which is
+    the slower one and plans the run.
     """
-    ends = {}
-    for name, band, column in (("union_low_wired_ghz", 0, int(np.argmin(result.offsets))),
-                               ("union_high_wired_ghz", TOP_BAND, int(np.argmax(result.offsets)))):
-        offset = float(result.offsets[column])
-        expected = float(result.freq[result.bands.index(band), column])
+    found = {}
+    for name, band in (("union_low_wired_ghz", 0), ("union_high_wired_ghz", TOP_BAND)):
+        offset, expected = ends[band]
         freq, _, _ = vco_sweep.measure_band(schematic, run_dir / f"wired_end{band:02d}", band, [offset], [expected])
-        ends[name] = float(freq[0]) / 1e9
-    log(f"wired union {ends['union_low_wired_ghz']:.3f} to {ends['union_high_wired_ghz']:.3f} GHz")
-    return ends
+        found[name] = float(freq[0]) / 1e9
+    log(f"wired union {found['union_low_wired_ghz']:.3f} to {found['union_high_wired_ghz']:.3f} GHz")
+    return found
+
+
+def union_ends(result=None, centres=None):
+    """Offset and expected frequency of band 0 at the lowest offset and the top band at the highest.
+
+    They come from the whole table where there is one, and else are planned from the
+    measured centres.
+    """
+    low, high = min(TABLE_OFFSETS), max(TABLE_OFFSETS)
+    if result is not None:
+        row = {band: index for index, band in enumerate(result.bands)}
+        columns = (int(np.argmin(result.offsets)), int(np.argmax(result.offsets)))
+        return {0: (low, float(result.freq[row[0], columns[0]])),
+                TOP_BAND: (high, float(result.freq[row[TOP_BAND], columns[1]]))}
+    return {band: (offset, vco_sweep.planned_curve(centres.known, band, (offset,))[0])
+            for band, offset in ((0, low), (TOP_BAND, high))}
 
 
 def stage_loads(context, schematic):
@@ -329,7 +397,7 @@ def run_rate(rate, corner=None, run_dir=None, extracted=False):
     return found, problem
 
 
-def run(corner=None, run_dir=None, extracted=False):
+def run(corner=None, run_dir=None, extracted=False, table=False):
     started = time.time()
     context = spice.Context.from_environment(corner, extracted=extracted)
     run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR")
@@ -337,19 +405,28 @@ def run(corner=None, run_dir=None, extracted=False):
     run_dir.mkdir(parents=True, exist_ok=True)
     log(f"corner {context.corner}, vdd {context.vdd:g} V, {context.temp:g} C, run folder {run_dir}")
 
-    # Sweep every band
-    result = vco_sweep.sweep(context, run_dir, offsets=TABLE_OFFSETS)
+    # every band for the table, or only the bands around each rate
+    if table:
+        result = vco_sweep.sweep(context, run_dir, offsets=TABLE_OFFSETS)
+        for band, (low, high) in zip(result.bands, result.band_table()):
+            log(f"band {band:2d}: {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
+        header = ("band, then frequency in Hz at vi - vmid = "
+                  + ", ".join(f"{offset:+.2f} V" for offset in result.offsets))
+        np.savetxt(run_dir / "bands.csv", np.column_stack([result.bands, result.freq]), delimiter=",",
+                   header=header)
+        middle = int(np.argmin(np.abs(result.offsets)))
+        centres = Centres(context, run_dir, dict(zip(result.bands, result.freq[:, middle])))
+    else:
+        centres = Centres(context, run_dir)
+        result = rate_bands(context, run_dir, centres)
+        middle = int(np.argmin(np.abs(result.offsets)))
+        centres.known.update(zip(result.bands, result.freq[:, middle]))
     log(f"vmid {result.vmid:.3f} V")
-    for band, (low, high) in zip(result.bands, result.band_table()):
-        log(f"band {band:2d}: {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
 
-    header = "band, then frequency in Hz at vi - vmid = " + ", ".join(f"{offset:+.2f} V" for offset in result.offsets)
-    np.savetxt(run_dir / "bands.csv", np.column_stack([result.bands, result.freq]), delimiter=",", header=header)
-
-    found, problem = figures(result)
+    found, problem = figures(result, whole=table)
 
     # drift at fixed codes over the temperature range, each rate's band at vi = vmid
-    drifts = rate_drifts(context, run_dir, result)
+    drifts = rate_drifts(context, run_dir, centres)
     for rate, (band, value) in drifts.items():
         found[f"drift_band_{rate / 1e6:.0f}"] = band
         found[f"drift_{rate / 1e6:.0f}_pct"] = value
@@ -357,12 +434,11 @@ def run(corner=None, run_dir=None, extracted=False):
     found["drift_band"] = drifts[worst][0]
     found["drift_pct"] = drifts[worst][1]
 
-    # the table's top band against the wired schematic
-    centre = int(np.argmin(np.abs(result.offsets)))
-    top = float(result.freq[result.bands.index(TOP_BAND), centre])
+    # the top band against the wired schematic
+    top = centres(TOP_BAND)
     schematic = wired(context)
     found.update(extraction_figures(schematic, run_dir, top))
-    found.update(wired_union(schematic, run_dir, result))
+    found.update(wired_union(schematic, run_dir, union_ends(result if table else None, centres)))
     found.update(stage_loads(context, schematic))
     found["wall_seconds"] = time.time() - started
     return found, problem
@@ -376,12 +452,14 @@ def main(argv=None):
                         help="measure only this rate's margin, in MHz, from the bands around it")
     parser.add_argument("--extracted", action="store_true",
                         help="simulate the ring's extracted view from build/pex (make gds), outside signoff")
+    parser.add_argument("--table", action="store_true",
+                        help="sweep every band for the band table and its union, not only the bands around each rate")
     args = parser.parse_args(argv)
     try:
         if args.rate:
             found, problem = run_rate(args.rate * 1e6, args.corner, args.run, args.extracted)
         else:
-            found, problem = run(args.corner, args.run, args.extracted)
+            found, problem = run(args.corner, args.run, args.extracted, args.table)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         sys.exit(f"vco: {error}")
     for name, value in found.items():

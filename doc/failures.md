@@ -249,3 +249,5 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 **A step of 40 ps in the loop's settling run kept its dynamics, 25 did not.** At tt on the extracted ring the whole loop bench (`python3 -m agaris.bench.loop --corner tt --extracted`) took 1953 s of CPU time at 50 steps a ring cycle and 1482 s at 40. The per-cycle phase error moved by 31 ps at most (cycle 5 of the 2 ns step), the static phase error from 17.74 to 17.36 ps, the model's agreement from 7.8 to 6.3 %, and the lock rule was met two cycles earlier. The loop now runs 40 steps a cycle, and stops once the lock rule has held for two more cycles after it was first met instead of four. A 1 ns step instead of 2 ns was also tried. It ended after 59 cycles instead of 68, but the model's agreement went from 7.8 to 13.3 % of the smaller step, close to the 20 % allowed where ss already reads 13.3 % on the 2 ns step, so the step stays at 2 ns.
 
 **The monitor's decisions stepped finer than they need.** Each decision ran at 50 ps steps at most, although the clock sources' edges set breakpoints of their own and the filters are preset to their settled levels. At 100 ps, seeds 2 and 5 of `python3 -m agaris.bench.monitor --corner ss --seed N` found the same trips to the last digit (45.3593 and 54.4531 %, 45.3593 and 54.5469 %) with no wrong flag, in 17.2 and 16.8 s of CPU time against 21.3 and 18.5 s, and the majority case at ss found no mismatch in 46 s against 53 s.
+
+**The vco bench swept every band for three margins.** The sign-off run's vco bench timed all 16 bands at three offsets, while its rows need only the bands around 750, 875 and 1000 MHz and the top band. It now bisects the band code at vi = vmid for each rate, as the search does, runs the two bands around each rate at the three offsets, and plans the wired union's ends from the measured centres. `make bands` still sweeps every band (`--table`). At tt (`signoff sim signoff/agaris.toml vco --corner tt`) it took 202 s of CPU time against 262 s, the margins read 19.692, 15.654 and 13.954 % against 19.696, 15.663 and 13.948 % in CI ea3072a, and the wired union's bottom read 0.5024 GHz against 0.5045 GHz, because that run's step now comes from a planned rather than a measured frequency. The extracted union (union_low_ghz and union_high_ghz), which no row judges, is printed only with `--table`.
