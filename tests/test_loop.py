@@ -35,7 +35,7 @@ def test_deck_gets_every_parameter():
     assert title.startswith("*")
     assert ".param band=9 trim=17 divide_code=1 vi_start=0.95 vp_start=1.01" in body
     assert "ref_delay=1 hold_release=1" in body
-    assert f"tstep={1 / (0.875e9 * 40):.6g} tstop=1.2e-06" in body
+    assert f"tstep={1 / (0.875e9 * 35):.6g} tstop=1.2e-06" in body
     assert ".param ref_period=1.6e-08 edge=1e-10" in body
 
 

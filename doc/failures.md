@@ -246,7 +246,15 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 
 **The band step ran 0.2 µs longer than its search case needs.** With the tail filter bypassed the ring settles within 7 ns of the step, and the window's end only serves to read the final period. At 0.3 µs instead of 0.5 µs, `python3 -m agaris.spice benches/band_step.sp --corner ss --extracted` gave the same settling time (6.7952 ns), a final frequency of 687.552 MHz against 687.601 MHz, and 59 s of CPU time against 98 s.
 
-**A step of 40 ps in the loop's settling run kept its dynamics, 25 did not.** At tt on the extracted ring the whole loop bench (`python3 -m agaris.bench.loop --corner tt --extracted`) took 1953 s of CPU time at 50 steps a ring cycle and 1482 s at 40. The per-cycle phase error moved by 31 ps at most (cycle 5 of the 2 ns step), the static phase error from 17.74 to 17.36 ps, the model's agreement from 7.8 to 6.3 %, and the lock rule was met two cycles earlier. The loop now runs 40 steps a cycle, and stops once the lock rule has held for two more cycles after it was first met instead of four. A 1 ns step instead of 2 ns was also tried. It ended after 59 cycles instead of 68, but the model's agreement went from 7.8 to 13.3 % of the smaller step, close to the 20 % allowed where ss already reads 13.3 % on the 2 ns step, so the step stays at 2 ns.
+**The loop's settling run at 35 steps a ring cycle.** The loop bench was about two fifths of the sign-off run's CPU time, and its settling run nine tenths of the bench. On the extracted ring (`signoff sim signoff/agaris.toml loop --corner C`, and `python3 -m agaris.bench.loop --corner tt --extracted`) the whole bench took these CPU times, with these figures:
+
+| Steps a ring cycle | tt CPU time | tt largest move of a cycle's error | tt static phase error | tt model agreement | ss CPU time | ss largest move | ss static phase error | ss model agreement |
+|---|---|---|---|---|---|---|---|---|
+| 50 | 1953 s | | 17.7 ps | 7.8 % | | | 33.7 ps (CI ea3072a) | 13.3 % (CI ea3072a) |
+| 40 | 1482 s | 31 ps | 17.4 ps | 6.3 % | 1180 s | 32 ps | 32.5 ps | 11.6 % |
+| 35 | 1244 s | 62 ps | 15.7 ps | 5.7 % | 1009 s | 59 ps | 30.3 ps | 10.3 % |
+
+The largest move came four or five cycles after the 2 ns step, and it grows as the square of the step, as the trapezoidal rule's error does, so the 50-step run is itself about 55 ps from a converged one there. The lock rule was met 5 to 10 cycles earlier on the coarser steps. The loop now runs 35 steps a cycle, the coarsest step that keeps the largest move near 3 % of the step, and it stops once the lock rule has held for two more cycles after it was first met instead of four. At 25 steps the largest move was 181 ps and the overshoot fell from 278 to 166 ps, which is too far. A 1 ns step instead of 2 ns was also tried at 50 and 40 steps. It ended after 59 and 57 cycles instead of 68, but the model's agreement went from 7.8 to 13.3 and 11.8 % of the smaller step, close to the 20 % allowed at ss, so the step stays at 2 ns.
 
 **The monitor's decisions stepped finer than they need.** Each decision ran at 50 ps steps at most, although the clock sources' edges set breakpoints of their own and the filters are preset to their settled levels. At 100 ps, seeds 2 and 5 of `python3 -m agaris.bench.monitor --corner ss --seed N` found the same trips to the last digit (45.3593 and 54.4531 %, 45.3593 and 54.5469 %) with no wrong flag, in 17.2 and 16.8 s of CPU time against 21.3 and 18.5 s, and the majority case at ss found no mismatch in 46 s against 53 s.
 
