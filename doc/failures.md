@@ -234,7 +234,7 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 
 ## CI's CPU time
 
-**A coarser step in the transistor loop changed its dynamics.** The loop's session is nine tenths of the loop bench and about two fifths of the sign-off run's work, so it was tried at 25 steps a ring cycle instead of 50. On the 110 ns probe deck at tt (extracted ring) the coarser step cut the CPU time from 160 s to 101 s and moved the feedback period by only 0.05 %. Over the whole settling run (`python3 -m agaris.bench.loop --corner tt --extracted --presets 12 0.916 14`) it cut the CPU time from 1776 s to 1043 s, but the per-cycle phase error moved by up to 181 ps (437 ps against 264 ps four cycles after the step), the overshoot fell from 278 to 166 ps, the error at the end of the run rose from 22 to 36 ps and the lock rule was met 6 cycles earlier. The pumps' charge a cycle depends on the step, as in the pump bench, where 100 ps steps moved the integral pump's charge from 0.41 to 1.28 fC. The loop keeps 50 steps a cycle, and the pump decks keep 20 ps.
+**A coarser step in the transistor loop changed its dynamics.** The loop's session is nine tenths of the loop bench and about two fifths of the sign-off run's work, so it was tried at 25 steps a ring cycle instead of 50. On the 110 ns probe deck at tt (extracted ring) the coarser step cut the CPU time from 160 s to 101 s and moved the feedback period by only 0.05 %. Over the whole settling run (`python3 -m agaris.bench.loop --corner tt --extracted --presets 12 0.916 14`) it cut the CPU time from 1776 s to 1043 s, but the per-cycle phase error moved by up to 181 ps (437 ps against 264 ps four cycles after the step), the overshoot fell from 278 to 166 ps, the error at the end of the run rose from 22 to 36 ps and the lock rule was met 6 cycles earlier. The pumps' charge a cycle depends on the step, as in the pump bench, where 100 ps steps moved the integral pump's charge from 0.41 to 1.28 fC. The loop did not go to 25 steps (a later note in this section gives the step it runs), and the pump decks keep 20 ps.
 
 **The start run took two fifths of the model bench.** benches/start.sp ran 1.1 µs at 20 ps steps. The model reads each ring cycle's frequency as a fraction of the settled one, and at 40 ps steps (band 12 on the schematic at tt, `python3 -m agaris.start --corner tt --band 12`) those fractions moved by 0.2 % at most and the first cycle by 0.8 ns, while the settled frequency read 0.64 % lower (1.2493 against 1.2574 GHz) and the CPU time fell from 319 to 171 s. The start run now steps at 40 ps.
 
