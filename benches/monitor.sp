@@ -117,7 +117,7 @@ while phase lt 3
   alter @vpreset_n[pwl] = [ 0 $&level 1e-12 0 ]
 
   * two comparator clocks, the second one decides
-  tran 10p 20n 0 100p
+  tran 10p 20n 0 50p
   let hi_at = -1
   let lo_at = -1
   meas tran hi_at find v(hi) at=19.5n
@@ -132,7 +132,7 @@ while phase lt 3
 
   * sixteen comparator clocks for the majority
   if majority
-    tran 10p 244n 0 100p
+    tran 10p 244n 0 50p
     let clock = 0
     while clock lt 16
       let when = 3.5e-9 + clock * 16e-9

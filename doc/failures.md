@@ -256,6 +256,6 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 
 The largest move came four or five cycles after the 2 ns step, and it grows as the square of the step, as the trapezoidal rule's error does, so the 50-step run is itself about 55 ps from a converged one there. The lock rule was met 5 to 10 cycles earlier on the coarser steps. The loop now runs 35 steps a cycle, the coarsest step that keeps the largest move near 3 % of the step, and it stops once the lock rule has held for two more cycles after it was first met instead of four. At 25 steps the largest move was 181 ps and the overshoot fell from 278 to 166 ps, which is too far. A 1 ns step instead of 2 ns was also tried at 50 and 40 steps. It ended after 59 and 57 cycles instead of 68, but the model's agreement went from 7.8 to 13.3 and 11.8 % of the smaller step, close to the 20 % allowed at ss, so the step stays at 2 ns.
 
-**The monitor's decisions stepped finer than they need.** Each decision ran at 50 ps steps at most, although the clock sources' edges set breakpoints of their own and the filters are preset to their settled levels. At 100 ps, seeds 2 and 5 of `python3 -m agaris.bench.monitor --corner ss --seed N` found the same trips to the last digit (45.3593 and 54.4531 %, 45.3593 and 54.5469 %) with no wrong flag, in 17.2 and 16.8 s of CPU time against 21.3 and 18.5 s, and the majority case at ss found no mismatch in 46 s against 53 s.
+**The monitor's decisions cannot step coarser.** Each decision runs at 50 ps steps at most. At 100 ps, seeds 2 and 5 of `python3 -m agaris.bench.monitor --corner ss --seed N` found the same trips to the last digit (45.3593 and 54.4531 %, 45.3593 and 54.5469 %) in 17.2 and 16.8 s of CPU time against 21.3 and 18.5 s, so the change went into a whole CI run. There ss sample 3 left lo at 1.209 V at the decision's read time for a duty of 45.3125 %, next to its trip, which is no logic level, and the bench failed. A latch given an input that small resolves late, and the coarser step moved its resolution past the read. The decisions keep 50 ps, with which all 30 samples decided in CI ea3072a.
 
 **The vco bench swept every band for three margins.** The sign-off run's vco bench timed all 16 bands at three offsets, while its rows need only the bands around 750, 875 and 1000 MHz and the top band. It now bisects the band code at vi = vmid for each rate, as the search does, runs the two bands around each rate at the three offsets, and plans the wired union's ends from the measured centres. `make bands` still sweeps every band (`--table`). At tt (`signoff sim signoff/agaris.toml vco --corner tt`) it took 202 s of CPU time against 262 s, the margins read 19.692, 15.654 and 13.954 % against 19.696, 15.663 and 13.948 % in CI ea3072a, and the wired union's bottom read 0.5024 GHz against 0.5045 GHz, because that run's step now comes from a planned rather than a measured frequency. The extracted union (union_low_ghz and union_high_ghz), which no row judges, is printed only with `--table`.
