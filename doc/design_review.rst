@@ -208,7 +208,7 @@ Review of the logic, model and layout landing
      - The temperature ramp picked its own band and an ideal trim, and ring_drift judged only the 1 GHz band.
      - temperature_ramp judged on codes the chip does not use, ring_drift understated
      - The ramp starts locked at -40 °C on the band and trim that the RTL chose at the run's corner, with that band's own curves measured at -40 and 125 °C (and the run's own curve between them), and ramps to 125 °C and back. ring_drift is the worst drift at vi = vmid of the bands that the search can end on for 750, 875 and 1000 MHz, both bands of a near tie included.
-     - Rows temperature_ramp (lock kept at N = 12, 14 and 16, with the band, trim and control range used printed for each N) and ring_drift at every corner. ring_drift misses in the 750 MHz band (LR16_FIGURES) and stands on the pending list, because the loads' resistor coefficient moves the ring and the fix of LR-08 is not built.
+     - Rows temperature_ramp (lock kept at N = 12, 14 and 16, with the band, trim and control range used printed for each N) and ring_drift at every corner. In CI 8690429 temperature_ramp holds at every corner, using at most 56, 22 and 88 % of the control range at tt, ss and ff (N = 12 at ff, band 3 and trim 4). ring_drift misses in the 750 MHz band, 8.34 % in band 6 at tt and 20.04 % in band 3 at ff (2.78 % in band 9 at ss), and stands on the pending list, because the loads' resistor coefficient moves the ring and the fix of LR-08 is not built.
    * - LR-17
      - The logic harness wrote the secant-to-slope register from each corner's and rate's own curves.
      - bandwidth and phase_margin judged with knowledge of the corner
@@ -235,7 +235,7 @@ Review of the logic, model and layout landing
      - The ring was not redrawn. The jitter estimate takes each stage's own impulse sensitivity (13 kicks on each stage's outputs in one transient) and each stage's own noise, and adds the three stages.
      - The vco bench prints the load on each of the six stage outputs, from the extraction and from the wired schematic: 50.2, 47.9, 47.9, 41.3, 41.8 and 46.3 fF on ring1_p, ring1_n, dv_p, dv_n, ck_p and ck_n of the extracted ring (`signoff sim signoff/vco.toml vco --corner tt`). The per-stage estimate gives 2.32, 2.41 and 2.55 ps of ring jitter from stages 1, 2 and 3 and 4.765 ps in all at tt (model estimate on the extracted ring, model bench at tt outside signoff), against 4.581 ps from stage 3 times three in CI ea3072a. The model description lists the per-stage figures.
    * - LR-22
-     - LR22_CASE
+     - The review's whole CI run took 249 CPU-minutes against a 180-minute budget, the loop bench about two fifths of it, and nothing printed the CPU time.
      - Every landing on a 2-core machine at risk
-     - LR22_FIX
-     - .ci/run prints the CPU time (user and system) of the whole run and its children beside the wall-time table, against a budget of 170 minutes. LR22_TEST
+     - The loop's settling run steps at 35 points a ring cycle instead of 50 and stops two cycles after the lock rule is first met instead of four, the start run steps at 40 ps, the vco bench runs only the bands around each rate, the band step runs its search case alone for 0.3 µs, the buffer run records 12 cycles instead of 24, and the model bench times the detector and divider at every rate at tt only. Each cut and its effect on the figures is in the failure log, with the cuts that were tried and not kept (25 steps in the loop, 100 ps steps in the pump, detector and monitor decks, a 1 ns phase step).
+     - .ci/run prints the CPU time (user and system) of the whole run and its children beside the wall-time table, against a budget of 170 minutes. CI 8690429 printed 152.1 minutes. The figure moves with the host's load, because CI cdc0b01, with nearly the same work, printed 191.1, so the transistor loop, still the largest part (17 to 20 core-minutes a corner in CI 8690429), is where further work must come from.

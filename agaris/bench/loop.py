@@ -20,7 +20,7 @@ DIVIDE = {12: 0, 14: 1, 16: 2}
 DECK = spice.ROOT / "benches" / "loop.sp"
 
 # 35 steps a ring cycle moved the per-cycle phase error by 62 ps at most against 50, and the
-# static phase error by 2 to 3 ps, for two thirds of the CPU time. 25 steps moved it by 181 ps.
+# static phase error by up to 3.4 ps, for two thirds of the CPU time. 25 steps moved it by 181 ps.
 STEPS_PER_CYCLE = 35
 HELD = 1.0
 LOCK_CYCLES = 32
