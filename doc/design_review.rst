@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, again in a second reading of the plan against the specification, and the first landing was read as a design review would read it. Each finding below gives the failing case, its severity, the fix that was taken and the test or run that covers it. A finding whose test needs a part that is not built yet says "open" and names the part that will cover it, and that part stands on the pending list (signoff/pending).
+The plan was reviewed before any design work by reviewers who had no part in it, again in a second reading of the plan against the specification, and the first landing and the landing of the logic, model and drawn ring were read as a design review would read them. Each finding below gives the failing case, its severity, the fix that was taken and the test or run that covers it. A finding whose test needs a part that is not built yet says "open" and names the part that will cover it, and that part stands on the pending list (signoff/pending).
 
 First review
 ------------
