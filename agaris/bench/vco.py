@@ -275,27 +275,23 @@ def bands_near(context, run_dir, rate, centres=None):
     holds centres already measured, which bound the search, and each probe is planned
     from the nearest one.
     """
-    centres = dict(centres or {})
+    centre = Centres(context, run_dir, centres)
     low, high = 0, TOP_BAND
-    for band, centre in centres.items():
-        if centre < rate:
+    for band, value in centre.known.items():
+        if value < rate:
             low = max(low, min(band + 1, TOP_BAND))
         else:
             high = min(high, band)
     probes = 0
     while low < high:
-        middle = next_probe(centres, low, high, rate, guided=probes < GUIDED_PROBES)
+        middle = next_probe(centre.known, low, high, rate, guided=probes < GUIDED_PROBES)
         probes += 1
-        guess = vco_sweep.planned_curve(centres, middle, (0.0,))
-        centre = vco_sweep.sweep(context, run_dir / f"centre{middle:02d}", bands=[middle], offsets=(0.0,), guess=guess)
-        centres[middle] = float(centre.freq[0, 0])
-        log(f"band {middle} runs at {centres[middle] / 1e9:.3f} GHz at vmid")
-        if centres[middle] < rate:
+        if centre(middle) < rate:
             low = middle + 1
         else:
             high = middle
     bands = [band for band in (low - 1, low) if 0 <= band <= TOP_BAND]
-    guess = vco_sweep.planned_curve(centres, bands[0], vco_sweep.OFFSETS)
+    guess = vco_sweep.planned_curve(centre.known, bands[0], vco_sweep.OFFSETS)
     return vco_sweep.sweep(context, run_dir / "bands", bands=bands, guess=guess)
 
 
@@ -391,8 +387,9 @@ def run_rate(rate, corner=None, run_dir=None, extracted=False):
         found[f"kv_{rate / 1e6:.0f}_mhz_per_v"] = local_slope(result.offsets, result.freq[index], rate) / 1e6
     except measure.MeasureError as error:
         problem = f"no gain at {rate / 1e9:g} GHz: {error}"
-    found.update(extraction_figures(wired(context), run_dir, top))
-    found.update(stage_loads(context, wired(context)))
+    schematic = wired(context)
+    found.update(extraction_figures(schematic, run_dir, top))
+    found.update(stage_loads(context, schematic))
     found["wall_seconds"] = time.time() - started
     return found, problem
 
