@@ -12,7 +12,7 @@ $(error NDIV must be 12, 14 or 16, not "$(NDIV)")
 endif
 endif
 
-.PHONY: loop model test bands behavioural signoff pending clean gds layout
+.PHONY: loop model test bands behavioural signoff pending clean gds layout bist
 
 loop: $(SETUP)
 	$(PYTHON) -m agaris.bench.loop --corner $(CORNER) --ndiv $(NDIV)
@@ -28,6 +28,10 @@ bands: gds $(SETUP)
 
 behavioural: $(SETUP)
 	$(PYTHON) -m agaris.bench.behavioural
+
+# duty and frequency sweep into the monitor at tt, recorded in doc/results/bist.csv
+bist: $(SETUP)
+	$(PYTHON) -m agaris.bist
 
 # the drawn ring: GDS, picture and the benches' netlist
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

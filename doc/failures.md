@@ -259,3 +259,7 @@ The largest move came four or five cycles after the 2 ns step, and it grows as t
 **The monitor's decisions cannot step coarser.** Each decision runs at 50 ps steps at most. At 100 ps, seeds 2 and 5 of `python3 -m agaris.bench.monitor --corner ss --seed N` found the same trips to the last digit (45.3593 and 54.4531 %, 45.3593 and 54.5469 %) in 17.2 and 16.8 s of CPU time against 21.3 and 18.5 s, so the change went into a whole CI run. There ss sample 3 left lo at 1.209 V at the decision's read time for a duty of 45.3125 %, next to its trip, which is no logic level, and the bench failed. A latch given an input that small resolves late, and the coarser step moved its resolution past the read. The decisions keep 50 ps, with which all 30 samples decided in CI ea3072a.
 
 **The vco bench swept every band for three margins.** The sign-off run's vco bench timed all 16 bands at three offsets, while its rows need only the bands around 750, 875 and 1000 MHz and the top band. It now bisects the band code at vi = vmid for each rate, as the search does, runs the two bands around each rate at the three offsets, and plans the wired union's ends from the measured centres. `make bands` still sweeps every band (`--table`). At tt (`signoff sim signoff/agaris.toml vco --corner tt`) it took 202 s of CPU time against 262 s, the margins read 19.692, 15.654 and 13.954 % against 19.696, 15.663 and 13.948 % in CI ea3072a, and the wired union's bottom read 0.5024 GHz against 0.5045 GHz, because that run's step now comes from a planned rather than a measured frequency. The extracted union (union_low_ghz and union_high_ghz), which no row judges, is printed only with `--table`.
+
+## Monitor sweep
+
+**fb fell twice on one reference edge.** The ideal fb of the frequency sweep sent an edge that lies on a reference edge in both of the cycles that meet there, so fb at +5 % gave 68 falls in its first 64 cycles where there are 67 (tests/test_bist.py). The first edge of each cycle was found with a tolerance, while the cycle before ended on the exact moment. Both now test the same rounded moment against the same boundary.
