@@ -195,7 +195,7 @@ def doc_text(rows, run_label):
              "far side must stay low. A 64-cycle window reads the floor or the ceiling of 64·(1 + offset), so no "
              "frequency flag is possible within ±3.125 % and every window must flag from ±4.6875 %. Between "
              "the two the flag depends on the phase of fb against the window (either), and a flag is recorded "
-             "when any window raised it.", "",
+             "when any window raised it, on the side that FREQ gives.", "",
              f"Run: {run_label}. {len(rows)} points, {len(misses)} misses"
              + (": " + ", ".join(f"{row['kind']} {row['setting_pct']} %" for row in misses) if misses else "")
              + ".", "",
