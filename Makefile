@@ -23,8 +23,16 @@ model: $(SETUP)
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
+# one corner at a time, then the table and doc/bands.md from the three run folders
 bands: gds $(SETUP)
-	for corner in tt ss ff; do $(PYTHON) -m agaris.bench.vco --corner $$corner --extracted --table || exit 1; done
+	rm -rf runs/bands
+	for corner in tt ss ff; do \
+	  mkdir -p runs/bands/$$corner && \
+	  $(PYTHON) -m agaris.bench.vco --corner $$corner --extracted --table --run runs/bands/$$corner \
+	    > runs/bands/$$corner/figures.txt || exit 1; \
+	  cat runs/bands/$$corner/figures.txt; \
+	done
+	$(PYTHON) -m agaris.bands runs/bands --run "make bands at $$(git describe --always --dirty)"
 
 behavioural: $(SETUP)
 	$(PYTHON) -m agaris.bench.behavioural

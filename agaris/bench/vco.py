@@ -394,6 +394,14 @@ def run_rate(rate, corner=None, run_dir=None, extracted=False):
     return found, problem
 
 
+def ring_netlist(context, extracted):
+    """The ring's netlist file, relative to the repository, or its view where signoff gave the netlist."""
+    if context.signoff:
+        return f"{spice.ring_view(context.netlist)} from signoff"
+    path = spice.EXTRACTED_RING if extracted else spice.RING
+    return str(path.relative_to(spice.ROOT))
+
+
 def run(corner=None, run_dir=None, extracted=False, table=False):
     started = time.time()
     context = spice.Context.from_environment(corner, extracted=extracted)
@@ -408,7 +416,8 @@ def run(corner=None, run_dir=None, extracted=False, table=False):
         for band, (low, high) in zip(result.bands, result.band_table()):
             log(f"band {band:2d}: {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
         header = ("band, then frequency in Hz at vi - vmid = "
-                  + ", ".join(f"{offset:+.2f} V" for offset in result.offsets))
+                  + ", ".join(f"{offset:+.2f} V" for offset in result.offsets)
+                  + f"\nring: {ring_netlist(context, extracted)}")
         np.savetxt(run_dir / "bands.csv", np.column_stack([result.bands, result.freq]), delimiter=",",
                    header=header)
         middle = int(np.argmin(np.abs(result.offsets)))
