@@ -12,7 +12,7 @@ $(error NDIV must be 12, 14 or 16, not "$(NDIV)")
 endif
 endif
 
-.PHONY: loop model test bands behavioural signoff pending clean gds layout
+.PHONY: loop model test bands behavioural signoff pending clean gds layout datasheet
 
 loop: $(SETUP)
 	$(PYTHON) -m agaris.bench.loop --corner $(CORNER) --ndiv $(NDIV)
@@ -33,6 +33,13 @@ bands: gds $(SETUP)
 	  cat runs/bands/$$corner/figures.txt; \
 	done
 	$(PYTHON) -m agaris.bands runs/bands --run "make bands at $$(git describe --always --dirty)"
+
+# the datasheet from a sign-off run's values and the recorded results in doc/results
+DATASHEET_FROM ?= build/signoff
+DATASHEET_RUN ?= the sign-off run in $(DATASHEET_FROM)
+
+datasheet: $(SETUP)
+	$(PYTHON) -m agaris.datasheet --signoff $(DATASHEET_FROM) --run "$(DATASHEET_RUN)"
 
 behavioural: $(SETUP)
 	$(PYTHON) -m agaris.bench.behavioural

@@ -1,0 +1,590 @@
+"""Agaris datasheet"""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from agaris import results
+from agaris.results import CORNERS
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ("signoff/agaris.toml", "signoff/vco.toml")
+
+# Where each bench's figures come from, checked against the configurations' cell lists.
+# A key is CONFIGURATION:BENCH, or CONFIGURATION:BENCH.FIGURE for a figure that differs
+# from the rest of its bench. "extracted layout" means the ring is its extraction and
+# every other block its schematic.
+SOURCES = {
+    "agaris:vco": ("extracted layout", "the bench simulates the vco cell, so the ring is its extraction"),
+    "agaris:vco.union_low_wired_ghz": ("schematic", "the union's ends rerun the ring's schematic with its "
+                                                    "estimated wire loads from benches/vco_wires.sp"),
+    "agaris:vco.union_high_wired_ghz": ("schematic", "the union's ends rerun the ring's schematic with its "
+                                                     "estimated wire loads from benches/vco_wires.sp"),
+    "agaris:pump": ("extracted layout", "the pumps measure the ring's gain on the extracted ring"),
+    "agaris:buffer": ("extracted layout", "the extracted ring drives the buffer"),
+    "agaris:monitor": ("schematic", "bias, outbuf and duty_monitor only, no ring"),
+    "agaris:monitor_majority": ("schematic", "bias, outbuf and duty_monitor only, no ring"),
+    "agaris:loop": ("extracted layout", "the whole transistor loop, with the extracted ring"),
+    "agaris:bias_start": ("schematic", "benches/bias.sp holds the bias alone"),
+    "agaris:divider": ("schematic", "benches/divider.sp holds the bias and the divider chain, no ring"),
+    "agaris:vmid_start": ("schematic", "benches/vmid_start.sp holds the bias, vmid, the pumps and the filter"),
+    "agaris:pfd": ("schematic", "benches/pfd.sp holds the detector, the proportional pump and the filter"),
+    "agaris:band_step": ("extracted layout", "benches/band_step.sp includes the ring, which runs extracted"),
+    "agaris:bias_noise": ("extracted layout", "the bias noise is weighed by the extracted ring's sensitivity"),
+    "agaris:model": ("model", "the phase-domain model, with its parameters measured on the blocks and the "
+                              "extracted ring at the same corner"),
+    "agaris:model.jitter_rms_ps": ("model estimate", "from .noise and each ring stage's simulated impulse "
+                                                     "sensitivity, because ngspice has no periodic noise analysis"),
+    "agaris:model.supply_jitter_pp_ps": ("model estimate", "the extracted ring's supply gain in the model"),
+    "agaris:logic": ("RTL", "the control logic in Icarus around the phase-domain model"),
+    "agaris:flow": ("routed layout", "the control logic after the OpenROAD flow"),
+    "vco:vco": ("extracted layout", "the ring alone on its extraction"),
+}
+SOURCE_KINDS = {"model", "model estimate", "schematic", "extracted layout", "RTL", "routed layout"}
+NOT_SIMULATED = {"model", "model estimate", "RTL", "routed layout"}
+
+# Pins of the top, grouped as the logic drives them
+PINS = [
+    ("ref", ["ref"], "in", "62.5 MHz reference, to the detector and the monitor's comparators", "ref_clk"),
+    ("band[3:0]", ["band3", "band2", "band1", "band0"], "in", "ring band code", "band"),
+    ("trim[5:0]", ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"], "in",
+     "trim of both pumps, Ip = Iu·(8 + trim)", "trim"),
+    ("sel[1:0]", ["sel1", "sel0"], "in", "divider ratio, 0, 1 and 2 for N = 12, 14 and 16", "div_sel"),
+    ("preset", ["preset"], "in", "vi preset switch", "preset"),
+    ("preset_sel[1:0]", ["preset_sel1", "preset_sel0"], "in", "preset level, 0 vmid, 1 vpre_lo, 2 vpre_hi",
+     "preset_sel"),
+    ("hold", ["hold"], "in", "detector reset, which freezes both pumps", "hold"),
+    ("en", ["en"], "in", "bias enable", "bias_en"),
+    ("fast", ["fast"], "in", "filter bypass of bias and vmid", "bias_fast"),
+    ("clk_p, clk_n", ["clk_p", "clk_n"], "out", "differential CML clock, 750, 875 or 1000 MHz", ""),
+    ("fb", ["fb"], "out", "divided clock, 62.5 MHz in lock", "fb_clk"),
+    ("lock_win", ["lock_win"], "out", "high for a cycle in which up or dn outlasted 1 ns", "lock_win"),
+    ("hi, lo", ["hi", "lo"], "out", "monitor flags, duty above and below its window, latched on ref",
+     "duty_hi, duty_lo"),
+    ("vdd", ["vdd"], "supply", "1.8 V ± 5 %", ""),
+    ("vss", ["vss"], "supply", "ground", ""),
+]
+
+BIST_COLUMNS = ("kind", "setting_pct", "expected", "flag_high", "flag_low", "verdict", "run")
+CROSSINGS_COLUMNS = ("crossing", "block", "bench", "figure", "value", "unit", "limit", "verdict", "run")
+BANDS_COLUMNS = ("corner", "band", "f_low_ghz", "f_mid_ghz", "f_high_ghz", "netlist", "run")
+NOT_RECORDED = "not recorded yet"
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def log(message):
+    print(f"datasheet: {message}", file=sys.stderr, flush=True)
+
+
+def read_text(path, what):
+    try:
+        return Path(path).read_text()
+    except (FileNotFoundError, IsADirectoryError) as error:
+        raise DatasheetError(f"no {what} at {path}") from error
+
+
+def read_toml(path):
+    try:
+        return tomllib.loads(read_text(path, "configuration"))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from error
+
+
+# Specification rows
+
+def read_rows(config, root=ROOT):
+    """Every row of one configuration: the locked limits' rows and goals, then the project's own rows."""
+    name = Path(config).stem
+    data = read_toml(root / config)
+    included = data.get("include", [])
+    locked = {}
+    for path in [included] if isinstance(included, str) else included:
+        locked = read_toml(root / path)
+    corners = [corner["name"] for corner in locked.get("corner", data.get("corner", []))]
+    if not corners:
+        raise DatasheetError(f"{config} names no corners")
+    benches = {bench["name"]: bench for bench in data.get("bench", [])}
+    rows = []
+    for origin, spec in [("specification", spec) for spec in locked.get("spec", [])] + \
+                        [("project", spec) for spec in data.get("spec", [])]:
+        if "name" not in spec or "figure" not in spec:
+            raise DatasheetError(f"{config}: a row lacks its name or figure: {spec}")
+        rows.append(dict(spec, config=name, origin=origin, corners=spec.get("corners", corners)))
+    # give a goal the unit and corners of the rows that it sums
+    for goal in locked.get("goal", []):
+        terms = re.findall(r"spec\.(\w+)", goal.get("value", ""))
+        first = next((row for row in rows if terms and row["name"] == terms[0]), {})
+        rows.append(dict(goal, name=goal["figure"], config=name, origin="specification", goal=True,
+                         unit=first.get("unit", ""), corners=first.get("corners", ["tt"])))
+    return rows, benches
+
+
+def source_of(config, figure):
+    bench = figure.partition(".")[0]
+    for key in (f"{config}:{figure}", f"{config}:{bench}"):
+        if key in SOURCES:
+            return SOURCES[key]
+    raise DatasheetError(f"no source for {config}:{figure}; add the bench to the datasheet's source table")
+
+
+def simulates_ring(bench, root=ROOT):
+    """Whether a bench's netlist holds the vco cell: its cell list, or its deck's includes."""
+    if "cell" in bench:
+        cells = bench["cell"]
+        return "vco" in ([cells] if isinstance(cells, str) else cells)
+    if "deck" in bench:
+        text = read_text(root / bench["deck"], f"deck of bench {bench['name']}")
+        return bool(re.search(r"^\s*\.include\s+\S*circuits/vco\.sp", text, re.M | re.I))
+    return False
+
+
+def check_sources(config, benches, root=ROOT):
+    """Every bench has a source, and a simulated bench is extracted exactly when it holds the ring."""
+    for name, bench in benches.items():
+        kind, _ = source_of(config, name)
+        if kind not in SOURCE_KINDS:
+            raise DatasheetError(f"unknown source {kind!r} for {config}:{name}")
+        if kind in NOT_SIMULATED:
+            continue
+        expected = "extracted layout" if simulates_ring(bench, root) else "schematic"
+        if kind != expected:
+            raise DatasheetError(f"{config}:{name} is listed as {kind}, but its netlist makes it {expected}")
+
+
+def read_pending(path):
+    """Pending keys and their reasons."""
+    pending = {}
+    for number, line in enumerate(read_text(path, "pending list").splitlines(), start=1):
+        if not line.strip():
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise DatasheetError(f"{path}:{number}: no reason for {parts[0]}")
+        pending[parts[0]] = parts[1].strip()
+    return pending
+
+
+def pending_reason(row, pending):
+    keys = [f"{row['config']}:{'goals' if row.get('goal') else 'spec'}:{row['name']}"]
+    if row["config"] == "agaris":
+        keys.append(row["name"])
+    for key in keys:
+        if key in pending:
+            return pending[key]
+    return None
+
+
+def other_pending(rows, pending):
+    """Pending entries that are not rows of the specification: parts not built and open findings."""
+    keys = {f"{row['config']}:{'goals' if row.get('goal') else 'spec'}:{row['name']}" for row in rows}
+    keys |= {row["name"] for row in rows if row["config"] == "agaris"}
+    return [f"| {key} | {reason} |" for key, reason in pending.items() if key not in keys]
+
+
+def within(row, value):
+    low, high = row.get("min"), row.get("max")
+    return math.isfinite(value) and (low is None or value >= low) and (high is None or value <= high)
+
+
+def goal_values(row, values):
+    """A goal's figure from the sum of the spec rows that it names, where every one has a value."""
+    terms = [term.strip() for term in row.get("value", "").split("+")]
+    if not terms or not all(re.fullmatch(r"spec\.\w+", term) for term in terms):
+        raise DatasheetError(f"goal {row['name']}: cannot read {row.get('value')!r}")
+    found = {}
+    for corner in row["corners"]:
+        parts = [values.get(term[5:], {}).get("values", {}).get(corner) for term in terms]
+        if all(part and len(part) == 1 for part in parts):
+            found[corner] = [sum(part[0] for part in parts)]
+    return found
+
+
+def judge(row, found, pending):
+    """Verdict of one row: met, unmet, missing, or unmet and pending with its reason."""
+    reason = pending_reason(row, pending)
+    if reason:
+        return "unmet, pending", reason
+    if any(not found.get(corner) for corner in row["corners"]):
+        return "missing", None
+    if all(within(row, value) for corner in row["corners"] for value in found[corner]):
+        return "met", None
+    return "unmet", None
+
+
+def spec_table(rows, values_by_config, pending, label):
+    """Rows of the specification table, with the unmet rows' reasons."""
+    lines = ["| Row | Limit | tt | ss | ff | Source | Verdict | Run |", "|---|---|---|---|---|---|---|---|"]
+    reasons = []
+    for row in rows:
+        values = values_by_config[row["config"]]
+        found = goal_values(row, values) if row.get("goal") else values.get(row["name"], {}).get("values", {})
+        verdict, reason = judge(row, found, pending)
+        name = row["name"] + (f" ({row['config']})" if row["config"] != "agaris" else "")
+        name += " (stretch)" if row.get("stretch") else ""
+        name += " (project)" if row["origin"] == "project" else ""
+        cells = []
+        for corner in CORNERS:
+            if corner not in row["corners"]:
+                cells.append("")
+            elif found.get(corner):
+                cells.append(results.shown(found[corner]))
+            else:
+                cells.append("missing")
+        if row.get("goal"):
+            kind = "sum of its rows"
+        else:
+            kind = source_of(row["config"], row["figure"])[0]
+        lines.append(f"| {name} | {results.bound(row)} | {' | '.join(cells)} | {kind} | {verdict} | {label} |")
+        if reason:
+            reasons.append(f"| {name} | {reason} |")
+    return lines, reasons
+
+
+def read_values(path):
+    try:
+        return results.read_values(path)
+    except results.ResultsError as error:
+        raise DatasheetError(str(error)) from error
+
+
+def printed_figures(path, names):
+    """Figures that a bench printed as NAME = VALUE in its log, the last of each."""
+    text = read_text(path, "bench log")
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+        if not matches:
+            raise DatasheetError(f"{path} has no printed figure {name}")
+        try:
+            found[name] = float(matches[-1])
+        except ValueError as error:
+            raise DatasheetError(f"{path}: unreadable {name} = {matches[-1]}") from error
+    return found
+
+
+def supply_section(rows, values, pending, spec_dir):
+    """The ring's supply sensitivity beside the one that the supply row needs, when the row misses."""
+    row = next((row for row in rows if row["name"] == "supply_jitter" and row["config"] == "agaris"), None)
+    if row is None:
+        return []
+    found = values.get("supply_jitter", {}).get("values", {})
+    if judge(row, found, pending)[0] == "met":
+        return []
+    log_path = Path(spec_dir) / "model" / "tt" / "command.log"
+    figures = printed_figures(log_path, ("supply_jitter_pp_ps", "supply_sensitivity_hz_per_v",
+                                         "supply_sensitivity_needed_hz_per_v"))
+    return [
+        "## Supply sensitivity",
+        "",
+        f"The supply_jitter row misses its limit of {row['max']:g} ps peak to peak for 18 mV of 1 MHz ripple. "
+        "The model bench at tt gives the figures below (model estimate on the extracted ring). The row "
+        "would be met by a ring whose frequency moves with its supply by no more than the needed "
+        "sensitivity, which calls for a regulated ring supply.",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| Peak-to-peak jitter for 18 mV at 1 MHz | {figures['supply_jitter_pp_ps']:.1f} ps |",
+        f"| Ring frequency against its supply, measured | {figures['supply_sensitivity_hz_per_v'] / 1e6:.1f} MHz/V |",
+        f"| Sensitivity that {row['max']:g} ps peak to peak needs | "
+        f"{figures['supply_sensitivity_needed_hz_per_v'] / 1e6:.2f} MHz/V |",
+        "",
+    ]
+
+
+# Recorded results of the make targets
+
+def read_csv(path, columns, optional=False):
+    """Records of a recorded results file with exactly these columns; None for a missing optional file."""
+    path = Path(path)
+    if optional and not path.exists():
+        return None
+    try:
+        with path.open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            records = list(reader)
+            header = reader.fieldnames
+    except FileNotFoundError as error:
+        raise DatasheetError(f"no recorded results at {path}") from error
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: unreadable: {error}") from error
+    if tuple(header or ()) != columns:
+        raise DatasheetError(f"{path}: columns must be {','.join(columns)}, not {','.join(header or [])}")
+    if not records:
+        raise DatasheetError(f"{path} holds no records")
+    for number, record in enumerate(records, start=2):
+        if None in record or any(record[column] is None for column in columns):
+            raise DatasheetError(f"{path}:{number}: wrong number of fields")
+        for column in ("run", "verdict"):
+            if column in columns and not record[column].strip():
+                raise DatasheetError(f"{path}:{number}: no {column}")
+    return records
+
+
+def number(path, line, text, what):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise DatasheetError(f"{path}:{line}: {what} {text!r} is not a number") from error
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}:{line}: {what} {text!r} is not finite")
+    return value
+
+
+def bands_section(path):
+    records = read_csv(path, BANDS_COLUMNS)
+    table = {}
+    for line, record in enumerate(records, start=2):
+        if record["corner"] not in CORNERS:
+            raise DatasheetError(f"{path}:{line}: unknown corner {record['corner']!r}")
+        if not record["band"].isdigit():
+            raise DatasheetError(f"{path}:{line}: band {record['band']!r} is not a band number")
+        low, middle, high = (number(path, line, record[key], key) for key in ("f_low_ghz", "f_mid_ghz", "f_high_ghz"))
+        if not 0 < low < middle < high:
+            raise DatasheetError(f"{path}:{line}: frequencies must rise from f_low to f_high")
+        key = (record["corner"], int(record["band"]))
+        if key in table:
+            raise DatasheetError(f"{path}:{line}: band {key[1]} at {key[0]} appears twice")
+        table[key] = (low, middle, high, record["netlist"], record["run"])
+    corners = [corner for corner in CORNERS if any(key[0] == corner for key in table)]
+    bands = sorted({key[1] for key in table})
+    runs = sorted({entry[4] for entry in table.values()})
+    netlists = sorted({entry[3] for entry in table.values()})
+    lines = ["## Bands", "",
+             f"Each band's frequency in GHz at vi - vmid = -0.4 V, 0 and +0.4 V on {', '.join(netlists)} "
+             f"(extracted layout), from {', '.join(runs)}. doc/bands.md has the band union of each corner.", "",
+             "| Band | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for band in bands:
+        cells = []
+        for corner in corners:
+            entry = table.get((corner, band))
+            cells.append(f"{entry[0]:.3f}, {entry[1]:.3f}, {entry[2]:.3f}" if entry else "missing")
+        lines.append(f"| {band} | " + " | ".join(cells) + " |")
+    return lines + [""]
+
+
+def bist_section(path):
+    records = read_csv(path, BIST_COLUMNS, optional=True)
+    lines = ["## Built-in self-test", ""]
+    if records is None:
+        return lines + [f"make bist: {NOT_RECORDED}.", ""]
+    lines += ["From `make bist`, which sweeps duty and frequency into the monitor.", "",
+              "| Kind | Setting | Expected | High flag | Low flag | Verdict | Run |", "|---|---|---|---|---|---|---|"]
+    for line, record in enumerate(records, start=2):
+        if record["kind"] not in ("duty", "frequency"):
+            raise DatasheetError(f"{path}:{line}: kind must be duty or frequency, not {record['kind']!r}")
+        if record["expected"] not in ("flag", "none", "either"):
+            raise DatasheetError(f"{path}:{line}: expected must be flag, none or either, not {record['expected']!r}")
+        setting = number(path, line, record["setting_pct"], "setting_pct")
+        for flag in ("flag_high", "flag_low"):
+            if record[flag] not in ("0", "1"):
+                raise DatasheetError(f"{path}:{line}: {flag} must be 0 or 1, not {record[flag]!r}")
+        lines.append(f"| {record['kind']} | {setting:g} % | {record['expected']} | {record['flag_high']} | "
+                     f"{record['flag_low']} | {record['verdict']} | {record['run']} |")
+    return lines + [""]
+
+
+def crossings_section(path):
+    records = read_csv(path, CROSSINGS_COLUMNS, optional=True)
+    lines = ["## Range crossings", ""]
+    if records is None:
+        return lines + [f"make crossings: {NOT_RECORDED}.", ""]
+    lines += ["From `make crossings`, each block's shortest bench at the crossings of the specification's ranges.",
+              "", "| Crossing | Block | Bench | Figure | Value | Limit | Verdict | Run |",
+              "|---|---|---|---|---|---|---|---|"]
+    for line, record in enumerate(records, start=2):
+        for column in ("crossing", "block", "bench", "figure"):
+            if not record[column].strip():
+                raise DatasheetError(f"{path}:{line}: no {column}")
+        value = number(path, line, record["value"], "value")
+        unit = f" {record['unit']}" if record["unit"] else ""
+        lines.append(f"| {record['crossing']} | {record['block']} | {record['bench']} | {record['figure']} | "
+                     f"{value:.4g}{unit} | {record['limit']} | {record['verdict']} | {record['run']} |")
+    return lines + [""]
+
+
+# Ports and registers
+
+def markdown_table(text, heading, where):
+    """Body rows of the first table under a heading, as lists of cells."""
+    match = re.search(rf"^## {re.escape(heading)}\s*$(.*?)(?=^## |\Z)", text, re.M | re.S)
+    if not match:
+        raise DatasheetError(f"{where} has no section {heading}")
+    rows = [line for line in match.group(1).splitlines() if line.startswith("|")]
+    if len(rows) < 3:
+        raise DatasheetError(f"{where}: section {heading} has no table")
+    return [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in rows[2:]]
+
+
+def rtl_ports(text, where):
+    ports = {}
+    for direction, width, name in re.findall(r"^\s*(input|output)\s+logic\s*(\[\d+:\d+\])?\s*(\w+)", text, re.M):
+        ports[name] = ("in" if direction == "input" else "out", width)
+    if not ports:
+        raise DatasheetError(f"{where} declares no ports")
+    return ports
+
+
+def top_pins(text, where):
+    match = re.search(r"^\.subckt\s+pll\s+(.*?)$(?=\n[^+])", text, re.M | re.S | re.I)
+    if not match:
+        raise DatasheetError(f"{where} has no subcircuit pll")
+    return re.sub(r"\n\+", " ", match.group(1)).split()
+
+
+def ports_section(root=ROOT):
+    """Pins of the top and ports of the logic, each checked against its netlist or RTL."""
+    pll, rtl, logic = root / "circuits/pll.sp", root / "rtl/agaris_ctrl.sv", root / "doc/logic.md"
+    pins = top_pins(read_text(pll, "top netlist"), pll)
+    listed = [pin for _, members, *_ in PINS for pin in members]
+    if sorted(pins) != sorted(listed):
+        raise DatasheetError(f"{pll} pins {sorted(set(pins) ^ set(listed))} differ from the datasheet's pin table")
+    ports = rtl_ports(read_text(rtl, "control logic"), rtl)
+    for *_, port in PINS:
+        for name in filter(None, (item.strip() for item in port.split(","))):
+            if name not in ports:
+                raise DatasheetError(f"pin table names logic port {name}, which {rtl} does not declare")
+
+    lines = ["## Ports", "", "The analog top, subcircuit pll in circuits/pll.sp:", "",
+             "| Pin | Direction | Meaning | Logic port |", "|---|---|---|---|"]
+    for label, _, direction, meaning, port in PINS:
+        lines.append(f"| {label} | {direction} | {meaning} | {port} |")
+
+    lines += ["", "The control logic, agaris_ctrl in rtl/agaris_ctrl.sv:", "",
+              "| Port | Direction | Meaning |", "|---|---|---|"]
+    seen = set()
+    for cells in markdown_table(read_text(logic, "control logic description"), "Ports", logic):
+        if len(cells) != 3:
+            raise DatasheetError(f"{logic}: port row {cells} does not have three cells")
+        names = [re.sub(r"\[.*\]", "", name).strip() for name in cells[0].split(",")]
+        for name in names:
+            if name not in ports:
+                raise DatasheetError(f"{logic} lists port {name}, which {rtl} does not declare")
+            if ports[name][0] != cells[1]:
+                raise DatasheetError(f"{logic} gives {name} as {cells[1]}, {rtl} as {ports[name][0]}")
+        seen.update(names)
+        shown = ", ".join(name + ports[name][1] for name in names)
+        lines.append(f"| {shown} | {cells[1]} | {cells[2]} |")
+    if seen != set(ports):
+        raise DatasheetError(f"{logic} leaves out ports {sorted(set(ports) - seen)}")
+    return lines + [""]
+
+
+def registers_section(root=ROOT):
+    """The register map of the logic's description, its names and addresses checked against the RTL."""
+    rtl, logic = root / "rtl/agaris_ctrl.sv", root / "doc/logic.md"
+    addresses = {name: int(value, 16) for name, value in
+                 re.findall(r"localparam\s+logic\s*\[3:0\]\s+ADDR_(\w+)\s*=\s*4'h([0-9A-Fa-f])", read_text(rtl, "control logic"))}
+    if not addresses:
+        raise DatasheetError(f"{rtl} declares no register addresses")
+    lines = ["## Registers", "", "The register port is sampled on ref_clk.", "",
+             "| Address | Name | Access | Reset | Fields |", "|---|---|---|---|---|"]
+    seen = {}
+    for cells in markdown_table(read_text(logic, "control logic description"), "Registers", logic):
+        if len(cells) != 5:
+            raise DatasheetError(f"{logic}: register row {cells} does not have five cells")
+        if cells[1]:
+            try:
+                seen[cells[1]] = int(cells[0], 16)
+            except ValueError as error:
+                raise DatasheetError(f"{logic}: address {cells[0]!r} of {cells[1]}") from error
+        lines.append("| " + " | ".join(cells) + " |")
+    if seen != addresses:
+        raise DatasheetError(f"{logic} register map {seen} differs from {rtl} {addresses}")
+    return lines + [""]
+
+
+# The page
+
+def build(signoff_dir, label, results_dir, root=ROOT):
+    signoff_dir, results_dir = Path(signoff_dir), Path(results_dir)
+    rows, values = [], {}
+    for config in CONFIGS:
+        name = Path(config).stem
+        config_rows, benches = read_rows(config, root)
+        check_sources(name, benches, root)
+        for row in config_rows:
+            if not row.get("goal"):
+                source_of(name, row["figure"])
+        rows += config_rows
+        log(f"reading {signoff_dir / name / 'spec' / 'values.csv'}")
+        values[name] = read_values(signoff_dir / name / "spec" / "values.csv")
+        unknown = sorted(set(values[name]) - {row["name"] for row in config_rows})
+        if unknown:
+            raise DatasheetError(f"{name} values hold rows that no configuration defines: {', '.join(unknown)}")
+    pending = read_pending(root / "signoff/pending")
+
+    log("writing the specification table")
+    table, reasons = spec_table(rows, values, pending, label)
+    source_rows = [f"| {key.replace(':', ' ', 1)} | {kind} | {reason} |" for key, (kind, reason) in SOURCES.items()]
+    lines = [
+        "# Agaris datasheet",
+        "",
+        f"This page is generated by `make datasheet` from the sign-off values of {label} (spec/values.csv of "
+        "signoff/agaris.toml and signoff/vco.toml), the pending list signoff/pending, the recorded results of "
+        "make bands, make bist and make crossings in doc/results/, the top netlist, the control logic's RTL "
+        "and its description. Edit those and run it again rather than editing this page.",
+        "",
+        "Agaris is a 1.0 GHz clock PLL with a duty-cycle and frequency monitor on SKY130 at 1.8 V ± 5 %, "
+        "from -40 to 125 °C. A 62.5 MHz reference is multiplied by N = 12, 14 or 16 to 750, 875 or 1000 MHz.",
+        "",
+    ]
+    lines += ports_section(root)
+    lines += registers_section(root)
+    lines += [
+        "## Specification",
+        "",
+        "Every row of the specification and the project's own rows (marked project), with the figure at each "
+        "corner where the row applies. A row with mismatch samples gives their range. A figure that the run "
+        "did not print reads missing. Rows on the pending list are unmet, and their reasons follow the table.",
+        "",
+    ] + table + [
+        "",
+        "### Unmet and pending rows",
+        "",
+        "| Row | Reason |",
+        "|---|---|",
+    ] + reasons + [""]
+    others = other_pending(rows, pending)
+    if others:
+        lines += ["### Other open items", "", "Parts not built yet and open findings from the pending list.", "",
+                  "| Item | Reason |", "|---|---|"] + others + [""]
+    lines += supply_section(rows, values["agaris"], pending, signoff_dir / "agaris" / "spec")
+    lines += ["### Sources", "",
+              "The source of each bench, or of a figure that differs from the rest of its bench. The ring is "
+              "drawn, so every bench that simulates the vco cell runs its extraction, with every other block "
+              "as its schematic.", "",
+              "| Bench | Source | Reason |", "|---|---|---|"] + source_rows + [""]
+    log("reading the recorded results")
+    lines += bands_section(results_dir / "bands.csv")
+    lines += bist_section(results_dir / "bist.csv")
+    lines += crossings_section(results_dir / "crossings.csv")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the datasheet from a sign-off run and the recorded results")
+    parser.add_argument("--signoff", default=ROOT / "build" / "signoff",
+                        help="folder holding agaris/spec and vco/spec of the run (default build/signoff)")
+    parser.add_argument("--run", required=True, help="label of the sign-off run, for example 'CI 8690429'")
+    parser.add_argument("--results", default=ROOT / "doc" / "results", help="recorded results of the make targets")
+    parser.add_argument("--output", default=ROOT / "doc" / "datasheet.md")
+    args = parser.parse_args(argv)
+    if not args.run.strip():
+        parser.error("--run must name the run")
+    try:
+        page = build(args.signoff, args.run.strip(), args.results)
+    except DatasheetError as error:
+        sys.exit(f"datasheet: {error}")
+    Path(args.output).write_text(page)
+    log(f"wrote {args.output}")
+
+
+if __name__ == "__main__":
+    main()
