@@ -23,7 +23,10 @@ model: $(SETUP)
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-# one corner at a time, then the table and doc/bands.md from the three run folders
+# one corner at a time, then the table and doc/bands.md from the three run folders,
+# labelled with the commit that make started on
+BANDS_COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo "an unknown commit")
+
 bands: gds $(SETUP)
 	rm -rf runs/bands
 	for corner in tt ss ff; do \
@@ -32,7 +35,7 @@ bands: gds $(SETUP)
 	    > runs/bands/$$corner/figures.txt || exit 1; \
 	  cat runs/bands/$$corner/figures.txt; \
 	done
-	$(PYTHON) -m agaris.bands runs/bands --run "make bands at $$(git describe --always --dirty)"
+	$(PYTHON) -m agaris.bands runs/bands --run "make bands at $(BANDS_COMMIT)"
 
 # the datasheet from a sign-off run's values and the recorded results in doc/results
 DATASHEET_FROM ?= build/signoff

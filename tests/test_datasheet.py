@@ -122,9 +122,11 @@ def test_pending_row_is_unmet_with_its_reason():
 def test_every_row_of_both_configurations_is_printed(tmp_path):
     rows = all_rows()
     signoff_dir = write_values(tmp_path / "run", rows, drop={"band_875"})
-    page = datasheet.build(signoff_dir, LABEL, recorded(tmp_path / "results"))
+    page = datasheet.build(signoff_dir, LABEL, recorded(tmp_path / "results", bist=False))
     lines = page.splitlines()
-    assert "CI test" in lines[2]
+    assert "values of CI test" in lines[2]
+    assert "make bands (sample run C), make bist (not recorded yet) and make crossings (sample run B)" in lines[2]
+    assert "make bist: not recorded yet." in lines
     for spec in rows:
         suffix = f" ({spec['config']})" if spec["config"] != "agaris" else ""
         assert any(line.startswith(f"| {spec['name']}{suffix}") for line in lines), spec["name"]
