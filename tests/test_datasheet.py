@@ -125,7 +125,7 @@ def test_every_row_of_both_configurations_is_printed(tmp_path):
     page = datasheet.build(signoff_dir, LABEL, recorded(tmp_path / "results", bist=False))
     lines = page.splitlines()
     assert "values of CI test" in lines[2]
-    assert "make bands (sample run C), make bist (not recorded yet) and make crossings (sample run B)" in lines[2]
+    assert "the runs sample run C, make bist (not recorded yet) and sample run B, the top" in lines[2]
     assert "make bist: not recorded yet." in lines
     for spec in rows:
         suffix = f" ({spec['config']})" if spec["config"] != "agaris" else ""

@@ -184,12 +184,12 @@ Each target runs at CORNER where a corner applies (`CORNER=tt` by default, also 
 
 | Command | What it does | Time |
 |---|---|---|
-| `make test` | The unit tests, which CI runs before the sign-off | TEST_TIME |
+| `make test` | The unit tests, which CI runs before the sign-off | 41 s |
 | `make gds` | Draws the ring with layout/vco.tcl in Magic, writes build/gds/vco.gds and doc/vco_layout.png, and turns Magic's flat extraction into build/pex/vco.spice | 3 s |
 | `make loop` | Measures the ring at the corner, picks the preset band, vi and trim, and runs the whole transistor loop on the ring's schematic from a 2 ns phase error until it has settled | not measured |
 | `make layout` | `make gds`, then the same loop on the extracted ring | 21 to 27 min |
 | `make model` | The block measurements, the control logic around the model, and the model's figures with their sources | 11 to 17 min |
-| `make bands` | `make gds`, then the band table of the extracted ring at tt, ss and ff, one corner at a time, recorded in doc/results/bands.csv and doc/bands.md | BANDS_TIME |
+| `make bands` | `make gds`, then the band table of the extracted ring at tt, ss and ff, one corner at a time, recorded in doc/results/bands.csv and doc/bands.md | 11 min |
 | `make behavioural` | The ideal loop that set the loop numbers | 4 s |
 | `make signoff` | The sign-off run of signoff/agaris.toml (run `make gds` first) | 33 min on 8 cores |
 | `make datasheet` | doc/datasheet.md from the sign-off values in build/signoff (DATASHEET_FROM for another run's folder, DATASHEET_RUN for its label) and the recorded results in doc/results/ | under 1 s |
