@@ -5,8 +5,9 @@ import csv
 import numpy as np
 import pytest
 
-from agaris import bands
+from agaris import bands, spice
 from agaris.bands import BandsError
+from agaris.bench import vco
 
 
 def run_folder(folder, offsets=(-0.4, 0.0, 0.4), count=16, ring="build/pex/vco.spice", seconds=412.0):
@@ -75,3 +76,9 @@ def test_missing_files_fail(tmp_path):
     (folder / "bands.csv").write_text((folder / "bands.csv").read_text().replace("e+08", "x", 1))
     with pytest.raises(BandsError, match="unreadable table"):
         bands.read_run(folder)
+
+
+def test_table_header_names_the_ring_netlist():
+    outside = spice.Context("tt", "", "", False)
+    assert vco.ring_netlist(outside, extracted=True) == "build/pex/vco.spice"
+    assert vco.ring_netlist(outside, extracted=False) == "circuits/vco.sp"
