@@ -1,6 +1,6 @@
 # Agaris
 
-Agaris is a 1.0 GHz clock PLL with a built-in duty-cycle and frequency monitor, for the base die of a wide stacked-memory interface. It is designed on SKY130 at 1.8 V ± 5 %, from -40 to 125 °C, and every block is a hand-written transistor netlist on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The ring oscillator is drawn, and every bench simulates its extracted layout.
+Agaris is a 1.0 GHz clock PLL with a built-in duty-cycle and frequency monitor, for the base die of a wide stacked-memory interface. It is designed on SKY130 at 1.8 V ± 5 %, from -40 to 125 °C, and every block is a hand-written transistor netlist on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The ring oscillator is drawn, and every bench that holds it simulates its extracted layout.
 
 A 62.5 MHz reference is multiplied by N = 12, 14 or 16 to 750, 875 or 1000 MHz. The loop is a type-II charge-pump PLL whose proportional and integral paths stay apart until they meet at the two gates of one differential control pair inside the ring oscillator. A proportional pump drives vp through a res_high_po resistor to a replica mid-level with a small ripple capacitor, and an integral pump drives vi, holding its charge on a MIM capacitor. The ring's frequency follows vi - vp, so the two paths add inside the oscillator and the proportional path's ripple never reaches the integrating capacitor.
 
