@@ -12,7 +12,7 @@ $(error NDIV must be 12, 14 or 16, not "$(NDIV)")
 endif
 endif
 
-.PHONY: loop model test bands behavioural signoff pending clean gds layout bist
+.PHONY: loop model test bands behavioural signoff pending clean gds layout bist datasheet
 
 loop: $(SETUP)
 	$(PYTHON) -m agaris.bench.loop --corner $(CORNER) --ndiv $(NDIV)
@@ -23,8 +23,26 @@ model: $(SETUP)
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
+# one corner at a time, then the table and doc/bands.md from the three run folders,
+# labelled with the commit that make started on
+BANDS_COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo "an unknown commit")
+
 bands: gds $(SETUP)
-	for corner in tt ss ff; do $(PYTHON) -m agaris.bench.vco --corner $$corner --extracted --table || exit 1; done
+	rm -rf runs/bands
+	for corner in tt ss ff; do \
+	  mkdir -p runs/bands/$$corner && \
+	  $(PYTHON) -m agaris.bench.vco --corner $$corner --extracted --table --run runs/bands/$$corner \
+	    > runs/bands/$$corner/figures.txt || exit 1; \
+	  cat runs/bands/$$corner/figures.txt; \
+	done
+	$(PYTHON) -m agaris.bands runs/bands --run "make bands at $(BANDS_COMMIT)"
+
+# the datasheet from a sign-off run's values and the recorded results in doc/results
+DATASHEET_FROM ?= build/signoff
+DATASHEET_RUN ?= the sign-off run in $(DATASHEET_FROM)
+
+datasheet: $(SETUP)
+	$(PYTHON) -m agaris.datasheet --signoff $(DATASHEET_FROM) --run "$(DATASHEET_RUN)"
 
 behavioural: $(SETUP)
 	$(PYTHON) -m agaris.bench.behavioural
