@@ -164,6 +164,16 @@ The sink is now a self-biased cascode mirror (l = 0.5 cascodes, 4.3 kΩ res_high
 
 The cascodes remove the dependence on vi at tt, which confirms that the residue comes from switch terminals that follow vi. The best variant fails at ss and ff, and at ss its up path leaves the DAC 0.18 V of 1.71 V: the DC up current per unit fell from 0.88 µA at code 0 to 0.40 µA at code 63. The l = 0.5 cascodes did not settle within three cycles. With the first cp_prop the first cp_int reads -0.59, +0.24 and +0.74 fC at ff. cp_int keeps its first circuit. With the current cp_prop the bench reads -0.67, +0.38 and +0.69 fC at tt, -0.76, +0.00 and +0.15 fC at ss, and -0.60, +0.26 and +0.75 fC at ff (lo, mid, hi), so the best figure is 0.76 fC.
 
+**Switched cascodes on fixed gate rails.** This attempt kept every switch terminal off vi by making the four steering switches saturated cascodes. The up pair (pfet w = 8 µm, l = 0.15) had its gates driven by local inverters between vdd and a rail vcp, a pfet diode (w = 0.42, l = 1) at 5.6 µA that sits at 0.29 V at tt. The dn pair (nfet w = 4 µm) swung between vss and a rail vcn, an nfet diode (w = 0.42, l = 3) at 5.6 µA that sits at 1.20 V at tt. Each rail had 1 pF. A saturated switch exchanges its channel charge with sp or sn, so the dependence on vi nearly went away: at tt the spread from vmid - 0.3 V to vmid + 0.3 V fell to 0.07 fC from 1.36 fC, the up current at code 63 stayed within 1 % from vmid - 0.3 V to vmid + 0.4 V with sp at 1.30 to 1.43 V, and the up pump's output resistance rose from 4.8 to 11.6 MΩ. The constant that remains is edge timing, because each switch conducts only in the last 0.1 V or so of its gate swing. At tt and code 14 the width of the dn drivers' pull-up pfets (source on vcn) moved the held charge at vi = vmid from +2.50 fC at w = 1 µm to +1.24 fC at 3 µm, -0.34 fC at 5 µm and -0.60 fC at 6 µm. With 4.5 µm, `signoff sim signoff/agaris.toml pump --corner C -j 1` (schematic pump with the extracted ring) gave:
+
+| Corner | lo, mid, hi fC | worst fC | dead zone | ref_spur | lock offset |
+|---|---|---|---|---|---|
+| tt | -0.11, -0.13, -0.18 | 0.18 | 0 ps | -44.60 dBc | +2.5 ps |
+| ss | -1.02, -1.11, -0.65 | 1.11 | 0 ps | -43.69 dBc | +32.4 ps |
+| ff | +1.52, +1.54, +1.49 | 1.54 | 10 ps | -40.04 dBc | -39.7 ps |
+
+The pfet pull-up from vcn and the nfet pull-down to vcp do not track over the corners, so a balance trimmed at tt moves by about a femtocoulomb at ss and ff, and at ff the weaker dn pulse also gives a 10 ps dead zone. A smaller gate swing (an off level just past the threshold instead of the rail) would widen each switch's conducting part of the edge and should cut that spread; it was not tried. cp_int keeps its first circuit.
+
 **Held charge against time step.** The held deck's net charge at tt read -0.53 fC with a 50 ps maximum step, -0.85 fC with 20 ps and -0.81 fC with 10 ps, so the deck keeps 20 ps. The second cycle after the detector's release reads about 0.06 fC below the settled value, so the zero-error runs take the third.
 
 **A held vi with a second operating point.** Holding vi at a copy of vmid plus an offset let the operating point settle with vi at -0.83 V, because the preset pass switches then conduct and close a loop back to vmid. 1 mA flowed into vi at vmid - 0.3 V. vi is now held by a fixed source at the vmid that the current deck measured, and the bench checks vmid in the held run against it.
