@@ -83,39 +83,25 @@ foreach code $codes
     set index = "$&next"
   end
 
-  * up
+  * up, at vmid only
   alter vup dc = $supply
   alter vupb dc = 0
   alter vdn dc = 0
   alter vdnb dc = $supply
-  set index = 1
-  foreach offset $offsets
-    let level = $middle + $offset
-    alter vvp dc = $&level
-    alter vvi dc = $&level
-    op
-    echo "prop_up_{$code}_$names[$index] = $&i(vvp)"
-    echo "int_up_{$code}_$names[$index] = $&i(vvi)"
-    let next = $index + 1
-    set index = "$&next"
-  end
+  alter vvp dc = $middle
+  alter vvi dc = $middle
+  op
+  echo "prop_up_{$code}_p0 = $&i(vvp)"
+  echo "int_up_{$code}_p0 = $&i(vvi)"
 
-  * dn
+  * dn, at vmid only
   alter vup dc = 0
   alter vupb dc = $supply
   alter vdn dc = $supply
   alter vdnb dc = 0
-  set index = 1
-  foreach offset $offsets
-    let level = $middle + $offset
-    alter vvp dc = $&level
-    alter vvi dc = $&level
-    op
-    echo "prop_dn_{$code}_$names[$index] = $&i(vvp)"
-    echo "int_dn_{$code}_$names[$index] = $&i(vvi)"
-    let next = $index + 1
-    set index = "$&next"
-  end
+  op
+  echo "prop_dn_{$code}_p0 = $&i(vvp)"
+  echo "int_dn_{$code}_p0 = $&i(vvi)"
 end
 .endc
 .end

@@ -208,6 +208,8 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 
 **A bias point at balance counted as fully steered.** The ring's white noise folds through the ISF less the part that moves with the stage's tail, and that part was weighted by the sign of the tail gain at each bias point. With each stage's own bias points, two of stage 1's twelve fell where its inputs balance and its tail gain is 2e-13 and -4e-5 A/V against 2.9e-3 elsewhere, and each still counted as fully steered. Stage 1's folded noise then read 1.7 times that of stages 2 and 3, whose points fall beside balance. A point's weight is now its tail gain over the stage's largest, and the three stages' folded noise lies within 25 % of each other. With the stages' own ISFs and noise the estimate read 4.662 ps with the sign and reads 4.765 ps with the weight, from the same run.
 
+**The pump operating points no longer depend on the one before.** The 404.1 µA that code 63's proportional up current read without the points away from vmid could not be found again on the current circuits. Each of the deck's thirty points (codes 0 and 63, idle, up and dn, vmid - 0.4 to vmid + 0.4 V), solved alone after the deck's first operating point, gave the whole walk's proportional and integral currents to all six printed digits at tt, ss and ff. At tt code 63's up state also read 399.209 µA when solved from scratch, after either end of the walk, and from 24 random node sets on the internal nodes of cp_prop, vmid and bias. The run behind the old figure was not kept, so its cause is not known. benches/model_pumps.sp now solves the up and dn states at vmid only, which is all that the model reads, and every figure that it still prints is unchanged at the three corners. A run takes 10.3, 6.7 and 11.1 s of CPU time at tt, ss and ff against 17.0, 17.9 and 19.6 s (schematic, the deck run alone).
+
 ## Ring layout
 
 **The kit's resistor cells hid their devices from Magic's netlist.** The load and degeneration resistors are placed with the kit's Magic generator, and an extraction of the hierarchical ring left out all nine resistors, so the benches' netlist would have had open loads. The layout script now extracts a flattened copy of the ring, where the resistor layers are plain shapes, and LVS of that netlist against circuits/vco.sp matches 71 devices and 13 ports.
