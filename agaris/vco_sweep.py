@@ -10,9 +10,9 @@ import numpy as np
 
 from agaris import measure, spice
 
+DECK = spice.BENCHES / "vco_sweep.sp"
 BAND_BITS = 4
 OFFSETS = (-0.4, -0.2, 0.0, 0.2, 0.4)
-CLOCK_LOAD = "150f"
 MIN_SWING = 0.05
 
 # Transient timing, and the span assumed before any band is measured
@@ -104,46 +104,35 @@ def neighbours(context):
     return added
 
 
+def _fill_list(body, name, items):
+    """A control-block list of the deck with the given items in place of its own."""
+    pattern = re.compile(rf"^(\s*set\s+{name}\s*=\s*\().*\)\s*$", re.M)
+    body, count = pattern.subn(lambda match: f"{match.group(1)} {' '.join(items)} )", body)
+    if count != 1:
+        raise spice.SimulationError(f"{DECK.name} has {count} control lists named {name}, expected 1")
+    return body
+
+
 def deck(band, offsets, plan):
-    """One band, one transient per offset of vi from vmid, with vp at vmid."""
-    lines = ["vdd vdd 0 {vdd}", "vdd_ring supply_ring 0 {vdd}", ""]
-
-    # Bias lines
-    lines += ["ven en 0 {vdd}", "vfast fast 0 0",
-              "xbias en fast nbias_vco nbias pbias vdd 0 bias",
-              "cw_nbias_vco nbias_vco 0 12f", "cw_nbias nbias 0 60f", ""]
-
-    # Mid level and control inputs
-    lines += ["xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid",
-              "cw_vpre_lo vpre_lo 0 16f", "cw_vpre_hi vpre_hi 0 16f", "cw_iref iref 0 12f",
-              "cw_vmid vmid 0 30f", "vvi vi vmid 0", "vvp vp vmid 0",
-              "cw_vi vi 0 20f", "cw_vp vp 0 20f", ""]
-
-    # Band code
-    for bit in range(BAND_BITS):
-        level = "{vdd}" if (band >> bit) & 1 else "0"
-        lines.append(f"vband{bit} band{bit} 0 {level}")
-    lines += ["", "xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n supply_ring 0 vco",
-              "cw_ck_p ck_p 0 10f", "cw_ck_n ck_n 0 10f", "cw_dv_p dv_p 0 10f", "cw_dv_n dv_n 0 10f", ""]
-
-    # Loads on the clocks
-    lines += ["xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf",
-              f"cload_p clk_p 0 {CLOCK_LOAD}", f"cload_n clk_n 0 {CLOCK_LOAD}",
-              "xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2", "cw_q_p q_p 0 4f", "cw_q_n q_n 0 4f", ""]
-
-    # Kick the ring off its balanced state
-    lines += [".ic v(ck_p)={vdd} v(ck_n)={vdd-0.4}", ".options method=trap", "",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ""]
-    for index, (offset, (step, stop)) in enumerate(zip(offsets, plan)):
-        lines += [f"alter vvi dc = {offset:.6g}",
-                  f"tran {step:.4g} {stop:.4g} {SETTLE:.4g}",
-                  f"wrdata offset{index}.txt v(ck_p) v(ck_n)",
-                  f"meas tran supply_{index} avg i(vdd_ring)",
-                  f"meas tran vmid_{index} avg v(vmid)",
-                  f"meas tran tail_{index} avg v(nbias_vco)",
-                  f"print supply_{index} vmid_{index} tail_{index}", ""]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """benches/vco_sweep.sp's title and body for one band, one transient per offset of vi from vmid."""
+    if not isinstance(band, (int, np.integer)) or isinstance(band, bool) or not 0 <= band < 2 ** BAND_BITS:
+        raise spice.SimulationError(f"band must be an integer 0 to {2 ** BAND_BITS - 1}, got {band!r}")
+    offsets, plan = list(offsets), list(plan)
+    if not offsets or len(plan) != len(offsets):
+        raise spice.SimulationError(f"{len(offsets)} offsets need as many (step, stop) pairs, got {len(plan)}")
+    if not all(np.isfinite(offset) for offset in offsets):
+        raise spice.SimulationError(f"offsets must be finite, got {offsets!r}")
+    if not all(0 < step < stop and np.isfinite(stop) for step, stop in plan):
+        raise spice.SimulationError(f"each run needs 0 < step < stop, got {plan!r}")
+    title, body = spice.deck_with_params(DECK, {"band": int(band)})
+    body = _fill_list(body, "offsets", [f"{offset:.6g}" for offset in offsets])
+    body = _fill_list(body, "steps", [f"{step:.4g}" for step, _ in plan])
+    body = _fill_list(body, "stops", [f"{stop:.4g}" for _, stop in plan])
+    pattern = re.compile(r"^(\s*set\s+settle\s*=\s*)\S+\s*$", re.M)
+    body, count = pattern.subn(lambda match: f"{match.group(1)}{SETTLE:.4g}", body)
+    if count != 1:
+        raise spice.SimulationError(f"{DECK.name} has {count} settle times, expected 1")
+    return title, body
 
 
 def timing(low, high):
@@ -194,7 +183,8 @@ def run_band(context, run_dir, band, offsets, guess=None, fine=False):
     for stale in band_dir.glob("offset*.txt"):
         stale.unlink()
 
-    output = spice.run(context, deck(band, offsets, plan), band_dir, name)
+    title, body = deck(band, offsets, plan)
+    output = spice.run(context, body, band_dir, name, title)
     found = spice.figures(output)
     freq, supply, vmid = [], [], []
     for index, offset in enumerate(offsets):
