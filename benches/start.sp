@@ -46,6 +46,13 @@ cload_n clk_n 0 150f
 xconvert q_p q_n d nbias vdd 0 cml2cmos
 cload_d d 0 15f $ the counter's 16 clock gates
 
+* seed the ring's restart
+* At ss the ring stops for about 150 ns while vmid rises and then starts again from balance.
+* Without a seed the phase of that restart came from rounding, which moves with the order of
+* the extracted capacitors. A 10 nA sine across the outputs, far below the ring's own noise
+* current, sets it instead.
+iseed ck_p ck_n sin(0 10n 1g)
+
 * routes between blocks
 * The ring's two output routes differ by 0.5 fF, which stands for the drawn ring's own
 * imbalance and lets the common-mode rise at start-up kick the ring off balance.

@@ -1,5 +1,7 @@
 """Ring start-up record: cycle frequencies and deck parameters."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -49,6 +51,12 @@ def test_deck_takes_the_band():
     assert title.startswith("*")
     assert ".param band=11 " in body
     assert "tstop=1.2e-06" in body
+
+
+def test_deck_seeds_the_ring_across_its_outputs():
+    _, body = start.deck_body(8)
+    seeds = re.findall(r"^i\S*\s+ck_p\s+ck_n\s+sin\(0\s+(\S+)\s+(\S+)\)", body, re.M)
+    assert seeds == [("10n", "1g")]
 
 
 @pytest.mark.parametrize("band", [16, -1, "8", 8.0, True])

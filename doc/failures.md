@@ -210,6 +210,8 @@ The cascodes remove the dependence on vi at tt, which confirms that the residue 
 
 **The pump operating points no longer depend on the one before.** The 404.1 µA that code 63's proportional up current read without the points away from vmid could not be found again on the current circuits. Each of the deck's thirty points (codes 0 and 63, idle, up and dn, vmid - 0.4 to vmid + 0.4 V), solved alone after the deck's first operating point, gave the whole walk's proportional and integral currents to all six printed digits at tt, ss and ff. At tt code 63's up state also read 399.209 µA when solved from scratch, after either end of the walk, and from 24 random node sets on the internal nodes of cp_prop, vmid and bias. The run behind the old figure was not kept, so its cause is not known. benches/model_pumps.sp now solves the up and dn states at vmid only, which is all that the model reads, and every figure that it still prints is unchanged at the three corners. A run takes 10.3, 6.7 and 11.1 s of CPU time at tt, ss and ff against 17.0, 17.9 and 19.6 s (schematic, the deck run alone).
 
+**The ring's restart at ss came from rounding.** Two whole runs of the same benches (CI cdc0b01 and CI 8690429) gave the model bench different start curves at ss, and the sequencer around the model ended in band 9 or band 10 at N = 12, with bandwidth_12 at 3.08 or 3.23 MHz. The two start decks differed only in the order of the extracted ring's capacitors, which Magic writes in a new order at each extraction, and each deck run alone gave its own CI record to the last digit. At ss the ring in benches/start.sp runs from 0.35 to 0.39 µs, stops while vmid rises from 0.04 to 0.75 V, and starts again from balance near 0.53 µs. The two records agreed within 2e-12 V until then, but the restart grew from rounding alone and came 1.6 ns later in one of them. The deck now drives a 10 nA differential sine at 1 GHz across the ring's outputs, far below the ring's own noise current, which seeds that restart. With it the start decks of both runs and of a third extraction give ring edges within 0.74 ps of each other over the whole run, about as close as the two runs' tt records already were (0.29 ps), and the sequencer ends on the same codes with each of the three records. The seeded ring restarts about 15 ns earlier at ss, so the sequencer there now ends in band 14 with trim 20 at N = 16 (band 15 with trim 17 before) and in band 10 with trim 17 at N = 12, and bandwidth, bandwidth_12, cold_start and relock read 3.004 MHz, 3.354 MHz, 7.792 µs and 1.648 µs (`signoff sim signoff/agaris.toml model --corner ss -j 1`, extracted ring). The seed also moves the first start at tt by 2 ns, and the sequencer's codes at tt and ff are unchanged when the seeded start curves replace those of CI 8690429 in its parameter files.
+
 ## Ring layout
 
 **The kit's resistor cells hid their devices from Magic's netlist.** The load and degeneration resistors are placed with the kit's Magic generator, and an extraction of the hierarchical ring left out all nine resistors, so the benches' netlist would have had open loads. The layout script now extracts a flattened copy of the ring, where the resistor layers are plain shapes, and LVS of that netlist against circuits/vco.sp matches 71 devices and 13 ports.
