@@ -84,6 +84,7 @@ def merge(text, cell=None, ports=None, min_capacitance=0.0):
     # Group fingers by nets and size; source and drain are taken in a fixed order
     groups = {}
     order = []
+    capacitors = []
     for number, line in enumerate(lines, 1):
         if re.match(r"\s*\.subckt\s", line, re.I):
             order.append(ordered_header(line, cell, ports) if ports else line)
@@ -93,7 +94,7 @@ def merge(text, cell=None, ports=None, min_capacitance=0.0):
             name, first, second, value, _ = capacitor.groups()
             capacitance = farads(value, number)
             if capacitance > 0 and capacitance >= min_capacitance:
-                order.append(f"{name} {net(first)} {net(second)} {value}")
+                capacitors.append((net(first), net(second), capacitance, value))
             continue
         match = MOSFET.match(line)
         if not match:
@@ -117,11 +118,14 @@ def merge(text, cell=None, ports=None, min_capacitance=0.0):
             order.append(key)
         groups[key].append(values)
 
-    # Write one device a group
+    # Write one device a group, and the capacitors sorted before the end
     merged = []
     count = 0
     for item in order:
         if isinstance(item, str):
+            if re.match(r"\s*\.ends\b", item, re.I):
+                merged += sorted_capacitors(capacitors)
+                capacitors = []
             merged.append(item)
             continue
         count += 1
@@ -135,6 +139,16 @@ def merge(text, cell=None, ports=None, min_capacitance=0.0):
     if before == 0:
         raise PexError("no transistors in the netlist")
     return "\n".join(merged) + "\n", before, count
+
+
+def sorted_capacitors(capacitors):
+    """Capacitor lines in net order, renumbered.
+
+    Magic writes the same capacitors in a different order at each extraction, and ngspice's
+    sums then round differently, so a whole run would not repeat the one before it.
+    """
+    ordered = sorted(capacitors, key=lambda item: (item[0], item[1], item[2]))
+    return [f"C{number} {first} {second} {value}" for number, (first, second, _, value) in enumerate(ordered, 1)]
 
 
 def total_capacitance(text):

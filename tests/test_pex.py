@@ -34,8 +34,8 @@ def test_junctions_follow_the_swapped_finger():
 def test_other_elements_are_kept():
     merged, _, _ = pex.merge(CASE.read_text())
     assert "X4 a x1_b vss sky130_fd_pr__res_high_po_1p41 l=1.8" in merged
-    assert "C0 a b 2.5f" in merged and "C1 x1_s vss 1e-15" in merged
-    assert "C2" not in merged
+    assert "C1 a b 2.5f" in merged and "C2 x1_s vss 1e-15" in merged
+    assert "C3" not in merged
     assert merged.count(".ends") == 1
 
 
@@ -85,8 +85,18 @@ def test_command_line_leaves_nothing_on_a_bad_source(tmp_path):
     assert re.search(r"4 fingers as 2 transistors", target.read_text())
 
 
+def test_capacitor_order_does_not_follow_the_extraction():
+    lines = CASE.read_text().splitlines()
+    capacitors = [line for line in lines if line.startswith("C")]
+    others = [line for line in lines if not line.startswith("C")]
+    ends = others.index(".ends")
+    reordered = others[:ends] + capacitors[::-1] + others[ends:]
+    assert len(capacitors) > 1
+    assert pex.merge("\n".join(reordered) + "\n")[0] == pex.merge(CASE.read_text())[0]
+
+
 def test_small_capacitors_can_be_left_out():
     merged, _, _ = pex.merge(CASE.read_text(), min_capacitance=2e-15)
-    assert "C0 a b 2.5f" in merged and "C1" not in merged
+    assert "C1 a b 2.5f" in merged and "C2" not in merged
     assert pex.total_capacitance(merged) == pytest.approx(2.5e-15)
     assert pex.total_capacitance(CASE.read_text()) == pytest.approx(3.5e-15)

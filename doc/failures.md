@@ -228,6 +228,8 @@ The pfet pull-up from vcn and the nfet pull-down to vcp do not track over the co
 
 **The extracted ring simulated three times slower than its schematic.** Magic writes each finger as a transistor of its own, so the drawn ring has 251 instances against 71 in the schematic. With one stage drawn and repeated three times, a run of band 15 at vi = vmid took 11.9 s against 3.9 s for the schematic at tt. agaris.pex merges fingers that share all four nets and their size into one transistor with m, taking the mean of their junction areas and perimeters, which is exact because both enter the models linearly. Merged, the same run gave 1.2772920 GHz against 1.2772936 GHz unmerged, in 4.6 s. The whole ring merges to 62 transistors.
 
+**Each extraction wrote the ring's capacitors in a new order.** Two `make gds` runs of the same layout gave build/pex/vco.spice with the same 271 capacitors under other names and in another order, so ngspice summed them in another order and the extracted figures of two whole runs differed in their last digits (the ff start records of CI cdc0b01 and CI 8690429 by 2 ps). agaris.pex now writes the capacitors sorted by their nets and value and numbers them from C1, and two extractions of one layout give the same file byte for byte.
+
 **Floating dummy poly added 24 nodes and a third of the capacitors.** The end dummies of each finger row were left floating, so each was a node of its own with only coupling capacitors (276 of 758, 28.8 fF), which slowed every bench. They are now tied to the substrate taps, and the ring's top band at vi = vmid moved from 1.2040 to 1.2041 GHz at tt.
 
 **A capacitor with a trailing comment kept its Magic node name.** Magic marks some substrate capacitors with a "$ **FLOATING" comment, which the first version of agaris.pex did not read as a capacitor, so those lines kept names such as a_10080_520# while the transistors on the same nets were renamed. Every band run then failed to oscillate on a singular matrix. agaris.pex now reads the comment and fails on any line that it cannot read.
