@@ -12,7 +12,7 @@ $(error NDIV must be 12, 14 or 16, not "$(NDIV)")
 endif
 endif
 
-.PHONY: loop model test bands behavioural signoff pending clean gds layout
+.PHONY: loop model test bands behavioural signoff pending clean gds layout flow
 
 loop: $(SETUP)
 	$(PYTHON) -m agaris.bench.loop --corner $(CORNER) --ndiv $(NDIV)
@@ -44,6 +44,10 @@ build/pex/vco.spice: build/pex/vco.magic.spice circuits/vco.sp agaris/pex.py
 
 layout: gds $(SETUP)
 	$(PYTHON) -m agaris.bench.loop --corner $(CORNER) --ndiv $(NDIV) --extracted
+
+# the control logic through the OpenROAD flow, its sign-off reports and the reset test in gates
+flow: $(SETUP)
+	$(PYTHON) -m agaris.bench.flow
 
 signoff: $(SETUP)
 	signoff run signoff/agaris.toml

@@ -16,23 +16,23 @@ class RunError(RuntimeError):
     pass
 
 
-def build(out_dir, sources=None):
+def build(out_dir, sources=None, defines=None):
     """Compile the RTL for Icarus in the output folder."""
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
     runner.build(sources=sources or RTL, hdl_toplevel="agaris_ctrl", build_dir=Path(out_dir) / "sim_build", always=True,
-                 timescale=("1ps", "1ps"), log_file=Path(out_dir) / "build.log")
+                 defines=defines or {}, timescale=("1ps", "1ps"), log_file=Path(out_dir) / "build.log")
     return runner
 
 
-def run_module(module, out_dir, environment, sources=None):
+def run_module(module, out_dir, environment, sources=None, defines=None):
     """Run one cocotb module on agaris_ctrl and return what it wrote."""
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     results = out_dir / f"{module.rsplit('.', 1)[-1]}.json"
     results.unlink(missing_ok=True)
-    runner = build(out_dir, sources)
+    runner = build(out_dir, sources, defines)
     paths = [path for path in os.environ.get("PYTHONPATH", "").split(os.pathsep) if path] + [str(ROOT)]
     runner.test(test_module=module, hdl_toplevel="agaris_ctrl", build_dir=out_dir / "sim_build",
                 test_dir=out_dir, results_xml=str(out_dir / "results.xml"), timescale=("1ps", "1ps"),
@@ -67,8 +67,8 @@ def cases_available():
     return cases.registry()
 
 
-def run_reset_test(out_dir, sources=None):
-    return run_module("agaris.logic.reset_check", out_dir, {}, sources)
+def run_reset_test(out_dir, sources=None, defines=None, levels="x"):
+    return run_module("agaris.logic.reset_check", out_dir, {"AGARIS_RESET_LEVELS": levels}, sources, defines)
 
 
 def simulate(params_path, case, out_dir):
