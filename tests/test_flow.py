@@ -6,8 +6,11 @@ from pathlib import Path
 import pytest
 
 from agaris.bench import flow
+from agaris.logic import run
 
-CASES = Path(__file__).resolve().parent / "cases" / "flow"
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "agaris_ctrl.sv"
+CASES = ROOT / "tests" / "cases" / "flow"
 
 
 def work_folder(root):
@@ -141,4 +144,36 @@ def test_garbled_power_fails(tmp_path, line):
 
 def test_gate_reset_needs_the_netlist(tmp_path):
     with pytest.raises(flow.ReportError, match="6_final.v"):
+        flow.gate_reset(tmp_path, tmp_path / "run", "0,1")
+
+
+# reset test at known input levels, as the routed netlist runs it
+def test_known_levels_pass_the_rtl(tmp_path):
+    report = run.run_reset_test(tmp_path, levels="0,1")
+    print("reset at known levels:", report["runs"])
+    assert report["cycles"] == 2800
+    assert [(entry["inputs"], entry["fb_running"]) for entry in report["runs"]] == [
+        ("0", False), ("0", True), ("1", False), ("1", True)]
+    assert report["unknown"] == []
+
+
+def test_known_levels_catch_a_register_without_reset(tmp_path):
+    source = RTL.read_text()
+    assert "            trim_reg <= '0;\n" in source
+    broken = tmp_path / "agaris_ctrl.sv"
+    broken.write_text(source.replace("            trim_reg <= '0;\n", "", 1))
+    report = run.run_reset_test(tmp_path / "run", sources=[broken], levels="0,1")
+    assert "trim" in report["unknown"]
+
+
+def test_bad_levels_fail(tmp_path):
+    with pytest.raises((run.RunError, SystemExit)):
+        run.run_reset_test(tmp_path, levels="0,z")
+
+
+def test_gate_reset_fails_on_a_garbled_netlist(tmp_path):
+    netlist = tmp_path / flow.RESULTS / "6_final.v"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("module agaris_ctrl (ref_clk;\n")
+    with pytest.raises(flow.ReportError, match="gate reset test failed"):
         flow.gate_reset(tmp_path, tmp_path / "run", "0,1")

@@ -124,7 +124,13 @@ def gate_reset(work, out_dir, levels):
     missing = [str(path) for path in sources if not path.is_file()]
     if missing:
         raise ReportError(f"missing {', '.join(missing)}")
-    reset = run.run_reset_test(out_dir, sources, GATE_DEFINES, levels)
+    # The simulator's runner exits when the cocotb test itself fails
+    try:
+        reset = run.run_reset_test(out_dir, sources, GATE_DEFINES, levels)
+    except SystemExit as error:
+        raise ReportError(f"the gate reset test did not run to its end (exit {error.code}); see {out_dir}") from error
+    except RuntimeError as error:
+        raise ReportError(f"the gate reset test failed: {error}; see {out_dir}") from error
     if "unknown" not in reset or reset.get("cycles", 0) <= 0:
         raise ReportError("the gate reset test reported no cycles")
     return reset

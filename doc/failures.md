@@ -259,3 +259,15 @@ The largest move came four or five cycles after the 2 ns step, and it grows as t
 **The monitor's decisions cannot step coarser.** Each decision runs at 50 ps steps at most. At 100 ps, seeds 2 and 5 of `python3 -m agaris.bench.monitor --corner ss --seed N` found the same trips to the last digit (45.3593 and 54.4531 %, 45.3593 and 54.5469 %) in 17.2 and 16.8 s of CPU time against 21.3 and 18.5 s, so the change went into a whole CI run. There ss sample 3 left lo at 1.209 V at the decision's read time for a duty of 45.3125 %, next to its trip, which is no logic level, and the bench failed. A latch given an input that small resolves late, and the coarser step moved its resolution past the read. The decisions keep 50 ps, with which all 30 samples decided in CI ea3072a.
 
 **The vco bench swept every band for three margins.** The sign-off run's vco bench timed all 16 bands at three offsets, while its rows need only the bands around 750, 875 and 1000 MHz and the top band. It now bisects the band code at vi = vmid for each rate, as the search does, runs the two bands around each rate at the three offsets, and plans the wired union's ends from the measured centres. `make bands` still sweeps every band (`--table`). At tt (`signoff sim signoff/agaris.toml vco --corner tt`) it took 202 s of CPU time against 262 s, the margins read 19.692, 15.654 and 13.954 % against 19.696, 15.663 and 13.948 % in CI ea3072a, and the wired union's bottom read 0.5024 GHz against 0.5045 GHz, because that run's step now comes from a planned rather than a measured frequency. The extracted union (union_low_ghz and union_high_ghz), which no row judges, is printed only with `--table`.
+
+## Control logic through the OpenROAD flow
+
+**The trim divisor missed setup at the slow corner.** The kit's full-adder map built `divisor <= delta * slope` as a ripple of fa_1 cells. On the synthesised netlist at ss_100C_1v60 without wires the path took 18.4 ns against the 16 ns reference period, and the flow's repair stopped at -0.76 ns after the clock tree. With the adders left to ABC (an empty ADDER_MAP_FILE) the same path takes 10.6 ns, for 2,573 cells and 22,700 µm² against 1,851 cells and 20,400 µm².
+
+**The tie cell's padding named Liberty cells.** set_placement_padding -masters takes master names, and a get_lib_cells list stopped the detailed placer with DPL-0039. The padding now names sky130_fd_sc_hd__conb_1.
+
+**The reset release was first bounded as a crossing from ref.** rst_n carries ref_clk's input budget of 3.2 ns, so a 2 ns bound into fb_reset_sync could not be met by any netlist. That path is now bounded by one fb period after the budget.
+
+**The reset test reads every output unknown in gates.** With the RTL's stimulus, the synthesised and the routed netlists left 11 outputs unknown after reset. A gate netlist takes an unknown reg_write as a possible write, and the kit's flop model turns a stopped fb whose level is unknown into an unknown fb reset synchroniser when rst_n is released, where the RTL takes an unknown condition as false and an unknown clock as still. With the same inputs held low, then high, and fb stopped low, no output is unknown. The gate test uses those levels, and still finds a state flop stripped of its reset (nine outputs unknown).
+
+**A diode found after detailed routing cost a second routing run.** The flow's own antenna repair put jumpers on the global routes of two nets, and once detailed routing had drawn them one net still broke the ratio. The flow inserted a diode and routed the whole block again, pin access included, so the run took 28 CPU-minutes. A 20 % margin with jumpers allowed (and the core at 30 % instead of 40 %) still left one net for a second run, at 35 CPU-minutes on a busier host. Diodes alone with a 30 % margin after the global routes (six diodes) left no violation after detailed routing, and the run took 26.3 CPU-minutes.

@@ -171,3 +171,68 @@ The run took 59 s on one core. With the logic fault applied (tests/faults/cal_ho
 ## Limits of the bench
 
 The plant's loop settles within 30 ps by the time lock_win stays low, so no case tells a lock flag on one 32-cycle window from the rule above. For the same reason the error at the flag of lr18_close_900ps would pass with the quiet count left standing through calibration (2.7 ps at a flag 64 cycles after closing, on the RTL before the count restarted), and only its count of cycles from closure to the flag catches that. Lock windows counted on fb's rising edge are caught only by the jitter case, which holds the lock for 20 more windows and requires each to read exactly 32 (5 of 20 read 31 or 33 with that slip). The corner cases use straight curves set by hand. The model bench runs cold start and relock on the curves measured at each corner.
+
+## OpenROAD flow
+
+agaris_ctrl is placed and routed by the stock OpenROAD flow of the kit (ORFS in $FLOW_HOME, platform sky130hd), with flow/config.mk and flow/constraint.sdc. Synthesis reads the SystemVerilog with slang and leaves the adders to ABC, because the kit's full-adder map built the trim divisor's multiply as a ripple of fa_1 cells that missed the slow corner. The flow repairs the slow and fast corners together (CORNERS = slow fast, with 0.1 ns of setup and hold margin), repairs timing again once the clock tree is built with the SDC read afresh, pads the tie cell by one site on either side before every legalisation, and adds antenna diodes with a 30 % ratio margin once the global routes are repaired. Everything it writes goes to build/flow.
+
+You run it with
+
+```
+make flow
+python3 -m agaris.bench.flow --reuse
+signoff sim signoff/agaris.toml flow -j 1
+```
+
+`make flow` runs flow/run.sh, then the sign-off reports and the reset test on the routed netlist, and prints the figures. `--reuse` reads the reports of the last run without running the flow again.
+
+| Setting | Value |
+|---|---|
+| Core utilisation | 40 % (about 23,000 µm² of cells after synthesis) |
+| Placement density | 0.60 |
+| Slow Liberty | sky130_fd_sc_hd__ss_100C_1v60 |
+| Fast Liberty | sky130_fd_sc_hd__ff_n40C_1v95 |
+| Derate | 5 %, early and late, on cells and nets (in the SDC) |
+| Threads | 2 |
+
+### Clocks and exceptions
+
+| Clock | Period | Source |
+|---|---|---|
+| ref_clk | 16 ns | 62.5 MHz reference |
+| fb_clk | 5.5 ns | the band union's top at ff, 2.164 GHz on the schematic with its wire loads (CI 8690429), over 12, rounded down. The extracted ring's top band runs at 1.413 GHz at vmid in the same run, so fb stays below this rate |
+
+Both edges of fb_clk clock registers. Every data input and output has 3.2 ns of budget on ref_clk, inputs are driven by buf_4 and outputs load 10 fF. The setup and hold uncertainty is 0.2 and 0.05 ns.
+
+The two domains meet only at the first stages of the synchronisers, which the SDC names by their leaf flops. Each of these paths keeps a bound instead of its clock relation, and loses its hold check:
+
+| From | To | Bound | Reason |
+|---|---|---|---|
+| ref_clk (ticker_gray) | ticker_sync1 | 2 ns | Gray count, every bit within one fb period |
+| fb_clk (rise_gray, fall_gray, reference_lost) | rise_sync1, fall_sync1, reference_lost_sync[0] | 2 ns | Gray counts and one flag |
+| rst_n | fb_reset_sync | 8.7 ns | asynchronous reset, released through the fb reset synchroniser |
+| reference_lost | hold, locked | 5.5 ns | the loss flag reaches the detector's asynchronous reset without the ref domain |
+
+### Sign-off reports
+
+After the flow, flow/run.sh opens the routed block in a fresh OpenROAD session for each corner with that corner's Liberty alone, extracts it with the kit's OpenRCX rules (max at slow, min at fast, nominal at typical), reads the SDC with propagated clocks and writes build/flow/signoff/CORNER.rpt. The setup figure is the worst slack of every setup, recovery and bounded path, and the hold figure that of every hold and removal check. Power is taken at the typical corner in lock, where fb runs at the reference rate, with every net but the clocks toggling in 10 % of the reference cycles. The route and antenna counts are the last that the flow's detailed routing logged, and the route count must agree with its DRC report.
+
+The reset test of the logic bench then runs on the routed netlist (6_final.v) with the kit's functional cell models, flops given one time unit of delay. In gates an unknown write strobe is a possible write and an unknown clock a possible edge, so the test holds the inputs that the RTL leaves unknown low and then high, with fb stopped low and then running. Run by hand on a copy of the synthesised netlist in which one state flop had lost its reset, this test found nine outputs unknown. The RTL's own stimulus, with those inputs unknown, is run as well and printed as gate_reset_unknown_inputs_unknown_outputs, which no row judges.
+
+### Results
+
+From `signoff sim signoff/agaris.toml flow -j 1` on this flow (routed layout, extracted as above):
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 |
+| antenna_violations | 0 |
+| setup_slack_ss_ns | 0.276 ns (reference_lost to locked, the bounded path) |
+| hold_slack_ss_ns | 0.318 ns (removal at band[0]) |
+| setup_slack_ff_ns | 1.58 ns |
+| hold_slack_ff_ns | 0.111 ns |
+| power_mw | 2.28 mW |
+| gate_reset_unknown_outputs | 0 |
+| gate_reset_unknown_inputs_unknown_outputs | 11 |
+
+Synthesis gives 2,573 cells and 22,700 µm², and the routed block holds 25,400 µm² of cells at 45 % of its core. No slew, capacitance or fanout limit is broken at either corner. The run took 15.7 minutes on two threads and 26.3 CPU-minutes, of which the router's pin access, run once by global and once by detailed routing, took 9.7 and the detailed routing iterations about 7. Before the diode margin, one diode inserted after detailed routing cost a second routing run, and the flow took 28 CPU-minutes.
