@@ -279,3 +279,15 @@ The largest move came four or five cycles after the 2 ns step, and it grows as t
 ## Monitor sweep
 
 **fb fell twice on one reference edge.** The ideal fb of the frequency sweep sent an edge that lies on a reference edge in both of the cycles that meet there, so fb at +5 % gave 68 falls in its first 64 cycles where there are 67 (tests/test_bist.py). The first edge of each cycle was found with a tolerance, while the cycle before ended on the exact moment. Both now test the same rounded moment against the same boundary.
+
+## Control logic through the OpenROAD flow
+
+**The trim divisor missed setup at the slow corner.** The kit's full-adder map built `divisor <= delta * slope` as a ripple of fa_1 cells. On the synthesised netlist at ss_100C_1v60 without wires the path took 18.4 ns against the 16 ns reference period, and the flow's repair stopped at -0.76 ns after the clock tree. With the adders left to ABC (an empty ADDER_MAP_FILE) the same path takes 10.6 ns, for 2,573 cells and 22,700 µm² against 1,851 cells and 20,400 µm².
+
+**The tie cell's padding named Liberty cells.** set_placement_padding -masters takes master names, and a get_lib_cells list stopped the detailed placer with DPL-0039. The padding now names sky130_fd_sc_hd__conb_1.
+
+**The reset release was first bounded as a crossing from ref.** rst_n carries ref_clk's input budget of 3.2 ns, so a 2 ns bound into fb_reset_sync could not be met by any netlist. That path is now bounded by one fb period after the budget.
+
+**The reset test reads every output unknown in gates.** With the RTL's stimulus, the synthesised and the routed netlists left 11 outputs unknown after reset. A gate netlist takes an unknown reg_write as a possible write, and the kit's flop model turns a stopped fb whose level is unknown into an unknown fb reset synchroniser when rst_n is released, where the RTL takes an unknown condition as false and an unknown clock as still. With the same inputs held low, then high, and fb stopped low, no output is unknown. The gate test uses those levels, and still finds a state flop stripped of its reset (nine outputs unknown).
+
+**A diode found after detailed routing cost a second routing run.** The flow's own antenna repair put jumpers on the global routes of two nets, and once detailed routing had drawn them one net still broke the ratio. The flow inserted a diode and routed the whole block again, pin access included, so the run took 28 CPU-minutes. A 20 % margin with jumpers allowed (and the core at 30 % instead of 40 %) still left one net for a second run, at 35 CPU-minutes on a busier host. Diodes alone with a 30 % margin after the global routes (six diodes) left no violation after detailed routing, and the run took 26.3 CPU-minutes.
