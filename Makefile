@@ -12,7 +12,7 @@ $(error NDIV must be 12, 14 or 16, not "$(NDIV)")
 endif
 endif
 
-.PHONY: loop model test bands behavioural signoff pending clean gds layout
+.PHONY: loop model test bands behavioural signoff pending clean gds layout crossings
 
 loop: $(SETUP)
 	$(PYTHON) -m agaris.bench.loop --corner $(CORNER) --ndiv $(NDIV)
@@ -25,6 +25,10 @@ test: $(SETUP)
 
 bands: gds $(SETUP)
 	for corner in tt ss ff; do $(PYTHON) -m agaris.bench.vco --corner $$corner --extracted --table || exit 1; done
+
+# each block's shortest bench at the range crossings, outside CI
+crossings: gds $(SETUP)
+	$(PYTHON) -m agaris.crossings
 
 behavioural: $(SETUP)
 	$(PYTHON) -m agaris.bench.behavioural

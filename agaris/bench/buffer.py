@@ -53,10 +53,11 @@ def waveform_figures(data):
     return duty, swing, frequency
 
 
-def run(corner=None, seed=None, run_dir=None):
+def run(corner=None, seed=None, run_dir=None, extracted=False):
     started = time.time()
-    context = spice.Context.from_environment(corner, seed)
-    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"buffer_{context.corner}")
+    context = spice.Context.from_environment(corner, seed, extracted)
+    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR")
+                   or spice.ROOT / "runs" / f"buffer_{context.corner}{spice.view_suffix(extracted)}")
     run_dir.mkdir(parents=True, exist_ok=True)
     log(f"corner {context.corner}, vdd {context.vdd:g} V, {context.temp:g} C, run folder {run_dir}")
 
@@ -90,9 +91,11 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--seed", type=int, help="turn mismatch on with this seed")
     parser.add_argument("--run", help="run folder")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the ring's extracted view from build/pex (make gds), outside signoff")
     args = parser.parse_args(argv)
     try:
-        figures = run(args.corner, args.seed, args.run)
+        figures = run(args.corner, args.seed, args.run, args.extracted)
     except (spice.SimulationError, measure.MeasureError, corners.CornerError) as error:
         sys.exit(f"buffer: {error}")
     for name, value in figures.items():

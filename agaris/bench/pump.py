@@ -416,10 +416,11 @@ def sign_case(context, run_dir, code=10):
 
 # Bench
 
-def run(corner=None, run_dir=None):
+def run(corner=None, run_dir=None, extracted=False):
     started = time.time()
-    context = spice.Context.from_environment(corner)
-    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "runs" / f"pump_{context.corner}")
+    context = spice.Context.from_environment(corner, extracted=extracted)
+    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR")
+                   or spice.ROOT / "runs" / f"pump_{context.corner}{spice.view_suffix(extracted)}")
     run_dir.mkdir(parents=True, exist_ok=True)
     log(f"corner {context.corner}, vdd {context.vdd:g} V, {context.temp:g} C, run folder {run_dir}")
     check_cells(context)
@@ -506,9 +507,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="charge pumps: current, integral charge, gain, spur in lock, sign")
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--run", help="run folder")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the ring's extracted view from build/pex (make gds), outside signoff")
     args = parser.parse_args(argv)
     try:
-        figures = run(args.corner, args.run)
+        figures = run(args.corner, args.run, args.extracted)
     except (spice.SimulationError, measure.MeasureError, corners.CornerError, KeyError, IndexError, OSError) as error:
         sys.exit(f"pump: {error}")
     for name, value in figures.items():

@@ -174,12 +174,13 @@ Other targets are listed below. Each runs at CORNER where a corner applies and t
 | `make layout` | `make gds`, then the whole transistor loop on the extracted ring | 21 to 27 min |
 | `make model` | The block measurements, the control logic around the model, and the model's figures with their sources | 11 to 17 min |
 | `make bands` | `make gds`, then the band table of the extracted ring at every corner | 17 min |
+| `make crossings` | `make gds`, then each block's shortest bench once at every range crossing, each figure held to its row's limit, written to doc/results/crossings.csv and doc/crossings.md, failures too | 49 CPU-minutes, 30 min two at a time |
 | `make behavioural` | The ideal loop that set the loop numbers | 4 s |
 | `make signoff` | The sign-off run of signoff/agaris.toml (run `make gds` first); CI also runs signoff/vco.toml, the ring alone | 33 min on 8 cores |
 
 Runs of your own simulate the ring's schematic unless you add `--extracted` (for example `python3 -m agaris.bench.vco --corner ss --extracted`), which takes build/pex/vco.spice and refuses one that is missing or older than the schematic or the GDS. Under signoff the ring is always its extraction. The targets `make bist` and `make datasheet` belong to parts that are not built yet, and they stand on the pending list.
 
-A bench deck can be run alone at any corner with `python3 -m agaris.spice benches/DECK.sp --corner ss`. It adds the corner's models and every block. The corners are tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), plus the range crossings ss_cold, ff_hot, tt_rhigh and tt_rlow.
+A bench deck can be run alone at any corner with `python3 -m agaris.spice benches/DECK.sp --corner ss`. It adds the corner's models and every block. The corners are tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), plus the range crossings ss_cold, ff_hot, tt_rhigh and tt_rlow. Sign-off runs tt, ss and ff only, and `make crossings` runs the block benches at the crossings outside CI (doc/crossings.md).
 
 ## Blocks
 
