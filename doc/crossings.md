@@ -27,7 +27,7 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 
 ## Results
 
-90 of 104 records pass. A block's figure is listed under every block that the row speaks for.
+91 of 104 records pass. A block's figure is listed under every block that the row speaks for.
 
 | Crossing | Block | Bench | Figure | Value | Unit | Limit | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | ss_cold | pfd | pfd | pfd.reset_pulse_ps | not measured | ps | <= 240 | miss |
 | ss_cold | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | ss_cold | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
-| ss_cold | vmid | vmid_start | vmid_start.settled_in_32_cycles | 0 |  | >= 1 | miss |
+| ss_cold | vmid | vmid_start | vmid_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
 | ff_hot | vco | vco | vco.margin_750_pct | 16.4404 | % | >= 4 | pass |
 | ff_hot | vco | vco | vco.margin_875_pct | 11.5779 | % | >= 4 | pass |
 | ff_hot | vco | vco | vco.margin_1000_pct | 11.503 | % | >= 4 | pass |
@@ -142,7 +142,6 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 - ss_cold, pump.ip_error_worst_pct: 5.8912 % against <= 5 %, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
 - ss_cold, divider.pass: not measured against >= 1, from `python3 -m agaris.spice benches/divider.sp --corner ss_cold` (not measured: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1))
 - ss_cold, pfd.reset_pulse_ps: not measured against <= 240 ps, from `python3 -m agaris.spice benches/pfd.sp --corner ss_cold` (not measured: spice: runs/crossings/ss_cold/pfd/pfd.sp: exit code 1 (exit code 1))
-- ss_cold, vmid_start.settled_in_32_cycles: 0 against >= 1, from `python3 -m agaris.spice benches/vmid_start.sp --corner ss_cold`
 - ff_hot, vco.drift_pct: 11.1215 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner ff_hot`
 - ff_hot, pump.int_charge_worst_fc: 0.681671 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
 - ff_hot, pump.ip_error_worst_pct: 8.76614 % against <= 5 %, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
@@ -165,7 +164,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ss_cold | divider | 82.1 | 82.5 | failed: spice: /work/wt/crossings/runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | 0127df7-dirty |
 | ss_cold | pfd | 108.6 | 109.1 | failed: spice: /work/wt/crossings/runs/crossings/ss_cold/pfd/pfd.sp: exit code 1 (exit code 1) | 0127df7-dirty |
 | ss_cold | bias_start | 3.1 | 3.5 | ran | 0127df7-dirty |
-| ss_cold | vmid_start | 7.6 | 8.0 | ran | 0127df7-dirty |
+| ss_cold | vmid_start | 10.0 | 10.5 | ran | 33b827f-dirty |
 | ff_hot | vco | 116.5 | 119.1 | ran | 0127df7-dirty |
 | ff_hot | pump | 268.7 | 268.7 | ran | 0127df7-dirty |
 | ff_hot | buffer | 19.1 | 19.0 | ran | 0127df7-dirty |
@@ -174,7 +173,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ff_hot | divider | 92.0 | 92.6 | ran | 0127df7-dirty |
 | ff_hot | pfd | 94.0 | 94.6 | ran | 0127df7-dirty |
 | ff_hot | bias_start | 3.3 | 3.5 | ran | 0127df7-dirty |
-| ff_hot | vmid_start | 9.4 | 9.5 | ran | 0127df7-dirty |
+| ff_hot | vmid_start | 9.4 | 9.5 | ran | 33b827f-dirty |
 | tt_rhigh | vco | 133.6 | 135.6 | ran | 0127df7-dirty |
 | tt_rhigh | pump | 335.5 | 343.3 | ran | 0127df7-dirty |
 | tt_rhigh | buffer | 16.6 | 17.0 | ran | 0127df7-dirty |
@@ -183,7 +182,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rhigh | divider | 92.3 | 92.6 | ran | 0127df7-dirty |
 | tt_rhigh | pfd | 129.0 | 129.1 | ran | 0127df7-dirty |
 | tt_rhigh | bias_start | 2.3 | 2.5 | ran | 0127df7-dirty |
-| tt_rhigh | vmid_start | 7.1 | 7.5 | ran | 0127df7-dirty |
+| tt_rhigh | vmid_start | 9.2 | 9.5 | ran | 33b827f-dirty |
 | tt_rlow | vco | 153.4 | 154.1 | ran | 0127df7-dirty |
 | tt_rlow | pump | 336.6 | 338.3 | ran | 0127df7-dirty |
 | tt_rlow | buffer | 18.2 | 18.5 | ran | 0127df7-dirty |
@@ -192,6 +191,6 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rlow | divider | 84.3 | 84.5 | ran | 0127df7-dirty |
 | tt_rlow | pfd | 127.5 | 127.6 | ran | 0127df7-dirty |
 | tt_rlow | bias_start | 4.0 | 4.0 | ran | 0127df7-dirty |
-| tt_rlow | vmid_start | 10.5 | 11.0 | ran | 0127df7-dirty |
+| tt_rlow | vmid_start | 9.7 | 10.0 | ran | 33b827f-dirty |
 
-In all 48.6 CPU-minutes.
+In all 48.7 CPU-minutes.
