@@ -266,6 +266,8 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **vmid took 658 ns to settle at ss_cold.** At ss and -40 °C the bias lines run at 6.3 µA a unit, and both halves of the replica filter's short are barely on at 0.9 V, because their gates see 0.83 and 0.88 V against thresholds that are nearly as high. The filtered replica therefore crept to its level, and vmid's own source stood still until the amplifier's inputs came alive near 0.65 V, because with the amplifier idle its x16 sink carries as much as the source. vmid, vpre_hi and Iref settled to 1 % in 579, 590 and 658 ns after en against 512 ns. Shorts four times wider (w = 16 µm nfets and a w = 32 µm pfet) alone gave 597 ns. With the replica doubled at the same density, the Iref amplifier on 24 units and vmid's output stage at 480 µA (its diode still at a sixteenth), the worst level settles in 481 ns at ss_cold, and in 324, 428 and 219 ns at tt, ss and ff against 397, 497 and 314 ns before (`signoff sim signoff/agaris.toml vmid_start --corner C -j 1`). vmid moved by at most 1.0 mV and Iref by at most 0.7 % at tt, ss and ff. By its unit currents the block draws about 0.37 mA more.
 
-**The divider chain stops dividing at ss_cold.** Each half of cml2cmos is an AC-coupled inverter biased at its own trip point, and at ss and -40 °C the nfet and pfet thresholds add up to nearly the 1.71 V supply. The inverter there carries 1.2 µA against 9.9 µA at tt (operating point with the ring at balance), so y cannot follow the input, and the chain gives no output at 1.0 and 1.4 GHz and a 39 % clock duty at 0.6 GHz. Gain devices four times wider restored division by 12 at every rate, but d's duty fell to 38 % at 1.0 GHz and 25 % at 1.4 GHz. Current sources of eight units and a w = 3 µm output pfet brought it to 41 % and 39 %, and a weaker skew on the driving half's restoring inverter (pfet w = 0.95 µm) to 43 % and 41 %, which passes at ss_cold. That skew and the wider output pfet, however, leave d resting at 0.95 V at ff_hot with the ring at balance (0.08 V before), which is the missing DC state recorded above under corners of the closed loop. The block keeps its first circuit, and the case stands on the pending list. An input stage that does not stack two thresholds, such as an nfet pair at the CML level, is the likely fix.
+**The divider chain stops dividing at ss_cold.** Each half of cml2cmos is an AC-coupled inverter biased at its own trip point, and at ss and -40 °C the nfet and pfet thresholds add up to nearly the 1.71 V supply. With the ring at balance the inverter there carries about an eighth of its current at tt, so y cannot follow the input, and the chain gives no output at 1.0 and 1.4 GHz and a 39 % clock duty at 0.6 GHz. On a scratch copy, run at count select 0 alone, gain devices four times wider restored division by 12 at every rate, but d's duty fell to 38 % at 1.0 GHz and 25 % at 1.4 GHz. Current sources of eight units and a w = 3 µm output pfet brought it to 41 % and 39 %, and a weaker skew on the driving half's restoring inverter (pfet w = 0.95 µm) to 43 % and 41 %, which passes at ss_cold. That skew and the wider output pfet, however, leave d resting at 0.95 V at ff_hot with the ring at balance (0.08 V before), which is the missing DC state recorded above under corners of the closed loop. The block keeps its first circuit, and the case stands on the pending list. An input stage that does not stack two thresholds, such as an nfet pair at the CML level, is the likely fix.
 
 **The detector's up output vanishes at ss_cold.** At ss and -40 °C the flip-flop's output q rises 410 ps after its clock and reaches only 1.49 V before the reset clears it. The true path (pass gate, then two inverters) loses the pulse, so up stays below half supply for leads of 10 and 100 ps, and at zero error it is 60 ps wide while upb is 160 ps. The pfd deck stops at the lead100 case, so the crossing has no reset-pulse figure. Output pfets of w = 8 µm and driver nfets of w = 1.28 µm brought up back to 230 ps at zero error at ss_cold, but they widened it to 330 ps at ss, against the 240 ps of the reset-pulse row (a 40 ns cut of the deck, on a scratch copy). The reset pulse must stay short at ss and hot, and long enough at ss and cold, so the detector keeps its first circuit and the case stands on the pending list.
+
+**The proportional pump's sink leaves its line at two crossings.** The pump bench reads a worst current error of +5.89 % at ss_cold (sink, code 0, vp = vmid + 0.3 V) and -8.77 % at ff_hot (sink, code 63, vp = vmid - 0.3 V) against 5 %, while tt_rhigh and tt_rlow hold at 4.78 and 3.41 %. At ff_hot the code-63 sink carries about 475 µA at 1.71 V and 125 °C, and with vp at 0.58 V its cascoded mirror runs out of headroom. No change was tried, because the pump's switches and their drivers also set the detector's pulses and the integral pump's charge balance (integral_charge, still open). The case stands on the pending list.
