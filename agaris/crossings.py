@@ -412,9 +412,10 @@ def main(argv=None):
     misses = sum(record["verdict"] != "pass" for record in records)
     log(f"{misses} of {len(records)} records miss, {cpu:.1f} CPU-minutes; wrote {RESULTS}, {TIMES} and {REPORT}")
 
-    failed = [outcome for outcome in outcomes if outcome.problem] + unmeasured(records)
-    if failed:
-        sys.exit(f"crossings: {len(failed)} bench runs or figures could not be measured")
+    failed = [outcome for outcome in outcomes if outcome.problem]
+    missing = unmeasured(records)
+    if failed or missing:
+        sys.exit(f"crossings: {len(failed)} bench runs failed and {len(missing)} records could not be measured")
 
 
 if __name__ == "__main__":

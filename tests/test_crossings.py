@@ -128,3 +128,26 @@ def test_a_partial_run_replaces_only_its_own_records():
     new = [{"crossing": "ss_cold", "bench": "pfd", "value": "3"}]
     result = crossings.merged(old, new, crossings.CASES)
     assert [(record["crossing"], record["value"]) for record in result] == [("ss_cold", "3"), ("ff_hot", "1")]
+
+
+def test_the_target_fails_when_a_bench_cannot_run_and_keeps_its_records(tmp_path, monkeypatch):
+    print("running the whole target on one passing and one crashing bench")
+    good = crossings.Case("good", (sys.executable, "-c", "print('low_value = 3')"), {"low": ("bias",)}, "test")
+    bad = crossings.Case("bad", (sys.executable, "-c", "import sys; sys.exit('no output at 1000 MHz')"),
+                         {"high": ("pfd",)}, "test")
+    monkeypatch.setattr(crossings, "CASES", (good, bad))
+    monkeypatch.setattr(crossings, "spec_rows", lambda: (ROWS, ["bias", "pfd"]))
+    monkeypatch.setattr(crossings, "check_cases", lambda cases, rows, cells: None)
+    for name, path in (("RESULTS", "crossings.csv"), ("TIMES", "cpu.csv"), ("REPORT", "crossings.md"), ("RUNS", "runs")):
+        monkeypatch.setattr(crossings, name, tmp_path / path)
+    with pytest.raises(SystemExit, match="1 bench runs failed and 1 records could not be measured"):
+        crossings.main(["--crossing", "ss_cold", "--jobs", "2"])
+    records = crossings.read_records(tmp_path / "crossings.csv", crossings.COLUMNS)
+    assert [(record["bench"], record["verdict"]) for record in records] == [("good", "pass"), ("bad", "miss")]
+    assert "no output at 1000 MHz" in records[1]["run"]
+    assert "not measured" in (tmp_path / "crossings.md").read_text()
+
+
+def test_more_than_two_runs_at_once_are_refused():
+    with pytest.raises(SystemExit, match="--jobs must be 1 to 2"):
+        crossings.main(["--jobs", "3"])
