@@ -174,7 +174,7 @@ Other targets are listed below. Each runs at CORNER where a corner applies and t
 | `make layout` | `make gds`, then the whole transistor loop on the extracted ring | 21 to 27 min |
 | `make model` | The block measurements, the control logic around the model, and the model's figures with their sources | 11 to 17 min |
 | `make bands` | `make gds`, then the band table of the extracted ring at every corner | 17 min |
-| `make crossings` | `make gds`, then each block's shortest bench once at every range crossing, each figure held to its row's limit, written to doc/results/crossings.csv and doc/crossings.md, failures too | 49 CPU-minutes, 30 min two at a time |
+| `make crossings` | `make gds`, then each block's shortest bench once at every range crossing, each figure held to its row's limit, written to doc/results/crossings.csv and doc/crossings.md, failures too | 57 CPU-minutes, 29 min two at a time |
 | `make behavioural` | The ideal loop that set the loop numbers | 4 s |
 | `make signoff` | The sign-off run of signoff/agaris.toml (run `make gds` first); CI also runs signoff/vco.toml, the ring alone | 33 min on 8 cores |
 

@@ -31,20 +31,20 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 
 | Crossing | Block | Bench | Figure | Value | Unit | Limit | Verdict |
 |---|---|---|---|---|---|---|---|
-| ss_cold | vco | vco | vco.margin_750_pct | 16.8653 | % | >= 4 | pass |
-| ss_cold | vco | vco | vco.margin_875_pct | 15.9135 | % | >= 4 | pass |
-| ss_cold | vco | vco | vco.margin_1000_pct | 17.0487 | % | >= 4 | pass |
-| ss_cold | vco | vco | vco.union_high_wired_ghz | 1.66477 | GHz | >= 1.25 | pass |
-| ss_cold | vco | vco | vco.union_low_wired_ghz | 0.487438 | GHz | <= 0.68 | pass |
-| ss_cold | vco | vco | vco.drift_pct | 2.70442 | % | <= 3 | pass |
-| ss_cold | cp_int | pump | pump.int_charge_worst_fc | 1.43929 | fC | <= 0.3 | miss |
+| ss_cold | vco | vco | vco.margin_750_pct | 16.8833 | % | >= 4 | pass |
+| ss_cold | vco | vco | vco.margin_875_pct | 15.9317 | % | >= 4 | pass |
+| ss_cold | vco | vco | vco.margin_1000_pct | 17.0692 | % | >= 4 | pass |
+| ss_cold | vco | vco | vco.union_high_wired_ghz | 1.66473 | GHz | >= 1.25 | pass |
+| ss_cold | vco | vco | vco.union_low_wired_ghz | 0.487288 | GHz | <= 0.68 | pass |
+| ss_cold | vco | vco | vco.drift_pct | 2.70561 | % | <= 3 | pass |
+| ss_cold | cp_int | pump | pump.int_charge_worst_fc | 1.44242 | fC | <= 0.3 | miss |
 | ss_cold | cp_int | pump | pump.dead_zone_ps | 0 | ps | <= 0 | pass |
-| ss_cold | cp_prop | pump | pump.ip_error_worst_pct | 5.8912 | % | <= 5 | miss |
+| ss_cold | cp_prop | pump | pump.ip_error_worst_pct | 5.90833 | % | <= 5 | miss |
 | ss_cold | cp_prop | pump | pump.sign_ok | 1 |  | >= 1 | pass |
 | ss_cold | cp_int | pump | pump.sign_ok | 1 |  | >= 1 | pass |
-| ss_cold | cp_prop | pump | pump.ref_spur_dbc | -41.032 | dBc | <= -35 | pass |
-| ss_cold | loop_filter | pump | pump.ref_spur_dbc | -41.032 | dBc | <= -35 | pass |
-| ss_cold | outbuf | buffer | buffer.duty_pct | 50.0519 | % | 47 to 53 | pass |
+| ss_cold | cp_prop | pump | pump.ref_spur_dbc | -41.036 | dBc | <= -35 | pass |
+| ss_cold | loop_filter | pump | pump.ref_spur_dbc | -41.036 | dBc | <= -35 | pass |
+| ss_cold | outbuf | buffer | buffer.duty_pct | 50.0518 | % | 47 to 53 | pass |
 | ss_cold | duty_monitor | monitor | monitor.trip_low_pct | 45.3593 | % | 44 to 47 | pass |
 | ss_cold | duty_monitor | monitor | monitor.trip_high_pct | 54.5469 | % | 53 to 56 | pass |
 | ss_cold | duty_monitor | monitor | monitor.wrong_flags | 0 |  | <= 0 | pass |
@@ -57,19 +57,19 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | ss_cold | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | ss_cold | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
 | ss_cold | vmid | vmid_start | vmid_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
-| ff_hot | vco | vco | vco.margin_750_pct | 16.4404 | % | >= 4 | pass |
-| ff_hot | vco | vco | vco.margin_875_pct | 11.5779 | % | >= 4 | pass |
-| ff_hot | vco | vco | vco.margin_1000_pct | 11.503 | % | >= 4 | pass |
-| ff_hot | vco | vco | vco.union_high_wired_ghz | 1.7567 | GHz | >= 1.25 | pass |
-| ff_hot | vco | vco | vco.union_low_wired_ghz | 0.470718 | GHz | <= 0.68 | pass |
-| ff_hot | vco | vco | vco.drift_pct | 11.1215 | % | <= 3 | miss |
-| ff_hot | cp_int | pump | pump.int_charge_worst_fc | 0.681671 | fC | <= 0.3 | miss |
+| ff_hot | vco | vco | vco.margin_750_pct | 16.4061 | % | >= 4 | pass |
+| ff_hot | vco | vco | vco.margin_875_pct | 11.6025 | % | >= 4 | pass |
+| ff_hot | vco | vco | vco.margin_1000_pct | 11.5271 | % | >= 4 | pass |
+| ff_hot | vco | vco | vco.union_high_wired_ghz | 1.75593 | GHz | >= 1.25 | pass |
+| ff_hot | vco | vco | vco.union_low_wired_ghz | 0.47069 | GHz | <= 0.68 | pass |
+| ff_hot | vco | vco | vco.drift_pct | 11.1194 | % | <= 3 | miss |
+| ff_hot | cp_int | pump | pump.int_charge_worst_fc | 0.673148 | fC | <= 0.3 | miss |
 | ff_hot | cp_int | pump | pump.dead_zone_ps | 0 | ps | <= 0 | pass |
-| ff_hot | cp_prop | pump | pump.ip_error_worst_pct | 8.76614 | % | <= 5 | miss |
+| ff_hot | cp_prop | pump | pump.ip_error_worst_pct | 9.01223 | % | <= 5 | miss |
 | ff_hot | cp_prop | pump | pump.sign_ok | 1 |  | >= 1 | pass |
 | ff_hot | cp_int | pump | pump.sign_ok | 1 |  | >= 1 | pass |
-| ff_hot | cp_prop | pump | pump.ref_spur_dbc | -41.8943 | dBc | <= -35 | pass |
-| ff_hot | loop_filter | pump | pump.ref_spur_dbc | -41.8943 | dBc | <= -35 | pass |
+| ff_hot | cp_prop | pump | pump.ref_spur_dbc | -41.9092 | dBc | <= -35 | pass |
+| ff_hot | loop_filter | pump | pump.ref_spur_dbc | -41.9092 | dBc | <= -35 | pass |
 | ff_hot | outbuf | buffer | buffer.duty_pct | 50.046 | % | 47 to 53 | pass |
 | ff_hot | duty_monitor | monitor | monitor.trip_low_pct | 45.3593 | % | 44 to 47 | pass |
 | ff_hot | duty_monitor | monitor | monitor.trip_high_pct | 54.5469 | % | 53 to 56 | pass |
@@ -83,19 +83,19 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | ff_hot | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | ff_hot | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
 | ff_hot | vmid | vmid_start | vmid_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
-| tt_rhigh | vco | vco | vco.margin_750_pct | 15.6667 | % | >= 4 | pass |
-| tt_rhigh | vco | vco | vco.margin_875_pct | 13.0917 | % | >= 4 | pass |
-| tt_rhigh | vco | vco | vco.margin_1000_pct | 13.3716 | % | >= 4 | pass |
-| tt_rhigh | vco | vco | vco.union_high_wired_ghz | 1.60132 | GHz | >= 1.25 | pass |
-| tt_rhigh | vco | vco | vco.union_low_wired_ghz | 0.453807 | GHz | <= 0.68 | pass |
-| tt_rhigh | vco | vco | vco.drift_pct | 4.3291 | % | <= 3 | miss |
-| tt_rhigh | cp_int | pump | pump.int_charge_worst_fc | 0.700006 | fC | <= 0.3 | miss |
+| tt_rhigh | vco | vco | vco.margin_750_pct | 15.6718 | % | >= 4 | pass |
+| tt_rhigh | vco | vco | vco.margin_875_pct | 13.0926 | % | >= 4 | pass |
+| tt_rhigh | vco | vco | vco.margin_1000_pct | 13.3937 | % | >= 4 | pass |
+| tt_rhigh | vco | vco | vco.union_high_wired_ghz | 1.60126 | GHz | >= 1.25 | pass |
+| tt_rhigh | vco | vco | vco.union_low_wired_ghz | 0.453655 | GHz | <= 0.68 | pass |
+| tt_rhigh | vco | vco | vco.drift_pct | 4.3307 | % | <= 3 | miss |
+| tt_rhigh | cp_int | pump | pump.int_charge_worst_fc | 0.700242 | fC | <= 0.3 | miss |
 | tt_rhigh | cp_int | pump | pump.dead_zone_ps | 0 | ps | <= 0 | pass |
-| tt_rhigh | cp_prop | pump | pump.ip_error_worst_pct | 4.77618 | % | <= 5 | pass |
+| tt_rhigh | cp_prop | pump | pump.ip_error_worst_pct | 4.76368 | % | <= 5 | pass |
 | tt_rhigh | cp_prop | pump | pump.sign_ok | 1 |  | >= 1 | pass |
 | tt_rhigh | cp_int | pump | pump.sign_ok | 1 |  | >= 1 | pass |
-| tt_rhigh | cp_prop | pump | pump.ref_spur_dbc | -44.8669 | dBc | <= -35 | pass |
-| tt_rhigh | loop_filter | pump | pump.ref_spur_dbc | -44.8669 | dBc | <= -35 | pass |
+| tt_rhigh | cp_prop | pump | pump.ref_spur_dbc | -44.8548 | dBc | <= -35 | pass |
+| tt_rhigh | loop_filter | pump | pump.ref_spur_dbc | -44.8548 | dBc | <= -35 | pass |
 | tt_rhigh | outbuf | buffer | buffer.duty_pct | 50.0341 | % | 47 to 53 | pass |
 | tt_rhigh | duty_monitor | monitor | monitor.trip_low_pct | 45.3593 | % | 44 to 47 | pass |
 | tt_rhigh | duty_monitor | monitor | monitor.trip_high_pct | 54.4531 | % | 53 to 56 | pass |
@@ -109,20 +109,20 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | tt_rhigh | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | tt_rhigh | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
 | tt_rhigh | vmid | vmid_start | vmid_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
-| tt_rlow | vco | vco | vco.margin_750_pct | 20.7345 | % | >= 4 | pass |
-| tt_rlow | vco | vco | vco.margin_875_pct | 16.8427 | % | >= 4 | pass |
-| tt_rlow | vco | vco | vco.margin_1000_pct | 14.9998 | % | >= 4 | pass |
-| tt_rlow | vco | vco | vco.union_high_wired_ghz | 1.98945 | GHz | >= 1.25 | pass |
-| tt_rlow | vco | vco | vco.union_low_wired_ghz | 0.561067 | GHz | <= 0.68 | pass |
-| tt_rlow | vco | vco | vco.drift_pct | 15.3406 | % | <= 3 | miss |
-| tt_rlow | cp_int | pump | pump.int_charge_worst_fc | 0.69997 | fC | <= 0.3 | miss |
+| tt_rlow | vco | vco | vco.margin_750_pct | 20.726 | % | >= 4 | pass |
+| tt_rlow | vco | vco | vco.margin_875_pct | 16.8655 | % | >= 4 | pass |
+| tt_rlow | vco | vco | vco.margin_1000_pct | 14.9886 | % | >= 4 | pass |
+| tt_rlow | vco | vco | vco.union_high_wired_ghz | 1.9892 | GHz | >= 1.25 | pass |
+| tt_rlow | vco | vco | vco.union_low_wired_ghz | 0.560779 | GHz | <= 0.68 | pass |
+| tt_rlow | vco | vco | vco.drift_pct | 15.334 | % | <= 3 | miss |
+| tt_rlow | cp_int | pump | pump.int_charge_worst_fc | 0.703145 | fC | <= 0.3 | miss |
 | tt_rlow | cp_int | pump | pump.dead_zone_ps | 0 | ps | <= 0 | pass |
-| tt_rlow | cp_prop | pump | pump.ip_error_worst_pct | 3.40823 | % | <= 5 | pass |
+| tt_rlow | cp_prop | pump | pump.ip_error_worst_pct | 3.42243 | % | <= 5 | pass |
 | tt_rlow | cp_prop | pump | pump.sign_ok | 1 |  | >= 1 | pass |
 | tt_rlow | cp_int | pump | pump.sign_ok | 1 |  | >= 1 | pass |
-| tt_rlow | cp_prop | pump | pump.ref_spur_dbc | -42.675 | dBc | <= -35 | pass |
-| tt_rlow | loop_filter | pump | pump.ref_spur_dbc | -42.675 | dBc | <= -35 | pass |
-| tt_rlow | outbuf | buffer | buffer.duty_pct | 50.0357 | % | 47 to 53 | pass |
+| tt_rlow | cp_prop | pump | pump.ref_spur_dbc | -42.6611 | dBc | <= -35 | pass |
+| tt_rlow | loop_filter | pump | pump.ref_spur_dbc | -42.6611 | dBc | <= -35 | pass |
+| tt_rlow | outbuf | buffer | buffer.duty_pct | 50.0356 | % | 47 to 53 | pass |
 | tt_rlow | duty_monitor | monitor | monitor.trip_low_pct | 45.3593 | % | 44 to 47 | pass |
 | tt_rlow | duty_monitor | monitor | monitor.trip_high_pct | 54.4531 | % | 53 to 56 | pass |
 | tt_rlow | duty_monitor | monitor | monitor.wrong_flags | 0 |  | <= 0 | pass |
@@ -138,17 +138,17 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 
 ## Misses
 
-- ss_cold, pump.int_charge_worst_fc: 1.43929 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
-- ss_cold, pump.ip_error_worst_pct: 5.8912 % against <= 5 %, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
+- ss_cold, pump.int_charge_worst_fc: 1.44242 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
+- ss_cold, pump.ip_error_worst_pct: 5.90833 % against <= 5 %, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
 - ss_cold, divider.pass: not measured against >= 1, from `python3 -m agaris.spice benches/divider.sp --corner ss_cold` (not measured: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1))
 - ss_cold, pfd.reset_pulse_ps: not measured against <= 240 ps, from `python3 -m agaris.spice benches/pfd.sp --corner ss_cold` (not measured: spice: runs/crossings/ss_cold/pfd/pfd.sp: exit code 1 (exit code 1))
-- ff_hot, vco.drift_pct: 11.1215 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner ff_hot`
-- ff_hot, pump.int_charge_worst_fc: 0.681671 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
-- ff_hot, pump.ip_error_worst_pct: 8.76614 % against <= 5 %, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
-- tt_rhigh, vco.drift_pct: 4.3291 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner tt_rhigh`
-- tt_rhigh, pump.int_charge_worst_fc: 0.700006 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner tt_rhigh`
-- tt_rlow, vco.drift_pct: 15.3406 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner tt_rlow`
-- tt_rlow, pump.int_charge_worst_fc: 0.69997 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner tt_rlow`
+- ff_hot, vco.drift_pct: 11.1194 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner ff_hot`
+- ff_hot, pump.int_charge_worst_fc: 0.673148 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
+- ff_hot, pump.ip_error_worst_pct: 9.01223 % against <= 5 %, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
+- tt_rhigh, vco.drift_pct: 4.3307 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner tt_rhigh`
+- tt_rhigh, pump.int_charge_worst_fc: 0.700242 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner tt_rhigh`
+- tt_rlow, vco.drift_pct: 15.334 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner tt_rlow`
+- tt_rlow, pump.int_charge_worst_fc: 0.703145 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner tt_rlow`
 
 ## Run time
 
@@ -156,41 +156,41 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 
 | Crossing | Bench | CPU s | Wall s | Status | Commit |
 |---|---|---|---|---|---|
-| ss_cold | vco | 116.1 | 117.1 | ran | 0127df7-dirty |
-| ss_cold | pump | 269.6 | 270.1 | ran | 0127df7-dirty |
-| ss_cold | buffer | 19.1 | 19.0 | ran | 0127df7-dirty |
-| ss_cold | monitor | 18.2 | 19.0 | ran | 0127df7-dirty |
-| ss_cold | band_step | 44.6 | 47.6 | ran | 0127df7-dirty |
-| ss_cold | divider | 82.1 | 82.5 | failed: spice: /work/wt/crossings/runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | 0127df7-dirty |
-| ss_cold | pfd | 108.6 | 109.1 | failed: spice: /work/wt/crossings/runs/crossings/ss_cold/pfd/pfd.sp: exit code 1 (exit code 1) | 0127df7-dirty |
-| ss_cold | bias_start | 3.1 | 3.5 | ran | 0127df7-dirty |
-| ss_cold | vmid_start | 10.0 | 10.5 | ran | 33b827f-dirty |
-| ff_hot | vco | 116.5 | 119.1 | ran | 0127df7-dirty |
-| ff_hot | pump | 268.7 | 268.7 | ran | 0127df7-dirty |
-| ff_hot | buffer | 19.1 | 19.0 | ran | 0127df7-dirty |
-| ff_hot | monitor | 12.8 | 13.0 | ran | 0127df7-dirty |
-| ff_hot | band_step | 46.1 | 46.5 | ran | 0127df7-dirty |
-| ff_hot | divider | 92.0 | 92.6 | ran | 0127df7-dirty |
-| ff_hot | pfd | 94.0 | 94.6 | ran | 0127df7-dirty |
-| ff_hot | bias_start | 3.3 | 3.5 | ran | 0127df7-dirty |
-| ff_hot | vmid_start | 9.4 | 9.5 | ran | 33b827f-dirty |
-| tt_rhigh | vco | 133.6 | 135.6 | ran | 0127df7-dirty |
-| tt_rhigh | pump | 335.5 | 343.3 | ran | 0127df7-dirty |
-| tt_rhigh | buffer | 16.6 | 17.0 | ran | 0127df7-dirty |
-| tt_rhigh | monitor | 16.3 | 16.5 | ran | 0127df7-dirty |
-| tt_rhigh | band_step | 51.3 | 53.1 | ran | 0127df7-dirty |
-| tt_rhigh | divider | 92.3 | 92.6 | ran | 0127df7-dirty |
-| tt_rhigh | pfd | 129.0 | 129.1 | ran | 0127df7-dirty |
-| tt_rhigh | bias_start | 2.3 | 2.5 | ran | 0127df7-dirty |
-| tt_rhigh | vmid_start | 9.2 | 9.5 | ran | 33b827f-dirty |
-| tt_rlow | vco | 153.4 | 154.1 | ran | 0127df7-dirty |
-| tt_rlow | pump | 336.6 | 338.3 | ran | 0127df7-dirty |
-| tt_rlow | buffer | 18.2 | 18.5 | ran | 0127df7-dirty |
-| tt_rlow | monitor | 15.0 | 15.5 | ran | 0127df7-dirty |
-| tt_rlow | band_step | 53.9 | 54.0 | ran | 0127df7-dirty |
-| tt_rlow | divider | 84.3 | 84.5 | ran | 0127df7-dirty |
-| tt_rlow | pfd | 127.5 | 127.6 | ran | 0127df7-dirty |
-| tt_rlow | bias_start | 4.0 | 4.0 | ran | 0127df7-dirty |
-| tt_rlow | vmid_start | 9.7 | 10.0 | ran | 33b827f-dirty |
+| ss_cold | vco | 160.5 | 161.7 | ran | e213d36 |
+| ss_cold | pump | 373.7 | 374.2 | ran | e213d36 |
+| ss_cold | buffer | 24.7 | 24.0 | ran | e213d36 |
+| ss_cold | monitor | 21.5 | 21.0 | ran | e213d36 |
+| ss_cold | band_step | 48.2 | 48.5 | ran | e213d36 |
+| ss_cold | divider | 101.9 | 102.1 | failed: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | e213d36 |
+| ss_cold | pfd | 113.9 | 114.1 | failed: spice: runs/crossings/ss_cold/pfd/pfd.sp: exit code 1 (exit code 1) | e213d36 |
+| ss_cold | bias_start | 3.4 | 3.5 | ran | e213d36 |
+| ss_cold | vmid_start | 8.8 | 9.0 | ran | e213d36 |
+| ff_hot | vco | 166.1 | 167.2 | ran | e213d36 |
+| ff_hot | pump | 362.7 | 363.2 | ran | e213d36 |
+| ff_hot | buffer | 17.8 | 17.0 | ran | e213d36 |
+| ff_hot | monitor | 15.3 | 15.0 | ran | e213d36 |
+| ff_hot | band_step | 59.1 | 59.5 | ran | e213d36 |
+| ff_hot | divider | 98.1 | 98.5 | ran | e213d36 |
+| ff_hot | pfd | 113.8 | 114.6 | ran | e213d36 |
+| ff_hot | bias_start | 3.3 | 3.5 | ran | e213d36 |
+| ff_hot | vmid_start | 7.4 | 7.5 | ran | e213d36 |
+| tt_rhigh | vco | 170.5 | 170.6 | ran | e213d36 |
+| tt_rhigh | pump | 350.4 | 352.2 | ran | e213d36 |
+| tt_rhigh | buffer | 19.2 | 18.5 | ran | e213d36 |
+| tt_rhigh | monitor | 25.4 | 25.0 | ran | e213d36 |
+| tt_rhigh | band_step | 57.2 | 57.5 | ran | e213d36 |
+| tt_rhigh | divider | 88.8 | 89.0 | ran | e213d36 |
+| tt_rhigh | pfd | 128.9 | 129.6 | ran | e213d36 |
+| tt_rhigh | bias_start | 2.4 | 2.5 | ran | e213d36 |
+| tt_rhigh | vmid_start | 8.1 | 8.5 | ran | e213d36 |
+| tt_rlow | vco | 186.3 | 186.6 | ran | e213d36 |
+| tt_rlow | pump | 328.0 | 330.2 | ran | e213d36 |
+| tt_rlow | buffer | 17.3 | 16.5 | ran | e213d36 |
+| tt_rlow | monitor | 23.5 | 23.0 | ran | e213d36 |
+| tt_rlow | band_step | 69.3 | 69.5 | ran | e213d36 |
+| tt_rlow | divider | 99.9 | 100.0 | ran | e213d36 |
+| tt_rlow | pfd | 126.1 | 126.6 | ran | e213d36 |
+| tt_rlow | bias_start | 3.7 | 4.0 | ran | e213d36 |
+| tt_rlow | vmid_start | 8.6 | 9.0 | ran | e213d36 |
 
-In all 48.7 CPU-minutes.
+In all 56.9 CPU-minutes.

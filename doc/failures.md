@@ -270,4 +270,4 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **The detector's up output vanishes at ss_cold.** At ss and -40 °C the flip-flop's output q rises 410 ps after its clock and reaches only 1.49 V before the reset clears it. The true path (pass gate, then two inverters) loses the pulse, so up stays below half supply for leads of 10 and 100 ps, and at zero error it is 60 ps wide while upb is 160 ps. The pfd deck stops at the lead100 case, so the crossing has no reset-pulse figure. Output pfets of w = 8 µm and driver nfets of w = 1.28 µm brought up back to 230 ps at zero error at ss_cold, but they widened it to 330 ps at ss, against the 240 ps of the reset-pulse row (a 40 ns cut of the deck, on a scratch copy). The reset pulse must stay short at ss and hot, and long enough at ss and cold, so the detector keeps its first circuit and the case stands on the pending list.
 
-**The proportional pump's sink leaves its line at two crossings.** The pump bench reads a worst current error of +5.89 % at ss_cold (sink, code 0, vp = vmid + 0.3 V) and -8.77 % at ff_hot (sink, code 63, vp = vmid - 0.3 V) against 5 %, while tt_rhigh and tt_rlow hold at 4.78 and 3.41 %. At ff_hot the code-63 sink carries about 475 µA at 1.71 V and 125 °C, and with vp at 0.58 V its cascoded mirror runs out of headroom. No change was tried, because the pump's switches and their drivers also set the detector's pulses and the integral pump's charge balance (integral_charge, still open). The case stands on the pending list.
+**The proportional pump's sink leaves its line at two crossings.** The pump bench reads a worst current error of +5.91 % at ss_cold (sink, code 0, vp = vmid + 0.3 V) and -9.01 % at ff_hot (sink, code 63, vp = vmid - 0.3 V) against 5 %, while tt_rhigh and tt_rlow hold at 4.76 and 3.42 % (`make crossings` at e213d36). At ff_hot the code-63 sink carries about 475 µA at 1.71 V and 125 °C, and with vp at 0.58 V its cascoded mirror runs out of headroom. No change was tried, because the pump's switches and their drivers also set the detector's pulses and the integral pump's charge balance (integral_charge, still open). The case stands on the pending list.
