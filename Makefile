@@ -12,7 +12,7 @@ $(error NDIV must be 12, 14 or 16, not "$(NDIV)")
 endif
 endif
 
-.PHONY: loop model test bands behavioural signoff pending clean gds layout bist datasheet flow
+.PHONY: loop model test bands behavioural signoff pending clean gds layout bist datasheet flow crossings
 
 loop: $(SETUP)
 	$(PYTHON) -m agaris.bench.loop --corner $(CORNER) --ndiv $(NDIV)
@@ -43,6 +43,10 @@ DATASHEET_RUN ?= the sign-off run in $(DATASHEET_FROM)
 
 datasheet: $(SETUP)
 	$(PYTHON) -m agaris.datasheet --signoff $(DATASHEET_FROM) --run "$(DATASHEET_RUN)"
+
+# each block's shortest bench at the range crossings, outside CI
+crossings: gds $(SETUP)
+	$(PYTHON) -m agaris.crossings
 
 behavioural: $(SETUP)
 	$(PYTHON) -m agaris.bench.behavioural

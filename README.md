@@ -195,7 +195,7 @@ Each target runs at CORNER where a corner applies (`CORNER=tt` by default, also 
 | `make datasheet` | doc/datasheet.md from the sign-off values in build/signoff (DATASHEET_FROM for another run's folder, DATASHEET_RUN for its label) and the recorded results in doc/results/ | under 1 s |
 | `make flow` | The control logic's OpenROAD flow | |
 | `make bist` | Feeds duties from 40 to 60 % through the transistor duty monitor at tt and fb offsets from -5 to +5 % into the control logic, reads the flags from STATUS and records them in doc/results/bist.csv and doc/bist.md | 70 s |
-| `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, recorded in doc/results/crossings.csv | |
+| `make crossings` | `make gds`, then each block's shortest bench once at every range crossing, each figure held to its row's limit, written to doc/results/crossings.csv and doc/crossings.md, failures too | 57 CPU-minutes, 29 min two at a time |
 | `make pending` | Prints the pending list | under 1 s |
 
 `make datasheet` fails when a values file, the band table, the top netlist, the RTL or its description is missing or garbled. A missing bist.csv or crossings.csv is printed as not recorded yet, because those targets are run by hand.
