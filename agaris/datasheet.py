@@ -397,17 +397,40 @@ def crossings_section(path):
     lines = ["## Range crossings", ""]
     if records is None:
         return lines + [f"make crossings: {NOT_RECORDED}.", ""]
-    lines += ["From `make crossings`, each block's shortest bench at the crossings of the specification's ranges.",
-              "", "| Crossing | Block | Bench | Figure | Value | Limit | Verdict | Run |",
-              "|---|---|---|---|---|---|---|---|"]
+
+    # Check every record, and count passes and misses a crossing
+    counts = {}
+    misses = []
     for line, record in enumerate(records, start=2):
         for column in ("crossing", "block", "bench", "figure"):
             if not record[column].strip():
                 raise DatasheetError(f"{path}:{line}: no {column}")
-        value = number(path, line, record["value"], "value")
-        unit = f" {record['unit']}" if record["unit"] else ""
-        lines.append(f"| {record['crossing']} | {record['block']} | {record['bench']} | {record['figure']} | "
-                     f"{value:.4g}{unit} | {record['limit']} | {record['verdict']} | {record['run']} |")
+        if record["verdict"] not in ("pass", "miss"):
+            raise DatasheetError(f"{path}:{line}: verdict must be pass or miss, not {record['verdict']!r}")
+        if record["value"].strip():
+            value = number(path, line, record["value"], "value")
+            unit = f" {record['unit']}" if record["unit"] else ""
+            shown = f"{value:.4g}{unit}"
+        elif record["verdict"] == "miss" and "not measured" in record["run"]:
+            shown = "not measured"
+        else:
+            raise DatasheetError(f"{path}:{line}: no value, and the record is not an unmeasured miss")
+        passed, missed = counts.get(record["crossing"], (0, 0))
+        if record["verdict"] == "pass":
+            counts[record["crossing"]] = (passed + 1, missed)
+        else:
+            counts[record["crossing"]] = (passed, missed + 1)
+            misses.append(f"| {record['crossing']} | {record['block']} | {record['bench']} | {record['figure']} | "
+                          f"{shown} | {record['limit']} | {record['run']} |")
+
+    # Write the counts, then every miss
+    lines += ["From `make crossings`, each block's shortest bench at the crossings of the specification's ranges. "
+              "doc/crossings.md holds every record.", "",
+              "| Crossing | Passed | Missed |", "|---|---|---|"]
+    lines += [f"| {crossing} | {passed} | {missed} |" for crossing, (passed, missed) in counts.items()]
+    if misses:
+        lines += ["", "| Crossing | Block | Bench | Figure | Value | Limit | Run |", "|---|---|---|---|---|---|---|"]
+        lines += misses
     return lines + [""]
 
 

@@ -184,13 +184,25 @@ def test_recorded_results_are_read_and_absent_ones_said(tmp_path):
     bist = "\n".join(datasheet.bist_section(CASES / "datasheet_bist.csv"))
     assert "| duty | 54.5 % | either | 1 | 0 | pass | sample run A |" in bist
     crossings = "\n".join(datasheet.crossings_section(CASES / "datasheet_crossings.csv"))
-    assert "| tt_rhigh | pfd | pfd | reset_pulse_ps | 151.5 ps | <= 240 | met | sample run B |" in crossings
+    assert "| tt_rhigh | 1 | 0 |" in crossings and "| ff_hot | 0 | 1 |" in crossings
+    assert "| ff_hot | divider | divider | pass | 0 | >= 1 | sample run B |" in crossings
+    assert "reset_pulse_ps" not in crossings
     assert "not recorded yet" in "\n".join(datasheet.bist_section(tmp_path / "bist.csv"))
     assert "not recorded yet" in "\n".join(datasheet.crossings_section(tmp_path / "crossings.csv"))
     bands = "\n".join(datasheet.bands_section(CASES / "datasheet_bands.csv"))
     assert "| 1 | 0.395, 0.560, 0.747 | 0.310, 0.450, 0.620 |" in bands
     with pytest.raises(DatasheetError, match="no recorded results"):
         datasheet.bands_section(tmp_path / "bands.csv")
+
+
+def test_an_unmeasured_crossing_is_a_listed_miss(tmp_path):
+    path = tmp_path / "crossings.csv"
+    path.write_text("crossing,block,bench,figure,value,unit,limit,verdict,run\n"
+                    "ss_cold,pfd,pfd,pfd.reset_pulse_ps,,,<= 240,miss,deck (not measured: no reset pulse)\n"
+                    "ss_cold,bias,bias_start,f,1,,>= 1,pass,deck\n")
+    crossings = "\n".join(datasheet.crossings_section(path))
+    assert "| ss_cold | 1 | 1 |" in crossings
+    assert "| ss_cold | pfd | pfd | pfd.reset_pulse_ps | not measured | <= 240 |" in crossings
 
 
 @pytest.mark.parametrize("name, text, message", [
@@ -201,8 +213,12 @@ def test_recorded_results_are_read_and_absent_ones_said(tmp_path):
     ("bist.csv", "kind,setting,expected,flag_high,flag_low,verdict,run\nduty,50,none,0,0,pass,r\n", "columns"),
     ("bist.csv", "kind,setting_pct,expected,flag_high,flag_low,verdict,run\nduty,50,none,0\n", "fields"),
     ("bist.csv", "kind,setting_pct,expected,flag_high,flag_low,verdict,run\n", "no records"),
-    ("crossings.csv", "crossing,block,bench,figure,value,unit,limit,verdict,run\nss_cold,bias,b,f,,,>= 1,met,r\n",
+    ("crossings.csv", "crossing,block,bench,figure,value,unit,limit,verdict,run\nss_cold,bias,b,f,,,>= 1,pass,r\n",
+     "no value"),
+    ("crossings.csv", "crossing,block,bench,figure,value,unit,limit,verdict,run\nss_cold,bias,b,f,x,,>= 1,pass,r\n",
      "not a number"),
+    ("crossings.csv", "crossing,block,bench,figure,value,unit,limit,verdict,run\nss_cold,bias,b,f,1,,>= 1,met,r\n",
+     "pass or miss"),
     ("crossings.csv", "crossing,block,bench,figure,value,unit,limit,verdict,run\nss_cold,bias,b,f,1,,>= 1,,r\n",
      "no verdict"),
     ("bands.csv", "corner,band,f_low_ghz,f_mid_ghz,f_high_ghz,netlist,run\ntt,0,0.7,0.5,0.35,x,r\n", "rise"),
