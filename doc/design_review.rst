@@ -34,7 +34,7 @@ First review
      - At ss and 125 °C the reset pulse, skew, leakage and a switched-source cp_int add up to 91 to 107 ps of static phase error.
      - Breaks static phase error at ss
      - cp_int is current steering with its idle branch held at vi by a unity-gain buffer, and up and down match to 2 % at the actual vi.
-     - pump bench rows integral_charge (net cp_int charge a cycle at vi = vmid and vmid ± 0.3 V, at most 0.3 fC) and pump_dead_zone (no dead zone down to 10 ps), and static_phase_error on the transistor loop at every corner. integral_charge is not met (0.76 fC at worst after seven attempts, see the failure log) and stands on the pending list.
+     - pump bench rows integral_charge (net cp_int charge a cycle at vi = vmid and vmid ± 0.3 V, at most 0.3 fC) and pump_dead_zone (no dead zone down to 10 ps), and static_phase_error on the transistor loop at every corner. integral_charge is not met (0.74 fC at worst, at ss in CI 8690429, after the attempts in the failure log) and stands on the pending list.
    * - DR-05
      - A sourcing cp_prop puts a right-half-plane pole in the loop.
      - Breaks lock
@@ -149,8 +149,8 @@ Review of the first landing
    * - LR-07
      - The integral pump's residue is its steering switches' channel charge, which follows vi.
      - Misses integral_charge
-     - Attempts with cascoded switches, gate swings referred to idle and drivers of their own, each recorded in the failure log.
-     - Row integral_charge at every corner, not met and on the pending list.
+     - Attempts with skewed switch drivers, cascodes between the switches and vi, gate swings referred to idle, and saturated cascode switches whose gates swing to fixed rails, each recorded in the failure log. The last removed the dependence on vi (1.36 to 0.07 fC of spread over vmid ± 0.3 V at tt) but left edge timing that moves with the corner, 0.18, 1.11 and 1.54 fC at tt, ss and ff (pump bench on a scratch copy), so the kept circuit is the one before.
+     - Row integral_charge at every corner, not met and on the pending list with its best figure, 0.74 fC at ss (CI 8690429).
    * - LR-08
      - The ring's loads move it 5.9 % over temperature at fixed codes.
      - Misses the 3 % drift of DR-06
@@ -223,7 +223,7 @@ Review of the logic, model and layout landing
      - STATUS sampled the fb-domain reference_lost with no synchroniser, and locked stayed high for a cycle after a CTRL write changed div_sel.
      - A metastable status read and a lock flag over a changed ratio
      - STATUS reads reference_lost_sync, the two-flop synchroniser's output, and a CTRL write raises cal_hold and drops the lock state in the cycle that div_sel changes.
-     - Logic bench case lr19_div_sel_status (STATUS read every cycle through lock, a gap, relock and a div_sel write). The flow's constraint file, which names the crossing it excludes, is not built yet and stands on the pending list.
+     - Logic bench case lr19_div_sel_status (STATUS read every cycle through lock, a gap, relock and a div_sel write). The flow's constraint file, flow/constraint.sdc, bounds the path into reference_lost_sync[0] at 2 ns from fb_clk and drops its hold check, naming the leaf flop, and the flow bench's setup and hold rows hold at the slow and fast corners.
    * - LR-20
      - benches/model_timing.sp stopped at 34 ns, set from N = 16, so at N = 12 fb's third rise came after the run's end and the loop and model benches failed.
      - Breaks the loop and model benches at N = 12
