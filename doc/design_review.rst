@@ -154,7 +154,7 @@ Review of the first landing
    * - LR-08
      - The ring's loads move it 5.9 % over temperature at fixed codes.
      - Misses the 3 % drift of DR-06
-     - None yet. A band line less PTAT than the input units is the planned fix.
+     - A band line less PTAT than the input units missed in three forms. With a steal in weak inversion gated from the tail line it met 3 % on the wired schematic or on a scratch copy of the extraction, never on both (failure log). The ring keeps its one tail line.
      - Row ring_drift, not met and on the pending list.
    * - LR-09
      - The drawn ring must keep at least 0.74 of the wired schematic's speed at ss for band_1000.
