@@ -44,7 +44,7 @@ First review
      - Calibrated cold and heated while locked, the ring slows about 9 % and vi runs out of range.
      - Breaks holding lock over temperature
      - The ring's tail line has a compensating temperature coefficient, and the search ends on the nearer band.
-     - Rows ring_drift (the vco bench's drift at fixed codes from -40 to 125 °C) and temperature_ramp (the model bench calibrates cold, ramps hot and back at each N and must keep lock). On the extracted ring temperature_ramp holds at every corner (CI ea3072a). ring_drift still misses (3.5 % at tt and 7.5 % at ff in CI ea3072a) and stands on the pending list.
+     - Rows ring_drift (the vco bench's drift at fixed codes from -40 to 125 °C) and temperature_ramp (the model bench calibrates cold, ramps hot and back at each N and must keep lock). On the extracted ring temperature_ramp, run from the RTL's own band and trim (LR-16), holds at every corner in CI 8690429. ring_drift, judged in the bands of all three rates, still misses (8.34 % at tt and 20.04 % at ff, 2.78 % at ss, CI 8690429) and stands on the pending list with LR-08's attempts.
    * - DR-07
      - The extracted ring runs at 0.45 to 0.8 of the schematic, so a union sized to 1.09 GHz tops out near 0.96 GHz at ss.
      - Breaks the band rows and bandwidth after layout
