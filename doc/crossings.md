@@ -27,7 +27,7 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 
 ## Results
 
-91 of 104 records pass. A block's figure is listed under every block that the row speaks for.
+94 of 104 records pass. A block's figure is listed under every block that the row speaks for.
 
 | Crossing | Block | Bench | Figure | Value | Unit | Limit | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -50,9 +50,9 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | ss_cold | duty_monitor | monitor | monitor.wrong_flags | 0 |  | <= 0 | pass |
 | ss_cold | bias | band_step | band_step.ring_settle_within_8_cycles_fast1 | 1 |  | >= 1 | pass |
 | ss_cold | vco | band_step | band_step.ring_settle_within_8_cycles_fast1 | 1 |  | >= 1 | pass |
-| ss_cold | div2 | divider | divider.pass | not measured |  | >= 1 | miss |
-| ss_cold | cml2cmos | divider | divider.pass | not measured |  | >= 1 | miss |
-| ss_cold | tspc_div | divider | divider.pass | not measured |  | >= 1 | miss |
+| ss_cold | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
+| ss_cold | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
+| ss_cold | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
 | ss_cold | pfd | pfd | pfd.reset_pulse_ps | not measured | ps | <= 240 | miss |
 | ss_cold | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | ss_cold | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
@@ -140,7 +140,6 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 
 - ss_cold, pump.int_charge_worst_fc: 1.44242 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
 - ss_cold, pump.ip_error_worst_pct: 5.90833 % against <= 5 %, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
-- ss_cold, divider.pass: not measured against >= 1, from `python3 -m agaris.spice benches/divider.sp --corner ss_cold` (not measured: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1))
 - ss_cold, pfd.reset_pulse_ps: not measured against <= 240 ps, from `python3 -m agaris.spice benches/pfd.sp --corner ss_cold` (not measured: spice: runs/crossings/ss_cold/pfd/pfd.sp: exit code 1 (exit code 1))
 - ff_hot, vco.drift_pct: 11.1194 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner ff_hot`
 - ff_hot, pump.int_charge_worst_fc: 0.673148 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
@@ -161,7 +160,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ss_cold | buffer | 24.7 | 24.0 | ran | e213d36 |
 | ss_cold | monitor | 21.5 | 21.0 | ran | e213d36 |
 | ss_cold | band_step | 48.2 | 48.5 | ran | e213d36 |
-| ss_cold | divider | 101.9 | 102.1 | failed: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | e213d36 |
+| ss_cold | divider | 107.1 | 109.1 | ran | 06a0bec |
 | ss_cold | pfd | 113.9 | 114.1 | failed: spice: runs/crossings/ss_cold/pfd/pfd.sp: exit code 1 (exit code 1) | e213d36 |
 | ss_cold | bias_start | 3.4 | 3.5 | ran | e213d36 |
 | ss_cold | vmid_start | 8.8 | 9.0 | ran | e213d36 |
@@ -170,7 +169,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ff_hot | buffer | 17.8 | 17.0 | ran | e213d36 |
 | ff_hot | monitor | 15.3 | 15.0 | ran | e213d36 |
 | ff_hot | band_step | 59.1 | 59.5 | ran | e213d36 |
-| ff_hot | divider | 98.1 | 98.5 | ran | e213d36 |
+| ff_hot | divider | 101.3 | 101.6 | ran | 06a0bec |
 | ff_hot | pfd | 113.8 | 114.6 | ran | e213d36 |
 | ff_hot | bias_start | 3.3 | 3.5 | ran | e213d36 |
 | ff_hot | vmid_start | 7.4 | 7.5 | ran | e213d36 |
@@ -179,7 +178,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rhigh | buffer | 19.2 | 18.5 | ran | e213d36 |
 | tt_rhigh | monitor | 25.4 | 25.0 | ran | e213d36 |
 | tt_rhigh | band_step | 57.2 | 57.5 | ran | e213d36 |
-| tt_rhigh | divider | 88.8 | 89.0 | ran | e213d36 |
+| tt_rhigh | divider | 102.0 | 102.6 | ran | 06a0bec |
 | tt_rhigh | pfd | 128.9 | 129.6 | ran | e213d36 |
 | tt_rhigh | bias_start | 2.4 | 2.5 | ran | e213d36 |
 | tt_rhigh | vmid_start | 8.1 | 8.5 | ran | e213d36 |
@@ -188,9 +187,9 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rlow | buffer | 17.3 | 16.5 | ran | e213d36 |
 | tt_rlow | monitor | 23.5 | 23.0 | ran | e213d36 |
 | tt_rlow | band_step | 69.3 | 69.5 | ran | e213d36 |
-| tt_rlow | divider | 99.9 | 100.0 | ran | e213d36 |
+| tt_rlow | divider | 111.1 | 111.6 | ran | 06a0bec |
 | tt_rlow | pfd | 126.1 | 126.6 | ran | e213d36 |
 | tt_rlow | bias_start | 3.7 | 4.0 | ran | e213d36 |
 | tt_rlow | vmid_start | 8.6 | 9.0 | ran | e213d36 |
 
-In all 56.9 CPU-minutes.
+In all 57.4 CPU-minutes.
