@@ -300,7 +300,7 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **The divider chain stops dividing at ss_cold.** Each half of cml2cmos is an AC-coupled inverter biased at its own trip point, and at ss and -40 °C the nfet and pfet thresholds add up to nearly the 1.71 V supply. With the ring at balance the inverter there carries about an eighth of its current at tt, so y cannot follow the input, and the chain gives no output at 1.0 and 1.4 GHz and a 39 % clock duty at 0.6 GHz. On a scratch copy, run at count select 0 alone, gain devices four times wider restored division by 12 at every rate, but d's duty fell to 38 % at 1.0 GHz and 25 % at 1.4 GHz. Current sources of eight units and a w = 3 µm output pfet brought it to 41 % and 39 %, and a weaker skew on the driving half's restoring inverter (pfet w = 0.95 µm) to 43 % and 41 %, which passes at ss_cold. That skew and the wider output pfet, however, leave d resting at 0.95 V at ff_hot with the ring at balance (0.08 V before), which is the missing DC state recorded above under corners of the closed loop. Those changes were not kept.
 
-**cml2cmos now takes the CML level on an nfet pair.** An operating point at balance (q_p = q_n = vdd - 0.2 V) showed each self-biased inverter at 9.9 µA at tt, 19.5 µA at ff_hot and 1.16 µA at ss_cold, where the gain devices' thresholds (0.853 and 0.855 V) add up to the 1.71 V supply. The converter is now an nfet pair on an 8-unit nbias tail with pfet diode loads, mirrored to a rail-to-rail node y whose sink is 1.25 times its source, then a restoring inverter and the output driver. The first sizing (pair w = 2 µm, loads w = 1 µm, sink 1.5 times) gave no output at any rate at ss_cold, because at 50 µA the loads dropped 1.24 V, the pair sat in deep triode with its drains 10 mV above its tail, and y swung only from 0.11 to 0.64 V. On a cut of the deck (count select 0 at 0.6 and 1.4 GHz), a w = 0.6 µm pair under w = 4 µm loads divided at ss_cold but held d at 42 and 29 % duty, because y rose to only 1.3 V into a restoring inverter that tripped near its top. A restoring nfet as wide as its pfet and the sink at 1.25 times brought d to 50.4 and 50.6 %, while a sink of 1.5 times with the same inverter gave 38 % at 1.4 GHz. With the ring at balance d now rests below 1 mV at tt, ss, ff, ss_cold and ff_hot (y at 0.58 to 0.75 V, x at 1.61 V or more). Over 0.6 to 1.4 GHz and every count, d runs at 49.6 to 50.4 % duty at tt, ss and ff against 42.4 to 47.2 % before, and the chain's delay is 0.66, 0.84 and 0.53 ns against 0.78, 0.99 and 0.59 ns (`python3 -m agaris.spice benches/divider.sp --corner C` on the schematic, at 1.4 GHz for the delays). The block draws 0.16 to 0.21 mA against 0.05 to 0.10 mA. At the crossings d runs at 50.4 to 51.0 % at ss_cold and 49.4 to 50.1 % at ff_hot (`python3 -m agaris.crossings --bench divider`).
+**cml2cmos now takes the CML level on an nfet pair.** An operating point at balance (q_p = q_n = vdd - 0.2 V) showed each self-biased inverter at 9.9 µA at tt, 19.5 µA at ff_hot and 1.16 µA at ss_cold, where the gain devices' thresholds (0.853 and 0.855 V) add up to the 1.71 V supply. The converter is now an nfet pair on an 8-unit nbias tail with pfet diode loads, mirrored to a rail-to-rail node y whose sink is 1.25 times its source, then a restoring inverter and the output driver. The first sizing (pair w = 2 µm, loads w = 1 µm, sink 1.5 times) gave no output at any rate at ss_cold, because at 50 µA the loads dropped 1.24 V, the pair sat in deep triode with its drains within 50 mV of its tail, and y swung only from 0.11 to 0.64 V. On a cut of the deck (count select 0 at 0.6 and 1.4 GHz), a w = 0.6 µm pair under w = 4 µm loads divided at ss_cold but held d at 42 and 29 % duty, because y rose to only 1.3 V into a restoring inverter that tripped near its top. A restoring nfet as wide as its pfet and the sink at 1.25 times brought d to 50.4 and 50.6 %, while a sink of 1.5 times with the same inverter gave 38 % at 1.4 GHz. With the ring at balance d now rests below 1 mV at tt, ss, ff, ss_cold and ff_hot (y at 0.58 to 0.75 V, x at 1.61 V or more). Over 0.6 to 1.4 GHz and every count, d runs at 49.6 to 50.4 % duty at tt, ss and ff against 42.4 to 47.2 % before, and the chain's delay is 0.66, 0.84 and 0.53 ns against 0.78, 0.99 and 0.59 ns (`python3 -m agaris.spice benches/divider.sp --corner C` on the schematic, at 1.4 GHz for the delays). The block draws 0.16 to 0.21 mA against 0.05 to 0.10 mA. At the crossings d runs at 50.4 to 51.0 % at ss_cold and 49.4 to 50.1 % at ff_hot (`python3 -m agaris.crossings --bench divider`). The whole loop at ss locks with a static phase error of 31.8 ps and a model error of 10.4 % against 30.3 ps and 10.3 % in CI 8690429 (`signoff sim signoff/agaris.toml loop --corner ss -j 1` on the schematic).
 
 **The detector's up output vanishes at ss_cold.** At ss and -40 °C the flip-flop's output q rises 410 ps after its clock and reaches only 1.49 V before the reset clears it. The true path (pass gate, then two inverters) loses the pulse, so up stays below half supply for leads of 10 and 100 ps, and at zero error it is 60 ps wide while upb is 160 ps. The pfd deck stops at the lead100 case, so the crossing has no reset-pulse figure. Output pfets of w = 8 µm and driver nfets of w = 1.28 µm brought up back to 230 ps at zero error at ss_cold, but they widened it to 330 ps at ss, against the 240 ps of the reset-pulse row (a 40 ns cut of the deck, on a scratch copy). The reset pulse must stay short at ss and hot, and long enough at ss and cold, so the detector keeps its first circuit and the case stands on the pending list.
 
