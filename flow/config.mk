@@ -21,7 +21,13 @@ export AGARIS_SDC = $(abspath $(AGARIS_FLOW_DIR)constraint.sdc)
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.70
+
+# Pad every cell by two sites on either side
+# Abutting cells cost the router much of its time, in the pin access of each row of them and
+# in met1 shorts between their pins. The density covers the padded cells.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
 # slow and fast repaired together
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -43,3 +49,11 @@ export PRE_GLOBAL_ROUTE_TCL = $(abspath $(AGARIS_FLOW_DIR)padding.tcl)
 
 # antenna margin before detailed routing
 export POST_GLOBAL_ROUTE_TCL = $(abspath $(AGARIS_FLOW_DIR)post_grt.tcl)
+
+# detailed routing on the global router's pin access
+export PRE_DETAIL_ROUTE_TCL = $(abspath $(AGARIS_FLOW_DIR)pre_drt.tcl)
+
+# skip the flow's own metrics and IR drop, which no figure reads
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

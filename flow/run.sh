@@ -22,7 +22,7 @@ mkdir -p "$work"
 
 # run the stock flow
 echo "flow: $target into $work"
-make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$target"
+make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 "$target"
 [ "$target" = finish ] || exit 0
 
 # report each corner with its own Liberty

@@ -291,3 +291,13 @@ The largest move came four or five cycles after the 2 ns step, and it grows as t
 **The reset test reads every output unknown in gates.** With the RTL's stimulus, the synthesised and the routed netlists left 11 outputs unknown after reset. A gate netlist takes an unknown reg_write as a possible write, and the kit's flop model turns a stopped fb whose level is unknown into an unknown fb reset synchroniser when rst_n is released, where the RTL takes an unknown condition as false and an unknown clock as still. With the same inputs held low, then high, and fb stopped low, no output is unknown. The gate test uses those levels, and still finds a state flop stripped of its reset (nine outputs unknown).
 
 **A diode found after detailed routing cost a second routing run.** The flow's own antenna repair put jumpers on the global routes of two nets, and once detailed routing had drawn them one net still broke the ratio. The flow inserted a diode and routed the whole block again, pin access included, so the run took 28 CPU-minutes. A 20 % margin with jumpers allowed (and the core at 30 % instead of 40 %) still left one net for a second run, at 35 CPU-minutes on a busier host. Diodes alone with a 30 % margin after the global routes (six diodes) left no violation after detailed routing, and the run took 26.3 CPU-minutes.
+
+**The router's pin access ran twice.** Global routing ran pin access (about 290 CPU-seconds) and detailed routing ran it again, because the stock detailed routing step does not reuse the access points that the global route step keeps in the block. Reusing them (-no_pin_access) gave the same routed block and figures, but the flow still took 20.6 CPU-minutes on one thread: the first three detailed routing iterations, which rip up every net, took about 3 CPU-minutes each with 1,541, 626 and 651 violations, and most of pin access went to rows of abutting cells.
+
+**Detailed routing without pin access stopped on a post-route diode.** With one free site on either side of every cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT at 1) and -no_pin_access in DETAILED_ROUTE_ARGS, pin access fell to 162 CPU-seconds and the first iteration to 979 violations. Two nets still broke the antenna ratio after detailed routing, and the run that followed their diodes stopped on an assertion in the router's guide processing, because the new diodes had no access points. DETAILED_ROUTE_ARGS reaches every routing run of the step, so the pin access is now skipped in flow/pre_drt.tcl for the first run only. A later trial that hit the same case routed the diode's net again in 225 CPU-seconds, pin access included.
+
+**ABC_AREA gave more cells.** The area script made 2,951 cells of 21,500 µm² against 2,573 of 22,700 µm². Setup closed after the clock tree, but the first two detailed routing iterations took 135 and 125 CPU-seconds against 126 and 94 with the speed script, and one net broke the antenna ratio after detailed routing. The run took 16.2 CPU-minutes.
+
+**More met1 reserve slowed the router.** A FASTROUTE_TCL that kept half of met1's tracks free in global routing (0.2 on the other layers, as the kit's own) cut the first iteration from 732 to 620 violations, but pin access rose from 146 to 172 CPU-seconds and the last violation took detailed routing 3 CPU-minutes to clear, so its routing took 505 CPU-seconds against 384.
+
+**Three sites of padding did not fit.** With CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT at 3 and the density at 0.80, detailed placement could not place the synchroniser and remainder flops (DPL-0036), so the flow keeps two sites.

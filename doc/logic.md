@@ -174,7 +174,7 @@ The plant's loop settles within 30 ps by the time lock_win stays low, so no case
 
 ## OpenROAD flow
 
-agaris_ctrl is placed and routed by the stock OpenROAD flow of the kit (ORFS in $FLOW_HOME, platform sky130hd), with flow/config.mk and flow/constraint.sdc. Synthesis reads the SystemVerilog with slang and leaves the adders to ABC, because the kit's full-adder map built the trim divisor's multiply as a ripple of fa_1 cells that missed the slow corner. The flow repairs the slow and fast corners together (CORNERS = slow fast, with 0.1 ns of setup and hold margin), repairs timing again once the clock tree is built with the SDC read afresh, pads the tie cell by one site on either side before every legalisation, and adds antenna diodes with a 30 % ratio margin once the global routes are repaired. Everything it writes goes to build/flow.
+agaris_ctrl is placed and routed by the stock OpenROAD flow of the kit (ORFS in $FLOW_HOME, platform sky130hd), with flow/config.mk and flow/constraint.sdc. Synthesis reads the SystemVerilog with slang and leaves the adders to ABC, because the kit's full-adder map built the trim divisor's multiply as a ripple of fa_1 cells that missed the slow corner. The flow repairs the slow and fast corners together (CORNERS = slow fast, with 0.1 ns of setup and hold margin), repairs timing again once the clock tree is built with the SDC read afresh, pads every cell by two sites on either side (the tie cell by one) before every legalisation, and adds antenna diodes with a 30 % ratio margin once the global routes are repaired. Detailed routing reuses the access points that global routing found and kept in the block (flow/pre_drt.tcl), and does its own pin access only when it has to route again after a post-route diode. The flow's own metrics and IR drop reports are skipped, because no figure reads them. Everything it writes goes to build/flow.
 
 You run it with
 
@@ -189,11 +189,12 @@ signoff sim signoff/agaris.toml flow -j 1
 | Setting | Value |
 |---|---|
 | Core utilisation | 40 % (about 23,000 µm² of cells after synthesis) |
-| Placement density | 0.60 |
+| Placement density | 0.70 |
+| Cell padding | 2 sites on either side, in global and detailed placement |
 | Slow Liberty | sky130_fd_sc_hd__ss_100C_1v60 |
 | Fast Liberty | sky130_fd_sc_hd__ff_n40C_1v95 |
 | Derate | 5 %, early and late, on cells and nets (in the SDC) |
-| Threads | 2 |
+| Threads | 1 |
 
 ### Clocks and exceptions
 
