@@ -292,7 +292,7 @@ The largest move came four or five cycles after the 2 ns step, and it grows as t
 
 **A diode found after detailed routing cost a second routing run.** The flow's own antenna repair put jumpers on the global routes of two nets, and once detailed routing had drawn them one net still broke the ratio. The flow inserted a diode and routed the whole block again, pin access included, so the run took 28 CPU-minutes. A 20 % margin with jumpers allowed (and the core at 30 % instead of 40 %) still left one net for a second run, at 35 CPU-minutes on a busier host. Diodes alone with a 30 % margin after the global routes (six diodes) left no violation after detailed routing, and the run took 26.3 CPU-minutes.
 
-**The router's pin access ran twice.** Global routing ran pin access (about 290 CPU-seconds) and detailed routing ran it again, because the stock detailed routing step does not reuse the access points that the global route step keeps in the block. Reusing them (-no_pin_access) gave the same routed block and figures, but the flow still took 20.6 CPU-minutes on one thread: the first three detailed routing iterations, which rip up every net, took about 3 CPU-minutes each with 1,541, 626 and 651 violations, and most of pin access went to rows of abutting cells.
+**The router's pin access ran twice.** Global routing ran pin access (about 290 CPU-seconds) and detailed routing ran it again, because the stock detailed routing step does not reuse the access points that the global route step keeps in the block. Reusing them (-no_pin_access) gave the same figures, but the flow still took 20.6 CPU-minutes on one thread: the first three detailed routing iterations, which rip up every net, took about 3 CPU-minutes each with 1,541, 626 and 651 violations, and most of pin access went to rows of abutting cells.
 
 **Detailed routing without pin access stopped on a post-route diode.** With one free site on either side of every cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT at 1) and -no_pin_access in DETAILED_ROUTE_ARGS, pin access fell to 162 CPU-seconds and the first iteration to 979 violations. Two nets still broke the antenna ratio after detailed routing, and the run that followed their diodes stopped on an assertion in the router's guide processing, because the new diodes had no access points. DETAILED_ROUTE_ARGS reaches every routing run of the step, so the pin access is now skipped in flow/pre_drt.tcl for the first run only. A later trial that hit the same case routed the diode's net again in 225 CPU-seconds, pin access included.
 

@@ -228,12 +228,12 @@ From `signoff sim signoff/agaris.toml flow -j 1` on this flow (routed layout, ex
 |---|---|
 | route_violations | 0 |
 | antenna_violations | 0 |
-| setup_slack_ss_ns | 0.276 ns (reference_lost to locked, the bounded path) |
-| hold_slack_ss_ns | 0.318 ns (removal at band[0]) |
-| setup_slack_ff_ns | 1.58 ns |
-| hold_slack_ff_ns | 0.111 ns |
-| power_mw | 2.28 mW |
+| setup_slack_ss_ns | 0.205 ns (reference_lost to locked, the bounded path) |
+| hold_slack_ss_ns | 0.302 ns (ref_reset_sync[1] to good_windows[0]) |
+| setup_slack_ff_ns | 1.56 ns |
+| hold_slack_ff_ns | 0.108 ns |
+| power_mw | 2.33 mW |
 | gate_reset_unknown_outputs | 0 |
 | gate_reset_unknown_inputs_unknown_outputs | 11 |
 
-Synthesis gives 2,573 cells and 22,700 µm², and the routed block holds 25,400 µm² of cells at 45 % of its core. No slew, capacitance or fanout limit is broken at either corner. The run took 15.7 minutes on two threads and 26.3 CPU-minutes, of which the router's pin access, run once by global and once by detailed routing, took 9.7 and the detailed routing iterations about 7. Before the diode margin, one diode inserted after detailed routing cost a second routing run, and the flow took 28 CPU-minutes.
+Synthesis gives 2,573 cells and 22,700 µm², and the routed block holds 25,500 µm² of cells at 45 % of its core. No slew, capacitance or fanout limit is broken at either corner. The run took 15.3 minutes on one thread and 13.4 CPU-minutes for flow/run.sh, children included, on a host that ran four ngspice jobs and a second flow beside it. Global routing took 206 CPU-seconds, 166 of them in pin access, and detailed routing 450, of which its first three iterations took 136, 124 and 112 with 732, 205 and 160 violations. An equivalent trial on a less busy host, with the pin access skipped through DETAILED_ROUTE_ARGS and the IR drop report kept, took 11.8 CPU-minutes and gave the same figures. Before the padding and the reuse of pin access, the flow took 26.3 CPU-minutes on two threads.
