@@ -236,4 +236,4 @@ From `signoff sim signoff/agaris.toml flow -j 1` on this flow (routed layout, ex
 | gate_reset_unknown_outputs | 0 |
 | gate_reset_unknown_inputs_unknown_outputs | 11 |
 
-Synthesis gives 2,573 cells and 22,700 µm², and the routed block holds 25,500 µm² of cells at 45 % of its core. No slew, capacitance or fanout limit is broken at either corner. The run took 15.3 minutes on one thread and 13.4 CPU-minutes for flow/run.sh, children included, on a host that ran four ngspice jobs and a second flow beside it. Global routing took 206 CPU-seconds, 166 of them in pin access, and detailed routing 450, of which its first three iterations took 136, 124 and 112 with 732, 205 and 160 violations. An equivalent trial on a less busy host, with the pin access skipped through DETAILED_ROUTE_ARGS and the IR drop report kept, took 11.8 CPU-minutes and gave the same figures. Before the padding and the reuse of pin access, the flow took 26.3 CPU-minutes on two threads.
+Synthesis gives 2,573 cells and 22,700 µm², and the routed block holds 25,500 µm² of cells at 45 % of its core. No slew, capacitance or fanout limit is broken at either corner. The run took 15.3 minutes on one thread and 13.4 CPU-minutes for flow/run.sh, children included, on a host that ran four ngspice jobs and a second flow beside it. Global routing took 206 CPU-seconds, 166 of them in pin access, and detailed routing 450, of which its first three iterations took 136, 124 and 112 with 732, 205 and 160 violations. An equivalent trial on a less busy host, with the pin access skipped through DETAILED_ROUTE_ARGS and the IR drop report kept, took 11.8 CPU-minutes and gave the same figures. On two threads (NUM_CORES=2) the same flow took 9.7 minutes and 13.7 CPU-minutes on the same busy host, with the same figures, so the flow keeps one thread. Before the padding and the reuse of pin access, the flow took 26.3 CPU-minutes on two threads.
