@@ -174,7 +174,7 @@ The plant's loop settles within 30 ps by the time lock_win stays low, so no case
 
 ## OpenROAD flow
 
-agaris_ctrl is placed and routed by the stock OpenROAD flow of the kit (ORFS in $FLOW_HOME, platform sky130hd), with flow/config.mk and flow/constraint.sdc. Synthesis reads the SystemVerilog with slang and leaves the adders to ABC, because the kit's full-adder map built the trim divisor's multiply as a ripple of fa_1 cells that missed the slow corner. The flow repairs the slow and fast corners together (CORNERS = slow fast, with 0.1 ns of setup and hold margin), repairs timing again once the clock tree is built with the SDC read afresh, pads the tie cell by one site on either side before every legalisation, and adds antenna diodes with a 30 % ratio margin once the global routes are repaired. Everything it writes goes to build/flow.
+agaris_ctrl is placed and routed by the stock OpenROAD flow of the kit (ORFS in $FLOW_HOME, platform sky130hd), with flow/config.mk and flow/constraint.sdc. Synthesis reads the SystemVerilog with slang and leaves the adders to ABC, because the kit's full-adder map built the trim divisor's multiply as a ripple of fa_1 cells that missed the slow corner. The flow repairs the slow and fast corners together (CORNERS = slow fast, with 0.1 ns of setup and hold margin), repairs timing again once the clock tree is built with the SDC read afresh, pads every cell by two sites on either side (the tie cell by one) before every legalisation, and adds antenna diodes with a 30 % ratio margin once the global routes are repaired. Detailed routing reuses the access points that global routing found and kept in the block (flow/pre_drt.tcl), and does its own pin access only when it has to route again after a post-route diode. The flow's own metrics and IR drop reports are skipped, because no figure reads them. Everything it writes goes to build/flow.
 
 You run it with
 
@@ -189,11 +189,12 @@ signoff sim signoff/agaris.toml flow -j 1
 | Setting | Value |
 |---|---|
 | Core utilisation | 40 % (about 23,000 µm² of cells after synthesis) |
-| Placement density | 0.60 |
+| Placement density | 0.70 |
+| Cell padding | 2 sites on either side, in global and detailed placement |
 | Slow Liberty | sky130_fd_sc_hd__ss_100C_1v60 |
 | Fast Liberty | sky130_fd_sc_hd__ff_n40C_1v95 |
 | Derate | 5 %, early and late, on cells and nets (in the SDC) |
-| Threads | 2 |
+| Threads | 1 |
 
 ### Clocks and exceptions
 
@@ -227,12 +228,12 @@ From `signoff sim signoff/agaris.toml flow -j 1` on this flow (routed layout, ex
 |---|---|
 | route_violations | 0 |
 | antenna_violations | 0 |
-| setup_slack_ss_ns | 0.276 ns (reference_lost to locked, the bounded path) |
-| hold_slack_ss_ns | 0.318 ns (removal at band[0]) |
-| setup_slack_ff_ns | 1.58 ns |
-| hold_slack_ff_ns | 0.111 ns |
-| power_mw | 2.28 mW |
+| setup_slack_ss_ns | 0.205 ns (reference_lost to locked, the bounded path) |
+| hold_slack_ss_ns | 0.302 ns (ref_reset_sync[1] to good_windows[0]) |
+| setup_slack_ff_ns | 1.56 ns |
+| hold_slack_ff_ns | 0.108 ns |
+| power_mw | 2.33 mW |
 | gate_reset_unknown_outputs | 0 |
 | gate_reset_unknown_inputs_unknown_outputs | 11 |
 
-Synthesis gives 2,573 cells and 22,700 µm², and the routed block holds 25,400 µm² of cells at 45 % of its core. No slew, capacitance or fanout limit is broken at either corner. The run took 15.7 minutes on two threads and 26.3 CPU-minutes, of which the router's pin access, run once by global and once by detailed routing, took 9.7 and the detailed routing iterations about 7. Before the diode margin, one diode inserted after detailed routing cost a second routing run, and the flow took 28 CPU-minutes.
+Synthesis gives 2,573 cells and 22,700 µm², and the routed block holds 25,500 µm² of cells at 45 % of its core. No slew, capacitance or fanout limit is broken at either corner. The run took 15.3 minutes on one thread and 13.4 CPU-minutes for flow/run.sh, children included, on a host that ran four ngspice jobs and a second flow beside it. Global routing took 206 CPU-seconds, 166 of them in pin access, and detailed routing 450, of which its first three iterations took 136, 124 and 112 with 732, 205 and 160 violations. An equivalent trial on a less busy host, with the pin access skipped through DETAILED_ROUTE_ARGS and the IR drop report kept, took 11.8 CPU-minutes and gave the same figures. On two threads (NUM_CORES=2) the same flow took 9.7 minutes and 13.7 CPU-minutes on the same busy host, with the same figures, so the flow keeps one thread. Before the padding and the reuse of pin access, the flow took 26.3 CPU-minutes on two threads.
