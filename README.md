@@ -193,7 +193,7 @@ Each target runs at CORNER where a corner applies (`CORNER=tt` by default, also 
 | `make behavioural` | The ideal loop that set the loop numbers | 4 s |
 | `make signoff` | The sign-off run of signoff/agaris.toml (run `make gds` first) | 33 min on 8 cores |
 | `make datasheet` | doc/datasheet.md from the sign-off values in build/signoff (DATASHEET_FROM for another run's folder, DATASHEET_RUN for its label) and the recorded results in doc/results/ | under 1 s |
-| `make flow` | The control logic's OpenROAD flow | |
+| `make flow` | The control logic's OpenROAD flow into build/flow, then its sign-off reports at the slow, fast and typical corners and the reset test on the routed netlist | 15 min on one thread (12 to 14 CPU-minutes) |
 | `make bist` | Feeds duties from 40 to 60 % through the transistor duty monitor at tt and fb offsets from -5 to +5 % into the control logic, reads the flags from STATUS and records them in doc/results/bist.csv and doc/bist.md | 70 s |
 | `make crossings` | `make gds`, then each block's shortest bench once at every range crossing, each figure held to its row's limit, written to doc/results/crossings.csv and doc/crossings.md, failures too | 57 CPU-minutes, 29 min two at a time |
 | `make pending` | Prints the pending list | under 1 s |
