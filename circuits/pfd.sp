@@ -90,11 +90,17 @@ cw_ns_x ns_x vss 1.2f $ wire, about 1 um
 .ends pfd_edge
 
 .subckt pfd_out q out outb vdd vss
+* restore q
+* q is inverted once ahead of the split. A pass gate on q itself, held by the latch, kept q below full swing and
+* left up below half supply at ss and -40 C. Here the gate passes a restored level.
+xirn restored q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fanout 3 into the split
+xirp restored q vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ high trip trims the slow rise of q, strong rise keeps cold pulses short
+
 * split into true and complement
-xispn inverted q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the reset loop
-xispp inverted q vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ light load on the reset loop
-xtspn passed vdd q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay equal to inverter
-xtspp passed vss q vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ delay equal to inverter
+xispn inverted restored vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ fanout 3, set for equal skew on both edges
+xispp inverted restored vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ fanout 3, set for equal skew on both edges
+xtspn passed vdd restored vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ delay equal to inverter, drives the output stage
+xtspp passed vss restored vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ delay equal to inverter, drives the output stage
 
 * align the two phases
 xik1n passed inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges
@@ -102,21 +108,16 @@ xik1p passed inverted vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=
 xik2n inverted passed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges
 xik2p inverted passed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges
 
-* taper up to the pump switches
-ximtn drive_b passed vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ fanout 3
-ximtp drive_b passed vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ fanout 3
-ximcn drive inverted vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ fanout 3
-ximcp drive inverted vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ fanout 3
-xidtn out drive_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF of pump gates and wire
-xidtp out drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF of pump gates and wire
-xidcn outb drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF of pump gates and wire
-xidcp outb drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF of pump gates and wire
+* drive the pump switches
+xidtn out passed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF of pump gates and wire
+xidtp out passed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF of pump gates and wire
+xidcn outb inverted vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF of pump gates and wire
+xidcp outb inverted vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF of pump gates and wire
 
 * estimated wiring
+cw_restored restored vss 1.6f $ wire, about 3 um
 cw_inverted inverted vss 1.6f $ wire, about 3 um
 cw_passed passed vss 1.6f $ wire, about 3 um
-cw_drive drive vss 1.6f $ wire, about 3 um
-cw_drive_b drive_b vss 1.6f $ wire, about 3 um
 .ends pfd_out
 
 .subckt pfd_window_delay a y vdd vss
