@@ -27,7 +27,7 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 
 ## Results
 
-91 of 104 records pass. A block's figure is listed under every block that the row speaks for.
+92 of 104 records pass. A block's figure is listed under every block that the row speaks for.
 
 | Crossing | Block | Bench | Figure | Value | Unit | Limit | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | ss_cold | div2 | divider | divider.pass | not measured |  | >= 1 | miss |
 | ss_cold | cml2cmos | divider | divider.pass | not measured |  | >= 1 | miss |
 | ss_cold | tspc_div | divider | divider.pass | not measured |  | >= 1 | miss |
-| ss_cold | pfd | pfd | pfd.reset_pulse_ps | not measured | ps | <= 240 | miss |
+| ss_cold | pfd | pfd | pfd.reset_pulse_ps | 178.71 | ps | <= 240 | pass |
 | ss_cold | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | ss_cold | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
 | ss_cold | vmid | vmid_start | vmid_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
@@ -79,7 +79,7 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | ff_hot | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
 | ff_hot | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
 | ff_hot | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
-| ff_hot | pfd | pfd | pfd.reset_pulse_ps | 176.61 | ps | <= 240 | pass |
+| ff_hot | pfd | pfd | pfd.reset_pulse_ps | 154.73 | ps | <= 240 | pass |
 | ff_hot | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | ff_hot | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
 | ff_hot | vmid | vmid_start | vmid_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
@@ -105,7 +105,7 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | tt_rhigh | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_rhigh | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_rhigh | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
-| tt_rhigh | pfd | pfd | pfd.reset_pulse_ps | 145.12 | ps | <= 240 | pass |
+| tt_rhigh | pfd | pfd | pfd.reset_pulse_ps | 143.81 | ps | <= 240 | pass |
 | tt_rhigh | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | tt_rhigh | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
 | tt_rhigh | vmid | vmid_start | vmid_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
@@ -131,7 +131,7 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | tt_rlow | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_rlow | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_rlow | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
-| tt_rlow | pfd | pfd | pfd.reset_pulse_ps | 145.1 | ps | <= 240 | pass |
+| tt_rlow | pfd | pfd | pfd.reset_pulse_ps | 143.81 | ps | <= 240 | pass |
 | tt_rlow | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | tt_rlow | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
 | tt_rlow | vmid | vmid_start | vmid_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
@@ -141,7 +141,6 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 - ss_cold, pump.int_charge_worst_fc: 1.44242 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
 - ss_cold, pump.ip_error_worst_pct: 5.90833 % against <= 5 %, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
 - ss_cold, divider.pass: not measured against >= 1, from `python3 -m agaris.spice benches/divider.sp --corner ss_cold` (not measured: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1))
-- ss_cold, pfd.reset_pulse_ps: not measured against <= 240 ps, from `python3 -m agaris.spice benches/pfd.sp --corner ss_cold` (not measured: spice: runs/crossings/ss_cold/pfd/pfd.sp: exit code 1 (exit code 1))
 - ff_hot, vco.drift_pct: 11.1194 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner ff_hot`
 - ff_hot, pump.int_charge_worst_fc: 0.673148 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
 - ff_hot, pump.ip_error_worst_pct: 9.01223 % against <= 5 %, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
@@ -162,7 +161,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ss_cold | monitor | 21.5 | 21.0 | ran | e213d36 |
 | ss_cold | band_step | 48.2 | 48.5 | ran | e213d36 |
 | ss_cold | divider | 101.9 | 102.1 | failed: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | e213d36 |
-| ss_cold | pfd | 113.9 | 114.1 | failed: spice: runs/crossings/ss_cold/pfd/pfd.sp: exit code 1 (exit code 1) | e213d36 |
+| ss_cold | pfd | 161.4 | 164.2 | ran | 8e986f5 |
 | ss_cold | bias_start | 3.4 | 3.5 | ran | e213d36 |
 | ss_cold | vmid_start | 8.8 | 9.0 | ran | e213d36 |
 | ff_hot | vco | 166.1 | 167.2 | ran | e213d36 |
@@ -171,7 +170,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ff_hot | monitor | 15.3 | 15.0 | ran | e213d36 |
 | ff_hot | band_step | 59.1 | 59.5 | ran | e213d36 |
 | ff_hot | divider | 98.1 | 98.5 | ran | e213d36 |
-| ff_hot | pfd | 113.8 | 114.6 | ran | e213d36 |
+| ff_hot | pfd | 150.2 | 171.4 | ran | 8e986f5-dirty |
 | ff_hot | bias_start | 3.3 | 3.5 | ran | e213d36 |
 | ff_hot | vmid_start | 7.4 | 7.5 | ran | e213d36 |
 | tt_rhigh | vco | 170.5 | 170.6 | ran | e213d36 |
@@ -180,7 +179,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rhigh | monitor | 25.4 | 25.0 | ran | e213d36 |
 | tt_rhigh | band_step | 57.2 | 57.5 | ran | e213d36 |
 | tt_rhigh | divider | 88.8 | 89.0 | ran | e213d36 |
-| tt_rhigh | pfd | 128.9 | 129.6 | ran | e213d36 |
+| tt_rhigh | pfd | 164.1 | 182.4 | ran | 8e986f5-dirty |
 | tt_rhigh | bias_start | 2.4 | 2.5 | ran | e213d36 |
 | tt_rhigh | vmid_start | 8.1 | 8.5 | ran | e213d36 |
 | tt_rlow | vco | 186.3 | 186.6 | ran | e213d36 |
@@ -189,8 +188,8 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rlow | monitor | 23.5 | 23.0 | ran | e213d36 |
 | tt_rlow | band_step | 69.3 | 69.5 | ran | e213d36 |
 | tt_rlow | divider | 99.9 | 100.0 | ran | e213d36 |
-| tt_rlow | pfd | 126.1 | 126.6 | ran | e213d36 |
+| tt_rlow | pfd | 164.7 | 174.8 | ran | 8e986f5-dirty |
 | tt_rlow | bias_start | 3.7 | 4.0 | ran | e213d36 |
 | tt_rlow | vmid_start | 8.6 | 9.0 | ran | e213d36 |
 
-In all 56.9 CPU-minutes.
+In all 59.5 CPU-minutes.
