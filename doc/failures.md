@@ -300,6 +300,6 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **The divider chain stops dividing at ss_cold.** Each half of cml2cmos is an AC-coupled inverter biased at its own trip point, and at ss and -40 °C the nfet and pfet thresholds add up to nearly the 1.71 V supply. With the ring at balance the inverter there carries about an eighth of its current at tt, so y cannot follow the input, and the chain gives no output at 1.0 and 1.4 GHz and a 39 % clock duty at 0.6 GHz. On a scratch copy, run at count select 0 alone, gain devices four times wider restored division by 12 at every rate, but d's duty fell to 38 % at 1.0 GHz and 25 % at 1.4 GHz. Current sources of eight units and a w = 3 µm output pfet brought it to 41 % and 39 %, and a weaker skew on the driving half's restoring inverter (pfet w = 0.95 µm) to 43 % and 41 %, which passes at ss_cold. That skew and the wider output pfet, however, leave d resting at 0.95 V at ff_hot with the ring at balance (0.08 V before), which is the missing DC state recorded above under corners of the closed loop. The block keeps its first circuit, and the case stands on the pending list. An input stage that does not stack two thresholds, such as an nfet pair at the CML level, is the likely fix.
 
-**The detector's up output vanished at ss_cold.** At ss and -40 °C the flip-flop's output q rose 401 ps after its clock and reached only 1.49 V before the reset cleared it, so up stayed below half supply for leads of 10 and 100 ps, and at zero error it peaked at 1.04 V, 81 ps wide, while upb was 148 ps. The pfd deck stopped at the lead100 case, so the crossing had no reset-pulse figure. The cause was the pass gate of the true path, which sat on q itself. The aligning latch holds its output low until the complement inverter has fallen, so the gate loaded q with that fight, its output stalled near 0.3 V while q rose from 0.6 to 1.1 V, and up's leading edge took 369 ps from q against 170 ps for its trailing edge (318 and 217 ps at ss). Output pfets of w = 8 µm and driver nfets of w = 1.28 µm brought up back to 230 ps at zero error at ss_cold, but they widened it to 330 ps at ss, against the 240 ps of the reset-pulse row (a 40 ns cut of the deck, on a scratch copy). Aligning inverters of l = 0.8 µm and a complement nfet of w = 0.84 µm gave 133 ps at ss_cold, with up still below half supply at a lead of 100 ps, and 247 ps at ss (a 44 ns cut, on the schematic). The mend inverts q once in a restoring inverter (nfet 0.84 µm, pfet 3.2 µm) and places the split after it, so the pass gate carries a full swing and q reaches 1.71 V. The split drives the output stage directly, so each output still passes three stages. The reset pulse now reads 143.81, 175.95 and 117.76 ps at tt, ss and ff (`signoff sim signoff/agaris.toml pfd --corner C -j 1`, against 145.11, 219.63 and 108.07 ps in CI 8690429) and 178.71, 154.73, 143.81 and 143.81 ps at ss_cold, ff_hot, tt_rhigh and tt_rlow (`python3 -m agaris.crossings --bench pfd`), all on the schematic. The worst skew between a true and complement edge fell from 34.8 to 18.65 ps at tt and from 33.3 to 19 ps at ff, and is 32.3 ps at ss_cold. The pump bench at ss (`signoff sim signoff/agaris.toml pump --corner ss -j 1`) still reads no dead zone and a reference spur of -41.72 dBc (-43.13 dBc in CI 8690429), but the integral pump's net charge at zero error rose from 0.74 to 1.89 fC a cycle and its zero-charge offset moved from -0.7 to -42.6 ps. The skew now has the other sign on both edges (at ss upb falls 7 ps before up rises and dnb 1.5 ps before dn rises, on a 44 ns cut of the deck), which turns the integral pump's steering from break-before-make to make-before-break on its source side and the other way on its sink side. That cause is inferred from the skews and was not simulated on its own. The loop at ss (`signoff sim signoff/agaris.toml loop --corner ss -j 1`) locks with a static phase error of 11.79 ps (30.34 ps in CI 8690429).
+**The detector's up output vanished at ss_cold.** At ss and -40 °C the flip-flop's output q rose 401 ps after its clock and reached only 1.49 V before the reset cleared it, so up stayed below half supply for leads of 10 and 100 ps, and at zero error it peaked at 1.04 V, 81 ps wide, while upb was 148 ps. The pfd deck stopped at the lead100 case, so the crossing had no reset-pulse figure. The cause was the pass gate of the true path, which sat on q itself. The aligning latch holds its output low until the complement inverter has fallen, so the gate loaded q with that fight, its output stalled near 0.3 V while q rose from 0.6 to 1.1 V, and up's leading edge took 369 ps from q against 170 ps for its trailing edge (318 and 217 ps at ss). Output pfets of w = 8 µm and driver nfets of w = 1.28 µm brought up back to 230 ps at zero error at ss_cold, but they widened it to 330 ps at ss, against the 240 ps of the reset-pulse row (a 40 ns cut of the deck, on a scratch copy). Aligning inverters of l = 0.8 µm and a complement nfet of w = 0.84 µm gave 133 ps at ss_cold, with up still below half supply at a lead of 100 ps, and 247 ps at ss (a 44 ns cut, on the schematic). The mend inverts q once in a restoring inverter (nfet 0.84 µm, pfet 3.2 µm) and places the split after it, so the pass gate carries a full swing and q reaches 1.71 V. The split drives the output stage directly, so each output still passes three stages. The reset pulse now reads 143.81, 175.95 and 117.76 ps at tt, ss and ff (`signoff sim signoff/agaris.toml pfd --corner C -j 1`, against 145.11, 219.63 and 108.07 ps in CI 8690429) and 178.71, 154.73, 143.81 and 143.81 ps at ss_cold, ff_hot, tt_rhigh and tt_rlow (`python3 -m agaris.crossings --bench pfd`), all on the schematic. The worst skew between a true and complement edge fell from 34.8 to 18.65 ps at tt and from 33.3 to 19 ps at ff, and is 32.3 ps at ss_cold. The pump bench at ss (`signoff sim signoff/agaris.toml pump --corner ss -j 1`) still reads no dead zone and a reference spur of -41.72 dBc (-43.13 dBc in CI 8690429), but the integral pump's net charge at zero error rose from 0.74 to 1.89 fC a cycle and its zero-charge offset moved from -0.7 to -42.6 ps. At tt the charge rose from 0.69 to 1.62 fC, the offset moved from -8.2 to -27.0 ps and the spur from -44.05 to -42.05 dBc. The skew now has the other sign on both edges (at ss upb falls 7 ps before up rises and dnb 1.5 ps before dn rises, on a 44 ns cut of the deck), which turns the integral pump's steering from break-before-make to make-before-break on its source side and the other way on its sink side. That cause is inferred from the skews and was not simulated on its own. The loop at ss (`signoff sim signoff/agaris.toml loop --corner ss -j 1`) locks with a static phase error of 11.79 ps (30.34 ps in CI 8690429).
 
 **The proportional pump's sink leaves its line at two crossings.** The pump bench reads a worst current error of +5.91 % at ss_cold (sink, code 0, vp = vmid + 0.3 V) and -9.01 % at ff_hot (sink, code 63, vp = vmid - 0.3 V) against 5 %, while tt_rhigh and tt_rlow hold at 4.76 and 3.42 % (`make crossings` at e213d36). At ff_hot the code-63 sink carries about 475 µA at 1.71 V and 125 °C, and with vp at 0.58 V its cascoded mirror runs out of headroom. No change was tried, because the pump's switches and their drivers also set the detector's pulses and the integral pump's charge balance (integral_charge, still open). The case stands on the pending list.
