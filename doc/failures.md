@@ -312,7 +312,7 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **cml2cmos now takes the CML level on an nfet pair.** An operating point at balance (q_p = q_n = vdd - 0.2 V) showed each self-biased inverter at 9.9 µA at tt, 19.5 µA at ff_hot and 1.16 µA at ss_cold, where the gain devices' thresholds (0.853 and 0.855 V) add up to the 1.71 V supply. The converter is now an nfet pair on an 8-unit nbias tail with pfet diode loads, mirrored to a rail-to-rail node y whose sink is 1.25 times its source, then a restoring inverter and the output driver. The first sizing (pair w = 2 µm, loads w = 1 µm, sink 1.5 times) gave no output at any rate at ss_cold, because at 50 µA the loads dropped 1.24 V, the pair sat in deep triode with its drains within 50 mV of its tail, and y swung only from 0.11 to 0.64 V. On a cut of the deck (count select 0 at 0.6 and 1.4 GHz), a w = 0.6 µm pair under w = 4 µm loads divided at ss_cold but held d at 42 and 29 % duty, because y rose to only 1.3 V into a restoring inverter that tripped near its top. A restoring nfet as wide as its pfet and the sink at 1.25 times brought d to 50.4 and 50.6 %, while a sink of 1.5 times with the same inverter gave 38 % at 1.4 GHz. With the ring at balance d now rests below 1 mV at tt, ss, ff, ss_cold and ff_hot (y at 0.58 to 0.75 V, x at 1.61 V or more). Over 0.6 to 1.4 GHz and every count, d runs at 49.6 to 50.4 % duty at tt, ss and ff against 42.4 to 47.2 % before, and the chain's delay is 0.66, 0.84 and 0.53 ns against 0.78, 0.99 and 0.59 ns (`python3 -m agaris.spice benches/divider.sp --corner C` on the schematic, at 1.4 GHz for the delays). The block draws 0.16 to 0.21 mA against 0.05 to 0.10 mA. At the crossings d runs at 50.4 to 51.0 % at ss_cold and 49.4 to 50.1 % at ff_hot (`python3 -m agaris.crossings --bench divider`). The whole loop at ss locks with a static phase error of 31.8 ps and a model error of 10.4 % against 30.3 ps and 10.3 % in CI 8690429 (`signoff sim signoff/agaris.toml loop --corner ss -j 1` on the schematic).
 
-**The detector's up output vanishes at ss_cold.** At ss and -40 °C the flip-flop's output q rises 410 ps after its clock and reaches only 1.49 V before the reset clears it. The true path (pass gate, then two inverters) loses the pulse, so up stays below half supply for leads of 10 and 100 ps, and at zero error it is 60 ps wide while upb is 160 ps. The pfd deck stops at the lead100 case, so the crossing has no reset-pulse figure. Output pfets of w = 8 µm and driver nfets of w = 1.28 µm brought up back to 230 ps at zero error at ss_cold, but they widened it to 330 ps at ss, against the 240 ps of the reset-pulse row (a 40 ns cut of the deck, on a scratch copy). The reset pulse must stay short at ss and hot, and long enough at ss and cold, so the detector keeps its first circuit and the case stands on the pending list.
+**The detector's up output vanished at ss_cold.** At ss and -40 °C the flip-flop's output q rose 401 ps after its clock and reached only 1.49 V before the reset cleared it, so up stayed below half supply for leads of 10 and 100 ps, and at zero error it peaked at 1.04 V, 81 ps wide, while upb was 148 ps. The pfd deck stopped at the lead100 case, so the crossing had no reset-pulse figure. The cause was the pass gate of the true path, which sat on q itself. The aligning latch holds its output low until the complement inverter has fallen, so the gate loaded q with that fight, its output stalled near 0.3 V while q rose from 0.6 to 1.1 V, and up's leading edge took 369 ps from q against 170 ps for its trailing edge (318 and 217 ps at ss). Output pfets of w = 8 µm and driver nfets of w = 1.28 µm brought up back to 230 ps at zero error at ss_cold, but they widened it to 330 ps at ss, against the 240 ps of the reset-pulse row (a 40 ns cut of the deck, on a scratch copy). Aligning inverters of l = 0.8 µm and a complement nfet of w = 0.84 µm gave 133 ps at ss_cold, with up still below half supply at a lead of 100 ps, and 247 ps at ss (a 44 ns cut, on the schematic). The mend inverts q once in a restoring inverter (nfet 0.84 µm, pfet 3.2 µm) and places the split after it, so the pass gate carries a full swing and q reaches 1.71 V. The split drives the output stage directly, so each output still passes three stages. The reset pulse now reads 143.81, 175.95 and 117.76 ps at tt, ss and ff (`signoff sim signoff/agaris.toml pfd --corner C -j 1`, against 145.11, 219.63 and 108.07 ps in CI 8690429) and 178.71, 154.73, 143.81 and 143.81 ps at ss_cold, ff_hot, tt_rhigh and tt_rlow (`python3 -m agaris.crossings --bench pfd`), all on the schematic. The worst skew between a true and complement edge fell from 34.8 to 18.65 ps at tt and from 33.3 to 19 ps at ff, and is 32.3 ps at ss_cold. The pump bench at ss (`signoff sim signoff/agaris.toml pump --corner ss -j 1`) still reads no dead zone and a reference spur of -41.72 dBc (-43.13 dBc in CI 8690429), but the integral pump's net charge at zero error rose from 0.74 to 1.89 fC a cycle and its zero-charge offset moved from -0.7 to -42.6 ps. At tt the charge rose from 0.69 to 1.62 fC, the offset moved from -8.2 to -27.0 ps and the spur from -44.05 to -42.05 dBc. The skew now has the other sign on both edges (at ss upb falls 7 ps before up rises and dnb 1.5 ps before dn rises, on a 44 ns cut of the deck), which turns the integral pump's steering from break-before-make to make-before-break on its source side and the other way on its sink side. That cause is inferred from the skews and was not simulated on its own. The loop at ss (`signoff sim signoff/agaris.toml loop --corner ss -j 1`) locks with a static phase error of 11.79 ps (30.34 ps in CI 8690429).
 
 **The proportional pump's sink leaves its line at two crossings.** The pump bench reads a worst current error of +5.91 % at ss_cold (sink, code 0, vp = vmid + 0.3 V) and -9.01 % at ff_hot (sink, code 63, vp = vmid - 0.3 V) against 5 %, while tt_rhigh and tt_rlow hold at 4.76 and 3.42 % (`make crossings` at e213d36). At ff_hot the code-63 sink carries about 475 µA at 1.71 V and 125 °C, and with vp at 0.58 V its cascoded mirror runs out of headroom. No change was tried, because the pump's switches and their drivers also set the detector's pulses and the integral pump's charge balance (integral_charge, still open). The case stands on the pending list.
 
