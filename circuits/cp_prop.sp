@@ -34,14 +34,36 @@ xivn5 trimb5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xivp5 trimb5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, min size
 
 * quarter-scale copy of Ip for the sink
-* The reference runs at a quarter of Ip to stay inside the current budget, so its units are drawn four times longer.
-xurb ncas iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ quarter of Iu, 8 base units
-xur0 ncas gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of Iu, 1 unit
-xur1 ncas gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ quarter of Iu, 2 units
-xur2 ncas gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ quarter of Iu, 4 units
-xur3 ncas gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ quarter of Iu, 8 units
-xur4 ncas gate4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ quarter of Iu, 16 units
-xur5 ncas gate5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32 $ quarter of Iu, 32 units
+* Each reference unit is four DAC units in series, so it tracks Iu over process and temperature. A single
+* l=4 unit gave 0.85 to 0.9 of a quarter, moving by 8 % between ss_cold and ff_hot.
+xurb0 nq1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ DAC unit, 1 of 4 in series, 8 base units
+xurb1 nq2 iref nq1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ DAC unit, 2 of 4 in series, 8 base units
+xurb2 nq3 iref nq2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ DAC unit, 3 of 4 in series, 8 base units
+xurb3 ncas iref nq3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ DAC unit, 4 of 4 in series, 8 base units
+xur00 nq1 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC unit, 1 of 4 in series, 1 unit
+xur01 nq2 gate0 nq1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC unit, 2 of 4 in series, 1 unit
+xur02 nq3 gate0 nq2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC unit, 3 of 4 in series, 1 unit
+xur03 ncas gate0 nq3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC unit, 4 of 4 in series, 1 unit
+xur10 nq1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ DAC unit, 1 of 4 in series, 2 units
+xur11 nq2 gate1 nq1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ DAC unit, 2 of 4 in series, 2 units
+xur12 nq3 gate1 nq2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ DAC unit, 3 of 4 in series, 2 units
+xur13 ncas gate1 nq3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ DAC unit, 4 of 4 in series, 2 units
+xur20 nq1 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ DAC unit, 1 of 4 in series, 4 units
+xur21 nq2 gate2 nq1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ DAC unit, 2 of 4 in series, 4 units
+xur22 nq3 gate2 nq2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ DAC unit, 3 of 4 in series, 4 units
+xur23 ncas gate2 nq3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ DAC unit, 4 of 4 in series, 4 units
+xur30 nq1 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ DAC unit, 1 of 4 in series, 8 units
+xur31 nq2 gate3 nq1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ DAC unit, 2 of 4 in series, 8 units
+xur32 nq3 gate3 nq2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ DAC unit, 3 of 4 in series, 8 units
+xur33 ncas gate3 nq3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ DAC unit, 4 of 4 in series, 8 units
+xur40 nq1 gate4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ DAC unit, 1 of 4 in series, 16 units
+xur41 nq2 gate4 nq1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ DAC unit, 2 of 4 in series, 16 units
+xur42 nq3 gate4 nq2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ DAC unit, 3 of 4 in series, 16 units
+xur43 ncas gate4 nq3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ DAC unit, 4 of 4 in series, 16 units
+xur50 nq1 gate5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32 $ DAC unit, 1 of 4 in series, 32 units
+xur51 nq2 gate5 nq1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32 $ DAC unit, 2 of 4 in series, 32 units
+xur52 nq3 gate5 nq2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32 $ DAC unit, 3 of 4 in series, 32 units
+xur53 ncas gate5 nq3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32 $ DAC unit, 4 of 4 in series, 32 units
 * local switch drivers
 * The detector's pulse balance moves with the load on its outputs, so each line drives one small inverter
 * instead of the wide steering switches. The dn inverter is half the old switch load, which puts the
@@ -58,18 +80,25 @@ xdrupbn supb up vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 p
 * self-biased cascode mirror for the sink
 * The reference current drops I R across xrb, which lifts the cascode gates above the mirror gate.
 * The sink's drain then sits at the replica's level, so the sink copies the reference at any vp and code.
-* The ratio is 4.72, not 4, because the long reference units give less than a quarter of Iu. It centres the sink's error over codes 0 to 63, vp = vmid +/- 0.3 V and the three corners.
-xrb ncas nref vss sky130_fd_pr__res_high_po w=1.41 l=17 $ about 4.3 kohm, 0.36 V at code 63
-xnrc nref ncas nxr vss sky130_fd_pr__nfet_01v8 w=10.17 l=0.5 ad=2.949 as=2.949 pd=20.92 ps=20.92 $ replica of the sink cascode, 1/4.72
-xnd nxr nref nsref vss sky130_fd_pr__nfet_01v8 w=4.66 l=0.5 ad=1.351 as=1.351 pd=9.9 ps=9.9 $ sets the sink gate line, 1/4.72 of the sink
-xnsw nsref vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter replica of the up switch
+* The ratio is 4.6, not 4, because the series units give 0.87 of a quarter of Iu at every corner. The mirror
+* and its replica share finger widths and model bins, because the 4.66 um reference against 5.5 um sink
+* fingers moved the ratio with temperature.
+xrb ncas nref vss sky130_fd_pr__res_high_po w=1.41 l=12.5 $ about 3.2 kohm, 0.29 V at code 63, keeps the series units saturated at 1.71 V
+xnrc nref ncas nxr vss sky130_fd_pr__nfet_01v8 w=10.43 l=0.5 nf=2 ad=1.512 as=3.025 pd=11.01 ps=22.01 $ replica of the sink cascode, 1/4.6, fingers in its bin
+xnd nxr nref nsref vss sky130_fd_pr__nfet_01v8 w=4.78 l=0.5 nf=2 ad=0.693 as=1.386 pd=5.36 ps=10.72 $ sets the sink gate line, 2.39 um fingers against the sink's 2.44 um, 1/4.6
+* Build the switch replica from four devices in series, because a single narrow one dropped 10 % more than
+* the up switch and raised the sink by up to 9 % at code 63.
+xnsw0 nsref vdd nsw1 vss sky130_fd_pr__nfet_01v8 w=3.48 l=0.15 ad=1.009 as=1.009 pd=7.54 ps=7.54 $ 4.6 times the up switch's resistance, in its bin
+xnsw1 nsw1 vdd nsw2 vss sky130_fd_pr__nfet_01v8 w=3.48 l=0.15 ad=1.009 as=1.009 pd=7.54 ps=7.54 $ 4.6 times the up switch's resistance, in its bin
+xnsw2 nsw2 vdd nsw3 vss sky130_fd_pr__nfet_01v8 w=3.48 l=0.15 ad=1.009 as=1.009 pd=7.54 ps=7.54 $ 4.6 times the up switch's resistance, in its bin
+xnsw3 nsw3 vdd vss vss sky130_fd_pr__nfet_01v8 w=3.48 l=0.15 ad=1.009 as=1.009 pd=7.54 ps=7.54 $ 4.6 times the up switch's resistance, in its bin
 * Decouple the sink gate line, because the source-switched device kicks it through its gate-source capacitance at every up edge.
 xcd nref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, keeps the kick near 1 %
 
 * sink on up, switched at the source under a cascode
 * The cascode also keeps the switched device's channel charge off vp.
-xnc vp ncas nx vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ wide for headroom at vp = vmid - 0.3 V, l=0.5 for output resistance
-xno nx nref nsrc vss sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74 $ 4.72x reference, 0.25 V overdrive at 400 uA
+xnc vp ncas nx vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=9 ad=7.733 as=7.733 pd=56.23 ps=56.23 $ wide for headroom at vp = vmid - 0.3 V, l=0.5 for output resistance, nine fingers as xno
+xno nx nref nsrc vss sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=9 ad=3.544 as=3.544 pd=27.34 ps=27.34 $ 4.6x reference, 0.25 V overdrive at 400 uA
 xupsw nsrc sup vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 mV drop at 100 uA
 xupdm nsrc supb nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half size, cancels switch charge
 
@@ -115,6 +144,7 @@ cw_gate5 gate5 vss 5f $ wire, about 20 um
 cw_trimb5 trimb5 vss 1.6f $ wire, about 3 um
 cw_nref nref vss 5f $ wire, about 20 um
 cw_nsref nsref vss 1.6f $ wire, about 3 um
+cw_nq nq3 vss 2f $ wire, about 5 um
 cw_nsrc nsrc vss 2f $ wire, about 5 um
 cw_nx nx vss 2f $ wire, about 5 um
 cw_nxr nxr vss 1f $ wire, about 3 um
