@@ -27,7 +27,7 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 
 ## Results
 
-91 of 104 records pass. A block's figure is listed under every block that the row speaks for.
+93 of 104 records pass. A block's figure is listed under every block that the row speaks for.
 
 | Crossing | Block | Bench | Figure | Value | Unit | Limit | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -37,13 +37,13 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | ss_cold | vco | vco | vco.union_high_wired_ghz | 1.66473 | GHz | >= 1.25 | pass |
 | ss_cold | vco | vco | vco.union_low_wired_ghz | 0.487288 | GHz | <= 0.68 | pass |
 | ss_cold | vco | vco | vco.drift_pct | 2.70561 | % | <= 3 | pass |
-| ss_cold | cp_int | pump | pump.int_charge_worst_fc | 1.44242 | fC | <= 0.3 | miss |
+| ss_cold | cp_int | pump | pump.int_charge_worst_fc | 1.44252 | fC | <= 0.3 | miss |
 | ss_cold | cp_int | pump | pump.dead_zone_ps | 0 | ps | <= 0 | pass |
-| ss_cold | cp_prop | pump | pump.ip_error_worst_pct | 5.90833 | % | <= 5 | miss |
+| ss_cold | cp_prop | pump | pump.ip_error_worst_pct | 2.66191 | % | <= 5 | pass |
 | ss_cold | cp_prop | pump | pump.sign_ok | 1 |  | >= 1 | pass |
 | ss_cold | cp_int | pump | pump.sign_ok | 1 |  | >= 1 | pass |
-| ss_cold | cp_prop | pump | pump.ref_spur_dbc | -41.036 | dBc | <= -35 | pass |
-| ss_cold | loop_filter | pump | pump.ref_spur_dbc | -41.036 | dBc | <= -35 | pass |
+| ss_cold | cp_prop | pump | pump.ref_spur_dbc | -41.0395 | dBc | <= -35 | pass |
+| ss_cold | loop_filter | pump | pump.ref_spur_dbc | -41.0395 | dBc | <= -35 | pass |
 | ss_cold | outbuf | buffer | buffer.duty_pct | 50.0518 | % | 47 to 53 | pass |
 | ss_cold | duty_monitor | monitor | monitor.trip_low_pct | 45.3593 | % | 44 to 47 | pass |
 | ss_cold | duty_monitor | monitor | monitor.trip_high_pct | 54.5469 | % | 53 to 56 | pass |
@@ -63,13 +63,13 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | ff_hot | vco | vco | vco.union_high_wired_ghz | 1.75593 | GHz | >= 1.25 | pass |
 | ff_hot | vco | vco | vco.union_low_wired_ghz | 0.47069 | GHz | <= 0.68 | pass |
 | ff_hot | vco | vco | vco.drift_pct | 11.1194 | % | <= 3 | miss |
-| ff_hot | cp_int | pump | pump.int_charge_worst_fc | 0.673148 | fC | <= 0.3 | miss |
+| ff_hot | cp_int | pump | pump.int_charge_worst_fc | 0.672846 | fC | <= 0.3 | miss |
 | ff_hot | cp_int | pump | pump.dead_zone_ps | 0 | ps | <= 0 | pass |
-| ff_hot | cp_prop | pump | pump.ip_error_worst_pct | 9.01223 | % | <= 5 | miss |
+| ff_hot | cp_prop | pump | pump.ip_error_worst_pct | 3.83502 | % | <= 5 | pass |
 | ff_hot | cp_prop | pump | pump.sign_ok | 1 |  | >= 1 | pass |
 | ff_hot | cp_int | pump | pump.sign_ok | 1 |  | >= 1 | pass |
-| ff_hot | cp_prop | pump | pump.ref_spur_dbc | -41.9092 | dBc | <= -35 | pass |
-| ff_hot | loop_filter | pump | pump.ref_spur_dbc | -41.9092 | dBc | <= -35 | pass |
+| ff_hot | cp_prop | pump | pump.ref_spur_dbc | -42.0824 | dBc | <= -35 | pass |
+| ff_hot | loop_filter | pump | pump.ref_spur_dbc | -42.0824 | dBc | <= -35 | pass |
 | ff_hot | outbuf | buffer | buffer.duty_pct | 50.046 | % | 47 to 53 | pass |
 | ff_hot | duty_monitor | monitor | monitor.trip_low_pct | 45.3593 | % | 44 to 47 | pass |
 | ff_hot | duty_monitor | monitor | monitor.trip_high_pct | 54.5469 | % | 53 to 56 | pass |
@@ -89,13 +89,13 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | tt_rhigh | vco | vco | vco.union_high_wired_ghz | 1.60126 | GHz | >= 1.25 | pass |
 | tt_rhigh | vco | vco | vco.union_low_wired_ghz | 0.453655 | GHz | <= 0.68 | pass |
 | tt_rhigh | vco | vco | vco.drift_pct | 4.3307 | % | <= 3 | miss |
-| tt_rhigh | cp_int | pump | pump.int_charge_worst_fc | 0.700242 | fC | <= 0.3 | miss |
+| tt_rhigh | cp_int | pump | pump.int_charge_worst_fc | 0.703571 | fC | <= 0.3 | miss |
 | tt_rhigh | cp_int | pump | pump.dead_zone_ps | 0 | ps | <= 0 | pass |
-| tt_rhigh | cp_prop | pump | pump.ip_error_worst_pct | 4.76368 | % | <= 5 | pass |
+| tt_rhigh | cp_prop | pump | pump.ip_error_worst_pct | 1.9183 | % | <= 5 | pass |
 | tt_rhigh | cp_prop | pump | pump.sign_ok | 1 |  | >= 1 | pass |
 | tt_rhigh | cp_int | pump | pump.sign_ok | 1 |  | >= 1 | pass |
-| tt_rhigh | cp_prop | pump | pump.ref_spur_dbc | -44.8548 | dBc | <= -35 | pass |
-| tt_rhigh | loop_filter | pump | pump.ref_spur_dbc | -44.8548 | dBc | <= -35 | pass |
+| tt_rhigh | cp_prop | pump | pump.ref_spur_dbc | -45.0866 | dBc | <= -35 | pass |
+| tt_rhigh | loop_filter | pump | pump.ref_spur_dbc | -45.0866 | dBc | <= -35 | pass |
 | tt_rhigh | outbuf | buffer | buffer.duty_pct | 50.0341 | % | 47 to 53 | pass |
 | tt_rhigh | duty_monitor | monitor | monitor.trip_low_pct | 45.3593 | % | 44 to 47 | pass |
 | tt_rhigh | duty_monitor | monitor | monitor.trip_high_pct | 54.4531 | % | 53 to 56 | pass |
@@ -115,13 +115,13 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | tt_rlow | vco | vco | vco.union_high_wired_ghz | 1.9892 | GHz | >= 1.25 | pass |
 | tt_rlow | vco | vco | vco.union_low_wired_ghz | 0.560779 | GHz | <= 0.68 | pass |
 | tt_rlow | vco | vco | vco.drift_pct | 15.334 | % | <= 3 | miss |
-| tt_rlow | cp_int | pump | pump.int_charge_worst_fc | 0.703145 | fC | <= 0.3 | miss |
+| tt_rlow | cp_int | pump | pump.int_charge_worst_fc | 0.67019 | fC | <= 0.3 | miss |
 | tt_rlow | cp_int | pump | pump.dead_zone_ps | 0 | ps | <= 0 | pass |
-| tt_rlow | cp_prop | pump | pump.ip_error_worst_pct | 3.42243 | % | <= 5 | pass |
+| tt_rlow | cp_prop | pump | pump.ip_error_worst_pct | 2.52008 | % | <= 5 | pass |
 | tt_rlow | cp_prop | pump | pump.sign_ok | 1 |  | >= 1 | pass |
 | tt_rlow | cp_int | pump | pump.sign_ok | 1 |  | >= 1 | pass |
-| tt_rlow | cp_prop | pump | pump.ref_spur_dbc | -42.6611 | dBc | <= -35 | pass |
-| tt_rlow | loop_filter | pump | pump.ref_spur_dbc | -42.6611 | dBc | <= -35 | pass |
+| tt_rlow | cp_prop | pump | pump.ref_spur_dbc | -42.8161 | dBc | <= -35 | pass |
+| tt_rlow | loop_filter | pump | pump.ref_spur_dbc | -42.8161 | dBc | <= -35 | pass |
 | tt_rlow | outbuf | buffer | buffer.duty_pct | 50.0356 | % | 47 to 53 | pass |
 | tt_rlow | duty_monitor | monitor | monitor.trip_low_pct | 45.3593 | % | 44 to 47 | pass |
 | tt_rlow | duty_monitor | monitor | monitor.trip_high_pct | 54.4531 | % | 53 to 56 | pass |
@@ -138,17 +138,15 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 
 ## Misses
 
-- ss_cold, pump.int_charge_worst_fc: 1.44242 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
-- ss_cold, pump.ip_error_worst_pct: 5.90833 % against <= 5 %, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
+- ss_cold, pump.int_charge_worst_fc: 1.44252 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
 - ss_cold, divider.pass: not measured against >= 1, from `python3 -m agaris.spice benches/divider.sp --corner ss_cold` (not measured: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1))
 - ss_cold, pfd.reset_pulse_ps: not measured against <= 240 ps, from `python3 -m agaris.spice benches/pfd.sp --corner ss_cold` (not measured: spice: runs/crossings/ss_cold/pfd/pfd.sp: exit code 1 (exit code 1))
 - ff_hot, vco.drift_pct: 11.1194 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner ff_hot`
-- ff_hot, pump.int_charge_worst_fc: 0.673148 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
-- ff_hot, pump.ip_error_worst_pct: 9.01223 % against <= 5 %, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
+- ff_hot, pump.int_charge_worst_fc: 0.672846 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
 - tt_rhigh, vco.drift_pct: 4.3307 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner tt_rhigh`
-- tt_rhigh, pump.int_charge_worst_fc: 0.700242 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner tt_rhigh`
+- tt_rhigh, pump.int_charge_worst_fc: 0.703571 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner tt_rhigh`
 - tt_rlow, vco.drift_pct: 15.334 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner tt_rlow`
-- tt_rlow, pump.int_charge_worst_fc: 0.703145 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner tt_rlow`
+- tt_rlow, pump.int_charge_worst_fc: 0.67019 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner tt_rlow`
 
 ## Run time
 
@@ -157,7 +155,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | Crossing | Bench | CPU s | Wall s | Status | Commit |
 |---|---|---|---|---|---|
 | ss_cold | vco | 160.5 | 161.7 | ran | e213d36 |
-| ss_cold | pump | 373.7 | 374.2 | ran | e213d36 |
+| ss_cold | pump | 382.9 | 385.7 | ran | 1e25c26 |
 | ss_cold | buffer | 24.7 | 24.0 | ran | e213d36 |
 | ss_cold | monitor | 21.5 | 21.0 | ran | e213d36 |
 | ss_cold | band_step | 48.2 | 48.5 | ran | e213d36 |
@@ -166,7 +164,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ss_cold | bias_start | 3.4 | 3.5 | ran | e213d36 |
 | ss_cold | vmid_start | 8.8 | 9.0 | ran | e213d36 |
 | ff_hot | vco | 166.1 | 167.2 | ran | e213d36 |
-| ff_hot | pump | 362.7 | 363.2 | ran | e213d36 |
+| ff_hot | pump | 370.4 | 372.7 | ran | 1e25c26 |
 | ff_hot | buffer | 17.8 | 17.0 | ran | e213d36 |
 | ff_hot | monitor | 15.3 | 15.0 | ran | e213d36 |
 | ff_hot | band_step | 59.1 | 59.5 | ran | e213d36 |
@@ -175,7 +173,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ff_hot | bias_start | 3.3 | 3.5 | ran | e213d36 |
 | ff_hot | vmid_start | 7.4 | 7.5 | ran | e213d36 |
 | tt_rhigh | vco | 170.5 | 170.6 | ran | e213d36 |
-| tt_rhigh | pump | 350.4 | 352.2 | ran | e213d36 |
+| tt_rhigh | pump | 392.8 | 396.2 | ran | 1e25c26 |
 | tt_rhigh | buffer | 19.2 | 18.5 | ran | e213d36 |
 | tt_rhigh | monitor | 25.4 | 25.0 | ran | e213d36 |
 | tt_rhigh | band_step | 57.2 | 57.5 | ran | e213d36 |
@@ -184,7 +182,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rhigh | bias_start | 2.4 | 2.5 | ran | e213d36 |
 | tt_rhigh | vmid_start | 8.1 | 8.5 | ran | e213d36 |
 | tt_rlow | vco | 186.3 | 186.6 | ran | e213d36 |
-| tt_rlow | pump | 328.0 | 330.2 | ran | e213d36 |
+| tt_rlow | pump | 385.4 | 388.7 | ran | 1e25c26 |
 | tt_rlow | buffer | 17.3 | 16.5 | ran | e213d36 |
 | tt_rlow | monitor | 23.5 | 23.0 | ran | e213d36 |
 | tt_rlow | band_step | 69.3 | 69.5 | ran | e213d36 |
@@ -193,4 +191,4 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rlow | bias_start | 3.7 | 4.0 | ran | e213d36 |
 | tt_rlow | vmid_start | 8.6 | 9.0 | ran | e213d36 |
 
-In all 56.9 CPU-minutes.
+In all 58.8 CPU-minutes.

@@ -302,4 +302,4 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **The detector's up output vanishes at ss_cold.** At ss and -40 °C the flip-flop's output q rises 410 ps after its clock and reaches only 1.49 V before the reset clears it. The true path (pass gate, then two inverters) loses the pulse, so up stays below half supply for leads of 10 and 100 ps, and at zero error it is 60 ps wide while upb is 160 ps. The pfd deck stops at the lead100 case, so the crossing has no reset-pulse figure. Output pfets of w = 8 µm and driver nfets of w = 1.28 µm brought up back to 230 ps at zero error at ss_cold, but they widened it to 330 ps at ss, against the 240 ps of the reset-pulse row (a 40 ns cut of the deck, on a scratch copy). The reset pulse must stay short at ss and hot, and long enough at ss and cold, so the detector keeps its first circuit and the case stands on the pending list.
 
-**The proportional pump's sink left its line at two crossings.** The pump bench read a worst current error of +5.91 % at ss_cold (sink, code 0, vp = vmid + 0.3 V) and -9.01 % at ff_hot (sink, code 63, vp = vmid - 0.3 V) against 5 %, while tt_rhigh and tt_rlow held at 4.76 and 3.42 % (`make crossings` at e213d36). The source stayed within 3.9 % everywhere, so the bench's reference (one w = 2 l = 1 unit with its drain at vmid) was not at fault. The pump_current deck at each corner, with the reference current and the sink's internal nodes printed, showed a sink error made of a shift with temperature (+5.3 % at ss_cold, -2.8 % at ff_hot, code 0, vp = vmid) and a slope of about -5 % from code 0 to 63 at every corner. Headroom added only 0.6 % at ff_hot, code 63 and vp = vmid - 0.3 V, where the cascode is left with 0.16 V. Three causes were separated. The l = 4 reference units gave 0.85 to 0.9 of a quarter of Iu, and the ratio moved with temperature. The mirror's reference device (w = 4.66 µm) and the sink's 5.5 µm fingers fall in different model bins. The w = 1 µm switch replica, sized for a ratio of 4, dropped 15 % less than the up switch at a ratio of 4.72, which gave the slope. On scratch copies, reference units of four w = 2 l = 1 DAC units in series gave 0.87 of a quarter within 1.2 % at every corner and code, but with the old mirror the sink still ranged from -1.4 to +7.0 % (ss at +7.0 %), because a narrow (w = 0.89 µm) replica switch dropped 10 % more than the up switch. This is also why the series reference tried earlier (table above) seemed not to help. The sink now has the series reference units, a mirror ratio of 4.6 with 2.39 and 2.44 µm fingers on both sides (2 against 9), a cascode replica with fingers in the cascode's bin, a switch replica of four w = 3.48 µm devices in series, and a 3.2 kΩ resistor (l = 12.5 µm) that keeps the series units in saturation at code 63 and 1.71 V. In the scratch runs of the pump_current deck the sink then lies within -3.4 to +4.1 % and the source within -3.8 to +0.7 % over tt, ss, ff and the four crossings.
+**The proportional pump's sink left its line at two crossings.** The pump bench read a worst current error of +5.91 % at ss_cold (sink, code 0, vp = vmid + 0.3 V) and -9.01 % at ff_hot (sink, code 63, vp = vmid - 0.3 V) against 5 %, while tt_rhigh and tt_rlow held at 4.76 and 3.42 % (`make crossings` at e213d36). The source stayed within 3.9 % everywhere, so the bench's reference (one w = 2 l = 1 unit with its drain at vmid) was not at fault. The pump_current deck at each corner, with the reference current and the sink's internal nodes printed, showed a sink error made of a shift with temperature (+5.3 % at ss_cold, -2.8 % at ff_hot, code 0, vp = vmid) and a slope of about -5 % from code 0 to 63 at every corner. Headroom added only 0.6 % at ff_hot, code 63 and vp = vmid - 0.3 V, where the cascode is left with 0.16 V. Three causes were separated. The l = 4 reference units gave 0.85 to 0.9 of a quarter of Iu, and the ratio moved with temperature. The mirror's reference device (w = 4.66 µm) and the sink's 5.5 µm fingers fall in different model bins. The w = 1 µm switch replica, sized for a ratio of 4, dropped 15 % less than the up switch at a ratio of 4.72, which gave the slope. On scratch copies, reference units of four w = 2 l = 1 DAC units in series gave 0.87 of a quarter within 1.2 % at every corner and code, but with the old mirror the sink still ranged from -1.4 to +7.0 % (ss at +7.0 %), because a narrow (w = 0.89 µm) replica switch dropped 10 % more than the up switch. This is also why the series reference tried earlier (table above) seemed not to help. The sink now has the series reference units, a mirror ratio of 4.6 with 2.39 and 2.44 µm fingers on both sides (2 against 9), a cascode replica with fingers in the cascode's bin, a switch replica of four w = 3.48 µm devices in series, and a 3.2 kΩ resistor (l = 12.5 µm) that keeps the series units in saturation at code 63 and 1.71 V. The pump bench now reads 2.00, 4.14 and 1.77 % at tt, ss and ff (`signoff sim signoff/agaris.toml pump --corner C -j 1`, against 4.01, 2.80 and 3.16 % in CI 8690429) and 2.66, 3.84, 1.92 and 2.52 % at ss_cold, ff_hot, tt_rhigh and tt_rlow (`python3 -m agaris.crossings --bench pump`), all on the schematic. The ss figure is the sink at code 0 and vp = vmid + 0.3 V, and the ff_hot figure is the source at code 63 and vp = vmid + 0.3 V, which the change did not touch.
