@@ -24,45 +24,45 @@ xfast_p fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xrb_f1 nbias rep_nmid vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 1 Mohm in two folds, gate line only
 xrb_f2 rep_nmid rep_ngate vss sky130_fd_pr__res_high_po w=0.35 l=500
 xrb_c rep_ngate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3 $ 5.5 pF
-xrb_short nbias fast rep_ngate vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ shorts the gate filter while fast, wide for 0.9 V of drive at ss and -40 C
+xrb_short nbias fast rep_ngate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shorts the gate filter while fast, 0.7 V line
 xrb_off rep_ngate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica off while en is low
 
 * mirror one bias unit for the replica
 xrb_n rep_pgate rep_ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four bias units, 40 uA pull rep_pgate down fast at start
 xrb_d rep_pgate rep_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pbias-style diode, 10 uA a unit
-xrb_p replica rep_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 160 uA into the replica, charges the shorted filter in about 30 ns
+xrb_p replica rep_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 uA into the replica, charges the shorted filter in about 60 ns
 
 * copy half the control pair at balance
 * No current crosses the ring's degeneration at balance, so the replica is one device at the
 * pair's current density (100 uA in 40 um) over a drop that stands for the tail units' headroom.
-* Its 160 uA charges the shorted filter within the bias start, which 10 uA could not.
-xrep_n replica replica rep_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16/10 of a vco control device, same density
-xrep_head1 rep_source rep_tail vss sky130_fd_pr__res_high_po w=1.41 l=40 mult=16 m=16 $ tail headroom, 0.18 V in all
-xrep_head2 rep_tail vss vss sky130_fd_pr__res_high_po w=1.41 l=36 mult=16 m=16 $ tail headroom, trimmed for 0.9 V
+* Its 80 uA charges the shorted filter within the bias start, which 10 uA could not.
+xrep_n replica replica rep_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8/10 of a vco control device, same density
+xrep_head1 rep_source rep_tail vss sky130_fd_pr__res_high_po w=1.41 l=40 mult=8 m=8 $ tail headroom, 0.18 V in all
+xrep_head2 rep_tail vss vss sky130_fd_pr__res_high_po w=1.41 l=36 mult=8 m=8 $ tail headroom, trimmed for 0.9 V
 
 * filter the replica level
 xrep_f1 replica rep_fmid vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 1 Mohm in two folds, gate load only
 xrep_f2 rep_fmid rep_filtered vss sky130_fd_pr__res_high_po w=0.35 l=500
 xrep_c rep_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3 $ 5.5 pF, pole near 30 kHz
-xrep_short_n replica fast rep_filtered vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ shorts the replica filter while fast
-xrep_short_p replica fast_b rep_filtered vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ pfet half, the 0.9 V level is weak for the nfet at ss, and both are weak at ss and -40 C
+xrep_short_n replica fast rep_filtered vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shorts the replica filter while fast
+xrep_short_p replica fast_b rep_filtered vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pfet half, the 0.9 V level is weak for the nfet at ss
 
 * buffer and decouple vmid
 * The amplifier drives a diode, and a x16 mirror of it sinks from vmid, so the output
-* resistance is near 1/(16 gm) and stays well below R.
+* resistance is near 1/(16 gm) (about 220 ohm) and stays well below R.
 xbuf_mid vmid rep_filtered out_gate nbias vdd vss vmid_ota units=4
-xout_b out_gate rep_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 uA standing current for the diode, a sixteenth of xout_p
+xout_b out_gate rep_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA standing current for the diode, a sixteenth of xout_p
 xout_d out_gate out_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-impedance node keeps its pole far out
 xout_n vmid out_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ x16 sink, output resistance near 1/(16 gm)
-xout_p vmid rep_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=48 m=48 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 uA source, the most vmid can source, slews the decap and a preset Ci in 0.1 us
+xout_p vmid rep_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=32 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 320 uA source, the most vmid can source, slews the decap and a preset Ci in 0.1 us
 xdecap_mid vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=11 m=11 $ 20 pF, holds the pump ripple through R
 
 * force vmid across four R for the pump reference
 * The loop drives the gate of the eight-unit pfet, which replaces the diode because its drain
 * must sit at vmid. Consumers read iref as the gate of a diode carrying Iref.
 * The amplifier's inputs carry no tail current until vmid is nearly up, so Iref starts late.
-* A tail of 24 units slews the iref line in about 25 ns once it does.
-xref_amp rref_top vmid iref nbias vdd vss vmid_ota units=24
+* A tail of 12 units slews the iref line in about 50 ns once it does.
+xref_amp rref_top vmid iref nbias vdd vss vmid_ota units=12
 xref_p rref_top iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 pump units, gate driven by the loop
 xrref1 rref_top rref_1 vss sky130_fd_pr__res_high_po w=1.41 l=20 $ same geometry as R
 xrref2 rref_1 rref_2 vss sky130_fd_pr__res_high_po w=1.41 l=20

@@ -250,7 +250,7 @@ Each block is one subcircuit in circuits/, with the reason for each device's siz
 | vmid | Replica of the control pair at balance, buffered and decoupled, the presets vmid ∓ 7/32·Vmid, and the pump reference Iref = Vmid/4R on the pfet gate line iref. en turns it on, and fast shorts its two noise filters so that every level settles inside the bias start |
 | vco | Three differential CML stages with res_high_po loads and cross-coupled pairs, band tails (1, 2, 4, 8 units) on the cross-coupled pair, and a degenerated control pair per stage that steers current between the input and cross-coupled tails by vi - vp |
 | div2 | CML master-slave divide-by-2 with hold pairs three times the sense pairs |
-| cml2cmos | nfet pair at the CML level on an 8-unit nbias tail, pfet diode loads mirrored to a rail-to-rail node, and a restoring inverter, d in phase with q_p. The node's sink mirrors 1.25 times its source's share, so that d rests low at DC and the divider has a defined state at the operating point |
+| cml2cmos | AC-coupled self-biased inverters and a restoring inverter, d in phase with q_p. The half that drives d is skewed so that d rests low at DC and the divider has a defined state at the operating point |
 | tspc_div | Four TSPC flip-flops in a twisted ring with lock-up removal, divide by 6, 7 or 8 |
 | pfd | Static CMOS three-state detector with reset by AOI gate and hold, aligned complementary outputs, and lock_win from flops sampling up and dn about 1.1 ns after each edge |
 | cp_prop | Proportional pump, Ip = Iu·(8 + trim) from iref, sinking on up through a cascoded mirror and sourcing on dn by current steering, with 24 µm steering switches, a dump level that follows the code, and local switch drivers |

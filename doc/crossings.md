@@ -27,7 +27,7 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 
 ## Results
 
-97 of 104 records pass. A block's figure is listed under every block that the row speaks for.
+93 of 104 records pass. A block's figure is listed under every block that the row speaks for.
 
 | Crossing | Block | Bench | Figure | Value | Unit | Limit | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -50,13 +50,13 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | ss_cold | duty_monitor | monitor | monitor.wrong_flags | 0 |  | <= 0 | pass |
 | ss_cold | bias | band_step | band_step.ring_settle_within_8_cycles_fast1 | 1 |  | >= 1 | pass |
 | ss_cold | vco | band_step | band_step.ring_settle_within_8_cycles_fast1 | 1 |  | >= 1 | pass |
-| ss_cold | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
-| ss_cold | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
-| ss_cold | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
+| ss_cold | div2 | divider | divider.pass | not measured |  | >= 1 | miss |
+| ss_cold | cml2cmos | divider | divider.pass | not measured |  | >= 1 | miss |
+| ss_cold | tspc_div | divider | divider.pass | not measured |  | >= 1 | miss |
 | ss_cold | pfd | pfd | pfd.reset_pulse_ps | 178.71 | ps | <= 240 | pass |
 | ss_cold | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | ss_cold | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
-| ss_cold | vmid | vmid_start | vmid_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
+| ss_cold | vmid | vmid_start | vmid_start.settled_in_32_cycles | 0 |  | >= 1 | miss |
 | ff_hot | vco | vco | vco.margin_750_pct | 16.4061 | % | >= 4 | pass |
 | ff_hot | vco | vco | vco.margin_875_pct | 11.6025 | % | >= 4 | pass |
 | ff_hot | vco | vco | vco.margin_1000_pct | 11.5271 | % | >= 4 | pass |
@@ -139,6 +139,8 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 ## Misses
 
 - ss_cold, pump.int_charge_worst_fc: 1.44252 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
+- ss_cold, divider.pass: not measured against >= 1, from `python3 -m agaris.spice benches/divider.sp --corner ss_cold` (not measured: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1))
+- ss_cold, vmid_start.settled_in_32_cycles: 0 against >= 1, from `python3 -m agaris.spice benches/vmid_start.sp --corner ss_cold`
 - ff_hot, vco.drift_pct: 11.1194 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner ff_hot`
 - ff_hot, pump.int_charge_worst_fc: 0.672846 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
 - tt_rhigh, vco.drift_pct: 4.3307 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner tt_rhigh`
@@ -157,36 +159,36 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ss_cold | buffer | 24.7 | 24.0 | ran | e213d36 |
 | ss_cold | monitor | 21.5 | 21.0 | ran | e213d36 |
 | ss_cold | band_step | 48.2 | 48.5 | ran | e213d36 |
-| ss_cold | divider | 107.1 | 109.1 | ran | 06a0bec |
+| ss_cold | divider | 101.9 | 102.1 | failed: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | e213d36 |
 | ss_cold | pfd | 161.4 | 164.2 | ran | 8e986f5 |
 | ss_cold | bias_start | 3.4 | 3.5 | ran | e213d36 |
-| ss_cold | vmid_start | 8.8 | 9.0 | ran | e213d36 |
+| ss_cold | vmid_start | 7.6 | 8.0 | ran | 0127df7-dirty |
 | ff_hot | vco | 166.1 | 167.2 | ran | e213d36 |
 | ff_hot | pump | 370.4 | 372.7 | ran | 1e25c26 |
 | ff_hot | buffer | 17.8 | 17.0 | ran | e213d36 |
 | ff_hot | monitor | 15.3 | 15.0 | ran | e213d36 |
 | ff_hot | band_step | 59.1 | 59.5 | ran | e213d36 |
-| ff_hot | divider | 101.3 | 101.6 | ran | 06a0bec |
+| ff_hot | divider | 98.1 | 98.5 | ran | e213d36 |
 | ff_hot | pfd | 150.2 | 171.4 | ran | 8e986f5-dirty |
 | ff_hot | bias_start | 3.3 | 3.5 | ran | e213d36 |
-| ff_hot | vmid_start | 7.4 | 7.5 | ran | e213d36 |
+| ff_hot | vmid_start | 9.4 | 9.5 | ran | 0127df7-dirty |
 | tt_rhigh | vco | 170.5 | 170.6 | ran | e213d36 |
 | tt_rhigh | pump | 392.8 | 396.2 | ran | 1e25c26 |
 | tt_rhigh | buffer | 19.2 | 18.5 | ran | e213d36 |
 | tt_rhigh | monitor | 25.4 | 25.0 | ran | e213d36 |
 | tt_rhigh | band_step | 57.2 | 57.5 | ran | e213d36 |
-| tt_rhigh | divider | 102.0 | 102.6 | ran | 06a0bec |
+| tt_rhigh | divider | 88.8 | 89.0 | ran | e213d36 |
 | tt_rhigh | pfd | 164.1 | 182.4 | ran | 8e986f5-dirty |
 | tt_rhigh | bias_start | 2.4 | 2.5 | ran | e213d36 |
-| tt_rhigh | vmid_start | 8.1 | 8.5 | ran | e213d36 |
+| tt_rhigh | vmid_start | 7.1 | 7.5 | ran | 0127df7-dirty |
 | tt_rlow | vco | 186.3 | 186.6 | ran | e213d36 |
 | tt_rlow | pump | 385.4 | 388.7 | ran | 1e25c26 |
 | tt_rlow | buffer | 17.3 | 16.5 | ran | e213d36 |
 | tt_rlow | monitor | 23.5 | 23.0 | ran | e213d36 |
 | tt_rlow | band_step | 69.3 | 69.5 | ran | e213d36 |
-| tt_rlow | divider | 111.1 | 111.6 | ran | 06a0bec |
+| tt_rlow | divider | 99.9 | 100.0 | ran | e213d36 |
 | tt_rlow | pfd | 164.7 | 174.8 | ran | 8e986f5-dirty |
 | tt_rlow | bias_start | 3.7 | 4.0 | ran | e213d36 |
-| tt_rlow | vmid_start | 8.6 | 9.0 | ran | e213d36 |
+| tt_rlow | vmid_start | 10.5 | 11.0 | ran | 0127df7-dirty |
 
-In all 62.0 CPU-minutes.
+In all 61.5 CPU-minutes.

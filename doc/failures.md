@@ -316,6 +316,8 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **The proportional pump's sink left its line at two crossings.** The pump bench read a worst current error of +5.91 % at ss_cold (sink, code 0, vp = vmid + 0.3 V) and -9.01 % at ff_hot (sink, code 63, vp = vmid - 0.3 V) against 5 %, while tt_rhigh and tt_rlow held at 4.76 and 3.42 % (`make crossings` at e213d36). The source stayed within 3.9 % everywhere, so the bench's reference (one w = 2 l = 1 unit with its drain at vmid) was not at fault. The pump_current deck at each corner, with the reference current and the sink's internal nodes printed, showed a sink error made of a shift with temperature (+5.3 % at ss_cold, -2.8 % at ff_hot, code 0, vp = vmid) and a slope of about -5 % from code 0 to 63 at every corner. Headroom added only 0.6 % at ff_hot, code 63 and vp = vmid - 0.3 V, where the cascode is left with 0.16 V. Three causes were separated. The l = 4 reference units gave 0.85 to 0.9 of a quarter of Iu, and the ratio moved with temperature. The mirror's reference device (w = 4.66 µm) and the sink's 5.5 µm fingers fall in different model bins. The w = 1 µm switch replica, sized for a ratio of 4, dropped 15 % less than the up switch at a ratio of 4.72, which gave the slope. On scratch copies, reference units of four w = 2 l = 1 DAC units in series gave 0.87 of a quarter within 1.2 % at every corner and code, but with the old mirror the sink still ranged from -1.4 to +7.0 % (ss at +7.0 %), because a narrow (w = 0.89 µm) replica switch dropped 10 % more than the up switch. This is also why the series reference tried earlier (table above) seemed not to help. The sink now has the series reference units, a mirror ratio of 4.6 with 2.39 and 2.44 µm fingers on both sides (2 against 9), a cascode replica with fingers in the cascode's bin, a switch replica of four w = 3.48 µm devices in series, and a 3.2 kΩ resistor (l = 12.5 µm) that keeps the series units in saturation at code 63 and 1.71 V. The pump bench now reads 2.00, 4.14 and 1.77 % at tt, ss and ff (`signoff sim signoff/agaris.toml pump --corner C -j 1`, against 4.01, 2.80 and 3.16 % in CI 8690429) and 2.66, 3.84, 1.92 and 2.52 % at ss_cold, ff_hot, tt_rhigh and tt_rlow (`python3 -m agaris.crossings --bench pump`), all on the schematic. The ss figure is the sink at code 0 and vp = vmid + 0.3 V, and the ff_hot figure is the source at code 63 and vp = vmid + 0.3 V, which the change did not touch.
 
+**The mends of cml2cmos and vmid broke the whole loop's operating point.** Each mend passed its own bench at tt, ss and ff and at every crossing, and the loop at ss locked with each of them alone (`signoff sim signoff/agaris.toml loop --corner ss`). Merged together with the detector's and the proportional pump's mends, the loop bench at tt and ss stopped in CI 9c6e6bc with no feedback edge in its probe. The deck's operating point had failed gmin and source stepping, and the transient operating point that followed settled with vmid at 0.47 V and vi at 0.25 V, with the ring stopped. The model bench's kick run at tt failed on the same build. Run on its own with only the first steps of the transient, the CI 8690429 loop deck at tt converged with the new vmid, the new detector or the new pump in it, but not with the new cml2cmos, and the merged deck converged at tt, ss and ff once cml2cmos and vmid were both back as in CI 8690429. Both blocks are back, so the divider at ss_cold and vmid's start at ss_cold stand on the pending list again. A mend of either needs a deck operating point that converges, which the block benches alone do not show.
+
 ## Ring drift
 
 **A band line less PTAT than the input units acted below 25 °C, where the ring hardly drifts.** LR-08's fix was tried on scratch copies of the ring and the bias with the band units on a line of their own, through the vco bench's own search, margin and drift steps on the wired schematic at tt, ss and ff. The wired schematic runs faster than the drawn ring, so its rates fall on lower bands, which drift more. There the design as built drifts 21.54 % at tt (band 1), 6.52 % at ss (band 5) and 28.19 % at ff (band 0), against 8.34, 2.78 and 20.04 % on the extracted ring in CI 8690429. At fixed codes the ring slows mostly above 25 °C (band 1 at tt runs 3.9 % fast at -40 °C and 17.7 % slow at 125 °C), because the loads' resistance rises faster when hot and the low bands sit near the cross-coupled pair's latch. Every current that the bias makes from its core and its shunt gives a band-to-input ratio that moves about twice as much below 25 °C as above. A band line on a plain diode fed by five pbias units of 4.25 µm gave 13.89, 3.25 and 23.63 % at tt, ss and ff, and the same line with the input line's shunt raised to about a third of its mirror current (seven pbias units, 50 µm of shunt) gave 11.26, 5.20 and 18.29 %. Even an ideal band current, the input line's times 1 - 0.0015 (T - 25 °C), left 3.74, 4.28 and 5.14 %, because of the curvature at tt and because ff needs a larger coefficient than ss.
