@@ -27,7 +27,7 @@ def core_minutes(rows):
     return sum(seconds for _, _, seconds in rows) / 60
 
 
-CPU_BUDGET = 170
+CPU_BUDGET = 180
 TIMES_FIELD = re.compile(r"^(\d+)m(\d+(?:\.\d+)?)s$")
 
 

@@ -34,7 +34,7 @@ First review
      - At ss and 125 °C the reset pulse, skew, leakage and a switched-source cp_int add up to 91 to 107 ps of static phase error.
      - Breaks static phase error at ss
      - cp_int is current steering with its idle branch held at vi by a unity-gain buffer, and up and down match to 2 % at the actual vi.
-     - pump bench rows integral_charge (net cp_int charge a cycle at vi = vmid and vmid ± 0.3 V, at most 0.3 fC) and pump_dead_zone (no dead zone down to 10 ps), and static_phase_error on the transistor loop at every corner. integral_charge is not met (0.74 fC at worst, at ss in CI 8690429, after the attempts in the failure log) and stands on the pending list.
+     - pump bench rows integral_charge (net cp_int charge a cycle at vi = vmid and vmid ± 0.3 V, at most 0.3 fC) and pump_dead_zone (no dead zone down to 10 ps), and static_phase_error on the transistor loop at every corner. integral_charge is not met (0.74 fC at worst in CI 8690429, and 1.88 fC in CI 80a73b9 after the detector's output stage was rebuilt for ss and -40 °C, while the loop's static phase error at ss fell from 30.3 to 11.4 ps) and stands on the pending list with its attempts.
    * - DR-05
      - A sourcing cp_prop puts a right-half-plane pole in the loop.
      - Breaks lock
@@ -150,7 +150,7 @@ Review of the first landing
      - The integral pump's residue is its steering switches' channel charge, which follows vi.
      - Misses integral_charge
      - Attempts with skewed switch drivers, cascodes between the switches and vi, gate swings referred to idle, and saturated cascode switches whose gates swing to fixed rails, each recorded in the failure log. The last removed the dependence on vi (1.36 to 0.07 fC of spread over vmid ± 0.3 V at tt) but left edge timing that moves with the corner, 0.18, 1.11 and 1.54 fC at tt, ss and ff (pump bench on a scratch copy), so the kept circuit is the one before.
-     - Row integral_charge at every corner, not met and on the pending list with its best figure, 0.74 fC at ss (CI 8690429).
+     - Row integral_charge at every corner, not met and on the pending list: 1.12 to 1.88 fC in CI 80a73b9, best 0.74 fC at ss with the detector's old output stage (CI 8690429).
    * - LR-08
      - The ring's loads move it 5.9 % over temperature at fixed codes.
      - Misses the 3 % drift of DR-06
