@@ -144,7 +144,12 @@ cw_gate5 gate5 vss 5f $ wire, about 20 um
 cw_trimb5 trimb5 vss 1.6f $ wire, about 3 um
 cw_nref nref vss 5f $ wire, about 20 um
 cw_nsref nsref vss 1.6f $ wire, about 3 um
+cw_nq1 nq1 vss 1f $ wire, within the series stack
+cw_nq2 nq2 vss 1f $ wire, within the series stack
 cw_nq nq3 vss 2f $ wire, about 5 um
+cw_nsw1 nsw1 vss 1f $ wire, within the series stack
+cw_nsw2 nsw2 vss 1f $ wire, within the series stack
+cw_nsw3 nsw3 vss 1f $ wire, within the series stack
 cw_nsrc nsrc vss 2f $ wire, about 5 um
 cw_nx nx vss 2f $ wire, about 5 um
 cw_nxr nxr vss 1f $ wire, about 3 um
