@@ -1,6 +1,7 @@
 output buffer duty at 1 GHz from the ring's stage 3
 .include ../circuits/bias.sp
 .include ../circuits/vmid.sp
+.include ../circuits/ring_reg.sp
 .include ../circuits/vco.sp
 .include ../circuits/div2.sp
 .include ../circuits/outbuf.sp
@@ -13,7 +14,9 @@ vdrive vdrive 0 {vdd}
 ven en 0 {vdd}
 vfast fast 0 0
 xbias en fast nbias_vco nbias pbias vdd 0 bias
+xreg en fast nbias vdd_ring vdd 0 ring_reg
 cw_nbias nbias 0 60f
+cw_vdd_ring vdd_ring 0 20f
 
 * ring with vp at vmid and vi - vp from vtune, band code from the control block
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
@@ -22,8 +25,8 @@ vband3 band3 0 {vdd}
 vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
-xvco vi vmid band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd 0 vco
-xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2
+xvco vi vmid band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring 0 vco
+xdiv2 dv_p dv_n q_p q_n nbias vdd_ring 0 div2
 cw_ck_p ck_p 0 10f
 cw_ck_n ck_n 0 10f
 cw_dv_p dv_p 0 10f

@@ -1,5 +1,6 @@
 divider chain, div2 to cml2cmos to tspc_div
 .include ../circuits/bias.sp
+.include ../circuits/ring_reg.sp
 .include ../circuits/div2.sp
 .include ../circuits/cml2cmos.sp
 .include ../circuits/tspc_div.sp
@@ -10,9 +11,9 @@ divider chain, div2 to cml2cmos to tspc_div
 * supplies, one sense source a block
 vdd vdd 0 {vdd}
 vss vss 0 0
-vsense_div2 vdd vdd_div2 0
-vsense_cml2cmos vdd vdd_cml2cmos 0
-vsense_tspc vdd vdd_tspc 0
+vsense_div2 vdd_ring vdd_div2 0
+vsense_cml2cmos vdd_ring vdd_cml2cmos 0
+vsense_tspc vdd_ring vdd_tspc 0
 
 * bias block on, its filter bypass off, both through kit buffers
 ven_src en_src 0 {vdd}
@@ -22,12 +23,16 @@ xfast_buf fast_src vss vss vdd vdd fast sky130_fd_sc_hd__clkbuf_1
 xbias en fast nbias_vco nbias pbias vdd vss bias
 cw_nbias nbias vss 60f $ route to every nbias consumer
 
-* ring stage 2 output, trapezoid edges through its load resistance
+* regulated rail of the chain
+xreg en fast nbias vdd_ring vdd vss ring_reg
+cw_vdd_ring vdd_ring vss 20f $ route, about 100 um
+
+* ring stage 2 output, trapezoid edges through its load resistance, hung from the rail
 * The complement is mirrored from the true side, because two pulse sources put
 * breakpoints a rounding error apart and stop the transient.
-vring_p ring_p 0 pulse({vdd-swing} {vdd} 0 {edge} {edge} {period/2-edge} {period})
-vring_top ring_top 0 {2*vdd-swing}
-ering_n ring_n ring_top ring_p 0 -1
+vring_p ring_p vdd_ring pulse({-swing} 0 0 {edge} {edge} {period/2-edge} {period})
+vring_low ring_low vdd_ring {-swing}
+ering_n ring_n ring_low ring_p vdd_ring -1
 rring_p ring_p dv_p 600
 rring_n ring_n dv_n 600
 
@@ -91,6 +96,7 @@ foreach rate 600 1000 1400
     echo "running {$rate} MHz, sel = $code"
     tran $&tstep $&tstop
     let vhalf = v(vdd)[0] / 2
+    let rail_half = v(vdd_ring)[0] / 2
     let runs = runs + 1
 
     * output period over cycles 2 to 6
@@ -122,7 +128,7 @@ foreach rate 600 1000 1400
     * edge delays, each stage from the last cause within its own input period
     let t_cut = t_last - 2 / fin
     let t_clock = -1
-    meas tran t_clock when v(d)=vhalf rise=1 td=t_cut
+    meas tran t_clock when v(d)=rail_half rise=1 td=t_cut
     let t_cut = t_clock - 2 / fin
     let t_half = -1
     meas tran t_half when v(q_p)=v(q_n) rise=1 td=t_cut
@@ -136,7 +142,7 @@ foreach rate 600 1000 1400
 
     * clock duty at the counter
     let t_clock_fall = -1
-    meas tran t_clock_fall when v(d)=vhalf fall=1 td=t_clock
+    meas tran t_clock_fall when v(d)=rail_half fall=1 td=t_clock
     let d_duty = 100 * (t_clock_fall - t_clock) * fin / 2
 
     * supply current over whole output periods

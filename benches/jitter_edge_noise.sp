@@ -1,5 +1,6 @@
 noise of the divider's converter at its self-biased switching point
 .include ../circuits/bias.sp
+.include ../circuits/ring_reg.sp
 .include ../circuits/cml2cmos.sp
 .include ../circuits/tspc_div.sp
 
@@ -16,12 +17,14 @@ rfast fast_drive fast 1k
 xbias en fast nbias_vco nbias pbias vdd 0 bias
 cw_nbias_vco nbias_vco 0 12f
 cw_nbias nbias 0 60f
+xreg en fast nbias vdd_ring vdd 0 ring_reg
+cw_vdd_ring vdd_ring 0 20f
 
 * div2 outputs at their common level; the converter is AC-coupled and biases itself
 vq_p q_p 0 {level}
 vq_n q_n 0 {level}
-xconvert q_p q_n d nbias vdd 0 cml2cmos
-xcounter d sel1 sel0 fb vdd 0 tspc_div
+xconvert q_p q_n d nbias vdd_ring 0 cml2cmos
+xcounter d sel1 sel0 fb vdd_ring 0 tspc_div
 vsel1 sel1 0 {vdd}
 vsel0 sel0 0 0
 cw_d d 0 4f

@@ -1,6 +1,7 @@
 ring frequency against its supply and tail line at the lock point
 .include ../circuits/bias.sp
 .include ../circuits/vmid.sp
+.include ../circuits/ring_reg.sp
 .include ../circuits/vco.sp
 .include ../circuits/div2.sp
 .include ../circuits/outbuf.sp
@@ -8,7 +9,6 @@ ring frequency against its supply and tail line at the lock point
 .param band=8 offset=0
 
 vdd vdd 0 {vdd}
-vdd_ring supply_ring 0 {vdd}
 
 * bias and mid level; the tail line takes a series step from the bias output
 ven en 0 {vdd}
@@ -16,6 +16,12 @@ vfast fast 0 0
 xbias en fast bias_tail nbias pbias vdd 0 bias
 vtail_step nbias_vco bias_tail 0
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
+
+* regulated rail; the ring's supply steps are a series source from it, so that no step
+* reaches the regulator's input
+xreg en fast nbias vdd_ring vdd 0 ring_reg
+vdd_ring supply_ring vdd_ring 0
+cw_vdd_ring vdd_ring 0 20f
 cw_nbias_vco nbias_vco 0 12f
 cw_nbias nbias 0 60f
 cw_vmid vmid 0 30f
@@ -38,7 +44,7 @@ vband0 band0 0 {vdd*(band - 2*floor(band/2))}
 * ring and its loads
 xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n supply_ring 0 vco
 xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
-xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2
+xdiv2 dv_p dv_n q_p q_n nbias vdd_ring 0 div2
 cw_ck_p ck_p 0 10f
 cw_ck_n ck_n 0 10f
 cw_dv_p dv_p 0 10f
@@ -56,22 +62,23 @@ cw_q_n q_n 0 4f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* read the corner's supply from an operating point
+* read the ring's rail from an operating point
 * Loop vectors live in the const plot, so every transient's plot still sees them. A negative
 * list value is in parentheses, or compose reads it as a subtraction.
 op
-let level = v(vdd)
+let level = v(vdd_ring)
 setplot const
-let vdd_level = op1.level
+let rail_level = op1.level
 compose tail_steps values 0 (-5m) 5m 0 0
 compose supply_steps values 0 0 0 (-20m) 20m
 let index = 0
 while index < length(tail_steps)
   setplot const
   let tail_step = tail_steps[index]
-  let supply_level = vdd_level + supply_steps[index]
+  let supply_step = supply_steps[index]
+  let supply_level = rail_level + supply_step
   alter vtail_step dc = $&tail_step
-  alter vdd_ring dc = $&supply_level
+  alter vdd_ring dc = $&supply_step
   tran 10p 22n 6n 10p
   wrdata case_{$&index}.txt v(ck_p) v(ck_n)
   setplot const

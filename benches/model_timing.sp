@@ -1,6 +1,7 @@
 model detector reset pulse and divider latency
 .include ../circuits/bias.sp
 .include ../circuits/vmid.sp
+.include ../circuits/ring_reg.sp
 .include ../circuits/vco.sp
 .include ../circuits/div2.sp
 .include ../circuits/cml2cmos.sp
@@ -23,8 +24,10 @@ ven en 0 {vdd}
 vfast fast 0 0
 xbias en fast nbias_vco nbias pbias vdd 0 bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
+xreg en fast nbias vdd_ring vdd 0 ring_reg
 cw_nbias nbias 0 60f
 cw_nbias_vco nbias_vco 0 12f
+cw_vdd_ring vdd_ring 0 20f
 cw_vmid vmid 0 30f
 cw_vpre_lo vpre_lo 0 16f
 cw_vpre_hi vpre_hi 0 16f
@@ -37,7 +40,7 @@ vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb0 band0 0 {vdd*(floor(band)-2*floor(band/2))}
 vvi vi vmid 0
 vvp ring_vp vmid 0
-xvco vi ring_vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd 0 vco
+xvco vi ring_vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring 0 vco
 xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
@@ -49,9 +52,9 @@ cw_dv_n dv_n 0 10f
 * divider chain to the detector's fb input
 vsel1 sel1 0 {vdd*sel1}
 vsel0 sel0 0 {vdd*sel0}
-xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2
-xconvert q_p q_n d nbias vdd 0 cml2cmos
-xcounter d sel1 sel0 fb vdd 0 tspc_div
+xdiv2 dv_p dv_n q_p q_n nbias vdd_ring 0 div2
+xconvert q_p q_n d nbias vdd_ring 0 cml2cmos
+xcounter d sel1 sel0 fb vdd_ring 0 tspc_div
 cw_q_p q_p 0 4f
 cw_q_n q_n 0 4f
 cw_d d 0 4f

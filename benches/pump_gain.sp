@@ -1,6 +1,7 @@
 * ring oscillator gain near 1 GHz for the pump bench
 .include ../circuits/bias.sp
 .include ../circuits/vmid.sp
+.include ../circuits/ring_reg.sp
 .include ../circuits/vco.sp
 .include ../circuits/div2.sp
 .include ../circuits/outbuf.sp
@@ -9,15 +10,16 @@
 
 * supplies
 vdd vdd 0 {vdd}
-vdd_ring supply_ring 0 {vdd}
 
 * bias and mid level, as on the chip
 ven en 0 {vdd}
 vfast fast 0 0
 xbias en fast nbias_vco nbias pbias vdd 0 bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
+xreg en fast nbias vdd_ring vdd 0 ring_reg
 cw_nbias_vco nbias_vco 0 12f
 cw_nbias nbias 0 60f
+cw_vdd_ring vdd_ring 0 20f
 cw_vpre_lo vpre_lo 0 16f
 cw_vpre_hi vpre_hi 0 16f
 cw_iref iref 0 12f
@@ -36,7 +38,7 @@ vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband0 band0 0 {vdd*(floor(band)-2*floor(band/2))}
 
 * ring with its real loads
-xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n supply_ring 0 vco
+xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring 0 vco
 cw_ck_p ck_p 0 10f
 cw_ck_n ck_n 0 10f
 cw_dv_p dv_p 0 10f
@@ -44,7 +46,7 @@ cw_dv_n dv_n 0 10f
 xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
-xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2
+xdiv2 dv_p dv_n q_p q_n nbias vdd_ring 0 div2
 cw_q_p q_p 0 4f
 cw_q_n q_n 0 4f
 

@@ -1,20 +1,22 @@
 * ring band sweep over offsets of vi
 .include ../circuits/bias.sp
 .include ../circuits/vmid.sp
+.include ../circuits/ring_reg.sp
 .include ../circuits/vco.sp
 .include ../circuits/outbuf.sp
 .include ../circuits/div2.sp
 .param band=7
 
 vdd vdd 0 {vdd}
-vdd_ring supply_ring 0 {vdd}
 
 * bias lines
 ven en 0 {vdd}
 vfast fast 0 0
 xbias en fast nbias_vco nbias pbias vdd 0 bias
+xreg en fast nbias vdd_ring vdd 0 ring_reg
 cw_nbias_vco nbias_vco 0 12f
 cw_nbias nbias 0 60f
+cw_vdd_ring vdd_ring 0 20f
 
 * mid level and control inputs
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
@@ -33,7 +35,8 @@ vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vband3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
 
-* ring, with its own supply source for the current
+* ring on the rail, through a sense source for its current
+vdd_ring supply_ring vdd_ring 0
 xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n supply_ring 0 vco
 cw_ck_p ck_p 0 10f
 cw_ck_n ck_n 0 10f
@@ -44,7 +47,7 @@ cw_dv_n dv_n 0 10f
 xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
-xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2
+xdiv2 dv_p dv_n q_p q_n nbias vdd_ring 0 div2
 cw_q_p q_p 0 4f
 cw_q_n q_n 0 4f
 

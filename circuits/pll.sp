@@ -19,6 +19,7 @@
 * | nbias                | bias        | vmid, div2, cml2cmos, outbuf, duty_monitor | 300 | 60 |
 * | pbias                | bias        | spare                         | 20       | 4       |
 * | nbias_vco            | bias        | vco                           | 60       | 12      |
+* | vdd_ring             | ring_reg    | vco, div2, cml2cmos, tspc_div | 100      | 20      |
 * | clk_p, clk_n         | outbuf      | duty_monitor, pins            | 60       | 12      |
 * | lock_win, hi, lo     | pfd, monitor| logic                         | 100      | 20      |
 * | hold                 | logic       | pfd                           | 100      | 20      |
@@ -30,16 +31,17 @@
 * bias and references
 xbias en fast nbias_vco nbias pbias vdd vss bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd vss vmid
+xreg en fast nbias vdd_ring vdd vss ring_reg
 
 * oscillator and output
-xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd vss vco
+xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring vss vco
 xoutbuf ck_p ck_n clk_p clk_n nbias vdd vss outbuf
 xmonitor clk_p clk_n ref hi lo nbias vdd vss duty_monitor
 
 * feedback divider
-xdiv2 dv_p dv_n q_p q_n nbias vdd vss div2
-xconvert q_p q_n d nbias vdd vss cml2cmos
-xcounter d sel1 sel0 fb vdd vss tspc_div
+xdiv2 dv_p dv_n q_p q_n nbias vdd_ring vss div2
+xconvert q_p q_n d nbias vdd_ring vss cml2cmos
+xcounter d sel1 sel0 fb vdd_ring vss tspc_div
 
 * detector, pumps and filter
 xpfd ref fb hold up upb dn dnb lock_win vdd vss pfd
@@ -71,6 +73,7 @@ cw_iref iref vss 12f
 cw_nbias nbias vss 60f
 cw_pbias pbias vss 4f
 cw_nbias_vco nbias_vco vss 12f
+cw_vdd_ring vdd_ring vss 20f
 cw_clk_p clk_p vss 12f
 cw_clk_n clk_n vss 12f
 cw_lock_win lock_win vss 20f

@@ -36,26 +36,26 @@ xunit_cp ctl_sp nbias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=2 m=2 a
 
 .ends vco_stage
 
-.subckt vco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd vss
+.subckt vco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring vss
 
 * band bit inverters
 xinv0_n band_b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
-xinv0_p band_b0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic inverter
+xinv0_p band_b0 band0 vdd_ring vdd_ring sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic inverter
 xinv1_n band_b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
-xinv1_p band_b1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic inverter
+xinv1_p band_b1 band1 vdd_ring vdd_ring sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic inverter
 xinv2_n band_b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
-xinv2_p band_b2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic inverter
+xinv2_p band_b2 band2 vdd_ring vdd_ring sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic inverter
 xinv3_n band_b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
-xinv3_p band_b3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic inverter
+xinv3_p band_b3 band3 vdd_ring vdd_ring sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic inverter
 
 * ring
-xstage1 ck_n ck_p ring1_p ring1_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd vss vco_stage
-xstage2 ring1_p ring1_n dv_p dv_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd vss vco_stage
-xstage3 dv_p dv_n ck_p ck_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd vss vco_stage
+xstage1 ck_n ck_p ring1_p ring1_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd_ring vss vco_stage
+xstage2 ring1_p ring1_n dv_p dv_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd_ring vss vco_stage
+xstage3 dv_p dv_n ck_p ck_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd_ring vss vco_stage
 
 * dummy input pair on stage 1, a copy of the div2 and outbuf inputs
-xdummy_p vdd ring1_p dummy_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of a next-block input
-xdummy_n vdd ring1_n dummy_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of a next-block input
+xdummy_p vdd_ring ring1_p dummy_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of a next-block input
+xdummy_n vdd_ring ring1_n dummy_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of a next-block input
 xunit_dummy dummy_tail nbias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 tail unit, keeps the pair in saturation
 
 .ends vco

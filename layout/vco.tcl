@@ -501,7 +501,7 @@ proc draw_ring {} {
         set y [dict get $::ring_lines $net]
         pin $net m4 [expr {$right - 0.4}] [expr {$y - 0.2}] $right [expr {$y + 0.2}]
     }
-    pin vdd m1 $left 31.2 [expr {$left + 0.3}] 33.2
+    pin vdd_ring m1 $left 31.2 [expr {$left + 0.3}] 33.2
     pin vss m1 $left 0 [expr {$left + 0.3}] 2.0
 }
 

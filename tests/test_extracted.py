@@ -7,7 +7,7 @@ import pytest
 from agaris import spice
 from agaris.bench import loop, model, vco
 
-PORTS = "vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd vss"
+PORTS = "vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring vss"
 FLAT_RING = f".subckt vco {PORTS}\nC0 xstage1_out_p vss 1.2f\n.ends\n"
 
 
@@ -59,7 +59,7 @@ def test_extraction_older_than_a_source_fails(tree, newer):
     ("", "no vco subcircuit"),
     (FLAT_RING + FLAT_RING, "2 vco subcircuits"),
     (FLAT_RING.replace(".ends\n", ""), "has no .ends"),
-    (FLAT_RING.replace(" vdd vss", " vss vdd"), "vco ports are"),
+    (FLAT_RING.replace(" vdd_ring vss", " vss vdd_ring"), "vco ports are"),
 ])
 def test_garbled_extraction_fails(tree, text, message):
     tree[2].write_text(text)
