@@ -43,6 +43,7 @@ class Case:
     command: tuple
     rows: dict
     source: str
+    only_at: dict = field(default_factory=dict)
 
     def argv(self, crossing, run_dir):
         return [*self.command, "--corner", crossing, "--run", str(run_dir)]
@@ -80,6 +81,11 @@ CASES = (
     Case("band_step", deck("band_step", "--extracted"), {"band_step_settles": ("bias", "vco")},
          "schematic with the extracted ring"),
     Case("divider", deck("divider"), {"divider_ratios": ("div2", "cml2cmos", "tspc_div")}, "schematic"),
+    Case("ring_reg", deck("ring_reg"),
+         {"ring_reg_rejection": ("ring_reg",), "ring_reg_noise": ("ring_reg",), "ring_reg_settles": ("ring_reg",),
+          "ring_reg_damping": ("ring_reg",), "ring_reg_starts": ("ring_reg",), "ring_reg_headroom": ("ring_reg",),
+          "ring_reg_window": ("ring_reg",)},
+         "schematic, no mismatch", {"ring_reg_window": ("ss_cold", "ff_hot")}),
     Case("pfd", deck("pfd"), {"reset_pulse": ("pfd",)}, "schematic"),
     Case("bias_start", deck("bias"), {"bias_starts": ("bias",), "bias_settles": ("bias",)}, "schematic"),
     Case("vmid_start", deck("vmid_start"), {"vmid_settles": ("vmid",)}, "schematic"),
@@ -217,6 +223,8 @@ def judge(outcome, rows):
     """CSV records of one outcome, a miss with its reason wherever a figure is absent."""
     records = []
     for name, blocks in outcome.case.rows.items():
+        if outcome.crossing not in outcome.case.only_at.get(name, (outcome.crossing,)):
+            continue
         row = rows[name]
         key = row.figure.split(".", 1)[1]
         value = outcome.figures.get(key)
@@ -296,6 +304,10 @@ def report(records, times):
               "The commit of each run is given under Run time, marked dirty where the worktree had changes.", "",
               "| Bench | Source |", "|---|---|"]
     lines += [f"| {case.bench} | {case.source} |" for case in CASES]
+    limited = [f"{name} at {' and '.join(where)}" for case in CASES for name, where in case.only_at.items()]
+    if limited:
+        lines += ["", "Rows whose window belongs to one supply are judged only at the crossings with that supply, "
+                  f"and nowhere else: {', '.join(limited)}."]
 
     misses = [record for record in records if record["verdict"] != "pass"]
     lines += ["", "## Results", ""]

@@ -151,3 +151,15 @@ def test_the_target_fails_when_a_bench_cannot_run_and_keeps_its_records(tmp_path
 def test_more_than_two_runs_at_once_are_refused():
     with pytest.raises(SystemExit, match="--jobs must be 1 to 2"):
         crossings.main(["--jobs", "3"])
+
+
+def test_a_row_held_to_some_crossings_is_judged_only_there():
+    print("judging a row whose window belongs to the 1.71 V crossings")
+    case = crossings.Case("fake", ("true",), {"low": ("bias",), "window": ("outbuf",)}, "test",
+                          {"window": ("ss_cold", "ff_hot")})
+    for crossing, expected in (("ss_cold", {"fake.low_value", "fake.duty_pct"}), ("tt_rhigh", {"fake.low_value"})):
+        outcome = crossings.Outcome(crossing, case, {"low_value": 2.0, "duty_pct": 60.0})
+        records = crossings.judge(outcome, ROWS)
+        assert {record["figure"] for record in records} == expected
+    outcome = crossings.Outcome("ss_cold", case, {"low_value": 2.0, "duty_pct": 60.0})
+    assert [record["verdict"] for record in crossings.judge(outcome, ROWS) if record["figure"] == "fake.duty_pct"] == ["miss"]

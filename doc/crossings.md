@@ -21,13 +21,16 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | monitor | schematic, no mismatch |
 | band_step | schematic with the extracted ring |
 | divider | schematic |
+| ring_reg | schematic, no mismatch |
 | pfd | schematic |
 | bias_start | schematic |
 | vmid_start | schematic |
 
+Rows whose window belongs to one supply are judged only at the crossings with that supply, and nowhere else: ring_reg_window at ss_cold and ff_hot.
+
 ## Results
 
-93 of 104 records pass. A block's figure is listed under every block that the row speaks for.
+119 of 130 records pass. A block's figure is listed under every block that the row speaks for.
 
 | Crossing | Block | Bench | Figure | Value | Unit | Limit | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -53,6 +56,13 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | ss_cold | div2 | divider | divider.pass | not measured |  | >= 1 | miss |
 | ss_cold | cml2cmos | divider | divider.pass | not measured |  | >= 1 | miss |
 | ss_cold | tspc_div | divider | divider.pass | not measured |  | >= 1 | miss |
+| ss_cold | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 39.1865 | dB | >= 20 | pass |
+| ss_cold | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 39.2573 | nV/rtHz | <= 150 | pass |
+| ss_cold | ring_reg | ring_reg | ring_reg.settles_in_8_cycles | 1 |  | >= 1 | pass |
+| ss_cold | ring_reg | ring_reg | ring_reg.overshoot_pct | 0.612803 | % | <= 10 | pass |
+| ss_cold | ring_reg | ring_reg | ring_reg.started_in_32_cycles | 1 |  | >= 1 | pass |
+| ss_cold | ring_reg | ring_reg | ring_reg.pass_margin_mv | 128.295 | mV | >= 30 | pass |
+| ss_cold | ring_reg | ring_reg | ring_reg.rail_v | 1.48693 | V | 1.45 to 1.55 | pass |
 | ss_cold | pfd | pfd | pfd.reset_pulse_ps | 178.71 | ps | <= 240 | pass |
 | ss_cold | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | ss_cold | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
@@ -79,6 +89,13 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | ff_hot | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
 | ff_hot | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
 | ff_hot | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
+| ff_hot | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 50.3158 | dB | >= 20 | pass |
+| ff_hot | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 46.9088 | nV/rtHz | <= 150 | pass |
+| ff_hot | ring_reg | ring_reg | ring_reg.settles_in_8_cycles | 1 |  | >= 1 | pass |
+| ff_hot | ring_reg | ring_reg | ring_reg.overshoot_pct | 3.62228 | % | <= 10 | pass |
+| ff_hot | ring_reg | ring_reg | ring_reg.started_in_32_cycles | 1 |  | >= 1 | pass |
+| ff_hot | ring_reg | ring_reg | ring_reg.pass_margin_mv | 86.9908 | mV | >= 30 | pass |
+| ff_hot | ring_reg | ring_reg | ring_reg.rail_v | 1.49188 | V | 1.45 to 1.55 | pass |
 | ff_hot | pfd | pfd | pfd.reset_pulse_ps | 154.73 | ps | <= 240 | pass |
 | ff_hot | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | ff_hot | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
@@ -105,6 +122,12 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | tt_rhigh | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_rhigh | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_rhigh | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
+| tt_rhigh | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 39.307 | dB | >= 20 | pass |
+| tt_rhigh | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 43.8998 | nV/rtHz | <= 150 | pass |
+| tt_rhigh | ring_reg | ring_reg | ring_reg.settles_in_8_cycles | 1 |  | >= 1 | pass |
+| tt_rhigh | ring_reg | ring_reg | ring_reg.overshoot_pct | 0.903522 | % | <= 10 | pass |
+| tt_rhigh | ring_reg | ring_reg | ring_reg.started_in_32_cycles | 1 |  | >= 1 | pass |
+| tt_rhigh | ring_reg | ring_reg | ring_reg.pass_margin_mv | 125.162 | mV | >= 30 | pass |
 | tt_rhigh | pfd | pfd | pfd.reset_pulse_ps | 143.81 | ps | <= 240 | pass |
 | tt_rhigh | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | tt_rhigh | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
@@ -131,6 +154,12 @@ Benches with mismatch rows run without mismatch here, so their figures are the n
 | tt_rlow | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_rlow | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_rlow | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
+| tt_rlow | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 41.1752 | dB | >= 20 | pass |
+| tt_rlow | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 40.0337 | nV/rtHz | <= 150 | pass |
+| tt_rlow | ring_reg | ring_reg | ring_reg.settles_in_8_cycles | 1 |  | >= 1 | pass |
+| tt_rlow | ring_reg | ring_reg | ring_reg.overshoot_pct | 8.02659 | % | <= 10 | pass |
+| tt_rlow | ring_reg | ring_reg | ring_reg.started_in_32_cycles | 1 |  | >= 1 | pass |
+| tt_rlow | ring_reg | ring_reg | ring_reg.pass_margin_mv | 124.087 | mV | >= 30 | pass |
 | tt_rlow | pfd | pfd | pfd.reset_pulse_ps | 143.81 | ps | <= 240 | pass |
 | tt_rlow | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | tt_rlow | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
@@ -160,6 +189,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ss_cold | monitor | 21.5 | 21.0 | ran | e213d36 |
 | ss_cold | band_step | 48.2 | 48.5 | ran | e213d36 |
 | ss_cold | divider | 101.9 | 102.1 | failed: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | e213d36 |
+| ss_cold | ring_reg | 6.5 | 7.0 | ran | 4b84d34-dirty |
 | ss_cold | pfd | 161.4 | 164.2 | ran | 8e986f5 |
 | ss_cold | bias_start | 3.4 | 3.5 | ran | e213d36 |
 | ss_cold | vmid_start | 7.6 | 8.0 | ran | 0127df7-dirty |
@@ -169,6 +199,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ff_hot | monitor | 15.3 | 15.0 | ran | e213d36 |
 | ff_hot | band_step | 59.1 | 59.5 | ran | e213d36 |
 | ff_hot | divider | 98.1 | 98.5 | ran | e213d36 |
+| ff_hot | ring_reg | 6.0 | 6.5 | ran | 4b84d34-dirty |
 | ff_hot | pfd | 150.2 | 171.4 | ran | 8e986f5-dirty |
 | ff_hot | bias_start | 3.3 | 3.5 | ran | e213d36 |
 | ff_hot | vmid_start | 9.4 | 9.5 | ran | 0127df7-dirty |
@@ -178,6 +209,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rhigh | monitor | 25.4 | 25.0 | ran | e213d36 |
 | tt_rhigh | band_step | 57.2 | 57.5 | ran | e213d36 |
 | tt_rhigh | divider | 88.8 | 89.0 | ran | e213d36 |
+| tt_rhigh | ring_reg | 6.0 | 6.0 | ran | 4b84d34-dirty |
 | tt_rhigh | pfd | 164.1 | 182.4 | ran | 8e986f5-dirty |
 | tt_rhigh | bias_start | 2.4 | 2.5 | ran | e213d36 |
 | tt_rhigh | vmid_start | 7.1 | 7.5 | ran | 0127df7-dirty |
@@ -187,8 +219,9 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rlow | monitor | 23.5 | 23.0 | ran | e213d36 |
 | tt_rlow | band_step | 69.3 | 69.5 | ran | e213d36 |
 | tt_rlow | divider | 99.9 | 100.0 | ran | e213d36 |
+| tt_rlow | ring_reg | 5.2 | 5.5 | ran | 4b84d34-dirty |
 | tt_rlow | pfd | 164.7 | 174.8 | ran | 8e986f5-dirty |
 | tt_rlow | bias_start | 3.7 | 4.0 | ran | e213d36 |
 | tt_rlow | vmid_start | 10.5 | 11.0 | ran | 0127df7-dirty |
 
-In all 61.5 CPU-minutes.
+In all 61.9 CPU-minutes.
