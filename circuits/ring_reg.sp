@@ -3,7 +3,7 @@
 .subckt ring_reg en fast nbias vdd_ring vdd vss
 
 * halve vdd for the reference
-* The rail is set as a ratio of vdd, so its drop is 13 % of vdd (230 to 250 mV) at every
+* The rail is set as a ratio of vdd, so its drop is 11 % of vdd (190 to 210 mV) at every
 * process and temperature, and the 1 MHz ripple is taken out by the filter below.
 xref_top vdd ref_raw vss sky130_fd_pr__res_high_po w=1.41 l=80 $ 18 kohm, 50 uA, settles the filter cap in 30 ns while fast, wide for matching
 xref_bot ref_raw vss vss sky130_fd_pr__res_high_po w=1.41 l=80 $ matched to xref_top
@@ -17,11 +17,11 @@ xref_c ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2 $ 3.6 pF, pole ne
 xref_short ref_raw fast ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shorts the filter while fast, 0.9 V level
 
 * divide the rail for the amplifier
-* 15/26 of the rail meets vdd/2 at a rail of 0.867 vdd, 1.48 V at 1.71 V, which leaves the
+* 9/16 of the rail meets vdd/2 at a rail of 0.889 vdd, 1.52 V at 1.71 V, which leaves the
 * pass device its headroom and the ring its top band. The feed-forward cap takes the
 * divider's noise gain to one above the loop's crossover.
-xfb_top vdd_ring fb vss sky130_fd_pr__res_high_po w=1.41 l=146 $ 33 kohm, 20 uA from the rail, wide for matching
-xfb_bot fb vss vss sky130_fd_pr__res_high_po w=1.41 l=199 $ 45 kohm, ratio 15 to 11 with xfb_top
+xfb_top vdd_ring fb vss sky130_fd_pr__res_high_po w=1.41 l=151 $ 34 kohm, 20 uA from the rail, wide for matching
+xfb_bot fb vss vss sky130_fd_pr__res_high_po w=1.41 l=194 $ 44 kohm, ratio 9 to 7 with xfb_top
 xfb_c vdd_ring fb sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF feed-forward
 
 * error amplifier
@@ -34,7 +34,7 @@ xload_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64
 xload_o pass_gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xload_d
 
 * pass device and its compensation
-xpass vdd_ring pass_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 mult=400 m=400 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 mm, 5.7 mA at ss with 80 mV over saturation, short for a small gate
+xpass vdd_ring pass_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 mult=600 m=600 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 6 mm, 5.7 mA at ss with 60 mV over saturation, short for a small gate
 xcomp_c pass_gate comp_mid sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF Miller cap, splits the gate and rail poles
 xcomp_r comp_mid vdd_ring vss sky130_fd_pr__res_high_po w=0.69 l=4 $ nulling resistor, about 2 kohm
 xoff pass_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the pass device off while en is low

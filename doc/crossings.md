@@ -56,13 +56,13 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 | ss_cold | div2 | divider | divider.pass | not measured |  | >= 1 | miss |
 | ss_cold | cml2cmos | divider | divider.pass | not measured |  | >= 1 | miss |
 | ss_cold | tspc_div | divider | divider.pass | not measured |  | >= 1 | miss |
-| ss_cold | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 39.1865 | dB | >= 20 | pass |
-| ss_cold | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 39.2573 | nV/rtHz | <= 150 | pass |
+| ss_cold | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 35.2257 | dB | >= 20 | pass |
+| ss_cold | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 40.3426 | nV/rtHz | <= 150 | pass |
 | ss_cold | ring_reg | ring_reg | ring_reg.settles_in_8_cycles | 1 |  | >= 1 | pass |
-| ss_cold | ring_reg | ring_reg | ring_reg.overshoot_pct | 0.612803 | % | <= 10 | pass |
+| ss_cold | ring_reg | ring_reg | ring_reg.overshoot_pct | 0.607433 | % | <= 10 | pass |
 | ss_cold | ring_reg | ring_reg | ring_reg.started_in_32_cycles | 1 |  | >= 1 | pass |
-| ss_cold | ring_reg | ring_reg | ring_reg.pass_margin_mv | 128.295 | mV | >= 30 | pass |
-| ss_cold | ring_reg | ring_reg | ring_reg.rail_v | 1.48693 | V | 1.45 to 1.55 | pass |
+| ss_cold | ring_reg | ring_reg | ring_reg.pass_margin_mv | 102.542 | mV | >= 30 | pass |
+| ss_cold | ring_reg | ring_reg | ring_reg.rail_v | 1.5254 | V | 1.45 to 1.55 | pass |
 | ss_cold | pfd | pfd | pfd.reset_pulse_ps | 178.71 | ps | <= 240 | pass |
 | ss_cold | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | ss_cold | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
@@ -89,13 +89,13 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 | ff_hot | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
 | ff_hot | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
 | ff_hot | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
-| ff_hot | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 50.3158 | dB | >= 20 | pass |
-| ff_hot | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 46.9088 | nV/rtHz | <= 150 | pass |
+| ff_hot | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 43.522 | dB | >= 20 | pass |
+| ff_hot | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 48.1912 | nV/rtHz | <= 150 | pass |
 | ff_hot | ring_reg | ring_reg | ring_reg.settles_in_8_cycles | 1 |  | >= 1 | pass |
-| ff_hot | ring_reg | ring_reg | ring_reg.overshoot_pct | 3.62228 | % | <= 10 | pass |
+| ff_hot | ring_reg | ring_reg | ring_reg.overshoot_pct | 2.31021 | % | <= 10 | pass |
 | ff_hot | ring_reg | ring_reg | ring_reg.started_in_32_cycles | 1 |  | >= 1 | pass |
-| ff_hot | ring_reg | ring_reg | ring_reg.pass_margin_mv | 86.9908 | mV | >= 30 | pass |
-| ff_hot | ring_reg | ring_reg | ring_reg.rail_v | 1.49188 | V | 1.45 to 1.55 | pass |
+| ff_hot | ring_reg | ring_reg | ring_reg.pass_margin_mv | 63.6755 | mV | >= 30 | pass |
+| ff_hot | ring_reg | ring_reg | ring_reg.rail_v | 1.53088 | V | 1.45 to 1.55 | pass |
 | ff_hot | pfd | pfd | pfd.reset_pulse_ps | 154.73 | ps | <= 240 | pass |
 | ff_hot | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | ff_hot | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
@@ -122,12 +122,12 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 | tt_rhigh | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_rhigh | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_rhigh | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
-| tt_rhigh | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 39.307 | dB | >= 20 | pass |
-| tt_rhigh | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 43.8998 | nV/rtHz | <= 150 | pass |
+| tt_rhigh | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 35.2626 | dB | >= 20 | pass |
+| tt_rhigh | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 45.1156 | nV/rtHz | <= 150 | pass |
 | tt_rhigh | ring_reg | ring_reg | ring_reg.settles_in_8_cycles | 1 |  | >= 1 | pass |
-| tt_rhigh | ring_reg | ring_reg | ring_reg.overshoot_pct | 0.903522 | % | <= 10 | pass |
+| tt_rhigh | ring_reg | ring_reg | ring_reg.overshoot_pct | 0.757377 | % | <= 10 | pass |
 | tt_rhigh | ring_reg | ring_reg | ring_reg.started_in_32_cycles | 1 |  | >= 1 | pass |
-| tt_rhigh | ring_reg | ring_reg | ring_reg.pass_margin_mv | 125.162 | mV | >= 30 | pass |
+| tt_rhigh | ring_reg | ring_reg | ring_reg.pass_margin_mv | 98.365 | mV | >= 30 | pass |
 | tt_rhigh | pfd | pfd | pfd.reset_pulse_ps | 143.81 | ps | <= 240 | pass |
 | tt_rhigh | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | tt_rhigh | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
@@ -154,12 +154,12 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 | tt_rlow | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_rlow | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_rlow | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
-| tt_rlow | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 41.1752 | dB | >= 20 | pass |
-| tt_rlow | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 40.0337 | nV/rtHz | <= 150 | pass |
+| tt_rlow | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 46.502 | dB | >= 20 | pass |
+| tt_rlow | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 41.1398 | nV/rtHz | <= 150 | pass |
 | tt_rlow | ring_reg | ring_reg | ring_reg.settles_in_8_cycles | 1 |  | >= 1 | pass |
-| tt_rlow | ring_reg | ring_reg | ring_reg.overshoot_pct | 8.02659 | % | <= 10 | pass |
+| tt_rlow | ring_reg | ring_reg | ring_reg.overshoot_pct | 4.03308 | % | <= 10 | pass |
 | tt_rlow | ring_reg | ring_reg | ring_reg.started_in_32_cycles | 1 |  | >= 1 | pass |
-| tt_rlow | ring_reg | ring_reg | ring_reg.pass_margin_mv | 124.087 | mV | >= 30 | pass |
+| tt_rlow | ring_reg | ring_reg | ring_reg.pass_margin_mv | 97.2649 | mV | >= 30 | pass |
 | tt_rlow | pfd | pfd | pfd.reset_pulse_ps | 143.81 | ps | <= 240 | pass |
 | tt_rlow | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | tt_rlow | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
@@ -189,7 +189,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ss_cold | monitor | 21.5 | 21.0 | ran | e213d36 |
 | ss_cold | band_step | 48.2 | 48.5 | ran | e213d36 |
 | ss_cold | divider | 101.9 | 102.1 | failed: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | e213d36 |
-| ss_cold | ring_reg | 6.5 | 7.0 | ran | 4b84d34-dirty |
+| ss_cold | ring_reg | 6.5 | 6.5 | ran | 32d7de3-dirty |
 | ss_cold | pfd | 161.4 | 164.2 | ran | 8e986f5 |
 | ss_cold | bias_start | 3.4 | 3.5 | ran | e213d36 |
 | ss_cold | vmid_start | 7.6 | 8.0 | ran | 0127df7-dirty |
@@ -199,7 +199,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ff_hot | monitor | 15.3 | 15.0 | ran | e213d36 |
 | ff_hot | band_step | 59.1 | 59.5 | ran | e213d36 |
 | ff_hot | divider | 98.1 | 98.5 | ran | e213d36 |
-| ff_hot | ring_reg | 6.0 | 6.5 | ran | 4b84d34-dirty |
+| ff_hot | ring_reg | 4.6 | 5.0 | ran | 32d7de3-dirty |
 | ff_hot | pfd | 150.2 | 171.4 | ran | 8e986f5-dirty |
 | ff_hot | bias_start | 3.3 | 3.5 | ran | e213d36 |
 | ff_hot | vmid_start | 9.4 | 9.5 | ran | 0127df7-dirty |
@@ -209,7 +209,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rhigh | monitor | 25.4 | 25.0 | ran | e213d36 |
 | tt_rhigh | band_step | 57.2 | 57.5 | ran | e213d36 |
 | tt_rhigh | divider | 88.8 | 89.0 | ran | e213d36 |
-| tt_rhigh | ring_reg | 6.0 | 6.0 | ran | 4b84d34-dirty |
+| tt_rhigh | ring_reg | 6.2 | 6.5 | ran | 32d7de3-dirty |
 | tt_rhigh | pfd | 164.1 | 182.4 | ran | 8e986f5-dirty |
 | tt_rhigh | bias_start | 2.4 | 2.5 | ran | e213d36 |
 | tt_rhigh | vmid_start | 7.1 | 7.5 | ran | 0127df7-dirty |
@@ -219,7 +219,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rlow | monitor | 23.5 | 23.0 | ran | e213d36 |
 | tt_rlow | band_step | 69.3 | 69.5 | ran | e213d36 |
 | tt_rlow | divider | 99.9 | 100.0 | ran | e213d36 |
-| tt_rlow | ring_reg | 5.2 | 5.5 | ran | 4b84d34-dirty |
+| tt_rlow | ring_reg | 6.2 | 6.5 | ran | 32d7de3-dirty |
 | tt_rlow | pfd | 164.7 | 174.8 | ran | 8e986f5-dirty |
 | tt_rlow | bias_start | 3.7 | 4.0 | ran | e213d36 |
 | tt_rlow | vmid_start | 10.5 | 11.0 | ran | 0127df7-dirty |
