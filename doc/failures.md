@@ -323,3 +323,7 @@ The notes below come from `make crossings` and from runs of single decks at the 
 **A band line less PTAT than the input units acted below 25 °C, where the ring hardly drifts.** LR-08's fix was tried on scratch copies of the ring and the bias with the band units on a line of their own, through the vco bench's own search, margin and drift steps on the wired schematic at tt, ss and ff. The wired schematic runs faster than the drawn ring, so its rates fall on lower bands, which drift more. There the design as built drifts 21.54 % at tt (band 1), 6.52 % at ss (band 5) and 28.19 % at ff (band 0), against 8.34, 2.78 and 20.04 % on the extracted ring in CI 8690429. At fixed codes the ring slows mostly above 25 °C (band 1 at tt runs 3.9 % fast at -40 °C and 17.7 % slow at 125 °C), because the loads' resistance rises faster when hot and the low bands sit near the cross-coupled pair's latch. Every current that the bias makes from its core and its shunt gives a band-to-input ratio that moves about twice as much below 25 °C as above. A band line on a plain diode fed by five pbias units of 4.25 µm gave 13.89, 3.25 and 23.63 % at tt, ss and ff, and the same line with the input line's shunt raised to about a third of its mirror current (seven pbias units, 50 µm of shunt) gave 11.26, 5.20 and 18.29 %. Even an ideal band current, the input line's times 1 - 0.0015 (T - 25 °C), left 3.74, 4.28 and 5.14 %, because of the curvature at tt and because ff needs a larger coefficient than ss.
 
 **A steal in weak inversion gives the band line its curvature, but no setting met 3 % on both the schematic and the drawn ring.** An nfet of 4/0.5 µm fingers from the band diode to ground, with its gate at a fraction of a bias voltage, takes almost nothing at -40 °C and a growing share above 25 °C, and more at ff than at ss because it follows the threshold. With the gate at 0.45 of the band diode's own voltage (150 fingers) the wired schematic read 2.55, 3.65 and 1.36 % at tt, ss and ff, and at 0.5 (60 fingers) 1.71, 2.99 and 4.14 %, so the corners stayed too close together. In the last form the gate sits on a divider of vco_ref (res_high_po of 0.35 µm, 520 µm over 300 µm) whose tap a 0.42/5 µm pfet on pbias also feeds, and the steal has 80 fingers. Its band-to-input ratio falls to 0.80, 0.83 and 0.73 of its -40 °C value at 125 °C at tt, ss and ff. The wired schematic met 3 % with it: 1.82 % at tt (band 2), 2.62 % at ss (band 8) and 2.40 % at ff (band 5), with margins of 21.35, 18.48 and 15.83 % at tt, 12.30, 11.53 and 10.65 % at ss and 30.80, 26.10 and 19.86 % at ff. The drawn ring's rates use bands 4 to 15, which need less correction. A scratch copy of the extraction (build/pex/vco.spice from make gds) with the band units' gates moved to the new line (it reads the design's own 8.38 % at tt on the old line) gave 3.04 % at tt (band 7), 2.96 % at ss (band 9) and 4.90 % at ff (band 4), each faster hot than cold. At 540 µm over 300 µm (ratios of 0.82, 0.84 and 0.76) the copy of the extraction met 3 %, with 2.32 % at tt (band 7), 2.64 % at ss (band 9) and 2.87 % at ff (band 7) and margins of 18.98, 15.03 and 14.56 % at tt, 11.13, 9.75 and 10.06 % at ss and 23.06, 19.15 and 18.06 % at ff. The wired schematic then missed at tt with 3.06 % in band 2, which runs 3.05 % slow at 125 °C (2.30 % at ss and 1.75 % at ff). No single divider serves both, because the wired schematic's rates use bands 0 to 12 and the drawn ring's bands 4 to 15, and a correction in proportion to the band current that is right for the high bands is too small for the low ones. The ring keeps its one tail line. The next candidate needs a correction that grows toward the low bands, which binary-weighted units on one line cannot give, and any second line needs the tail units' gate bar split in the layout and the line carried through every deck.
+
+## Regulated rail
+
+**The temperature ramp lost lock at N = 16 once the ring moved onto ring_reg's rail.** With the ring and the divider chain on vdd_ring (1.568 V at tt, 1.491 V at ss in the loop deck's operating point), `signoff sim signoff/agaris.toml model --corner tt -j 1` read temperature_ramp 0 against CI 80a73b9's 1. At N = 16 the search kept band 12, which spans 0.821 to 0.990 GHz at 125 °C, so the loop lost lock at 117 °C with the control at 380 % of its limit (32 % in CI 80a73b9). N = 12 and 14 kept lock at 56 and 70 %. The lower rail compresses the ring's upper tuning. On the extracted ring at tt the vco bench's margin at 1000 MHz fell from 13.95 to 10.10 % and the gain there from 380 to 339 MHz/V, and at ss the union's top on the wired schematic fell from 1.406 to 1.259 GHz against its limit of 1.25. This is open, together with the ring's drift (DR-06), which sets how far a band must reach at 125 °C.

@@ -56,7 +56,7 @@ The ring's part is taken stage by stage:
 
 | Step | Deck | What it gives |
 |---|---|---|
-| Ring at the lock point | benches/jitter_ring.sp | the ring's gains to the tail line and to its supply, and the mean frequency of the supply steps, which times the kicks |
+| Ring at the lock point | benches/jitter_ring.sp | the ring's gains to the tail line and to its supply pin, and the mean frequency of the supply steps, which times the kicks (the steps are a series source between ring_reg's output and the ring, so the regulator never sees them) |
 | Kicks | benches/jitter_isf.sp | each stage's ISF against the phase of ck, from 1 fC differential kicks on its own outputs |
 | Stage noise | benches/jitter_ring_noise.sp | each stage's output noise current and tail gain at 12 points of its own input waveform, one run for all three stages |
 | Tail noise | benches/jitter_tail_noise.sp | each stage's tail noise referred to vi and to the tail line, at its own swing |
