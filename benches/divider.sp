@@ -95,6 +95,7 @@ foreach rate 600 1000 1400
     let tstop = (5 * divide + 18) / fin
     echo "running {$rate} MHz, sel = $code"
     tran $&tstep $&tstop
+    * fb is timed at the detector's threshold on vdd, and d at the counter's on the rail
     let vhalf = v(vdd)[0] / 2
     let rail_half = v(vdd_ring)[0] / 2
     let runs = runs + 1
