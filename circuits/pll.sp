@@ -16,7 +16,7 @@
 * | vmid                 | vmid        | loop_filter, cp_int           | 150      | 30      |
 * | vpre_lo, vpre_hi     | vmid        | cp_int                        | 80       | 16      |
 * | iref                 | vmid        | cp_prop, cp_int               | 60       | 12      |
-* | nbias                | bias        | vmid, div2, cml2cmos, outbuf, duty_monitor | 300 | 60 |
+* | nbias                | bias        | vmid, ring_reg, div2, cml2cmos, outbuf, duty_monitor | 300 | 60 |
 * | pbias                | bias        | spare                         | 20       | 4       |
 * | nbias_vco            | bias        | vco                           | 60       | 12      |
 * | vdd_ring             | ring_reg    | vco, div2, cml2cmos, tspc_div | 100      | 20      |
