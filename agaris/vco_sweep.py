@@ -29,8 +29,8 @@ BAND_STEP = 1.06
 
 # Fixed port lists
 PORTS = {
-    "vco": "vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring vss",
-    "bias": "en fast nbias_vco nbias pbias vdd vss",
+    "vco": "vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring vss",
+    "bias": "en fast nbias_vco nbias_band nbias pbias vdd vss",
     "ring_reg": "en fast nbias vdd_ring vdd vss",
     "vmid": "nbias en fast vmid vpre_lo vpre_hi iref vdd vss",
     "div2": "dv_p dv_n q_p q_n nbias vdd vss",

@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
 ven en 0 {vdd}
 vfast fast 0 0
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 cw_nbias nbias 0 60f
 
 * buffer held with one side on, for its swing

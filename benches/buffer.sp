@@ -13,7 +13,7 @@ vdd_buffer vdd_buffer 0 {vdd}
 vdrive vdrive 0 {vdd}
 ven en 0 {vdd}
 vfast fast 0 0
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 xreg en fast nbias vdd_ring vdd 0 ring_reg
 cw_nbias nbias 0 60f
 cw_vdd_ring vdd_ring 0 20f
@@ -25,7 +25,7 @@ vband3 band3 0 {vdd}
 vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
-xvco vi vmid band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring 0 vco
+xvco vi vmid band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring 0 vco
 xdiv2 dv_p dv_n q_p q_n nbias vdd_ring 0 div2
 cw_ck_p ck_p 0 10f
 cw_ck_n ck_n 0 10f

@@ -20,7 +20,7 @@ ven_src en_src 0 {vdd}
 vfast_src fast_src 0 0
 xen_buf en_src vss vss vdd vdd en sky130_fd_sc_hd__clkbuf_1
 xfast_buf fast_src vss vss vdd vdd fast sky130_fd_sc_hd__clkbuf_1
-xbias en fast nbias_vco nbias pbias vdd vss bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd vss bias
 cw_nbias nbias vss 60f $ route to every nbias consumer
 
 * regulated rail of the chain

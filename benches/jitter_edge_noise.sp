@@ -14,8 +14,9 @@ ren en_drive en 1k
 vfast fast_drive 0 0
 rfast fast_drive fast 1k
 
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 cw_nbias_vco nbias_vco 0 12f
+cw_nbias_band nbias_band 0 12f
 cw_nbias nbias 0 60f
 xreg en fast nbias vdd_ring vdd 0 ring_reg
 cw_vdd_ring vdd_ring 0 20f

@@ -11,7 +11,7 @@ ren en_drive en 1k
 vfast fast_drive 0 0
 rfast fast_drive fast 1k
 
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 xfilter vp vi vmid 0 loop_filter
 
@@ -20,6 +20,7 @@ vvi vi vmid 0
 
 * the ring's control gate and the pump outputs on vp, wires
 cw_nbias_vco nbias_vco 0 12f
+cw_nbias_band nbias_band 0 12f
 cw_nbias nbias 0 60f
 cw_vmid vmid 0 30f
 cw_vpre_lo vpre_lo 0 16f

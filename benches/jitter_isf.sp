@@ -26,11 +26,12 @@ vdd vdd 0 {vdd}
 * bias and mid level
 ven en 0 {vdd}
 vfast fast 0 0
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 xreg en fast nbias vdd_ring vdd 0 ring_reg
 cw_vdd_ring vdd_ring 0 20f
 cw_nbias_vco nbias_vco 0 12f
+cw_nbias_band nbias_band 0 12f
 cw_nbias nbias 0 60f
 cw_vmid vmid 0 30f
 cw_vpre_lo vpre_lo 0 16f
@@ -50,7 +51,7 @@ vband1 band1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 vband0 band0 0 {vdd*(band - 2*floor(band/2))}
 
 * ring and its loads
-xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring 0 vco
+xvco vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring 0 vco
 xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
 xdiv2 dv_p dv_n q_p q_n nbias vdd_ring 0 div2
 xconvert q_p q_n d nbias vdd_ring 0 cml2cmos

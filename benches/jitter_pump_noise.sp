@@ -14,9 +14,10 @@ ren en_drive en 1k
 vfast fast_drive 0 0
 rfast fast_drive fast 1k
 
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 cw_nbias_vco nbias_vco 0 12f
+cw_nbias_band nbias_band 0 12f
 cw_nbias nbias 0 60f
 cw_vmid vmid 0 30f
 cw_iref iref 0 12f

@@ -10,11 +10,12 @@ ring frequency against its supply and tail line at the lock point
 
 vdd vdd 0 {vdd}
 
-* bias and mid level; the tail line takes a series step from the bias output
+* bias and mid level; both tail lines take a series step from the bias outputs
 ven en 0 {vdd}
 vfast fast 0 0
-xbias en fast bias_tail nbias pbias vdd 0 bias
+xbias en fast bias_tail bias_band nbias pbias vdd 0 bias
 vtail_step nbias_vco bias_tail 0
+vband_step nbias_band bias_band 0
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 
 * regulated rail; the ring's supply steps are a series source from it, so that no step
@@ -23,6 +24,7 @@ xreg en fast nbias vdd_ring vdd 0 ring_reg
 vdd_ring supply_ring vdd_ring 0
 cw_vdd_ring vdd_ring 0 20f
 cw_nbias_vco nbias_vco 0 12f
+cw_nbias_band nbias_band 0 12f
 cw_nbias nbias 0 60f
 cw_vmid vmid 0 30f
 cw_vpre_lo vpre_lo 0 16f
@@ -42,7 +44,7 @@ vband1 band1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 vband0 band0 0 {vdd*(band - 2*floor(band/2))}
 
 * ring and its loads
-xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n supply_ring 0 vco
+xvco vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n supply_ring 0 vco
 xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
 xdiv2 dv_p dv_n q_p q_n nbias vdd_ring 0 div2
 cw_ck_p ck_p 0 10f
@@ -78,6 +80,7 @@ while index < length(tail_steps)
   let supply_step = supply_steps[index]
   let supply_level = rail_level + supply_step
   alter vtail_step dc = $&tail_step
+  alter vband_step dc = $&tail_step
   alter vdd_ring dc = $&supply_step
   tran 10p 22n 6n 10p
   wrdata case_{$&index}.txt v(ck_p) v(ck_n)

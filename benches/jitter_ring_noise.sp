@@ -18,8 +18,9 @@ vband_b0 band_b0 0 {vdd*(1 - band + 2*floor(band/2))}
 * one stage frozen at a point of its cycle, driving the next stage
 vin_p in_p 0 1.5
 vin_n in_n 0 1.5
-xstage in_p in_n out_p out_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd 0 vco_stage
-xnext out_p out_n next_p next_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd 0 vco_stage
+* The band units take the tail line's level, a few mV from nbias_band.
+xstage in_p in_n out_p out_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco nbias_vco vdd 0 vco_stage
+xnext out_p out_n next_p next_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco nbias_vco vdd 0 vco_stage
 cw_out_p out_p 0 10f
 cw_out_n out_n 0 10f
 cw_next_p next_p 0 10f

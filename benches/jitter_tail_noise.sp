@@ -19,7 +19,8 @@ vband_b0 band_b0 0 {vdd*(1 - band + 2*floor(band/2))}
 * one stage with its input pair pulling out_n
 vin_p in_p 0 {in_high}
 vin_n in_n 0 {in_low}
-xstage in_p in_n out_p out_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd 0 vco_stage
+* The band units take the tail line's level, a few mV from nbias_band.
+xstage in_p in_n out_p out_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco nbias_vco vdd 0 vco_stage
 
 * outputs held; each holding current is read as a voltage of 1 V/A
 vhold_p out_p 0 {out_low}

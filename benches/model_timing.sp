@@ -22,11 +22,12 @@ vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
 ven en 0 {vdd}
 vfast fast 0 0
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 xreg en fast nbias vdd_ring vdd 0 ring_reg
 cw_nbias nbias 0 60f
 cw_nbias_vco nbias_vco 0 12f
+cw_nbias_band nbias_band 0 12f
 cw_vdd_ring vdd_ring 0 20f
 cw_vmid vmid 0 30f
 cw_vpre_lo vpre_lo 0 16f
@@ -40,7 +41,7 @@ vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb0 band0 0 {vdd*(floor(band)-2*floor(band/2))}
 vvi vi vmid 0
 vvp ring_vp vmid 0
-xvco vi ring_vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring 0 vco
+xvco vi ring_vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring 0 vco
 xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f

@@ -54,7 +54,7 @@ ven_src en_src 0 {vdd}
 vfast_src fast_src 0 0
 xen_buf en_src 0 0 vdd vdd en sky130_fd_sc_hd__clkbuf_1
 xfast_buf fast_src 0 0 vdd vdd fast sky130_fd_sc_hd__clkbuf_1
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 vvi vi vmid 0
 cw_nbias nbias 0 60f

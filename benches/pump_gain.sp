@@ -14,10 +14,11 @@ vdd vdd 0 {vdd}
 * bias and mid level, as on the chip
 ven en 0 {vdd}
 vfast fast 0 0
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 xreg en fast nbias vdd_ring vdd 0 ring_reg
 cw_nbias_vco nbias_vco 0 12f
+cw_nbias_band nbias_band 0 12f
 cw_nbias nbias 0 60f
 cw_vdd_ring vdd_ring 0 20f
 cw_vpre_lo vpre_lo 0 16f
@@ -38,7 +39,7 @@ vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband0 band0 0 {vdd*(floor(band)-2*floor(band/2))}
 
 * ring with its real loads
-xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring 0 vco
+xvco vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring 0 vco
 cw_ck_p ck_p 0 10f
 cw_ck_n ck_n 0 10f
 cw_dv_p dv_p 0 10f

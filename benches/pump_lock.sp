@@ -15,10 +15,11 @@ vdrive vdrive 0 {vdd}
 * bias and mid level, as on the chip
 ven en 0 {vdd}
 vfast fast 0 0
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 cw_nbias nbias 0 60f
 cw_nbias_vco nbias_vco 0 12f
+cw_nbias_band nbias_band 0 12f
 cw_vmid vmid 0 30f
 cw_vpre_lo vpre_lo 0 16f
 cw_vpre_hi vpre_hi 0 16f

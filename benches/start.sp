@@ -21,7 +21,7 @@ ven_src en_src 0 pwl(0 0 250n 0 260n {vdd})
 vfast_src fast_src 0 pwl(0 0 200n 0 210n {vdd})
 xen_buf en_src 0 0 vdd vdd en sky130_fd_sc_hd__clkbuf_4
 xfast_buf fast_src 0 0 vdd vdd fast sky130_fd_sc_hd__clkbuf_4
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 xreg en fast nbias vdd_ring vdd 0 ring_reg
 
@@ -40,7 +40,7 @@ vvi vi vmid 0
 vvp vp vmid 0
 
 * ring and its loads
-xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring 0 vco
+xvco vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring 0 vco
 xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
 xdiv2 dv_p dv_n q_p q_n nbias vdd_ring 0 div2
 cload_p clk_p 0 150f
@@ -60,6 +60,7 @@ iseed ck_p ck_n sin(0 10n 1g)
 * imbalance and lets the common-mode rise at start-up kick the ring off balance.
 cw_nbias nbias 0 60f
 cw_nbias_vco nbias_vco 0 12f
+cw_nbias_band nbias_band 0 12f
 cw_vdd_ring vdd_ring 0 20f
 cw_vmid vmid 0 30f
 cw_vpre_lo vpre_lo 0 16f

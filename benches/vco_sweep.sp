@@ -12,9 +12,10 @@ vdd vdd 0 {vdd}
 * bias lines
 ven en 0 {vdd}
 vfast fast 0 0
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 xreg en fast nbias vdd_ring vdd 0 ring_reg
 cw_nbias_vco nbias_vco 0 12f
+cw_nbias_band nbias_band 0 12f
 cw_nbias nbias 0 60f
 cw_vdd_ring vdd_ring 0 20f
 
@@ -37,7 +38,7 @@ vband3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
 
 * ring on the rail, through a sense source for its current
 vdd_ring supply_ring vdd_ring 0
-xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n supply_ring 0 vco
+xvco vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n supply_ring 0 vco
 cw_ck_p ck_p 0 10f
 cw_ck_n ck_n 0 10f
 cw_dv_p dv_p 0 10f

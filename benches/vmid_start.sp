@@ -14,7 +14,7 @@ vfast_src fast_src 0 pwl(0 0 300n 0 350n {vdd} 1.2u {vdd} 1.25u 0)
 xen_buf en_src 0 0 vdd vdd en sky130_fd_sc_hd__clkbuf_4
 xfast_buf fast_src 0 0 vdd vdd fast sky130_fd_sc_hd__clkbuf_4
 
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 
 * load the lines with the pumps and the filter, vi preset to vmid as in the band search
@@ -30,6 +30,7 @@ vtail_load tail_load 0 0.4
 * routes between blocks
 cw_nbias nbias 0 60f
 cw_nbias_vco nbias_vco 0 12f
+cw_nbias_band nbias_band 0 12f
 cw_vmid vmid 0 30f
 cw_vpre_lo vpre_lo 0 16f
 cw_vpre_hi vpre_hi 0 16f

@@ -1,5 +1,5 @@
 * beta-multiplier bias
-.subckt bias en fast nbias_vco nbias pbias vdd vss
+.subckt bias en fast nbias_vco nbias_band nbias pbias vdd vss
 
 * invert en
 xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
@@ -25,6 +25,8 @@ xoff_n nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xoff_s sense en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 xoff_r vco_ref en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 xoff_v nbias_vco en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, discharges 20 pF
+xoff_b nbias_band en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, discharges 20 pF
+xoff_br band_ref en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
 * make the ring tail reference
 * The shunt takes about 8 uA of the 58 uA, so the diode current rises about 9 % more than
@@ -39,6 +41,23 @@ xrf2 filter_mid nbias_vco vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcf nbias_vco vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=11 m=11 $ 20 pF, pole near 40 kHz
 xbypass vco_ref fast nbias_vco vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ filter bypass while fast, wide for 0.85 V source
 
+* make the band line
+* The ring's band units sit on this line. A steal in weak inversion on its diode takes
+* almost nothing cold and a growing share hot, so the band current falls against the
+* tail line's above 25 C, as the low bands need near the cross-coupled pair's latch.
+xpband band_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.25 l=1 mult=5 m=5 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 $ 53 uA, the tail reference's current at 25 C
+xnband band_ref band_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ band reference diode, a copy of xnv
+xsteal band_ref steal_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=80 m=80 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ steal, weak inversion near 0.35 V
+xrs_top vco_ref steal_gate vss sky130_fd_pr__res_high_po w=0.35 l=560 $ tap near 0.35 of vco_ref, longer weakens the steal
+xrs_bot steal_gate vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+xps steal_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.2 uA into the tap
+
+* filter the band line
+xrb1 band_ref band_mid vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 200 kOhm in two folds
+xrb2 band_mid nbias_band vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcb nbias_band vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=11 m=11 $ 20 pF, as the tail line
+xbypass_b band_ref fast nbias_band vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ filter bypass while fast
+
 * add a 3x copy of the reference while fast
 xbg_t boost_gate fast pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch
 xbg_o boost_gate fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off clamp
@@ -46,6 +65,7 @@ xpbst boost boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=18 m=18 ad=1
 xnbst boost boost vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3x xnv
 xrbst boost vss vss sky130_fd_pr__res_high_po w=0.35 l=120 mult=3 m=3 $ 3x xrt
 xbst_s boost fast vco_ref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ joins the copy while fast
+xbst_b boost fast band_ref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ charges the band line too
 
 * estimate wire loads
 cw_en_b en_b vss 2f $ wire, about 5 um
@@ -55,4 +75,7 @@ cw_vco_ref vco_ref vss 5f $ wire, about 20 um
 cw_filter_mid filter_mid vss 2f $ wire, about 5 um
 cw_boost boost vss 4f $ wire, about 15 um
 cw_boost_gate boost_gate vss 4f $ wire, about 15 um
+cw_band_ref band_ref vss 5f $ wire, about 20 um
+cw_band_mid band_mid vss 2f $ wire, about 5 um
+cw_steal_gate steal_gate vss 4f $ wire, about 15 um
 .ends bias

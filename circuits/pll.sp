@@ -19,6 +19,7 @@
 * | nbias                | bias        | vmid, div2, cml2cmos, outbuf, duty_monitor | 300 | 60 |
 * | pbias                | bias        | spare                         | 20       | 4       |
 * | nbias_vco            | bias        | vco                           | 60       | 12      |
+* | nbias_band           | bias        | vco                           | 60       | 12      |
 * | vdd_ring             | ring_reg    | vco, div2, cml2cmos, tspc_div | 100      | 20      |
 * | clk_p, clk_n         | outbuf      | duty_monitor, pins            | 60       | 12      |
 * | lock_win, hi, lo     | pfd, monitor| logic                         | 100      | 20      |
@@ -29,12 +30,12 @@
 + preset preset_sel1 preset_sel0 hold en fast clk_p clk_n fb lock_win hi lo vdd vss
 
 * bias and references
-xbias en fast nbias_vco nbias pbias vdd vss bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd vss bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd vss vmid
 xreg en fast nbias vdd_ring vdd vss ring_reg
 
 * oscillator and output
-xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring vss vco
+xvco vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring vss vco
 xoutbuf ck_p ck_n clk_p clk_n nbias vdd vss outbuf
 xmonitor clk_p clk_n ref hi lo nbias vdd vss duty_monitor
 
@@ -73,6 +74,7 @@ cw_iref iref vss 12f
 cw_nbias nbias vss 60f
 cw_pbias pbias vss 4f
 cw_nbias_vco nbias_vco vss 12f
+cw_nbias_band nbias_band vss 12f
 cw_vdd_ring vdd_ring vss 20f
 cw_clk_p clk_p vss 12f
 cw_clk_n clk_n vss 12f

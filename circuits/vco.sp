@@ -1,6 +1,6 @@
 * cml ring oscillator
 
-.subckt vco_stage in_p in_n out_p out_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd vss
+.subckt vco_stage in_p in_n out_p out_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco nbias_band vdd vss
 
 * loads
 xload_p vdd out_p vss sky130_fd_pr__res_high_po_1p41 l=1.8 $ about 690 ohm, swing set by the tails
@@ -18,10 +18,12 @@ xcross_n out_p out_n tail_cross vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 mult=4 m=
 xunit_in tail_in nbias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 tail units, 400 uA
 
 * band tails on the cross-coupled pair, on while the band bit is low
-xunit_b0 band_u0 nbias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 tail unit
-xunit_b1 band_u1 nbias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 tail units
-xunit_b2 band_u2 nbias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 tail units
-xunit_b3 band_u3 nbias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 tail units
+* They sit on nbias_band, whose current falls against nbias_vco's above 25 C to hold
+* the low bands, which run near the cross-coupled pair's latch, over temperature.
+xunit_b0 band_u0 nbias_band vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 tail unit
+xunit_b1 band_u1 nbias_band vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 tail units
+xunit_b2 band_u2 nbias_band vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 tail units
+xunit_b3 band_u3 nbias_band vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 tail units
 xswitch_b0 tail_cross band_b0 band_u0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, under 20 mV drop
 xswitch_b1 tail_cross band_b1 band_u1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, scaled with its units
 xswitch_b2 tail_cross band_b2 band_u2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, scaled with its units
@@ -36,7 +38,7 @@ xunit_cp ctl_sp nbias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=2 m=2 a
 
 .ends vco_stage
 
-.subckt vco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring vss
+.subckt vco vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring vss
 
 * band bit inverters
 xinv0_n band_b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
@@ -49,9 +51,9 @@ xinv3_n band_b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xinv3_p band_b3 band3 vdd_ring vdd_ring sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic inverter
 
 * ring
-xstage1 ck_n ck_p ring1_p ring1_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd_ring vss vco_stage
-xstage2 ring1_p ring1_n dv_p dv_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd_ring vss vco_stage
-xstage3 dv_p dv_n ck_p ck_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco vdd_ring vss vco_stage
+xstage1 ck_n ck_p ring1_p ring1_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco nbias_band vdd_ring vss vco_stage
+xstage2 ring1_p ring1_n dv_p dv_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco nbias_band vdd_ring vss vco_stage
+xstage3 dv_p dv_n ck_p ck_n vi vp band_b3 band_b2 band_b1 band_b0 nbias_vco nbias_band vdd_ring vss vco_stage
 
 * dummy input pair on stage 1, a copy of the div2 and outbuf inputs
 xdummy_p vdd_ring ring1_p dummy_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of a next-block input

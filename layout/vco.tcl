@@ -118,7 +118,7 @@ proc ptap {x1 y1 x2 y2} {
 # One ring stage
 # Rows from the ground rail up: tail units, the control pair's degeneration, band
 # switches beside the control pair, the input and cross-coupled pairs, then the loads.
-# The shared lines (vi, vp, nbias_vco, band_b*, rails) run to both cell edges, so
+# The shared lines (vi, vp, nbias_vco, nbias_band, band_b*, rails) run to both cell edges, so
 # stages placed side by side join them.
 set stage_width 24.6
 set stage_height 33.2
@@ -133,7 +133,7 @@ proc draw_stage {} {
     rect via1 0.3 0.3 [expr {$width - 0.3}] 1.7
     ptap 0.2 0.3 [expr {$width - 0.2}] 1.7
 
-    # tail units: 27 of 4/0.5 on nbias_vco, drains paired so each strip has one net
+    # tail units: 27 of 4/0.5, drains paired so each strip has one net
     set x0 1.2
     set y0 2.6
     set units {u3 tail_in u2 tail_in u3 ctl_si u1 ctl_sp u3 tail_in u2 tail_in u3}
@@ -150,14 +150,28 @@ proc draw_stage {} {
         set xg [gate_x $x0 0.5 $j]
         rect poly $xg 2.47 [expr {$xg + 0.5}] 6.8
     }
-    rect poly [gate_x $x0 0.5 0] 6.8 [expr {[gate_x $x0 0.5 26] + 0.5}] 7.15
-    foreach j {1 7 13 19 25} {
-        set xc [expr {[gate_x $x0 0.5 $j] + 0.25}]
+    # gate bars: input and control pairs on nbias_vco, band runs on nbias_band
+    # A band contact's li runs up under the nbias_vco bus to the nbias_band bus above it.
+    set tail_bars {{3 4} {7 8} {11 12} {15 16} {19 20} {23 24}}
+    set band_bars {{0 2} {5 6} {9 10} {13 14} {17 18} {21 22} {25 26}}
+    foreach bar [concat $tail_bars $band_bars] {
+        lassign $bar first last
+        rect poly [gate_x $x0 0.5 $first] 6.8 [expr {[gate_x $x0 0.5 $last] + 0.5}] 7.15
+    }
+    foreach bar $tail_bars {
+        set xc [expr {[gate_x $x0 0.5 [lindex $bar 0]] + 0.25}]
         rect pc [expr {$xc - 0.085}] 6.89 [expr {$xc + 0.085}] 7.06
         rect li [expr {$xc - 0.085}] 6.81 [expr {$xc + 0.085}] 7.14
         rect mcon [expr {$xc - 0.085}] 6.89 [expr {$xc + 0.085}] 7.06
     }
+    foreach bar $band_bars {
+        set xc [expr {[gate_x $x0 0.5 [lindex $bar 1]] + 0.25}]
+        rect pc [expr {$xc - 0.085}] 6.89 [expr {$xc + 0.085}] 7.06
+        rect li [expr {$xc - 0.085}] 6.81 [expr {$xc + 0.085}] 7.465
+        rect mcon [expr {$xc - 0.085}] 7.295 [expr {$xc + 0.085}] 7.465
+    }
     bus1 0 $width 6.975
+    bus1 0 $width 7.415
     # end dummies, tied to the tap below
     foreach x [list [expr {$x0 - 0.65}] [expr {[row_end $x0 0.5 27] + 0.15}]] {
         dummy_poly $x $y0 4 0.5
@@ -329,6 +343,7 @@ proc draw_stage {} {
     pin vi m1 0 17.7 0.3 18.0
     pin vp m1 0 17.2 0.3 17.5
     pin nbias_vco m1 0 6.825 0.3 7.125
+    pin nbias_band m1 0 7.265 0.3 7.565
     dict for {net y} $band_y { pin $net m1 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}] }
     pin vdd m1 0 31.2 0.3 33.2
     pin vss m1 0 0 0.3 2.0
@@ -489,7 +504,7 @@ proc draw_ring {} {
     ptap [expr {3 * $width + 0.2}] 0.3 [expr {$right - 0.2}] 1.7
 
     # shared lines out to the left edge, nbias_vco on to the dummy tail
-    foreach y {6.975 17.35 17.85} { bus1 $left 0 $y }
+    foreach y {6.975 7.415 17.35 17.85} { bus1 $left 0 $y }
     bus1 [expr {3 * $width}] [expr {3 * $width + 2.0}] 6.975
     foreach y {8.8 9.3 9.8 10.3} { bus1 [expr {$left + 1.8}] 0 $y }
 
@@ -497,6 +512,7 @@ proc draw_ring {} {
     pin vi m1 $left 17.7 [expr {$left + 0.3}] 18.0
     pin vp m1 $left 17.2 [expr {$left + 0.3}] 17.5
     pin nbias_vco m1 $left 6.825 [expr {$left + 0.3}] 7.125
+    pin nbias_band m1 $left 7.265 [expr {$left + 0.3}] 7.565
     foreach net {ck_p ck_n dv_p dv_n} {
         set y [dict get $::ring_lines $net]
         pin $net m4 [expr {$right - 0.4}] [expr {$y - 0.2}] $right [expr {$y + 0.2}]

@@ -7,7 +7,7 @@ import pytest
 from agaris import spice
 from agaris.bench import loop, model, vco
 
-PORTS = "vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring vss"
+PORTS = "vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring vss"
 FLAT_RING = f".subckt vco {PORTS}\nC0 xstage1_out_p vss 1.2f\n.ends\n"
 
 

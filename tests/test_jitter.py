@@ -192,6 +192,20 @@ def test_bias_phase_noise_of_a_known_line():
         bias_noise.density_at(spectrum, 1e8)
 
 
+def test_bias_line_density_takes_the_noisier_line():
+    from agaris.bench import bias_noise
+
+    print("taking the larger of the tail and band lines' densities, in both orders")
+    low = (np.array([1e3, 1e7]), np.array([1e-8, 1e-8]))
+    high = (np.array([1e3, 1e7]), np.array([3e-8, 3e-8]))
+    assert bias_noise.line_density({"tail": low, "band": high}, 1e6) == pytest.approx(3e-8, rel=1e-6)
+    assert bias_noise.line_density({"tail": high, "band": low}, 1e6) == pytest.approx(3e-8, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        bias_noise.line_density({"tail": low}, 1e6)
+    with pytest.raises(measure.MeasureError):
+        bias_noise.line_density({"tail": low, "band": high}, 1e8)
+
+
 def test_bias_points_and_levels_come_from_an_undisturbed_cycle():
     print("reading each stage's inputs before the first kick")
     record = ring_record()

@@ -1,6 +1,6 @@
 from agaris import jitter, spice
 
-FLAT = ".subckt vco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring vss\n.ends\n"
+FLAT = ".subckt vco vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring vss\n.ends\n"
 
 
 def context(netlist):

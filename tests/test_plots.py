@@ -27,7 +27,7 @@ def cells(ring):
 def test_lock_title_names_the_extracted_ring(tmp_path):
     print("reading the ring's view from a run on a flat ring")
     flat = tmp_path / "vco.spice"
-    flat.write_text(".subckt vco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring vss\n.ends vco\n")
+    flat.write_text(".subckt vco vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring vss\n.ends vco\n")
     folder = run_folder(tmp_path, cells(flat))
     assert plots.ring_source(folder) == "schematic with the extracted ring"
     plots.lock(folder, tmp_path / "lock.png")

@@ -4,7 +4,7 @@ import pytest
 
 from agaris import spice, stages
 
-PORTS = "vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd_ring vss"
+PORTS = "vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring vss"
 PAIR = "sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1 as=1 pd=1 ps=1"
 
 

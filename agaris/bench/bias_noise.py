@@ -24,6 +24,17 @@ def density_at(spectrum, at):
         raise measure.MeasureError(str(error)) from None
 
 
+def line_density(spectra, offset):
+    """The larger density of the ring's two tail lines at one offset.
+
+    The ring's gain is taken with both lines stepped together, so the larger density
+    bounds their sum whether their noise is correlated or not.
+    """
+    if set(spectra) != {"tail", "band"}:
+        raise measure.MeasureError(f"need the tail and band lines' spectra, not {sorted(spectra)}")
+    return max(density_at(spectrum, offset) for spectrum in spectra.values())
+
+
 def phase_noise_dbc(kb, density, offset):
     """Single-sideband phase noise from a tail-line density and the ring's sensitivity."""
     return 10 * math.log10(kb ** 2 * density ** 2 / (2 * offset ** 2))
@@ -46,10 +57,11 @@ def main(argv=None):
     if tail_volts < 0.5:
         raise spice.SimulationError("the bias did not start in the noise run")
     filtered = jitter.read_spectrum(folder / "filtered.txt", "onoise_spectrum")
+    band = jitter.read_spectrum(folder / "band.txt", "onoise_spectrum")
     unfiltered = jitter.read_spectrum(folder / "unfiltered.txt", "onoise_spectrum")
 
-    # Step the ring's tail line
-    log(f"ring, band {args.band}, tail line stepped by {jitter.TAIL_STEP * 1e3:g} mV either side")
+    # Step the ring's tail lines
+    log(f"ring, band {args.band}, both tail lines stepped by {jitter.TAIL_STEP * 1e3:g} mV either side")
     gains = jitter.ring_gains(context, run_dir, args.band, 0.0, cases=("base", "tail"))
     kb = gains["tail"]
     if not kb > 0:
@@ -62,8 +74,9 @@ def main(argv=None):
     print(f"kb_mhz_per_v = {kb / 1e6:.1f}")
     for offset in OFFSETS_HZ:
         label = f"{offset / 1e6:g}m".replace(".", "p") if offset >= 1e6 else f"{offset / 1e3:g}k"
-        density = density_at(filtered, offset)
-        print(f"bias_sv_{label}_nv_rthz = {density * 1e9:.3f}")
+        density = line_density({"tail": filtered, "band": band}, offset)
+        print(f"bias_sv_{label}_nv_rthz = {density_at(filtered, offset) * 1e9:.3f}")
+        print(f"bias_band_sv_{label}_nv_rthz = {density_at(band, offset) * 1e9:.3f}")
         print(f"bias_unfiltered_sv_{label}_nv_rthz = {density_at(unfiltered, offset) * 1e9:.3f}")
         print(f"bias_l{label}_dbc_hz = {phase_noise_dbc(kb, density, offset):.1f}")
     log("estimate from .noise and a simulated sensitivity, schematic")

@@ -39,8 +39,8 @@ CELLS = {
               "vmid vpre_lo vpre_hi vi vdd vss",
     "loop_filter": "vp vi vmid vss",
     "vmid": "nbias en fast vmid vpre_lo vpre_hi iref vdd vss",
-    "bias": "en fast nbias_vco nbias pbias vdd vss",
-    "vco": "vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n vdd vss",
+    "bias": "en fast nbias_vco nbias_band nbias pbias vdd vss",
+    "vco": "vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd vss",
     "div2": "dv_p dv_n q_p q_n nbias vdd vss",
     "outbuf": "ck_p ck_n clk_p clk_n nbias vdd vss",
 }
