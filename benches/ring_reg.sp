@@ -17,7 +17,7 @@ ven_src en_src 0 pwl(0 {(1-start)*vdd} 400n {(1-start)*vdd} 450n {vdd})
 vfast_src fast_src 0 pwl(0 0 300n 0 350n {start*vdd} 1.0u {start*vdd} 1.05u 0)
 xen_buf en_src 0 0 vdd vdd en sky130_fd_sc_hd__clkbuf_4
 xfast_buf fast_src 0 0 vdd vdd fast sky130_fd_sc_hd__clkbuf_4
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 xreg en fast nbias vdd_ring vdd 0 ring_reg
 
 * load, one volt of load_set for each ampere, stepped across the whole range after the start

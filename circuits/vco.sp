@@ -18,8 +18,8 @@ xcross_n out_p out_n tail_cross vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 mult=4 m=
 xunit_in tail_in nbias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 tail units, 400 uA
 
 * band tails on the cross-coupled pair, on while the band bit is low
-* They sit on nbias_band, whose current falls against nbias_vco's above 25 C to hold
-* the low bands, which run near the cross-coupled pair's latch, over temperature.
+* The units sit on nbias_band, whose current falls against nbias_vco's above 25 C,
+* because the low bands run near the cross-coupled pair's latch and slow most when hot.
 xunit_b0 band_u0 nbias_band vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 tail unit
 xunit_b1 band_u1 nbias_band vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 tail units
 xunit_b2 band_u2 nbias_band vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 tail units

@@ -44,7 +44,7 @@ First review
      - Calibrated cold and heated while locked, the ring slows about 9 % and vi runs out of range.
      - Breaks holding lock over temperature
      - The ring's tail line has a compensating temperature coefficient, and the search ends on the nearer band.
-     - Rows ring_drift (the vco bench's drift at fixed codes from -40 to 125 °C) and temperature_ramp (the model bench calibrates cold, ramps hot and back at each N and must keep lock). On the extracted ring temperature_ramp, run from the RTL's own band and trim (LR-16), holds at every corner in CI 8690429. ring_drift, judged in the bands of all three rates, still misses (8.34 % at tt and 20.04 % at ff, 2.78 % at ss, CI 8690429) and stands on the pending list with LR-08's attempts.
+     - Rows ring_drift (the vco bench's drift at fixed codes from -40 to 125 °C) and temperature_ramp (the model bench calibrates cold, ramps hot and back at each N and must keep lock). On the extracted ring temperature_ramp, run from the RTL's own band and trim (LR-16), holds at every corner in CI 8690429. ring_drift, judged in the bands of all three rates, missed there (8.34 % at tt and 20.04 % at ff, 2.78 % at ss, CI 8690429). With the band units on a line of their own (LR-08) and the ring on the regulated rail, it reads 1.81, 1.96 and 2.08 % at tt, ss and ff (`python3 -m agaris.bench.vco --corner X --extracted` run alone at each corner), and `python3 -m agaris.bench.model --corner ff --extracted` keeps lock through the ramp at every N, using at most 36 % of the control range (N = 16, band 9) against 88 % before.
    * - DR-07
      - The extracted ring runs at 0.45 to 0.8 of the schematic, so a union sized to 1.09 GHz tops out near 0.96 GHz at ss.
      - Breaks the band rows and bandwidth after layout
@@ -154,8 +154,8 @@ Review of the first landing
    * - LR-08
      - The ring's loads move it 5.9 % over temperature at fixed codes.
      - Misses the 3 % drift of DR-06
-     - A band line less PTAT than the input units missed in three forms. With a steal in weak inversion gated from the tail line it met 3 % on the wired schematic or on a scratch copy of the extraction, never on both (failure log). The ring keeps its one tail line.
-     - Row ring_drift, not met and on the pending list.
+     - The band units sit on nbias_band, a line of their own whose diode loses a share of its current to a steal in weak inversion gated from a divider of vco_ref, so the band current falls against the input units' above 25 °C. The forms that missed, and the other attempts, are in the failure log.
+     - Row ring_drift at every corner on the extracted ring with the regulator: 1.81 % at tt (band 13), 1.96 % at ss (band 9) and 2.08 % at ff (band 4), vco bench run alone at each corner.
    * - LR-09
      - The drawn ring must keep at least 0.74 of the wired schematic's speed at ss for band_1000.
      - Breaks band_1000 at ss after layout
@@ -208,7 +208,7 @@ Review of the logic, model and layout landing
      - The temperature ramp picked its own band and an ideal trim, and ring_drift judged only the 1 GHz band.
      - temperature_ramp judged on codes the chip does not use, ring_drift understated
      - The ramp starts locked at -40 °C on the band and trim that the RTL chose at the run's corner, with that band's own curves measured at -40 and 125 °C (and the run's own curve between them), and ramps to 125 °C and back. ring_drift is the worst drift at vi = vmid of the bands that the search can end on for 750, 875 and 1000 MHz, both bands of a near tie included.
-     - Rows temperature_ramp (lock kept at N = 12, 14 and 16, with the band, trim and control range used printed for each N) and ring_drift at every corner. In CI 8690429 temperature_ramp holds at every corner, using at most 56, 22 and 88 % of the control range at tt, ss and ff (N = 12 at ff, band 3 and trim 4). ring_drift misses in the 750 MHz band, 8.34 % in band 6 at tt and 20.04 % in band 3 at ff (2.78 % in band 9 at ss), and stands on the pending list, because the loads' resistor coefficient moves the ring and the fix of LR-08 is not built.
+     - Rows temperature_ramp (lock kept at N = 12, 14 and 16, with the band, trim and control range used printed for each N) and ring_drift at every corner. In CI 8690429 temperature_ramp holds at every corner, using at most 56, 22 and 88 % of the control range at tt, ss and ff (N = 12 at ff, band 3 and trim 4). ring_drift missed there in the 750 MHz band, 8.34 % in band 6 at tt and 20.04 % in band 3 at ff (2.78 % in band 9 at ss), and meets with the band line of LR-08.
    * - LR-17
      - The logic harness wrote the secant-to-slope register from each corner's and rate's own curves.
      - bandwidth and phase_margin judged with knowledge of the corner

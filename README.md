@@ -218,7 +218,7 @@ A bench deck can be run alone at any corner with `python3 -m agaris.spice benche
 
 ## Notes on the results
 
-ring_drift is the worst drift of the bands that the band search can end on for 750, 875 and 1000 MHz. The 750 MHz band misses, with 8.3 % in band 6 at tt and 20.0 % in band 3 at ff, while the 1000 MHz band drifts 3.5 and 7.5 % as before. The model's temperature ramp starts from the control logic's own band and trim, with each band's curves at -40 and 125 °C, and it keeps lock at every corner, using at most 88 % of the control range (N = 12 at ff). The jitter figures rose from 4.58 to 4.76 ps when each stage's own sensitivity and noise replaced one stage's times three (model description).
+ring_drift is the worst drift of the bands that the band search can end on for 750, 875 and 1000 MHz. It missed in CI 80a73b9, with 8.3 % in band 6 at tt and 20.0 % in band 3 at ff. With the band units on nbias_band and the ring on the regulated rail, the extracted ring drifts at most 1.81 % at tt (band 13), 1.96 % at ss (band 9) and 2.08 % at ff (band 4), from `python3 -m agaris.bench.vco --corner X --extracted` run alone at each corner, not yet in a whole CI run. The model's temperature ramp starts from the control logic's own band and trim, with each band's curves at -40 and 125 °C, and it kept lock at every corner in CI 80a73b9, using at most 88 % of the control range (N = 12 at ff). With the band line, `python3 -m agaris.bench.model --corner ff --extracted` keeps lock at every N using at most 36 % (N = 16, band 9). The jitter figures rose from 4.58 to 4.76 ps when each stage's own sensitivity and noise replaced one stage's times three (model description).
 
 The transistor loop starts from a 2 ns phase error with its presets and runs, at 35 steps a ring cycle, until the lock rule has held for two cycles after it was first met, which took 63, 53 and 61 reference cycles at tt, ss and ff in CI 8690429. The model, started from the same first-cycle error, follows it to within 5.7 to 10.3 % of that error. The coarser step and the shorter run were taken to cut CI's CPU time, and they moved the static phase error by up to 3.4 ps (failure log).
 
@@ -244,7 +244,7 @@ CI 80a73b9 took 172.6 CPU-minutes (user and system time of .ci/run and its child
 
 ![The ring oscillator as drawn by layout/vco.tcl, from build/gds/vco.gds: stage 1 to 3 from left to right, the band inverters at the left end and the dummy input pair at the right end](doc/vco_layout.png)
 
-The ring is 86.8 µm by 33.3 µm, 2,890 µm² (vco.area_um2 in CI ea3072a). Its three stages sit side by side as identical columns. From the ground rail up, each column holds a row of 27 tail units on nbias_vco with the band units' drains paired about the row's centre, the degeneration resistor on its side, the control pair (xctl_i in two outer islands of four fingers, xctl_p in eight between them) beside the fifteen band switches, one row of 22 fingers that interleaves the input pair and the cross-coupled pair, and the two load resistors under the supply rail. The lines shared by all stages (vi, vp, nbias_vco, the four band lines and both rails) run straight through the columns. Each stage's outputs rise on met3 to one of six met4 lines that span the whole ring, so every stage output carries the same wire and the same two gate loads. The dummy pair at the right end loads stage 1 as div2 and outbuf load stages 2 and 3. Every finger row ends in dummy poly tied to the substrate, and the substrate is tapped along the ground rail and beside the pairs. The rails are 2 µm of met1 and met2 each, for the ring's 2.5 mA.
+The ring is 86.8 µm by 33.3 µm, 2,890 µm² (vco.area_um2 in CI ea3072a). Its three stages sit side by side as identical columns. From the ground rail up, each column holds a row of 27 tail units with the band units' drains paired about the row's centre and their gates on nbias_band, a met1 line just above nbias_vco's, the degeneration resistor on its side, the control pair (xctl_i in two outer islands of four fingers, xctl_p in eight between them) beside the fifteen band switches, one row of 22 fingers that interleaves the input pair and the cross-coupled pair, and the two load resistors under the supply rail. The lines shared by all stages (vi, vp, nbias_vco, nbias_band, the four band lines and both rails) run straight through the columns. Each stage's outputs rise on met3 to one of six met4 lines that span the whole ring, so every stage output carries the same wire and the same two gate loads. The dummy pair at the right end loads stage 1 as div2 and outbuf load stages 2 and 3. Every finger row ends in dummy poly tied to the substrate, and the substrate is tapped along the ground rail and beside the pairs. The rails are 2 µm of met1 and met2 each, for the ring's 2.5 mA.
 
 `make gds` runs the script in Magic. The GDS is what signoff/vco.toml checks (DRC in KLayout and Magic, LVS in Magic and Netgen). The benches simulate Magic's own flat extraction of the same cell, capacitance only, after agaris.pex has merged the fingers that share all four nets into one transistor with m and left out the capacitors under 0.1 fF. Both configurations name that netlist as the ring's extracted view.
 
@@ -256,10 +256,10 @@ Each block is one subcircuit in circuits/, with the reason for each device's siz
 
 | Block | What it is |
 |---|---|
-| bias | Beta multiplier on res_high_po with start-up and power-down, 10 µA lines nbias and pbias, and the ring's tail line nbias_vco behind a 200 kΩ, 20 pF filter that fast bypasses |
+| bias | Beta multiplier on res_high_po with start-up and power-down, 10 µA lines nbias and pbias, and the ring's tail line nbias_vco and band line nbias_band, each behind a 200 kΩ, 20 pF filter that fast bypasses. A steal in weak inversion on the band line's diode lowers its current above 25 °C |
 | vmid | Replica of the control pair at balance, buffered and decoupled, the presets vmid ∓ 7/32·Vmid, and the pump reference Iref = Vmid/4R on the pfet gate line iref. en turns it on, and fast shorts its two noise filters so that every level settles inside the bias start |
 | ring_reg | Regulator for the ring and the divider chain: an nfet-pair error amplifier with a pfet mirror on vdd, a 4 mm pfet pass device with a Miller capacitor and nulling resistor, and 20 pF on the rail. Its reference is vdd/2 through a 22 kHz filter, and the rail is 15/26 of it inverted, 0.867 vdd (1.49 V at 1.71 V), so the drop stays a fixed share of vdd while the 1 MHz ripple is filtered out. fast shorts the filter during the bias start |
-| vco | Three differential CML stages with res_high_po loads and cross-coupled pairs, band tails (1, 2, 4, 8 units) on the cross-coupled pair, and a degenerated control pair per stage that steers current between the input and cross-coupled tails by vi - vp |
+| vco | Three differential CML stages with res_high_po loads and cross-coupled pairs, band tails (1, 2, 4, 8 units) on nbias_band under the cross-coupled pair, and a degenerated control pair per stage that steers current between the input and cross-coupled tails by vi - vp |
 | div2 | CML master-slave divide-by-2 with hold pairs three times the sense pairs |
 | cml2cmos | AC-coupled self-biased inverters and a restoring inverter, d in phase with q_p. The half that drives d is skewed so that d rests low at DC and the divider has a defined state at the operating point |
 | tspc_div | Four TSPC flip-flops in a twisted ring with lock-up removal, divide by 6, 7 or 8 |
