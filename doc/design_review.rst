@@ -44,7 +44,7 @@ First review
      - Calibrated cold and heated while locked, the ring slows about 9 % and vi runs out of range.
      - Breaks holding lock over temperature
      - The ring's tail line has a compensating temperature coefficient, and the search ends on the nearer band.
-     - Rows ring_drift (the vco bench's drift at fixed codes from -40 to 125 °C) and temperature_ramp (the model bench calibrates cold, ramps hot and back at each N and must keep lock). On the extracted ring temperature_ramp, run from the RTL's own band and trim (LR-16), holds at every corner in CI 8690429. ring_drift, judged in the bands of all three rates, missed there (8.34 % at tt and 20.04 % at ff, 2.78 % at ss, CI 8690429). With the band units on a line of their own (LR-08) and the ring on the regulated rail, it reads 1.81, 1.96 and 2.08 % at tt, ss and ff (`python3 -m agaris.bench.vco --corner X --extracted` run alone at each corner), and `python3 -m agaris.bench.model --corner ff --extracted` keeps lock through the ramp at every N, using at most 36 % of the control range (N = 16, band 9) against 88 % before.
+     - Rows ring_drift (the vco bench's drift at fixed codes from -40 to 125 °C) and temperature_ramp (the model bench calibrates cold, ramps hot and back at each N and must keep lock). On the extracted ring temperature_ramp, run from the RTL's own band and trim (LR-16), holds at every corner in CI 8690429. ring_drift, judged in the bands of all three rates, missed there (8.34 % at tt and 20.04 % at ff, 2.78 % at ss, CI 8690429). With the band units on a line of their own (LR-08) and the ring on the regulated rail, it reads 1.77, 2.06 and 1.59 % at tt, ss and ff (`python3 -m agaris.bench.vco --corner X --extracted` run alone at each corner), and `python3 -m agaris.bench.model --corner ff --extracted` keeps lock through the ramp at every N, using at most 26 % of the control range (N = 16, band 9) against 88 % before.
    * - DR-07
      - The extracted ring runs at 0.45 to 0.8 of the schematic, so a union sized to 1.09 GHz tops out near 0.96 GHz at ss.
      - Breaks the band rows and bandwidth after layout
@@ -155,7 +155,7 @@ Review of the first landing
      - The ring's loads move it 5.9 % over temperature at fixed codes.
      - Misses the 3 % drift of DR-06
      - The band units sit on nbias_band, a line of their own whose diode loses a share of its current to a steal in weak inversion gated from a divider of vco_ref, so the band current falls against the input units' above 25 °C. The forms that missed, and the other attempts, are in the failure log.
-     - Row ring_drift at every corner on the extracted ring with the regulator: 1.81 % at tt (band 13), 1.96 % at ss (band 9) and 2.08 % at ff (band 4), vco bench run alone at each corner.
+     - Row ring_drift at every corner on the extracted ring with the regulator: 1.77 % at tt (band 13), 2.06 % at ss (band 9) and 1.59 % at ff (band 4), vco bench run alone at each corner.
    * - LR-09
      - The drawn ring must keep at least 0.74 of the wired schematic's speed at ss for band_1000.
      - Breaks band_1000 at ss after layout

@@ -218,7 +218,7 @@ A bench deck can be run alone at any corner with `python3 -m agaris.spice benche
 
 ## Notes on the results
 
-ring_drift is the worst drift of the bands that the band search can end on for 750, 875 and 1000 MHz. It missed in CI 80a73b9, with 8.3 % in band 6 at tt and 20.0 % in band 3 at ff. With the band units on nbias_band and the ring on the regulated rail, the extracted ring drifts at most 1.81 % at tt (band 13), 1.96 % at ss (band 9) and 2.08 % at ff (band 4), from `python3 -m agaris.bench.vco --corner X --extracted` run alone at each corner, not yet in a whole CI run. The model's temperature ramp starts from the control logic's own band and trim, with each band's curves at -40 and 125 °C, and it kept lock at every corner in CI 80a73b9, using at most 88 % of the control range (N = 12 at ff). With the band line, `python3 -m agaris.bench.model --corner ff --extracted` keeps lock at every N using at most 36 % (N = 16, band 9). The jitter figures rose from 4.58 to 4.76 ps when each stage's own sensitivity and noise replaced one stage's times three (model description).
+ring_drift is the worst drift of the bands that the band search can end on for 750, 875 and 1000 MHz. It missed in CI 80a73b9, with 8.3 % in band 6 at tt and 20.0 % in band 3 at ff. With the band units on nbias_band and the ring on the regulated rail, the extracted ring drifts at most 1.77 % at tt (band 13), 2.06 % at ss (band 9) and 1.59 % at ff (band 4), from `python3 -m agaris.bench.vco --corner X --extracted` run alone at each corner, not yet in a whole CI run. The model's temperature ramp starts from the control logic's own band and trim, with each band's curves at -40 and 125 °C, and it kept lock at every corner in CI 80a73b9, using at most 88 % of the control range (N = 12 at ff). With the band line, `python3 -m agaris.bench.model --corner ff --extracted` keeps lock at every N using at most 26 % (N = 16, band 9). The jitter figures rose from 4.58 to 4.76 ps when each stage's own sensitivity and noise replaced one stage's times three (model description).
 
 The transistor loop starts from a 2 ns phase error with its presets and runs, at 35 steps a ring cycle, until the lock rule has held for two cycles after it was first met, which took 63, 53 and 61 reference cycles at tt, ss and ff in CI 8690429. The model, started from the same first-cycle error, follows it to within 5.7 to 10.3 % of that error. The coarser step and the shorter run were taken to cut CI's CPU time, and they moved the static phase error by up to 3.4 ps (failure log).
 

@@ -324,10 +324,10 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **A steal in weak inversion gives the band line its curvature, but no setting met 3 % on both the schematic and the drawn ring.** An nfet of 4/0.5 µm fingers from the band diode to ground, with its gate at a fraction of a bias voltage, takes almost nothing at -40 °C and a growing share above 25 °C, and more at ff than at ss because it follows the threshold. With the gate at 0.45 of the band diode's own voltage (150 fingers) the wired schematic read 2.55, 3.65 and 1.36 % at tt, ss and ff, and at 0.5 (60 fingers) 1.71, 2.99 and 4.14 %, so the corners stayed too close together. In the last form the gate sits on a divider of vco_ref (res_high_po of 0.35 µm, 520 µm over 300 µm) whose tap a 0.42/5 µm pfet on pbias also feeds, and the steal has 80 fingers. Its band-to-input ratio falls to 0.80, 0.83 and 0.73 of its -40 °C value at 125 °C at tt, ss and ff. The wired schematic met 3 % with it: 1.82 % at tt (band 2), 2.62 % at ss (band 8) and 2.40 % at ff (band 5), with margins of 21.35, 18.48 and 15.83 % at tt, 12.30, 11.53 and 10.65 % at ss and 30.80, 26.10 and 19.86 % at ff. The drawn ring's rates use bands 4 to 15, which need less correction. A scratch copy of the extraction (build/pex/vco.spice from make gds) with the band units' gates moved to the new line (it reads the design's own 8.38 % at tt on the old line) gave 3.04 % at tt (band 7), 2.96 % at ss (band 9) and 4.90 % at ff (band 4), each faster hot than cold. At 540 µm over 300 µm (ratios of 0.82, 0.84 and 0.76) the copy of the extraction met 3 %, with 2.32 % at tt (band 7), 2.64 % at ss (band 9) and 2.87 % at ff (band 7) and margins of 18.98, 15.03 and 14.56 % at tt, 11.13, 9.75 and 10.06 % at ss and 23.06, 19.15 and 18.06 % at ff. The wired schematic then missed at tt with 3.06 % in band 2, which runs 3.05 % slow at 125 °C (2.30 % at ss and 1.75 % at ff). No single divider serves both, because the wired schematic's rates use bands 0 to 12 and the drawn ring's bands 4 to 15, and a correction in proportion to the band current that is right for the high bands is too small for the low ones. The ring keeps its one tail line. The next candidate needs a correction that grows toward the low bands, which binary-weighted units on one line cannot give, and any second line needs the tail units' gate bar split in the layout and the line carried through every deck.
 
-**On the regulated rail the ring still missed 3 %, and more tail current slowed its top bands.** With the rail stood in by an ideal source at vdd - 0.2 V (1.60, 1.51 and 1.69 V at tt, ss and ff, in a scratch copy of benches/vco_sweep.sp with div2 on the same level) and the extraction from make gds, `python3 -m agaris.bench.vco --extracted` read 7.65 % at tt (band 6), 2.46 % at ss (band 10) and 14.01 % at ff (band 4), with margins of 16.64, 14.17 and 11.11 % at tt, 9.32, 6.11 and 9.97 % at ss and 28.22, 21.86 and 17.73 % at ff, and a wired union of 0.504 to 1.685, 0.440 to 1.288 and 0.559 to 2.127 GHz. With ring_reg wired into the decks instead of the stand-in (its rail is 0.867 vdd, 40 to 50 mV lower), the same ring read 7.27 % at tt (band 6), 2.59 % at ss (band 10) and 12.20 % at ff (band 4), with margins of 16.64, 13.04 and 10.10 %, 9.02, 6.24 and 7.97 % and 27.44, 20.95 and 18.02 %. Band by band at tt, the low bands run 1.5 to 3.6 % fast at -40 °C and 7 to 9 % slow at 125 °C, and the top bands about 1 % slow cold and 3 % slow hot, because the lower rail leaves the control and input pairs less headroom when their thresholds rise. In a scratch bias whose lines were ideal copies of the tail reference's current, 5 % more current on every tail unit moved band 3 by +0.52 % and band 15 by -1.49 % at tt, and 5 % less on the band units alone moved band 3 by +4.55 %, band 9 by +1.94 % and band 13 by +0.71 %. So the tail line's own coefficient cannot serve the low bands, and a band line that loses current hot can, while the top bands' residue of about 3 % at tt falls to under 2 % with any correction that speeds them hot.
+**On the regulated rail the ring still missed 3 %, and more tail current slowed its top bands.** With the rail stood in by an ideal source at vdd - 0.2 V (1.60, 1.51 and 1.69 V at tt, ss and ff, in a scratch copy of benches/vco_sweep.sp with div2 on the same level) and the extraction from make gds, `python3 -m agaris.bench.vco --extracted` read 7.65 % at tt (band 6), 2.46 % at ss (band 10) and 14.01 % at ff (band 4), with margins of 16.64, 14.17 and 11.11 % at tt, 9.32, 6.11 and 9.97 % at ss and 28.22, 21.86 and 17.73 % at ff, and a wired union of 0.504 to 1.685, 0.440 to 1.288 and 0.559 to 2.127 GHz. With the regulator's first version wired into the decks instead of the stand-in (rail at 0.867 vdd, 40 to 50 mV lower), the same ring read 7.27 % at tt (band 6), 2.59 % at ss (band 10) and 12.20 % at ff (band 4), with margins of 16.64, 13.04 and 10.10 %, 9.02, 6.24 and 7.97 % and 27.44, 20.95 and 18.02 %. Band by band at tt, the low bands run 1.5 to 3.6 % fast at -40 °C and 7 to 9 % slow at 125 °C, and the top bands about 1 % slow cold and 3 % slow hot, because the lower rail leaves the control and input pairs less headroom when their thresholds rise. In a scratch bias whose lines were ideal copies of the tail reference's current, 5 % more current on every tail unit moved band 3 by +0.52 % and band 15 by -1.49 % at tt, and 5 % less on the band units alone moved band 3 by +4.55 %, band 9 by +1.94 % and band 13 by +0.71 %. So the tail line's own coefficient cannot serve the low bands, and a band line that loses current hot can, while the top bands' residue of about 3 % at tt would fall to about 1.8 % with a linear correction that speeds them hot (an estimate from the band-by-band figures).
 
 **The tail line on the core's own coefficient moved every band together and made ss worse.** With the shunt xrt removed and xpv cut to five units, so that the whole tail line follows the beta multiplier, the stand-in rail gave 6.83 % at tt (band 7), 4.17 % at ss (band 10) and 13.19 % at ff (band 4), with margins of 17.66, 14.34 and 11.34 % at tt, 9.90, 8.02 and 10.09 % at ss and 27.33, 20.95 and 18.58 % at ff (vco bench on the extraction with that bias). The low bands keep their extra drift, and the top bands at ss, which met before, lose.
 
 **Capacitor bands held every band's drift to the top band's, which misses at ff.** A band structure whose frequency ratio does not follow temperature was tried on a scratch copy of the extraction: the band units were turned off and each of the six stage outputs got binary ideal capacitors of 4, 8, 16 and 32 fF to ground through nfet switches on the band lines. Every band then drifted almost alike, 2.74 to 2.96 % at tt, 2.27 to 2.46 % at ss and 3.36 to 3.70 % at ff (each band's centre at -40, 25 and 125 °C). The residue is the top band's own drift, which no band structure reaches, and the bands spanned only 0.955 to 1.173 GHz at tt, so the band rows and the union would need units about four times larger and switches to match.
 
-**The band line with a steal in weak inversion, drawn, meets 3 % on the regulated ring.** The band units now sit on nbias_band, a line of their own from the bias: five pbias units of 4.25/1 µm into a copy of the tail reference diode, with a steal of 80 fingers of 4/0.5 µm from that diode to ground whose gate sits on a divider of vco_ref (res_high_po of 0.35 µm, 560 µm over 300 µm) that a 0.42/5 µm pfet on pbias also feeds, and a 200 kΩ, 20 pF filter as on nbias_vco. On the stand-in rail the divider was set from its ends: at 540 µm the low bands were overcorrected at ff (band 3 4.32 % fast hot, band 4 2.95 %) while tt read 1.51 to 2.13 % in bands 4 to 14 and ss 2.24 % (band 9), and at 580 µm band 3 at ff read 1.49 % and band 4 0.42 %. At 560 µm the vco bench read 1.77 % at tt (band 13), 1.97 % at ss (band 9) and 1.31 % at ff (band 7), with margins of 16.83, 14.50 and 11.06 % at tt, 6.83, 7.21 and 9.99 % at ss and 26.96, 20.81 and 18.62 % at ff, and 1.60 % at tt on a 1.8 V rail. The layout splits the tail row's gate bar into pairs: the input and control units keep their contacts to nbias_vco's met1 line, and each band run's contact rises in li under it to a second met1 line just above, so the row and its devices are unchanged and LVS matches. With ring_reg wired into the decks, `python3 -m agaris.bench.vco --corner X --extracted` reads 1.81 % at tt (band 13), 1.96 % at ss (band 9) and 2.08 % at ff (band 4), with margins of 16.18, 12.64 and 10.69 % at tt, 5.32, 6.19 and 7.86 % at ss and 23.87, 19.44 and 17.33 % at ff, and a wired union of 0.501 to 1.645, 0.476 to 1.259 and 0.530 to 2.101 GHz. While fast is high the band line is joined to the 3x copy, as the tail line is, to charge its 20 pF inside the bias start (settled 264, 337 and 176 ns after en at tt, ss and ff on benches/bias.sp). The copy has no steal, so at 125 °C the band line steps down by 3.4 mV (2.3 % of its current) when fast falls, and the band search, which runs with fast high, sees the low bands slower than the loop does, by an estimated 1 % from the sensitivities above.
+**The band line with a steal in weak inversion, drawn, meets 3 % on the regulated ring.** The band units now sit on nbias_band, a line of their own from the bias: five pbias units of 4.25/1 µm into a copy of the tail reference diode, with a steal of 80 fingers of 4/0.5 µm from that diode to ground whose gate sits on a divider of vco_ref (res_high_po of 0.35 µm, 560 µm over 300 µm) that a 0.42/5 µm pfet on pbias also feeds, and a 200 kΩ, 20 pF filter as on nbias_vco. On the stand-in rail, with the line in a scratch copy of the bias without its filter, which carries no DC current, the divider was set from its ends: at 540 µm the low bands were overcorrected at ff (band 3 4.32 % fast hot, band 4 2.95 %) while tt read 1.51 to 2.13 % in bands 4 to 14 and ss 2.24 % (band 9), and at 580 µm band 3 at ff read 1.49 % and band 4 0.42 %. At 560 µm the vco bench read 1.77 % at tt (band 13), 1.97 % at ss (band 9) and 1.31 % at ff (band 7), with margins of 16.83, 14.50 and 11.06 % at tt, 6.83, 7.21 and 9.99 % at ss and 26.96, 20.81 and 18.62 % at ff, and 1.60 % at tt on a 1.8 V rail. The layout splits the tail row's gate bar into pairs: the input and control units keep their contacts to nbias_vco's met1 line, and each band run's contact rises in li under it to a second met1 line just above, so the row and its devices are unchanged and LVS matches. With ring_reg wired into the decks (rail at 0.889 vdd), `python3 -m agaris.bench.vco --corner X --extracted` reads 1.77 % at tt (band 13), 2.06 % at ss (band 9) and 1.59 % at ff (band 4), with margins of 17.34, 14.46 and 10.64 % at tt, 6.67, 7.01 and 9.54 % at ss and 23.74, 20.17 and 18.09 % at ff, and a wired union of 0.499 to 1.674, 0.468 to 1.280 and 0.528 to 2.116 GHz. On the regulator's first version (0.867 vdd) it read 1.81, 1.96 and 2.08 %. While fast is high the band line is joined to the 3x copy, as the tail line is, to charge its 20 pF inside the bias start (settled 264, 337 and 176 ns after en at tt, ss and ff on benches/bias.sp). The copy has no steal, so at 125 °C the band line steps down by 3.4 mV (2.3 % of its current) when fast falls, and the band search, which runs with fast high, sees the low bands slower than the loop does, by an estimated 1 % from the sensitivities above.
