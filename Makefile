@@ -55,6 +55,13 @@ behavioural: $(SETUP)
 bist: $(SETUP)
 	$(PYTHON) -m agaris.bist
 
+# the whole transistor loop at tt with 18 mV of 1 MHz on vdd after lock, and its quiet
+# control, recorded in doc/results/ripple.csv
+.PHONY: ripple
+
+ripple: gds $(SETUP)
+	$(PYTHON) -m agaris.ripple --corner $(CORNER)
+
 # the drawn ring: GDS, picture and the benches' netlist
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -345,6 +345,203 @@ def ring_gains(context, run_dir, band, offset, cases=("tail", "supply")):
     return result
 
 
+# Supply paths
+
+@dataclass
+class SupplyPaths:
+    """What a supply ripple reaches at the lock point, per volt of the ripple or of a rail.
+
+    control and tail are the ripple's complex transfers from vdd to vi - vp and to the
+    tail line. ring is the ring's frequency against its own rail (Hz/V). Each delay
+    (s/V) is a timing's slope against the ring's rail and against vdd, keyed by path.
+    """
+    control: complex
+    tail: complex
+    ring: float
+    delays: dict
+    ring_current: float
+
+
+# Each timing runs along a chain of rising edges, each taken as the last one of its signal
+# before the next signal's edge. The divider's chain starts from the ring's falling
+# differential edge, which clocks div2.
+TIMINGS = {"divider": ("ring", "q", "d", "fb"), "detector": ("fb", "dn"), "reference": ("ref", "up"),
+           "outbuf": ("ck", "clk")}
+SUPPLY_CASES = ((-1, -1), (1, -1), (-1, 1))
+EDGE_SETTLE = 10e-9
+
+
+def supply_edges(data, ring_level, block_level, drive_level):
+    """Edges of each signal of a supply-path record, each at its own rail's half."""
+    for name in ("ck_p", "ck_n", "clk_p", "clk_n", "dv_p", "dv_n", "q_p", "q_n", "d", "fb", "ref", "up", "dn"):
+        if f"v({name})" not in data:
+            raise measure.MeasureError(f"supply-path record has no v({name})")
+
+    def differential(name, edge="rise"):
+        return measure.crossings(data["time"], data[f"v({name}_p)"] - data[f"v({name}_n)"], 0.0, edge)
+
+    def single(name, level):
+        return measure.crossings(data["time"], data[f"v({name})"], level / 2, "rise")
+
+    return {"ck": differential("ck"), "clk": differential("clk"), "ring": differential("dv", "fall"),
+            "q": differential("q"), "d": single("d", ring_level), "fb": single("fb", ring_level),
+            "ref": single("ref", drive_level), "up": single("up", block_level), "dn": single("dn", block_level)}
+
+
+def timing(edges, chain, after=EDGE_SETTLE):
+    """Mean time along a chain of signals, over the last signal's edges after a time."""
+    for name in chain:
+        if name not in edges:
+            raise measure.MeasureError(f"no edges of {name}")
+    late = edges[chain[-1]][edges[chain[-1]] > after]
+    if late.size == 0:
+        raise measure.MeasureError(f"no {chain[-1]} edge after {after * 1e9:.0f} ns")
+    delays = []
+    for edge in late:
+        start = edge
+        for name in reversed(chain[:-1]):
+            before = edges[name][edges[name] < start]
+            if before.size == 0:
+                raise measure.MeasureError(f"no {name} edge before {start * 1e9:.3f} ns")
+            start = float(before[-1])
+        delays.append(edge - start)
+    return float(np.mean(delays))
+
+
+def ring_rate(edges, after=EDGE_SETTLE):
+    rises = edges["ck"][edges["ck"] > after]
+    if rises.size < 5:
+        raise measure.MeasureError(f"{rises.size} ring cycles after {after * 1e9:.0f} ns")
+    return (rises.size - 1) / float(rises[-1] - rises[0])
+
+
+def supply_slopes(cases, step):
+    """Slopes against the ring's rail and against vdd from the three cases of SUPPLY_CASES."""
+    if len(cases) != len(SUPPLY_CASES):
+        raise measure.MeasureError(f"{len(cases)} supply cases, expected {len(SUPPLY_CASES)}")
+    base, ring, block = cases
+    return (ring - base) / (2 * step), (block - base) / (2 * step)
+
+
+def supply_paths(context, run_dir, band, offset, trim, ring_drop=0.0):
+    """Ripple transfers at RIPPLE_HZ and each path's slope against its rail, in one run, with
+    the ring's rail ring_drop below vdd."""
+    plan = [(ring * SUPPLY_STEP, block * SUPPLY_STEP) for ring, block in SUPPLY_CASES]
+    output, folder = run_deck(context, "jitter_supply", run_dir,
+                              {"band": band, "offset": offset, "code": trim, "ring_drop": ring_drop,
+                               "ripple_frequency": RIPPLE_HZ},
+                              {"ring_steps": [step[0] for step in plan], "block_steps": [step[1] for step in plan]})
+    found = spice.figures(output)
+    control = complex(require(found, "control_re", "supply run"), require(found, "control_im", "supply run"))
+    tail = complex(require(found, "tail_re", "supply run"), require(found, "tail_im", "supply run"))
+
+    # time each path in each case
+    rates, timings, currents = [], {name: [] for name in TIMINGS}, []
+    for index in range(len(plan)):
+        ring_level = require(found, f"ring_rail_{index}", "supply run")
+        block_level = require(found, f"block_rail_{index}", "supply run")
+        currents.append(require(found, f"ring_current_{index}", "supply run"))
+        edges = supply_edges(read_record(folder / f"case_{index}.txt"), ring_level, block_level, context.vdd)
+        rates.append(ring_rate(edges))
+        for name, chain in TIMINGS.items():
+            timings[name].append(timing(edges, chain))
+    ring, _ = supply_slopes(np.array(rates), SUPPLY_STEP)
+    delays = {name: supply_slopes(np.array(values), SUPPLY_STEP) for name, values in timings.items()}
+    return SupplyPaths(control, tail, float(ring), delays, float(np.mean(currents)))
+
+
+def regulated():
+    """Whether the top puts the ring on a regulator's rail."""
+    top = spice.CIRCUITS / "pll.sp"
+    try:
+        text = top.read_text()
+    except OSError as error:
+        raise JitterError(f"cannot read the top {top}: {error}") from None
+    return re.search(r"^x\S*\s[^\n]*\bring_reg\s*$", text, re.M) is not None
+
+
+@dataclass
+class Rail:
+    """The ring's rail: its transfer from vdd at RIPPLE_HZ, its noise (frequency and V/rtHz)
+    and its level, or vdd itself where no regulator makes it."""
+    transfer: complex = complex(1.0)
+    noise: tuple = None
+    level: float = None
+
+    def drop(self, vdd):
+        return 0.0 if self.level is None else vdd - self.level
+
+
+# The ring and the divider chain draw about this much at tt before their own run says
+RAIL_LOAD = 3.9e-3
+
+
+def rail_transfer(context, run_dir, current=RAIL_LOAD):
+    """The ring's rail where a regulator makes it, loaded by the ring's and divider's current."""
+    if not regulated():
+        return Rail()
+    if not (isinstance(current, float) and math.isfinite(current) and current > 0):
+        raise JitterError(f"the ring and divider draw {current!r} A from their rail")
+    output, folder = run_deck(context, "jitter_rail", run_dir, {"load": current, "ripple_frequency": RIPPLE_HZ})
+    found = spice.figures(output)
+    transfer = complex(require(found, "rail_re", "rail run"), require(found, "rail_im", "rail run"))
+    level = require(found, "rail_v", "rail run")
+    log(f"regulated rail at {level:.3f} V with {current * 1e3:.2f} mA, "
+        f"{20 * math.log10(abs(transfer)):.1f} dB from vdd at {RIPPLE_HZ / 1e6:g} MHz")
+    return Rail(transfer, read_spectrum(folder / "rail.txt", "onoise_spectrum"), level)
+
+
+def supply_budget(paths, rail, tail_gain, carrier, params, kv, trim, frequency=RIPPLE_HZ):
+    """Each path's output time per volt of ripple on vdd, as phasors at frequency, with rail
+    the ring's rail against vdd and tail_gain the ring's frequency against its tail line."""
+    def on_rails(name):
+        ring_slope, vdd_slope = paths.delays[name]
+        return ring_slope * rail + vdd_slope
+
+    terms = {"ring": ("frequency", paths.ring * rail), "divider": ("feedback", on_rails("divider")),
+             "detector": ("feedback", on_rails("detector")), "reference": ("reference", on_rails("reference")),
+             "outbuf": ("output", on_rails("outbuf")), "vmid": ("frequency", kv * paths.control),
+             "tail": ("frequency", tail_gain * paths.tail)}
+    return {name: complex(noise.path_phasor(kind, value, frequency, carrier, params, kv, trim))
+            for name, (kind, value) in terms.items()}
+
+
+def rail_phasor(paths, frequency, carrier, params, kv, trim):
+    """Output time per volt on the ring's rail, at each frequency, over every path on that rail."""
+    kinds = {"divider": "feedback", "detector": "feedback", "reference": "reference", "outbuf": "output"}
+    total = noise.path_phasor("frequency", paths.ring, frequency, carrier, params, kv, trim)
+    for name, kind in kinds.items():
+        total = total + noise.path_phasor(kind, paths.delays[name][0], frequency, carrier, params, kv, trim)
+    return total
+
+
+def supply_figures(paths, rail, tail_gain, carrier, params, kv, trim):
+    """Peak-to-peak output time for RIPPLE_V at RIPPLE_HZ on vdd, by path and as the paths'
+    phasor sum, with the sum of their magnitudes as a bound."""
+    phasors = supply_budget(paths, rail, tail_gain, carrier, params, kv, trim)
+    each, total, bound = noise.ripple_budget(phasors, RIPPLE_V)
+    figures = {"supply_jitter_pp_ps": 1e12 * total, "supply_jitter_bound_pp_ps": 1e12 * bound}
+    for name, value in each.items():
+        angle = math.degrees(math.atan2(phasors[name].imag, phasors[name].real))
+        log(f"supply path {name:9s} {value * 1e12:8.3f} ps peak to peak, at {angle:+6.1f} deg")
+        figures[f"supply_{name}_pp_ps"] = 1e12 * value
+    log(f"supply paths' phasor sum {total * 1e12:.3f} ps peak to peak, magnitudes add to {bound * 1e12:.3f} ps")
+
+    # Each rail's slope is printed as measured, with the transfers at the ripple's frequency
+    figures["supply_sensitivity_hz_per_v"] = abs(paths.ring)
+    figures["supply_sensitivity_needed_hz_per_v"] = (abs(paths.ring) * SUPPLY_LIMIT_PP / total if total > 0
+                                                     else math.inf)
+    figures["supply_ring_mhz_per_v"] = paths.ring / 1e6
+    for name, (ring_slope, vdd_slope) in paths.delays.items():
+        figures[f"supply_{name}_ring_ps_per_mv"] = ring_slope * 1e9
+        figures[f"supply_{name}_vdd_ps_per_mv"] = vdd_slope * 1e9
+    figures["supply_rail_transfer_db"] = 20 * math.log10(abs(rail))
+    figures["supply_control_transfer_db"] = 20 * math.log10(abs(paths.control))
+    figures["supply_tail_transfer_db"] = 20 * math.log10(abs(paths.tail))
+    figures["supply_ring_current_ma"] = paths.ring_current * 1e3
+    return figures
+
+
 def spectra(context, run_dir, params, band, trim, vi):
     """Every source's excess-time density at the output, free-running and in the loop."""
     started = time.time()
@@ -354,14 +551,14 @@ def spectra(context, run_dir, params, band, trim, vi):
     kv = params.kv(band, offset)
 
     # Take the ring's gains at the lock point
-    log(f"ring gains to the tail line and supply, band {band}, vi - vmid {offset * 1e3:+.1f} mV")
-    gains = ring_gains(context, run_dir, band, offset)
+    log(f"ring gains to the tail line, band {band}, vi - vmid {offset * 1e3:+.1f} mV")
+    gains = ring_gains(context, run_dir, band, offset, cases=("base", "tail"))
 
-    # Measure each stage's impulse sensitivity. The ring is nearly linear in its supply, so
-    # the supply steps' mean frequency times the kicks, within 0.002 % of a run at the lock point.
-    log(f"kicks on the ring's stages at {gains['supply_centre'] / 1e6:.1f} MHz")
+    # Measure each stage's impulse sensitivity, with the kicks timed from the ring's frequency
+    # at the lock point
+    log(f"kicks on the ring's stages at {gains['frequency'] / 1e6:.1f} MHz")
     output, folder = run_deck(context, "jitter_isf", run_dir,
-                              {"band": band, "offset": offset, "period": 1 / gains["supply_centre"]},
+                              {"band": band, "offset": offset, "period": 1 / gains["frequency"]},
                               nodes=kick_nodes(context.netlist))
     found = spice.figures(output)
     tail = require(found, "tail_v", "kick run")
@@ -406,6 +603,16 @@ def spectra(context, run_dir, params, band, trim, vi):
                              folder=f"jitter_tail_noise_{stage}")
         steer.append(read_spectrum(folder / "steer.txt", "inoise_spectrum"))
         common.append(read_spectrum(folder / "common.txt", "inoise_spectrum"))
+
+    # Time every supply path on the ring's own rail level, then take that rail from vdd at
+    # the current that the ring and divider drew
+    rail = rail_transfer(context, run_dir)
+    log(f"supply paths at {RIPPLE_HZ / 1e6:g} MHz and each block's timing against its rail")
+    paths = supply_paths(context, run_dir, band, offset, trim, rail.drop(context.vdd))
+    if rail.level is None:
+        log("the ring sits on vdd, so its rail follows vdd one for one")
+    else:
+        rail = rail_transfer(context, run_dir, paths.ring_current)
 
     # Run the other sources
     log("noise of the bias, vmid and filter, pumps and converter")
@@ -463,16 +670,19 @@ def spectra(context, run_dir, params, band, trim, vi):
     inside = noise.error_shaping(frequency, params, kv, trim)
     outside = noise.reference_shaping(frequency, params, kv, trim)
     shaped = {name: free[name] * (outside if name in ("divider", "detector") else inside) for name in SOURCES}
+
+    # The regulator's noise moves the ring and every timing on its rail together, so its
+    # paths add as phasors at each frequency before the density is taken.
+    if rail.noise is not None:
+        rail_density = noise.density_on(frequency, rail.noise[0], rail.noise[1] ** 2)
+        free["regulator"] = noise.control_time_density(frequency, rail_density, paths.ring, carrier)
+        shaped["regulator"] = np.abs(rail_phasor(paths, frequency, carrier, params, kv, trim)) ** 2 * rail_density
     total = sum(shaped.values())
 
     figures = {"jitter_rms_ps": 1e12 * noise.integrate_rms(frequency, total)}
-    for name in SOURCES:
+    for name in shaped:
         figures[f"jitter_{name}_ps"] = 1e12 * noise.integrate_rms(frequency, shaped[name])
-    supply = gains["supply"]
-    pp = noise.ripple_jitter_pp(supply, RIPPLE_V, RIPPLE_HZ, carrier, params, kv, trim)
-    figures["supply_jitter_pp_ps"] = 1e12 * pp
-    figures["supply_sensitivity_hz_per_v"] = abs(supply)
-    figures["supply_sensitivity_needed_hz_per_v"] = abs(supply) * SUPPLY_LIMIT_PP / pp if pp > 0 else math.inf
+    figures.update(supply_figures(paths, rail.transfer, gains["tail"], carrier, params, kv, trim))
     figures["ring_mhz"] = carrier / 1e6
     figures["ring_l1m_dbc_hz"] = float(noise.phase_noise_dbc(np.interp(1e6, frequency, free["ring"]), carrier))
     cycle = np.linspace(0, 1, 200, endpoint=False)

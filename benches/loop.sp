@@ -8,8 +8,11 @@
 .param ref_delay=1 hold_release=1 tstep=20p tstop=110n
 .param ref_period=16n edge=100p
 
+* sine ripple on vdd from ripple_start, none by default
+.param ripple=0 ripple_frequency=1meg ripple_start=0
+
 * supplies, the bench's drivers on their own
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} sin({vdd} {ripple} {ripple_frequency} {ripple_start})
 vdrive vdrive 0 {vdd}
 
 * reference and hold through kit clock buffers

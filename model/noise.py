@@ -335,3 +335,48 @@ def ripple_jitter_pp(sensitivity, amplitude, ripple, carrier, params, kv, code):
         raise ParamsError("ripple, carrier and amplitude must be positive")
     free = abs(sensitivity) * amplitude / (2 * math.pi * ripple * carrier)
     return 2 * free * float(np.abs(linear.error_transfer(ripple, params, kv, code)))
+
+
+# Supply ripple by path
+
+PATHS = ("frequency", "feedback", "reference", "output")
+
+
+def path_phasor(kind, sensitivity, frequency, carrier, params, kv, code):
+    """Output edge time (s, later positive) per volt on a path's own node, at frequency.
+
+    A frequency path moves the ring by sensitivity Hz/V inside the loop, a feedback path
+    delays the divider's edge at the detector by sensitivity s/V, a reference path delays
+    the reference's edge there, and an output path delays the output's edges after the loop.
+    """
+    if kind not in PATHS:
+        raise NoiseError(f"path kind must be one of {', '.join(PATHS)}, not {kind!r}")
+    frequency = np.asarray(frequency, dtype=float)
+    if not (np.all(np.isfinite(frequency)) and np.all(frequency > 0) and carrier > 0):
+        raise NoiseError("frequency and carrier must be positive")
+    if not np.all(np.isfinite(sensitivity)):
+        raise NoiseError(f"sensitivity {sensitivity!r} is not finite")
+    if kind == "frequency":
+        s = 2j * math.pi * frequency
+        return -sensitivity / (s * carrier) * linear.error_transfer(frequency, params, kv, code)
+    if kind == "output":
+        return sensitivity * np.ones_like(frequency, dtype=complex)
+    follows = linear.closed_loop(frequency, params, kv, code) / params.ndiv
+    return (sensitivity if kind == "reference" else -sensitivity) * follows
+
+
+def ripple_budget(phasors, amplitude):
+    """Each path's peak-to-peak output time for a sine of amplitude V on the supply, the
+    peak-to-peak of their phasor sum, and the sum of the paths' peak-to-peak as a bound."""
+    if not phasors:
+        raise NoiseError("no supply path to add")
+    if not (math.isfinite(amplitude) and amplitude >= 0):
+        raise NoiseError(f"amplitude must be zero or positive, not {amplitude!r}")
+    values = {}
+    for name, value in phasors.items():
+        value = complex(np.asarray(value).item()) if np.ndim(value) == 0 else None
+        if value is None or not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise NoiseError(f"path {name} has no single finite phasor")
+        values[name] = value
+    each = {name: 2 * amplitude * abs(value) for name, value in values.items()}
+    return each, 2 * amplitude * abs(sum(values.values())), sum(each.values())

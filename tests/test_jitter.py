@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 from agaris import jitter, measure
+from model import linear, noise
+from model.params import Params, linear_curves
 
 PERIOD = 1e-9
 SLOT = 2.794 * PERIOD
@@ -240,3 +242,76 @@ def test_ring_gains_take_each_case_in_order(monkeypatch, tmp_path):
 def test_ring_gains_refuse_bad_cases(cases):
     with pytest.raises(jitter.JitterError):
         jitter.ring_gains(None, ".", 8, 0.0, cases=cases)
+
+
+def square(time, period, delay, low=0.0, high=1.8):
+    """A square wave with edges 1 % of its period long, rising at delay + k·period."""
+    phase = np.mod(time - delay, period) / period
+    distance = np.mod(phase - 0.25 + 0.5, 1.0) - 0.5
+    return low + (high - low) * np.clip((0.25 - np.abs(distance)) / 0.01 + 0.5, 0, 1)
+
+
+def supply_record(divider=0.4e-9, detector=0.15e-9, reference=0.2e-9, outbuf=0.09e-9):
+    """A supply-path record with known delays along each chain, the ring falling at whole ns."""
+    time = np.arange(0, 24e-9, 2e-12)
+    ring = 1e-9
+    record = {"time": time}
+    for name, period, delay in (("ck", ring, 0.0), ("clk", ring, outbuf), ("dv", ring, ring / 2),
+                                ("q", 2 * ring, 0.1e-9)):
+        wave = square(time, period, delay)
+        record[f"v({name}_p)"], record[f"v({name}_n)"] = wave, 1.8 - wave
+    record["v(d)"] = square(time, 2 * ring, 0.25e-9)
+    record["v(fb)"] = square(time, 16e-9, divider)
+    record["v(dn)"] = square(time, 16e-9, divider + detector)
+    record["v(ref)"] = square(time, 16e-9, 4e-9)
+    record["v(up)"] = square(time, 16e-9, 4e-9 + reference)
+    return record
+
+
+def test_supply_timings_follow_each_chain():
+    print("supply paths: known delays along the divider, detector, reference and buffer chains")
+    for delays in ((0.4e-9, 0.15e-9, 0.2e-9, 0.09e-9), (0.42e-9, 0.11e-9, 0.26e-9, 0.05e-9)):
+        edges = jitter.supply_edges(supply_record(*delays), 1.8, 1.8, 1.8)
+        found = [jitter.timing(edges, jitter.TIMINGS[name]) for name in ("divider", "detector", "reference", "outbuf")]
+        assert found == pytest.approx(list(delays), abs=1e-13)
+
+
+def test_supply_timings_refuse_a_missing_signal():
+    record = supply_record()
+    del record["v(up)"]
+    with pytest.raises(measure.MeasureError):
+        jitter.supply_edges(record, 1.8, 1.8, 1.8)
+    edges = jitter.supply_edges(supply_record(), 1.8, 1.8, 1.8)
+    with pytest.raises(measure.MeasureError):
+        jitter.timing(edges, ("ref", "up"), after=30e-9)
+    edges["ref"] = edges["ref"][edges["ref"] > 30e-9]
+    with pytest.raises(measure.MeasureError):
+        jitter.timing(edges, ("ref", "up"))
+
+
+def test_supply_slopes_keep_each_rail_apart():
+    step = jitter.SUPPLY_STEP
+    ring, block = jitter.supply_slopes(np.array([1.0, 1.4, 0.9]), step)
+    assert ring == pytest.approx(0.4 / (2 * step)) and block == pytest.approx(-0.1 / (2 * step))
+    ring, block = jitter.supply_slopes(np.array([1.0, 0.9, 1.4]), step)
+    assert ring == pytest.approx(-0.1 / (2 * step)) and block == pytest.approx(0.4 / (2 * step))
+    with pytest.raises(measure.MeasureError):
+        jitter.supply_slopes(np.array([1.0, 1.4]), step)
+
+
+def test_supply_budget_follows_the_rail():
+    print("supply budget: a rail that passes nothing leaves only the paths on vdd")
+    params = Params(curves=linear_curves(), pump_rout=1e12)
+    kv = 600e6
+    code = linear.ideal_code(params, kv)
+    delays = {"divider": (2e-12 / 1e-3, 0.0), "detector": (0.0, 0.1e-12 / 1e-3), "reference": (0.0, 0.3e-12 / 1e-3),
+              "outbuf": (0.05e-12 / 1e-3, 0.2e-12 / 1e-3)}
+    paths = jitter.SupplyPaths(control=1e-3 + 0j, tail=2e-3 + 0j, ring=50e6, delays=delays, ring_current=4e-3)
+    open_rail = jitter.supply_budget(paths, 1.0, 1e9, 1e9, params, kv, code)
+    shut = jitter.supply_budget(paths, 0.0, 1e9, 1e9, params, kv, code)
+    assert abs(shut["ring"]) == 0 and abs(shut["divider"]) == 0
+    assert abs(open_rail["ring"]) > 0 and abs(open_rail["divider"]) > 0
+    assert shut["reference"] == open_rail["reference"] and shut["vmid"] == open_rail["vmid"]
+    assert shut["outbuf"] == pytest.approx(0.2e-9) and open_rail["outbuf"] == pytest.approx(0.25e-9)
+    single = noise.ripple_jitter_pp(50e6, jitter.RIPPLE_V, 1e6, 1e9, params, kv, code)
+    assert 2 * jitter.RIPPLE_V * abs(open_rail["ring"]) == pytest.approx(single)

@@ -244,3 +244,53 @@ def test_switched_noise_keeps_duty_squared_of_slow_noise():
     assert white[0] == pytest.approx(1e-24)
     with pytest.raises(noise.NoiseError):
         noise.switched_density(np.array([1e-20]), 0.0, 0.0)
+
+
+def test_ripple_budget_adds_paths_as_phasors():
+    print("ripple budget: two paths in phase, in anti-phase and at 90 degrees")
+    amplitude = 18e-3
+    for first, second in ((3e-9, 1e-9), (1e-9, 3e-9)):
+        each, total, bound = noise.ripple_budget({"a": first, "b": second}, amplitude)
+        assert each == {"a": pytest.approx(2 * amplitude * first), "b": pytest.approx(2 * amplitude * second)}
+        assert total == pytest.approx(2 * amplitude * 4e-9)
+        assert bound == pytest.approx(total)
+        _, total, bound = noise.ripple_budget({"a": first, "b": -second}, amplitude)
+        assert total == pytest.approx(2 * amplitude * 2e-9)
+        assert bound == pytest.approx(2 * amplitude * 4e-9)
+        _, total, _ = noise.ripple_budget({"a": first, "b": 1j * second}, amplitude)
+        assert total == pytest.approx(2 * amplitude * math.sqrt(10) * 1e-9)
+
+
+@pytest.mark.parametrize("phasors", [{}, {"a": float("nan")}, {"a": complex(1, float("inf"))}, {"a": [1e-9, 2e-9]}])
+def test_ripple_budget_refuses_garbled_paths(phasors):
+    with pytest.raises(noise.NoiseError):
+        noise.ripple_budget(phasors, 18e-3)
+
+
+def test_path_phasors_keep_their_signs():
+    print("path phasors: signs of each kind far inside and far outside the loop's bandwidth")
+    params = Params(curves=linear_curves(), pump_rout=1e12)
+    code = linear.ideal_code(params, 600e6)
+    args = (1e9, params, 600e6, code)
+
+    # well below the loop's bandwidth a delay at the detector reaches the output whole
+    low = 1e3
+    assert complex(noise.path_phasor("feedback", 2e-12, low, *args)) == pytest.approx(-2e-12, rel=1e-3)
+    assert complex(noise.path_phasor("reference", 2e-12, low, *args)) == pytest.approx(2e-12, rel=1e-3)
+    assert complex(noise.path_phasor("output", 2e-12, low, *args)) == 2e-12
+
+    # far above it the ring runs free, and its edges follow the integral of its frequency
+    high = 3e9
+    free = 5e6 / (2 * math.pi * high * 1e9)
+    value = complex(noise.path_phasor("frequency", 5e6, high, *args))
+    assert value.imag == pytest.approx(free, rel=0.01)
+    assert abs(value.real) < 0.05 * free
+    assert abs(complex(noise.path_phasor("feedback", 2e-12, high, *args))) < 0.01 * 2e-12
+
+    # at 1 MHz the ring's path matches the single-path figure
+    one = 2 * 18e-3 * abs(complex(noise.path_phasor("frequency", 5e6, 1e6, *args)))
+    assert one == pytest.approx(noise.ripple_jitter_pp(5e6, 18e-3, 1e6, 1e9, params, 600e6, code))
+    with pytest.raises(noise.NoiseError):
+        noise.path_phasor("supply", 1.0, 1e6, *args)
+    with pytest.raises(noise.NoiseError):
+        noise.path_phasor("output", float("nan"), 1e6, *args)

@@ -1,0 +1,102 @@
+import csv
+import math
+
+import numpy as np
+import pytest
+
+from agaris import measure, ripple
+
+PERIOD = 1e-9
+
+
+def edge_train(count=2000, amplitude=10e-12, offset=0.37e-9, ripple_hz=1e6):
+    slots = np.arange(count)
+    return offset + slots * PERIOD + amplitude * np.sin(2 * math.pi * ripple_hz * slots * PERIOD + 0.4)
+
+
+def test_grid_fit_reads_a_known_peak_to_peak():
+    print("grid fit: a 1 MHz sine of 10 ps and 25 ps amplitude on a 1 GHz edge train")
+    for amplitude in (10e-12, 25e-12):
+        pp, count = ripple.peak_to_peak(edge_train(amplitude=amplitude), PERIOD, 0.0, 2e-6)
+        assert pp == pytest.approx(2 * amplitude, rel=1e-3)
+        assert count == 2000
+
+
+def test_grid_fit_removes_the_phase_but_not_a_frequency_error():
+    print("grid fit: a fixed offset is fitted away, a slow clock is not")
+    edges = edge_train(amplitude=0.0, offset=0.45e-9)
+    assert ripple.peak_to_peak(edges, PERIOD, 0.0, 2e-6)[0] == pytest.approx(0.0, abs=1e-18)
+    slow = np.arange(1000) * PERIOD * (1 + 1e-5)
+    assert ripple.peak_to_peak(slow, PERIOD, 0.0, 1.1e-6)[0] == pytest.approx(999 * 1e-14, rel=1e-6)
+
+
+def test_grid_fit_centres_the_deviation():
+    deviation = ripple.grid_deviation(edge_train(amplitude=5e-12), PERIOD)
+    assert float(np.mean(deviation)) == pytest.approx(0.0, abs=1e-18)
+    assert float(deviation.max()) == pytest.approx(5e-12, rel=0.05)
+
+
+def test_grid_fit_keeps_the_window():
+    edges = edge_train(amplitude=0.0)
+    edges[1500:] += 30e-12
+    assert ripple.peak_to_peak(edges, PERIOD, 0.0, 1.2e-6)[0] == pytest.approx(0.0, abs=1e-18)
+    assert ripple.peak_to_peak(edges, PERIOD, 0.0, 2e-6)[0] == pytest.approx(30e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("edit", ["drop", "double", "few", "nan", "backwards"])
+def test_grid_fit_refuses_broken_edge_trains(edit):
+    edges = edge_train(count=200)
+    if edit == "drop":
+        edges = np.delete(edges, 100)
+    elif edit == "double":
+        edges = np.insert(edges, 100, edges[100] + 0.4e-9)
+    elif edit == "few":
+        edges = edges[:2]
+    elif edit == "nan":
+        edges[5] = float("nan")
+    else:
+        edges = edges[::-1]
+    with pytest.raises(measure.MeasureError):
+        ripple.grid_deviation(edges, PERIOD)
+
+
+def test_window_with_too_few_edges_fails():
+    with pytest.raises(measure.MeasureError):
+        ripple.peak_to_peak(edge_train(count=500), PERIOD, 0.0, 2e-6)
+
+
+def test_ripple_amplitude_reads_the_supply():
+    time = np.linspace(0, 2e-6, 4001)
+    data = {"time": time, "v(vdd)": 1.8 + 18e-3 * np.sin(2 * math.pi * 1e6 * time)}
+    assert ripple.ripple_amplitude(data, 0.0, 2e-6) == pytest.approx(18e-3, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        ripple.ripple_amplitude(data, 3e-6, 4e-6)
+
+
+def row(name, rail="vdd", pp="1"):
+    return {"run": name, "rail": rail, "corner": "tt", "ripple_mv": "18", "pp_ps": pp, "window": "w",
+            "edges": "2000", "cpu_s": "1", "commit": "abc"}
+
+
+def test_record_replaces_only_the_same_run(tmp_path):
+    path = tmp_path / "ripple.csv"
+    ripple.record(path, [row("ripple"), row("control")])
+    ripple.record(path, [row("ripple", pp="2"), row("ripple", rail="ring_reg")])
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    assert [(item["run"], item["rail"], item["pp_ps"]) for item in rows] == [
+        ("control", "vdd", "1"), ("ripple", "vdd", "2"), ("ripple", "ring_reg", "1")]
+
+
+def test_record_refuses_a_foreign_file(tmp_path):
+    path = tmp_path / "ripple.csv"
+    path.write_text("a,b\n1,2\n")
+    with pytest.raises(measure.MeasureError):
+        ripple.record(path, [row("ripple")])
+    assert path.read_text() == "a,b\n1,2\n"
+
+
+def test_bad_ripple_is_refused(capsys):
+    for value in ("0", "-0.01", "nan", "1"):
+        with pytest.raises(SystemExit):
+            ripple.main(["--ripple", value])
