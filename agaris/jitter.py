@@ -352,14 +352,16 @@ class SupplyPaths:
     """What a supply ripple reaches at the lock point, per volt of the ripple or of a rail.
 
     control and tail are the ripple's complex transfers from vdd to vi - vp and to the
-    tail line. ring is the ring's frequency against its own rail (Hz/V). Each delay
-    (s/V) is a timing's slope against the ring's rail and against vdd, keyed by path.
+    tail line. ring is the ring's frequency against its own rail (Hz/V), and frequency the
+    ring's at the rails' own levels. Each delay (s/V) is a timing's slope against the ring's
+    rail and against vdd, keyed by path.
     """
     control: complex
     tail: complex
     ring: float
     delays: dict
     ring_current: float
+    frequency: float = math.nan
 
 
 # Each timing runs along a chain of rising edges, each taken as the last one of its signal
@@ -368,7 +370,7 @@ class SupplyPaths:
 TIMINGS = {"divider": ("ring", "q", "d", "fb"), "detector": ("fb", "dn"), "reference": ("ref", "up"),
            "outbuf": ("ck", "clk")}
 SUPPLY_CASES = ((-1, -1), (1, -1), (-1, 1))
-EDGE_SETTLE = 10e-9
+EDGE_SETTLE = 5e-9
 
 
 def supply_edges(data, ring_level, block_level, drive_level):
@@ -445,9 +447,10 @@ def supply_paths(context, run_dir, band, offset, trim, ring_drop=0.0):
         rates.append(ring_rate(edges))
         for name, chain in TIMINGS.items():
             timings[name].append(timing(edges, chain))
-    ring, _ = supply_slopes(np.array(rates), SUPPLY_STEP)
+    ring, block = supply_slopes(np.array(rates), SUPPLY_STEP)
+    centre = rates[0] - plan[0][0] * ring - plan[0][1] * block
     delays = {name: supply_slopes(np.array(values), SUPPLY_STEP) for name, values in timings.items()}
-    return SupplyPaths(control, tail, float(ring), delays, float(np.mean(currents)))
+    return SupplyPaths(control, tail, float(ring), delays, float(np.mean(currents)), float(centre))
 
 
 def regulated():
@@ -550,15 +553,26 @@ def spectra(context, run_dir, params, band, trim, vi):
     params.ip(trim)
     kv = params.kv(band, offset)
 
-    # Take the ring's gains at the lock point
-    log(f"ring gains to the tail line, band {band}, vi - vmid {offset * 1e3:+.1f} mV")
-    gains = ring_gains(context, run_dir, band, offset, cases=("base", "tail"))
+    # Time every supply path on the ring's own rail level, then take that rail from vdd at
+    # the current that the ring and divider drew
+    rail = rail_transfer(context, run_dir)
+    log(f"supply paths at {RIPPLE_HZ / 1e6:g} MHz and each block's timing against its rail, band {band}, "
+        f"vi - vmid {offset * 1e3:+.1f} mV")
+    paths = supply_paths(context, run_dir, band, offset, trim, rail.drop(context.vdd))
+    if rail.level is None:
+        log("the ring sits on vdd, so its rail follows vdd one for one")
+    else:
+        rail = rail_transfer(context, run_dir, paths.ring_current)
+
+    # Take the ring's gain to its tail line
+    log("ring gain to the tail line")
+    gains = ring_gains(context, run_dir, band, offset, cases=("tail",))
 
     # Measure each stage's impulse sensitivity, with the kicks timed from the ring's frequency
-    # at the lock point
-    log(f"kicks on the ring's stages at {gains['frequency'] / 1e6:.1f} MHz")
+    # at the rails' own levels in the supply run
+    log(f"kicks on the ring's stages at {paths.frequency / 1e6:.1f} MHz")
     output, folder = run_deck(context, "jitter_isf", run_dir,
-                              {"band": band, "offset": offset, "period": 1 / gains["frequency"]},
+                              {"band": band, "offset": offset, "period": 1 / paths.frequency},
                               nodes=kick_nodes(context.netlist))
     found = spice.figures(output)
     tail = require(found, "tail_v", "kick run")
@@ -603,16 +617,6 @@ def spectra(context, run_dir, params, band, trim, vi):
                              folder=f"jitter_tail_noise_{stage}")
         steer.append(read_spectrum(folder / "steer.txt", "inoise_spectrum"))
         common.append(read_spectrum(folder / "common.txt", "inoise_spectrum"))
-
-    # Time every supply path on the ring's own rail level, then take that rail from vdd at
-    # the current that the ring and divider drew
-    rail = rail_transfer(context, run_dir)
-    log(f"supply paths at {RIPPLE_HZ / 1e6:g} MHz and each block's timing against its rail")
-    paths = supply_paths(context, run_dir, band, offset, trim, rail.drop(context.vdd))
-    if rail.level is None:
-        log("the ring sits on vdd, so its rail follows vdd one for one")
-    else:
-        rail = rail_transfer(context, run_dir, paths.ring_current)
 
     # Run the other sources
     log("noise of the bias, vmid and filter, pumps and converter")
@@ -732,6 +736,21 @@ def edge_jitter(spectrum, rate, swing):
     return math.sqrt(power) / rate
 
 
+def supply_estimate(context, run_dir, params, band, trim, vi):
+    """The supply figures alone, with the ring's carrier from the supply run."""
+    offset = _offset(params, band, vi)
+    kv = params.kv(band, offset)
+    rail = rail_transfer(context, run_dir)
+    paths = supply_paths(context, run_dir, band, offset, trim, rail.drop(context.vdd))
+    if rail.level is not None:
+        rail = rail_transfer(context, run_dir, paths.ring_current)
+    gains = ring_gains(context, run_dir, band, offset, cases=("tail",))
+    figures = supply_figures(paths, rail.transfer, gains["tail"], paths.frequency, params, kv, trim)
+    figures["tail_gain_mhz_per_v"] = gains["tail"] / 1e6
+    figures["kv_mhz_per_v"] = kv / 1e6
+    return figures
+
+
 def estimate(context, run_dir, params, band, trim, vi):
     """Jitter figures of the loop locked in band with trim and vi (V), all estimates."""
     return spectra(context, run_dir, params, band, trim, vi).figures
@@ -762,6 +781,8 @@ def main(argv=None):
                         help="write the phase-noise plot (default doc/phase_noise_tt.png)")
     parser.add_argument("--extracted", action="store_true",
                         help="simulate the ring's extracted view from build/pex (make gds), outside signoff")
+    parser.add_argument("--supply-only", action="store_true",
+                        help="only the supply-ripple paths, without the noise estimate")
     args = parser.parse_args(argv)
 
     context = spice.Context.from_environment(args.corner, extracted=args.extracted)
@@ -781,6 +802,13 @@ def main(argv=None):
     kv = params.kv(band, vi - params.vmid)
     trim = linear.ideal_code(params, kv) if args.trim is None else args.trim
     log(f"lock point: band {band}, vi {vi:.4f} V, Kv {kv / 1e6:.0f} MHz/V, trim {trim}")
+
+    if args.supply_only:
+        for name, value in supply_estimate(context, run_dir, params, band, trim, vi).items():
+            print(f"{name} = {value:.4g}")
+        print(f"wall_seconds = {time.time() - started:.0f}")
+        log(f"every supply figure is an estimate from simulated sensitivities, {SOURCES_BY_VIEW[spice.ring_view(context.netlist)]}")
+        return
 
     # Run the estimate
     result = spectra(context, run_dir, params, band, trim, vi)

@@ -11,8 +11,9 @@ supply paths at the lock point: ripple transfers at 1 MHz and each block's timin
 .include ../circuits/loop_filter.sp
 .include ../circuits/outbuf.sp
 
-.param band=8 offset=0 code=14 ring_drop=0 ripple_frequency=1meg tstop=24n
+.param band=8 offset=0 code=14 ring_drop=0 ripple_frequency=1meg tstop=10.5n
 .csparam ring_drop={ring_drop}
+.csparam supply_level={vdd}
 .csparam ripple_frequency={ripple_frequency}
 .csparam tstop={tstop}
 
@@ -68,7 +69,7 @@ cw_d d 0 4f
 cw_fb fb 0 20f
 
 * detector, from the reference through a kit clock buffer and from the divider
-vref_in ref_in 0 pulse(0 {vdd} 4n 100p 100p 7.9n 16n)
+vref_in ref_in 0 pulse(0 {vdd} 6n 100p 100p 7.9n 16n)
 xref_buffer ref_in 0 0 vdrive vdrive ref sky130_fd_sc_hd__clkbuf_2
 vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xpfd ref fb hold up upb dn dnb lock_win supply_block 0 pfd
@@ -101,6 +102,8 @@ cw_filter_vp filter_vp 0 20f
 cw_filter_vi filter_vi 0 20f
 
 * ring kicked off balance, counter out of its lock-up state
+* From this state at N = 16 fb rises near 2.8 and 8.8 ns, and the second rise and the
+* reference's first edge near 6.3 ns are timed, so the run stops at 10.5 ns.
 .ic v(ck_p)={vdd} v(ck_n)={vdd-0.4}
 .ic v(xcounter.xflop1.qb)={vdd} v(xcounter.xflop2.qb)=0 v(xcounter.xflop3.qb)={vdd} v(xcounter.xflop4.qb)=0
 .options method=trap
@@ -111,8 +114,6 @@ set wr_singlescale
 set wr_vecnames
 
 * ripple from vdd to vi - vp and to the tail line, with the detector held
-op
-let level = v(vdd)
 ac lin 1 $&ripple_frequency $&ripple_frequency
 let control = v(filter_vi) - v(filter_vp)
 let control_re = real(control)
@@ -124,7 +125,7 @@ echo "control_im = $&control_im"
 echo "tail_re = $&tail_re"
 echo "tail_im = $&tail_im"
 setplot const
-let vdd_level = op1.level
+let vdd_level = supply_level
 
 * rails stepped in turn, each transient from the same start
 * Loop vectors live in the const plot, so every transient's plot still sees them. A negative
