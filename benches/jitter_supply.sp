@@ -11,7 +11,7 @@ supply paths at the lock point: ripple transfers at 1 MHz and each block's timin
 .include ../circuits/loop_filter.sp
 .include ../circuits/outbuf.sp
 
-.param band=8 offset=0 code=14 ring_drop=0 ripple_frequency=1meg tstop=10.5n
+.param band=8 offset=0 code=14 ring_drop=0 ripple_frequency=1meg tstop=12n
 .csparam ring_drop={ring_drop}
 .csparam supply_level={vdd}
 .csparam ripple_frequency={ripple_frequency}
@@ -102,10 +102,11 @@ cw_filter_vp filter_vp 0 20f
 cw_filter_vi filter_vi 0 20f
 
 * ring kicked off balance, counter out of its lock-up state
-* From this state at N = 16 fb rises near 2.8 and 8.8 ns, and the second rise and the
-* reference's first edge near 6.3 ns are timed, so the run stops at 10.5 ns.
+* From this state at N = 16 fb rises near 2.8 and 8.8 ns on a 1.8 V rail, and the second rise
+* and the reference's first edge near 6.3 ns are timed. The divider is 0.4 ns slower on a
+* regulated rail, so the run stops at 12 ns.
 .ic v(ck_p)={vdd} v(ck_n)={vdd-0.4}
-.ic v(xcounter.xflop1.qb)={vdd} v(xcounter.xflop2.qb)=0 v(xcounter.xflop3.qb)={vdd} v(xcounter.xflop4.qb)=0
+.ic v(xcounter.xflop1.qb)={vdd-ring_drop} v(xcounter.xflop2.qb)=0 v(xcounter.xflop3.qb)={vdd-ring_drop} v(xcounter.xflop4.qb)=0
 .options method=trap
 
 .control
