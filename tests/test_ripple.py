@@ -100,3 +100,42 @@ def test_bad_ripple_is_refused(capsys):
     for value in ("0", "-0.01", "nan", "1"):
         with pytest.raises(SystemExit):
             ripple.main(["--ripple", value])
+
+
+def write_run(folder, onset=1e-6, stop=3.6e-6, alters=1, amplitude=18e-3, wobble=7e-12):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"alter @vdd[sin] = [ 1.8 {amplitude} 1e6 {onset} 0 0 ]"] * alters
+    (folder / "ripple.log").write_text("\n".join(["ngspice 1 -> run"] + lines) + "\n")
+    time = np.arange(0.0, stop, 25e-12)
+    edge = time - wobble * np.sin(2 * math.pi * 1e6 * time)
+    clk = np.sin(2 * math.pi * 1e9 * edge)
+    supply = 1.8 + np.where(time >= onset, amplitude * np.sin(2 * math.pi * 1e6 * (time - onset)), 0.0)
+    rows = np.column_stack([time, clk, -clk, supply])
+    header = "time v(clk_p) v(clk_n) v(vdd)"
+    np.savetxt(folder / "ripple.txt", rows, header=header, comments="")
+
+
+def test_a_finished_run_is_measured_from_its_record(tmp_path):
+    print("finished run: 7 ps of 1 MHz wobble on the output reads 14 ps peak to peak")
+    write_run(tmp_path / "run")
+    figures = ripple.measure_run(tmp_path / "run", 18e-3, 1e-9)
+    assert figures["pp_ps"] == pytest.approx(14.0, rel=0.01)
+    assert figures["window"][0] == pytest.approx(1e-6 + ripple.SETTLE)
+    write_run(tmp_path / "wide", wobble=20e-12)
+    assert ripple.measure_run(tmp_path / "wide", 18e-3, 1e-9)["pp_ps"] == pytest.approx(40.0, rel=0.01)
+
+
+@pytest.mark.parametrize("fault", ["two alters", "short record", "wrong ripple", "no log"])
+def test_a_broken_run_fails(tmp_path, fault):
+    folder = tmp_path / "run"
+    if fault == "two alters":
+        write_run(folder, alters=2)
+    elif fault == "short record":
+        write_run(folder, stop=2.5e-6)
+    elif fault == "wrong ripple":
+        write_run(folder, amplitude=9e-3)
+    else:
+        write_run(folder)
+        (folder / "ripple.log").unlink()
+    with pytest.raises(measure.MeasureError):
+        ripple.measure_run(folder, 18e-3, 1e-9)

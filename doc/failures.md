@@ -323,3 +323,9 @@ The notes below come from `make crossings` and from runs of single decks at the 
 **A band line less PTAT than the input units acted below 25 °C, where the ring hardly drifts.** LR-08's fix was tried on scratch copies of the ring and the bias with the band units on a line of their own, through the vco bench's own search, margin and drift steps on the wired schematic at tt, ss and ff. The wired schematic runs faster than the drawn ring, so its rates fall on lower bands, which drift more. There the design as built drifts 21.54 % at tt (band 1), 6.52 % at ss (band 5) and 28.19 % at ff (band 0), against 8.34, 2.78 and 20.04 % on the extracted ring in CI 8690429. At fixed codes the ring slows mostly above 25 °C (band 1 at tt runs 3.9 % fast at -40 °C and 17.7 % slow at 125 °C), because the loads' resistance rises faster when hot and the low bands sit near the cross-coupled pair's latch. Every current that the bias makes from its core and its shunt gives a band-to-input ratio that moves about twice as much below 25 °C as above. A band line on a plain diode fed by five pbias units of 4.25 µm gave 13.89, 3.25 and 23.63 % at tt, ss and ff, and the same line with the input line's shunt raised to about a third of its mirror current (seven pbias units, 50 µm of shunt) gave 11.26, 5.20 and 18.29 %. Even an ideal band current, the input line's times 1 - 0.0015 (T - 25 °C), left 3.74, 4.28 and 5.14 %, because of the curvature at tt and because ff needs a larger coefficient than ss.
 
 **A steal in weak inversion gives the band line its curvature, but no setting met 3 % on both the schematic and the drawn ring.** An nfet of 4/0.5 µm fingers from the band diode to ground, with its gate at a fraction of a bias voltage, takes almost nothing at -40 °C and a growing share above 25 °C, and more at ff than at ss because it follows the threshold. With the gate at 0.45 of the band diode's own voltage (150 fingers) the wired schematic read 2.55, 3.65 and 1.36 % at tt, ss and ff, and at 0.5 (60 fingers) 1.71, 2.99 and 4.14 %, so the corners stayed too close together. In the last form the gate sits on a divider of vco_ref (res_high_po of 0.35 µm, 520 µm over 300 µm) whose tap a 0.42/5 µm pfet on pbias also feeds, and the steal has 80 fingers. Its band-to-input ratio falls to 0.80, 0.83 and 0.73 of its -40 °C value at 125 °C at tt, ss and ff. The wired schematic met 3 % with it: 1.82 % at tt (band 2), 2.62 % at ss (band 8) and 2.40 % at ff (band 5), with margins of 21.35, 18.48 and 15.83 % at tt, 12.30, 11.53 and 10.65 % at ss and 30.80, 26.10 and 19.86 % at ff. The drawn ring's rates use bands 4 to 15, which need less correction. A scratch copy of the extraction (build/pex/vco.spice from make gds) with the band units' gates moved to the new line (it reads the design's own 8.38 % at tt on the old line) gave 3.04 % at tt (band 7), 2.96 % at ss (band 9) and 4.90 % at ff (band 4), each faster hot than cold. At 540 µm over 300 µm (ratios of 0.82, 0.84 and 0.76) the copy of the extraction met 3 %, with 2.32 % at tt (band 7), 2.64 % at ss (band 9) and 2.87 % at ff (band 7) and margins of 18.98, 15.03 and 14.56 % at tt, 11.13, 9.75 and 10.06 % at ss and 23.06, 19.15 and 18.06 % at ff. The wired schematic then missed at tt with 3.06 % in band 2, which runs 3.05 % slow at 125 °C (2.30 % at ss and 1.75 % at ff). No single divider serves both, because the wired schematic's rates use bands 0 to 12 and the drawn ring's bands 4 to 15, and a correction in proportion to the band current that is right for the high bands is too small for the low ones. The ring keeps its one tail line. The next candidate needs a correction that grows toward the low bands, which binary-weighted units on one line cannot give, and any second line needs the tail units' gate bar split in the layout and the line carried through every deck.
+
+## Supply ripple
+
+**The supply-path deck lost its feedback edge on the regulated rail.** benches/jitter_supply.sp first ran 24 ns and timed the edges after 10 ns, but from the counter's preset state at N = 16 fb rises near 2.8 and 8.8 ns and then only at 24.8 ns, so it found no fb edge. Cut to 10.5 ns with the edges timed after 5 ns, it ran on vdd, but with the ring and the divider chain at the regulated rail (1.547 V in the low-rail case at tt) the counter's .ic levels of 1.8 V gave each case its own start (fb rose at 5.18 ns in one case, at 4.15 and 10.06 ns in another), and no dn edge came after 5 ns. The counter's .ic now takes the ring's rail level, and the run stops at 12 ns because the divider is about 0.4 ns slower on the lower rail.
+
+**The supply budget read 2.8 times the whole transistor loop before the regulator.** With the ring and the divider chain on vdd, the budget at tt gave 105.1 ps peak to peak for 18 mV at 1 MHz (ring 124.1 ps, divider 37.1 ps, detector 21.6 ps, reference 16.0 ps, vmid 14.3 ps, tail 7.0 ps, outbuf 0.17 ps, 220.2 ps as a sum of magnitudes; `python3 -m agaris.jitter --corner tt --extracted --supply-only` with the parameters of `python3 -m agaris.bench.model --params-only --corner tt --extracted`, band 12, vi 0.9163 V, trim 14, schematic with the extracted ring). The whole transistor loop on the same codes (`python3 -m agaris.ripple --corner tt --case ripple` at 6493aad, extracted ring) read 38 ps peak to peak, of which the 1 MHz part is 13.7 ps in amplitude at -93° from the ripple, and the budget's sum is 52.3 ps at -150°. The open-loop part of the budget holds: a 1.25 µs run of the ring on the rippled vdd with its bias, vmid, the filter and the idle pumps (a scratch copy of the supply deck with the ring's control on the filter's nodes) moved the ring by 75.5 - 4.3j MHz/V at 1 MHz, against 70.7 - 3.6j MHz/V from the ring, vmid and tail paths together. The difference therefore lies in the loop's own transfer at 1 MHz (the model's |1/(1 + G)| is 0.34 there) or in a path that only the switching detector and pumps make, and neither was found in the time available. The estimate was not scaled to the transistor run, and the row's figure is the budget as measured.
