@@ -21,7 +21,7 @@ from agaris.presets import FREF, choose_presets, search_bands
 RIPPLE = 18e-3
 RIPPLE_FREQUENCY = 1e6
 RESULTS = spice.ROOT / "doc" / "results" / "ripple.csv"
-FIELDS = ["run", "rail", "corner", "ripple_mv", "pp_ps", "window", "edges", "cpu_s", "commit"]
+FIELDS = ["run", "rail", "corner", "ripple_mv", "pp_ps", "sine_pp_ps", "window", "edges", "cpu_s", "commit"]
 
 # The ripple starts at lock with zero phase, so it brings no step. The loop's transient
 # from its onset has died away (a few 50 ns closed-loop time constants) before the window.
@@ -73,6 +73,16 @@ def peak_to_peak(edges, period, start, stop):
                                    f"expected about {expected:.0f}")
     deviation = grid_deviation(inside, period)
     return float(deviation.max() - deviation.min()), len(inside)
+
+
+def sine_part(edges, period, frequency=RIPPLE_FREQUENCY):
+    """Peak to peak of the sine at frequency fitted to the edges' deviation from the grid."""
+    edges = np.asarray(edges, dtype=float)
+    deviation = grid_deviation(edges, period)
+    phase = 2 * math.pi * frequency * edges
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(edges)])
+    fit, *_ = np.linalg.lstsq(basis, deviation, rcond=None)
+    return 2 * float(math.hypot(fit[0], fit[1]))
 
 
 def ripple_amplitude(data, start, stop):
@@ -170,8 +180,10 @@ def measure_run(run_dir, ripple, period):
     applied = ripple_amplitude(data, onset, stop)
     if abs(applied - ripple) > 0.05 * ripple + 1e-4:
         raise measure.MeasureError(f"vdd carried {applied * 1e3:.2f} mV of ripple, not {ripple * 1e3:.2f} mV")
-    pp, count = peak_to_peak(output_edges(data), period, start, stop)
-    return {"pp_ps": pp * 1e12, "edges": count, "window": (start, stop), "locked_at": onset}
+    edges = output_edges(data)
+    pp, count = peak_to_peak(edges, period, start, stop)
+    sine = sine_part(edges[(edges >= start) & (edges <= stop)], period)
+    return {"pp_ps": pp * 1e12, "sine_pp_ps": sine * 1e12, "edges": count, "window": (start, stop), "locked_at": onset}
 
 
 def rail():
@@ -196,8 +208,14 @@ def record(path, rows):
             reader = csv.DictReader(handle)
             if reader.fieldnames != FIELDS:
                 raise measure.MeasureError(f"{path} has columns {reader.fieldnames}, expected {FIELDS}")
-            keys = {(row["run"], row["rail"], row["corner"]) for row in rows}
-            kept = [row for row in reader if (row["run"], row["rail"], row["corner"]) not in keys]
+            keys = {(row["run"], row["rail"], row["corner"]): row for row in rows}
+            kept = []
+            for row in reader:
+                key = (row["run"], row["rail"], row["corner"])
+                if key not in keys:
+                    kept.append(row)
+                elif not keys[key]["cpu_s"]:
+                    keys[key]["cpu_s"] = row["cpu_s"]
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=FIELDS, lineterminator="\n")
@@ -267,9 +285,11 @@ def run(corner, ripple, out, run_dir, given=None, ndiv=16, cases=("ripple", "con
         figures = results[name]
         start, stop = figures["window"]
         rows.append({"run": name, "rail": supply, "corner": corner, "ripple_mv": f"{amplitudes[name] * 1e3:g}",
-                     "pp_ps": f"{figures['pp_ps']:.4g}", "window": f"{start * 1e6:.4f} to {stop * 1e6:.4f} us",
+                     "pp_ps": f"{figures['pp_ps']:.4g}",
+                     "sine_pp_ps": f"{figures['sine_pp_ps']:.4g}", "window": f"{start * 1e6:.4f} to {stop * 1e6:.4f} us",
                      "edges": figures["edges"], "cpu_s": "" if remeasure else f"{cpu:.0f}", "commit": label})
         print(f"{name}: {figures['pp_ps']:.4g} ps peak to peak over {figures['edges']} edges, "
+              f"{figures['sine_pp_ps']:.4g} ps of it at {RIPPLE_FREQUENCY / 1e6:g} MHz, "
               f"{start * 1e6:.3f} to {stop * 1e6:.3f} us")
     if rows:
         record(out, rows)

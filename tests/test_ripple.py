@@ -74,7 +74,7 @@ def test_ripple_amplitude_reads_the_supply():
 
 
 def row(name, rail="vdd", pp="1"):
-    return {"run": name, "rail": rail, "corner": "tt", "ripple_mv": "18", "pp_ps": pp, "window": "w",
+    return {"run": name, "rail": rail, "corner": "tt", "ripple_mv": "18", "pp_ps": pp, "sine_pp_ps": pp, "window": "w",
             "edges": "2000", "cpu_s": "1", "commit": "abc"}
 
 
@@ -120,6 +120,7 @@ def test_a_finished_run_is_measured_from_its_record(tmp_path):
     write_run(tmp_path / "run")
     figures = ripple.measure_run(tmp_path / "run", 18e-3, 1e-9)
     assert figures["pp_ps"] == pytest.approx(14.0, rel=0.01)
+    assert figures["sine_pp_ps"] == pytest.approx(14.0, rel=0.01)
     assert figures["window"][0] == pytest.approx(1e-6 + ripple.SETTLE)
     write_run(tmp_path / "wide", wobble=20e-12)
     assert ripple.measure_run(tmp_path / "wide", 18e-3, 1e-9)["pp_ps"] == pytest.approx(40.0, rel=0.01)
@@ -139,3 +140,13 @@ def test_a_broken_run_fails(tmp_path, fault):
         (folder / "ripple.log").unlink()
     with pytest.raises(measure.MeasureError):
         ripple.measure_run(folder, 18e-3, 1e-9)
+
+
+def test_sine_part_leaves_other_deviation_out():
+    print("sine part: 10 ps at 1 MHz beside 30 ps at 62.5 MHz reads 20 ps")
+    slots = np.arange(2000)
+    edges = slots * PERIOD + 10e-12 * np.sin(2 * math.pi * 1e6 * slots * PERIOD)
+    assert ripple.sine_part(edges, PERIOD) == pytest.approx(20e-12, rel=1e-3)
+    edges = edges + 15e-12 * np.sin(2 * math.pi * 62.5e6 * slots * PERIOD)
+    assert ripple.sine_part(edges, PERIOD) == pytest.approx(20e-12, rel=0.02)
+    assert ripple.peak_to_peak(edges, PERIOD, 0.0, 2e-6)[0] > 45e-12

@@ -56,7 +56,8 @@ The ring's part is taken stage by stage:
 
 | Step | Deck | What it gives |
 |---|---|---|
-| Ring at the lock point | benches/jitter_ring.sp | the ring's gains to the tail line and to its supply, and the mean frequency of the supply steps, which times the kicks |
+| Supply paths | benches/jitter_supply.sp | the ring's frequency at the lock point, which times the kicks, and every supply path's slope (see Supply ripple below) |
+| Ring at the lock point | benches/jitter_ring.sp | the ring's gain to the tail line |
 | Kicks | benches/jitter_isf.sp | each stage's ISF against the phase of ck, from 1 fC differential kicks on its own outputs |
 | Stage noise | benches/jitter_ring_noise.sp | each stage's output noise current and tail gain at 12 points of its own input waveform, one run for all three stages |
 | Tail noise | benches/jitter_tail_noise.sp | each stage's tail noise referred to vi and to the tail line, at its own swing |
@@ -89,6 +90,44 @@ Each stage's figures below are from `python3 -m agaris.jitter --corner tt --extr
 | 3 | 1.752 | 2.896 | 0.362 | 2.551 |
 
 The stages' ring jitter adds in quadrature to 4.206 ps, and the whole estimate comes to 4.765 ps. At this lock point stage 3's ISF from 13 kicks a stage, fitted to four harmonics, came within 1.4 % in rms over its bias points, and within 5.3 % of the peak at every bias point, of a run with 24 kicks on ck alone fitted to six harmonics. A run with 24 kicks a stage at vi - vmid = +2.0 mV, fitted to six harmonics, gave each stage's ISF rms within 0.8 % of the 13-kick fits and within 4 % of the peak at every bias point. The kick run with all three stages is 138 ns long and took 139 s of CPU time, against 154 ns and 157 s for the run with ck alone, the two run side by side at tt.
+
+### Supply ripple
+
+The supply_jitter row is a budget over every path from vdd to the output's edges. Each path is measured on its own rail at the lock point and reaches the output through its own transfer at 1 MHz. The paths have signs and phases of their own and cancel in part, so they are added as phasors, and supply_jitter_pp_ps is the peak to peak of that sum for 18 mV of ripple. supply_jitter_bound_pp_ps, the sum of the paths' magnitudes, bounds it.
+
+| Path | What is measured | Transfer to the output |
+|---|---|---|
+| ring | ring frequency against its own rail (Hz/V) | rail transfer, then as a frequency through the error transfer 1/(1 + G) |
+| divider | time from the ring's falling dv edge through div2, cml2cmos and tspc_div to fb | rail transfer, then minus the closed-loop transfer G/(1 + G) |
+| detector | time from fb to dn | minus G/(1 + G) |
+| reference | time from ref to up | G/(1 + G) |
+| outbuf | time from ck to clk | directly |
+| vmid | vi - vp from vdd by .ac, with the pumps idle | Kv as a frequency, through 1/(1 + G) |
+| tail | nbias_vco from vdd by .ac | the ring's tail gain as a frequency, through 1/(1 + G) |
+
+benches/jitter_supply.sp holds the ring, its loads, the divider chain, the detector, both pumps and the filter. The ring and the divider chain sit on supply_ring, which is driven at the regulated rail's own level, and the output buffer and the detector sit on supply_block. Three transients of 12 ns step the two rails by 20 mV in turn, so every timing gets a slope against the ring's rail and one against vdd, and a timing's slope against the other rail is kept in its path. The same run holds the one-point .ac at 1 MHz. benches/jitter_rail.sp gives the rail's transfer from vdd, an .ac of ring_reg with the bias and its reference on the rippled supply, loaded by the mean current that the ring and the divider chain drew in the supply run. It never takes a DC step of the regulated rail, which would show only the regulator's DC loop gain. The same deck's .noise gives the regulator's own noise on the rail, which moves the ring and every timing on the rail together. Its paths are added as phasors at each frequency and give the regulator line of the phase-noise plot.
+
+You can run the supply paths alone with `python3 -m agaris.jitter --corner tt --extracted --params params_16.json --band B --vi V --trim T --supply-only`.
+
+The whole transistor loop is the judge of this estimate. `make ripple` (`python3 -m agaris.ripple --corner tt`) locks the loop deck at N = 16 on the extracted ring as the loop bench does, from the same band search, presets and 35 steps a ring cycle. It then puts a 1 MHz sine on vdd from the lock point (the deck's ripple parameter, 0 by default), waits 0.5 µs for the loop's response to the onset to die away and measures the rising crossings of clk_p - clk_n over the next 2 µs against an ideal 1 GHz grid whose phase is fitted to that window. It also fits a 1 MHz sine to the same deviation and records its peak to peak (sine_pp_ps), which leaves out the loop's own deviation without ripple. A control run does the same with no ripple. Both are recorded in doc/results/ripple.csv, with `--remeasure` to measure a finished run folder again.
+
+The figures below are peak to peak for 18 mV of 1 MHz ripple at tt, N = 16. The estimates come from `python3 -m agaris.jitter --corner tt --extracted` with the parameters of `python3 -m agaris.bench.model --params-only --corner tt --extracted` and the codes that the ripple run chose (schematic with the extracted ring), before the regulator at 6493aad (band 12, vi 0.9163 V, trim 14, with --supply-only) and on the regulated rail at d78ebde (band 13, vi 0.8404 V, trim 15). The transistor figures come from `python3 -m agaris.ripple --corner tt` on the extracted ring at 6493aad and 39e8e06, whose loop deck is the same as d78ebde's.
+
+| Path | Before the regulator (ps) | On the regulated rail (ps) |
+|---|---|---|
+| ring | 124.1 | 0.20 |
+| divider | 37.1 | 0.16 |
+| detector | 21.6 | 15.2 |
+| reference | 16.0 | 15.6 |
+| outbuf | 0.17 | 0.09 |
+| vmid | 14.3 | 11.9 |
+| tail | 7.0 | 6.1 |
+| phasor sum (supply_jitter_pp_ps) | 105.1 | 13.5 |
+| sum of magnitudes | 220.2 | 49.3 |
+| whole transistor loop, all of the window | 38.0 | 11.3 |
+| whole transistor loop, its 1 MHz part | 27.4 | 0.15 |
+
+On the regulated rail the ring moves 85.6 MHz/V and the divider chain's delay -2.46 ps/mV on their own rail, but ring_reg passes only -56.6 dB of vdd's ripple at 1 MHz (2.66 mA of load), so both paths fall below 0.2 ps. The detector's fb side and the reference side move by -0.37 and -0.38 ps/mV with vdd and nearly cancel, and vmid's ripple at vi - vp (-37.0 dB) and the tail line's (-55.4 dB) remain. Before the regulator the estimate read 2.8 times the transistor loop, whose ripple moved the output by 13.7 ps in amplitude at 1 MHz. A free-running run of the ring on the rippled supply with its bias, vmid, filter and idle pumps agreed with the frequency paths of the estimate within 7 % (75.7 against 70.8 MHz/V), so the difference lies in the loop's transfer at 1 MHz or in a path of the switching detector and pumps, which is still open. On the regulated rail the whole window read 11.3 ps, but its 1 MHz part (a sine of that frequency fitted to the edges' deviation) is only 0.15 ps, so nearly all of it is the loop's own deviation without ripple, and the match with the estimate's 13.5 ps is chance. The control runs without ripple, which would measure that deviation, were not made. The estimate stays above both transistor runs, by 3.8 times before the regulator and far more after it, and it is not scaled to them.
 
 ## Temperature ramp
 
