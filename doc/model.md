@@ -111,7 +111,7 @@ You can run the supply paths alone with `python3 -m agaris.jitter --corner tt --
 
 The whole transistor loop is the judge of this estimate. `make ripple` (`python3 -m agaris.ripple --corner tt`) locks the loop deck at N = 16 on the extracted ring as the loop bench does, from the same band search, presets and 35 steps a ring cycle. It then puts a 1 MHz sine on vdd from the lock point (the deck's ripple parameter, 0 by default), waits 0.5 µs for the loop's response to the onset to die away and measures the rising crossings of clk_p - clk_n over the next 2 µs against an ideal 1 GHz grid whose phase is fitted to that window. It also fits a 1 MHz sine to the same deviation and records its peak to peak (sine_pp_ps), which leaves out the loop's own deviation without ripple. A control run does the same with no ripple. Both are recorded in doc/results/ripple.csv, with `--remeasure` to measure a finished run folder again.
 
-The figures below are peak to peak for 18 mV of 1 MHz ripple at tt, N = 16. The estimates come from `python3 -m agaris.jitter --corner tt --extracted` with the parameters of `python3 -m agaris.bench.model --params-only --corner tt --extracted` and the codes that the ripple run chose (schematic with the extracted ring), before the regulator at 6493aad (band 12, vi 0.9163 V, trim 14, with --supply-only) and on the regulated rail at d78ebde (band 13, vi 0.8404 V, trim 15). The transistor figures come from `python3 -m agaris.ripple --corner tt` on the extracted ring at 6493aad and 39e8e06, whose loop deck is the same as d78ebde's.
+The figures below are peak to peak for 18 mV of 1 MHz ripple at tt, N = 16. The estimates come from `python3 -m agaris.jitter --corner tt --extracted` with the parameters of `python3 -m agaris.bench.model --params-only --corner tt --extracted` and the codes that the ripple run chose (schematic with the extracted ring), before the regulator at 674e21a (band 12, vi 0.9163 V, trim 14, with --supply-only) and on the regulated rail at d78ebde (band 13, vi 0.8404 V, trim 15). The transistor figures come from `python3 -m agaris.ripple --corner tt` on the extracted ring at 6493aad and 39e8e06, whose loop deck is the same as d78ebde's.
 
 | Path | Before the regulator (ps) | On the regulated rail (ps) |
 |---|---|---|
