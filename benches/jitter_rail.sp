@@ -11,11 +11,12 @@ ring rail from a rippled vdd through its regulator, and the rail's own noise
 vdd vdd 0 dc {vdd} ac 1
 ven en 0 {vdd}
 vfast fast 0 0
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 xreg en fast nbias vdd_ring vdd 0 ring_reg
 iload vdd_ring 0 {load}
 cw_nbias nbias 0 60f
 cw_nbias_vco nbias_vco 0 12f
+cw_nbias_band nbias_band 0 12f
 cw_vdd_ring vdd_ring 0 20f
 
 .control

@@ -30,9 +30,10 @@ vdrive vdrive 0 {vdd}
 * bias and mid level
 ven en 0 {vdd}
 vfast fast 0 0
-xbias en fast nbias_vco nbias pbias vdd 0 bias
+xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
 xvmid nbias en fast vmid vpre_lo vpre_hi iref vdd 0 vmid
 cw_nbias_vco nbias_vco 0 12f
+cw_nbias_band nbias_band 0 12f
 cw_nbias nbias 0 60f
 cw_vmid vmid 0 30f
 cw_vpre_lo vpre_lo 0 16f
@@ -48,7 +49,7 @@ vvi vi vmid {offset}
 vvp vp vmid 0
 cw_vi vi 0 20f
 cw_vp vp 0 20f
-xvco vi vp band3 band2 band1 band0 nbias_vco ck_p ck_n dv_p dv_n supply_ring 0 vco
+xvco vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n supply_ring 0 vco
 xoutbuf ck_p ck_n clk_p clk_n nbias supply_block 0 outbuf
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
