@@ -26,7 +26,7 @@ vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
 xvco vi vmid band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring 0 vco
-xdiv2 dv_p dv_n q_p q_n nbias vdd_ring 0 div2
+xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2
 cw_ck_p ck_p 0 10f
 cw_ck_n ck_n 0 10f
 cw_dv_p dv_p 0 10f

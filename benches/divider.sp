@@ -11,7 +11,7 @@ divider chain, div2 to cml2cmos to tspc_div
 * supplies, one sense source a block
 vdd vdd 0 {vdd}
 vss vss 0 0
-vsense_div2 vdd_ring vdd_div2 0
+vsense_div2 vdd vdd_div2 0
 vsense_cml2cmos vdd_ring vdd_cml2cmos 0
 vsense_tspc vdd_ring vdd_tspc 0
 
@@ -23,7 +23,7 @@ xfast_buf fast_src vss vss vdd vdd fast sky130_fd_sc_hd__clkbuf_1
 xbias en fast nbias_vco nbias_band nbias pbias vdd vss bias
 cw_nbias nbias vss 60f $ route to every nbias consumer
 
-* regulated rail of the chain
+* regulated rail of cml2cmos and tspc_div; div2 stays on vdd for its stack's headroom
 xreg en fast nbias vdd_ring vdd vss ring_reg
 cw_vdd_ring vdd_ring vss 20f $ route, about 100 um
 

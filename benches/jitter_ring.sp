@@ -46,7 +46,7 @@ vband0 band0 0 {vdd*(band - 2*floor(band/2))}
 * ring and its loads
 xvco vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n supply_ring 0 vco
 xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
-xdiv2 dv_p dv_n q_p q_n nbias vdd_ring 0 div2
+xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2
 cw_ck_p ck_p 0 10f
 cw_ck_n ck_n 0 10f
 cw_dv_p dv_p 0 10f

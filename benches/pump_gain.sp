@@ -47,7 +47,7 @@ cw_dv_n dv_n 0 10f
 xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
-xdiv2 dv_p dv_n q_p q_n nbias vdd_ring 0 div2
+xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2
 cw_q_p q_p 0 4f
 cw_q_n q_n 0 4f
 

@@ -42,7 +42,7 @@ vvp vp vmid 0
 * ring and its loads
 xvco vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring 0 vco
 xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
-xdiv2 dv_p dv_n q_p q_n nbias vdd_ring 0 div2
+xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
 xconvert q_p q_n d nbias vdd_ring 0 cml2cmos

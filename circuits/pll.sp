@@ -20,7 +20,7 @@
 * | pbias                | bias        | spare                         | 20       | 4       |
 * | nbias_vco            | bias        | vco                           | 60       | 12      |
 * | nbias_band           | bias        | vco                           | 60       | 12      |
-* | vdd_ring             | ring_reg    | vco, div2, cml2cmos, tspc_div | 100      | 20      |
+* | vdd_ring             | ring_reg    | vco, cml2cmos, tspc_div       | 100      | 20      |
 * | clk_p, clk_n         | outbuf      | duty_monitor, pins            | 60       | 12      |
 * | lock_win, hi, lo     | pfd, monitor| logic                         | 100      | 20      |
 * | hold                 | logic       | pfd                           | 100      | 20      |
@@ -40,7 +40,7 @@ xoutbuf ck_p ck_n clk_p clk_n nbias vdd vss outbuf
 xmonitor clk_p clk_n ref hi lo nbias vdd vss duty_monitor
 
 * feedback divider
-xdiv2 dv_p dv_n q_p q_n nbias vdd_ring vss div2
+xdiv2 dv_p dv_n q_p q_n nbias vdd vss div2
 xconvert q_p q_n d nbias vdd_ring vss cml2cmos
 xcounter d sel1 sel0 fb vdd_ring vss tspc_div
 

@@ -23,7 +23,7 @@ A 62.5 MHz reference is multiplied by N = 12, 14 or 16 to 750, 875 or 1000 MHz. 
     |                                                           |
     +--------------------------------------------------- [ tspc_div ] /6 /7 /8
 
-   vdd --> [ ring_reg ] --> vdd_ring, the supply of the vco, div2, cml2cmos and tspc_div
+   vdd --> [ ring_reg ] --> vdd_ring, the supply of the vco, cml2cmos and tspc_div
 ```
 
 ## Results
@@ -258,7 +258,7 @@ Each block is one subcircuit in circuits/, with the reason for each device's siz
 |---|---|
 | bias | Beta multiplier on res_high_po with start-up and power-down, 10 µA lines nbias and pbias, and the ring's tail line nbias_vco and band line nbias_band, each behind a 200 kΩ, 20 pF filter that fast bypasses. A steal in weak inversion on the band line's diode lowers its current above 25 °C |
 | vmid | Replica of the control pair at balance, buffered and decoupled, the presets vmid ∓ 7/32·Vmid, and the pump reference Iref = Vmid/4R on the pfet gate line iref. en turns it on, and fast shorts its two noise filters so that every level settles inside the bias start |
-| ring_reg | Regulator for the ring and the divider chain: an nfet-pair error amplifier with a pfet mirror on vdd, a 6 mm pfet pass device with a Miller capacitor and nulling resistor, and 20 pF on the rail. Its reference is vdd/2 through a 22 kHz filter, and the rail is 16/9 of it, 0.889 vdd (1.53 V at 1.71 V), so the drop stays a fixed share of vdd while the 1 MHz ripple is filtered out. fast shorts the filter during the bias start |
+| ring_reg | Regulator for the ring, cml2cmos and tspc_div (div2 stays on vdd, see the failure log): an nfet-pair error amplifier with a pfet mirror on vdd, a 6 mm pfet pass device with a Miller capacitor and nulling resistor, and 20 pF on the rail. Its reference is vdd/2 through a 22 kHz filter, and the rail is 16/9 of it, 0.889 vdd (1.53 V at 1.71 V), so the drop stays a fixed share of vdd while the 1 MHz ripple is filtered out. fast shorts the filter during the bias start |
 | vco | Three differential CML stages with res_high_po loads and cross-coupled pairs, band tails (1, 2, 4, 8 units) on nbias_band under the cross-coupled pair, and a degenerated control pair per stage that steers current between the input and cross-coupled tails by vi - vp |
 | div2 | CML master-slave divide-by-2 with hold pairs three times the sense pairs |
 | cml2cmos | AC-coupled self-biased inverters and a restoring inverter, d in phase with q_p. The half that drives d is skewed so that d rests low at DC and the divider has a defined state at the operating point |
