@@ -27,6 +27,11 @@ cw_nbias nbias vss 60f $ route to every nbias consumer
 xreg en fast nbias vdd_ring vdd vss ring_reg
 cw_vdd_ring vdd_ring vss 20f $ route, about 100 um
 
+* the ring's own current on the rail, its least over bands and corners
+* Without it the regulator carries only the counter's 0.1 mA, far below its range, and the
+* rail sags 30 mV under the counter's edges.
+iring vdd_ring vss 1.7m
+
 * ring stage 2 output, trapezoid edges through its load resistance, hung from the rail
 * The complement is mirrored from the true side, because two pulse sources put
 * breakpoints a rounding error apart and stop the transient.

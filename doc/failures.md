@@ -343,3 +343,5 @@ The notes below come from `make crossings` and from runs of single decks at the 
 **The supply budget read 2.8 times the whole transistor loop before the regulator.** With the ring and the divider chain on vdd, the budget at tt gave 105.1 ps peak to peak for 18 mV at 1 MHz (ring 124.1 ps, divider 37.1 ps, detector 21.6 ps, reference 16.0 ps, vmid 14.3 ps, tail 7.0 ps, outbuf 0.17 ps, 220.2 ps as a sum of magnitudes; `python3 -m agaris.jitter --corner tt --extracted --supply-only` with the parameters of `python3 -m agaris.bench.model --params-only --corner tt --extracted`, band 12, vi 0.9163 V, trim 14, schematic with the extracted ring). The whole transistor loop on the same codes (`python3 -m agaris.ripple --corner tt --case ripple` at 6493aad, extracted ring) read 38 ps peak to peak, of which the 1 MHz part is 13.7 ps in amplitude at -93° from the ripple, and the budget's sum is 52.3 ps at -150°. The open-loop part of the budget holds: a 1.25 µs run of the ring on the rippled vdd with its bias, vmid, the filter and the idle pumps (a scratch copy of the supply deck with the ring's control on the filter's nodes) moved the ring by 75.5 - 4.3j MHz/V at 1 MHz, against 70.7 - 3.6j MHz/V from the ring, vmid and tail paths together. The difference therefore lies in the loop's own transfer at 1 MHz (the model's |1/(1 + G)| is 0.34 there) or in a path that only the switching detector and pumps make, and neither was found in the time available. The estimate was not scaled to the transistor run, and the row's figure is the budget as measured. On the regulated rail the budget reads 13.5 ps, mostly vmid (11.9 ps) and the tail line (6.1 ps), while the detector's fb side (15.2 ps) and the reference side (15.6 ps) cancel (`python3 -m agaris.jitter --corner tt --extracted` at d78ebde, band 13, vi 0.8404 V, trim 15). The whole transistor loop there (`python3 -m agaris.ripple --corner tt --case ripple` at 39e8e06) read 11.26 ps over its window, but the 1 MHz part of that is 0.07 ps in amplitude, so the paths that the budget keeps after the regulator do not show in the loop either.
 
 **div2 dropped counts on the regulated rail at ss, and the transistor loop slipped cycles.** With the whole divider chain on ring_reg's rail (1.53 V at ss, 125 °C), `python3 -m agaris.bench.loop --corner ss --extracted` did not lock: from the 2 ns phase step the feedback period went from 16.3 to 18.1 and then 69.5 ns while vi - vp rose past 0.15 V, and the run ended unlocked after 72 cycles with vp at 0.22 V. A scratch transient of the extracted ring with its regulator and the divider chain at ss, vi - vp stepped from 0 to 0.45 V, counted 34 rises of q for 46 of dv at a ring frequency of 1.21 GHz and 39 for 49 at 1.26 GHz, and d followed neither. The latch's three-high stack (tail, clock pair at the ring's common mode, sense pair) leaves the clock pair in triode 0.18 V below the full supply, and the ring's own swing at 1.2 GHz (0.53 to 0.56 V differential) is half of what benches/divider.sp drives, which is why the divider deck still passed at 1.4 GHz. With div2 on vdd and cml2cmos and tspc_div on the rail, the same transient counted every edge up to 1.29 GHz. div2 is back on vdd. Its delay is set by its loads and tail current and moves little with the supply, while cml2cmos and tspc_div, whose CMOS delays follow their supply, stay on the rail.
+
+**The divider deck's rail sagged under the counter once div2 left it.** With div2 on vdd, benches/divider.sp at ss read ratios of 11.979 and 13.976 at 1.0 and 1.4 GHz against 12 and 14 ± 0.01, although every count was right. The rail carried only cml2cmos and tspc_div, about 0.1 mA, far below the regulator's 3.3 to 5.7 mA range, so its pass device had almost no gain, and the rail fell from 1.537 to 1.506 V over the first 40 ns of switching and came back by 60 ns, which moved the chain's delay by 80 ps across the measured periods. In the design the ring always shares the rail, so the deck now sinks the ring's least current, 1.7 mA, from the rail, and it passes at ss with ratios within 0.009.
