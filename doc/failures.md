@@ -345,3 +345,5 @@ The notes below come from `make crossings` and from runs of single decks at the 
 **div2 dropped counts on the regulated rail at ss, and the transistor loop slipped cycles.** With the whole divider chain on ring_reg's rail (1.53 V at ss, 125 °C), `python3 -m agaris.bench.loop --corner ss --extracted` did not lock: from the 2 ns phase step the feedback period went from 16.3 to 18.1 and then 69.5 ns while vi - vp rose past 0.15 V, and the run ended unlocked after 72 cycles with vp at 0.22 V. A scratch transient of the extracted ring with its regulator and the divider chain at ss, vi - vp stepped from 0 to 0.45 V, counted 34 rises of q for 46 of dv at a ring frequency of 1.21 GHz and 39 for 49 at 1.26 GHz, and d followed neither. The latch's three-high stack (tail, clock pair at the ring's common mode, sense pair) leaves the clock pair in triode 0.18 V below the full supply, and the ring's own swing at 1.2 GHz (0.53 to 0.56 V differential) is half of what benches/divider.sp drives, which is why the divider deck still passed at 1.4 GHz. With div2 on vdd and cml2cmos and tspc_div on the rail, the same transient counted every edge up to 1.29 GHz. div2 is back on vdd. Its delay is set by its loads and tail current and moves little with the supply, while cml2cmos and tspc_div, whose CMOS delays follow their supply, stay on the rail.
 
 **The divider deck's rail sagged under the counter once div2 left it.** With div2 on vdd, benches/divider.sp at ss read ratios of 11.979 and 13.976 at 1.0 and 1.4 GHz against 12 and 14 ± 0.01, although every count was right. The rail carried only cml2cmos and tspc_div, about 0.1 mA, far below the regulator's 3.3 to 5.7 mA range, so its pass device had almost no gain, and the rail fell from 1.537 to 1.506 V over the first 40 ns of switching and came back by 60 ns, which moved the chain's delay by 80 ps across the measured periods. In the design the ring always shares the rail, so the deck now sinks the ring's least current, 1.7 mA, from the rail, and it passes at ss with ratios within 0.009.
+
+**The model no longer follows the transistor loop's first cycles at ss.** On the regulated ring, `python3 -m agaris.bench.loop --corner ss --extracted` locked after 65 cycles (static phase error 21.3 ps, band 15, trim 20), but its model agreement read 37.2 % against 20 %. From the same 1911 ps step the circuit's errors were 1414, 712, 100 and -318 ps in the next four cycles, the model's 1535, 1094, 703 and 395 ps, so the circuit corrects about a third faster than the model in the first cycle (497 against 376 ps). In CI 80a73b9 the circuit at ss gave 1540, 960, 426 and 30 ps and its model 1480, 985, 568 and 264 ps. vi - vp stayed within -0.05 and +0.09 V, inside the tuning curves' ±0.4 V, so the curves' ends are not the cause. A scratch transient of the extracted ring at ss, band 15, moved its frequency by 446 MHz/V for a 50 mV step of vi and by 582 MHz/V for the same step of vp downwards, a ratio of 1.30, while the model takes the ring's frequency from vi - vp alone. The same run with the ring on vdd gave a ratio of 1.27 and at tt on the rail 1.08, so the asymmetry was there before the regulator and does not by itself explain the change. The cause is open, and model_agreement stands on the pending list.
