@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, again in a second reading of the plan against the specification, and the first landing and the landing of the logic, model and drawn ring were read as a design review would read them. Each finding below gives the failing case, its severity, the fix that was taken and the test or run that covers it. A finding whose test needs a part that is not built yet says "open" and names the part that will cover it, and that part stands on the pending list (signoff/pending).
+The plan was reviewed before any design work by reviewers who had no part in it, again in a second reading of the plan against the specification, the first landing and the landing of the logic, model and drawn ring were read as a design review would read them, and the plan of the ring's regulator was reviewed before it was built. Each finding below gives the failing case, its severity, the fix that was taken and the test or run that covers it. A finding whose test needs a part that is not built yet says "open" and names the part that will cover it, and that part stands on the pending list (signoff/pending).
 
 First review
 ------------
@@ -239,3 +239,32 @@ Review of the logic, model and layout landing
      - Every landing on a 2-core machine at risk
      - The loop's settling run steps at 35 points a ring cycle instead of 50 and stops two cycles after the lock rule is first met instead of four, the start run steps at 40 ps, the vco bench runs only the bands around each rate, the band step runs its search case alone for 0.3 µs, the buffer run records 12 cycles instead of 24, and the model bench times the detector and divider at every rate at tt only. Each cut and its effect on the figures is in the failure log, with the cuts that were tried and not kept (25 steps in the loop, 100 ps steps in the pump, detector and monitor decks, a 1 ns phase step).
      - .ci/run prints the CPU time (user and system) of the whole run and its children beside the wall-time table, against a budget of 170 minutes. CI 8690429 printed 152.1 minutes. The figure moves with the host's load, because CI cdc0b01, with nearly the same work, printed 191.1, so the transistor loop, still the largest part (17 to 20 core-minutes a corner in CI 8690429), is where further work must come from.
+
+Review of the regulator plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RG-1
+     - The divider chain's delay moves about 1.0 ps/mV with its supply and reaches the output through the closed-loop transfer, so 18 mV of 1 MHz ripple gives about 43 ps from the divider alone, even with a perfect ring regulator.
+     - Breaks supply_jitter whatever the ring does
+     - ring_reg supplies the ring, cml2cmos and tspc_div, whose CMOS delays follow their supply. div2 stays on vdd: on the rail its latch stack had no headroom at ss and dropped counts above 1.2 GHz, which made the transistor loop slip cycles at ss (failure log), and its delay is set by its loads and tail current. supply_jitter is a budget over every path, each measured on its own rail at the lock point (benches/jitter_supply.sp) and added as phasors at 1 MHz with its sign.
+     - The model bench prints each path's peak to peak and their phasor sum (model description, Supply ripple). The whole transistor loop locked at tt with 18 mV of 1 MHz on vdd, and a control run without ripple, are own runs of `make ripple` (doc/results/ripple.csv). SUPPLY_RESULT
+   * - RG-2
+     - A DC step of the regulated rail shows only the regulator's DC loop gain, so the supply figure would come out optimistic and the row could pass falsely.
+     - A false pass of supply_jitter
+     - The rail's transfer at 1 MHz comes from an .ac of ring_reg with its bias and its reference on the rippled supply (benches/jitter_rail.sp in the estimate, benches/ring_reg.sp for the rows), and the ring's and the chain's slopes are measured on their own rail. No DC step of the rail is taken.
+     - Rows ring_reg_rejection (at least 20 dB at 1 MHz at the lowest and the highest load, every corner) and ring_reg_rejection_aim (25 dB, stretch). REJECTION_RESULT The fault ring_reg_no_miller_cap (its Miller capacitor left out) is caught by ring_reg_damping, with 21 to 28 % of overshoot against 10 %.
+   * - RG-3
+     - At ss the top band needs the rail near 1.56 V while a 1 mm pass device at 150 mV is already near triode, so the rail has a window of about 1.45 to 1.55 V, which a level made from a bias current through res_high_po will not hold.
+     - Breaks band_1000 at ss or the rejection
+     - The reference is vdd/2 through a 22 kHz RC filter, and the rail is 16/9 of it, 0.889 vdd, so the drop is a fixed share of vdd set by two resistor ratios. The pass device is 6 mm wide and 0.18 µm long. A first rail at 0.867 vdd kept the window but took the wired ring's union top at ss to 1.259 GHz and lost the temperature ramp at N = 16, so the rail was raised.
+     - Rows ring_reg_headroom (at least 30 mV over saturation) and ring_reg_window (1.45 to 1.55 V) at ss over 10 mismatch samples, and the band rows on the regulated rail at every corner. WINDOW_RESULT
+

@@ -30,16 +30,16 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 
 ## Results
 
-119 of 130 records pass. A block's figure is listed under every block that the row speaks for.
+121 of 130 records pass. A block's figure is listed under every block that the row speaks for.
 
 | Crossing | Block | Bench | Figure | Value | Unit | Limit | Verdict |
 |---|---|---|---|---|---|---|---|
-| ss_cold | vco | vco | vco.margin_750_pct | 16.8833 | % | >= 4 | pass |
-| ss_cold | vco | vco | vco.margin_875_pct | 15.9317 | % | >= 4 | pass |
-| ss_cold | vco | vco | vco.margin_1000_pct | 17.0692 | % | >= 4 | pass |
-| ss_cold | vco | vco | vco.union_high_wired_ghz | 1.66473 | GHz | >= 1.25 | pass |
-| ss_cold | vco | vco | vco.union_low_wired_ghz | 0.487288 | GHz | <= 0.68 | pass |
-| ss_cold | vco | vco | vco.drift_pct | 2.70561 | % | <= 3 | pass |
+| ss_cold | vco | vco | vco.margin_750_pct | 16.2525 | % | >= 4 | pass |
+| ss_cold | vco | vco | vco.margin_875_pct | 13.9546 | % | >= 4 | pass |
+| ss_cold | vco | vco | vco.margin_1000_pct | 13.3314 | % | >= 4 | pass |
+| ss_cold | vco | vco | vco.union_high_wired_ghz | 1.62826 | GHz | >= 1.25 | pass |
+| ss_cold | vco | vco | vco.union_low_wired_ghz | 0.436627 | GHz | <= 0.68 | pass |
+| ss_cold | vco | vco | vco.drift_pct | 1.83613 | % | <= 3 | pass |
 | ss_cold | cp_int | pump | pump.int_charge_worst_fc | 1.44252 | fC | <= 0.3 | miss |
 | ss_cold | cp_int | pump | pump.dead_zone_ps | 0 | ps | <= 0 | pass |
 | ss_cold | cp_prop | pump | pump.ip_error_worst_pct | 2.66191 | % | <= 5 | pass |
@@ -67,12 +67,12 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 | ss_cold | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | ss_cold | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
 | ss_cold | vmid | vmid_start | vmid_start.settled_in_32_cycles | 0 |  | >= 1 | miss |
-| ff_hot | vco | vco | vco.margin_750_pct | 16.4061 | % | >= 4 | pass |
-| ff_hot | vco | vco | vco.margin_875_pct | 11.6025 | % | >= 4 | pass |
-| ff_hot | vco | vco | vco.margin_1000_pct | 11.5271 | % | >= 4 | pass |
-| ff_hot | vco | vco | vco.union_high_wired_ghz | 1.75593 | GHz | >= 1.25 | pass |
-| ff_hot | vco | vco | vco.union_low_wired_ghz | 0.47069 | GHz | <= 0.68 | pass |
-| ff_hot | vco | vco | vco.drift_pct | 11.1194 | % | <= 3 | miss |
+| ff_hot | vco | vco | vco.margin_750_pct | 9.38736 | % | >= 4 | pass |
+| ff_hot | vco | vco | vco.margin_875_pct | 8.54512 | % | >= 4 | pass |
+| ff_hot | vco | vco | vco.margin_1000_pct | 8.1997 | % | >= 4 | pass |
+| ff_hot | vco | vco | vco.union_high_wired_ghz | 1.6211 | GHz | >= 1.25 | pass |
+| ff_hot | vco | vco | vco.union_low_wired_ghz | 0.631655 | GHz | <= 0.68 | pass |
+| ff_hot | vco | vco | vco.drift_pct | 6.1602 | % | <= 3 | miss |
 | ff_hot | cp_int | pump | pump.int_charge_worst_fc | 0.672846 | fC | <= 0.3 | miss |
 | ff_hot | cp_int | pump | pump.dead_zone_ps | 0 | ps | <= 0 | pass |
 | ff_hot | cp_prop | pump | pump.ip_error_worst_pct | 3.83502 | % | <= 5 | pass |
@@ -100,12 +100,12 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 | ff_hot | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | ff_hot | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
 | ff_hot | vmid | vmid_start | vmid_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
-| tt_rhigh | vco | vco | vco.margin_750_pct | 15.6718 | % | >= 4 | pass |
-| tt_rhigh | vco | vco | vco.margin_875_pct | 13.0926 | % | >= 4 | pass |
-| tt_rhigh | vco | vco | vco.margin_1000_pct | 13.3937 | % | >= 4 | pass |
-| tt_rhigh | vco | vco | vco.union_high_wired_ghz | 1.60126 | GHz | >= 1.25 | pass |
-| tt_rhigh | vco | vco | vco.union_low_wired_ghz | 0.453655 | GHz | <= 0.68 | pass |
-| tt_rhigh | vco | vco | vco.drift_pct | 4.3307 | % | <= 3 | miss |
+| tt_rhigh | vco | vco | vco.margin_750_pct | 16.2197 | % | >= 4 | pass |
+| tt_rhigh | vco | vco | vco.margin_875_pct | 14.6431 | % | >= 4 | pass |
+| tt_rhigh | vco | vco | vco.margin_1000_pct | 14.7485 | % | >= 4 | pass |
+| tt_rhigh | vco | vco | vco.union_high_wired_ghz | 1.53472 | GHz | >= 1.25 | pass |
+| tt_rhigh | vco | vco | vco.union_low_wired_ghz | 0.445403 | GHz | <= 0.68 | pass |
+| tt_rhigh | vco | vco | vco.drift_pct | 2.74211 | % | <= 3 | pass |
 | tt_rhigh | cp_int | pump | pump.int_charge_worst_fc | 0.703571 | fC | <= 0.3 | miss |
 | tt_rhigh | cp_int | pump | pump.dead_zone_ps | 0 | ps | <= 0 | pass |
 | tt_rhigh | cp_prop | pump | pump.ip_error_worst_pct | 1.9183 | % | <= 5 | pass |
@@ -132,12 +132,12 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 | tt_rhigh | bias | bias_start | bias_start.started | 1 |  | >= 1 | pass |
 | tt_rhigh | bias | bias_start | bias_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
 | tt_rhigh | vmid | vmid_start | vmid_start.settled_in_32_cycles | 1 |  | >= 1 | pass |
-| tt_rlow | vco | vco | vco.margin_750_pct | 20.726 | % | >= 4 | pass |
-| tt_rlow | vco | vco | vco.margin_875_pct | 16.8655 | % | >= 4 | pass |
-| tt_rlow | vco | vco | vco.margin_1000_pct | 14.9886 | % | >= 4 | pass |
-| tt_rlow | vco | vco | vco.union_high_wired_ghz | 1.9892 | GHz | >= 1.25 | pass |
-| tt_rlow | vco | vco | vco.union_low_wired_ghz | 0.560779 | GHz | <= 0.68 | pass |
-| tt_rlow | vco | vco | vco.drift_pct | 15.334 | % | <= 3 | miss |
+| tt_rlow | vco | vco | vco.margin_750_pct | 17.4922 | % | >= 4 | pass |
+| tt_rlow | vco | vco | vco.margin_875_pct | 12.6991 | % | >= 4 | pass |
+| tt_rlow | vco | vco | vco.margin_1000_pct | 11.7232 | % | >= 4 | pass |
+| tt_rlow | vco | vco | vco.union_high_wired_ghz | 1.84426 | GHz | >= 1.25 | pass |
+| tt_rlow | vco | vco | vco.union_low_wired_ghz | 0.572358 | GHz | <= 0.68 | pass |
+| tt_rlow | vco | vco | vco.drift_pct | 1.81913 | % | <= 3 | pass |
 | tt_rlow | cp_int | pump | pump.int_charge_worst_fc | 0.67019 | fC | <= 0.3 | miss |
 | tt_rlow | cp_int | pump | pump.dead_zone_ps | 0 | ps | <= 0 | pass |
 | tt_rlow | cp_prop | pump | pump.ip_error_worst_pct | 2.52008 | % | <= 5 | pass |
@@ -170,11 +170,9 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 - ss_cold, pump.int_charge_worst_fc: 1.44252 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
 - ss_cold, divider.pass: not measured against >= 1, from `python3 -m agaris.spice benches/divider.sp --corner ss_cold` (not measured: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1))
 - ss_cold, vmid_start.settled_in_32_cycles: 0 against >= 1, from `python3 -m agaris.spice benches/vmid_start.sp --corner ss_cold`
-- ff_hot, vco.drift_pct: 11.1194 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner ff_hot`
+- ff_hot, vco.drift_pct: 6.1602 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner ff_hot`
 - ff_hot, pump.int_charge_worst_fc: 0.672846 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
-- tt_rhigh, vco.drift_pct: 4.3307 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner tt_rhigh`
 - tt_rhigh, pump.int_charge_worst_fc: 0.703571 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner tt_rhigh`
-- tt_rlow, vco.drift_pct: 15.334 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner tt_rlow`
 - tt_rlow, pump.int_charge_worst_fc: 0.67019 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner tt_rlow`
 
 ## Run time
@@ -183,45 +181,45 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 
 | Crossing | Bench | CPU s | Wall s | Status | Commit |
 |---|---|---|---|---|---|
-| ss_cold | vco | 160.5 | 161.7 | ran | e213d36 |
+| ss_cold | vco | 141.3 | 141.6 | ran | f814196 |
 | ss_cold | pump | 382.9 | 385.7 | ran | 1e25c26 |
 | ss_cold | buffer | 24.7 | 24.0 | ran | e213d36 |
 | ss_cold | monitor | 21.5 | 21.0 | ran | e213d36 |
-| ss_cold | band_step | 48.2 | 48.5 | ran | e213d36 |
-| ss_cold | divider | 101.9 | 102.1 | failed: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | e213d36 |
+| ss_cold | band_step | 58.8 | 59.0 | ran | f814196 |
+| ss_cold | divider | 117.4 | 118.1 | failed: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | f814196 |
 | ss_cold | ring_reg | 6.5 | 6.5 | ran | 32d7de3-dirty |
 | ss_cold | pfd | 161.4 | 164.2 | ran | 8e986f5 |
-| ss_cold | bias_start | 3.4 | 3.5 | ran | e213d36 |
+| ss_cold | bias_start | 3.0 | 3.5 | ran | f814196 |
 | ss_cold | vmid_start | 7.6 | 8.0 | ran | 0127df7-dirty |
-| ff_hot | vco | 166.1 | 167.2 | ran | e213d36 |
+| ff_hot | vco | 157.2 | 157.6 | ran | f814196 |
 | ff_hot | pump | 370.4 | 372.7 | ran | 1e25c26 |
 | ff_hot | buffer | 17.8 | 17.0 | ran | e213d36 |
 | ff_hot | monitor | 15.3 | 15.0 | ran | e213d36 |
-| ff_hot | band_step | 59.1 | 59.5 | ran | e213d36 |
-| ff_hot | divider | 98.1 | 98.5 | ran | e213d36 |
+| ff_hot | band_step | 65.9 | 66.0 | ran | f814196 |
+| ff_hot | divider | 129.0 | 129.6 | ran | f814196 |
 | ff_hot | ring_reg | 4.6 | 5.0 | ran | 32d7de3-dirty |
 | ff_hot | pfd | 150.2 | 171.4 | ran | 8e986f5-dirty |
-| ff_hot | bias_start | 3.3 | 3.5 | ran | e213d36 |
+| ff_hot | bias_start | 3.1 | 3.5 | ran | f814196 |
 | ff_hot | vmid_start | 9.4 | 9.5 | ran | 0127df7-dirty |
-| tt_rhigh | vco | 170.5 | 170.6 | ran | e213d36 |
+| tt_rhigh | vco | 136.4 | 136.1 | ran | f814196 |
 | tt_rhigh | pump | 392.8 | 396.2 | ran | 1e25c26 |
 | tt_rhigh | buffer | 19.2 | 18.5 | ran | e213d36 |
 | tt_rhigh | monitor | 25.4 | 25.0 | ran | e213d36 |
-| tt_rhigh | band_step | 57.2 | 57.5 | ran | e213d36 |
-| tt_rhigh | divider | 88.8 | 89.0 | ran | e213d36 |
+| tt_rhigh | band_step | 62.3 | 62.5 | ran | f814196 |
+| tt_rhigh | divider | 115.6 | 116.1 | ran | f814196 |
 | tt_rhigh | ring_reg | 6.2 | 6.5 | ran | 32d7de3-dirty |
 | tt_rhigh | pfd | 164.1 | 182.4 | ran | 8e986f5-dirty |
-| tt_rhigh | bias_start | 2.4 | 2.5 | ran | e213d36 |
+| tt_rhigh | bias_start | 3.4 | 3.5 | ran | f814196 |
 | tt_rhigh | vmid_start | 7.1 | 7.5 | ran | 0127df7-dirty |
-| tt_rlow | vco | 186.3 | 186.6 | ran | e213d36 |
+| tt_rlow | vco | 154.3 | 154.1 | ran | f814196 |
 | tt_rlow | pump | 385.4 | 388.7 | ran | 1e25c26 |
 | tt_rlow | buffer | 17.3 | 16.5 | ran | e213d36 |
 | tt_rlow | monitor | 23.5 | 23.0 | ran | e213d36 |
-| tt_rlow | band_step | 69.3 | 69.5 | ran | e213d36 |
-| tt_rlow | divider | 99.9 | 100.0 | ran | e213d36 |
+| tt_rlow | band_step | 68.6 | 69.0 | ran | f814196 |
+| tt_rlow | divider | 108.5 | 108.5 | ran | f814196 |
 | tt_rlow | ring_reg | 6.2 | 6.5 | ran | 32d7de3-dirty |
 | tt_rlow | pfd | 164.7 | 174.8 | ran | 8e986f5-dirty |
-| tt_rlow | bias_start | 3.7 | 4.0 | ran | e213d36 |
+| tt_rlow | bias_start | 3.2 | 3.5 | ran | f814196 |
 | tt_rlow | vmid_start | 10.5 | 11.0 | ran | 0127df7-dirty |
 
-In all 61.9 CPU-minutes.
+In all 62.0 CPU-minutes.

@@ -98,14 +98,14 @@ The supply_jitter row is a budget over every path from vdd to the output's edges
 | Path | What is measured | Transfer to the output |
 |---|---|---|
 | ring | ring frequency against its own rail (Hz/V) | rail transfer, then as a frequency through the error transfer 1/(1 + G) |
-| divider | time from the ring's falling dv edge through div2, cml2cmos and tspc_div to fb | rail transfer, then minus the closed-loop transfer G/(1 + G) |
+| divider | time from the ring's falling dv edge through div2, cml2cmos and tspc_div to fb | rail transfer for its slope against the rail and none for its slope against vdd (div2), then minus the closed-loop transfer G/(1 + G) |
 | detector | time from fb to dn | minus G/(1 + G) |
 | reference | time from ref to up | G/(1 + G) |
 | outbuf | time from ck to clk | directly |
 | vmid | vi - vp from vdd by .ac, with the pumps idle | Kv as a frequency, through 1/(1 + G) |
 | tail | nbias_vco from vdd by .ac | the ring's tail gain as a frequency, through 1/(1 + G) |
 
-benches/jitter_supply.sp holds the ring, its loads, the divider chain, the detector, both pumps and the filter. The ring and the divider chain sit on supply_ring, which is driven at the regulated rail's own level, and the output buffer and the detector sit on supply_block. Three transients of 12 ns step the two rails by 20 mV in turn, so every timing gets a slope against the ring's rail and one against vdd, and a timing's slope against the other rail is kept in its path. The same run holds the one-point .ac at 1 MHz. benches/jitter_rail.sp gives the rail's transfer from vdd, an .ac of ring_reg with the bias and its reference on the rippled supply, loaded by the mean current that the ring and the divider chain drew in the supply run. It never takes a DC step of the regulated rail, which would show only the regulator's DC loop gain. The same deck's .noise gives the regulator's own noise on the rail, which moves the ring and every timing on the rail together. Its paths are added as phasors at each frequency and give the regulator line of the phase-noise plot.
+benches/jitter_supply.sp holds the ring, its loads, the divider chain, the detector, both pumps and the filter. The ring, cml2cmos and tspc_div sit on supply_ring, which is driven at the regulated rail's own level, and div2, the output buffer and the detector sit on supply_block, as in the top. Three transients of 12 ns step the two rails by 20 mV in turn, so every timing gets a slope against the ring's rail and one against vdd, and a timing's slope against the other rail is kept in its path. The same run holds the one-point .ac at 1 MHz. benches/jitter_rail.sp gives the rail's transfer from vdd, an .ac of ring_reg with the bias and its reference on the rippled supply, loaded by the mean current that the ring and the divider chain drew in the supply run. It never takes a DC step of the regulated rail, which would show only the regulator's DC loop gain. The same deck's .noise gives the regulator's own noise on the rail, which moves the ring and every timing on the rail together. Its paths are added as phasors at each frequency and give the regulator line of the phase-noise plot.
 
 You can run the supply paths alone with `python3 -m agaris.jitter --corner tt --extracted --params params_16.json --band B --vi V --trim T --supply-only`.
 
