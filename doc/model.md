@@ -98,7 +98,7 @@ The supply_jitter row is a budget over every path from vdd to the output's edges
 | Path | What is measured | Transfer to the output |
 |---|---|---|
 | ring | ring frequency against its own rail (Hz/V) | rail transfer, then as a frequency through the error transfer 1/(1 + G) |
-| divider | time from the ring's falling dv edge through div2, cml2cmos and tspc_div to fb | rail transfer for its slope against the rail and none for its slope against vdd (div2), then minus the closed-loop transfer G/(1 + G) |
+| divider | time from the ring's falling dv edge through div2, cml2cmos and tspc_div to fb | rail transfer for its slope against the rail and the ripple itself for its slope against vdd (div2), then minus the closed-loop transfer G/(1 + G) |
 | detector | time from fb to dn | minus G/(1 + G) |
 | reference | time from ref to up | G/(1 + G) |
 | outbuf | time from ck to clk | directly |
