@@ -341,3 +341,16 @@ The notes below come from `make crossings` and from runs of single decks at the 
 **The supply-path deck lost its feedback edge on the regulated rail.** benches/jitter_supply.sp first ran 24 ns and timed the edges after 10 ns, but from the counter's preset state at N = 16 fb rises near 2.8 and 8.8 ns and then only at 24.8 ns, so it found no fb edge. Cut to 10.5 ns with the edges timed after 5 ns, it ran on vdd, but with the ring and the divider chain at the regulated rail (1.547 V in the low-rail case at tt) the counter's .ic levels of 1.8 V gave each case its own start (fb rose at 5.18 ns in one case, at 4.15 and 10.06 ns in another), and no dn edge came after 5 ns. The counter's .ic now takes the ring's rail level, and the run stops at 12 ns because the divider is about 0.4 ns slower on the lower rail.
 
 **The supply budget read 2.8 times the whole transistor loop before the regulator.** With the ring and the divider chain on vdd, the budget at tt gave 105.1 ps peak to peak for 18 mV at 1 MHz (ring 124.1 ps, divider 37.1 ps, detector 21.6 ps, reference 16.0 ps, vmid 14.3 ps, tail 7.0 ps, outbuf 0.17 ps, 220.2 ps as a sum of magnitudes; `python3 -m agaris.jitter --corner tt --extracted --supply-only` with the parameters of `python3 -m agaris.bench.model --params-only --corner tt --extracted`, band 12, vi 0.9163 V, trim 14, schematic with the extracted ring). The whole transistor loop on the same codes (`python3 -m agaris.ripple --corner tt --case ripple` at 6493aad, extracted ring) read 38 ps peak to peak, of which the 1 MHz part is 13.7 ps in amplitude at -93° from the ripple, and the budget's sum is 52.3 ps at -150°. The open-loop part of the budget holds: a 1.25 µs run of the ring on the rippled vdd with its bias, vmid, the filter and the idle pumps (a scratch copy of the supply deck with the ring's control on the filter's nodes) moved the ring by 75.5 - 4.3j MHz/V at 1 MHz, against 70.7 - 3.6j MHz/V from the ring, vmid and tail paths together. The difference therefore lies in the loop's own transfer at 1 MHz (the model's |1/(1 + G)| is 0.34 there) or in a path that only the switching detector and pumps make, and neither was found in the time available. The estimate was not scaled to the transistor run, and the row's figure is the budget as measured. On the regulated rail the budget reads 13.5 ps, mostly vmid (11.9 ps) and the tail line (6.1 ps), while the detector's fb side (15.2 ps) and the reference side (15.6 ps) cancel (`python3 -m agaris.jitter --corner tt --extracted` at d78ebde, band 13, vi 0.8404 V, trim 15). The whole transistor loop there (`python3 -m agaris.ripple --corner tt --case ripple` at 39e8e06) read 11.26 ps over its window, but the 1 MHz part of that is 0.07 ps in amplitude, so the paths that the budget keeps after the regulator do not show in the loop either.
+
+**The supply budget took the pumps' DC currents as the detector's gain at lock.** The budget's loop transfers at 1 MHz use G(s) with Ip and Ii from the pumps' operating points, but near the lock point the detector and the pumps deliver about three times that charge for each picosecond of phase error. A scratch deck of the bias, vmid, the detector and both pumps at code 14, tt, with ideal ref and fb edges a fixed error apart and vp and vi held at their lock levels, gave the charge per reference cycle below (four cycles after 36 ns, 100 ns runs of 164 to 192 s of CPU time each, one at a time). Ip·1 ps is 0.127 fC and Ii·1 ps is 0.024 fC there.
+
+| fb - ref (ps) | Charge into vp (fC/cycle) | Charge into vi (fC/cycle) |
+|---|---|---|
+| -300 | +34.9 | -9.55 |
+| -20 | -6.67 | -0.25 |
+| -10 | -9.53 | +0.50 |
+| -5 | -11.21 | +0.91 |
+| 0 | -13.13 | +1.33 |
+| +10 | -17.72 | +2.11 |
+
+Within 20 ps of the lock point the proportional side moves by 0.29 to 0.46 fC/ps (2.3 to 3.6 times Ip) and the integral side by 0.075 to 0.084 fC/ps (3.1 to 3.4 times Ii). From -20 to -300 ps the slope is 0.148 and 0.033 fC/ps (1.17 times Ip and 1.36 times Ii). The whole transistor loop shows the same. After its 2 ns phase step the loop's error decays faster than the cycle model's (-60 against -179 ps twenty cycles on), and the model fits cycles 8 to 61 within 6.7 ps rms only with Kv·Ip raised 1.5 times and Ii 2.25 times. Its response to the ripple also holds a 2 MHz part of 4.2 ps in amplitude beside the 13.7 ps at 1 MHz, so the loop is not linear at this ripple. With the pumps 3.2 and 3.3 times stronger the model's |1/(1 + G)| at 1 MHz falls from 0.34 to 0.096, and the budget's paths, taken as the estimate's runs recorded them and added through model.noise.path_phasor (agaris.jitter was not run again), come to 22.6 ps peak to peak at -78° before the regulator, against the loop's 27.4 ps at -93°. On the regulated rail it comes to 4.2 ps against the loop's 0.15 ps, so the vmid and tail paths (3.4 and 1.7 ps) still do not show in the loop, and that part is not explained. The other candidates were checked against the records. The loop's record holds only clk_p, clk_n and vdd over the ripple, so vi - vp, vmid, the detector's edges and the supply current could not be compared with the paths. The ring's edges in the free-running run moved 11.83 ps/mV at +88°, which its own 74.2 - 3.4j MHz/V predicts within 0.2 % through j·Δf/(2π·fm·fc), so the time conversion holds. The loop deck's ripple is 18.0 mV in amplitude, as the budget assumes. The cycle model under the same frequency ripple gave |1/(1 + G)| = 0.336 against the linear 0.341. The ring's gain at the lock point, from the probe run's vp settling with the detector held, is 497 MHz/V against the curve's 463 MHz/V. No single path with its sign flipped or left out brings both runs within 30 %. The vmid path is not an artefact of the idle pumps either, because the same scratch deck with both pumps pulsing 166 ps a cycle on the rippled vdd carried 0.0189 - 0.0033j V/V to vi - vp, against 0.0159 V/V idle and in the supply run's .ac. The repair needs the detector's gain at the lock point measured by a bench at each corner and used in the loop transfers of the budget and of the noise estimate, which was not done, so the row's figure is still the budget with the pumps' DC currents.

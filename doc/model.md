@@ -127,7 +127,9 @@ The figures below are peak to peak for 18 mV of 1 MHz ripple at tt, N = 16. The 
 | whole transistor loop, all of the window | 38.0 | 11.3 |
 | whole transistor loop, its 1 MHz part | 27.4 | 0.15 |
 
-On the regulated rail the ring moves 85.6 MHz/V and the divider chain's delay -2.46 ps/mV on their own rail, but ring_reg passes only -56.6 dB of vdd's ripple at 1 MHz (2.66 mA of load), so both paths fall below 0.2 ps. The detector's fb side and the reference side move by -0.37 and -0.38 ps/mV with vdd and nearly cancel, and vmid's ripple at vi - vp (-37.0 dB) and the tail line's (-55.4 dB) remain. Before the regulator the estimate read 2.8 times the transistor loop, whose ripple moved the output by 13.7 ps in amplitude at 1 MHz. A free-running run of the ring on the rippled supply with its bias, vmid, filter and idle pumps agreed with the frequency paths of the estimate within 7 % (75.7 against 70.8 MHz/V), so the difference lies in the loop's transfer at 1 MHz or in a path of the switching detector and pumps, which is still open. On the regulated rail the whole window read 11.3 ps, but its 1 MHz part (a sine of that frequency fitted to the edges' deviation) is only 0.15 ps, so nearly all of it is the loop's own deviation without ripple, and the match with the estimate's 13.5 ps is chance. The control runs without ripple, which would measure that deviation, were not made. The estimate stays above both transistor runs, by 3.8 times before the regulator and far more after it, and it is not scaled to them.
+On the regulated rail the ring moves 85.6 MHz/V and the divider chain's delay -2.46 ps/mV on their own rail, but ring_reg passes only -56.6 dB of vdd's ripple at 1 MHz (2.66 mA of load), so both paths fall below 0.2 ps. The detector's fb side and the reference side move by -0.37 and -0.38 ps/mV with vdd and nearly cancel, and vmid's ripple at vi - vp (-37.0 dB) and the tail line's (-55.4 dB) remain. Before the regulator the estimate read 2.8 times the transistor loop, whose ripple moved the output by 13.7 ps in amplitude at 1 MHz. A free-running run of the ring on the rippled supply with its bias, vmid, filter and idle pumps agreed with the frequency paths of the estimate within 7 % (75.7 against 70.8 MHz/V), so the difference lies in the loop's transfer at 1 MHz (see below). On the regulated rail the whole window read 11.3 ps, but its 1 MHz part (a sine of that frequency fitted to the edges' deviation) is only 0.15 ps, so nearly all of it is the loop's own deviation without ripple, and the match with the estimate's 13.5 ps is chance. The control runs without ripple, which would measure that deviation, were not made. The estimate stays above both transistor runs, by 3.8 times before the regulator and far more after it, and it is not scaled to them.
+
+The loop transfers of the budget take the pumps' DC currents (Ip and Ii at the trim code) as the detector's gain, and this is the main reason why the estimate reads high before the regulator. Within 20 ps of the lock point the detector and the pumps move 2.3 to 3.6 times Ip·Δt into vp and 3.1 to 3.4 times Ii·Δt into vi for a phase error Δt, and from 20 to 300 ps only 1.17 and 1.36 times. These slopes come from the schematic detector and pumps at code 14, tt, driven by ideal ref and fb edges a fixed error apart with vp and vi held at their lock levels (a scratch deck, not a bench). With the pumps 3.2 and 3.3 times stronger in G(s), |1/(1 + G)| at 1 MHz falls from 0.34 to 0.096, and the paths that the two estimate runs above recorded add up to 22.6 ps peak to peak at -78° before the regulator, against 27.4 ps at -93° in the loop. On the regulated rail it reads 4.2 ps against 0.15 ps, so vmid and the tail line still do not show in the loop as the budget expects, and that is not explained. The loop's gain is nonlinear in this range, which the 2 MHz part of the loop's response (4.2 ps in amplitude beside 13.7 ps at 1 MHz) also shows, so a single gain serves only as a first step. The budget keeps the DC currents until the detector's gain at the lock point is measured by a bench at each corner.
 
 ## Temperature ramp
 
