@@ -347,3 +347,16 @@ The notes below come from `make crossings` and from runs of single decks at the 
 **The divider deck's rail sagged under the counter once div2 left it.** With div2 on vdd, benches/divider.sp at ss read ratios of 11.979 and 13.976 at 1.0 and 1.4 GHz against 12 and 14 ± 0.01, although every count was right. The rail carried only cml2cmos and tspc_div, about 0.1 mA, far below the regulator's 3.3 to 5.7 mA range, so its pass device had almost no gain, and the rail fell from 1.537 to 1.506 V over the first 40 ns of switching and came back by 60 ns, which moved the chain's delay by 80 ps across the measured periods. In the design the ring always shares the rail, so the deck now sinks the ring's least current, 1.7 mA, from the rail, and it passes at ss with ratios within 0.009.
 
 **The model no longer follows the transistor loop's first cycles at ss.** On the regulated ring, `python3 -m agaris.bench.loop --corner ss --extracted` locked after 65 cycles (static phase error 21.3 ps, band 15, trim 20), but its model agreement read 37.2 % against 20 %. From the same 1911 ps step the circuit's errors were 1414, 712, 100 and -318 ps in the next four cycles, the model's 1535, 1094, 703 and 395 ps, so the circuit corrects about a third faster than the model in the first cycle (497 against 376 ps). In CI 80a73b9 the circuit at ss gave 1540, 960, 426 and 30 ps and its model 1480, 985, 568 and 264 ps. vi - vp stayed within -0.05 and +0.09 V, inside the tuning curves' ±0.4 V, so the curves' ends are not the cause. A scratch transient of the extracted ring at ss, band 15, moved its frequency by 446 MHz/V for a 50 mV step of vi and by 582 MHz/V for the same step of vp downwards, a ratio of 1.30, while the model takes the ring's frequency from vi - vp alone. The same run with the ring on vdd gave a ratio of 1.27 and at tt on the rail 1.08, so the asymmetry was there before the regulator and does not by itself explain the change. The cause is open, and model_agreement stands on the pending list.
+
+**The supply budget took the pumps' DC currents as the detector's gain at lock.** The budget's loop transfers at 1 MHz use G(s) with Ip and Ii from the pumps' operating points, but near the lock point the detector and the pumps deliver about three times that charge for each picosecond of phase error. A scratch deck of the bias, vmid, the detector and both pumps at code 14, tt, with ideal ref and fb edges a fixed error apart and vp and vi held at their lock levels, gave the charge per reference cycle below (four cycles after 36 ns, 100 ns runs of 164 to 192 s of CPU time each, one at a time). Ip·1 ps is 0.127 fC and Ii·1 ps is 0.024 fC there.
+
+| fb - ref (ps) | Charge into vp (fC/cycle) | Charge into vi (fC/cycle) |
+|---|---|---|
+| -300 | +34.9 | -9.55 |
+| -20 | -6.67 | -0.25 |
+| -10 | -9.53 | +0.50 |
+| -5 | -11.21 | +0.91 |
+| 0 | -13.13 | +1.33 |
+| +10 | -17.72 | +2.11 |
+
+Within 20 ps of the lock point the proportional side moves by 0.29 to 0.46 fC/ps (2.3 to 3.6 times Ip) and the integral side by 0.075 to 0.084 fC/ps (3.1 to 3.4 times Ii). From -20 to -300 ps the slope is 0.148 and 0.033 fC/ps (1.17 times Ip and 1.36 times Ii). The whole transistor loop shows the same. After its 2 ns phase step the loop's error decays faster than the cycle model's (-60 against -179 ps twenty cycles on), and the model fits cycles 8 to 61 within 6.7 ps rms only with Kv·Ip raised 1.5 times and Ii 2.25 times. Its response to the ripple also holds a 2 MHz part of 4.2 ps in amplitude beside the 13.7 ps at 1 MHz, so the loop is not linear at this ripple. With the pumps 3.2 and 3.3 times stronger the model's |1/(1 + G)| at 1 MHz falls from 0.34 to 0.096, and the budget's paths, taken as the estimate's runs recorded them and added through model.noise.path_phasor (agaris.jitter was not run again), come to 22.6 ps peak to peak at -78° before the regulator, against the loop's 27.4 ps at -93°. On the regulated rail it comes to 4.2 ps against the loop's 0.15 ps, so the vmid and tail paths (3.4 and 1.7 ps) still do not show in the loop, and that part is not explained. The other candidates were checked against the records. The loop's record holds only clk_p, clk_n and vdd over the ripple, so vi - vp, vmid, the detector's edges and the supply current could not be compared with the paths. The ring's edges in the free-running run moved 11.83 ps/mV at +88°, which its own 74.2 - 3.4j MHz/V predicts within 0.2 % through j·Δf/(2π·fm·fc), so the time conversion holds. The loop deck's ripple is 18.0 mV in amplitude, as the budget assumes. The cycle model under the same frequency ripple gave |1/(1 + G)| = 0.336 against the linear 0.341. The ring's gain at the lock point, from the probe run's vp settling with the detector held, is 497 MHz/V against the curve's 463 MHz/V. No single path with its sign flipped or left out brings both runs within 30 %. The vmid path is not an artefact of the idle pumps either, because the same scratch deck with both pumps pulsing 166 ps a cycle on the rippled vdd carried 0.0189 - 0.0033j V/V to vi - vp, against 0.0159 V/V idle and in the supply run's .ac. The repair needs the detector's gain at the lock point measured by a bench at each corner and used in the loop transfers of the budget and of the noise estimate, which was not done, so the row's figure is still the budget with the pumps' DC currents.
