@@ -336,17 +336,17 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **The temperature ramp lost lock at N = 16 once the ring moved onto ring_reg's rail.** With the ring and the divider chain on vdd_ring (1.568 V at tt, 1.491 V at ss in the loop deck's operating point), `signoff sim signoff/agaris.toml model --corner tt -j 1` read temperature_ramp 0 against CI 80a73b9's 1. At N = 16 the search kept band 12, which spans 0.821 to 0.990 GHz at 125 °C, so the loop lost lock at 117 °C with the control at 380 % of its limit (32 % in CI 80a73b9). N = 12 and 14 kept lock at 56 and 70 %. The lower rail compresses the ring's upper tuning. On the extracted ring at tt the vco bench's margin at 1000 MHz fell from 13.95 to 10.10 % and the gain there from 380 to 339 MHz/V, and at ss the union's top on the wired schematic fell from 1.406 to 1.259 GHz against its limit of 1.25. This is open, together with the ring's drift (DR-06), which sets how far a band must reach at 125 °C. The rail was then raised to 0.889 vdd (1.607 V at tt, 1.528 V at ss), and the ring's band units moved to a line of their own whose current falls when hot (above); on both, the temperature ramp kept lock at every N at ff (model bench at ff on the extracted ring, at most 26 % of the control range).
 
-## Supply ripple
-
-**The supply-path deck lost its feedback edge on the regulated rail.** benches/jitter_supply.sp first ran 24 ns and timed the edges after 10 ns, but from the counter's preset state at N = 16 fb rises near 2.8 and 8.8 ns and then only at 24.8 ns, so it found no fb edge. Cut to 10.5 ns with the edges timed after 5 ns, it ran on vdd, but with the ring and the divider chain at the regulated rail (1.547 V in the low-rail case at tt) the counter's .ic levels of 1.8 V gave each case its own start (fb rose at 5.18 ns in one case, at 4.15 and 10.06 ns in another), and no dn edge came after 5 ns. The counter's .ic now takes the ring's rail level, and the run stops at 12 ns because the divider is about 0.4 ns slower on the lower rail.
-
-**The supply budget read 2.8 times the whole transistor loop before the regulator.** With the ring and the divider chain on vdd, the budget at tt gave 105.1 ps peak to peak for 18 mV at 1 MHz (ring 124.1 ps, divider 37.1 ps, detector 21.6 ps, reference 16.0 ps, vmid 14.3 ps, tail 7.0 ps, outbuf 0.17 ps, 220.2 ps as a sum of magnitudes; `python3 -m agaris.jitter --corner tt --extracted --supply-only` with the parameters of `python3 -m agaris.bench.model --params-only --corner tt --extracted`, band 12, vi 0.9163 V, trim 14, schematic with the extracted ring). The whole transistor loop on the same codes (`python3 -m agaris.ripple --corner tt --case ripple` at 6493aad, extracted ring) read 38 ps peak to peak, of which the 1 MHz part is 13.7 ps in amplitude at -93° from the ripple, and the budget's sum is 52.3 ps at -150°. The open-loop part of the budget holds: a 1.25 µs run of the ring on the rippled vdd with its bias, vmid, the filter and the idle pumps (a scratch copy of the supply deck with the ring's control on the filter's nodes) moved the ring by 75.5 - 4.3j MHz/V at 1 MHz, against 70.7 - 3.6j MHz/V from the ring, vmid and tail paths together. The difference therefore lies in the loop's own transfer at 1 MHz (the model's |1/(1 + G)| is 0.34 there) or in a path that only the switching detector and pumps make, and neither was found in the time available. The estimate was not scaled to the transistor run, and the row's figure is the budget as measured. On the regulated rail the budget reads 13.5 ps, mostly vmid (11.9 ps) and the tail line (6.1 ps), while the detector's fb side (15.2 ps) and the reference side (15.6 ps) cancel (`python3 -m agaris.jitter --corner tt --extracted` at d78ebde, band 13, vi 0.8404 V, trim 15). The whole transistor loop there (`python3 -m agaris.ripple --corner tt --case ripple` at 39e8e06) read 11.26 ps over its window, but the 1 MHz part of that is 0.07 ps in amplitude, so the paths that the budget keeps after the regulator do not show in the loop either.
-
 **div2 dropped counts on the regulated rail at ss, and the transistor loop slipped cycles.** With the whole divider chain on ring_reg's rail (1.53 V at ss, 125 °C), `python3 -m agaris.bench.loop --corner ss --extracted` did not lock: from the 2 ns phase step the feedback period went from 16.3 to 18.1 and then 69.5 ns while vi - vp rose past 0.15 V, and the run ended unlocked after 72 cycles with vp at 0.22 V. A scratch transient of the extracted ring with its regulator and the divider chain at ss, vi - vp stepped from 0 to 0.45 V, counted 34 rises of q for 46 of dv at a ring frequency of 1.21 GHz and 39 for 49 at 1.26 GHz, and d followed neither. The latch's three-high stack (tail, clock pair at the ring's common mode, sense pair) leaves the clock pair in triode 0.18 V below the full supply, and the ring's own swing at 1.2 GHz (0.53 to 0.56 V differential) is half of what benches/divider.sp drives, which is why the divider deck still passed at 1.4 GHz. With div2 on vdd and cml2cmos and tspc_div on the rail, the same transient counted every edge up to 1.29 GHz. div2 is back on vdd. Its delay is set by its loads and tail current and moves little with the supply, while cml2cmos and tspc_div, whose CMOS delays follow their supply, stay on the rail.
 
 **The divider deck's rail sagged under the counter once div2 left it.** With div2 on vdd, benches/divider.sp at ss read ratios of 11.979 and 13.976 at 1.0 and 1.4 GHz against 12 and 14 ± 0.01, although every count was right. The rail carried only cml2cmos and tspc_div, about 0.1 mA, far below the regulator's 3.3 to 5.7 mA range, so its pass device had almost no gain, and the rail fell from 1.537 to 1.506 V over the first 40 ns of switching and came back by 60 ns, which moved the chain's delay by 80 ps across the measured periods. In the design the ring always shares the rail, so the deck now sinks the ring's least current, 1.7 mA, from the rail, and it passes at ss with ratios within 0.009.
 
 **The model no longer follows the transistor loop's first cycles at ss.** On the regulated ring, `python3 -m agaris.bench.loop --corner ss --extracted` locked after 65 cycles (static phase error 21.3 ps, band 15, trim 20), but its model agreement read 37.2 % against 20 %. From the same 1911 ps step the circuit's errors were 1414, 712, 100 and -318 ps in the next four cycles, the model's 1535, 1094, 703 and 395 ps, so the circuit corrects about a third faster than the model in the first cycle (497 against 376 ps). In CI 80a73b9 the circuit at ss gave 1540, 960, 426 and 30 ps and its model 1480, 985, 568 and 264 ps. vi - vp stayed within -0.05 and +0.09 V, inside the tuning curves' ±0.4 V, so the curves' ends are not the cause. A scratch transient of the extracted ring at ss, band 15, moved its frequency by 446 MHz/V for a 50 mV step of vi and by 582 MHz/V for the same step of vp downwards, a ratio of 1.30, while the model takes the ring's frequency from vi - vp alone. The same run with the ring on vdd gave a ratio of 1.27 and at tt on the rail 1.08, so the asymmetry was there before the regulator and does not by itself explain the change. The cause is open, and model_agreement stands on the pending list.
+
+## Supply ripple
+
+**The supply-path deck lost its feedback edge on the regulated rail.** benches/jitter_supply.sp first ran 24 ns and timed the edges after 10 ns, but from the counter's preset state at N = 16 fb rises near 2.8 and 8.8 ns and then only at 24.8 ns, so it found no fb edge. Cut to 10.5 ns with the edges timed after 5 ns, it ran on vdd, but with the ring and the divider chain at the regulated rail (1.547 V in the low-rail case at tt) the counter's .ic levels of 1.8 V gave each case its own start (fb rose at 5.18 ns in one case, at 4.15 and 10.06 ns in another), and no dn edge came after 5 ns. The counter's .ic now takes the ring's rail level, and the run stops at 12 ns because the divider is about 0.4 ns slower on the lower rail.
+
+**The supply budget read 2.8 times the whole transistor loop before the regulator.** With the ring and the divider chain on vdd, the budget at tt gave 105.1 ps peak to peak for 18 mV at 1 MHz (ring 124.1 ps, divider 37.1 ps, detector 21.6 ps, reference 16.0 ps, vmid 14.3 ps, tail 7.0 ps, outbuf 0.17 ps, 220.2 ps as a sum of magnitudes; `python3 -m agaris.jitter --corner tt --extracted --supply-only` with the parameters of `python3 -m agaris.bench.model --params-only --corner tt --extracted`, band 12, vi 0.9163 V, trim 14, schematic with the extracted ring). The whole transistor loop on the same codes (`python3 -m agaris.ripple --corner tt --case ripple` at 6493aad, extracted ring) read 38 ps peak to peak, of which the 1 MHz part is 13.7 ps in amplitude at -93° from the ripple, and the budget's sum is 52.3 ps at -150°. The open-loop part of the budget holds: a 1.25 µs run of the ring on the rippled vdd with its bias, vmid, the filter and the idle pumps (a scratch copy of the supply deck with the ring's control on the filter's nodes) moved the ring by 75.5 - 4.3j MHz/V at 1 MHz, against 70.7 - 3.6j MHz/V from the ring, vmid and tail paths together. The difference therefore lies in the loop's own transfer at 1 MHz (the model's |1/(1 + G)| is 0.34 there) or in a path that only the switching detector and pumps make, and neither was found in the time available. The estimate was not scaled to the transistor run, and the row's figure is the budget as measured. On the regulated rail the budget reads 13.5 ps, mostly vmid (11.9 ps) and the tail line (6.1 ps), while the detector's fb side (15.2 ps) and the reference side (15.6 ps) cancel (`python3 -m agaris.jitter --corner tt --extracted` at d78ebde, band 13, vi 0.8404 V, trim 15). The whole transistor loop there (`python3 -m agaris.ripple --corner tt --case ripple` at 39e8e06) read 11.26 ps over its window, but the 1 MHz part of that is 0.07 ps in amplitude, so the paths that the budget keeps after the regulator do not show in the loop either.
 
 **The supply budget took the pumps' DC currents as the detector's gain at lock.** The budget's loop transfers at 1 MHz use G(s) with Ip and Ii from the pumps' operating points, but near the lock point the detector and the pumps deliver about three times that charge for each picosecond of phase error. A scratch deck of the bias, vmid, the detector and both pumps at code 14, tt, with ideal ref and fb edges a fixed error apart and vp and vi held at their lock levels, gave the charge per reference cycle below (four cycles after 36 ns, 100 ns runs of 164 to 192 s of CPU time each, one at a time). Ip·1 ps is 0.127 fC and Ii·1 ps is 0.024 fC there.
 
