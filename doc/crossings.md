@@ -186,7 +186,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ss_cold | buffer | 24.7 | 24.0 | ran | e213d36 |
 | ss_cold | monitor | 21.5 | 21.0 | ran | e213d36 |
 | ss_cold | band_step | 58.8 | 59.0 | ran | f814196 |
-| ss_cold | divider | 117.4 | 118.1 | failed: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | f814196 |
+| ss_cold | divider | 128.4 | 132.7 | failed: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | 489acde-dirty |
 | ss_cold | ring_reg | 6.5 | 6.5 | ran | 32d7de3-dirty |
 | ss_cold | pfd | 161.4 | 164.2 | ran | 8e986f5 |
 | ss_cold | bias_start | 3.0 | 3.5 | ran | f814196 |
@@ -196,7 +196,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ff_hot | buffer | 17.8 | 17.0 | ran | e213d36 |
 | ff_hot | monitor | 15.3 | 15.0 | ran | e213d36 |
 | ff_hot | band_step | 65.9 | 66.0 | ran | f814196 |
-| ff_hot | divider | 129.0 | 129.6 | ran | f814196 |
+| ff_hot | divider | 139.0 | 143.2 | ran | 489acde-dirty |
 | ff_hot | ring_reg | 4.6 | 5.0 | ran | 32d7de3-dirty |
 | ff_hot | pfd | 150.2 | 171.4 | ran | 8e986f5-dirty |
 | ff_hot | bias_start | 3.1 | 3.5 | ran | f814196 |
@@ -206,7 +206,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rhigh | buffer | 19.2 | 18.5 | ran | e213d36 |
 | tt_rhigh | monitor | 25.4 | 25.0 | ran | e213d36 |
 | tt_rhigh | band_step | 62.3 | 62.5 | ran | f814196 |
-| tt_rhigh | divider | 115.6 | 116.1 | ran | f814196 |
+| tt_rhigh | divider | 112.7 | 113.1 | ran | 489acde-dirty |
 | tt_rhigh | ring_reg | 6.2 | 6.5 | ran | 32d7de3-dirty |
 | tt_rhigh | pfd | 164.1 | 182.4 | ran | 8e986f5-dirty |
 | tt_rhigh | bias_start | 3.4 | 3.5 | ran | f814196 |
@@ -216,10 +216,10 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rlow | buffer | 17.3 | 16.5 | ran | e213d36 |
 | tt_rlow | monitor | 23.5 | 23.0 | ran | e213d36 |
 | tt_rlow | band_step | 68.6 | 69.0 | ran | f814196 |
-| tt_rlow | divider | 108.5 | 108.5 | ran | f814196 |
+| tt_rlow | divider | 104.8 | 105.1 | ran | 489acde-dirty |
 | tt_rlow | ring_reg | 6.2 | 6.5 | ran | 32d7de3-dirty |
 | tt_rlow | pfd | 164.7 | 174.8 | ran | 8e986f5-dirty |
 | tt_rlow | bias_start | 3.2 | 3.5 | ran | f814196 |
 | tt_rlow | vmid_start | 10.5 | 11.0 | ran | 0127df7-dirty |
 
-In all 62.0 CPU-minutes.
+In all 62.3 CPU-minutes.
