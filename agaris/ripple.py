@@ -312,12 +312,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not (math.isfinite(args.ripple) and 0 < args.ripple < 0.2):
         parser.error(f"--ripple must be above 0 and below 0.2 V, got {args.ripple}")
-    given = None
-    if args.presets:
-        band, vi, trim = args.presets
-        if not (band.is_integer() and 0 <= band <= 15 and trim.is_integer() and 0 <= trim <= 63):
-            parser.error("BAND must be an integer 0 to 15 and TRIM an integer 0 to 63")
-        given = (int(band), vi, int(trim))
+    given = loop.given_presets(parser, args.presets)
     run_dir = args.run or spice.ROOT / "runs" / f"ripple_{args.corner}_{rail()}"
     try:
         run(args.corner, args.ripple, args.out, run_dir, given, cases=tuple(args.case or ("ripple", "control")),

@@ -267,6 +267,16 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, cycles=SETTLE_CYCL
     return figures
 
 
+def given_presets(parser, presets):
+    """BAND, VI and TRIM from the command line as codes, or None; a code out of range is a usage error."""
+    if not presets:
+        return None
+    band, vi, trim = presets
+    if not (band.is_integer() and 0 <= band <= 15 and trim.is_integer() and 0 <= trim <= 63):
+        parser.error("BAND must be an integer 0 to 15 and TRIM an integer 0 to 63")
+    return int(band), vi, int(trim)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed transistor loop from preset codes")
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
@@ -281,12 +291,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.cycles < LOCK_CYCLES:
         parser.error(f"--cycles must be at least the lock rule's {LOCK_CYCLES}")
-    given = None
-    if args.presets:
-        band, vi, trim = args.presets
-        if not (band.is_integer() and 0 <= band <= 15 and trim.is_integer() and 0 <= trim <= 63):
-            parser.error("BAND must be an integer 0 to 15 and TRIM an integer 0 to 63")
-        given = (int(band), vi, int(trim))
+    given = given_presets(parser, args.presets)
     try:
         figures = run(args.corner, args.run, args.ndiv, cycles=args.cycles, given=given, extracted=args.extracted)
     except (spice.SimulationError, measure.MeasureError, corners.CornerError, model_bench.BenchError,

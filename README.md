@@ -206,6 +206,7 @@ Each target runs at CORNER where a corner applies (`CORNER=tt` by default, also 
 | `make flow` | The control logic's OpenROAD flow into build/flow, then its sign-off reports at the slow, fast and typical corners and the reset test on the routed netlist | 15 min on one thread (12 to 14 CPU-minutes) |
 | `make bist` | Feeds duties from 40 to 60 % through the transistor duty monitor at tt and fb offsets from -5 to +5 % into the control logic, reads the flags from STATUS and records them in doc/results/bist.csv and doc/bist.md | 70 s |
 | `make crossings` | `make gds`, then each block's shortest bench once at every range crossing, each figure held to its row's limit, written to doc/results/crossings.csv and doc/crossings.md, failures too | 57 CPU-minutes, 29 min two at a time |
+| `make ripple` | `make gds`, then the whole transistor loop at tt locked with 18 mV of 1 MHz on vdd, and a control run without ripple, each output edge against an ideal 1 GHz grid, recorded in doc/results/ripple.csv | about 55 min a run, one core each |
 | `make pending` | Prints the pending list | under 1 s |
 
 `make datasheet` fails when a values file, the band table, the top netlist, the RTL or its description is missing or garbled. A missing bist.csv or crossings.csv is printed as not recorded yet, because those targets are run by hand.
