@@ -368,3 +368,24 @@ def test_start_record_too_short_or_before_en_fails(monkeypatch, tmp_path):
     fake_start_module(monkeypatch, FakeStart(times, np.ones(100) * 1e9, 50e-9))
     with pytest.raises(bench.BenchError):
         bench.measure_start(None, tmp_path, 8)
+
+
+def test_a_folded_curve_ends_at_its_peak(capsys):
+    print("cutting a band curve that folds at its top")
+    offsets = [-0.4, -0.2, 0.0, 0.2, 0.4]
+    curve = bench.rising_curve(12, offsets, [0.7306e9, 0.766e9, 0.8394e9, 0.8819e9, 0.8777e9])
+    assert curve.control == [-0.4, -0.2, 0.0, 0.2]
+    assert curve.frequency[-1] == pytest.approx(0.8819e9)
+    assert curve.at(0.4) == pytest.approx(0.8819e9)
+    assert "band 12 folds above +0.2 V" in capsys.readouterr().err
+    rising = bench.rising_curve(15, offsets, [0.88e9, 0.92e9, 1.0e9, 1.07e9, 1.09e9])
+    assert rising.control == offsets and rising.frequency[-1] == pytest.approx(1.09e9)
+
+
+def test_a_curve_that_peaks_first_or_is_garbled_fails():
+    with pytest.raises(bench.BenchError):
+        bench.rising_curve(3, [-0.4, 0.0, 0.4], [1.0e9, 0.9e9, 0.8e9])
+    with pytest.raises(bench.BenchError):
+        bench.rising_curve(3, [-0.4, 0.0, 0.4], [1.0e9, 1.1e9])
+    with pytest.raises(ParamsError):
+        bench.rising_curve(3, [-0.4, 0.0, 0.4, 0.6], [0.8e9, 0.9e9, 0.85e9, 0.95e9])

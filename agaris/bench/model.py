@@ -278,8 +278,28 @@ class Ring:
                 nearest = min(self.curves, key=lambda measured: abs(measured - band))
                 shape = self.curves[nearest]
                 row = shape * centre / np.interp(0.0, self.offsets, shape)
-            curves[band] = Curve(list(self.offsets), list(row))
+            curves[band] = rising_curve(band, self.offsets, row)
         return curves
+
+
+def rising_curve(band, offsets, row):
+    """A band's curve up to its highest point.
+
+    On the regulated rail at ss the middle bands fold above about +0.2 V, where the
+    control device on vi runs out of drain headroom and the ring slows again. The loop
+    treats that as the band's end, so the curve stops at its peak and is held there.
+    """
+    offsets, row = np.asarray(offsets, dtype=float), np.asarray(row, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != row.shape or offsets.size < 2:
+        raise BenchError(f"band {band}: offsets and frequencies must be two matching lists of two or more")
+    peak = int(np.argmax(row))
+    if peak < 1:
+        raise BenchError(f"band {band}: the frequency is highest at the lowest control voltage")
+    if peak < row.size - 1:
+        log(f"note: band {band} folds above {offsets[peak]:+.1f} V "
+            f"({row[peak] / 1e9:.4f} GHz, then {row[-1] / 1e9:.4f} GHz at {offsets[-1]:+.1f} V); "
+            f"its curve ends at its peak")
+    return Curve(list(offsets[:peak + 1]), list(row[:peak + 1]))
 
 
 def slope_figures(curve, target, step):
@@ -309,7 +329,7 @@ def band_over_temperature(context, run_dir, band, curve):
         expected = [curve.at(offset) for offset in RAMP_OFFSETS]
         freq = vco.curve_at(context, run_dir / f"ramp_{temp:g}", band, temp, RAMP_OFFSETS, expected)
         log(f"band {band} at {temp:g} C: " + ", ".join(f"{value / 1e9:.4f}" for value in freq) + " GHz")
-        curves[temp] = Curve(list(RAMP_OFFSETS), list(freq))
+        curves[temp] = rising_curve(band, RAMP_OFFSETS, freq)
     return curves
 
 
