@@ -342,6 +342,8 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **The model no longer follows the transistor loop's first cycles at ss.** On the regulated ring, `python3 -m agaris.bench.loop --corner ss --extracted` locked after 65 cycles (static phase error 21.3 ps, band 15, trim 20), but its model agreement read 37.2 % against 20 %. From the same 1911 ps step the circuit's errors were 1414, 712, 100 and -318 ps in the next four cycles, the model's 1535, 1094, 703 and 395 ps, so the circuit corrects about a third faster than the model in the first cycle (497 against 376 ps). In CI 80a73b9 the circuit at ss gave 1540, 960, 426 and 30 ps and its model 1480, 985, 568 and 264 ps. vi - vp stayed within -0.05 and +0.09 V, inside the tuning curves' ±0.4 V, so the curves' ends are not the cause. A scratch transient of the extracted ring at ss, band 15, moved its frequency by 446 MHz/V for a 50 mV step of vi and by 582 MHz/V for the same step of vp downwards, a ratio of 1.30, while the model takes the ring's frequency from vi - vp alone. The same run with the ring on vdd gave a ratio of 1.27 and at tt on the rail 1.08, so the asymmetry was there before the regulator and does not by itself explain the change. The cause is open, and model_agreement stands on the pending list.
 
+**The ring's middle bands fold at the top of the control range at ss on the regulated rail.** `python3 -m agaris.bench.model --corner ss --extracted` stopped with "a curve's frequency must rise with the control voltage": bands 9, 10, 12 and 13 ran slower at vi = vmid + 0.4 V than at vmid + 0.2 V (band 12: 0.8819 then 0.8777 GHz; band 10: 0.8019 then 0.7960 GHz), while band 15, which has no band units on, still rose (1.0704 then 1.0858 GHz). A scratch transient of band 12 at ss with the ring on an ideal rail gave f(+0.2 V) and f(+0.4 V) of 0.9159 and 0.9087 GHz at 1.528 V, 0.9307 and 0.9278 GHz at 1.58 V and 0.9470 and 0.9771 GHz at 1.71 V, so the fold comes from the lower rail, as RG-3 foresaw for the control device's drain while vi's level stays on vdd. The window of RG-3 leaves no room to raise the rail further. The model bench now ends a folded curve at its peak and prints a note, so the model treats the fold as the band's end. That is right for the band's reach but leaves out the reversed gain beyond the peak, where a loop pushed past it would run vi to its rail until loss of lock restarts the search. The fold stands on the pending list.
+
 ## Supply ripple
 
 **The supply-path deck lost its feedback edge on the regulated rail.** benches/jitter_supply.sp first ran 24 ns and timed the edges after 10 ns, but from the counter's preset state at N = 16 fb rises near 2.8 and 8.8 ns and then only at 24.8 ns, so it found no fb edge. Cut to 10.5 ns with the edges timed after 5 ns, it ran on vdd, but with the ring and the divider chain at the regulated rail (1.547 V in the low-rail case at tt) the counter's .ic levels of 1.8 V gave each case its own start (fb rose at 5.18 ns in one case, at 4.15 and 10.06 ns in another), and no dn edge came after 5 ns. The counter's .ic now takes the ring's rail level, and the run stops at 12 ns because the divider is about 0.4 ns slower on the lower rail.
