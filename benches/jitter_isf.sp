@@ -12,9 +12,10 @@ ring impulse sensitivity, differential charge kicks on each stage's outputs
 * A kick lands every slot, on stage 1, 2 and 3 in turn. A slot is cycles ring periods and
 * 0.794 of one more, so each stage's kicks step 0.382 of a cycle and spread over it. The
 * spread holds only for a period within about 0.1 % of the ring's, so agaris.jitter takes
-* it from a run of the ring at the same lock point. Kick counts are per stage.
+* it from a run of the ring at the same lock point. Kick counts are per stage. The kicks
+* start after 25 ns, because the ring and its regulated rail ring for about 12 ns after the start.
 .param band=8 offset=0 period=1.0075n
-.param charge=1f edge=5p settle=10n cycles=2
+.param charge=1f edge=5p settle=25n cycles=2
 .param full_kicks=13 half_kicks=2
 .param slot={(cycles + 0.794)*period}
 .param turn={3*slot}

@@ -344,6 +344,8 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **The ring's middle bands fold at the top of the control range at ss on the regulated rail.** `python3 -m agaris.bench.model --corner ss --extracted` stopped with "a curve's frequency must rise with the control voltage": bands 9, 10, 12 and 13 ran slower at vi = vmid + 0.4 V than at vmid + 0.2 V (band 12: 0.8819 then 0.8777 GHz; band 10: 0.8019 then 0.7960 GHz), while band 15, which has no band units on, still rose (1.0704 then 1.0858 GHz). A scratch transient of band 12 at ss with the ring on an ideal rail gave f(+0.2 V) and f(+0.4 V) of 0.9159 and 0.9087 GHz at 1.528 V, 0.9307 and 0.9278 GHz at 1.58 V and 0.9470 and 0.9771 GHz at 1.71 V, so the fold comes from the lower rail, as RG-3 foresaw for the control device's drain while vi's level stays on vdd. The window of RG-3 leaves no room to raise the rail further. The model bench now ends a folded curve at its peak and prints a note, so the model treats the fold as the band's end. That is right for the band's reach but leaves out the reversed gain beyond the peak, where a loop pushed past it would run vi to its rail until loss of lock restarts the search. The fold stands on the pending list.
 
+**The kick run's first kicks landed while the regulated rail still rang.** The model bench at tt stopped with "half kicks moved the ring 0.58 times the expected half shift" (`python3 -m agaris.bench.model --corner tt --extracted`, band 12). In benches/jitter_isf.sp the ring starts from its initial condition with the regulator at its operating point, and its period swung from 997.8 to 1001.1 and back to 996.4 ps over the first 12 ns, while the kicks began at 10 ns and each moves the ring by about 1.7 ps. On vdd the ring settled within a few cycles. The kicks now start at 25 ns, and the same estimate (`python3 -m agaris.jitter --corner tt --extracted` with the model bench's parameters, band 12, trim 15) runs to its end with 4.641 ps of jitter, for 5.4 CPU-minutes in all.
+
 ## Supply ripple
 
 **The supply-path deck lost its feedback edge on the regulated rail.** benches/jitter_supply.sp first ran 24 ns and timed the edges after 10 ns, but from the counter's preset state at N = 16 fb rises near 2.8 and 8.8 ns and then only at 24.8 ns, so it found no fb edge. Cut to 10.5 ns with the edges timed after 5 ns, it ran on vdd, but with the ring and the divider chain at the regulated rail (1.547 V in the low-rail case at tt) the counter's .ic levels of 1.8 V gave each case its own start (fb rose at 5.18 ns in one case, at 4.15 and 10.06 ns in another), and no dn edge came after 5 ns. The counter's .ic now takes the ring's rail level, and the run stops at 12 ns because the divider is about 0.4 ns slower on the lower rail.
