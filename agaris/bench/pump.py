@@ -40,7 +40,8 @@ CELLS = {
     "loop_filter": "vp vi vmid vss",
     "vmid": "nbias en fast vmid vpre_lo vpre_hi iref vdd vss",
     "bias": "en fast nbias_vco nbias_band nbias pbias vdd vss",
-    "vco": "vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd vss",
+    "ring_reg": "en fast nbias vdd_ring vdd vss",
+    "vco": "vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring vss",
     "div2": "dv_p dv_n q_p q_n nbias vdd vss",
     "outbuf": "ck_p ck_n clk_p clk_n nbias vdd vss",
 }
