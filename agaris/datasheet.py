@@ -271,33 +271,49 @@ def printed_figures(path, names):
     return found
 
 
-def supply_section(rows, values, pending, spec_dir):
-    """The ring's supply sensitivity beside the one that the supply row needs, when the row misses."""
+SUPPLY_PATHS = ("ring", "divider", "detector", "reference", "outbuf", "vmid", "tail")
+RIPPLE_COLUMNS = ("run", "rail", "corner", "ripple_mv", "pp_ps", "sine_pp_ps", "window", "edges", "cpu_s", "commit")
+
+
+def supply_section(rows, spec_dir, ripple_path):
+    """The supply-ripple budget by path from the model bench at tt, beside the whole transistor loop's runs."""
     row = next((row for row in rows if row["name"] == "supply_jitter" and row["config"] == "agaris"), None)
     if row is None:
         return []
-    found = values.get("supply_jitter", {}).get("values", {})
-    if judge(row, found, pending)[0] == "met":
-        return []
     log_path = Path(spec_dir) / "model" / "tt" / "command.log"
-    figures = printed_figures(log_path, ("supply_jitter_pp_ps", "supply_sensitivity_hz_per_v",
-                                         "supply_sensitivity_needed_hz_per_v"))
-    return [
-        "## Supply sensitivity",
+    names = ["supply_jitter_pp_ps", "supply_jitter_bound_pp_ps"] + [f"supply_{path}_pp_ps" for path in SUPPLY_PATHS]
+    figures = printed_figures(log_path, tuple(names))
+    lines = [
+        "## Supply ripple",
         "",
-        f"The supply_jitter row misses its limit of {row['max']:g} ps peak to peak for 18 mV of 1 MHz ripple. "
-        "The model bench at tt gives the figures below (model estimate on the extracted ring). The row "
-        "would be met by a ring whose frequency moves with its supply by no more than the needed "
-        "sensitivity, which calls for a regulated ring supply.",
+        f"The supply_jitter row allows {row['max']:g} ps peak to peak for 18 mV of 1 MHz ripple on vdd. The model "
+        "bench at tt estimates it path by path, each path measured on its own rail and added as a phasor at 1 MHz "
+        "(model estimate on the schematic with the extracted ring). The sum of the magnitudes bounds it.",
         "",
-        "| Figure | Value |",
+        "| Path | Peak to peak |",
         "|---|---|",
-        f"| Peak-to-peak jitter for 18 mV at 1 MHz | {figures['supply_jitter_pp_ps']:.1f} ps |",
-        f"| Ring frequency against its supply, measured | {figures['supply_sensitivity_hz_per_v'] / 1e6:.1f} MHz/V |",
-        f"| Sensitivity that {row['max']:g} ps peak to peak needs | "
-        f"{figures['supply_sensitivity_needed_hz_per_v'] / 1e6:.2f} MHz/V |",
-        "",
     ]
+    lines += [f"| {path} | {figures[f'supply_{path}_pp_ps']:.2f} ps |" for path in SUPPLY_PATHS]
+    lines += [f"| phasor sum | {figures['supply_jitter_pp_ps']:.2f} ps |",
+              f"| sum of magnitudes | {figures['supply_jitter_bound_pp_ps']:.2f} ps |", ""]
+    records = read_csv(ripple_path, RIPPLE_COLUMNS, optional=True)
+    if records is None:
+        return lines + [f"make ripple: {NOT_RECORDED}.", ""]
+    lines += ["The whole transistor loop, locked at tt with the ripple on vdd and without it (`make ripple`), "
+              "measured against an ideal 1 GHz grid over 2 µs. The 1 MHz column is the part of the deviation that "
+              "a 1 MHz sine fits.", "",
+              "| Run | Ring supply | Ripple | Peak to peak | At 1 MHz | Commit |", "|---|---|---|---|---|---|"]
+    for line, record in enumerate(records, start=2):
+        if record["run"] not in ("ripple", "control"):
+            raise DatasheetError(f"{ripple_path}:{line}: run must be ripple or control, not {record['run']!r}")
+        if record["rail"] not in ("vdd", "ring_reg"):
+            raise DatasheetError(f"{ripple_path}:{line}: rail must be vdd or ring_reg, not {record['rail']!r}")
+        ripple = number(ripple_path, line, record["ripple_mv"], "ripple_mv")
+        swing = number(ripple_path, line, record["pp_ps"], "pp_ps")
+        sine = number(ripple_path, line, record["sine_pp_ps"], "sine_pp_ps")
+        lines.append(f"| {record['run']} | {record['rail']} | {ripple:g} mV | {swing:.2f} ps | {sine:.3g} ps | "
+                     f"{record['commit']} |")
+    return lines + [""]
 
 
 # Recorded results of the make targets
@@ -591,7 +607,7 @@ def build(signoff_dir, label, results_dir, root=ROOT):
     if others:
         lines += ["### Other open items", "", "Parts not built yet and open findings from the pending list.", "",
                   "| Item | Reason |", "|---|---|"] + others + [""]
-    lines += supply_section(rows, values["agaris"], pending, signoff_dir / "agaris" / "spec")
+    lines += supply_section(rows, signoff_dir / "agaris" / "spec", results_dir / "ripple.csv")
     lines += ["### Sources", "",
               "The source of each bench, or of a figure that differs from the rest of its bench. The ring is "
               "drawn, so every bench that simulates the vco cell runs its extraction, with every other block "

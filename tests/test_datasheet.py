@@ -163,21 +163,29 @@ def test_garbled_or_missing_values_fail(tmp_path):
         datasheet.build(stranger, LABEL, results_dir)
 
 
-def test_supply_sensitivity_is_given_when_the_row_misses(tmp_path):
+def test_supply_section_gives_each_path_and_the_transistor_runs(tmp_path):
+    print("writing the supply-ripple section from a model log and recorded loop runs")
     rows = all_rows()
-    signoff_dir = write_values(tmp_path / "run", rows, change={("supply_jitter", "tt"): 109.6})
-    supply = [spec for spec in rows if spec["name"] == "supply_jitter"]
-    values = datasheet.read_values(signoff_dir / "agaris" / "spec" / "values.csv")
-    lines = datasheet.supply_section(supply, values, {}, signoff_dir / "agaris" / "spec")
-    assert "| Ring frequency against its supply, measured | 55.3 MHz/V |" in lines
-    assert "| Sensitivity that 15 ps peak to peak needs | 7.57 MHz/V |" in lines
+    spec_dir = write_values(tmp_path / "run", rows) / "agaris" / "spec"
+    lines = datasheet.supply_section(rows, spec_dir, CASES / "datasheet_ripple.csv")
+    assert "| detector | 15.56 ps |" in lines and "| reference | 15.87 ps |" in lines
+    assert "| phasor sum | 9.71 ps |" in lines and "| sum of magnitudes | 47.15 ps |" in lines
+    assert "| ripple | ring_reg | 18 mV | 12.21 ps | 2.85 ps | sample B |" in lines
+    assert "| control | ring_reg | 0 mV | 5.27 ps | 0.0405 ps | sample B |" in lines
 
-    # a met row needs no section, a missing log fails
-    met = datasheet.read_values(write_values(tmp_path / "met", rows) / "agaris" / "spec" / "values.csv")
-    assert datasheet.supply_section(supply, met, {}, tmp_path / "met" / "agaris" / "spec") == []
-    (signoff_dir / "agaris" / "spec" / "model" / "tt" / "command.log").unlink()
+    # an absent record is said, a garbled one or a missing log fails
+    absent = datasheet.supply_section(rows, spec_dir, tmp_path / "none.csv")
+    assert any("make ripple: not recorded yet" in line for line in absent)
+    garbled = tmp_path / "ripple.csv"
+    garbled.write_text((CASES / "datasheet_ripple.csv").read_text().replace("ring_reg,tt,18", "nokit,tt,18"))
+    with pytest.raises(DatasheetError, match="rail must be"):
+        datasheet.supply_section(rows, spec_dir, garbled)
+    garbled.write_text((CASES / "datasheet_ripple.csv").read_text().replace("12.21", "many"))
+    with pytest.raises(DatasheetError, match="pp_ps"):
+        datasheet.supply_section(rows, spec_dir, garbled)
+    (spec_dir / "model" / "tt" / "command.log").unlink()
     with pytest.raises(DatasheetError, match="no bench log"):
-        datasheet.supply_section(supply, values, {}, signoff_dir / "agaris" / "spec")
+        datasheet.supply_section(rows, spec_dir, CASES / "datasheet_ripple.csv")
 
 
 def test_recorded_results_are_read_and_absent_ones_said(tmp_path):
