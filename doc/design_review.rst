@@ -44,7 +44,7 @@ First review
      - Calibrated cold and heated while locked, the ring slows about 9 % and vi runs out of range.
      - Breaks holding lock over temperature
      - The ring's tail line has a compensating temperature coefficient, and the search ends on the nearer band.
-     - Rows ring_drift (the vco bench's drift at fixed codes from -40 to 125 °C) and temperature_ramp (the model bench calibrates cold, ramps hot and back at each N and must keep lock). On the extracted ring temperature_ramp, run from the RTL's own band and trim (LR-16), holds at every corner in CI 8690429. ring_drift, judged in the bands of all three rates, missed there (8.34 % at tt and 20.04 % at ff, 2.78 % at ss, CI 8690429). With the band units on a line of their own (LR-08) and the ring on the regulated rail, it reads 1.77, 2.06 and 1.59 % at tt, ss and ff (`python3 -m agaris.bench.vco --corner X --extracted` run alone at each corner), and `python3 -m agaris.bench.model --corner ff --extracted` keeps lock through the ramp at every N, using at most 26 % of the control range (N = 16, band 9) against 88 % before.
+     - Rows ring_drift (the vco bench's drift at fixed codes from -40 to 125 °C) and temperature_ramp (the model bench calibrates cold, ramps hot and back at each N and must keep lock). On the extracted ring temperature_ramp, run from the RTL's own band and trim (LR-16), holds at every corner in CI 8690429. ring_drift, judged in the bands of all three rates, missed there (8.34 % at tt and 20.04 % at ff, 2.78 % at ss, CI 8690429). With the band units on a line of their own (LR-08) and the ring on the regulated rail, it reads 1.85, 1.95 and 1.50 % at tt, ss and ff in CI 3d3507a (extracted ring), and temperature_ramp keeps lock at every corner and N there, using at most 68, 29 and 26 % of the control range at tt, ss and ff (N = 16 at tt) against 88 % before.
    * - DR-07
      - The extracted ring runs at 0.45 to 0.8 of the schematic, so a union sized to 1.09 GHz tops out near 0.96 GHz at ss.
      - Breaks the band rows and bandwidth after layout
@@ -155,7 +155,7 @@ Review of the first landing
      - The ring's loads move it 5.9 % over temperature at fixed codes.
      - Misses the 3 % drift of DR-06
      - The band units sit on nbias_band, a line of their own whose diode loses a share of its current to a steal in weak inversion gated from a divider of vco_ref, so the band current falls against the input units' above 25 °C. The forms that missed, and the other attempts, are in the failure log.
-     - Row ring_drift at every corner on the extracted ring with the regulator: 1.77 % at tt (band 13), 2.06 % at ss (band 9) and 1.59 % at ff (band 4), vco bench run alone at each corner.
+     - Row ring_drift at every corner on the extracted ring with the regulator: 1.85, 1.95 and 1.50 % at tt, ss and ff in CI 3d3507a. At the ff_hot crossing (ff at 1.71 V and 125 °C) it reads 6.16 % (`make crossings`), which stands in the range_crossings row.
    * - LR-09
      - The drawn ring must keep at least 0.74 of the wired schematic's speed at ss for band_1000.
      - Breaks band_1000 at ss after layout
@@ -256,15 +256,15 @@ Review of the regulator plan
      - The divider chain's delay moves about 1.0 ps/mV with its supply and reaches the output through the closed-loop transfer, so 18 mV of 1 MHz ripple gives about 43 ps from the divider alone, even with a perfect ring regulator.
      - Breaks supply_jitter whatever the ring does
      - ring_reg supplies the ring, cml2cmos and tspc_div, whose CMOS delays follow their supply. div2 stays on vdd: on the rail its latch stack had no headroom at ss and dropped counts above 1.2 GHz, which made the transistor loop slip cycles at ss (failure log), and its delay is set by its loads and tail current. supply_jitter is a budget over every path, each measured on its own rail at the lock point (benches/jitter_supply.sp) and added as phasors at 1 MHz with its sign.
-     - The model bench prints each path's peak to peak and their phasor sum (model description, Supply ripple). The whole transistor loop locked at tt with 18 mV of 1 MHz on vdd, and a control run without ripple, are own runs of `make ripple` (doc/results/ripple.csv). SUPPLY_RESULT
+     - The model bench prints each path's peak to peak and their phasor sum (model description, Supply ripple). The whole transistor loop locked at tt with 18 mV of 1 MHz on vdd, and a control run without ripple, are own runs of `make ripple` (doc/results/ripple.csv). In CI 3d3507a the estimate reads 9.7 ps peak to peak at tt (model estimate on the schematic with the extracted ring), with the ring's and the chain's paths below 1 ps and the detector's and reference's paths nearly cancelling. It does not yet agree with the transistor loop within 30 %: before the regulator it read 105.1 ps against the loop's 27.4 ps at 1 MHz, and on the first regulator version 13.5 ps against 0.15 ps, because its loop transfers take the pumps' DC currents while the detector and pumps deliver about three times that charge per picosecond near lock (failure log). The row stays on the pending list until the estimate is repaired.
    * - RG-2
      - A DC step of the regulated rail shows only the regulator's DC loop gain, so the supply figure would come out optimistic and the row could pass falsely.
      - A false pass of supply_jitter
      - The rail's transfer at 1 MHz comes from an .ac of ring_reg with its bias and its reference on the rippled supply (benches/jitter_rail.sp in the estimate, benches/ring_reg.sp for the rows), and the ring's and the chain's slopes are measured on their own rail. No DC step of the rail is taken.
-     - Rows ring_reg_rejection (at least 20 dB at 1 MHz at the lowest and the highest load, every corner) and ring_reg_rejection_aim (25 dB, stretch). REJECTION_RESULT The fault ring_reg_no_miller_cap (its Miller capacitor left out) is caught by ring_reg_damping, with 21 to 28 % of overshoot against 10 %.
+     - Rows ring_reg_rejection (at least 20 dB at 1 MHz at the lowest and the highest load, every corner) and ring_reg_rejection_aim (25 dB, stretch). In CI 3d3507a they read 42.5, 32.7 and 45.9 dB at tt, ss and ff (schematic), and the estimate's own .ac gives -43.4 dB at tt with the ring's current as the load. The fault ring_reg_no_miller_cap (its Miller capacitor left out) is caught by ring_reg_damping, with 21 to 28 % of overshoot against 10 %.
    * - RG-3
      - At ss the top band needs the rail near 1.56 V while a 1 mm pass device at 150 mV is already near triode, so the rail has a window of about 1.45 to 1.55 V, which a level made from a bias current through res_high_po will not hold.
      - Breaks band_1000 at ss or the rejection
      - The reference is vdd/2 through a 22 kHz RC filter, and the rail is 16/9 of it, 0.889 vdd, so the drop is a fixed share of vdd set by two resistor ratios. The pass device is 6 mm wide and 0.18 µm long. A first rail at 0.867 vdd kept the window but took the wired ring's union top at ss to 1.259 GHz and lost the temperature ramp at N = 16, so the rail was raised.
-     - Rows ring_reg_headroom (at least 30 mV over saturation) and ring_reg_window (1.45 to 1.55 V) at ss over 10 mismatch samples, and the band rows on the regulated rail at every corner. WINDOW_RESULT
+     - Rows ring_reg_headroom (at least 30 mV over saturation) and ring_reg_window (1.45 to 1.55 V) at ss over 10 mismatch samples, and the band rows on the regulated rail at every corner. In CI 3d3507a the rail at ss reads 1.522 to 1.531 V over the samples with at least 63.2 mV over saturation. On the regulated ring the band rows hold at every corner (at ss 6.39, 6.54 and 8.82 % at 750, 875 and 1000 MHz, and the wired union's top 1.269 GHz against 1.25), but the middle bands fold above vi = vmid + 0.2 V at ss, because the control device on vi runs out of drain headroom on the lower rail. That fold stands on the pending list.
 

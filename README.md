@@ -219,7 +219,9 @@ A bench deck can be run alone at any corner with `python3 -m agaris.spice benche
 
 ## Notes on the results
 
-ring_drift is the worst drift of the bands that the band search can end on for 750, 875 and 1000 MHz. It missed in CI 80a73b9, with 8.3 % in band 6 at tt and 20.0 % in band 3 at ff. With the band units on nbias_band and the ring on the regulated rail, the extracted ring drifts at most 1.77 % at tt (band 13), 2.06 % at ss (band 9) and 1.59 % at ff (band 4), from `python3 -m agaris.bench.vco --corner X --extracted` run alone at each corner, not yet in a whole CI run. The model's temperature ramp starts from the control logic's own band and trim, with each band's curves at -40 and 125 °C, and it kept lock at every corner in CI 80a73b9, using at most 88 % of the control range (N = 12 at ff). With the band line, `python3 -m agaris.bench.model --corner ff --extracted` keeps lock at every N using at most 26 % (N = 16, band 9). The jitter figures rose from 4.58 to 4.76 ps when each stage's own sensitivity and noise replaced one stage's times three (model description).
+ring_drift is the worst drift of the bands that the band search can end on for 750, 875 and 1000 MHz. It missed in CI 80a73b9, with 8.3 % in band 6 at tt and 20.0 % in band 3 at ff. With the band units on nbias_band and the ring on the regulated rail, the extracted ring drifts at most 1.85, 1.95 and 1.50 % at tt, ss and ff in CI 3d3507a, but 6.16 % at the ff_hot crossing (doc/crossings.md). The model's temperature ramp starts from the control logic's own band and trim, with each band's curves at -40 and 125 °C. It kept lock at every corner in CI 80a73b9 using at most 88 % of the control range (N = 12 at ff), and in CI 3d3507a at most 68 % (N = 16 at tt, band 12, which reaches 1 GHz at 125 °C only at vi - vp = +0.27 V). The jitter figures rose from 4.58 to 4.76 ps when each stage's own sensitivity and noise replaced one stage's times three (model description), and read 4.64 ps in CI 3d3507a on the regulated ring, of which the regulator's own noise adds 0.30 ps (model bench at tt in that run).
+
+The ring and its CMOS divider stages run from ring_reg's rail, so supply ripple reaches the output mostly through the paths that stay on vdd. For 18 mV of 1 MHz ripple the model bench at tt estimates 9.7 ps peak to peak in CI 3d3507a (ring 0.79 ps, divider 0.70 ps, and the detector's and reference's 15.6 and 15.9 ps nearly cancelling), against the stretch row's 15 ps. The whole transistor loop with that ripple on vdd, locked at tt on the regulated ring (`make ripple` at 438094a, schematic with the extracted ring), moves its output edges by 12.21 ps peak to peak against an ideal 1 GHz grid over 2 µs, and by 5.27 ps without ripple, of which 2.85 and 0.04 ps are at 1 MHz. Before the regulator the same run read 38.0 ps (27.4 ps at 1 MHz) against an estimate of 105.1 ps. The estimate does not agree with the loop within 30 %, because its loop transfers take the pumps' DC currents while the detector and pumps deliver about three times that charge per picosecond near lock, so the row stands on the pending list until the estimate is repaired (failure log). The datasheet gives every path and run.
 
 The transistor loop starts from a 2 ns phase error with its presets and runs, at 35 steps a ring cycle, until the lock rule has held for two cycles after it was first met, which took 63, 53 and 61 reference cycles at tt, ss and ff in CI 8690429. The model, started from the same first-cycle error, follows it to within 5.7 to 10.3 % of that error. The coarser step and the shorter run were taken to cut CI's CPU time, and they moved the static phase error by up to 3.4 ps (failure log).
 
@@ -239,7 +241,7 @@ CI 80a73b9 took 172.6 CPU-minutes (user and system time of .ci/run and its child
 
 ![Band tuning curves of the extracted ring at tt, from the vco bench at tt in run CI ea3072a, drawn by python3 -m agaris.plots bands](doc/bands_tt.png)
 
-![Phase noise in lock at tt by source on the extracted ring, an estimate from .noise and each ring stage's simulated impulse sensitivity, from python3 -m agaris.jitter --corner tt --extracted --params params_16.json --band 12 --vi 0.9163436199 --trim 14 --plot at commit de0db5f, with the parameters, band, vi and trim of python3 -m agaris.bench.model --corner tt --extracted](doc/phase_noise_tt.png)
+![Phase noise in lock at tt by source on the regulated, extracted ring, the regulator's own noise among them, an estimate from .noise and each ring stage's simulated impulse sensitivity, from python3 -m agaris.jitter --corner tt --extracted --params params_16.json --band 12 --vi 0.9569424 --trim 15 --plot at commit 3d3507a, with the parameters, band, vi and trim of the model bench at tt in CI 3d3507a](doc/phase_noise_tt.png)
 
 ## The drawn ring
 

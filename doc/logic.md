@@ -60,6 +60,8 @@ The value was chosen at tt. The parameter files that the model bench wrote in `s
 | ss | 3.19 MHz, 58.0° | 3.09 MHz, 58.5° | 3.09 MHz, 58.6° |
 | ff | 3.09 MHz, 58.4° | 3.16 MHz, 58.3° | 3.18 MHz, 58.3° |
 
+The value was chosen again once the ring moved to its regulated rail, whose lower level compresses the upper tuning. The model bench's parameter files of CI 3d3507a (the whole .ci/run, schematic with the extracted ring) give s = 1.007, 1.006 and 0.976 at N = 12, 14 and 16 at tt, whose geometric mean is 0.996 (code 127.5), so the reset value still stands. Over ss, tt and ff s now lies between 0.973 and 1.085, the highest at ss, where the compressed tuning steepens the local slope against the secant. With SLOPE at 128 the model bench reads crossovers of 2.48 to 3.34 MHz and phase margins of 57.4 to 61.4° at every corner and rate in that run.
+
 The RTL rounds 103767/(Δ·SLOPE) to the nearest integer by restoring division, one quotient bit a cycle, and holds the code to 0 to 63. A Δ of zero or less, or a SLOPE of zero, ends in cal_fail.
 
 ## Lock and loss of lock
