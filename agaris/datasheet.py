@@ -41,7 +41,7 @@ SOURCES = {
                               "extracted ring at the same corner"),
     "agaris:model.jitter_rms_ps": ("model estimate", "from .noise and each ring stage's simulated impulse "
                                                      "sensitivity, because ngspice has no periodic noise analysis"),
-    "agaris:model.supply_jitter_pp_ps": ("model estimate", "the extracted ring's supply gain in the model"),
+    "agaris:model.supply_jitter_pp_ps": ("model estimate", "every supply path measured on its own rail, added as phasors at 1 MHz"),
     "agaris:logic": ("RTL", "the control logic in Icarus around the phase-domain model"),
     "agaris:flow": ("routed layout", "the control logic after the OpenROAD flow"),
     "vco:vco": ("extracted layout", "the ring alone on its extraction"),
