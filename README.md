@@ -253,7 +253,7 @@ The loop at N = 12 was run once to its end with `make layout NDIV=12` at tt on c
 | Reference spur | -44.7 dBc |
 | Run time | 1592 s wall, of which the transistor session took 1456 s, on a machine shared with other runs |
 
-CI 3d3507a took 173.2 CPU-minutes (user and system time of .ci/run and its children, which .ci/run prints) against the limit of 180, with the ring's regulator in every deck that holds the ring. Two loop runs of `make ripple` at the lowest priority and one jitter estimate shared the machine with it for part of the run. CI 1aa9bf9, the run before it, took 158.6 with the pump bench failing at its first step, and CI 80a73b9, before the regulator, took 172.6 with one model bench beside it, so the figure moves with how busy the host is and the margin is narrow. In wall time the loop bench took 62.5 core-minutes, the model bench 27.9, the pump bench 17.1, the flow 11.7, the buffer bench 11.1 and the regulator bench 1.1.
+CI 7f88b52, the last whole run, took 181.3 CPU-minutes (user and system time of .ci/run and its children, which .ci/run prints) with nothing else on the host, over the limit of 180, and the overrun stands on the pending list. CI 3d3507a took 173.2, with the ring's regulator in every deck that holds the ring. Two loop runs of `make ripple` at the lowest priority and one jitter estimate shared the machine with it for part of the run. CI 1aa9bf9, the run before it, took 158.6 with the pump bench failing at its first step, and CI 80a73b9, before the regulator, took 172.6 with one model bench beside it, so the figure moves with how busy the host is and the margin is narrow. In wall time the loop bench took 62.5 core-minutes, the model bench 27.9, the pump bench 17.1, the flow 11.7, the buffer bench 11.1 and the regulator bench 1.1.
 
 ![Band tuning curves of the extracted ring at tt, from the vco bench at tt in run CI ea3072a, drawn by python3 -m agaris.plots bands](doc/bands_tt.png)
 

@@ -147,6 +147,7 @@ Parts not built yet and open findings from the pending list.
 |---|---|
 | range_crossings | make crossings (doc/crossings.md, schematic with the extracted ring where a bench has one) still misses at ss_cold in two blocks: the divider stops dividing (the deck finds no second fb edge, with cml2cmos and tspc_div on the regulated rail and div2 on vdd, make crossings at 438094a), because cml2cmos's self-biased inverters carry about an eighth of their tt current there, and vmid's start takes 658 ns against 512 ns; both were mended (an nfet pair at the CML level in cml2cmos, divider passing at every crossing; wider filter shorts and a stronger output stage in vmid, 481 ns), but with both mends the whole loop deck's operating point no longer converged at tt and ss (vmid solved at 0.47 V, no feedback edge in the probe, CI 9c6e6bc), and the kick run of the jitter estimate failed at tt, so both blocks are back as in CI 8690429 and each mend is in doc/failures.md; the detector, mended at ss_cold, gives a reset pulse of 178.71 ps there and at most 154.73 ps at the other crossings against 240 ps (its records at 8e986f5); prop_current, mended (its sink reference now tracks Iu), reads 2.66, 3.84, 1.92 and 2.52 % at ss_cold, ff_hot, tt_rhigh and tt_rlow (python3 -m agaris.crossings --bench pump at 1e25c26, before the detector's mend); integral_charge misses as at the sign-off corners; ring_drift on the band line and the regulated rail meets at ss_cold, tt_rhigh and tt_rlow (1.84, 2.74 and 1.82 %) but reads 6.16 % at ff_hot (ff at 1.71 V and 125 °C), which no attempt has addressed yet; the ring regulator meets every row at every crossing, its window at the two 1.71 V crossings; bias, band_step, buffer (no mismatch), monitor (no mismatch) and the vco margins and union meet their rows at every crossing |
 | ring_fold | on the regulated rail at ss the ring's measured bands 9, 10, 12 and 13 run slower at vi = vmid + 0.4 V than at vmid + 0.2 V, while band 15 still rises, (band 12: 0.8819 then 0.8777 GHz, the model bench at ss), because the control device on vi runs out of drain headroom on the 1.53 V rail (a scratch run of band 12 folds at 1.528 and 1.58 V and rises at 1.71 V); the model ends such a curve at its peak, which leaves out the reversed gain beyond it; the fix needs vi's operating level to follow the rail (vmid's replica on the rail or a lower vmid), which is not built |
+| ci_cpu | .ci/run printed 181.3 CPU-minutes on a fresh clone of 7f88b52 with nothing else on the host, against the limit of 180 (173.2 for 3d3507a with other runs beside it, 172.6 for 80a73b9 before the regulator); the regulator in every deck with the ring, its own bench and the kick run's later start added to the run, and no cut has been made yet; the loop bench (62.5 core-minutes of wall time) is where one must come from |
 
 ## Supply ripple
 
