@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from agaris import corners, measure, spice
+from agaris import corners, measure, spice, vco_sweep
 
 BENCHES = spice.ROOT / "benches"
 FREF = 62.5e6
@@ -38,12 +38,7 @@ CELLS = {
     "cp_int": "up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 iref preset preset_sel1 preset_sel0 "
               "vmid vpre_lo vpre_hi vi vdd vss",
     "loop_filter": "vp vi vmid vss",
-    "vmid": "nbias en fast vmid vpre_lo vpre_hi iref vdd vss",
-    "bias": "en fast nbias_vco nbias_band nbias pbias vdd vss",
-    "ring_reg": "en fast nbias vdd_ring vdd vss",
-    "vco": "vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring vss",
-    "div2": "dv_p dv_n q_p q_n nbias vdd vss",
-    "outbuf": "ck_p ck_n clk_p clk_n nbias vdd vss",
+    **vco_sweep.PORTS,
 }
 
 
