@@ -114,8 +114,11 @@ def _fill_list(body, name, items):
     return body
 
 
-def deck(band, offsets, plan):
-    """benches/vco_sweep.sp's title and body for one band, one transient per offset of vi from vmid."""
+def deck(band, offsets, plan, vp_offsets=None):
+    """benches/vco_sweep.sp's title and body for one band, one transient per offset of vi from vmid.
+
+    vp_offsets moves vp from vmid in each run; by default vp stays at vmid.
+    """
     if not isinstance(band, (int, np.integer)) or isinstance(band, bool) or not 0 <= band < 2 ** BAND_BITS:
         raise spice.SimulationError(f"band must be an integer 0 to {2 ** BAND_BITS - 1}, got {band!r}")
     offsets, plan = list(offsets), list(plan)
@@ -123,10 +126,15 @@ def deck(band, offsets, plan):
         raise spice.SimulationError(f"{len(offsets)} offsets need as many (step, stop) pairs, got {len(plan)}")
     if not all(np.isfinite(offset) for offset in offsets):
         raise spice.SimulationError(f"offsets must be finite, got {offsets!r}")
+    vp_offsets = [0.0] * len(offsets) if vp_offsets is None else list(vp_offsets)
+    if len(vp_offsets) != len(offsets) or not all(np.isfinite(offset) for offset in vp_offsets):
+        raise spice.SimulationError(f"{len(offsets)} offsets of vi need as many finite offsets of vp, "
+                                    f"got {vp_offsets!r}")
     if not all(0 < step < stop and np.isfinite(stop) for step, stop in plan):
         raise spice.SimulationError(f"each run needs 0 < step < stop, got {plan!r}")
     title, body = spice.deck_with_params(DECK, {"band": int(band)})
     body = _fill_list(body, "offsets", [f"{offset:.6g}" for offset in offsets])
+    body = _fill_list(body, "vp_offsets", [f"{offset:.6g}" for offset in vp_offsets])
     body = _fill_list(body, "steps", [f"{step:.4g}" for step, _ in plan])
     body = _fill_list(body, "stops", [f"{stop:.4g}" for _, stop in plan])
     pattern = re.compile(r"^(\s*set\s+settle\s*=\s*)\S+\s*$", re.M)
@@ -170,12 +178,12 @@ def run_plan(count, guess=None, fine=False):
     return [timing(0.8 * expected, 1.25 * expected) for expected in guess]
 
 
-def run_band(context, run_dir, band, offsets, guess=None, fine=False):
+def run_band(context, run_dir, band, offsets, guess=None, fine=False, vp_offsets=None):
     """Frequency and ring supply current at each offset of one band.
 
     guess is an expected frequency at each offset, which sets the step and run length;
     without it every offset gets the default span. fine keeps the default span's step
-    and takes only the run length from the guess.
+    and takes only the run length from the guess. vp_offsets moves vp from vmid.
     """
     name = f"band{band:02d}"
     band_dir = Path(run_dir) / name
@@ -184,7 +192,7 @@ def run_band(context, run_dir, band, offsets, guess=None, fine=False):
     for stale in band_dir.glob("offset*.txt"):
         stale.unlink()
 
-    title, body = deck(band, offsets, plan)
+    title, body = deck(band, offsets, plan, vp_offsets)
     output = spice.run(context, body, band_dir, name, title)
     found = spice.figures(output)
     freq, supply, vmid = [], [], []
@@ -212,18 +220,19 @@ def run_band(context, run_dir, band, offsets, guess=None, fine=False):
     return np.array(freq), np.array(supply), float(np.mean(vmid))
 
 
-def measure_band(context, run_dir, band, offsets, guess=None, fine=False):
+def measure_band(context, run_dir, band, offsets, guess=None, fine=False, vp_offsets=None):
     """run_band planned from guess, and rerun on the default span if the guess was wrong.
 
     Without a guess the run keeps the default span's step and takes its length from the
     nominal centres. fine keeps the default span's step with a guess too.
     """
     fine = fine or guess is None
+    planned = nominal(band, offsets) if guess is None else guess
     try:
-        return run_band(context, run_dir, band, offsets, nominal(band, offsets) if guess is None else guess, fine)
+        return run_band(context, run_dir, band, offsets, planned, fine, vp_offsets)
     except GuessError as error:
         log(f"{error}, rerunning on the default span")
-        return run_band(context, run_dir, band, offsets)
+        return run_band(context, run_dir, band, offsets, vp_offsets=vp_offsets)
 
 
 def sweep(context, run_dir, bands=range(16), offsets=OFFSETS, guess=None):

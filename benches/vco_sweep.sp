@@ -62,8 +62,10 @@ set wr_singlescale
 set wr_vecnames
 
 * Each offset of vi from vmid gets its own step and stop, which the sweep plans from the
-* band's expected frequency there. The defaults cover 0.3 to 2.0 GHz.
+* band's expected frequency there. The defaults cover 0.3 to 2.0 GHz. vp sits at vmid
+* plus its own offset in the same run.
 set offsets = ( -0.4 -0.2 0 0.2 0.4 )
+set vp_offsets = ( 0 0 0 0 0 )
 set steps = ( 1e-11 1e-11 1e-11 1e-11 1e-11 )
 set stops = ( 3.4e-08 3.4e-08 3.4e-08 3.4e-08 3.4e-08 )
 set settle = 4e-09
@@ -74,6 +76,7 @@ foreach offset $offsets
   let next = $index + 1
   set item = "$&next"
   alter vvi dc = $offset
+  alter vvp dc = $vp_offsets[$item]
   tran $steps[$item] $stops[$item] $settle
   wrdata offset{$index}.txt v(ck_p) v(ck_n)
   meas tran supply_{$index} avg i(vdd_ring)

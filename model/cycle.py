@@ -87,6 +87,7 @@ class Loop:
         curve = self.params.curves[self._band]
         self._control = curve.control
         self._frequency = curve.frequency
+        self._vp_gain = curve.vp_gain
 
     @property
     def trim(self):
@@ -131,8 +132,17 @@ class Loop:
         return self._vp
 
     @property
+    def control(self):
+        """The band curve's control at the present vi and vp."""
+        return self._tuning(self._vi, self._vp)
+
+    @property
     def frequency(self):
-        return self._ring(self.time, self._vi - self._vp)
+        return self._ring(self.time, self.control)
+
+    def _tuning(self, vi, vp):
+        vmid = self.params.vmid
+        return (vi - vmid) - self._vp_gain * (vp - vmid)
 
     def _ring(self, moment, control):
         if not self._bias_on:
@@ -188,7 +198,7 @@ class Loop:
             current += (preset - vi) / params.preset_resistance
         dvi = current / params.ci
 
-        return dvi, dvp, self._ring(moment, vi - vp) / params.ndiv
+        return dvi, dvp, self._ring(moment, self._tuning(vi, vp)) / params.ndiv
 
     def _step(self, start, stop):
         """Advance vi, vp and the divider phase from start to stop with one RK4 step."""

@@ -14,11 +14,20 @@ class ParamsError(ValueError):
 
 @dataclass
 class Curve:
-    """One band's frequency against the control voltage vi - vp."""
+    """One band's frequency against its control, (vi - vmid) - vp_gain·(vp - vmid).
+
+    The curve is measured on vi with vp at vmid. vp_gain is the ring's gain from vp over
+    its gain from vi at the lock point, because the two gates of the control pair do not
+    see the same drain headroom.
+    """
     control: list
     frequency: list
+    vp_gain: float = 1.0
 
     def __post_init__(self):
+        if not (isinstance(self.vp_gain, (int, float)) and math.isfinite(self.vp_gain) and self.vp_gain > 0):
+            raise ParamsError(f"vp_gain must be a positive number, not {self.vp_gain!r}")
+        self.vp_gain = float(self.vp_gain)
         control = np.asarray(self.control, dtype=float)
         frequency = np.asarray(self.frequency, dtype=float)
         if control.ndim != 1 or control.size < 2 or control.size != frequency.size:
@@ -41,6 +50,10 @@ class Curve:
         if not self.frequency[0] <= frequency <= self.frequency[-1]:
             return None
         return float(np.interp(frequency, self.frequency, self.control))
+
+    def control_of(self, vi, vp, vmid):
+        """The curve's control for vi and vp about vmid."""
+        return (vi - vmid) - self.vp_gain * (vp - vmid)
 
     def slope(self, control):
         """Local gain in Hz/V from the two points around control."""

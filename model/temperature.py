@@ -118,7 +118,7 @@ def ramp(params, band, trim, curves, settle=SETTLE_CYCLES, cycles=RAMP_CYCLES):
     temperatures = profile(settle, cycles)
     period = 1 / params.fref
     worst, flagged = 0.0, 0
-    low = high = loop.vi - loop.vp
+    low = high = loop.control
     kept = True
     lost_at = math.nan
     rises = 0
@@ -143,7 +143,7 @@ def ramp(params, band, trim, curves, settle=SETTLE_CYCLES, cycles=RAMP_CYCLES):
         if failed and kept:
             kept = False
             lost_at = float(temp)
-        control = loop.vi - loop.vp
+        control = loop.control
         low, high = min(low, control), max(high, control)
 
     reasons = [reason] if reason else []

@@ -389,3 +389,57 @@ def test_a_curve_that_peaks_first_or_is_garbled_fails():
         bench.rising_curve(3, [-0.4, 0.0, 0.4], [1.0e9, 1.1e9])
     with pytest.raises(ParamsError):
         bench.rising_curve(3, [-0.4, 0.0, 0.4, 0.6], [0.8e9, 0.9e9, 0.85e9, 0.95e9])
+
+
+def planar_ring(vi_gain=500e6, bend=-400e6, vp_gain=650e6):
+    """A ring whose frequency is quadratic in vi and straight in vp, both about vmid."""
+    def frequency(vi, vp):
+        return 1.0e9 + vi_gain * vi + bend * vi * vi - vp_gain * vp
+    return frequency
+
+
+def fake_band(monkeypatch, ring, asked):
+    def measure_band(context, run_dir, band, offsets, guess=None, fine=False, vp_offsets=None):
+        asked.append((list(offsets), list(vp_offsets), list(guess)))
+        return np.array([ring(vi, vp) for vi, vp in zip(offsets, vp_offsets)]), None, 0.9
+    monkeypatch.setattr(bench.vco_sweep, "measure_band", measure_band)
+
+
+def test_lock_curve_adds_fine_points_and_the_gain_from_vp(monkeypatch, tmp_path):
+    ring = planar_ring()
+    coarse = [-0.4, -0.2, 0.0, 0.2, 0.4]
+    curve = Curve(coarse, [ring(x, 0.0) for x in coarse])
+    asked = []
+    fake_band(monkeypatch, ring, asked)
+    target = ring(0.1, 0.0)
+    fine, vi_gain = bench.lock_curve(None, tmp_path, 12, curve, target)
+    control = curve.control_for(target)
+
+    # seven points 50 mV apart about the lock control, then vp either side with vi there
+    offsets, vp_offsets, guess = asked[0]
+    assert offsets[:7] == pytest.approx([control + 0.05 * index for index in range(-3, 4)])
+    assert offsets[7:] == pytest.approx([control, control])
+    assert vp_offsets == [0.0] * 7 + [-0.05, 0.05]
+    assert guess[7] > guess[8]
+
+    # a quadratic's central difference is its slope, and the ratio is the gains' ratio
+    assert vi_gain == pytest.approx(500e6 - 800e6 * control, rel=1e-9)
+    assert fine.vp_gain == pytest.approx(650e6 / vi_gain, rel=1e-9)
+    assert fine.vp_gain > 1
+
+    # the coarse points within 20 mV of a fine one give way
+    assert 0.0 not in fine.control and 0.2 not in fine.control
+    assert -0.4 in fine.control and 0.4 in fine.control
+    assert fine.at(0.1) == pytest.approx(target, rel=2e-4)
+    assert fine.at(control) == pytest.approx(ring(control, 0.0), rel=1e-12)
+
+
+def test_lock_curve_with_vp_of_the_wrong_sense_fails(monkeypatch, tmp_path):
+    ring = planar_ring(vp_gain=-650e6)
+    coarse = [-0.4, -0.2, 0.0, 0.2, 0.4]
+    curve = Curve(coarse, [ring(x, 0.0) for x in coarse])
+    fake_band(monkeypatch, ring, [])
+    with pytest.raises(bench.BenchError, match="from vp"):
+        bench.lock_curve(None, tmp_path, 12, curve, ring(0.1, 0.0))
+    with pytest.raises(bench.BenchError, match="outside"):
+        bench.lock_curve(None, tmp_path, 12, curve, 2e9)

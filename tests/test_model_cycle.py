@@ -5,7 +5,7 @@ import pytest
 from scipy import signal
 
 from model import cycle, linear
-from model.params import Params, ParamsError, linear_curves
+from model.params import Curve, Params, ParamsError, linear_curves
 
 PERIOD = 16e-9
 
@@ -221,3 +221,33 @@ def test_garbled_settings_fail():
         Params(start=[[0.0, 0.0], [0.0, 1.0]])
     with pytest.raises(ParamsError):
         Params(fb_duty=1.2)
+
+
+def test_vp_moves_the_ring_by_its_own_gain():
+    params = nominal()
+    curves = {band: Curve(curve.control, curve.frequency, 1.5) for band, curve in params.curves.items()}
+    steeper = Params(**{**params.__dict__, "curves": curves})
+    plain = cycle.Loop(params, 8, 10, vi=params.vmid + 0.05, vp=params.vmid - 0.04)
+    both = cycle.Loop(steeper, 8, 10, vi=params.vmid + 0.05, vp=params.vmid - 0.04)
+    assert plain.control == pytest.approx(0.09)
+    assert both.control == pytest.approx(0.05 + 1.5 * 0.04)
+    assert both.frequency == pytest.approx(params.curves[8].at(0.11))
+
+    # vp at vmid leaves the gain out
+    level = cycle.Loop(steeper, 8, 10, vi=params.vmid + 0.05)
+    assert level.frequency == pytest.approx(params.curves[8].at(0.05))
+
+
+@pytest.mark.parametrize("gain", [0.0, -1.0, math.nan, "1"])
+def test_a_bad_vp_gain_fails(gain):
+    with pytest.raises(ParamsError, match="vp_gain"):
+        Curve([-0.4, 0.4], [0.9e9, 1.1e9], gain)
+
+
+def test_vp_gain_survives_the_parameter_file(tmp_path):
+    params = nominal()
+    params.curves[8] = Curve(params.curves[8].control, params.curves[8].frequency, 1.3)
+    params.to_json(tmp_path / "params.json")
+    again = Params.from_json(tmp_path / "params.json")
+    assert again.curves[8].vp_gain == 1.3
+    assert again.curves[7].vp_gain == 1.0

@@ -77,3 +77,18 @@ def test_deck_without_its_lists_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(vco_sweep, "DECK", garbled)
     with pytest.raises(spice.SimulationError, match="steps"):
         vco_sweep.deck(4, (0.0,), PLAN[:1])
+
+
+def test_deck_keeps_vp_at_vmid_unless_told():
+    _, body = vco_sweep.deck(4, (-0.2, 0.0), PLAN)
+    assert control_list(body, "vp_offsets") == [0.0, 0.0]
+    assert re.search(r"^\s*alter vvp dc = \$vp_offsets\[\$item\]$", body, re.M)
+    _, body = vco_sweep.deck(4, (-0.2, 0.0), PLAN, vp_offsets=(0.05, -0.025))
+    assert control_list(body, "vp_offsets") == [0.05, -0.025]
+    assert control_list(body, "offsets") == [-0.2, 0.0]
+
+
+@pytest.mark.parametrize("vp_offsets", [(0.0,), (0.0, 0.0, 0.0), (0.0, float("nan"))])
+def test_deck_refuses_vp_offsets_that_do_not_match(vp_offsets):
+    with pytest.raises(spice.SimulationError, match="vp"):
+        vco_sweep.deck(4, (-0.2, 0.0), PLAN, vp_offsets=vp_offsets)

@@ -84,7 +84,7 @@ def test_extraction_factor_is_the_given_ring_over_the_wired_one(monkeypatch, tmp
 def test_wired_run_reruns_on_the_default_span(monkeypatch, tmp_path):
     plans = []
 
-    def run_band(context, run_dir, band, offsets, guess=None, fine=False):
+    def run_band(context, run_dir, band, offsets, guess=None, fine=False, vp_offsets=None):
         plans.append((band, guess, fine))
         if guess is not None:
             raise vco_sweep.GuessError("outside the planned span")

@@ -140,15 +140,20 @@ def hold_offset(data, end=None):
 
 
 def model_params(context, run_dir, sweep, band, ndiv):
-    """The model's parameters at this corner: the loop's own band curves and the blocks measured alone."""
+    """The model's parameters at this corner: the loop's own band curves and the blocks measured alone.
+
+    The loop's band gets points every 50 mV about its lock point and vp's own gain there.
+    """
     model_bench.VIEW["ring"] = spice.ring_view(context.netlist)
     blocks = model_bench.measure_filter(context, run_dir)
     blocks["pumps"] = pumps = model_bench.measure_pumps(context, run_dir, [0, 63])
     blocks["unit_current"], blocks["integral_ratio"] = model_bench.unit_fit(pumps["currents"])
     blocks["curves"] = {row_band: Curve(list(sweep.offsets), list(row)) for row_band, row in zip(sweep.bands, sweep.freq)}
+    blocks["curves"][band], vi_gain = model_bench.lock_curve(context, run_dir / "lock_point", band,
+                                                             blocks["curves"][band], ndiv * FREF)
     blocks["timing"] = {ndiv: model_bench.measure_timing(context, run_dir, band, ndiv, blocks["curves"][band].at(0.0))}
     blocks["bands"] = {ndiv: band}
-    return model_bench.block_params(context, blocks, ndiv)
+    return model_bench.block_params(context, blocks, ndiv), vi_gain
 
 
 def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, cycles=SETTLE_CYCLES, given=None, extracted=False):
@@ -258,8 +263,10 @@ def run(corner=None, run_dir=None, ndiv=16, phase_error=2e-9, cycles=SETTLE_CYCL
 
     # the model from the same presets and the same first-cycle error
     if not given:
-        params = model_params(context, run_dir / "model", sweep, band, ndiv)
+        params, vi_gain = model_params(context, run_dir / "model", sweep, band, ndiv)
         params.to_json(run_dir / "model_params.json")
+        figures["kv_lock_mhz_per_v"] = vi_gain / 1e6
+        figures["vp_gain_ratio"] = params.curves[band].vp_gain
         vi = params.vmid + (presets["vi"] - vmid)
         figures["model_error_pct"] = compare.model_error(params, band, presets["trim"], vi, errors)
         log(f"model against the transistors: {figures['model_error_pct']:.1f} % of the initial error")

@@ -302,6 +302,47 @@ def rising_curve(band, offsets, row):
     return Curve(list(offsets[:peak + 1]), list(row[:peak + 1]))
 
 
+# the ring about a rate's lock point
+LOCK_SPAN = 0.15
+LOCK_STEP = 0.05
+VP_STEP = 0.05
+# an old point this close to a new one is dropped
+MERGE_GAP = 0.02
+
+
+def lock_curve(context, run_dir, band, curve, target):
+    """The band's curve with points LOCK_STEP apart within LOCK_SPAN of the lock control, and vp's own gain.
+
+    A curve with points 0.2 V apart misses the local gain at a lock point near a bend. vp's
+    gain is the frequency moved by vp stepped VP_STEP either side of vmid with vi at the
+    lock control, over the frequency moved by the same step of vi.
+    """
+    control = curve.control_for(target)
+    if control is None:
+        raise BenchError(f"band {band}: {target / 1e6:.0f} MHz lies outside its tuning")
+    count = int(round(LOCK_SPAN / LOCK_STEP))
+    fine = [control + LOCK_STEP * index for index in range(-count, count + 1)]
+    vi_offsets = fine + [control, control]
+    vp_offsets = [0.0] * len(fine) + [-VP_STEP, VP_STEP]
+    guess = [curve.at(offset) for offset in fine] + [curve.at(control + VP_STEP), curve.at(control - VP_STEP)]
+    freq, _, _ = vco_sweep.measure_band(context, run_dir, band, vi_offsets, guess, vp_offsets=vp_offsets)
+
+    # gains from vi and from vp at the lock control
+    vi_gain = (freq[count + 1] - freq[count - 1]) / (2 * LOCK_STEP)
+    vp_gain = (freq[-2] - freq[-1]) / (2 * VP_STEP)
+    if not (vi_gain > 0 and vp_gain > 0):
+        raise BenchError(f"band {band} at {control:+.3f} V: gain {vi_gain / 1e6:.0f} MHz/V from vi and "
+                         f"{vp_gain / 1e6:.0f} MHz/V from vp, both must be positive")
+    log(f"band {band} at {control:+.3f} V: {vi_gain / 1e6:.0f} MHz/V from vi, {vp_gain / 1e6:.0f} MHz/V from vp")
+
+    # the fine points in place of the old ones near them
+    old = [(offset, value) for offset, value in zip(curve.control, curve.frequency)
+           if min(abs(offset - point) for point in fine) > MERGE_GAP]
+    points = sorted(old + list(zip(fine, freq[:len(fine)])))
+    merged = rising_curve(band, [offset for offset, _ in points], [value for _, value in points])
+    return Curve(merged.control, merged.frequency, vp_gain / vi_gain), vi_gain
+
+
 def slope_figures(curve, target, step):
     """Local slope at the lock point, the secant over the presets, and their ratio."""
     control = curve.control_for(target)
