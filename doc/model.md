@@ -13,12 +13,14 @@ model.cycle.Loop steps from one reference edge to the next. Between events it in
 - a three-state detector with its reset pulse, a dead band that delays a lone pulse's current, and hold, which resets the detector;
 - the proportional pump sinking from vp on up and sourcing on dn, the integral pump sourcing into vi on up, both falling off within pump_headroom of either rail;
 - R to vmid with Cr on vp, Ci on vi, the pumps' output resistance to vmid, leakage from vi, and a preset switch that pulls vi to vmid or vmid ∓ preset_step;
-- the ring's frequency from the band's tuning curve at vi - vp (held at the curve's ends), times the start curve after bias_on, times a free scale for temperature;
+- the ring's frequency from the band's tuning curve at (vi - vmid) - g·(vp - vmid) (held at the curve's ends), times the start curve after bias_on, times a free scale for temperature, where g is the band's vp_gain, the ring's gain from vp over its gain from vi at the lock point (1 where it was not measured);
 - the divider's latency and fb duty.
 
 Each cycle returns the fb edges it saw, the up and dn widths, the lock window flag (a pulse over 1 ns) and the phase error. The phase error is fb rise minus ref rise at the detector, positive when fb lags, taken at the fb rise nearest the reference edge as the transistor loop's measurement takes it.
 
 A missing reference is stepped with Loop.advance(moment, hold, edge), which opens a reference edge still pending and ends at moment, on a reference edge only if edge is true. A run of advance calls can then raise hold inside the gap, as the reference-loss detector does a few feedback cycles after the last edge.
+
+The tuning curves are measured on vi with vp at vmid. The two gates of the control pair do not see the same drain headroom, so on the regulated rail at ss the ring moves about a quarter more for a step of vp than for the same step of vi, and a curve in vi - vp alone leaves that out. The loop bench therefore measures its own band again before the comparison (model.lock_curve in agaris/bench/model.py): seven points 50 mV apart about the lock control take the place of the sweep's points near them, and two more runs step vp 50 mV either side of vmid with vi at the lock control. Their frequency difference over that of the two neighbouring vi points is the band's vp_gain. The model bench's curves keep vp_gain at 1, so its bandwidth and phase margin still take the proportional path's gain from vi (pending list).
 
 model.cycle.phase_step releases the loop half a reference period before the first reference edge, as the loop bench releases hold, and places the first fb edge so that the first cycle shows the given error. model.compare.model_error runs it from the circuit's first-cycle error and returns the largest per-cycle difference in percent of that error.
 
