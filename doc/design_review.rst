@@ -238,7 +238,7 @@ Review of the logic, model and layout landing
      - The review's whole CI run took 249 CPU-minutes against a 180-minute budget, the loop bench about two fifths of it, and nothing printed the CPU time.
      - Every landing on a 2-core machine at risk
      - The loop's settling run steps at 35 points a ring cycle instead of 50 and stops two cycles after the lock rule is first met instead of four, the start run steps at 40 ps, the vco bench runs only the bands around each rate, the band step runs its search case alone for 0.3 µs, the buffer run records 12 cycles instead of 24, and the model bench times the detector and divider at every rate at tt only. Each cut and its effect on the figures is in the failure log, with the cuts that were tried and not kept (25 steps in the loop, 100 ps steps in the pump, detector and monitor decks, a 1 ns phase step).
-     - .ci/run prints the CPU time (user and system) of the whole run and its children beside the wall-time table, against a budget of 170 minutes. CI 8690429 printed 152.1 minutes. The figure moves with the host's load, because CI cdc0b01, with nearly the same work, printed 191.1, so the transistor loop, still the largest part (17 to 20 core-minutes a corner in CI 8690429), is where further work must come from.
+     - .ci/run prints the CPU time (user and system) of the whole run and its children beside the wall-time table, against a budget of 180 minutes. CI 2a7d985 printed 129.6 minutes, with the transistor loop still the largest part (about 14 core-minutes a corner). The figure moves with the host, because CI 7f88b52, with nearly the same work, printed 181.3 and CI cdc0b01 191.1, so the loop is where further work must come from if a host runs slower.
 
 Review of the regulator plan
 ----------------------------
@@ -256,15 +256,15 @@ Review of the regulator plan
      - The divider chain's delay moves about 1.0 ps/mV with its supply and reaches the output through the closed-loop transfer, so 18 mV of 1 MHz ripple gives about 43 ps from the divider alone, even with a perfect ring regulator.
      - Breaks supply_jitter whatever the ring does
      - ring_reg supplies the ring, cml2cmos and tspc_div, whose CMOS delays follow their supply. div2 stays on vdd: on the rail its latch stack had no headroom at ss and dropped counts above 1.2 GHz, which made the transistor loop slip cycles at ss (failure log), and its delay is set by its loads and tail current. supply_jitter is a budget over every path, each measured on its own rail at the lock point (benches/jitter_supply.sp) and added as phasors at 1 MHz with its sign.
-     - The model bench prints each path's peak to peak and their phasor sum (model description, Supply ripple). The whole transistor loop locked at tt with 18 mV of 1 MHz on vdd, and a control run without ripple, are own runs of `make ripple` (doc/results/ripple.csv). In CI 3d3507a the estimate reads 9.7 ps peak to peak at tt (model estimate on the schematic with the extracted ring), with the ring's and the chain's paths below 1 ps and the detector's and reference's paths nearly cancelling. It does not yet agree with the transistor loop within 30 %: before the regulator it read 105.1 ps against the loop's 27.4 ps at 1 MHz, and on the first regulator version 13.5 ps against 0.15 ps, because its loop transfers take the pumps' DC currents while the detector and pumps deliver about three times that charge per picosecond near lock (failure log). The row stays on the pending list until the estimate is repaired.
+     - The model bench prints each path's peak to peak and their phasor sum (model description, Supply ripple). The whole transistor loop locked at tt with 18 mV of 1 MHz on vdd, and a control run without ripple, are own runs of `make ripple` (doc/results/ripple.csv). In CI 2a7d985 the estimate reads 9.7 ps peak to peak at tt (model estimate on the schematic with the extracted ring), with the ring's and the chain's paths below 1 ps and the detector's and reference's paths nearly cancelling. It does not yet agree with the transistor loop within 30 %: before the regulator it read 105.1 ps against the loop's 27.4 ps at 1 MHz, and on the first regulator version 13.5 ps against 0.15 ps, because its loop transfers take the pumps' DC currents while the detector and pumps deliver about three times that charge per picosecond near lock (failure log). The row stays on the pending list until the estimate is repaired.
    * - RG-2
      - A DC step of the regulated rail shows only the regulator's DC loop gain, so the supply figure would come out optimistic and the row could pass falsely.
      - A false pass of supply_jitter
      - The rail's transfer at 1 MHz comes from an .ac of ring_reg with its bias and its reference on the rippled supply (benches/jitter_rail.sp in the estimate, benches/ring_reg.sp for the rows), and the ring's and the chain's slopes are measured on their own rail. No DC step of the rail is taken.
-     - Rows ring_reg_rejection (at least 20 dB at 1 MHz at the lowest and the highest load, every corner) and ring_reg_rejection_aim (25 dB, stretch). In CI 3d3507a they read 42.5, 32.7 and 45.9 dB at tt, ss and ff (schematic), and the estimate's own .ac gives -43.4 dB at tt with the ring's current as the load. The fault ring_reg_no_miller_cap (its Miller capacitor left out) is caught by ring_reg_damping, with 21 to 28 % of overshoot against 10 %.
+     - Rows ring_reg_rejection (at least 20 dB at 1 MHz at the lowest and the highest load, every corner) and ring_reg_rejection_aim (25 dB, stretch). In CI 2a7d985 they read 42.5, 32.7 and 45.9 dB at tt, ss and ff (schematic), and the estimate's own .ac gives -43.4 dB at tt with the ring's current as the load. The fault ring_reg_no_miller_cap (its Miller capacitor left out) is caught by ring_reg_damping, with 21 to 28 % of overshoot against 10 %.
    * - RG-3
      - At ss the top band needs the rail near 1.56 V while a 1 mm pass device at 150 mV is already near triode, so the rail has a window of about 1.45 to 1.55 V, which a level made from a bias current through res_high_po will not hold.
      - Breaks band_1000 at ss or the rejection
      - The reference is vdd/2 through a 22 kHz RC filter, and the rail is 16/9 of it, 0.889 vdd, so the drop is a fixed share of vdd set by two resistor ratios. The pass device is 6 mm wide and 0.18 µm long. A first rail at 0.867 vdd kept the window but took the wired ring's union top at ss to 1.259 GHz and lost the temperature ramp at N = 16, so the rail was raised.
-     - Rows ring_reg_headroom (at least 30 mV over saturation) and ring_reg_window (1.45 to 1.55 V) at ss over 10 mismatch samples, and the band rows on the regulated rail at every corner. In CI 3d3507a the rail at ss reads 1.522 to 1.531 V over the samples with at least 63.2 mV over saturation. On the regulated ring the band rows hold at every corner (at ss 6.39, 6.54 and 8.82 % at 750, 875 and 1000 MHz, and the wired union's top 1.269 GHz against 1.25), but the middle bands fold above vi = vmid + 0.2 V at ss, because the control device on vi runs out of drain headroom on the lower rail. That fold stands on the pending list.
+     - Rows ring_reg_headroom (at least 30 mV over saturation) and ring_reg_window (1.45 to 1.55 V) at ss over 10 mismatch samples, and the band rows on the regulated rail at every corner. In CI 2a7d985 the rail at ss reads 1.522 to 1.531 V over the samples with at least 63.2 mV over saturation. On the regulated ring the band rows hold at every corner (at ss 6.39, 6.54 and 8.82 % at 750, 875 and 1000 MHz, and the wired union's top 1.269 GHz against 1.25), but the middle bands fold above vi = vmid + 0.2 V at ss, because the control device on vi runs out of drain headroom on the lower rail. That fold stands on the pending list.
 

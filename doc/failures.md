@@ -342,9 +342,9 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **The model no longer follows the transistor loop's first cycles at ss.** On the regulated ring, `python3 -m agaris.bench.loop --corner ss --extracted` locked after 65 cycles (static phase error 21.3 ps, band 15, trim 20), but its model agreement read 37.2 % against 20 %. From the same 1911 ps step the circuit's errors were 1414, 712, 100 and -318 ps in the next four cycles, the model's 1535, 1094, 703 and 395 ps, so the circuit corrects about a third faster than the model in the first cycle (497 against 376 ps). In CI 80a73b9 the circuit at ss gave 1540, 960, 426 and 30 ps and its model 1480, 985, 568 and 264 ps. vi - vp stayed within -0.05 and +0.09 V, inside the tuning curves' ±0.4 V, so the curves' ends are not the cause. A scratch transient of the extracted ring at ss, band 15, moved its frequency by 446 MHz/V for a 50 mV step of vi and by 582 MHz/V for the same step of vp downwards, a ratio of 1.30, while the model takes the ring's frequency from vi - vp alone. The same run with the ring on vdd gave a ratio of 1.27 and at tt on the rail 1.08, so the asymmetry was there before the regulator and does not by itself explain the change.
 
-The cause is the model's curve near the lock point, together with that asymmetry. On the regulated rail band 15 at ss bends just above the lock control (-0.011 V), where the five points 0.2 V apart give 418 MHz/V below vmid and 333 MHz/V above it, while the ring's own gain there is 434 MHz/V from vi and 538 MHz/V from vp (a ratio of 1.24, seven points 50 mV apart and two steps of vp, from agaris.bench.model.lock_curve at 7e114ab). The model interpolates the curve linearly, so after the step, with vi - vp between 0 and +0.09 V, it moved the ring at 333 MHz/V instead of about 540. Recomputed from the same loop run's record (`python3 -m agaris.bench.loop --corner ss --extracted` at 097286b), the model's agreement went from 37.4 % on the old curve to 27.4 % with the fine points alone, and to 18.6 % with vp's own gain as well; at tt and ff it read 7.0 and 8.5 % (7.2 and 6.3 % before). The loop bench now measures its band that way before the comparison, and the model takes the ring's frequency at (vi - vmid) - g·(vp - vmid) with g from that measurement. The sign-off run of signoff/agaris.toml at 7e114ab read model_agreement 7.01, 18.48 and 8.46 % at tt, ss and ff. What is left at ss is the circuit's faster correction after the first cycle (errors 712, 100 and -318 ps against the model's 780, 320 and 29 ps, and an overshoot of 471 against 173 ps), which is what the detector's and pumps' larger gain near lock would give (Supply ripple, below). That gain is not in the model yet.
+The cause is the model's curve near the lock point, together with that asymmetry. On the regulated rail band 15 at ss bends just above the lock control (-0.011 V), where the five points 0.2 V apart give 418 MHz/V below vmid and 333 MHz/V above it, while the ring's own gain there is 434 MHz/V from vi and 538 MHz/V from vp (a ratio of 1.24, seven points 50 mV apart and two steps of vp, from agaris.bench.model.lock_curve at 7e114ab). The model interpolates the curve linearly, so after the step, with vi - vp between 0 and +0.09 V, it moved the ring at 333 MHz/V instead of about 540. Recomputed from the same loop run's record (`python3 -m agaris.bench.loop --corner ss --extracted` at 097286b), the model's agreement went from 37.4 % on the old curve to 27.4 % with the fine points alone, and to 18.6 % with vp's own gain as well; at tt and ff it read 7.0 and 8.5 % (7.2 and 6.3 % before). The loop bench now measures its band that way before the comparison, and the model takes the ring's frequency at (vi - vmid) - g·(vp - vmid) with g from that measurement. The sign-off run of signoff/agaris.toml at 7e114ab and CI 2a7d985 read model_agreement 7.01, 18.48 and 8.46 % at tt, ss and ff. What is left at ss is the circuit's faster correction after the first cycle (errors 712, 100 and -318 ps against the model's 780, 320 and 29 ps, and an overshoot of 471 against 173 ps), which is what the detector's and pumps' larger gain near lock would give (Supply ripple, below). That gain is not in the model yet.
 
-**The model bench's bandwidth at ss takes a gain that the ring does not have at lock.** The same fine measurement puts the bandwidth row at ss in doubt. The model bench's linear loop takes one Kv for both paths, the quadratic slope through the three nearest of the five points, 379 MHz/V for band 15 at ss in the sign-off run at 7e114ab, which gives 3.32 MHz and 57.4° at trim 22. With the ring's own gains at the lock point, 434 MHz/V from vi on the integral path and 538 MHz/V from vp on the proportional path, the same loop (trim 22, Ip 150.3 µA, the run's filter) crosses at 4.51 MHz with 51.4° of margin, and with the fine curve's 434 MHz/V on both paths at 3.76 MHz with 55.0° (model.linear's open loop with the proportional and integral terms given their own gains, computed from that run's params_16.json outside any bench). The trim is set by the sequencer from a gain count of vi steps, so it cannot see vp's larger gain. The model bench's curves still carry vp_gain 1, and the gap stands on the pending list. It is likely to shrink when vi's and vp's operating level follows the rail, because the asymmetry grows with the lost drain headroom (1.08 at tt on the rail, 1.24 at ss).
+**The model bench's bandwidth at ss takes a gain that the ring does not have at lock.** The same fine measurement puts the bandwidth row at ss in doubt. The model bench's linear loop takes one Kv for both paths, the quadratic slope through the three nearest of the five points, 379 MHz/V for band 15 at ss in CI 2a7d985 (and in the sign-off run at 7e114ab), which gives 3.32 MHz and 57.4° at trim 22. With the ring's own gains at the lock point, 434 MHz/V from vi on the integral path and 538 MHz/V from vp on the proportional path, the same loop (trim 22, Ip 150.3 µA, the run's filter) crosses at 4.51 MHz with 51.4° of margin, and with the fine curve's 434 MHz/V on both paths at 3.76 MHz with 55.0° (model.linear's open loop with the proportional and integral terms given their own gains, computed from that run's params_16.json outside any bench). The trim is set by the sequencer from a gain count of vi steps, so it cannot see vp's larger gain. The model bench's curves still carry vp_gain 1, and the gap stands on the pending list. It is likely to shrink when vi's and vp's operating level follows the rail, because the asymmetry grows with the lost drain headroom (1.08 at tt on the rail, 1.24 at ss).
 
 **The ring's middle bands fold at the top of the control range at ss on the regulated rail.** `python3 -m agaris.bench.model --corner ss --extracted` stopped with "a curve's frequency must rise with the control voltage": bands 9, 10, 12 and 13 ran slower at vi = vmid + 0.4 V than at vmid + 0.2 V (band 12: 0.8819 then 0.8777 GHz; band 10: 0.8019 then 0.7960 GHz), while band 15, which has no band units on, still rose (1.0704 then 1.0858 GHz). A scratch transient of band 12 at ss with the ring on an ideal rail gave f(+0.2 V) and f(+0.4 V) of 0.9159 and 0.9087 GHz at 1.528 V, 0.9307 and 0.9278 GHz at 1.58 V and 0.9470 and 0.9771 GHz at 1.71 V, so the fold comes from the lower rail, as RG-3 foresaw for the control device's drain while vi's level stays on vdd. The window of RG-3 leaves no room to raise the rail further. The model bench now ends a folded curve at its peak and prints a note, so the model treats the fold as the band's end. That is right for the band's reach but leaves out the reversed gain beyond the peak, where a loop pushed past it would run vi to its rail until loss of lock restarts the search. The fold stands on the pending list.
 
