@@ -51,10 +51,6 @@ class Curve:
             return None
         return float(np.interp(frequency, self.frequency, self.control))
 
-    def control_of(self, vi, vp, vmid):
-        """The curve's control for vi and vp about vmid."""
-        return (vi - vmid) - self.vp_gain * (vp - vmid)
-
     def slope(self, control):
         """Local gain in Hz/V from the two points around control."""
         points = np.asarray(self.control)
