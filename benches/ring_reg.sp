@@ -19,7 +19,10 @@ vfast_src fast_src 0 pwl(0 0 300n 0 350n {start*vdd} 1.0u {start*vdd} 1.05u 0)
 xen_buf en_src 0 0 vdd vdd en sky130_fd_sc_hd__clkbuf_4
 xfast_buf fast_src 0 0 vdd vdd fast sky130_fd_sc_hd__clkbuf_4
 xbias en fast nbias_vco nbias_band nbias pbias vdd 0 bias
-xreg en fast nbias vdd_ring vdd 0 ring_reg
+* ring_reg's own devices, with the loop closed through a zero-volt source between the divider
+* tap and the amplifier's feedback input, where ring_reg has a wire
+xreg en fast nbias vdd_ring fb fb_amp vdd 0 ring_reg_core
+vloop fb fb_amp dc 0
 
 * load, one volt of load_set for each ampere, stepped across the whole range after the start
 * The sink eases off below 0.5 V, as the ring's tails do, so a cold rail is not driven negative.
@@ -27,8 +30,7 @@ vload_set load_set 0 dc {load} pwl(0 0 400n 0 450n {load_low} 1.2u {load_low} 1.
 bload vdd_ring 0 i=v(load_set)*min(1, max(v(vdd_ring), 0)/0.5)
 
 * inject current at the amplifier's feedback input for the loop gain
-* The node is the regulator's own, between vloop and the input device's gate.
-iloop 0 xreg.fb_amp dc 0 ac 0
+iloop 0 fb_amp dc 0 ac 0
 
 * routes
 cw_nbias nbias 0 60f
@@ -63,14 +65,14 @@ set noise_high = "$&noise_high"
 * impedance near the crossover, so the voltage injection alone reads the margin high. Where the
 * gain crosses 0 dB more than once, the worse crossing counts.
 alter vdd acmag=0
-alter v.xreg.vloop acmag=1
+alter vloop acmag=1
 ac dec 50 100 1g
-let tv = -v(xreg.fb)/v(xreg.fb_amp)
+let tv = -v(fb)/v(fb_amp)
 set tv_plot = $curplot
-alter v.xreg.vloop acmag=0
+alter vloop acmag=0
 alter iloop acmag=1
 ac dec 50 100 1g
-let iy = -i(v.xreg.vloop)
+let iy = -i(vloop)
 let ti = iy/(1 - iy)
 let tv = {$tv_plot}.tv
 let loop_gain = (tv*ti - 1)/(tv + ti + 2)
@@ -102,14 +104,14 @@ set noise_low = "$&noise_low"
 alterparam load=0.1m
 reset
 alter vdd acmag=0
-alter v.xreg.vloop acmag=1
+alter vloop acmag=1
 ac dec 50 100 1g
-let tv = -v(xreg.fb)/v(xreg.fb_amp)
+let tv = -v(fb)/v(fb_amp)
 set tv_plot = $curplot
-alter v.xreg.vloop acmag=0
+alter vloop acmag=0
 alter iloop acmag=1
 ac dec 50 100 1g
-let iy = -i(v.xreg.vloop)
+let iy = -i(vloop)
 let ti = iy/(1 - iy)
 let tv = {$tv_plot}.tv
 let loop_gain = (tv*ti - 1)/(tv + ti + 2)

@@ -1,6 +1,10 @@
 * ring and divider supply regulator
+*
+* ring_reg_core holds every device. Its divider tap (fb) and the amplifier's feedback input
+* (fb_amp) are separate ports, so that the regulator bench can break the loop between them;
+* ring_reg, the block that the design instantiates, joins them with a wire.
 
-.subckt ring_reg en fast nbias vdd_ring vdd vss
+.subckt ring_reg_core en fast nbias vdd_ring fb fb_amp vdd vss
 
 * halve vdd for the reference
 * The rail is set as a ratio of vdd, so its drop is 11 % of vdd (190 to 210 mV) at every
@@ -23,7 +27,6 @@ xref_short ref_raw fast ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 xfb_top vdd_ring fb vss sky130_fd_pr__res_high_po w=1.41 l=151 $ 34 kohm, 20 uA from the rail, wide for matching
 xfb_bot fb vss vss sky130_fd_pr__res_high_po w=1.41 l=194 $ 44 kohm, ratio 9 to 7 with xfb_top
 xfb_c vdd_ring fb sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF feed-forward, also the phase lead at the highest load
-vloop fb fb_amp dc 0 $ loop-gain handle for the regulator bench, zero volts
 
 * error amplifier
 * nfet pair at the 0.9 V level with a pfet mirror on vdd, so its output, the pass gate,
@@ -89,4 +92,8 @@ cw_sense_g sense_g vss 2f $ wire, about 10 um
 cw_sense sense vss 4f $ wire, about 20 um
 cw_fast_b fast_b vss 2f $ wire, about 10 um
 cw_boost_g boost_g vss 6f $ wire, about 30 um along the bleeder
+.ends ring_reg_core
+
+.subckt ring_reg en fast nbias vdd_ring vdd vss
+xcore en fast nbias vdd_ring fb fb vdd vss ring_reg_core $ the divider tap drives the amplifier's input
 .ends ring_reg

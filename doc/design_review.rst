@@ -303,7 +303,7 @@ Review of the regulated ring
    * - LR-27
      - The regulator bench still stepped 3.3 to 5.7 mA, the load when div2 was on the rail. At the 1.8 to 4.2 mA that the rail carries the overshoot read 11.1 % at ff, and with the loop broken at the amplifier's input the phase margin fell to 16° near no load, where the rail sits while the ring's tails come up.
      - A signed row false at ff; a lightly damped start
-     - The amplifier's tail follows a cascoded copy of 3 of the pass device's 400 fingers with a soft limit, the pass device is 4 mm, the Miller capacitor 2.4 pF with a 1 kΩ nulling resistor, and while fast is high ten bias units join the tail and 0.3 mA loads the rail. The bench steps 1.8 to 4.3 mA (the ring, the CMOS divider stages and vmid's copy of a ring stage) and breaks the loop at the amplifier's input with a voltage and a current injection through a zero-volt source in that line.
+     - The amplifier's tail follows a cascoded copy of 3 of the pass device's 400 fingers with a soft limit, the pass device is 4 mm, the Miller capacitor 2.4 pF with a 1 kΩ nulling resistor, and while fast is high ten bias units join the tail and 0.3 mA loads the rail. The bench steps 1.8 to 4.3 mA (the ring, the CMOS divider stages and vmid's copy of a ring stage) and breaks the loop at the amplifier's input with a voltage and a current injection through the deck's own zero-volt source: the regulator's devices are the subcircuit ring_reg_core, whose divider tap and feedback input are separate ports, and ring_reg joins them with a wire.
      - Row ring_reg_phase_margin (the smaller of the margins at 0.1 mA and 4.3 mA, at least 45°): 58.2, 62.3 and 58.2° at tt, ss and ff (CI 6f8eaf6; 95.3, 96.8 and 92.5° at 4.3 mA), and 55.7 to 62.6° at the four crossings. ring_reg_damping reads 1.79, 1.95 and 2.29 %, and ring_reg_rejection 33.1, 27.4 and 41.6 dB (CI 6f8eaf6). With fast high and 0.1 mA of load the margin is 50 to 55° at tt, ss, ff, ss_cold and ff_hot (a copy of the deck with fast held high). The fault ring_reg_no_miller_cap still fails ring_reg_damping, with 63.3 to 79.6 % of overshoot and 9 to 10° of margin (benches/ring_reg.sp on a patched copy of the tree at tt, ss and ff).
    * - LR-28
      - The supply budget measures the detector's feedback and reference sides in separate runs and adds them as phasors that nearly cancel.
