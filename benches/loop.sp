@@ -51,6 +51,8 @@ cload_n clk_n 0 150f
 .ic v(xpll.ck_p)={vdd} v(xpll.ck_n)={vdd-0.4}
 
 .options method=trap
+* keep only the vectors that the loop bench and make ripple write out, which saves time on a long run
+.save v(ref) v(fb) v(xpll.vi) v(xpll.vp) v(xpll.vmid) i(vdd) v(xpll.ck_p) v(xpll.ck_n) v(clk_p) v(clk_n) v(vdd)
 .tran {tstep} {tstop}
 
 .control

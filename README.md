@@ -10,7 +10,7 @@ Two commands, each run from the top of a fresh clone, cover the IP. The first is
 .ci/run
 ```
 
-It installs make, patch, ngspice and Icarus Verilog with apt-get where any is missing, which needs root on a host with apt, and the Python packages of requirements.txt with pip. It needs Python 3.11, `signoff` (the project's sign-off tool), Magic, OpenROAD and Yosys on the PATH, the SKY130 kit under `$PDK_ROOT`, and `$FLOW_HOME` pointing at the OpenROAD flow scripts. It stops with a message when `signoff`, Magic, OpenROAD, Yosys or the flow scripts are missing. It then runs `make test`, draws and extracts the ring with `make gds`, runs `signoff run` whole on signoff/agaris.toml and on signoff/vco.toml, prints the pending list, and prints the wall time of each bench and the CPU time of the whole job. A configuration that ends SIGNOFF FAIL or SIGNOFF ERROR fails the job, while SIGNOFF OPEN (every failure on the pending list) does not. The notes on the results give the time of the last whole run.
+It installs make, patch, ngspice and Icarus Verilog with apt-get where any is missing, which needs root on a host with apt, and the Python packages of requirements.txt with pip. It needs Python 3.11, `signoff` (the project's sign-off tool), Magic, OpenROAD and Yosys on the PATH, the SKY130 kit under `$PDK_ROOT`, and `$FLOW_HOME` pointing at the OpenROAD flow scripts. It stops with a message when `signoff`, Magic, OpenROAD, Yosys or the flow scripts are missing. It then runs `make test`, draws and extracts the ring with `make gds`, runs `signoff run` whole on signoff/agaris.toml and on signoff/vco.toml, four bench runs at a time at most (eight at once took up to 1.7 times the CPU time on the development machine), prints the pending list, and prints the wall time of each bench and the CPU time of the whole job. A configuration that ends SIGNOFF FAIL or SIGNOFF ERROR fails the job, while SIGNOFF OPEN (every failure on the pending list) does not. The notes on the results give the time of the last whole run.
 
 The second runs the unit tests alone:
 
