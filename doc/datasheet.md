@@ -26,76 +26,76 @@ The analog top is the subcircuit pll in circuits/pll.sp. Every input except ref 
 
 ## Characteristics
 
-Every row of the specification and the project's own rows (marked project), with its limit and its figure at each corner where the row applies, from the sign-off values of CI 6f8eaf6. The corners are tt (tt devices at 1.8 V and 25 °C), ss (ss devices at 1.71 V and 125 °C, high R and C) and ff (ff devices at 1.89 V and -40 °C, low R and C). A row with mismatch samples gives their range. A figure that the run did not print reads missing. Rows on the pending list are unmet, and their reasons follow the table.
+Every row of the specification and the project's own rows (marked project), with its limit and its figure at each corner where the row applies, from the sign-off values of CI cd8143d. The corners are tt (tt devices at 1.8 V and 25 °C), ss (ss devices at 1.71 V and 125 °C, high R and C) and ff (ff devices at 1.89 V and -40 °C, low R and C). A row with mismatch samples gives their range. A figure that the run did not print reads missing. Rows on the pending list are unmet, and their reasons follow the table.
 
 The source says what was simulated. "schematic with the extracted ring" is a bench whose ring is its drawn and extracted layout and whose other blocks are schematics, "extracted ring" is the ring's extraction with only its bias, regulator and loads beside it, and "model" is the phase-domain model with its parameters measured on those blocks at the same corner. The Sources section gives the source of every bench.
 
 | Row | Limit | tt | ss | ff | Source | Verdict | Run |
 |---|---|---|---|---|---|---|---|
-| band_750 | ≥ 4 % | 17.62 | 10.46 | 26.44 | schematic with the extracted ring | met | CI 6f8eaf6 |
-| band_875 | ≥ 4 % | 13.63 | 9.085 | 20.74 | schematic with the extracted ring | met | CI 6f8eaf6 |
-| band_1000 | ≥ 4 % | 14.46 | 8.593 | 18.69 | schematic with the extracted ring | met | CI 6f8eaf6 |
-| bandwidth | 2 to 4 MHz | 3.144 | 3.261 | 3.291 | model | met | CI 6f8eaf6 |
-| phase_margin | ≥ 50 deg | 59.26 | 57.62 | 58.35 | model | met | CI 6f8eaf6 |
-| jitter | ≤ 10 ps | 4.724 |  |  | model estimate | met | CI 6f8eaf6 |
-| jitter_stretch (stretch) | ≤ 7 ps | 4.724 |  |  | model estimate | met | CI 6f8eaf6 |
-| supply_jitter (stretch) | ≤ 15 ps | 15.05 |  |  | model estimate | unmet, pending | CI 6f8eaf6 |
-| ref_spur | ≤ -35 dBc | -41.64 | -41.39 | -41.66 | schematic with the extracted ring | met | CI 6f8eaf6 |
-| lock_typical | ≥ 1 | 1 |  |  | schematic with the extracted ring | met | CI 6f8eaf6 |
-| lock_corners | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI 6f8eaf6 |
-| static_phase_error | ≤ 100 ps | 12.38 | 24.88 | 8.717 | schematic with the extracted ring | met | CI 6f8eaf6 |
-| model_agreement | ≤ 20 % | 6.81 | 11.6 | 9.332 | schematic with the extracted ring | met | CI 6f8eaf6 |
-| power | ≤ 24 mW | 12.95 |  |  | schematic with the extracted ring | met | CI 6f8eaf6 |
-| logic_power | ≤ 24 mW | 2.339 |  |  | routed layout | met | CI 6f8eaf6 |
-| duty | 47 to 53 % | 48.81 to 51.37 (10 samples) | 48.54 to 51.51 (10 samples) | 48.69 to 51.46 (10 samples) | schematic with the extracted ring | met | CI 6f8eaf6 |
-| monitor_low_trip | 44 to 47 % | 45.27 to 45.64 (10 samples) | 45.27 to 45.55 (10 samples) | 45.27 to 45.64 (10 samples) | schematic | met | CI 6f8eaf6 |
-| monitor_high_trip | 53 to 56 % | 54.27 to 54.92 (10 samples) | 54.36 to 54.83 (10 samples) | 54.27 to 54.92 (10 samples) | schematic | met | CI 6f8eaf6 |
-| monitor_sweep | ≤ 0 | 0 (10 samples) | 0 (10 samples) | 0 (10 samples) | schematic | met | CI 6f8eaf6 |
-| cold_start | ≤ 10 us | 8.688 | 8.688 | 8.688 | model | met | CI 6f8eaf6 |
-| relock | ≤ 3 us | 1.664 | 2.16 | 1.648 | model | met | CI 6f8eaf6 |
-| logic_bench | ≤ 0 | 0 |  |  | RTL | met | CI 6f8eaf6 |
-| logic_cal_fail | ≥ 1 | 2 |  |  | RTL | met | CI 6f8eaf6 |
-| logic_reset | ≤ 0 | 0 |  |  | RTL | met | CI 6f8eaf6 |
-| route_violations | ≤ 0 | 0 |  |  | routed layout | met | CI 6f8eaf6 |
-| antenna | ≤ 0 | 0 |  |  | routed layout | met | CI 6f8eaf6 |
-| setup_slack_slow | ≥ 0 ns | 0.175 |  |  | routed layout | met | CI 6f8eaf6 |
-| hold_slack_slow | ≥ 0 ns | 0.2909 |  |  | routed layout | met | CI 6f8eaf6 |
-| setup_slack_fast | ≥ 0 ns | 1.555 |  |  | routed layout | met | CI 6f8eaf6 |
-| hold_slack_fast | ≥ 0 ns | 0.1053 |  |  | routed layout | met | CI 6f8eaf6 |
-| band_slope (project) | ≥ 1 MHz/V | 98.1 | 54.88 | 194.3 | schematic with the extracted ring | met | CI 6f8eaf6 |
-| band_union_top (project) | ≥ 1.25 GHz | 1.747 | 1.421 | 2.142 | schematic with estimated wire loads | met | CI 6f8eaf6 |
-| band_union_bottom (project) | ≤ 0.68 GHz | 0.5129 | 0.4944 | 0.5164 | schematic with estimated wire loads | met | CI 6f8eaf6 |
-| bias_starts (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 6f8eaf6 |
-| bias_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 6f8eaf6 |
-| vmid_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 6f8eaf6 |
-| reset_pulse (project) | ≤ 240 ps | 143.8 | 175.9 | 117.8 | schematic | met | CI 6f8eaf6 |
-| band_step_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI 6f8eaf6 |
-| divider_ratios (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 6f8eaf6 |
-| majority_mismatches (project) | ≤ 0 | 0 | 0 | 0 | schematic | met | CI 6f8eaf6 |
-| ring_reg_rejection (project) | ≥ 20 dB | 33.08 | 27.44 | 41.61 | schematic | met | CI 6f8eaf6 |
-| ring_reg_rejection_aim (stretch) (project) | ≥ 25 dB | 33.08 | 27.44 | 41.61 | schematic | met | CI 6f8eaf6 |
-| ring_reg_noise (project) | ≤ 150 nV/rtHz | 42.62 | 52.05 | 36.49 | schematic | met | CI 6f8eaf6 |
-| ring_reg_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 6f8eaf6 |
-| ring_reg_damping (project) | ≤ 10 % | 1.793 | 1.953 | 2.294 | schematic | met | CI 6f8eaf6 |
-| ring_reg_starts (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 6f8eaf6 |
-| ring_reg_headroom (project) | ≥ 30 mV |  | 55.98 to 65.44 (10 samples) |  | schematic | met | CI 6f8eaf6 |
-| ring_reg_window (project) | 1.45 to 1.55 V |  | 1.524 to 1.533 (10 samples) |  | schematic | met | CI 6f8eaf6 |
-| ring_reg_phase_margin (project) | ≥ 45 deg | 58.16 | 62.26 | 58.21 | schematic | met | CI 6f8eaf6 |
-| integral_charge (project) | ≤ 0.3 fC | 1.569 | 1.67 | 1.273 | schematic with the extracted ring | unmet, pending | CI 6f8eaf6 |
-| pump_dead_zone (project) | ≤ 0 ps | 0 | 0 | 0 | schematic with the extracted ring | met | CI 6f8eaf6 |
-| prop_current (project) | ≤ 5 % | 1.892 | 3.938 | 2.013 | schematic with the extracted ring | met | CI 6f8eaf6 |
-| pump_sign (project) | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI 6f8eaf6 |
-| bias_phase_noise (project) | ≤ -100 dBc/Hz | -107.3 |  |  | schematic with the extracted ring | met | CI 6f8eaf6 |
-| bandwidth_12 (project) | 2 to 4 MHz | 3.093 | 3.393 | 3.124 | model | met | CI 6f8eaf6 |
-| phase_margin_12 (project) | ≥ 50 deg | 59.43 | 56.92 | 58.6 | model | met | CI 6f8eaf6 |
-| bandwidth_14 (project) | 2 to 4 MHz | 3.096 | 3.234 | 3.231 | model | met | CI 6f8eaf6 |
-| phase_margin_14 (project) | ≥ 50 deg | 59.41 | 57.77 | 58.46 | model | met | CI 6f8eaf6 |
-| temperature_ramp (project) | ≥ 1 | 1 | 1 | 1 | model | met | CI 6f8eaf6 |
-| ring_drift (project) | ≤ 3 % | 1.512 | 1.966 | 1.222 | schematic with the extracted ring | met | CI 6f8eaf6 |
-| cal_hold_vp (project) | ≤ 5 mV | 0.04623 | 0.3241 | 0.02858 | schematic with the extracted ring | met | CI 6f8eaf6 |
-| gate_reset (project) | ≤ 0 | 0 |  |  | routed layout | met | CI 6f8eaf6 |
-| total_power_mw | ≤ 24 mW | 15.29 |  |  | sum of its rows | met | CI 6f8eaf6 |
-| band_1000 (vco) | ≥ 4 % | 14.46 | 8.575 | 18.69 | extracted ring | met | CI 6f8eaf6 |
+| band_750 | ≥ 4 % | 17.62 | 10.46 | 26.44 | schematic with the extracted ring | met | CI cd8143d |
+| band_875 | ≥ 4 % | 13.63 | 9.085 | 20.74 | schematic with the extracted ring | met | CI cd8143d |
+| band_1000 | ≥ 4 % | 14.46 | 8.593 | 18.69 | schematic with the extracted ring | met | CI cd8143d |
+| bandwidth | 2 to 4 MHz | 3.144 | 3.261 | 3.291 | model | met | CI cd8143d |
+| phase_margin | ≥ 50 deg | 59.26 | 57.62 | 58.35 | model | met | CI cd8143d |
+| jitter | ≤ 10 ps | 4.724 |  |  | model estimate | met | CI cd8143d |
+| jitter_stretch (stretch) | ≤ 7 ps | 4.724 |  |  | model estimate | met | CI cd8143d |
+| supply_jitter (stretch) | ≤ 15 ps | 15.05 |  |  | model estimate | unmet, pending | CI cd8143d |
+| ref_spur | ≤ -35 dBc | -41.64 | -41.39 | -41.66 | schematic with the extracted ring | met | CI cd8143d |
+| lock_typical | ≥ 1 | 1 |  |  | schematic with the extracted ring | met | CI cd8143d |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI cd8143d |
+| static_phase_error | ≤ 100 ps | 12.39 | 24.88 | 8.092 | schematic with the extracted ring | met | CI cd8143d |
+| model_agreement | ≤ 20 % | 6.81 | 11.6 | 9.332 | schematic with the extracted ring | met | CI cd8143d |
+| power | ≤ 24 mW | 12.95 |  |  | schematic with the extracted ring | met | CI cd8143d |
+| logic_power | ≤ 24 mW | 2.339 |  |  | routed layout | met | CI cd8143d |
+| duty | 47 to 53 % | 48.81 to 51.37 (10 samples) | 48.54 to 51.51 (10 samples) | 48.69 to 51.46 (10 samples) | schematic with the extracted ring | met | CI cd8143d |
+| monitor_low_trip | 44 to 47 % | 45.27 to 45.64 (10 samples) | 45.27 to 45.55 (10 samples) | 45.27 to 45.64 (10 samples) | schematic | met | CI cd8143d |
+| monitor_high_trip | 53 to 56 % | 54.27 to 54.92 (10 samples) | 54.36 to 54.83 (10 samples) | 54.27 to 54.92 (10 samples) | schematic | met | CI cd8143d |
+| monitor_sweep | ≤ 0 | 0 (10 samples) | 0 (10 samples) | 0 (10 samples) | schematic | met | CI cd8143d |
+| cold_start | ≤ 10 us | 8.688 | 8.688 | 8.688 | model | met | CI cd8143d |
+| relock | ≤ 3 us | 1.664 | 2.16 | 1.648 | model | met | CI cd8143d |
+| logic_bench | ≤ 0 | 0 |  |  | RTL | met | CI cd8143d |
+| logic_cal_fail | ≥ 1 | 2 |  |  | RTL | met | CI cd8143d |
+| logic_reset | ≤ 0 | 0 |  |  | RTL | met | CI cd8143d |
+| route_violations | ≤ 0 | 0 |  |  | routed layout | met | CI cd8143d |
+| antenna | ≤ 0 | 0 |  |  | routed layout | met | CI cd8143d |
+| setup_slack_slow | ≥ 0 ns | 0.175 |  |  | routed layout | met | CI cd8143d |
+| hold_slack_slow | ≥ 0 ns | 0.2909 |  |  | routed layout | met | CI cd8143d |
+| setup_slack_fast | ≥ 0 ns | 1.555 |  |  | routed layout | met | CI cd8143d |
+| hold_slack_fast | ≥ 0 ns | 0.1053 |  |  | routed layout | met | CI cd8143d |
+| band_slope (project) | ≥ 1 MHz/V | 98.1 | 54.88 | 194.3 | schematic with the extracted ring | met | CI cd8143d |
+| band_union_top (project) | ≥ 1.25 GHz | 1.747 | 1.421 | 2.142 | schematic with estimated wire loads | met | CI cd8143d |
+| band_union_bottom (project) | ≤ 0.68 GHz | 0.5129 | 0.4944 | 0.5164 | schematic with estimated wire loads | met | CI cd8143d |
+| bias_starts (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI cd8143d |
+| bias_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI cd8143d |
+| vmid_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI cd8143d |
+| reset_pulse (project) | ≤ 240 ps | 143.8 | 175.9 | 117.8 | schematic | met | CI cd8143d |
+| band_step_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI cd8143d |
+| divider_ratios (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI cd8143d |
+| majority_mismatches (project) | ≤ 0 | 0 | 0 | 0 | schematic | met | CI cd8143d |
+| ring_reg_rejection (project) | ≥ 20 dB | 33.08 | 27.44 | 41.61 | schematic | met | CI cd8143d |
+| ring_reg_rejection_aim (stretch) (project) | ≥ 25 dB | 33.08 | 27.44 | 41.61 | schematic | met | CI cd8143d |
+| ring_reg_noise (project) | ≤ 150 nV/rtHz | 42.62 | 52.05 | 36.49 | schematic | met | CI cd8143d |
+| ring_reg_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI cd8143d |
+| ring_reg_damping (project) | ≤ 10 % | 1.793 | 1.953 | 2.294 | schematic | met | CI cd8143d |
+| ring_reg_starts (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI cd8143d |
+| ring_reg_headroom (project) | ≥ 30 mV |  | 55.98 to 65.44 (10 samples) |  | schematic | met | CI cd8143d |
+| ring_reg_window (project) | 1.45 to 1.55 V |  | 1.524 to 1.533 (10 samples) |  | schematic | met | CI cd8143d |
+| ring_reg_phase_margin (project) | ≥ 45 deg | 58.16 | 62.26 | 58.21 | schematic | met | CI cd8143d |
+| integral_charge (project) | ≤ 0.3 fC | 1.569 | 1.67 | 1.273 | schematic with the extracted ring | unmet, pending | CI cd8143d |
+| pump_dead_zone (project) | ≤ 0 ps | 0 | 0 | 0 | schematic with the extracted ring | met | CI cd8143d |
+| prop_current (project) | ≤ 5 % | 1.892 | 3.938 | 2.013 | schematic with the extracted ring | met | CI cd8143d |
+| pump_sign (project) | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI cd8143d |
+| bias_phase_noise (project) | ≤ -100 dBc/Hz | -107.3 |  |  | schematic with the extracted ring | met | CI cd8143d |
+| bandwidth_12 (project) | 2 to 4 MHz | 3.093 | 3.393 | 3.124 | model | met | CI cd8143d |
+| phase_margin_12 (project) | ≥ 50 deg | 59.43 | 56.92 | 58.6 | model | met | CI cd8143d |
+| bandwidth_14 (project) | 2 to 4 MHz | 3.096 | 3.234 | 3.231 | model | met | CI cd8143d |
+| phase_margin_14 (project) | ≥ 50 deg | 59.41 | 57.77 | 58.46 | model | met | CI cd8143d |
+| temperature_ramp (project) | ≥ 1 | 1 | 1 | 1 | model | met | CI cd8143d |
+| ring_drift (project) | ≤ 3 % | 1.512 | 1.966 | 1.222 | schematic with the extracted ring | met | CI cd8143d |
+| cal_hold_vp (project) | ≤ 5 mV | 0.04623 | 0.3241 | 0.02858 | schematic with the extracted ring | met | CI cd8143d |
+| gate_reset (project) | ≤ 0 | 0 |  |  | routed layout | met | CI cd8143d |
+| total_power_mw | ≤ 24 mW | 15.29 |  |  | sum of its rows | met | CI cd8143d |
+| band_1000 (vco) | ≥ 4 % | 14.46 | 8.575 | 18.69 | extracted ring | met | CI cd8143d |
 
 ### Unmet and pending rows
 
@@ -112,7 +112,7 @@ Parts not built yet and open findings from the pending list.
 |---|---|
 | bandwidth_lock_gain | the model bench's bandwidth and phase margin take one gain for both paths, the quadratic slope through the band sweep's points 0.2 V apart: 407 MHz/V for band 14 at ss in CI 6f8eaf6 (3.26 MHz, 57.6° at trim 24), while the loop bench measures the ring's own gain at its lock point in that band as 410 MHz/V from vi and 542 MHz/V from vp (a ratio of 1.32; 1.05 at tt and 0.99 at ff), with which the same loop crosses at 4.15 MHz with 53.9°, above the specification's 4 MHz, while at tt it crosses at 3.42 MHz with 58.7° (model.linear's open loop with each path given its own gain, computed from that run's params_16.json outside any bench); the ratio was 1.24 before vmid moved onto the rail, so the level change did not shrink it; the trim comes from a gain count of vi steps, which cannot see vp's gain; the loop bench's model takes both gains, the model bench's curves do not yet, and no trim rule for them is built (doc/failures.md, Regulated rail) |
 | range_crossings | make crossings (doc/crossings.md, schematic with the extracted ring where a bench has one, vco, pump, band_step, divider, ring_reg, vmid_start, buffer and pfd run again at a5b13fc) still misses at ss_cold in two blocks: the divider stops dividing (the deck finds no second fb edge, with cml2cmos and tspc_div on the regulated rail and div2 on vdd), because cml2cmos's self-biased inverters carry about an eighth of their tt current there, and vmid, the presets and Iref settle in 641 ns against 512 ns, because vmid now waits for the regulated rail (658 ns before vmid moved onto it); both were mended once (an nfet pair at the CML level in cml2cmos, wider filter shorts and a stronger output stage in vmid), but with both mends the whole loop deck's operating point no longer converged at tt and ss (CI 9c6e6bc), so both blocks are back and each mend is in doc/failures.md; integral_charge misses as at the sign-off corners; ring_drift reads 3.04 % at ff_hot (ff at 1.71 V and 125 °C) against 3 %, down from 6.16 % before the control pair was shortened, which no attempt has addressed yet; prop_current reads 4.88 % at ff_hot against 5 %; the ring draws up to 4.68 mA there (band 0), above the regulator bench's highest load of 4.3 mA, and the regulator deck at ff_hot with 4.9 mA keeps 51.7 mV over saturation and 2.6 % of overshoot (a copy of benches/ring_reg.sp); the band rows, band_slope (least slope 24.4 to 120.2 MHz/V), the wired union, band_step, buffer (no mismatch), pfd, the regulator's rows and vmid_start at the other crossings meet their rows; monitor and bias_start were not run again, because neither block nor its bench changed |
-| ci_cpu | the whole .ci/run at 6f8eaf6 printed 284.9 CPU-minutes against 180 on this host, while benches that did not change took 1.5 to 2.1 times their CPU time of CI 2a7d985 (129.6 CPU-minutes in all; buffer 17.6 against 8.7, flow 16.4 against 7.8, divider 7.5 against 4.1), and the same vco bench at tt took 10.3 core-minutes in CI f5bfeed and 19.1 in CI 6f8eaf6, so the host ran about 1.9 times slower under the run's own load than in CI 2a7d985; at that run's speed the estimate is about 157 CPU-minutes, of which the vco bench's sweep of every band at seven offsets for the band_slope row adds about 22 and the model bench's search levels about 5; no cut of the work was made or recorded for this yet |
+| ci_cpu | the whole .ci/run printed 200.5 CPU-minutes against 180 in CI cd8143d (fresh clone, empty HOME, four bench runs at a time), the best figure so far; the sign-off runs' own work, at the speed of one run alone on this host, is about 196 core-minutes: the loop bench 47.5 (a 1 µs transistor loop at each corner at 35 steps a ring cycle, the coarsest step that kept its dynamics), the model bench 32.0, the vco benches 37.0 (every band at seven offsets for band_slope), the pump bench 19.4, the flow 12.7, and the buffer and monitor samples 22.9; recorded attempts (doc/failures.md, CI's CPU time): the loop at 35 instead of 50 steps a ring cycle, the start run, band step, buffer and vco bench shortened (the vco bench's bisection was later replaced by the sweep of every band that band_slope needs), and four bench runs at a time instead of eight, which took CI 85db509's 306.6 CPU-minutes to 200.5 for the same work; coarser steps in the detector deck, the monitor's decisions and the loop moved their figures and were not kept; analysis puts the remaining 20 minutes in work that two benches repeat (the loop and model benches each search the bands and measure the filter, pumps and timing at every corner) and in the transistor loop's own length, so the repair is structural and goes with the loop bench's small step, which adds about 6 minutes a corner |
 | LR-23 | the detector's output widths have pulse-width gain (the design review, LR-23); the detector with unity width gain and the pfd bench's width-gain row are not built, so the model's bandwidth and phase margin take the pumps' DC currents rather than the gain at lock |
 | LR-24 | the proportional pump's sink and the integral pump's steering nodes still settle at the end of the shortest pulse (the design review, LR-24); pumps whose current is their steady current at the end of the pulse, and the bench and row of the detector's and pumps' gain at lock, are not built |
 | LR-25 | the model bench's band curves still have points 0.2 V apart and one gain for vi and vp; the loop bench's own curve has points 50 mV apart and vp's own gain (failure log, Regulated rail), but the model bench's curves, the test that holds the model at the transistor loop's locked vi and vp, and the loop bench's 30 ps step with model_agreement_small are not built (the design review, LR-25) |
@@ -269,7 +269,7 @@ Each band's frequency in GHz at vi - vmid = -0.4 V, 0 and +0.4 V on build/pex/vc
 
 ## Supply ripple
 
-The supply_jitter row allows 15 ps peak to peak for 18 mV of 1 MHz ripple on vdd. The model bench at tt in CI 6f8eaf6 estimates it path by path, each path measured on its own rail and added as a phasor at 1 MHz (model estimate, blocks on the schematic with the extracted ring). The sum of the magnitudes bounds it.
+The supply_jitter row allows 15 ps peak to peak for 18 mV of 1 MHz ripple on vdd. The model bench at tt in CI cd8143d estimates it path by path, each path measured on its own rail and added as a phasor at 1 MHz (model estimate, blocks on the schematic with the extracted ring). The sum of the magnitudes bounds it.
 
 | Path | Peak to peak |
 |---|---|
@@ -326,7 +326,7 @@ This page is generated by `make datasheet` from the runs and files below, so edi
 
 | Part | Input | Run |
 |---|---|---|
-| Characteristics, supply-ripple budget | spec/values.csv of signoff/agaris.toml and signoff/vco.toml, the model bench's log at tt | CI 6f8eaf6 |
+| Characteristics, supply-ripple budget | spec/values.csv of signoff/agaris.toml and signoff/vco.toml, the model bench's log at tt | CI cd8143d |
 | Pending reasons, other open items | signoff/pending | the checked-out tree |
 | Bands | doc/results/bands.csv | make bands at a5b13fc |
 | Monitor self-test | doc/results/bist.csv | python3 -m agaris.bist at 5d0d54f |
