@@ -112,7 +112,7 @@ Parts not built yet and open findings from the pending list.
 |---|---|
 | bandwidth_lock_gain | the model bench's bandwidth and phase margin take one gain for both paths, the quadratic slope through the band sweep's points 0.2 V apart: 407 MHz/V for band 14 at ss in CI 6f8eaf6 (3.26 MHz, 57.6° at trim 24), while the loop bench measures the ring's own gain at its lock point in that band as 410 MHz/V from vi and 542 MHz/V from vp (a ratio of 1.32; 1.05 at tt and 0.99 at ff), with which the same loop crosses at 4.15 MHz with 53.9°, above the specification's 4 MHz, while at tt it crosses at 3.42 MHz with 58.7° (model.linear's open loop with each path given its own gain, computed from that run's params_16.json outside any bench); the ratio was 1.24 before vmid moved onto the rail, so the level change did not shrink it; the trim comes from a gain count of vi steps, which cannot see vp's gain; the loop bench's model takes both gains, the model bench's curves do not yet, and no trim rule for them is built (doc/failures.md, Regulated rail) |
 | range_crossings | make crossings (doc/crossings.md, schematic with the extracted ring where a bench has one, vco, pump, band_step, divider, ring_reg, vmid_start, buffer and pfd run again at a5b13fc) still misses at ss_cold in two blocks: the divider stops dividing (the deck finds no second fb edge, with cml2cmos and tspc_div on the regulated rail and div2 on vdd), because cml2cmos's self-biased inverters carry about an eighth of their tt current there, and vmid, the presets and Iref settle in 641 ns against 512 ns, because vmid now waits for the regulated rail (658 ns before vmid moved onto it); both were mended once (an nfet pair at the CML level in cml2cmos, wider filter shorts and a stronger output stage in vmid), but with both mends the whole loop deck's operating point no longer converged at tt and ss (CI 9c6e6bc), so both blocks are back and each mend is in doc/failures.md; integral_charge misses as at the sign-off corners; ring_drift reads 3.04 % at ff_hot (ff at 1.71 V and 125 °C) against 3 %, down from 6.16 % before the control pair was shortened, which no attempt has addressed yet; prop_current reads 4.88 % at ff_hot against 5 %; the ring draws up to 4.68 mA there (band 0), above the regulator bench's highest load of 4.3 mA, and the regulator deck at ff_hot with 4.9 mA keeps 51.7 mV over saturation and 2.6 % of overshoot (a copy of benches/ring_reg.sp); the band rows, band_slope (least slope 24.4 to 120.2 MHz/V), the wired union, band_step, buffer (no mismatch), pfd, the regulator's rows and vmid_start at the other crossings meet their rows; monitor and bias_start were not run again, because neither block nor its bench changed |
-| ci_cpu | the whole .ci/run printed 200.5 CPU-minutes against 180 in CI cd8143d (fresh clone, empty HOME, four bench runs at a time), the best figure so far; the sign-off runs' own work, at the speed of one run alone on this host, is about 196 core-minutes: the loop bench 47.5 (a 1 µs transistor loop at each corner at 35 steps a ring cycle, the coarsest step that kept its dynamics), the model bench 32.0, the vco benches 37.0 (every band at seven offsets for band_slope), the pump bench 19.4, the flow 12.7, and the buffer and monitor samples 22.9; recorded attempts (doc/failures.md, CI's CPU time): the loop at 35 instead of 50 steps a ring cycle, the start run, band step, buffer and vco bench shortened (the vco bench's bisection was later replaced by the sweep of every band that band_slope needs), and four bench runs at a time instead of eight, which took CI 85db509's 306.6 CPU-minutes to 200.5 for the same work; coarser steps in the detector deck, the monitor's decisions and the loop moved their figures and were not kept; analysis puts the remaining 20 minutes in work that two benches repeat (the loop and model benches each search the bands and measure the filter, pumps and timing at every corner) and in the transistor loop's own length, so the repair is structural and goes with the loop bench's small step, which adds about 6 minutes a corner |
+| ci_cpu | the whole .ci/run printed 200.5 CPU-minutes against 180 in CI cd8143d (fresh clone, empty HOME, four bench runs at a time), the best figure so far; the sign-off runs' own work, at the speed of one run alone on this host, is about 196 core-minutes: the loop bench 47.5 (a 1 µs transistor loop at each corner at 35 steps a ring cycle, the coarsest step that kept its dynamics), the model bench 32.0, the vco benches 37.0 (every band at seven offsets for band_slope), the pump bench 19.4, the flow 12.7, and the buffer and monitor samples 22.9; recorded attempts (doc/failures.md, CI's CPU time): the loop at 35 instead of 50 steps a ring cycle, the start run, band step, buffer and vco bench shortened (the vco bench's bisection was later replaced by the sweep of every band that band_slope needs), and four bench runs at a time instead of eight, which took CI 85db509's 306.6 CPU-minutes to 200.5 for the same work; coarser steps in the detector deck, the monitor's decisions and the loop moved their figures and were not kept; analysis puts the remaining 20 minutes in work that two benches repeat (the loop and model benches each search the bands and measure the filter, pumps and timing at every corner) and in the transistor loop's own length, so the repair is structural and goes with the loop bench's small step, which adds about 4 minutes a corner |
 | LR-23 | the detector's output widths have pulse-width gain (the design review, LR-23); the detector with unity width gain and the pfd bench's width-gain row are not built, so the model's bandwidth and phase margin take the pumps' DC currents rather than the gain at lock |
 | LR-24 | the proportional pump's sink and the integral pump's steering nodes still settle at the end of the shortest pulse (the design review, LR-24); pumps whose current is their steady current at the end of the pulse, and the bench and row of the detector's and pumps' gain at lock, are not built |
 | LR-25 | the model bench's band curves still have points 0.2 V apart and one gain for vi and vp; the loop bench's own curve has points 50 mV apart and vp's own gain (failure log, Regulated rail), but the model bench's curves, the test that holds the model at the transistor loop's locked vi and vp, and the loop bench's 30 ps step with model_agreement_small are not built (the design review, LR-25) |

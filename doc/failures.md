@@ -292,7 +292,7 @@ The largest move came four or five cycles after the 2 ns step, and it grows as t
 
 **The vco bench swept every band for three margins.** The sign-off run's vco bench timed all 16 bands at three offsets, while its rows need only the bands around 750, 875 and 1000 MHz and the top band. It now bisects the band code at vi = vmid for each rate, as the search does, runs the two bands around each rate at the three offsets, and plans the wired union's ends from the measured centres. `make bands` still sweeps every band (`--table`). At tt (`signoff sim signoff/agaris.toml vco --corner tt`) it took 202 s of CPU time against 262 s, the margins read 19.692, 15.654 and 13.954 % against 19.696, 15.663 and 13.948 % in CI ea3072a, and the wired union's bottom read 0.5024 GHz against 0.5045 GHz, because that run's step now comes from a planned rather than a measured frequency. The extracted union (union_low_ghz and union_high_ghz), which no row judges, is printed only with `--table`.
 
-**Eight bench runs at once cost the run a third of its CPU time.** CI 6f8eaf6 and 85db509 printed 284.9 and 306.6 CPU-minutes for nearly the same work as CI 2a7d985's 129.6, and the vco bench at tt took 957 s of CPU time in CI 85db509 against 500 s run alone. The same decks run eight at once took more CPU time than four at once: three runs each of a one-offset band sweep took 19.7 s against 14.7 s on average, and a buffer sample 29 s against 17 s (13.4 to 20.9 s alone, as the host varied). signoff runs one bench run a core, so .ci/run now passes it four cores at most, and the loop deck keeps only the vectors that the bench and `make ripple` write (about 5 % of the deck's CPU time, 43.0 against 45.6 s on a 60 ns run beside another). CI cd8143d printed 200.5 CPU-minutes in 52 minutes of wall time, with the loop bench at tt at 16.2 core-minutes against 28.6 in CI 85db509 and 16.6 run alone. Every figure read the same as in CI 6f8eaf6 except the static phase error at ff, 8.09 against 8.72 ps. The run is still 20 CPU-minutes over its limit.
+**Eight bench runs at once cost the run a third of its CPU time.** CI 6f8eaf6 and 85db509 printed 284.9 and 306.6 CPU-minutes, and the vco bench at tt took 957 s of CPU time in CI 85db509 against 500 s run alone. The same decks run eight at once took more CPU time than four at once: three runs each of a one-offset band sweep took 19.7 s against 14.7 s on average, and a buffer sample 29 s against 17 s (13.4 to 20.9 s alone, as the host varied). signoff runs one bench run a core, so .ci/run now passes it four cores at most, and the loop deck keeps only the vectors that the bench and `make ripple` write (about 5 % of the deck's CPU time, 43.0 against 45.6 s on a 60 ns run beside another). CI cd8143d printed 200.5 CPU-minutes in 52 minutes of wall time, with the loop bench at tt at 16.2 core-minutes against 28.6 in CI 85db509 and 16.6 run alone. Every figure read the same as in CI 6f8eaf6 except the static phase error at ff, 8.09 against 8.72 ps. The run is still 20 CPU-minutes over its limit.
 
 ## Monitor sweep
 
