@@ -15,7 +15,18 @@ CROSSINGS = {
     "ff_hot": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
     "tt_rhigh": {"process": "tt", "vdd": 1.8, "temp": 25, "res": "high", "cap": "high"},
     "tt_rlow": {"process": "tt", "vdd": 1.8, "temp": 25, "res": "low", "cap": "low"},
+    "tt_low_cold": {"process": "tt", "vdd": 1.71, "temp": -40, "res": "typical", "cap": "typical"},
+    "ss_nom_cold": {"process": "ss", "vdd": 1.8, "temp": -40, "res": "typical", "cap": "typical"},
 }
+
+# the divider chain alone also runs at each end of the supply and temperature ranges with
+# typical, slow and fast devices
+for process in ("tt", "ss", "ff"):
+    for supply, vdd in (("low", 1.71), ("high", 1.89)):
+        for climate, temp in (("cold", -40), ("hot", 125)):
+            CROSSINGS.setdefault(f"{process}_{supply}_{climate}",
+                                 {"process": process, "vdd": vdd, "temp": temp, "res": "typical",
+                                  "cap": "typical", "benches": ("divider",)})
 
 
 class CornerError(ValueError):

@@ -244,6 +244,11 @@ def judge(outcome, rows):
     return records
 
 
+def runs_at(case, crossing):
+    """Whether a case runs at a crossing; some crossings hold only the benches they name."""
+    return case.bench in corners.CROSSINGS[crossing].get("benches", (case.bench,))
+
+
 def unmeasured(records):
     return [record for record in records if record["value"] == ""]
 
@@ -294,12 +299,15 @@ def report(records, times):
              "doc/results/crossings.csv and doc/results/crossings_cpu.csv. Do not edit it by hand.", "",
              "Each block's shortest bench runs once at each range crossing of the specification, outside CI, "
              "and every figure is held to the limit of its row in the specification. "
-             "The crossings are:", "",
-             "| Crossing | Process | Supply | Temperature | Resistors and capacitors |",
-             "|---|---|---|---|---|"]
+             "The divider bench also runs at both ends of the supply and temperature ranges with typical, slow "
+             "and fast devices, because its converter is the block nearest its headroom when cold at a low "
+             "supply. The crossings are:", "",
+             "| Crossing | Process | Supply | Temperature | Resistors and capacitors | Benches |",
+             "|---|---|---|---|---|---|"]
     for name, corner in corners.CROSSINGS.items():
+        benches = ", ".join(corner.get("benches", ("every",)))
         lines.append(f"| {name} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} °C | "
-                     f"{corner['res']} |")
+                     f"{corner['res']} | {benches} |")
     lines += ["", "Benches with mismatch rows run without mismatch here, so their figures are the nominal ones. "
               "The commit of each run is given under Run time, marked dirty where the worktree had changes.", "",
               "| Bench | Source |", "|---|---|"]
@@ -378,7 +386,9 @@ def main(argv=None):
         return
     crossings = args.crossing or list(corners.CROSSINGS)
     cases = [case for case in CASES if not args.bench or case.bench in args.bench]
-    work = [(case, crossing) for case in cases for crossing in crossings]
+    work = [(case, crossing) for case in cases for crossing in crossings if runs_at(case, crossing)]
+    if not work:
+        sys.exit(f"crossings: no bench runs at {', '.join(crossings)}")
     log(f"{len(work)} bench runs, {args.jobs} at a time, run folders under {RUNS}")
 
     # Run the benches, longest first

@@ -490,9 +490,17 @@ def crossings_section(path):
                           f"{shown} | {record['limit']} | {record['run']} |")
 
     # Write the counts, then every miss
-    crossings = sentence_list(f"{name} ({describe(corner)})" for name, corner in CROSSINGS.items())
+    every = sentence_list(f"{name} ({describe(corner)})" for name, corner in CROSSINGS.items()
+                          if "benches" not in corner)
+    limited = {}
+    for name, corner in CROSSINGS.items():
+        if "benches" in corner:
+            limited.setdefault(sentence_list(corner["benches"]), []).append(name)
+    some = "".join(f" The {benches} bench also runs at {sentence_list(names)}, named by device corner, supply "
+                   "(low 1.71 V, high 1.89 V) and temperature (cold -40 °C, hot 125 °C), with typical R and C."
+                   for benches, names in limited.items())
     lines += ["`make crossings` runs each block's shortest bench once at every crossing of the specification's "
-              f"ranges, which are {crossings}. A bench that holds the ring runs its extraction ({RING}). "
+              f"ranges, which are {every}.{some} A bench that holds the ring runs its extraction ({RING}). "
               "doc/crossings.md holds every record, and every miss is listed here.", "",
               "| Crossing | Passed | Missed |", "|---|---|---|"]
     lines += [f"| {crossing} | {passed} | {missed} |" for crossing, (passed, missed) in counts.items()]

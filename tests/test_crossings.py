@@ -163,3 +163,12 @@ def test_a_row_held_to_some_crossings_is_judged_only_there():
         assert {record["figure"] for record in records} == expected
     outcome = crossings.Outcome("ss_cold", case, {"low_value": 2.0, "duty_pct": 60.0})
     assert [record["verdict"] for record in crossings.judge(outcome, ROWS) if record["figure"] == "fake.duty_pct"] == ["miss"]
+
+
+def test_a_crossing_that_names_its_benches_runs_only_those():
+    divider = next(case for case in crossings.CASES if case.bench == "divider")
+    pfd = next(case for case in crossings.CASES if case.bench == "pfd")
+    assert crossings.runs_at(divider, "ss_high_hot") and not crossings.runs_at(pfd, "ss_high_hot")
+    assert crossings.runs_at(divider, "tt_low_cold") and crossings.runs_at(pfd, "tt_low_cold")
+    with pytest.raises(SystemExit, match="no bench runs at ss_high_hot"):
+        crossings.main(["--crossing", "ss_high_hot", "--bench", "pfd"])
