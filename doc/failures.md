@@ -336,6 +336,8 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **The mends of cml2cmos and vmid broke the whole loop's operating point.** Each mend passed its own bench at tt, ss and ff and at every crossing, and the loop at ss locked with each of them alone (`signoff sim signoff/agaris.toml loop --corner ss`). Merged together with the detector's and the proportional pump's mends, the loop bench at tt and ss stopped in CI 9c6e6bc with no feedback edge in its probe. The deck's operating point had failed gmin and source stepping, and the transient operating point that followed settled with vmid at 0.47 V and vi at 0.25 V, with the ring stopped. The model bench's kick run at tt failed on the same build. Run on its own with only the first steps of the transient, the CI 8690429 loop deck at tt converged with the new vmid, the new detector or the new pump in it, but not with the new cml2cmos, and the merged deck converged at tt, ss and ff once cml2cmos and vmid were both back as in CI 8690429. Both blocks are back, so the divider at ss_cold and vmid's start at ss_cold stand on the pending list again. A mend of either needs a deck operating point that converges, which the block benches alone do not show.
 
+**The divider chain also stopped dividing cold with typical devices at 1.71 V and slow devices at 1.8 and 1.89 V.** The crossings had put -40 °C only with slow devices at 1.71 V (ss_cold), so no run held typical devices, or slow ones at a higher supply, cold. With the crossings tt_low_cold and ss_nom_cold added for every bench, and the divider bench at both ends of supply and temperature for tt, ss and ff devices, `python3 -m agaris.crossings --bench divider` at 76c3257 missed at five of seventeen crossings. At tt_low_cold the chain divided at 0.6 GHz with d at 33.3 to 33.7 % duty, against the deck's 40 to 60 %, and gave no output at 1.0 and 1.4 GHz. At ss_nom_cold and ss_low_cold it gave no output at any rate, at ss_high_cold none at 1.0 and 1.4 GHz and a 37.7 % clock at 0.6 GHz, and ss_cold read as before. Every other bench passed at tt_low_cold and ss_nom_cold except integral_charge (1.45 and 1.79 fC), which misses at every corner. The cause is the one found at ss_cold: each self-biased inverter of cml2cmos stacks an nfet and a pfet threshold and two current sources under the regulated rail, 0.889 of vdd, and cold the stack leaves the gain devices almost no current, so y cannot follow the input.
+
 ## Ring drift
 
 **A band line less PTAT than the input units acted below 25 °C, where the ring hardly drifts.** LR-08's fix was tried on scratch copies of the ring and the bias with the band units on a line of their own, through the vco bench's own search, margin and drift steps on the wired schematic at tt, ss and ff. The wired schematic runs faster than the drawn ring, so its rates fall on lower bands, which drift more. There the design as built drifts 21.54 % at tt (band 1), 6.52 % at ss (band 5) and 28.19 % at ff (band 0), against 8.34, 2.78 and 20.04 % on the extracted ring in CI 8690429. At fixed codes the ring slows mostly above 25 °C (band 1 at tt runs 3.9 % fast at -40 °C and 17.7 % slow at 125 °C), because the loads' resistance rises faster when hot and the low bands sit near the cross-coupled pair's latch. Every current that the bias makes from its core and its shunt gives a band-to-input ratio that moves about twice as much below 25 °C as above. A band line on a plain diode fed by five pbias units of 4.25 µm gave 13.89, 3.25 and 23.63 % at tt, ss and ff, and the same line with the input line's shunt raised to about a third of its mirror current (seven pbias units, 50 µm of shunt) gave 11.26, 5.20 and 18.29 %. Even an ideal band current, the input line's times 1 - 0.0015 (T - 25 °C), left 3.74, 4.28 and 5.14 %, because of the curvature at tt and because ff needs a larger coefficient than ss.
