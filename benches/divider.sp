@@ -8,11 +8,12 @@ divider chain, div2 to cml2cmos to tspc_div
 .param fin=1e9 swing=0.5 code1=0 code0=0
 .param period={1/fin} edge={0.25/fin}
 
-* supplies, one sense source a block
+* supplies, one sense source a block and supply
 vdd vdd 0 {vdd}
 vss vss 0 0
 vsense_div2 vdd vdd_div2 0
 vsense_cml2cmos vdd_ring vdd_cml2cmos 0
+vsense_cml2cmos_input vdd vdd_cml2cmos_input 0
 vsense_tspc vdd_ring vdd_tspc 0
 
 * bias block on, its filter bypass off, both through kit buffers
@@ -23,13 +24,14 @@ xfast_buf fast_src vss vss vdd vdd fast sky130_fd_sc_hd__clkbuf_1
 xbias en fast nbias_vco nbias_band nbias pbias vdd vss bias
 cw_nbias nbias vss 60f $ route to every nbias consumer
 
-* regulated rail of cml2cmos and tspc_div; div2 stays on vdd for its stack's headroom
+* regulated rail of cml2cmos's output stages and tspc_div; div2 and the converter's input
+* pair stay on vdd for their headroom
 xreg en fast nbias vdd_ring vdd vss ring_reg
 cw_vdd_ring vdd_ring vss 20f $ route, about 100 um
 
 * the ring's own current on the rail, its least over bands and corners
-* Without it the regulator carries only the counter's 0.1 mA, far below its range, and the
-* rail sags 30 mV under the counter's edges.
+* Without it the regulator carries only the counter and the converter's output stages, about
+* 0.05 mA, far below its range, and the rail sags under the counter's edges.
 iring vdd_ring vss 1.7m
 
 * ring stage 2 output, trapezoid edges through its load resistance, hung from the rail
@@ -47,7 +49,7 @@ vsel0 sel0 0 {code0*vdd}
 
 * chain under test
 xdiv2 dv_p dv_n q_p q_n nbias vdd_div2 vss div2
-xcml2cmos q_p q_n d nbias vdd_cml2cmos vss cml2cmos
+xcml2cmos q_p q_n d nbias vdd_cml2cmos vdd_cml2cmos_input vss cml2cmos
 xtspc d sel1 sel0 fb vdd_tspc vss tspc_div
 
 * pfd clock input, about 5 fF
@@ -154,6 +156,9 @@ foreach rate 600 1000 1400
     * supply current over whole output periods
     meas tran i_div2 avg i(vsense_div2) from=t_first to=t_last
     meas tran i_cml2cmos avg i(vsense_cml2cmos) from=t_first to=t_last
+    meas tran i_cml2cmos_input avg i(vsense_cml2cmos_input) from=t_first to=t_last
+    let ma = 1e3 * i_cml2cmos_input
+    echo "i_cml2cmos_input_ma_{$rate}_sel$code = $&ma"
     meas tran i_tspc avg i(vsense_tspc) from=t_first to=t_last
 
     echo "fb_mhz_{$rate}_sel$code = $&fb_mhz"

@@ -1,10 +1,11 @@
-noise of the divider's converter at its self-biased switching point
+noise of the divider's converter at its switching point
 .include ../circuits/bias.sp
 .include ../circuits/ring_reg.sp
 .include ../circuits/cml2cmos.sp
 .include ../circuits/tspc_div.sp
 
-.param level=1.5
+* div2's outputs swing 0.4 V down from vdd, so they cross 0.2 V below it
+.param level_drop=0.2
 
 vdd vdd 0 {vdd}
 
@@ -21,10 +22,15 @@ cw_nbias nbias 0 60f
 xreg en fast nbias vdd_ring vdd 0 ring_reg
 cw_vdd_ring vdd_ring 0 20f
 
-* div2 outputs at their common level; the converter is AC-coupled and biases itself
-vq_p q_p 0 {level}
-vq_n q_n 0 {level}
-xconvert q_p q_n d nbias vdd_ring 0 cml2cmos
+* div2 outputs at their crossing level, apart by the input offset that holds d mid-rail
+* A servo far slower than the noise sweep sets that offset at the operating point and is
+* inert from 1 kHz up.
+vq_n q_n 0 {vdd-level_drop}
+eoffset q_p q_n d_slow half -10
+ehalf half 0 vdd_ring 0 0.5
+rservo d d_slow 1g
+cservo d_slow 0 1
+xconvert q_p q_n d nbias vdd_ring vdd 0 cml2cmos
 xcounter d sel1 sel0 fb vdd_ring 0 tspc_div
 vsel1 sel1 0 {vdd}
 vsel0 sel0 0 0
@@ -40,6 +46,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+let offset = v(q_p) - v(q_n)
+echo "offset_v = $&offset"
+let rail = v(vdd_ring)
+echo "rail_v = $&rail"
 let d_level = v(d)
 echo "d_v = $&d_level"
 noise v(d) vac_ref dec 10 1k 10g

@@ -55,7 +55,7 @@ vband0 band0 0 {vdd*(band - 2*floor(band/2))}
 xvco vi vp band3 band2 band1 band0 nbias_vco nbias_band ck_p ck_n dv_p dv_n vdd_ring 0 vco
 xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
 xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2
-xconvert q_p q_n d nbias vdd_ring 0 cml2cmos
+xconvert q_p q_n d nbias vdd_ring vdd 0 cml2cmos
 xcounter d sel1 sel0 fb vdd_ring 0 tspc_div
 vsel1 sel1 0 {vdd}
 vsel0 sel0 0 0

@@ -18,10 +18,10 @@ supply paths at the lock point: ripple transfers at 1 MHz and each block's timin
 .csparam tstop={tstop}
 
 * supplies
-* vdd carries the ac ripple and feeds the bias, vmid and the pumps. The ring, cml2cmos and
-* tspc_div sit on supply_ring, ring_drop below vdd where a regulator sets their rail, and div2,
-* the output buffer and the detector on supply_block. The control loop steps each of those two
-* rails on its own.
+* vdd carries the ac ripple and feeds the bias, vmid and the pumps. The ring, cml2cmos's output
+* stages and tspc_div sit on supply_ring, ring_drop below vdd where a regulator sets their rail,
+* and div2, cml2cmos's input pair, the output buffer and the detector on supply_block. The
+* control loop steps each of those two rails on its own.
 vdd vdd 0 dc {vdd} ac 1
 vdd_ring supply_ring 0 {vdd-ring_drop}
 vdd_block supply_block 0 {vdd}
@@ -62,7 +62,7 @@ cw_dv_n dv_n 0 10f
 vsel1 sel1 0 {vdd}
 vsel0 sel0 0 0
 xdiv2 dv_p dv_n q_p q_n nbias supply_block 0 div2
-xconvert q_p q_n d nbias supply_ring 0 cml2cmos
+xconvert q_p q_n d nbias supply_ring supply_block 0 cml2cmos
 xcounter d sel1 sel0 fb supply_ring 0 tspc_div
 cw_q_p q_p 0 4f
 cw_q_n q_n 0 4f

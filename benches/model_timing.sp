@@ -54,7 +54,7 @@ cw_dv_n dv_n 0 10f
 vsel1 sel1 0 {vdd*sel1}
 vsel0 sel0 0 {vdd*sel0}
 xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2
-xconvert q_p q_n d nbias vdd_ring 0 cml2cmos
+xconvert q_p q_n d nbias vdd_ring vdd 0 cml2cmos
 xcounter d sel1 sel0 fb vdd_ring 0 tspc_div
 cw_q_p q_p 0 4f
 cw_q_n q_n 0 4f

@@ -2,9 +2,9 @@
 .include ../circuits/bias.sp
 .include ../circuits/ring_reg.sp
 
-* The rail carries the ring's 1.7 to 4.1 mA, about 0.1 mA of cml2cmos and tspc_div and 0.05 mA
-* of vmid's replica, so the load is a current sink from 1.8 to 4.3 mA. The loop gain is also
-* taken at 0.1 mA, the rail while the ring's tails come up.
+* The rail carries the ring's 1.7 to 4.1 mA, up to 0.08 mA of cml2cmos's output stages and
+* tspc_div and 0.05 mA of vmid's replica, so the load is a current sink from 1.8 to 4.3 mA.
+* The loop gain is also taken at 0.1 mA, the rail while the ring's tails come up.
 .param load_low=1.8m
 .param load_high=4.3m
 .param load=4.3m

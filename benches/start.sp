@@ -45,7 +45,7 @@ xoutbuf ck_p ck_n clk_p clk_n nbias vdd 0 outbuf
 xdiv2 dv_p dv_n q_p q_n nbias vdd 0 div2
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
-xconvert q_p q_n d nbias vdd_ring 0 cml2cmos
+xconvert q_p q_n d nbias vdd_ring vdd 0 cml2cmos
 cload_d d 0 15f $ the counter's 16 clock gates
 
 * seed the ring's restart

@@ -41,7 +41,7 @@ xmonitor clk_p clk_n ref hi lo nbias vdd vss duty_monitor
 
 * feedback divider
 xdiv2 dv_p dv_n q_p q_n nbias vdd vss div2
-xconvert q_p q_n d nbias vdd_ring vss cml2cmos
+xconvert q_p q_n d nbias vdd_ring vdd vss cml2cmos
 xcounter d sel1 sel0 fb vdd_ring vss tspc_div
 
 * detector, pumps and filter
