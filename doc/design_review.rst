@@ -311,3 +311,21 @@ Review of the regulated ring
      - Open. The detector's supply path as one differential path in one run, and the loop transfers with the gain at lock (LR-24).
      - Open: supply_jitter and LR-28 stand on the pending list.
 
+
+Cold crossings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - XC-1
+     - Cold, tt at 1.71 V or ss up to 1.89 V: cml2cmos's stacked thresholds starve, no fb edge.
+     - No lock
+     - Input pair and mirrors on vdd.
+     - Divider bench at seventeen crossings (make crossings).

@@ -43,7 +43,7 @@ A 62.5 MHz reference is multiplied by N = 12, 14 or 16 to 750, 875 or 1000 MHz. 
     |                                                           |
     +--------------------------------------------------- [ tspc_div ] /6 /7 /8
 
-   vdd --> [ ring_reg ] --> vdd_ring, the supply of the vco, cml2cmos and tspc_div
+   vdd --> [ ring_reg ] --> vdd_ring, the supply of the vco, cml2cmos's inverters and tspc_div
 ```
 
 ## Results
@@ -254,10 +254,10 @@ Each block is one subcircuit in circuits/, with the reason for each device's siz
 |---|---|
 | bias | Beta multiplier on res_high_po with start-up and power-down, 10 µA lines nbias and pbias, and the ring's tail line nbias_vco and band line nbias_band, each behind a 200 kΩ, 20 pF filter that fast bypasses. A steal in weak inversion on the band line's diode lowers its current above 25 °C |
 | vmid | A copy of half a ring stage at balance on vdd_ring (two ring loads and two input-pair fingers), tapped about a third of the copy's gate-source voltage above its common source, so that vi's and vp's level follows the rail and the ring's own drop and the control device keeps its drain headroom at ss; buffered and decoupled, the presets vmid ∓ 7/32·Vmid, and the pump reference Iref = Vmid/4R on the pfet gate line iref. en turns it on, and fast shorts its two noise filters so that every level settles inside the bias start |
-| ring_reg | Regulator for the ring, cml2cmos, tspc_div and vmid's copy of a ring stage (div2 stays on vdd, see the failure log): an nfet-pair error amplifier with a pfet mirror on vdd, whose tail follows a cascoded copy of 3 of the pass device's 400 fingers with a soft limit, a 4 mm pfet pass device with a 2.4 pF Miller capacitor and nulling resistor, and 20 pF on the rail. Its reference is vdd/2 through a 22 kHz filter, and the rail is 16/9 of it, 0.889 vdd (1.53 V at 1.71 V), so the drop stays a fixed share of vdd while the 1 MHz ripple is filtered out. fast shorts the filter, adds ten bias units to the tail and 0.3 mA of load on the rail during the bias start |
+| ring_reg | Regulator for the ring, cml2cmos's inverters, tspc_div and vmid's copy of a ring stage (div2 stays on vdd, see the failure log): an nfet-pair error amplifier with a pfet mirror on vdd, whose tail follows a cascoded copy of 3 of the pass device's 400 fingers with a soft limit, a 4 mm pfet pass device with a 2.4 pF Miller capacitor and nulling resistor, and 20 pF on the rail. Its reference is vdd/2 through a 22 kHz filter, and the rail is 16/9 of it, 0.889 vdd (1.53 V at 1.71 V), so the drop stays a fixed share of vdd while the 1 MHz ripple is filtered out. fast shorts the filter, adds ten bias units to the tail and 0.3 mA of load on the rail during the bias start |
 | vco | Three differential CML stages with res_high_po loads and cross-coupled pairs, band tails (1, 2, 4, 8 units) on nbias_band under the cross-coupled pair, and a degenerated control pair per stage (5/0.25, eight fingers a side) that steers current between the input and cross-coupled tails by vi - vp |
 | div2 | CML master-slave divide-by-2 with hold pairs three times the sense pairs |
-| cml2cmos | AC-coupled self-biased inverters and a restoring inverter, d in phase with q_p. The half that drives d is skewed so that d rests low at DC and the divider has a defined state at the operating point |
+| cml2cmos | An nfet pair on an 80 µA nbias tail with pfet diode loads, mirrored to a rail-to-rail node y, then a restoring inverter and the output driver, d in phase with q_p. The pair and its mirrors sit on vdd with div2, whose outputs cross 0.2 V below vdd, and the inverters on vdd_ring. The sink mirrors 1.25 times the source's share, so d rests low while the ring rests at balance and the divider has a defined state at the operating point |
 | tspc_div | Four TSPC flip-flops in a twisted ring with lock-up removal, divide by 6, 7 or 8 |
 | pfd | Static CMOS three-state detector with reset by AOI gate and hold, aligned complementary outputs, and lock_win from flops sampling up and dn about 1.1 ns after each edge |
 | cp_prop | Proportional pump, Ip = Iu·(8 + trim) from iref, sinking on up through a cascoded mirror and sourcing on dn by current steering, with 24 µm steering switches, a dump level that follows the code, and local switch drivers |

@@ -43,7 +43,7 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 
 ## Results
 
-216 of 239 records pass. A block's figure is listed under every block that the row speaks for.
+231 of 239 records pass. A block's figure is listed under every block that the row speaks for.
 
 | Crossing | Block | Bench | Figure | Value | Unit | Limit | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -67,9 +67,9 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 | ss_cold | duty_monitor | monitor | monitor.wrong_flags | 0 |  | <= 0 | pass |
 | ss_cold | bias | band_step | band_step.ring_settle_within_8_cycles_fast1 | 1 |  | >= 1 | pass |
 | ss_cold | vco | band_step | band_step.ring_settle_within_8_cycles_fast1 | 1 |  | >= 1 | pass |
-| ss_cold | div2 | divider | divider.pass | not measured |  | >= 1 | miss |
-| ss_cold | cml2cmos | divider | divider.pass | not measured |  | >= 1 | miss |
-| ss_cold | tspc_div | divider | divider.pass | not measured |  | >= 1 | miss |
+| ss_cold | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
+| ss_cold | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
+| ss_cold | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
 | ss_cold | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 30.2705 | dB | >= 20 | pass |
 | ss_cold | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 39.2304 | nV/rtHz | <= 150 | pass |
 | ss_cold | ring_reg | ring_reg | ring_reg.settles_in_8_cycles | 1 |  | >= 1 | pass |
@@ -205,9 +205,9 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 | tt_low_cold | duty_monitor | monitor | monitor.wrong_flags | 0 |  | <= 0 | pass |
 | tt_low_cold | bias | band_step | band_step.ring_settle_within_8_cycles_fast1 | 1 |  | >= 1 | pass |
 | tt_low_cold | vco | band_step | band_step.ring_settle_within_8_cycles_fast1 | 1 |  | >= 1 | pass |
-| tt_low_cold | div2 | divider | divider.pass | not measured |  | >= 1 | miss |
-| tt_low_cold | cml2cmos | divider | divider.pass | not measured |  | >= 1 | miss |
-| tt_low_cold | tspc_div | divider | divider.pass | not measured |  | >= 1 | miss |
+| tt_low_cold | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
+| tt_low_cold | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
+| tt_low_cold | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_low_cold | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 33.501 | dB | >= 20 | pass |
 | tt_low_cold | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 37.9765 | nV/rtHz | <= 150 | pass |
 | tt_low_cold | ring_reg | ring_reg | ring_reg.settles_in_8_cycles | 1 |  | >= 1 | pass |
@@ -239,9 +239,9 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 | ss_nom_cold | duty_monitor | monitor | monitor.wrong_flags | 0 |  | <= 0 | pass |
 | ss_nom_cold | bias | band_step | band_step.ring_settle_within_8_cycles_fast1 | 1 |  | >= 1 | pass |
 | ss_nom_cold | vco | band_step | band_step.ring_settle_within_8_cycles_fast1 | 1 |  | >= 1 | pass |
-| ss_nom_cold | div2 | divider | divider.pass | not measured |  | >= 1 | miss |
-| ss_nom_cold | cml2cmos | divider | divider.pass | not measured |  | >= 1 | miss |
-| ss_nom_cold | tspc_div | divider | divider.pass | not measured |  | >= 1 | miss |
+| ss_nom_cold | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
+| ss_nom_cold | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
+| ss_nom_cold | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
 | ss_nom_cold | ring_reg | ring_reg | ring_reg.rejection_1mhz_db | 34.9356 | dB | >= 20 | pass |
 | ss_nom_cold | ring_reg | ring_reg | ring_reg.noise_nv_rthz | 37.8508 | nV/rtHz | <= 150 | pass |
 | ss_nom_cold | ring_reg | ring_reg | ring_reg.settles_in_8_cycles | 1 |  | >= 1 | pass |
@@ -262,15 +262,15 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 | tt_high_hot | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_high_hot | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
 | tt_high_hot | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
-| ss_low_cold | div2 | divider | divider.pass | not measured |  | >= 1 | miss |
-| ss_low_cold | cml2cmos | divider | divider.pass | not measured |  | >= 1 | miss |
-| ss_low_cold | tspc_div | divider | divider.pass | not measured |  | >= 1 | miss |
+| ss_low_cold | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
+| ss_low_cold | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
+| ss_low_cold | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
 | ss_low_hot | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
 | ss_low_hot | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
 | ss_low_hot | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
-| ss_high_cold | div2 | divider | divider.pass | not measured |  | >= 1 | miss |
-| ss_high_cold | cml2cmos | divider | divider.pass | not measured |  | >= 1 | miss |
-| ss_high_cold | tspc_div | divider | divider.pass | not measured |  | >= 1 | miss |
+| ss_high_cold | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
+| ss_high_cold | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
+| ss_high_cold | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
 | ss_high_hot | div2 | divider | divider.pass | 1 |  | >= 1 | pass |
 | ss_high_hot | cml2cmos | divider | divider.pass | 1 |  | >= 1 | pass |
 | ss_high_hot | tspc_div | divider | divider.pass | 1 |  | >= 1 | pass |
@@ -290,18 +290,13 @@ Rows whose window belongs to one supply are judged only at the crossings with th
 ## Misses
 
 - ss_cold, pump.int_charge_worst_fc: 1.62515 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ss_cold`
-- ss_cold, divider.pass: not measured against >= 1, from `python3 -m agaris.spice benches/divider.sp --corner ss_cold` (not measured: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1))
 - ss_cold, vmid_start.settled_in_32_cycles: 0 against >= 1, from `python3 -m agaris.spice benches/vmid_start.sp --corner ss_cold`
 - ff_hot, vco.drift_pct: 3.038 % against <= 3 %, from `python3 -m agaris.bench.vco --extracted --corner ff_hot`
 - ff_hot, pump.int_charge_worst_fc: 1.32072 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ff_hot`
 - tt_rhigh, pump.int_charge_worst_fc: 1.49888 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner tt_rhigh`
 - tt_rlow, pump.int_charge_worst_fc: 1.53959 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner tt_rlow`
 - tt_low_cold, pump.int_charge_worst_fc: 1.44821 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner tt_low_cold`
-- tt_low_cold, divider.pass: not measured against >= 1, from `python3 -m agaris.spice benches/divider.sp --corner tt_low_cold` (not measured: spice: runs/crossings/tt_low_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1))
 - ss_nom_cold, pump.int_charge_worst_fc: 1.78739 fC against <= 0.3 fC, from `python3 -m agaris.bench.pump --extracted --corner ss_nom_cold`
-- ss_nom_cold, divider.pass: not measured against >= 1, from `python3 -m agaris.spice benches/divider.sp --corner ss_nom_cold` (not measured: spice: runs/crossings/ss_nom_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1))
-- ss_low_cold, divider.pass: not measured against >= 1, from `python3 -m agaris.spice benches/divider.sp --corner ss_low_cold` (not measured: spice: runs/crossings/ss_low_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1))
-- ss_high_cold, divider.pass: not measured against >= 1, from `python3 -m agaris.spice benches/divider.sp --corner ss_high_cold` (not measured: spice: runs/crossings/ss_high_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1))
 
 ## Run time
 
@@ -314,7 +309,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ss_cold | buffer | 20.0 | 20.0 | ran | a5b13fc-dirty |
 | ss_cold | monitor | 21.5 | 21.0 | ran | e213d36 |
 | ss_cold | band_step | 50.2 | 50.5 | ran | a5b13fc-dirty |
-| ss_cold | divider | 102.1 | 102.5 | failed: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | 76c3257 |
+| ss_cold | divider | 98.9 | 99.0 | ran | adbb262 |
 | ss_cold | ring_reg | 5.8 | 6.0 | ran | a5b13fc-dirty |
 | ss_cold | pfd | 105.7 | 106.0 | ran | a5b13fc-dirty |
 | ss_cold | bias_start | 3.0 | 3.5 | ran | f814196 |
@@ -324,7 +319,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ff_hot | buffer | 18.5 | 18.5 | ran | a5b13fc-dirty |
 | ff_hot | monitor | 15.3 | 15.0 | ran | e213d36 |
 | ff_hot | band_step | 57.6 | 58.0 | ran | a5b13fc-dirty |
-| ff_hot | divider | 112.5 | 113.0 | ran | 76c3257 |
+| ff_hot | divider | 95.3 | 95.5 | ran | adbb262 |
 | ff_hot | ring_reg | 5.8 | 6.0 | ran | a5b13fc-dirty |
 | ff_hot | pfd | 92.2 | 92.5 | ran | a5b13fc-dirty |
 | ff_hot | bias_start | 3.1 | 3.5 | ran | f814196 |
@@ -334,7 +329,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rhigh | buffer | 20.6 | 20.0 | ran | a5b13fc-dirty |
 | tt_rhigh | monitor | 25.4 | 25.0 | ran | e213d36 |
 | tt_rhigh | band_step | 55.5 | 56.0 | ran | a5b13fc-dirty |
-| tt_rhigh | divider | 92.3 | 92.5 | ran | 76c3257 |
+| tt_rhigh | divider | 115.5 | 116.0 | ran | adbb262 |
 | tt_rhigh | ring_reg | 6.1 | 6.5 | ran | a5b13fc-dirty |
 | tt_rhigh | pfd | 98.5 | 99.1 | ran | a5b13fc-dirty |
 | tt_rhigh | bias_start | 3.4 | 3.5 | ran | f814196 |
@@ -344,7 +339,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rlow | buffer | 23.4 | 23.0 | ran | a5b13fc-dirty |
 | tt_rlow | monitor | 23.5 | 23.0 | ran | e213d36 |
 | tt_rlow | band_step | 59.0 | 59.5 | ran | a5b13fc-dirty |
-| tt_rlow | divider | 91.8 | 92.0 | ran | 76c3257 |
+| tt_rlow | divider | 107.0 | 107.0 | ran | adbb262 |
 | tt_rlow | ring_reg | 6.2 | 6.5 | ran | a5b13fc-dirty |
 | tt_rlow | pfd | 93.3 | 93.5 | ran | a5b13fc-dirty |
 | tt_rlow | bias_start | 3.2 | 3.5 | ran | f814196 |
@@ -354,7 +349,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_low_cold | buffer | 20.0 | 20.0 | ran | 76c3257 |
 | tt_low_cold | monitor | 14.2 | 14.0 | ran | 76c3257 |
 | tt_low_cold | band_step | 42.9 | 43.0 | ran | 76c3257 |
-| tt_low_cold | divider | 87.2 | 87.5 | failed: spice: runs/crossings/tt_low_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | 76c3257 |
+| tt_low_cold | divider | 114.0 | 114.5 | ran | adbb262 |
 | tt_low_cold | ring_reg | 5.4 | 5.5 | ran | 76c3257 |
 | tt_low_cold | pfd | 88.8 | 89.0 | ran | 76c3257 |
 | tt_low_cold | bias_start | 2.3 | 2.5 | ran | 76c3257 |
@@ -364,21 +359,21 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ss_nom_cold | buffer | 23.6 | 23.5 | ran | 76c3257 |
 | ss_nom_cold | monitor | 14.0 | 14.0 | ran | 76c3257 |
 | ss_nom_cold | band_step | 44.1 | 44.5 | ran | 76c3257 |
-| ss_nom_cold | divider | 86.7 | 87.0 | failed: spice: runs/crossings/ss_nom_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | 76c3257 |
+| ss_nom_cold | divider | 110.0 | 110.5 | ran | adbb262 |
 | ss_nom_cold | ring_reg | 5.9 | 6.0 | ran | 76c3257 |
 | ss_nom_cold | pfd | 84.5 | 85.0 | ran | 76c3257 |
 | ss_nom_cold | bias_start | 2.3 | 2.5 | ran | 76c3257 |
 | ss_nom_cold | vmid_start | 7.1 | 7.5 | ran | 76c3257 |
-| tt_low_hot | divider | 106.7 | 107.1 | ran | 76c3257 |
-| tt_high_cold | divider | 110.1 | 110.6 | ran | 76c3257 |
-| tt_high_hot | divider | 115.9 | 116.1 | ran | 76c3257 |
-| ss_low_cold | divider | 102.0 | 102.0 | failed: spice: runs/crossings/ss_low_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | 76c3257 |
-| ss_low_hot | divider | 128.1 | 128.6 | ran | 76c3257 |
-| ss_high_cold | divider | 126.4 | 126.6 | failed: spice: runs/crossings/ss_high_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1) | 76c3257 |
-| ss_high_hot | divider | 119.0 | 119.6 | ran | 76c3257 |
-| ff_low_cold | divider | 115.8 | 116.1 | ran | 76c3257 |
-| ff_low_hot | divider | 125.7 | 126.1 | ran | 76c3257 |
-| ff_high_cold | divider | 135.8 | 136.1 | ran | 76c3257 |
-| ff_high_hot | divider | 111.8 | 112.0 | ran | 76c3257 |
+| tt_low_hot | divider | 97.9 | 98.0 | ran | adbb262 |
+| tt_high_cold | divider | 104.7 | 105.0 | ran | adbb262 |
+| tt_high_hot | divider | 93.6 | 94.0 | ran | adbb262 |
+| ss_low_cold | divider | 95.1 | 95.5 | ran | adbb262 |
+| ss_low_hot | divider | 93.2 | 93.5 | ran | adbb262 |
+| ss_high_cold | divider | 105.6 | 106.0 | ran | adbb262 |
+| ss_high_hot | divider | 98.0 | 98.5 | ran | adbb262 |
+| ff_low_cold | divider | 96.2 | 96.5 | ran | adbb262 |
+| ff_low_hot | divider | 88.0 | 88.5 | ran | adbb262 |
+| ff_high_cold | divider | 94.5 | 95.0 | ran | adbb262 |
+| ff_high_hot | divider | 102.2 | 102.5 | ran | adbb262 |
 
-In all 142.0 CPU-minutes.
+In all 139.3 CPU-minutes.

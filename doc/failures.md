@@ -338,6 +338,12 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **The divider chain also stopped dividing cold with typical devices at 1.71 V and slow devices at 1.8 and 1.89 V.** The crossings had put -40 °C only with slow devices at 1.71 V (ss_cold), so no run held typical devices, or slow ones at a higher supply, cold. With the crossings tt_low_cold and ss_nom_cold added for every bench, and the divider bench at both ends of supply and temperature for tt, ss and ff devices, `python3 -m agaris.crossings --bench divider` at 76c3257 missed at five of seventeen crossings. At tt_low_cold the chain divided at 0.6 GHz with d at 33.3 to 33.7 % duty, against the deck's 40 to 60 %, and gave no output at 1.0 and 1.4 GHz. At ss_nom_cold and ss_low_cold it gave no output at any rate, at ss_high_cold none at 1.0 and 1.4 GHz and a 37.7 % clock at 0.6 GHz, and ss_cold read as before. Every other bench passed at tt_low_cold and ss_nom_cold except integral_charge (1.45 and 1.79 fC), which misses at every corner. The cause is the one found at ss_cold: each self-biased inverter of cml2cmos stacks an nfet and a pfet threshold and two current sources under the regulated rail, 0.889 of vdd, and cold the stack leaves the gain devices almost no current, so y cannot follow the input.
 
+**cml2cmos now takes div2's outputs on an nfet pair whose loads hang from vdd.** The pair with diode loads and mirrors tried earlier (above), placed on the regulated rail as it now is, still failed the divider bench at ss_cold (no output at 1.4 GHz) and at tt_low_cold (d at 61 % duty at 1.4 GHz, against 40 to 60 %). Its gates sit where div2's outputs cross, 0.2 V below vdd, while its drains sat a pfet's gate-source voltage below the rail, which is itself 0.19 V below vdd at 1.71 V, so the pair's gate-drain voltage came within a few tens of millivolts of its threshold cold and the pair left saturation. With the pair, its diode loads and both mirrors on vdd, the gate-drain voltage is the load's drop less 0.2 V at any supply, and only the restoring inverter and the output driver stay on the rail. A tail of eight units divided at every rate and count at ss_cold, tt_low_cold, ss_nom_cold, ss_low_cold, ff_hot, ff_high_cold, tt and ss, but d ran at 52 to 58 % duty (58.4 % at ss_cold, 1.4 GHz), because y rises from ground and falls from vdd into an inverter that tripped low on the rail. A restoring pfet twice its nfet brings d to 49.3 to 52.0 % at the same eight corners, and `python3 -m agaris.crossings --bench divider` at adbb262 divides at all seventeen crossings, with d at 49.1 to 52.0 % and the chain's delay at most 1.10 ns (ss_cold, 1.4 GHz). A tail of four units also divided everywhere, with the converter's delay at ss_cold 0.66 ns against 0.49 ns, so eight were kept. All of these ran on scratch copies of the converter through benches/divider.sp. The block draws 0.09 to 0.22 mA from vdd and 0.01 to 0.04 mA from the rail, against 0.04 to 0.07 mA from the rail before, and the whole loop's power at tt rose from 12.95 to 13.15 mW.
+
+**The whole loop deck still starts.** The operating point failure that undid the first pair came back nowhere. The loop deck's first 100 ns (`benches/loop.sp` through `agaris.spice` with the extracted ring) found its operating point by gmin stepping, as the deck with the old converter does, at tt, ss and ff in bands 3, 8, 11 and 14 with vi from 0.7 to 1.0 V, with d at 0 V at time zero and three to eight feedback edges by 100 ns. The loop bench then locked at tt and ss with static phase errors of 12.38 and 24.80 ps and model errors of 6.34 and 11.37 % (`signoff sim signoff/agaris.toml loop --corner C -j 1`, extracted ring), against 12.39 and 24.88 ps and 6.81 and 11.6 % in CI cd8143d.
+
+**The converter's edge-noise deck held d far from its switching point.** benches/jitter_edge_noise.sp tied both inputs to one level and let the old converter bias itself, which put d at 7.6 mV at tt, so the restoring stages sat outside their gain and the noise at d read 1.95 mV in all. The new converter rests with d low at equal inputs, because its sink takes 1.25 times the source's share. The deck now sets the input offset with a servo of 1 GΩ and 1 F, inert from 1 kHz up, which holds d within 3 mV of half its rail (offsets of 27, 44 and 18 mV at tt, ss and ff).
+
 ## Ring drift
 
 **A band line less PTAT than the input units acted below 25 °C, where the ring hardly drifts.** LR-08's fix was tried on scratch copies of the ring and the bias with the band units on a line of their own, through the vco bench's own search, margin and drift steps on the wired schematic at tt, ss and ff. The wired schematic runs faster than the drawn ring, so its rates fall on lower bands, which drift more. There the design as built drifts 21.54 % at tt (band 1), 6.52 % at ss (band 5) and 28.19 % at ff (band 0), against 8.34, 2.78 and 20.04 % on the extracted ring in CI 8690429. At fixed codes the ring slows mostly above 25 °C (band 1 at tt runs 3.9 % fast at -40 °C and 17.7 % slow at 125 °C), because the loads' resistance rises faster when hot and the low bands sit near the cross-coupled pair's latch. Every current that the bias makes from its core and its shunt gives a band-to-input ratio that moves about twice as much below 25 °C as above. A band line on a plain diode fed by five pbias units of 4.25 µm gave 13.89, 3.25 and 23.63 % at tt, ss and ff, and the same line with the input line's shunt raised to about a third of its mirror current (seven pbias units, 50 µm of shunt) gave 11.26, 5.20 and 18.29 %. Even an ideal band current, the input line's times 1 - 0.0015 (T - 25 °C), left 3.74, 4.28 and 5.14 %, because of the curvature at tt and because ff needs a larger coefficient than ss.
