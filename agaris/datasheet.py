@@ -258,6 +258,7 @@ def spec_table(rows, values_by_config, pending, label):
         name = row["name"] + (f" ({row['config']})" if row["config"] != "agaris" else "")
         name += " (stretch)" if row.get("stretch") else ""
         name += " (project)" if row["origin"] == "project" else ""
+        name += f" ({results.ROW_NOTES[row['name']]})" if row["name"] in results.ROW_NOTES else ""
         cells = []
         for corner in CORNERS:
             if corner not in row["corners"]:
@@ -637,7 +638,9 @@ OPERATION = [
     "",
     "When ref stops, hold is asserted within 5 fb cycles. It resets the detector, which freezes both pumps, and "
     "locked falls. When ref returns with valid codes the loop relocks with band and trim kept, and without "
-    "them it searches again. cal_fail rises when no band reaches the target, and locked never rises then.",
+    "them it searches again. cal_fail rises when every band is too slow, or when band 0 is too fast by the end-band "
+    "estimate (doc/logic.md, End bands and cal_fail), and locked never rises then. A ring too fast for band 0 "
+    "that still passes that estimate is not flagged, and locked stays low.",
     "",
     "The duty monitor compares the filtered clk_p and clk_n against thresholds from a replica of the buffer "
     "swing, and its flags hi and lo are latched on ref. The control logic counts each flag over 64 reference "

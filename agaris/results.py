@@ -148,13 +148,45 @@ def check_label(run):
     return run.strip()
 
 
-def markdown(table, limits, run):
+# what a row's figure is taken on, where its limit alone does not say
+ROW_NOTES = {"model_agreement": "the loop bench's 2 ns phase step"}
+
+
+def read_pending(path):
+    """Keys of the pending list, each with its reason."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError as error:
+        raise ResultsError(f"no pending list {path}") from error
+    pending = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise ResultsError(f"{path}:{number}: no reason for {parts[0]}")
+        pending[parts[0]] = parts[1].strip()
+    return pending
+
+
+def row_label(row, spec, pending=()):
+    """A row's name with its stretch, note and pending marks."""
+    name = spec.get("name", row)
+    label = f"{row} (stretch)" if spec.get("stretch") else row
+    if name in ROW_NOTES:
+        label += f" ({ROW_NOTES[name]})"
+    if name in pending or f"agaris:spec:{name}" in pending:
+        label += " (unmet, pending)"
+    return label
+
+
+def markdown(table, limits, run, pending=()):
     """The table of one run, every row labelled with that run."""
     run = check_label(run)
     lines = ["| Row | Limit | tt | ss | ff | Source | Run |", "|---|---|---|---|---|---|---|"]
     for row, entry in table.items():
         spec = limits.get(entry.get("name", row), {})
-        label = f"{row} (stretch)" if spec.get("stretch") else row
+        label = row_label(row, spec, pending)
         cells = [shown(entry["values"].get(corner, [])) for corner in CORNERS]
         lines.append(f"| {label} | {bound(spec)} | {' | '.join(cells)} | {source(spec, entry['netlist'])} | {run} |")
     return "\n".join(lines) + "\n"
@@ -251,6 +283,8 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the values, as the table names it")
     parser.add_argument("--config", action="append", default=None,
                         help="configuration whose limits label the rows (default both of signoff/)")
+    parser.add_argument("--pending", type=Path, default=Path("signoff/pending"),
+                        help="pending list whose rows are marked unmet (default signoff/pending)")
     parser.add_argument("--readme", type=Path,
                         help="write the table into this README's results section instead of printing it")
     args = parser.parse_args(argv)
@@ -260,7 +294,8 @@ def main(argv=None):
         log(f"reading the limits of {', '.join(configs)}")
         limits = read_limits(*configs)
         log(f"reading {', '.join(args.values)}")
-        table = markdown(read_run(args.values), limits, run)
+        pending = read_pending(args.pending)
+        table = markdown(read_run(args.values), limits, run, pending)
         if args.readme:
             try:
                 text = args.readme.read_text()

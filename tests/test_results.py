@@ -174,3 +174,26 @@ def test_the_readme_table_is_replaced_only_when_the_text_names_the_same_run(tmp_
     with pytest.raises(SystemExit, match="1234abc"):
         results.main(paths + ["--run", "CI 5678def", "--readme", str(readme)])
     assert readme.read_text() == text
+
+
+def test_pending_rows_and_noted_rows_are_marked(tmp_path):
+    print("labelling rows from a sample pending list")
+    path = tmp_path / "pending"
+    path.write_text("bandwidth        model only\nagaris:spec:ref_spur  spur\nLR-23   a finding\n")
+    pending = results.read_pending(path)
+    assert results.row_label("bandwidth", {"name": "bandwidth"}, pending) == "bandwidth (unmet, pending)"
+    assert results.row_label("ref_spur", {"name": "ref_spur"}, pending) == "ref_spur (unmet, pending)"
+    assert results.row_label("jitter", {"name": "jitter"}, pending) == "jitter"
+    assert results.row_label("model_agreement", {"name": "model_agreement"}, pending) == \
+        "model_agreement (the loop bench's 2 ns phase step)"
+    assert results.row_label("supply_jitter", {"name": "supply_jitter", "stretch": True}, {"supply_jitter": "x"}) == \
+        "supply_jitter (stretch) (unmet, pending)"
+
+
+def test_a_garbled_or_missing_pending_list_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("bandwidth\n")
+    with pytest.raises(results.ResultsError, match="no reason for bandwidth"):
+        results.read_pending(path)
+    with pytest.raises(results.ResultsError, match="no pending list"):
+        results.read_pending(tmp_path / "absent")

@@ -171,7 +171,7 @@ doc/logic.md gives the bit fields. A write to a read-only or unmapped address ch
 
 You release rst_n with ref running, and the logic does the rest. It enables the bias with its filters bypassed for 32 reference cycles, finds the band by counting fb edges, measures the band's gain between the two presets, sets the pump trim, closes the loop and asserts locked once two 32-cycle windows have each counted exactly 32 fb edges with lock_win quiet. The rows cold_start and relock of the results table give the times from cold and after a lost reference. To change N you write CTRL, which restarts the sequence and drops locked in the cycle div_sel changes.
 
-When ref stops, hold is asserted within 5 fb cycles and freezes both pumps, and locked falls. When ref returns with valid codes, the loop relocks with band and trim kept. cal_fail rises when no band reaches the target, and locked never rises then. The duty and frequency flags in STATUS average the monitor over 64 reference cycles (doc/logic.md).
+When ref stops, hold is asserted within 5 fb cycles and freezes both pumps, and locked falls. When ref returns with valid codes, the loop relocks with band and trim kept. cal_fail rises when every band is too slow, or when band 0 is too fast by the end-band estimate (doc/logic.md, End bands and cal_fail), and locked never rises then. A ring too fast for band 0 that still passes that estimate is not flagged, and locked stays low. The duty and frequency flags in STATUS average the monitor over 64 reference cycles (doc/logic.md).
 
 ### Sign-off
 

@@ -430,3 +430,11 @@ The figures below come from benches/ring_reg.sp and scratch decks beside it, run
 **The datasheet stopped importing.** The first preview, `python3 -m agaris.datasheet --signoff build/signoff --run "signoff run in build/signoff at 7e114ab (preview)" --output runs/docs/preview/datasheet.md` at the working tree, ended with "cannot import name 'TABLE_OFFSETS' from 'agaris.bench.vco'", because an edit of the vco bench in the working tree had replaced that constant with SWEEP_OFFSETS. The band section took the offsets of today's bench to describe a table recorded by an older run. The range of vi - vmid now comes from doc/bands.md, which the same make bands run wrote, and the datasheet fails when that page is missing, garbled or shows another run.
 
 **The README preview was refused.** `python3 -m agaris.results build/signoff/agaris/spec/values.csv build/signoff/vco/spec/values.csv --run "signoff run in build/signoff at 7e114ab (preview)" --readme runs/docs/preview/README.md` on a copy of README.md exited with "the text around the results table names 2a7d985, which are not in its run", as it must: the results section still describes CI 2a7d985. The table alone went to runs/docs/preview/results_table.md instead, and its figures are the same as the README's table.
+
+## Documents
+
+**Bandwidth and phase margin were called met on a gain that the circuit does not have.** The datasheet's Characteristics table and the README's results table showed bandwidth, bandwidth_12, bandwidth_14 and the three phase-margin rows as met, although those figures come from the model with the pumps' DC currents, and the design review's LR-23 and LR-24 found that near lock the detector and pumps deliver 2.4 to 4.3 Ip and 3.2 to 3.5 Ii per picosecond. The rows now stand on the pending list, bandwidth at every rate and corner and phase margin at ss, and both tables mark pending rows unmet beside the model's figures.
+
+**model_agreement did not say which step it holds for.** Its figures come from the loop bench's 2 ns step, and on a 30 ps step the model does not agree (LR-23). Both tables now name the step, and the small-step agreement stands on the pending list as failing.
+
+**cal_fail was described as rising whenever no band reaches the target.** The end-band test estimates band 0's bottom on a straight line through the two presets, and the bands tune less below vmid than above it, so the estimate lies below the real bottom, and a ring too fast for band 0 that still passes the estimate keeps band 0 with cal_fail and locked low. The datasheet, the README and the control logic's description now say so.

@@ -16,7 +16,7 @@ The control logic, agaris_ctrl in rtl/agaris_ctrl.sv, is synthesisable SystemVer
 | preset, preset_sel[1:0] | out | vi preset switch, level 0 vmid, 1 vpre_lo, 2 vpre_hi |
 | hold | out | Detector reset: the reference-loss hold ORed with the sequencer's cal_hold |
 | locked | out | Lock state AND NOT hold |
-| cal_fail | out | No band reaches the target |
+| cal_fail | out | Every band too slow, or band 0 too fast by the end-band estimate |
 
 Every output except hold and locked comes from a flop on ref_clk. hold and locked are combinational, so that a lost reference drops locked from the fb domain while the ref domain is frozen.
 
@@ -94,7 +94,7 @@ The limit comes from the relock budget of 3 µs, which is 187 reference cycles. 
 
 ## End bands and cal_fail
 
-At band 0 or 15 the gain counts also decide whether the target lies inside the band's tuning less 4 %. The presets sit at vmid ± 0.2 V and the band tunes over vmid ± 0.4 V, so its ends are estimated as (3·hi - lo)/2 and (3·lo - hi)/2 in 96-cycle counts, where the target reads 192. The target is inside when 3·hi - lo ≥ 400 and 3·lo - hi ≤ 369. An end band whose tuning holds the target is kept, and one that does not ends in the fail state with cal_fail set. locked never rises there.
+At band 0 or 15 the gain counts also decide whether the target lies inside the band's tuning less 4 %. The presets sit at vmid ± 0.2 V and the band tunes over vmid ± 0.4 V, so its ends are estimated as (3·hi - lo)/2 and (3·lo - hi)/2 in 96-cycle counts, where the target reads 192. The target is inside when 3·hi - lo ≥ 400 and 3·lo - hi ≤ 369. An end band whose tuning holds the target is kept, and one that does not ends in the fail state with cal_fail set. locked never rises there. The bands tune less below vmid than above it, so the straight line through the two presets puts band 0's estimated bottom below its real one. A ring too fast for band 0 whose estimate still holds the target keeps band 0 and passes between acquire and search without flagging cal_fail, and locked stays low.
 
 ## Monitors
 
