@@ -189,15 +189,10 @@ def check_sources(config, benches, root=ROOT):
 
 def read_pending(path):
     """Pending keys and their reasons."""
-    pending = {}
-    for number, line in enumerate(read_text(path, "pending list").splitlines(), start=1):
-        if not line.strip():
-            continue
-        parts = line.split(None, 1)
-        if len(parts) < 2:
-            raise DatasheetError(f"{path}:{number}: no reason for {parts[0]}")
-        pending[parts[0]] = parts[1].strip()
-    return pending
+    try:
+        return results.read_pending(path)
+    except results.ResultsError as error:
+        raise DatasheetError(str(error)) from error
 
 
 def pending_reason(row, pending):
