@@ -26,83 +26,89 @@ The analog top is the subcircuit pll in circuits/pll.sp. Every input except ref 
 
 ## Characteristics
 
-Every row of the specification and the project's own rows (marked project), with its limit and its figure at each corner where the row applies, from the sign-off values of CI cd8143d. The corners are tt (tt devices at 1.8 V and 25 °C), ss (ss devices at 1.71 V and 125 °C, high R and C) and ff (ff devices at 1.89 V and -40 °C, low R and C). A row with mismatch samples gives their range. A figure that the run did not print reads missing. Rows on the pending list are unmet, and their reasons follow the table.
+Every row of the specification and the project's own rows (marked project), with its limit and its figure at each corner where the row applies, from the sign-off values of CI 739fa02. The corners are tt (tt devices at 1.8 V and 25 °C), ss (ss devices at 1.71 V and 125 °C, high R and C) and ff (ff devices at 1.89 V and -40 °C, low R and C). A row with mismatch samples gives their range. A figure that the run did not print reads missing. Rows on the pending list are unmet, and their reasons follow the table.
 
 The source says what was simulated. "schematic with the extracted ring" is a bench whose ring is its drawn and extracted layout and whose other blocks are schematics, "extracted ring" is the ring's extraction with only its bias, regulator and loads beside it, and "model" is the phase-domain model with its parameters measured on those blocks at the same corner. The Sources section gives the source of every bench.
 
 | Row | Limit | tt | ss | ff | Source | Verdict | Run |
 |---|---|---|---|---|---|---|---|
-| band_750 | ≥ 4 % | 17.62 | 10.46 | 26.44 | schematic with the extracted ring | met | CI cd8143d |
-| band_875 | ≥ 4 % | 13.63 | 9.085 | 20.74 | schematic with the extracted ring | met | CI cd8143d |
-| band_1000 | ≥ 4 % | 14.46 | 8.593 | 18.69 | schematic with the extracted ring | met | CI cd8143d |
-| bandwidth | 2 to 4 MHz | 3.144 | 3.261 | 3.291 | model | met | CI cd8143d |
-| phase_margin | ≥ 50 deg | 59.26 | 57.62 | 58.35 | model | met | CI cd8143d |
-| jitter | ≤ 10 ps | 4.724 |  |  | model estimate | met | CI cd8143d |
-| jitter_stretch (stretch) | ≤ 7 ps | 4.724 |  |  | model estimate | met | CI cd8143d |
-| supply_jitter (stretch) | ≤ 15 ps | 15.05 |  |  | model estimate | unmet, pending | CI cd8143d |
-| ref_spur | ≤ -35 dBc | -41.64 | -41.39 | -41.66 | schematic with the extracted ring | met | CI cd8143d |
-| lock_typical | ≥ 1 | 1 |  |  | schematic with the extracted ring | met | CI cd8143d |
-| lock_corners | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI cd8143d |
-| static_phase_error | ≤ 100 ps | 12.39 | 24.88 | 8.092 | schematic with the extracted ring | met | CI cd8143d |
-| model_agreement | ≤ 20 % | 6.81 | 11.6 | 9.332 | schematic with the extracted ring | met | CI cd8143d |
-| power | ≤ 24 mW | 12.95 |  |  | schematic with the extracted ring | met | CI cd8143d |
-| logic_power | ≤ 24 mW | 2.339 |  |  | routed layout | met | CI cd8143d |
-| duty | 47 to 53 % | 48.81 to 51.37 (10 samples) | 48.54 to 51.51 (10 samples) | 48.69 to 51.46 (10 samples) | schematic with the extracted ring | met | CI cd8143d |
-| monitor_low_trip | 44 to 47 % | 45.27 to 45.64 (10 samples) | 45.27 to 45.55 (10 samples) | 45.27 to 45.64 (10 samples) | schematic | met | CI cd8143d |
-| monitor_high_trip | 53 to 56 % | 54.27 to 54.92 (10 samples) | 54.36 to 54.83 (10 samples) | 54.27 to 54.92 (10 samples) | schematic | met | CI cd8143d |
-| monitor_sweep | ≤ 0 | 0 (10 samples) | 0 (10 samples) | 0 (10 samples) | schematic | met | CI cd8143d |
-| cold_start | ≤ 10 us | 8.688 | 8.688 | 8.688 | model | met | CI cd8143d |
-| relock | ≤ 3 us | 1.664 | 2.16 | 1.648 | model | met | CI cd8143d |
-| logic_bench | ≤ 0 | 0 |  |  | RTL | met | CI cd8143d |
-| logic_cal_fail | ≥ 1 | 2 |  |  | RTL | met | CI cd8143d |
-| logic_reset | ≤ 0 | 0 |  |  | RTL | met | CI cd8143d |
-| route_violations | ≤ 0 | 0 |  |  | routed layout | met | CI cd8143d |
-| antenna | ≤ 0 | 0 |  |  | routed layout | met | CI cd8143d |
-| setup_slack_slow | ≥ 0 ns | 0.175 |  |  | routed layout | met | CI cd8143d |
-| hold_slack_slow | ≥ 0 ns | 0.2909 |  |  | routed layout | met | CI cd8143d |
-| setup_slack_fast | ≥ 0 ns | 1.555 |  |  | routed layout | met | CI cd8143d |
-| hold_slack_fast | ≥ 0 ns | 0.1053 |  |  | routed layout | met | CI cd8143d |
-| band_slope (project) | ≥ 1 MHz/V | 98.1 | 54.88 | 194.3 | schematic with the extracted ring | met | CI cd8143d |
-| band_union_top (project) | ≥ 1.25 GHz | 1.747 | 1.421 | 2.142 | schematic with estimated wire loads | met | CI cd8143d |
-| band_union_bottom (project) | ≤ 0.68 GHz | 0.5129 | 0.4944 | 0.5164 | schematic with estimated wire loads | met | CI cd8143d |
-| bias_starts (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI cd8143d |
-| bias_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI cd8143d |
-| vmid_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI cd8143d |
-| reset_pulse (project) | ≤ 240 ps | 143.8 | 175.9 | 117.8 | schematic | met | CI cd8143d |
-| band_step_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI cd8143d |
-| divider_ratios (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI cd8143d |
-| majority_mismatches (project) | ≤ 0 | 0 | 0 | 0 | schematic | met | CI cd8143d |
-| ring_reg_rejection (project) | ≥ 20 dB | 33.08 | 27.44 | 41.61 | schematic | met | CI cd8143d |
-| ring_reg_rejection_aim (stretch) (project) | ≥ 25 dB | 33.08 | 27.44 | 41.61 | schematic | met | CI cd8143d |
-| ring_reg_noise (project) | ≤ 150 nV/rtHz | 42.62 | 52.05 | 36.49 | schematic | met | CI cd8143d |
-| ring_reg_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI cd8143d |
-| ring_reg_damping (project) | ≤ 10 % | 1.793 | 1.953 | 2.294 | schematic | met | CI cd8143d |
-| ring_reg_starts (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI cd8143d |
-| ring_reg_headroom (project) | ≥ 30 mV |  | 55.98 to 65.44 (10 samples) |  | schematic | met | CI cd8143d |
-| ring_reg_window (project) | 1.45 to 1.55 V |  | 1.524 to 1.533 (10 samples) |  | schematic | met | CI cd8143d |
-| ring_reg_phase_margin (project) | ≥ 45 deg | 58.16 | 62.26 | 58.21 | schematic | met | CI cd8143d |
-| integral_charge (project) | ≤ 0.3 fC | 1.569 | 1.67 | 1.273 | schematic with the extracted ring | unmet, pending | CI cd8143d |
-| pump_dead_zone (project) | ≤ 0 ps | 0 | 0 | 0 | schematic with the extracted ring | met | CI cd8143d |
-| prop_current (project) | ≤ 5 % | 1.892 | 3.938 | 2.013 | schematic with the extracted ring | met | CI cd8143d |
-| pump_sign (project) | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI cd8143d |
-| bias_phase_noise (project) | ≤ -100 dBc/Hz | -107.3 |  |  | schematic with the extracted ring | met | CI cd8143d |
-| bandwidth_12 (project) | 2 to 4 MHz | 3.093 | 3.393 | 3.124 | model | met | CI cd8143d |
-| phase_margin_12 (project) | ≥ 50 deg | 59.43 | 56.92 | 58.6 | model | met | CI cd8143d |
-| bandwidth_14 (project) | 2 to 4 MHz | 3.096 | 3.234 | 3.231 | model | met | CI cd8143d |
-| phase_margin_14 (project) | ≥ 50 deg | 59.41 | 57.77 | 58.46 | model | met | CI cd8143d |
-| temperature_ramp (project) | ≥ 1 | 1 | 1 | 1 | model | met | CI cd8143d |
-| ring_drift (project) | ≤ 3 % | 1.512 | 1.966 | 1.222 | schematic with the extracted ring | met | CI cd8143d |
-| cal_hold_vp (project) | ≤ 5 mV | 0.04623 | 0.3241 | 0.02858 | schematic with the extracted ring | met | CI cd8143d |
-| gate_reset (project) | ≤ 0 | 0 |  |  | routed layout | met | CI cd8143d |
-| total_power_mw | ≤ 24 mW | 15.29 |  |  | sum of its rows | met | CI cd8143d |
-| band_1000 (vco) | ≥ 4 % | 14.46 | 8.575 | 18.69 | extracted ring | met | CI cd8143d |
+| band_750 | ≥ 4 % | 17.62 | 10.46 | 26.44 | schematic with the extracted ring | met | CI 739fa02 |
+| band_875 | ≥ 4 % | 13.63 | 9.085 | 20.74 | schematic with the extracted ring | met | CI 739fa02 |
+| band_1000 | ≥ 4 % | 14.46 | 8.593 | 18.69 | schematic with the extracted ring | met | CI 739fa02 |
+| bandwidth | 2 to 4 MHz | 3.277 | 3.446 | 3.291 | model | unmet, pending | CI 739fa02 |
+| phase_margin | ≥ 50 deg | 58.81 | 56.63 | 58.35 | model | unmet, pending | CI 739fa02 |
+| jitter | ≤ 10 ps | 4.673 |  |  | model estimate | met | CI 739fa02 |
+| jitter_stretch (stretch) | ≤ 7 ps | 4.673 |  |  | model estimate | met | CI 739fa02 |
+| supply_jitter (stretch) | ≤ 15 ps | 10.83 |  |  | model estimate | unmet, pending | CI 739fa02 |
+| ref_spur | ≤ -35 dBc | -41.64 | -41.39 | -41.66 | schematic with the extracted ring | met | CI 739fa02 |
+| lock_typical | ≥ 1 | 1 |  |  | schematic with the extracted ring | met | CI 739fa02 |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI 739fa02 |
+| static_phase_error | ≤ 100 ps | 12.38 | 24.8 | 8.625 | schematic with the extracted ring | met | CI 739fa02 |
+| model_agreement (the loop bench's 2 ns phase step) | ≤ 20 % | 6.337 | 11.37 | 8.585 | schematic with the extracted ring | met | CI 739fa02 |
+| power | ≤ 24 mW | 13.15 |  |  | schematic with the extracted ring | met | CI 739fa02 |
+| logic_power | ≤ 24 mW | 2.339 |  |  | routed layout | met | CI 739fa02 |
+| duty | 47 to 53 % | 48.81 to 51.37 (10 samples) | 48.54 to 51.51 (10 samples) | 48.69 to 51.46 (10 samples) | schematic with the extracted ring | met | CI 739fa02 |
+| monitor_low_trip | 44 to 47 % | 45.27 to 45.64 (10 samples) | 45.27 to 45.55 (10 samples) | 45.27 to 45.64 (10 samples) | schematic | met | CI 739fa02 |
+| monitor_high_trip | 53 to 56 % | 54.27 to 54.92 (10 samples) | 54.36 to 54.83 (10 samples) | 54.27 to 54.92 (10 samples) | schematic | met | CI 739fa02 |
+| monitor_sweep | ≤ 0 | 0 (10 samples) | 0 (10 samples) | 0 (10 samples) | schematic | met | CI 739fa02 |
+| cold_start | ≤ 10 us | 8.688 | 8.688 | 8.688 | model | met | CI 739fa02 |
+| relock | ≤ 3 us | 1.648 | 1.664 | 1.648 | model | met | CI 739fa02 |
+| logic_bench | ≤ 0 | 0 |  |  | RTL | met | CI 739fa02 |
+| logic_cal_fail | ≥ 1 | 2 |  |  | RTL | met | CI 739fa02 |
+| logic_reset | ≤ 0 | 0 |  |  | RTL | met | CI 739fa02 |
+| route_violations | ≤ 0 | 0 |  |  | routed layout | met | CI 739fa02 |
+| antenna | ≤ 0 | 0 |  |  | routed layout | met | CI 739fa02 |
+| setup_slack_slow | ≥ 0 ns | 0.175 |  |  | routed layout | met | CI 739fa02 |
+| hold_slack_slow | ≥ 0 ns | 0.2909 |  |  | routed layout | met | CI 739fa02 |
+| setup_slack_fast | ≥ 0 ns | 1.555 |  |  | routed layout | met | CI 739fa02 |
+| hold_slack_fast | ≥ 0 ns | 0.1053 |  |  | routed layout | met | CI 739fa02 |
+| band_slope (project) | ≥ 1 MHz/V | 98.1 | 54.88 | 194.3 | schematic with the extracted ring | met | CI 739fa02 |
+| band_union_top (project) | ≥ 1.25 GHz | 1.747 | 1.421 | 2.142 | schematic with estimated wire loads | met | CI 739fa02 |
+| band_union_bottom (project) | ≤ 0.68 GHz | 0.5129 | 0.4944 | 0.5164 | schematic with estimated wire loads | met | CI 739fa02 |
+| bias_starts (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 739fa02 |
+| bias_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 739fa02 |
+| vmid_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 739fa02 |
+| reset_pulse (project) | ≤ 240 ps | 143.8 | 175.9 | 117.8 | schematic | met | CI 739fa02 |
+| band_step_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI 739fa02 |
+| divider_ratios (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 739fa02 |
+| majority_mismatches (project) | ≤ 0 | 0 | 0 | 0 | schematic | met | CI 739fa02 |
+| ring_reg_rejection (project) | ≥ 20 dB | 33.08 | 27.44 | 41.61 | schematic | met | CI 739fa02 |
+| ring_reg_rejection_aim (stretch) (project) | ≥ 25 dB | 33.08 | 27.44 | 41.61 | schematic | met | CI 739fa02 |
+| ring_reg_noise (project) | ≤ 150 nV/rtHz | 42.62 | 52.05 | 36.49 | schematic | met | CI 739fa02 |
+| ring_reg_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 739fa02 |
+| ring_reg_damping (project) | ≤ 10 % | 1.793 | 1.953 | 2.294 | schematic | met | CI 739fa02 |
+| ring_reg_starts (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 739fa02 |
+| ring_reg_headroom (project) | ≥ 30 mV |  | 55.98 to 65.44 (10 samples) |  | schematic | met | CI 739fa02 |
+| ring_reg_window (project) | 1.45 to 1.55 V |  | 1.524 to 1.533 (10 samples) |  | schematic | met | CI 739fa02 |
+| ring_reg_phase_margin (project) | ≥ 45 deg | 58.16 | 62.26 | 58.21 | schematic | met | CI 739fa02 |
+| integral_charge (project) | ≤ 0.3 fC | 1.569 | 1.67 | 1.273 | schematic with the extracted ring | unmet, pending | CI 739fa02 |
+| pump_dead_zone (project) | ≤ 0 ps | 0 | 0 | 0 | schematic with the extracted ring | met | CI 739fa02 |
+| prop_current (project) | ≤ 5 % | 1.892 | 3.938 | 2.013 | schematic with the extracted ring | met | CI 739fa02 |
+| pump_sign (project) | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI 739fa02 |
+| bias_phase_noise (project) | ≤ -100 dBc/Hz | -107.3 |  |  | schematic with the extracted ring | met | CI 739fa02 |
+| bandwidth_12 (project) | 2 to 4 MHz | 3.093 | 3.179 | 3.124 | model | unmet, pending | CI 739fa02 |
+| phase_margin_12 (project) | ≥ 50 deg | 59.43 | 58.06 | 58.6 | model | unmet, pending | CI 739fa02 |
+| bandwidth_14 (project) | 2 to 4 MHz | 3.096 | 3.234 | 3.231 | model | unmet, pending | CI 739fa02 |
+| phase_margin_14 (project) | ≥ 50 deg | 59.41 | 57.77 | 58.46 | model | unmet, pending | CI 739fa02 |
+| temperature_ramp (project) | ≥ 1 | 1 | 1 | 1 | model | met | CI 739fa02 |
+| ring_drift (project) | ≤ 3 % | 1.512 | 1.966 | 1.222 | schematic with the extracted ring | met | CI 739fa02 |
+| cal_hold_vp (project) | ≤ 5 mV | 0.04716 | 0.3313 | 0.02876 | schematic with the extracted ring | met | CI 739fa02 |
+| gate_reset (project) | ≤ 0 | 0 |  |  | routed layout | met | CI 739fa02 |
+| total_power_mw | ≤ 24 mW | 15.49 |  |  | sum of its rows | met | CI 739fa02 |
+| band_1000 (vco) | ≥ 4 % | 14.46 | 8.575 | 18.69 | extracted ring | met | CI 739fa02 |
 
 ### Unmet and pending rows
 
 | Row | Reason |
 |---|---|
-| supply_jitter (stretch) | stretch row, not judged met, because the model's budget does not agree with the whole transistor loop within 30 % after three recorded attempts (doc/failures.md, Supply ripple): the budget with the ring on vdd read 105.1 ps peak to peak for 18 mV of 1 MHz ripple against the loop's 27.4 ps at 1 MHz (38.0 ps over the window); on the regulated ring it read 9.7 ps at tt (model bench in CI 2a7d985, the detector's and the reference's paths of 15.6 and 15.9 ps nearly cancelling), and with vmid on the rail and the regulator's rejection at 33.1 dB it reads 15.05 ps (CI 6f8eaf6, the same two paths at 15.57 and 15.91 ps and vmid's at 14.55 ps) against the loop's 12.21 ps over the window and 2.85 ps at 1 MHz (make ripple at 438094a, 5.27 and 0.04 ps without ripple); taken again with the detector's and pumps' measured charge per picosecond near lock, about three times Ip and Ii, it read 22.6 ps against the loop's 27.4 ps before the regulator but 4.2 ps against 0.15 ps on the first regulator version; the best figure is the transistor loop's own 12.21 ps at tt, inside 15 ps; analysis puts the miss in the budget's loop transfers, which take the pumps' DC currents while the detector has pulse-width gain near lock, and in the detector's path, which is the difference of two nearly equal runs; both repairs need a bench of the detector's and pumps' gain at lock, which is not built |
+| bandwidth | not met at tt, ss or ff: the figure in the tables is the model's, which takes the pumps' DC currents, while near lock the detector and pumps deliver 2.4 to 4.3 Ip and 3.2 to 3.5 Ii per picosecond (the design review, LR-24), so the circuit's loop gain at lock is above the model's and its loop crosses higher; the detector and pumps with unity gain at lock and their row are not built (LR-23, LR-24) |
+| phase_margin | not met at ss: the figure in the tables is the model's, which takes the pumps' DC currents, while near lock the detector and pumps deliver 2.4 to 4.3 Ip and 3.2 to 3.5 Ii per picosecond (the design review, LR-24), so the circuit's loop gain at lock is above the model's and its loop crosses higher; the detector and pumps with unity gain at lock and their row are not built (LR-23, LR-24); at ss the ring also moves 1.32 times as much for vp as for vi at the lock point, and the same model with each path's own gain crosses at 4.15 MHz with 53.9° (bandwidth_lock_gain) |
+| supply_jitter (stretch) | stretch row, not judged met, because the model's budget does not agree with the whole transistor loop within 30 % after three recorded attempts (doc/failures.md, Supply ripple): the budget with the ring on vdd read 105.1 ps peak to peak for 18 mV of 1 MHz ripple against the loop's 27.4 ps at 1 MHz (38.0 ps over the window); on the regulated ring it read 9.7 ps at tt (model bench in CI 2a7d985, the detector's and the reference's paths of 15.6 and 15.9 ps nearly cancelling), and with vmid on the rail and the regulator's rejection at 33.1 dB it reads 15.05 ps (CI 6f8eaf6, the same two paths at 15.57 and 15.91 ps and vmid's at 14.55 ps) against the loop's 12.21 ps over the window and 2.85 ps at 1 MHz (make ripple at 438094a, 5.27 and 0.04 ps without ripple); taken again with the detector's and pumps' measured charge per picosecond near lock, about three times Ip and Ii, it read 22.6 ps against the loop's 27.4 ps before the regulator but 4.2 ps against 0.15 ps on the first regulator version; with cml2cmos's input pair on vdd it reads 10.83 ps (CI 739fa02), against which the loop was not run again; the best figure is the transistor loop's own 12.21 ps at tt, inside 15 ps; analysis puts the miss in the budget's loop transfers, which take the pumps' DC currents while the detector has pulse-width gain near lock, and in the detector's path, which is the difference of two nearly equal runs; both repairs need a bench of the detector's and pumps' gain at lock, which is not built |
 | integral_charge (project) | net integral-pump charge reaches 1.67 fC a cycle at ss (1.57 at tt, 1.27 at ff, CI 6f8eaf6, with vi's level on the ring's rail) against 0.3 fC on the pump bench; the best figure, 0.74 fC at ss (CI 8690429), came with the detector's old output stage, which stopped working at ss and -40 °C, and the rebuilt output stage moved the true and complement edges, so the charge rose while the transistor loop's static phase error fell (30.3 to 11.4 ps at ss); the residue is the steering switches' channel charge, which follows vi; three recorded fixes each missed at one corner or more: skewed switch drivers met 0.3 fC (0.25 fC at ss) but left a 10 ps dead zone at ff, cascodes between the switches and vi reached 0.58 fC at ss and starved the up DAC there, and switched cascodes on fixed gate rails removed the dependence on vi but read 0.18, 1.11 and 1.54 fC at tt, ss and ff from edge timing; each is in doc/failures.md |
+| bandwidth_12 (project) | not met at tt, ss or ff at N = 12: the figure in the tables is the model's, which takes the pumps' DC currents, while near lock the detector and pumps deliver 2.4 to 4.3 Ip and 3.2 to 3.5 Ii per picosecond (the design review, LR-24), so the circuit's loop gain at lock is above the model's and its loop crosses higher; the detector and pumps with unity gain at lock and their row are not built (LR-23, LR-24) |
+| phase_margin_12 (project) | not met at ss at N = 12: the figure in the tables is the model's, which takes the pumps' DC currents, while near lock the detector and pumps deliver 2.4 to 4.3 Ip and 3.2 to 3.5 Ii per picosecond (the design review, LR-24), so the circuit's loop gain at lock is above the model's and its loop crosses higher; the detector and pumps with unity gain at lock and their row are not built (LR-23, LR-24) |
+| bandwidth_14 (project) | not met at tt, ss or ff at N = 14: the figure in the tables is the model's, which takes the pumps' DC currents, while near lock the detector and pumps deliver 2.4 to 4.3 Ip and 3.2 to 3.5 Ii per picosecond (the design review, LR-24), so the circuit's loop gain at lock is above the model's and its loop crosses higher; the detector and pumps with unity gain at lock and their row are not built (LR-23, LR-24) |
+| phase_margin_14 (project) | not met at ss at N = 14: the figure in the tables is the model's, which takes the pumps' DC currents, while near lock the detector and pumps deliver 2.4 to 4.3 Ip and 3.2 to 3.5 Ii per picosecond (the design review, LR-24), so the circuit's loop gain at lock is above the model's and its loop crosses higher; the detector and pumps with unity gain at lock and their row are not built (LR-23, LR-24) |
 
 ### Other open items
 
@@ -110,9 +116,9 @@ Parts not built yet and open findings from the pending list.
 
 | Item | Reason |
 |---|---|
+| model_agreement_small | fails: on a small step the model does not agree, because the locked loop corrects a 30 ps step faster than the model and overshoots more (the design review, LR-23); model_agreement's figures hold for the loop bench's 2 ns step only, and the small-step comparison and its row are not built (LR-25) |
 | bandwidth_lock_gain | the model bench's bandwidth and phase margin take one gain for both paths, the quadratic slope through the band sweep's points 0.2 V apart: 407 MHz/V for band 14 at ss in CI 6f8eaf6 (3.26 MHz, 57.6° at trim 24), while the loop bench measures the ring's own gain at its lock point in that band as 410 MHz/V from vi and 542 MHz/V from vp (a ratio of 1.32; 1.05 at tt and 0.99 at ff), with which the same loop crosses at 4.15 MHz with 53.9°, above the specification's 4 MHz, while at tt it crosses at 3.42 MHz with 58.7° (model.linear's open loop with each path given its own gain, computed from that run's params_16.json outside any bench); the ratio was 1.24 before vmid moved onto the rail, so the level change did not shrink it; the trim comes from a gain count of vi steps, which cannot see vp's gain; the loop bench's model takes both gains, the model bench's curves do not yet, and no trim rule for them is built (doc/failures.md, Regulated rail) |
-| range_crossings | make crossings (doc/crossings.md, schematic with the extracted ring where a bench has one, vco, pump, band_step, divider, ring_reg, vmid_start, buffer and pfd run again at a5b13fc) still misses at ss_cold in two blocks: the divider stops dividing (the deck finds no second fb edge, with cml2cmos and tspc_div on the regulated rail and div2 on vdd), because cml2cmos's self-biased inverters carry about an eighth of their tt current there, and vmid, the presets and Iref settle in 641 ns against 512 ns, because vmid now waits for the regulated rail (658 ns before vmid moved onto it); both were mended once (an nfet pair at the CML level in cml2cmos, wider filter shorts and a stronger output stage in vmid), but with both mends the whole loop deck's operating point no longer converged at tt and ss (CI 9c6e6bc), so both blocks are back and each mend is in doc/failures.md; integral_charge misses as at the sign-off corners; ring_drift reads 3.04 % at ff_hot (ff at 1.71 V and 125 °C) against 3 %, down from 6.16 % before the control pair was shortened, which no attempt has addressed yet; prop_current reads 4.88 % at ff_hot against 5 %; the ring draws up to 4.68 mA there (band 0), above the regulator bench's highest load of 4.3 mA, and the regulator deck at ff_hot with 4.9 mA keeps 51.7 mV over saturation and 2.6 % of overshoot (a copy of benches/ring_reg.sp); the band rows, band_slope (least slope 24.4 to 120.2 MHz/V), the wired union, band_step, buffer (no mismatch), pfd, the regulator's rows and vmid_start at the other crossings meet their rows; monitor and bias_start were not run again, because neither block nor its bench changed |
-| ci_cpu | the whole .ci/run printed 200.5 CPU-minutes against 180 in CI cd8143d (fresh clone, empty HOME, four bench runs at a time), the best figure so far; the sign-off runs' own work, at the speed of one run alone on this host, is about 196 core-minutes: the loop bench 47.5 (a 1 µs transistor loop at each corner at 35 steps a ring cycle, the coarsest step that kept its dynamics), the model bench 32.0, the vco benches 37.0 (every band at seven offsets for band_slope), the pump bench 19.4, the flow 12.7, and the buffer and monitor samples 22.9; recorded attempts (doc/failures.md, CI's CPU time): the loop at 35 instead of 50 steps a ring cycle, the start run, band step, buffer and vco bench shortened (the vco bench's bisection was later replaced by the sweep of every band that band_slope needs), and four bench runs at a time instead of eight, which took CI 85db509's 306.6 CPU-minutes to 200.5 for the same work; coarser steps in the detector deck, the monitor's decisions and the loop moved their figures and were not kept; analysis puts the remaining 20 minutes in work that two benches repeat (the loop and model benches each search the bands and measure the filter, pumps and timing at every corner) and in the transistor loop's own length, so the repair is structural and goes with the loop bench's small step, which adds about 4 minutes a corner |
+| range_crossings | make crossings (doc/crossings.md, schematic with the extracted ring where a bench has one) still misses in three blocks: vmid, the presets and Iref settle in 641 ns at ss_cold against 512 ns, because vmid waits for the regulated rail (658 ns before vmid moved onto it), and the one mend (wider filter shorts and a stronger output stage) went out with the first cml2cmos mend when the whole loop deck's operating point failed at tt and ss in CI 9c6e6bc (doc/failures.md); integral_charge misses at every crossing as at the sign-off corners; ring_drift reads 3.04 % at ff_hot (ff at 1.71 V and 125 °C) against 3 %, which no attempt has addressed yet; prop_current reads 4.88 % at ff_hot against 5 %; the ring draws up to 4.68 mA there (band 0), above the regulator bench's highest load of 4.3 mA, and the regulator deck at ff_hot with 4.9 mA keeps 51.7 mV over saturation and 2.6 % of overshoot (a copy of benches/ring_reg.sp); the divider chain divides by 12, 14 and 16 from 0.6 to 1.4 GHz at all seventeen crossings, among them ss_cold, tt_low_cold, ss_nom_cold, ss_low_cold and ss_high_cold, where it stopped before cml2cmos's input pair moved onto vdd (make crossings at adbb262, d at 49.1 to 52.0 % duty, the chain's delay at most 1.10 ns); at tt_low_cold and ss_nom_cold every other bench meets its rows but integral_charge (76c3257); at the first four crossings the band rows, band_slope (least slope 24.4 to 120.2 MHz/V), the wired union, band_step, buffer (no mismatch), pfd, the regulator's rows and vmid_start at the other crossings meet their rows at a5b13fc, and monitor and bias_start were not run again there, because neither block nor its bench changed |
 | LR-23 | the detector's output widths have pulse-width gain (the design review, LR-23); the detector with unity width gain and the pfd bench's width-gain row are not built, so the model's bandwidth and phase margin take the pumps' DC currents rather than the gain at lock |
 | LR-24 | the proportional pump's sink and the integral pump's steering nodes still settle at the end of the shortest pulse (the design review, LR-24); pumps whose current is their steady current at the end of the pulse, and the bench and row of the detector's and pumps' gain at lock, are not built |
 | LR-25 | the model bench's band curves still have points 0.2 V apart and one gain for vi and vp; the loop bench's own curve has points 50 mV apart and vp's own gain (failure log, Regulated rail), but the model bench's curves, the test that holds the model at the transistor loop's locked vi and vp, and the loop bench's 30 ps step with model_agreement_small are not built (the design review, LR-25) |
@@ -122,7 +128,7 @@ Parts not built yet and open findings from the pending list.
 
 You release rst_n with ref running, and the control logic does the rest. It enables the bias with its filters bypassed for 32 reference cycles, finds the band by counting fb edges, measures the band's gain between the two vi presets, sets the pump trim and closes the loop. locked is asserted once two 32-cycle windows have each counted exactly 32 fb edges and lock_win has been low for the last 64 cycles. The rows cold_start and relock give the times. To change N you write CTRL, which restarts the sequence and drops locked in the cycle div_sel changes.
 
-When ref stops, hold is asserted within 5 fb cycles. It resets the detector, which freezes both pumps, and locked falls. When ref returns with valid codes the loop relocks with band and trim kept, and without them it searches again. cal_fail rises when no band reaches the target, and locked never rises then.
+When ref stops, hold is asserted within 5 fb cycles. It resets the detector, which freezes both pumps, and locked falls. When ref returns with valid codes the loop relocks with band and trim kept, and without them it searches again. cal_fail rises when every band is too slow, or when band 0 is too fast by the end-band estimate (doc/logic.md, End bands and cal_fail), and locked never rises then. A ring too fast for band 0 that still passes that estimate is not flagged, and locked stays low.
 
 The duty monitor compares the filtered clk_p and clk_n against thresholds from a replica of the buffer swing, and its flags hi and lo are latched on ref. The control logic counts each flag over 64 reference cycles and sets its duty flag in STATUS when more than 32 samples were high. It also counts fb over the same 64 cycles and sets the frequency flag when the count falls outside 62 to 66.
 
@@ -142,7 +148,7 @@ The control logic, agaris_ctrl in rtl/agaris_ctrl.sv, is SystemVerilog on sky130
 | preset, preset_sel[1:0] | out | vi preset switch, level 0 vmid, 1 vpre_lo, 2 vpre_hi |
 | hold | out | Detector reset: the reference-loss hold ORed with the sequencer's cal_hold |
 | locked | out | Lock state AND NOT hold |
-| cal_fail | out | No band reaches the target |
+| cal_fail | out | Every band too slow, or band 0 too fast by the end-band estimate |
 
 ## Registers
 
@@ -246,42 +252,54 @@ Each band's frequency in GHz at vi - vmid = -0.4 V, 0 and +0.4 V on build/pex/vc
 
 ## Range crossings
 
-`make crossings` runs each block's shortest bench once at every crossing of the specification's ranges, which are ss_cold (ss devices at 1.71 V and -40 °C, high R and C), ff_hot (ff devices at 1.71 V and 125 °C, low R and C), tt_rhigh (tt devices at 1.8 V and 25 °C, high R and C) and tt_rlow (tt devices at 1.8 V and 25 °C, low R and C). A bench that holds the ring runs its extraction (schematic with the extracted ring). doc/crossings.md holds every record, and every miss is listed here.
+`make crossings` runs each block's shortest bench once at every crossing of the specification's ranges, which are ss_cold (ss devices at 1.71 V and -40 °C, high R and C), ff_hot (ff devices at 1.71 V and 125 °C, low R and C), tt_rhigh (tt devices at 1.8 V and 25 °C, high R and C), tt_rlow (tt devices at 1.8 V and 25 °C, low R and C), tt_low_cold (tt devices at 1.71 V and -40 °C) and ss_nom_cold (ss devices at 1.8 V and -40 °C). The divider bench also runs at tt_low_hot, tt_high_cold, tt_high_hot, ss_low_cold, ss_low_hot, ss_high_cold, ss_high_hot, ff_low_cold, ff_low_hot, ff_high_cold and ff_high_hot, named by device corner, supply (low 1.71 V, high 1.89 V) and temperature (cold -40 °C, hot 125 °C), with typical R and C. A bench that holds the ring runs its extraction (schematic with the extracted ring). doc/crossings.md holds every record, and every miss is listed here.
 
 | Crossing | Passed | Missed |
 |---|---|---|
-| ss_cold | 30 | 5 |
+| ss_cold | 33 | 2 |
 | ff_hot | 33 | 2 |
 | tt_rhigh | 33 | 1 |
 | tt_rlow | 33 | 1 |
+| tt_low_cold | 33 | 1 |
+| ss_nom_cold | 33 | 1 |
+| tt_low_hot | 3 | 0 |
+| tt_high_cold | 3 | 0 |
+| tt_high_hot | 3 | 0 |
+| ss_low_cold | 3 | 0 |
+| ss_low_hot | 3 | 0 |
+| ss_high_cold | 3 | 0 |
+| ss_high_hot | 3 | 0 |
+| ff_low_cold | 3 | 0 |
+| ff_low_hot | 3 | 0 |
+| ff_high_cold | 3 | 0 |
+| ff_high_hot | 3 | 0 |
 
 | Crossing | Block | Bench | Figure | Value | Limit | Run |
 |---|---|---|---|---|---|---|
 | ss_cold | cp_int | pump | pump.int_charge_worst_fc | 1.625 fC | <= 0.3 | python3 -m agaris.bench.pump --extracted --corner ss_cold |
-| ss_cold | div2 | divider | divider.pass | not measured | >= 1 | python3 -m agaris.spice benches/divider.sp --corner ss_cold (not measured: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1)) |
-| ss_cold | cml2cmos | divider | divider.pass | not measured | >= 1 | python3 -m agaris.spice benches/divider.sp --corner ss_cold (not measured: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1)) |
-| ss_cold | tspc_div | divider | divider.pass | not measured | >= 1 | python3 -m agaris.spice benches/divider.sp --corner ss_cold (not measured: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1)) |
 | ss_cold | vmid | vmid_start | vmid_start.settled_in_32_cycles | 0 | >= 1 | python3 -m agaris.spice benches/vmid_start.sp --corner ss_cold |
 | ff_hot | vco | vco | vco.drift_pct | 3.038 % | <= 3 | python3 -m agaris.bench.vco --extracted --corner ff_hot |
 | ff_hot | cp_int | pump | pump.int_charge_worst_fc | 1.321 fC | <= 0.3 | python3 -m agaris.bench.pump --extracted --corner ff_hot |
 | tt_rhigh | cp_int | pump | pump.int_charge_worst_fc | 1.499 fC | <= 0.3 | python3 -m agaris.bench.pump --extracted --corner tt_rhigh |
 | tt_rlow | cp_int | pump | pump.int_charge_worst_fc | 1.54 fC | <= 0.3 | python3 -m agaris.bench.pump --extracted --corner tt_rlow |
+| tt_low_cold | cp_int | pump | pump.int_charge_worst_fc | 1.448 fC | <= 0.3 | python3 -m agaris.bench.pump --extracted --corner tt_low_cold |
+| ss_nom_cold | cp_int | pump | pump.int_charge_worst_fc | 1.787 fC | <= 0.3 | python3 -m agaris.bench.pump --extracted --corner ss_nom_cold |
 
 ## Supply ripple
 
-The supply_jitter row allows 15 ps peak to peak for 18 mV of 1 MHz ripple on vdd. The model bench at tt in CI cd8143d estimates it path by path, each path measured on its own rail and added as a phasor at 1 MHz (model estimate, blocks on the schematic with the extracted ring). The sum of the magnitudes bounds it.
+The supply_jitter row allows 15 ps peak to peak for 18 mV of 1 MHz ripple on vdd. The model bench at tt in CI 739fa02 estimates it path by path, each path measured on its own rail and added as a phasor at 1 MHz (model estimate, blocks on the schematic with the extracted ring). The sum of the magnitudes bounds it.
 
 | Path | Peak to peak |
 |---|---|
-| ring | 1.59 ps |
-| divider | 1.68 ps |
-| detector | 15.57 ps |
-| reference | 15.91 ps |
+| ring | 1.53 ps |
+| divider | 4.14 ps |
+| detector | 15.51 ps |
+| reference | 15.83 ps |
 | outbuf | 0.10 ps |
-| vmid | 14.55 ps |
-| tail | 6.66 ps |
-| phasor sum | 15.05 ps |
-| sum of magnitudes | 56.06 ps |
+| vmid | 13.85 ps |
+| tail | 6.34 ps |
+| phasor sum | 10.83 ps |
+| sum of magnitudes | 57.30 ps |
 
 The whole transistor loop, locked at tt with the ripple on vdd and without it (`make ripple`, schematic with the extracted ring), is measured against an ideal 1 GHz grid over 2 µs. The 1 MHz column is the part of the deviation that a 1 MHz sine fits. The commit is the one that each run started on.
 
@@ -326,7 +344,7 @@ This page is generated by `make datasheet` from the runs and files below, so edi
 
 | Part | Input | Run |
 |---|---|---|
-| Characteristics, supply-ripple budget | spec/values.csv of signoff/agaris.toml and signoff/vco.toml, the model bench's log at tt | CI cd8143d |
+| Characteristics, supply-ripple budget | spec/values.csv of signoff/agaris.toml and signoff/vco.toml, the model bench's log at tt | CI 739fa02 |
 | Pending reasons, other open items | signoff/pending | the checked-out tree |
 | Bands | doc/results/bands.csv | make bands at a5b13fc |
 | Monitor self-test | doc/results/bist.csv | python3 -m agaris.bist at 5d0d54f |
@@ -337,41 +355,72 @@ The range crossings come from doc/results/crossings.csv, made by these commands:
 
 - python3 -m agaris.bench.buffer --extracted --corner ff_hot
 - python3 -m agaris.bench.buffer --extracted --corner ss_cold
+- python3 -m agaris.bench.buffer --extracted --corner ss_nom_cold
+- python3 -m agaris.bench.buffer --extracted --corner tt_low_cold
 - python3 -m agaris.bench.buffer --extracted --corner tt_rhigh
 - python3 -m agaris.bench.buffer --extracted --corner tt_rlow
 - python3 -m agaris.bench.monitor --corner ff_hot
 - python3 -m agaris.bench.monitor --corner ss_cold
+- python3 -m agaris.bench.monitor --corner ss_nom_cold
+- python3 -m agaris.bench.monitor --corner tt_low_cold
 - python3 -m agaris.bench.monitor --corner tt_rhigh
 - python3 -m agaris.bench.monitor --corner tt_rlow
 - python3 -m agaris.bench.pump --extracted --corner ff_hot
 - python3 -m agaris.bench.pump --extracted --corner ss_cold
+- python3 -m agaris.bench.pump --extracted --corner ss_nom_cold
+- python3 -m agaris.bench.pump --extracted --corner tt_low_cold
 - python3 -m agaris.bench.pump --extracted --corner tt_rhigh
 - python3 -m agaris.bench.pump --extracted --corner tt_rlow
 - python3 -m agaris.bench.vco --extracted --corner ff_hot
 - python3 -m agaris.bench.vco --extracted --corner ss_cold
+- python3 -m agaris.bench.vco --extracted --corner ss_nom_cold
+- python3 -m agaris.bench.vco --extracted --corner tt_low_cold
 - python3 -m agaris.bench.vco --extracted --corner tt_rhigh
 - python3 -m agaris.bench.vco --extracted --corner tt_rlow
 - python3 -m agaris.spice benches/band_step.sp --extracted --corner ff_hot
 - python3 -m agaris.spice benches/band_step.sp --extracted --corner ss_cold
+- python3 -m agaris.spice benches/band_step.sp --extracted --corner ss_nom_cold
+- python3 -m agaris.spice benches/band_step.sp --extracted --corner tt_low_cold
 - python3 -m agaris.spice benches/band_step.sp --extracted --corner tt_rhigh
 - python3 -m agaris.spice benches/band_step.sp --extracted --corner tt_rlow
 - python3 -m agaris.spice benches/bias.sp --corner ff_hot
 - python3 -m agaris.spice benches/bias.sp --corner ss_cold
+- python3 -m agaris.spice benches/bias.sp --corner ss_nom_cold
+- python3 -m agaris.spice benches/bias.sp --corner tt_low_cold
 - python3 -m agaris.spice benches/bias.sp --corner tt_rhigh
 - python3 -m agaris.spice benches/bias.sp --corner tt_rlow
+- python3 -m agaris.spice benches/divider.sp --corner ff_high_cold
+- python3 -m agaris.spice benches/divider.sp --corner ff_high_hot
 - python3 -m agaris.spice benches/divider.sp --corner ff_hot
-- python3 -m agaris.spice benches/divider.sp --corner ss_cold (not measured: spice: runs/crossings/ss_cold/divider/divider.sp: Error: measure  t_first  when(WHEN) : out of interval (exit code 1))
+- python3 -m agaris.spice benches/divider.sp --corner ff_low_cold
+- python3 -m agaris.spice benches/divider.sp --corner ff_low_hot
+- python3 -m agaris.spice benches/divider.sp --corner ss_cold
+- python3 -m agaris.spice benches/divider.sp --corner ss_high_cold
+- python3 -m agaris.spice benches/divider.sp --corner ss_high_hot
+- python3 -m agaris.spice benches/divider.sp --corner ss_low_cold
+- python3 -m agaris.spice benches/divider.sp --corner ss_low_hot
+- python3 -m agaris.spice benches/divider.sp --corner ss_nom_cold
+- python3 -m agaris.spice benches/divider.sp --corner tt_high_cold
+- python3 -m agaris.spice benches/divider.sp --corner tt_high_hot
+- python3 -m agaris.spice benches/divider.sp --corner tt_low_cold
+- python3 -m agaris.spice benches/divider.sp --corner tt_low_hot
 - python3 -m agaris.spice benches/divider.sp --corner tt_rhigh
 - python3 -m agaris.spice benches/divider.sp --corner tt_rlow
 - python3 -m agaris.spice benches/pfd.sp --corner ff_hot
 - python3 -m agaris.spice benches/pfd.sp --corner ss_cold
+- python3 -m agaris.spice benches/pfd.sp --corner ss_nom_cold
+- python3 -m agaris.spice benches/pfd.sp --corner tt_low_cold
 - python3 -m agaris.spice benches/pfd.sp --corner tt_rhigh
 - python3 -m agaris.spice benches/pfd.sp --corner tt_rlow
 - python3 -m agaris.spice benches/ring_reg.sp --corner ff_hot
 - python3 -m agaris.spice benches/ring_reg.sp --corner ss_cold
+- python3 -m agaris.spice benches/ring_reg.sp --corner ss_nom_cold
+- python3 -m agaris.spice benches/ring_reg.sp --corner tt_low_cold
 - python3 -m agaris.spice benches/ring_reg.sp --corner tt_rhigh
 - python3 -m agaris.spice benches/ring_reg.sp --corner tt_rlow
 - python3 -m agaris.spice benches/vmid_start.sp --corner ff_hot
 - python3 -m agaris.spice benches/vmid_start.sp --corner ss_cold
+- python3 -m agaris.spice benches/vmid_start.sp --corner ss_nom_cold
+- python3 -m agaris.spice benches/vmid_start.sp --corner tt_low_cold
 - python3 -m agaris.spice benches/vmid_start.sp --corner tt_rhigh
 - python3 -m agaris.spice benches/vmid_start.sp --corner tt_rlow

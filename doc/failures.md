@@ -294,6 +294,8 @@ The largest move came four or five cycles after the 2 ns step, and it grows as t
 
 **Eight bench runs at once cost the run a third of its CPU time.** CI 6f8eaf6 and 85db509 printed 284.9 and 306.6 CPU-minutes, and the vco bench at tt took 957 s of CPU time in CI 85db509 against 500 s run alone. The same decks run eight at once took more CPU time than four at once: three runs each of a one-offset band sweep took 19.7 s against 14.7 s on average, and a buffer sample 29 s against 17 s (13.4 to 20.9 s alone, as the host varied). signoff runs one bench run a core, so .ci/run now passes it four cores at most, and the loop deck keeps only the vectors that the bench and `make ripple` write (about 5 % of the deck's CPU time, 43.0 against 45.6 s on a 60 ns run beside another). CI cd8143d printed 200.5 CPU-minutes in 52 minutes of wall time, with the loop bench at tt at 16.2 core-minutes against 28.6 in CI 85db509 and 16.6 run alone. Every figure read the same as in CI 6f8eaf6 except the static phase error at ff, 8.09 against 8.72 ps. The run is still 20 CPU-minutes over its limit.
 
+**The CPU time came within its limit in CI 739fa02.** The whole run printed 176.4 CPU-minutes against 180, with the converter on vdd and the edge-noise deck's servo, against 200.5 in CI cd8143d. Its core-minutes were close to CI cd8143d's for the loop bench (49.4 against 47.5) and the flow (12.8 against 12.7), and lower for the vco and pump benches (22.1 against 31.7 and 15.7 against 19.4), whose decks did not change, and for the model bench (23.3 against 32.0). Those drops were not analysed, so the item left the pending list on one run's figure, 3.6 minutes inside the limit.
+
 ## Monitor sweep
 
 **fb fell twice on one reference edge.** The ideal fb of the frequency sweep sent an edge that lies on a reference edge in both of the cycles that meet there, so fb at +5 % gave 68 falls in its first 64 cycles where there are 67 (tests/test_bist.py). The first edge of each cycle was found with a tolerance, while the cycle before ended on the exact moment. Both now test the same rounded moment against the same boundary.
