@@ -12,7 +12,7 @@ $(error NDIV must be 12, 14 or 16, not "$(NDIV)")
 endif
 endif
 
-.PHONY: loop model test bands behavioural signoff pending clean gds layout bist datasheet flow crossings
+.PHONY: loop model test bands behavioural signoff pending clean gds layout bist datasheet flow crossings chain
 
 loop: $(SETUP)
 	$(PYTHON) -m agaris.bench.loop --corner $(CORNER) --ndiv $(NDIV)
@@ -47,6 +47,13 @@ datasheet: $(SETUP)
 # each block's shortest bench at the range crossings, outside CI
 crossings: gds $(SETUP)
 	$(PYTHON) -m agaris.crossings
+
+# the divider chain from the ring at the bands and levels that the band search visits, at the
+# sign-off corners and every range crossing, outside CI
+CHAIN_JOBS ?= 2
+
+chain: gds $(SETUP)
+	$(PYTHON) -m agaris.chain --jobs $(CHAIN_JOBS)
 
 behavioural: $(SETUP)
 	$(PYTHON) -m agaris.bench.behavioural
