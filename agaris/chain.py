@@ -12,7 +12,7 @@ ring's rate over N, as the logic would see it.
 
 import argparse
 import csv
-import math
+import json
 import os
 import subprocess
 import sys
@@ -45,7 +45,7 @@ GAIN = 96
 POINT_COLUMNS = ("crossing", "band", "level", "n", "visited", "ring_mhz", "tap_swing_mv", "div2_swing_mv",
                  "vi_offset_mv", "fb_cycles", "ring_cycles_least", "ring_cycles_most", "counts", "cpu_s", "run")
 OUTCOME_COLUMNS = ("crossing", "n", "band", "cal_fail", "gain_lo", "gain_hi", "other_outcomes", "points",
-                   "wrong_points", "verdict", "run")
+                   "wrong_points", "logic", "verdict", "run")
 
 
 class ChainError(RuntimeError):
@@ -241,6 +241,36 @@ class Search:
             self.outcomes.append(outcome)
 
 
+# The control logic itself on the same counts
+
+def logic_outcome(points, n, out_dir):
+    """agaris_ctrl in Icarus with fb at each measured point's rate (agaris.logic.table_search)."""
+    from .logic import run as logic_run
+
+    rates = {f"{band}/{level}": point.fb_hz for (band, level, rate), point in points.done.items() if rate == n}
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    table = out_dir / "table.json"
+    table.write_text(json.dumps({"ndiv": n, "rates": rates}, indent=1))
+    try:
+        return logic_run.run_module("agaris.logic.table_search", out_dir, {"AGARIS_CHAIN_TABLE": str(table.resolve())})
+    except Exception as error:  # the simulator's own failures come in many types
+        raise ChainError(f"{points.crossing} N = {n}: the logic run failed ({error})") from None
+
+
+def logic_text(result):
+    if result["missing"]:
+        return "drove unmeasured " + " ".join(result["missing"])
+    return f"band {result['band']}" + (" cal_fail" if result["cal_fail"] else "") + f", state {result['state']}"
+
+
+def logic_agrees(result, search):
+    if result["missing"] or result["state"] not in ("close", "acquire", "fail"):
+        return False
+    return any(outcome.band == result["band"] and outcome.cal_fail == bool(result["cal_fail"])
+               for outcome in search.outcomes)
+
+
 # Records
 
 def commit_name():
@@ -300,7 +330,7 @@ def point_records(points, searches, run):
     return records
 
 
-def outcome_records(points, searches, run):
+def outcome_records(points, searches, logic, run):
     records = []
     for n in RATES:
         search = searches[n]
@@ -308,12 +338,13 @@ def outcome_records(points, searches, run):
                  if not points.done[(band, level, n)].counts]
         first, others = search.outcomes[0], search.outcomes[1:]
         other_text = "; ".join(f"band {o.band}{' cal_fail' if o.cal_fail else ''}" for o in others)
-        good = not wrong and not any(outcome.cal_fail for outcome in search.outcomes)
+        good = (not wrong and not any(outcome.cal_fail for outcome in search.outcomes)
+                and logic_agrees(logic[n], search) and not logic[n]["cal_fail"])
         records.append({
             "crossing": points.crossing, "n": n, "band": first.band, "cal_fail": "yes" if first.cal_fail else "no",
             "gain_lo": f"{first.gain_lo:.1f}", "gain_hi": f"{first.gain_hi:.1f}", "other_outcomes": other_text,
-            "points": len(search.visited), "wrong_points": " ".join(wrong), "verdict": "pass" if good else "miss",
-            "run": run})
+            "points": len(search.visited), "wrong_points": " ".join(wrong), "logic": logic_text(logic[n]),
+            "verdict": "pass" if good else "miss", "run": run})
     return records
 
 
@@ -344,12 +375,13 @@ def report(points, outcomes):
                   f"{passed} of {len(mine)} searches pass: every point they visit counts N, and no way "
                   "they can go ends in cal_fail.", "",
                   "| Crossing | N | Band taken | cal_fail | Gain counts lo, hi | Other outcomes | Points | "
-                  "Points counted wrong | Verdict |",
-                  "|---|---|---|---|---|---|---|---|---|"]
+                  "Points counted wrong | Control logic | Verdict |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         for record in mine:
             lines.append(f"| {record['crossing']} | {record['n']} | {record['band']} | {record['cal_fail']} | "
                          f"{record['gain_lo']}, {record['gain_hi']} | {record['other_outcomes'] or '-'} | "
-                         f"{record['points']} | {record['wrong_points'] or '-'} | {record['verdict']} |")
+                         f"{record['points']} | {record['wrong_points'] or '-'} | {record['logic']} | "
+                         f"{record['verdict']} |")
         wrong = [record for record in points if record["run"] == run and record["counts"] == "no"]
         lines += ["", f"{len(wrong)} of {sum(record['run'] == run for record in points)} point counts are wrong"
                   + (":" if wrong else "."), ""]
@@ -408,23 +440,25 @@ def main(argv=None):
         points = Points(crossing, slots)
         with ThreadPoolExecutor(max_workers=len(RATES)) as pool:
             searches = dict(zip(RATES, pool.map(lambda n: Search(n, points).run(), RATES)))
-        return points, searches
+        with slots:
+            logic = {n: logic_outcome(points, n, RUNS / crossing / f"logic_n{n}") for n in RATES}
+        return points, searches, logic
 
     new_points, new_outcomes, problems = [], [], []
     with ThreadPoolExecutor(max_workers=len(names)) as pool:
         futures = {name: pool.submit(one, name) for name in names}
         for name, future in futures.items():
             try:
-                points, searches = future.result()
+                points, searches, logic = future.result()
             except (ChainError, spice.SimulationError, corners.CornerError) as error:
                 problems.append(f"{name}: {error}")
                 log(f"{name} failed: {error}")
                 continue
             new_points += point_records(points, searches, run)
-            new_outcomes += outcome_records(points, searches, run)
+            new_outcomes += outcome_records(points, searches, logic, run)
             for record in new_outcomes[-len(RATES):]:
                 log(f"{name} N = {record['n']}: band {record['band']}, cal_fail {record['cal_fail']}, "
-                    f"wrong points {record['wrong_points'] or 'none'}, {record['verdict']}")
+                    f"wrong points {record['wrong_points'] or 'none'}, logic {record['logic']}, {record['verdict']}")
 
     # Read the records again now, so that another run that ended meanwhile is kept
     try:
