@@ -87,6 +87,8 @@ async def table_search(dut):
             driven.add(current())
         if state in ENDS:
             break
+    # the outputs are registered one cycle after the state
+    await Timer(2 * REF_PS, "ps")
     result = {"state": STATES[state], "band": level(dut.band, "band"), "cal_fail": level(dut.cal_fail, "cal_fail"),
               "gain": level(dut.gain_delta, "gain_delta"), "driven": sorted(f"{b}/{l}" for b, l in driven),
               "missing": sorted(f"{b}/{l}" for b, l in missing)}
