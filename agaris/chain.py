@@ -261,7 +261,9 @@ def logic_outcome(points, n, out_dir):
 def logic_text(result):
     if result["missing"]:
         return "drove unmeasured " + " ".join(result["missing"])
-    return f"band {result['band']}" + (" cal_fail" if result["cal_fail"] else "") + f", state {result['state']}"
+    if result["cal_fail"]:
+        return f"band {result['band']} cal_fail, state {result['state']}"
+    return f"band {result['band']}, trim {result['trim']}, state {result['state']}"
 
 
 def logic_agrees(result, search):

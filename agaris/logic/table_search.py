@@ -4,7 +4,7 @@ The plant is no loop: fb runs at the rate that the divider chain gave at the ban
 preset that the logic drives, one rate for each band and level at one divide ratio, as
 agaris.chain measured them on the transistors. A band or level that the table lacks is
 recorded and stops fb. The run ends when the sequencer closes the loop or fails, and writes
-the band, cal_fail, the gain count and every band and level that the logic drove while it
+the band, cal_fail, the gain count, the trim and every band and level that the logic drove while it
 counted.
 """
 
@@ -90,6 +90,7 @@ async def table_search(dut):
     # the outputs are registered one cycle after the state
     await Timer(2 * REF_PS, "ps")
     result = {"state": STATES[state], "band": level(dut.band, "band"), "cal_fail": level(dut.cal_fail, "cal_fail"),
-              "gain": level(dut.gain_delta, "gain_delta"), "driven": sorted(f"{b}/{l}" for b, l in driven),
+              "gain": level(dut.gain_delta, "gain_delta"),
+              "trim": level(dut.trim, "trim"), "driven": sorted(f"{b}/{l}" for b, l in driven),
               "missing": sorted(f"{b}/{l}" for b, l in missing)}
     Path(os.environ["AGARIS_LOGIC_RESULTS"]).write_text(json.dumps(result))
