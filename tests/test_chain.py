@@ -18,7 +18,7 @@ def table_runner(table, wrong=()):
                    "fb_edges": 0.0 if not counts else 80e-9 * ring / n, "tap_swing_mv": 150.0,
                    "div2_swing_mv": 150.0, "vi_offset_mv": 0.0, "fb_cycles": 4.0 if counts else 0.0,
                    "ring_cycles_least": float(n) if counts else 0.0, "ring_cycles_most": float(n) if counts else 0.0}
-        return figures, 1.0
+        return figures
     return run
 
 
@@ -80,6 +80,20 @@ def test_records_keep_earlier_runs_and_replace_a_rerun(tmp_path):
     new = [{"crossing": "ss_cold", "run": "bbb", "x": "3"}]
     kept = chain.merged(old, new)
     assert [record["x"] for record in kept] == ["1", "3"]
+
+
+def test_the_report_names_each_run_and_its_cpu_time():
+    points = [{"crossing": "ss_cold", "band": "15", "level": "vpre_hi", "n": "16", "visited": "near", "ring_mhz": "1180",
+               "tap_swing_mv": "143", "div2_swing_mv": "130", "vi_offset_mv": "180", "fb_cycles": "0",
+               "ring_cycles_least": "0", "ring_cycles_most": "0", "counts": "no", "run": "aaa"}]
+    outcomes = [{"crossing": "ss_cold", "n": "16", "band": "15", "cal_fail": "yes", "gain_lo": "173", "gain_hi": "0",
+                 "other_outcomes": "", "points": "9", "wrong_points": "15/vpre_hi", "logic": "band 15 cal_fail",
+                 "verdict": "miss", "run": "aaa"}]
+    text = chain.report(points, outcomes, [{"run": "aaa", "crossings": "ss_cold", "cpu_s": "600", "wall_s": "300"}])
+    assert "## Run at aaa" in text and "0 of 1 searches pass" in text
+    assert "| ss_cold | 15 | vpre_hi | 16 | near | 1180 | 143 | 130 | 0 | none |" in text
+    assert "10.0 CPU-minutes in 1 invocation " in text
+    assert "was not recorded" in chain.report(points, outcomes)
 
 
 def test_a_garbled_record_file_is_refused(tmp_path):
