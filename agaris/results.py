@@ -149,7 +149,8 @@ def check_label(run):
 
 
 # what a row's figure is taken on, where its limit alone does not say
-ROW_NOTES = {"model_agreement": "the loop bench's 2 ns phase step"}
+ROW_NOTES = {"model_agreement": "the loop bench's 2 ns phase step",
+             "divider_ratios": "benches/divider.sp's 0.5 V drive, about three times the ring's least swing"}
 
 
 def read_pending(path):

@@ -15,7 +15,7 @@ xsense_n o_p d_n track vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * hold pair, on while ck is low
 * At 20 times the sense pair the latch stays bistable with the clock at balance and changes
 * state only when the clock steers the tail. It then divides a sine of 0.05 V differential
-* amplitude from 1.0 to 1.4 GHz at ss and -40 C (0.07 V at 0.7 GHz), a third of the ring's least.
+* amplitude from 1.0 to 1.4 GHz at ss and -40 C (0.07 V at 0.7 GHz), a third of the ring's least swing.
 xhold_p o_n o_p hold vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20x the sense pair, holds while the clock sits near its crossing
 xhold_n o_p o_n hold vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20x the sense pair, holds while the clock sits near its crossing
 

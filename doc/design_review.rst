@@ -329,3 +329,8 @@ Cold crossings
      - No lock
      - Input pair and mirrors on vdd.
      - Divider bench at seventeen crossings (make crossings).
+   * - XC-2
+     - Cold, the ring swings ±0.14 V at band 15; div2 runs on its own; the N = 16 search fails.
+     - No lock
+     - div2: 2.4 kΩ loads, half current, hold pairs 20 times sense.
+     - make chain; ff_low_cold unmeasured, pending.

@@ -195,6 +195,7 @@ Each target runs at CORNER where a corner applies (`CORNER=tt` by default, also 
 | `make flow` | The control logic's OpenROAD flow into build/flow, then its sign-off reports at the slow, fast and typical corners and the reset test on the routed netlist | 15 min on one thread (12 to 14 CPU-minutes) |
 | `make bist` | Feeds duties from 40 to 60 % through the transistor duty monitor at tt and fb offsets from -5 to +5 % into the control logic, reads the flags from STATUS and records them in doc/results/bist.csv and doc/bist.md | 70 s |
 | `make crossings` | `make gds`, then each block's shortest bench once at every range crossing, each figure held to its row's limit, written to doc/results/crossings.csv and doc/crossings.md, failures too | 57 CPU-minutes, 29 min two at a time |
+| `make chain` | `make gds`, then benches/chain.sp, the whole top held at one band and vi preset with bias_fast high, at every band and level that the band search and the gain counts visit at N = 12, 14 and 16, at tt, ss, ff and every range crossing; the control logic runs on the same counts, and the results go to doc/results/chain.csv, doc/results/chain_search.csv and doc/chain.md, earlier runs kept (CHAIN_JOBS runs at once, 2 by default) | about 25 CPU-minutes a crossing |
 | `make ripple` | `make gds`, then the whole transistor loop at tt locked with 18 mV of 1 MHz on vdd, and a control run without ripple, each output edge against an ideal 1 GHz grid, recorded in doc/results/ripple.csv | about 55 min a run, one core each |
 | `make pending` | Prints the pending list | under 1 s |
 
@@ -204,7 +205,7 @@ Each target runs at CORNER where a corner applies (`CORNER=tt` by default, also 
 
 Runs of your own simulate the ring's schematic unless you add `--extracted` (for example `python3 -m agaris.bench.vco --corner ss --extracted`), which takes build/pex/vco.spice and refuses one that is missing or older than the schematic or the GDS. Under signoff the ring is always its extraction.
 
-A bench deck can be run alone at any corner with `python3 -m agaris.spice benches/DECK.sp --corner ss`. It adds the corner's models and every block. The corners are tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), plus the range crossings ss_cold, ff_hot, tt_rhigh and tt_rlow.
+A bench deck can be run alone at any corner with `python3 -m agaris.spice benches/DECK.sp --corner ss`. It adds the corner's models and every block. The corners are tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), plus the range crossings that doc/crossings.md lists.
 
 ## Notes on the results
 
@@ -213,6 +214,8 @@ CI 6f8eaf6 was the first run with vmid taken from a copy of half a ring stage on
 ![Phase error of the transistor loop at tt after a 2 ns step, from the loop bench at tt in run CI 739fa02 on the extracted ring, drawn by python3 -m agaris.plots lock](doc/lock_tt.png)
 
 ring_drift is the worst drift of the bands that the band search can end on for 750, 875 and 1000 MHz. It missed in CI 80a73b9, with 8.3 % in band 6 at tt and 20.0 % in band 3 at ff. With the band units on nbias_band and the ring on the regulated rail, the extracted ring drifts at most 1.85, 1.95 and 1.50 % at tt, ss and ff in CI 3d3507a, and 1.51, 1.97 and 1.22 % in CI 6f8eaf6, but 3.04 % at the ff_hot crossing (6.16 % before the control pair was shortened, doc/crossings.md). The model's temperature ramp starts from the control logic's own band and trim, with each band's curves at -40 and 125 °C. It kept lock at every corner in CI 80a73b9 using at most 88 % of the control range (N = 12 at ff), and in CI 3d3507a at most 68 % (N = 16 at tt, band 12, which reaches 1 GHz at 125 °C only at vi - vp = +0.27 V). The jitter figures rose from 4.58 to 4.76 ps when each stage's own sensitivity and noise replaced one stage's times three (model description), and read 4.64 ps in CI 3d3507a on the regulated ring, of which the regulator's own noise adds 0.30 ps (model bench at tt in that run).
+
+The divider bench drives div2 from an ideal 0.5 V trapezoid through 600 Ω, about three times the ring's least swing at its tap (±0.14 V at band 15 with vi at vpre_hi, ss_cold), so divider_ratios and the divider's figures at the crossings hold for that drive. `make chain` drives the chain from the extracted ring instead, at every band and vi preset that the band search and the gain counts visit at N = 12, 14 and 16: at a8c2164 and b61fd33, whose circuits are the same, every such point at tt, ss, ff and every range crossing but ff_low_cold counts N, and the control logic run on the same counts closes the loop without cal_fail (doc/chain.md, schematic blocks with the extracted ring). At ff_low_cold the chain deck's operating point did not converge at one point, so that crossing is unmeasured and stands on the pending list. At ss_cold it takes bands 9, 12 and 14 with trims 8, 10 and 10, and the transistor loop started from those codes with vi at vmid locked at each rate within 85 cycles of a 2 ns phase step (`python3 -m agaris.bench.loop --corner ss_cold --extracted --ndiv N --presets B 0.861 T` at a8c2164).
 
 The ring and its CMOS divider stages run from ring_reg's rail, so supply ripple reaches the output mostly through the paths that stay on vdd. For 18 mV of 1 MHz ripple the model bench at tt estimates 9.7 ps peak to peak in CI 3d3507a (ring 0.79 ps, divider 0.70 ps, and the detector's and reference's 15.6 and 15.9 ps nearly cancelling), against the stretch row's 15 ps. The whole transistor loop with that ripple on vdd, locked at tt on the regulated ring (`make ripple` at 438094a, schematic with the extracted ring), moves its output edges by 12.21 ps peak to peak against an ideal 1 GHz grid over 2 µs, and by 5.27 ps without ripple, of which 2.85 and 0.04 ps are at 1 MHz. Before the regulator the same run read 38.0 ps (27.4 ps at 1 MHz) against an estimate of 105.1 ps. With vmid on the rail and the regulator's rejection at 33.1 dB the estimate reads 15.05 ps in CI 6f8eaf6, and `make ripple` was not run again. The estimate does not agree with the loop within 30 %, because its loop transfers take the pumps' DC currents while the detector and pumps deliver about three times that charge per picosecond near lock, so the row stands on the pending list until the estimate is repaired (failure log). The datasheet gives every path and run.
 
@@ -256,7 +259,7 @@ Each block is one subcircuit in circuits/, with the reason for each device's siz
 | vmid | A copy of half a ring stage at balance on vdd_ring (two ring loads and two input-pair fingers), tapped about a third of the copy's gate-source voltage above its common source, so that vi's and vp's level follows the rail and the ring's own drop and the control device keeps its drain headroom at ss; buffered and decoupled, the presets vmid ∓ 7/32·Vmid, and the pump reference Iref = Vmid/4R on the pfet gate line iref. en turns it on, and fast shorts its two noise filters so that every level settles inside the bias start |
 | ring_reg | Regulator for the ring, cml2cmos's inverters, tspc_div and vmid's copy of a ring stage (div2 stays on vdd, see the failure log): an nfet-pair error amplifier with a pfet mirror on vdd, whose tail follows a cascoded copy of 3 of the pass device's 400 fingers with a soft limit, a 4 mm pfet pass device with a 2.4 pF Miller capacitor and nulling resistor, and 20 pF on the rail. Its reference is vdd/2 through a 22 kHz filter, and the rail is 16/9 of it, 0.889 vdd (1.53 V at 1.71 V), so the drop stays a fixed share of vdd while the 1 MHz ripple is filtered out. fast shorts the filter, adds ten bias units to the tail and 0.3 mA of load on the rail during the bias start |
 | vco | Three differential CML stages with res_high_po loads and cross-coupled pairs, band tails (1, 2, 4, 8 units) on nbias_band under the cross-coupled pair, and a degenerated control pair per stage (5/0.25, eight fingers a side) that steers current between the input and cross-coupled tails by vi - vp |
-| div2 | CML master-slave divide-by-2 with hold pairs three times the sense pairs |
+| div2 | CML master-slave divide-by-2 with 2.4 kΩ loads on a 160 µA tail in each latch and hold pairs twenty times the sense pairs, so a latch holds its state while the clock sits near its crossing and follows the ring's least swing, about ±0.14 V at the top bands cold |
 | cml2cmos | An nfet pair on an 80 µA nbias tail with pfet diode loads, mirrored to a rail-to-rail node y, then a restoring inverter and the output driver, d in phase with q_p. The pair and its mirrors sit on vdd with div2, whose outputs cross 0.2 V below vdd, and the inverters on vdd_ring. The sink mirrors 1.25 times the source's share, so d rests low while the ring rests at balance and the divider has a defined state at the operating point |
 | tspc_div | Four TSPC flip-flops in a twisted ring with lock-up removal, divide by 6, 7 or 8 |
 | pfd | Static CMOS three-state detector with reset by AOI gate and hold, aligned complementary outputs, and lock_win from flops sampling up and dn about 1.1 ns after each edge |
@@ -281,4 +284,4 @@ The control logic, agaris_ctrl in rtl/, is SystemVerilog for sky130_fd_sc_hd. It
 | model/ | The phase-domain model |
 | tests/ | Unit tests, their own inputs in tests/cases/ and the deliberate test bugs in tests/faults/ |
 | doc/ | The datasheet, the band table, the design review, the failure log, the control logic's and the model's descriptions, and the plots |
-| doc/results/ | Recorded results of make bands, make bist and make crossings, one CSV each |
+| doc/results/ | Recorded results of make bands, make bist, make crossings and make chain |

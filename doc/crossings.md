@@ -309,7 +309,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ss_cold | buffer | 20.0 | 20.0 | ran | a5b13fc-dirty |
 | ss_cold | monitor | 21.5 | 21.0 | ran | e213d36 |
 | ss_cold | band_step | 50.2 | 50.5 | ran | a5b13fc-dirty |
-| ss_cold | divider | 98.9 | 99.0 | ran | adbb262 |
+| ss_cold | divider | 59.1 | 59.5 | ran | a8c2164 |
 | ss_cold | ring_reg | 5.8 | 6.0 | ran | a5b13fc-dirty |
 | ss_cold | pfd | 105.7 | 106.0 | ran | a5b13fc-dirty |
 | ss_cold | bias_start | 3.0 | 3.5 | ran | f814196 |
@@ -319,7 +319,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ff_hot | buffer | 18.5 | 18.5 | ran | a5b13fc-dirty |
 | ff_hot | monitor | 15.3 | 15.0 | ran | e213d36 |
 | ff_hot | band_step | 57.6 | 58.0 | ran | a5b13fc-dirty |
-| ff_hot | divider | 95.3 | 95.5 | ran | adbb262 |
+| ff_hot | divider | 56.7 | 57.0 | ran | a8c2164 |
 | ff_hot | ring_reg | 5.8 | 6.0 | ran | a5b13fc-dirty |
 | ff_hot | pfd | 92.2 | 92.5 | ran | a5b13fc-dirty |
 | ff_hot | bias_start | 3.1 | 3.5 | ran | f814196 |
@@ -329,7 +329,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rhigh | buffer | 20.6 | 20.0 | ran | a5b13fc-dirty |
 | tt_rhigh | monitor | 25.4 | 25.0 | ran | e213d36 |
 | tt_rhigh | band_step | 55.5 | 56.0 | ran | a5b13fc-dirty |
-| tt_rhigh | divider | 115.5 | 116.0 | ran | adbb262 |
+| tt_rhigh | divider | 58.2 | 58.5 | ran | a8c2164 |
 | tt_rhigh | ring_reg | 6.1 | 6.5 | ran | a5b13fc-dirty |
 | tt_rhigh | pfd | 98.5 | 99.1 | ran | a5b13fc-dirty |
 | tt_rhigh | bias_start | 3.4 | 3.5 | ran | f814196 |
@@ -339,7 +339,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_rlow | buffer | 23.4 | 23.0 | ran | a5b13fc-dirty |
 | tt_rlow | monitor | 23.5 | 23.0 | ran | e213d36 |
 | tt_rlow | band_step | 59.0 | 59.5 | ran | a5b13fc-dirty |
-| tt_rlow | divider | 107.0 | 107.0 | ran | adbb262 |
+| tt_rlow | divider | 57.7 | 58.0 | ran | a8c2164 |
 | tt_rlow | ring_reg | 6.2 | 6.5 | ran | a5b13fc-dirty |
 | tt_rlow | pfd | 93.3 | 93.5 | ran | a5b13fc-dirty |
 | tt_rlow | bias_start | 3.2 | 3.5 | ran | f814196 |
@@ -349,7 +349,7 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | tt_low_cold | buffer | 20.0 | 20.0 | ran | 76c3257 |
 | tt_low_cold | monitor | 14.2 | 14.0 | ran | 76c3257 |
 | tt_low_cold | band_step | 42.9 | 43.0 | ran | 76c3257 |
-| tt_low_cold | divider | 114.0 | 114.5 | ran | adbb262 |
+| tt_low_cold | divider | 57.9 | 58.0 | ran | a8c2164 |
 | tt_low_cold | ring_reg | 5.4 | 5.5 | ran | 76c3257 |
 | tt_low_cold | pfd | 88.8 | 89.0 | ran | 76c3257 |
 | tt_low_cold | bias_start | 2.3 | 2.5 | ran | 76c3257 |
@@ -359,21 +359,21 @@ CPU time is the user and system time of each bench and the ngspice runs under it
 | ss_nom_cold | buffer | 23.6 | 23.5 | ran | 76c3257 |
 | ss_nom_cold | monitor | 14.0 | 14.0 | ran | 76c3257 |
 | ss_nom_cold | band_step | 44.1 | 44.5 | ran | 76c3257 |
-| ss_nom_cold | divider | 110.0 | 110.5 | ran | adbb262 |
+| ss_nom_cold | divider | 60.5 | 60.5 | ran | a8c2164 |
 | ss_nom_cold | ring_reg | 5.9 | 6.0 | ran | 76c3257 |
 | ss_nom_cold | pfd | 84.5 | 85.0 | ran | 76c3257 |
 | ss_nom_cold | bias_start | 2.3 | 2.5 | ran | 76c3257 |
 | ss_nom_cold | vmid_start | 7.1 | 7.5 | ran | 76c3257 |
-| tt_low_hot | divider | 97.9 | 98.0 | ran | adbb262 |
-| tt_high_cold | divider | 104.7 | 105.0 | ran | adbb262 |
-| tt_high_hot | divider | 93.6 | 94.0 | ran | adbb262 |
-| ss_low_cold | divider | 95.1 | 95.5 | ran | adbb262 |
-| ss_low_hot | divider | 93.2 | 93.5 | ran | adbb262 |
-| ss_high_cold | divider | 105.6 | 106.0 | ran | adbb262 |
-| ss_high_hot | divider | 98.0 | 98.5 | ran | adbb262 |
-| ff_low_cold | divider | 96.2 | 96.5 | ran | adbb262 |
-| ff_low_hot | divider | 88.0 | 88.5 | ran | adbb262 |
-| ff_high_cold | divider | 94.5 | 95.0 | ran | adbb262 |
-| ff_high_hot | divider | 102.2 | 102.5 | ran | adbb262 |
+| tt_low_hot | divider | 57.6 | 58.1 | ran | a8c2164 |
+| tt_high_cold | divider | 60.4 | 60.5 | ran | a8c2164 |
+| tt_high_hot | divider | 57.8 | 58.1 | ran | a8c2164 |
+| ss_low_cold | divider | 60.2 | 60.5 | ran | a8c2164 |
+| ss_low_hot | divider | 55.5 | 56.0 | ran | a8c2164 |
+| ss_high_cold | divider | 57.5 | 57.5 | ran | a8c2164 |
+| ss_high_hot | divider | 54.0 | 54.5 | ran | a8c2164 |
+| ff_low_cold | divider | 58.0 | 58.1 | ran | a8c2164 |
+| ff_low_hot | divider | 56.2 | 56.5 | ran | a8c2164 |
+| ff_high_cold | divider | 58.3 | 58.5 | ran | a8c2164 |
+| ff_high_hot | divider | 53.2 | 53.5 | ran | a8c2164 |
 
-In all 139.3 CPU-minutes.
+In all 127.1 CPU-minutes.

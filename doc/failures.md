@@ -346,6 +346,12 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **The converter's edge-noise deck held d far from its switching point.** benches/jitter_edge_noise.sp tied both inputs to one level and let the old converter bias itself, which put d at 7.6 mV at tt, so the restoring stages sat outside their gain and the noise at d read 1.95 mV in all. The new converter rests with d low at equal inputs, because its sink takes 1.25 times the source's share. The deck now sets the input offset with a servo of 1 GΩ and 1 F, inert from 1 kHz up, which holds d within 3 mV of half its rail (offsets of 27, 44 and 18 mV at tt, ss and ff).
 
+**div2 ran on its own at the top bands cold, and the search at N = 16 ended in cal_fail at ss_cold.** The divider bench drives div2 from an ideal 0.5 V trapezoid through 600 Ω, and the loop bench starts from codes chosen outside the control logic, so no bench had driven the chain from the ring at the levels that the band search applies. benches/chain.sp now holds the whole top at one band and one vi preset with bias_fast high and the detector held, and counts the extracted ring's cycles in each feedback cycle, and `make chain` follows the search through those counts at N = 12, 14 and 16 and runs the control logic itself on them (agaris.logic.table_search). At 2aaa014, with div2's 1.2 kΩ loads at 0.32 mA and hold pairs three times its sense pairs, the chain gave no feedback edge at band 15 with vi at vpre_hi at ss_cold (ring at 1.180 GHz, ±0.143 V at the divider's tap), so the near state's first count on band 15 read low, band 15 was taken, its gain count at vpre_hi read nothing and the search ended in cal_fail; the control logic on the same counts did the same. At N = 12 and 14 the searches at ss_cold took bands 9 and 12 and every point they visited counted right. At the other sixteen crossings (517 points at all seventeen) every point that a search visited counted N and no search could end in cal_fail; band 15 at vpre_hi was visited by no search there.
+
+**Cause and mend.** Cold, the ring's swing at its divider tap falls with the band, from ±0.37 V at band 8 to ±0.20 V at band 14 and ±0.14 V at band 15 with vi at vpre_hi (ss_cold). With a clock that small the latches never steer their tails fully, and a latch whose hold pair is only three times its sense pair is not bistable while its clock sits near its crossing, so both latches amplified at once and the pair ran at its own rate. A scratch copy of benches/divider.sp that drives a differential sine at the tap's level (0.13 V below the rail, 600 Ω, ss_cold, N = 16) measured the least amplitude of each side at which div2 still divided, stepped in 10 or 5 mV: the old div2 needed 80 mV at 0.7 and 1.4 GHz, 70 mV at 1.0 GHz and more than 80 mV at 1.2 GHz, against the ring's 72 mV a side at band 15. Doubling the loads at half the tail current (2.4 kΩ, 0.16 mA, the swing unchanged) lowered the latch's own rate and needed 70 mV at 1.2 GHz and 60 mV at 1.4 GHz; 3.6 kΩ at 0.11 mA and 4.8 kΩ at 0.08 mA needed 50 and 40 mV at 1.2 GHz, and were not run through the divider bench. Halving the hold pair of the 2.4 kΩ latch left it dividing at none of 1.0, 1.2 and 1.4 GHz up to 70 mV, while doubling it to 20 µm needed 45 mV at 1.0 GHz and 35 mV at 1.4 and 1.7 GHz, but more than 45 mV at 0.7 GHz. A sense pair of 1.5 µm beside the 20 µm hold pair needed 45 mV at 0.7 GHz, 35 mV at 1.0 GHz and 25 mV at 1.4 and 1.7 GHz, and one of 1 µm needed 35 mV at 0.7 GHz and 25 mV from 1.0 to 1.7 GHz. That latch, with its junction areas, is div2 now: 25 mV from 1.0 to 1.4 GHz, 35 mV at 0.7 GHz and 45 mV at 1.7 GHz, a third of the ring's least swing. The old ratio of three had itself been chosen against a race at 0.6 GHz with 0.4 V of input (Divider chain, above); twenty keeps that race away at a tenth of the drive. Its tails carry half their old current, and it draws 0.20 to 0.46 mA over the crossings (divider bench at 1.0 GHz).
+
+**The chain after the mend.** `make chain` at a8c2164 (ss_cold) and at b61fd33 (tt, ss, ff and fifteen more crossings; those runs read a8c2164-dirty, a worktree whose circuits and scripts were b61fd33's, and were labelled so when the records were merged) found every point that the searches visit counting N, 575 in all, and the control logic on the same counts closing the loop without cal_fail in all 57 searches, at ss_cold on bands 9, 12 and 14. At ff_low_cold (ff, 1.71 V, -40 °C) the deck's operating point at band 14 with vi at vmid and N = 16 failed gmin and source stepping, and its transient operating point ran for 15 minutes until the run was stopped, so that crossing has no record. The per-point CPU column of the earlier records was dropped when they were merged, because each point's figure counted every deck that ended during it in the other threads; the runs' CPU time was not recorded. `python3 -m agaris.crossings --bench divider` at a8c2164 divides at all seventeen crossings with its 0.5 V drive, with d at 44.8 to 52.0 % duty (49.1 to 52.0 % before) and the chain's delay at most 1.40 ns (ss_cold, 1.0 GHz, N = 12; 1.10 ns before). At ss_cold the control logic takes bands 9, 12 and 14 with trims 8, 10 and 10, and the transistor loop from those codes with vi at vmid (0.861 V) and a 2 ns phase step (`python3 -m agaris.bench.loop --corner ss_cold --extracted --ndiv N --presets B 0.861 T` at a8c2164, schematic with the extracted ring) locked at every rate, after 73, 76 and 85 cycles, with 33.8, 35.4 and 35.8 ps of static phase error. The whole loop deck's first 3 ns found its operating point at tt, ss and ff with the new div2 (benches/loop.sp through agaris.spice on the extracted ring). Band 15 with vi at vpre_hi, which no search visits at tt_low_cold or ss_nom_cold, also counts 16 there, at 1.326 and 1.348 GHz with ±0.163 and ±0.180 V at the tap (benches/chain.sp through agaris.spice with the extracted ring at a8c2164).
+
 ## Ring drift
 
 **A band line less PTAT than the input units acted below 25 °C, where the ring hardly drifts.** LR-08's fix was tried on scratch copies of the ring and the bias with the band units on a line of their own, through the vco bench's own search, margin and drift steps on the wired schematic at tt, ss and ff. The wired schematic runs faster than the drawn ring, so its rates fall on lower bands, which drift more. There the design as built drifts 21.54 % at tt (band 1), 6.52 % at ss (band 5) and 28.19 % at ff (band 0), against 8.34, 2.78 and 20.04 % on the extracted ring in CI 8690429. At fixed codes the ring slows mostly above 25 °C (band 1 at tt runs 3.9 % fast at -40 °C and 17.7 % slow at 125 °C), because the loads' resistance rises faster when hot and the low bands sit near the cross-coupled pair's latch. Every current that the bias makes from its core and its shunt gives a band-to-input ratio that moves about twice as much below 25 °C as above. A band line on a plain diode fed by five pbias units of 4.25 µm gave 13.89, 3.25 and 23.63 % at tt, ss and ff, and the same line with the input line's shunt raised to about a third of its mirror current (seven pbias units, 50 µm of shunt) gave 11.26, 5.20 and 18.29 %. Even an ideal band current, the input line's times 1 - 0.0015 (T - 25 °C), left 3.74, 4.28 and 5.14 %, because of the curvature at tt and because ff needs a larger coefficient than ss.

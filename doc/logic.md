@@ -160,6 +160,8 @@ cold_start prints cold_lock_us, band, trim, cal_fail and final_error_ps (the lar
 | lr19_div_sel_status | STATUS read every cycle through a lock, a 2 µs gap, relock and a div_sel write: STATUS hold and locked equal the synchronised loss flag of the cycle before each read, locked low and hold high in the cycle div_sel changes |
 | bad_addresses | writes to read-only and unmapped addresses change nothing and set the error bit, unmapped reads are 0 |
 
+`make chain` runs the same RTL a third way, through agaris.logic.table_search: no loop, only fb at the rate that the divider chain gave on the transistors at each band and vi preset, at one divide ratio, with fb stopped where the chain gave no edge. The run ends when the sequencer closes the loop or fails, and gives the band, cal_fail, the gain count, the trim and every band and level driven while counting (doc/chain.md).
+
 The reset test drives every input but the clocks unknown, releases rst_n, and counts the outputs that are X or Z at any of 700 reference cycles, first with fb_clk unknown and then with fb_clk running.
 
 The bench prints each case by name with its misses, then failures (failed checks and limit misses together), cal_fail_detected (cal_fail cases that passed), reset_unknown_outputs, cases_run, cold_lock_us_mean and relock_us_max.
