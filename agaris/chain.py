@@ -11,10 +11,8 @@ ring's rate over N, as the logic would see it.
 """
 
 import argparse
-import csv
 import json
 import os
-import subprocess
 import sys
 import threading
 import time
@@ -22,7 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import corners, spice
+from . import corners, crossings, spice
 
 ROOT = corners.ROOT
 DECK = ROOT / "benches" / "chain.sp"
@@ -272,38 +270,12 @@ def logic_agrees(result, search):
 
 # Records
 
-def commit_name():
-    try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    except OSError:
-        return "unknown"
-    return result.stdout.strip() or "unknown"
-
-
 def read_records(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        return []
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if tuple(header or ()) != columns:
-            raise ChainError(f"{path}: header is {header}, expected {','.join(columns)}")
-        records = []
-        for number, line in enumerate(reader, start=2):
-            if len(line) != len(columns):
-                raise ChainError(f"{path}:{number}: {len(line)} fields, expected {len(columns)}")
-            records.append(dict(zip(columns, line)))
-    return records
-
-
-def write_records(path, columns, records):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, columns, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(records)
+    """A record file written earlier, refused when its header or a line is garbled."""
+    try:
+        return crossings.read_records(path, columns)
+    except crossings.CrossingError as error:
+        raise ChainError(str(error)) from None
 
 
 def merged(old, new):
@@ -439,7 +411,7 @@ def main(argv=None):
     except spice.SimulationError as error:
         sys.exit(f"chain: {error}")
 
-    run = commit_name()
+    run = crossings.commit_name()
     slots = threading.BoundedSemaphore(args.jobs)
     started = time.time()
 
@@ -480,9 +452,9 @@ def main(argv=None):
                      if (old["run"], old["crossings"]) != (run, entry["crossings"])] + [entry]
     except ChainError as error:
         sys.exit(f"chain: {error}")
-    write_records(POINTS, POINT_COLUMNS, all_points)
-    write_records(OUTCOMES, OUTCOME_COLUMNS, all_outcomes)
-    write_records(TIMES, TIME_COLUMNS, all_times)
+    crossings.write_records(POINTS, POINT_COLUMNS, all_points)
+    crossings.write_records(OUTCOMES, OUTCOME_COLUMNS, all_outcomes)
+    crossings.write_records(TIMES, TIME_COLUMNS, all_times)
     REPORT.write_text(report(all_points, all_outcomes, all_times))
     misses = sum(record["verdict"] != "pass" for record in new_outcomes)
     log(f"{misses} of {len(new_outcomes)} searches miss, {time.time() - started:.0f} s; wrote {POINTS}, "
