@@ -26,76 +26,76 @@ The analog top is the subcircuit pll in circuits/pll.sp. Every input except ref 
 
 ## Characteristics
 
-Every row of the specification and the project's own rows (marked project), with its limit and its figure at each corner where the row applies, from the sign-off values of CI 739fa02. The corners are tt (tt devices at 1.8 V and 25 °C), ss (ss devices at 1.71 V and 125 °C, high R and C) and ff (ff devices at 1.89 V and -40 °C, low R and C). A row with mismatch samples gives their range. A figure that the run did not print reads missing. Rows on the pending list are unmet, and their reasons follow the table.
+Every row of the specification and the project's own rows (marked project), with its limit and its figure at each corner where the row applies, from the sign-off values of CI f94d7a7. The corners are tt (tt devices at 1.8 V and 25 °C), ss (ss devices at 1.71 V and 125 °C, high R and C) and ff (ff devices at 1.89 V and -40 °C, low R and C). A row with mismatch samples gives their range. A figure that the run did not print reads missing. Rows on the pending list are unmet, and their reasons follow the table.
 
 The source says what was simulated. "schematic with the extracted ring" is a bench whose ring is its drawn and extracted layout and whose other blocks are schematics, "extracted ring" is the ring's extraction with only its bias, regulator and loads beside it, and "model" is the phase-domain model with its parameters measured on those blocks at the same corner. The Sources section gives the source of every bench.
 
 | Row | Limit | tt | ss | ff | Source | Verdict | Run |
 |---|---|---|---|---|---|---|---|
-| band_750 | ≥ 4 % | 17.62 | 10.46 | 26.44 | schematic with the extracted ring | met | CI 739fa02 |
-| band_875 | ≥ 4 % | 13.63 | 9.085 | 20.74 | schematic with the extracted ring | met | CI 739fa02 |
-| band_1000 | ≥ 4 % | 14.46 | 8.593 | 18.69 | schematic with the extracted ring | met | CI 739fa02 |
-| bandwidth | 2 to 4 MHz | 3.277 | 3.446 | 3.291 | model | unmet, pending | CI 739fa02 |
-| phase_margin | ≥ 50 deg | 58.81 | 56.63 | 58.35 | model | unmet, pending | CI 739fa02 |
-| jitter | ≤ 10 ps | 4.673 |  |  | model estimate | met | CI 739fa02 |
-| jitter_stretch (stretch) | ≤ 7 ps | 4.673 |  |  | model estimate | met | CI 739fa02 |
-| supply_jitter (stretch) | ≤ 15 ps | 10.83 |  |  | model estimate | unmet, pending | CI 739fa02 |
-| ref_spur | ≤ -35 dBc | -41.64 | -41.39 | -41.66 | schematic with the extracted ring | met | CI 739fa02 |
-| lock_typical | ≥ 1 | 1 |  |  | schematic with the extracted ring | met | CI 739fa02 |
-| lock_corners | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI 739fa02 |
-| static_phase_error | ≤ 100 ps | 12.38 | 24.8 | 8.625 | schematic with the extracted ring | met | CI 739fa02 |
-| model_agreement (the loop bench's 2 ns phase step) | ≤ 20 % | 6.337 | 11.37 | 8.585 | schematic with the extracted ring | met | CI 739fa02 |
-| power | ≤ 24 mW | 13.15 |  |  | schematic with the extracted ring | met | CI 739fa02 |
-| logic_power | ≤ 24 mW | 2.339 |  |  | routed layout | met | CI 739fa02 |
-| duty | 47 to 53 % | 48.81 to 51.37 (10 samples) | 48.54 to 51.51 (10 samples) | 48.69 to 51.46 (10 samples) | schematic with the extracted ring | met | CI 739fa02 |
-| monitor_low_trip | 44 to 47 % | 45.27 to 45.64 (10 samples) | 45.27 to 45.55 (10 samples) | 45.27 to 45.64 (10 samples) | schematic | met | CI 739fa02 |
-| monitor_high_trip | 53 to 56 % | 54.27 to 54.92 (10 samples) | 54.36 to 54.83 (10 samples) | 54.27 to 54.92 (10 samples) | schematic | met | CI 739fa02 |
-| monitor_sweep | ≤ 0 | 0 (10 samples) | 0 (10 samples) | 0 (10 samples) | schematic | met | CI 739fa02 |
-| cold_start | ≤ 10 us | 8.688 | 8.688 | 8.688 | model | met | CI 739fa02 |
-| relock | ≤ 3 us | 1.648 | 1.664 | 1.648 | model | met | CI 739fa02 |
-| logic_bench | ≤ 0 | 0 |  |  | RTL | met | CI 739fa02 |
-| logic_cal_fail | ≥ 1 | 2 |  |  | RTL | met | CI 739fa02 |
-| logic_reset | ≤ 0 | 0 |  |  | RTL | met | CI 739fa02 |
-| route_violations | ≤ 0 | 0 |  |  | routed layout | met | CI 739fa02 |
-| antenna | ≤ 0 | 0 |  |  | routed layout | met | CI 739fa02 |
-| setup_slack_slow | ≥ 0 ns | 0.175 |  |  | routed layout | met | CI 739fa02 |
-| hold_slack_slow | ≥ 0 ns | 0.2909 |  |  | routed layout | met | CI 739fa02 |
-| setup_slack_fast | ≥ 0 ns | 1.555 |  |  | routed layout | met | CI 739fa02 |
-| hold_slack_fast | ≥ 0 ns | 0.1053 |  |  | routed layout | met | CI 739fa02 |
-| band_slope (project) | ≥ 1 MHz/V | 98.1 | 54.88 | 194.3 | schematic with the extracted ring | met | CI 739fa02 |
-| band_union_top (project) | ≥ 1.25 GHz | 1.747 | 1.421 | 2.142 | schematic with estimated wire loads | met | CI 739fa02 |
-| band_union_bottom (project) | ≤ 0.68 GHz | 0.5129 | 0.4944 | 0.5164 | schematic with estimated wire loads | met | CI 739fa02 |
-| bias_starts (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 739fa02 |
-| bias_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 739fa02 |
-| vmid_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 739fa02 |
-| reset_pulse (project) | ≤ 240 ps | 143.8 | 175.9 | 117.8 | schematic | met | CI 739fa02 |
-| band_step_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI 739fa02 |
-| divider_ratios (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 739fa02 |
-| majority_mismatches (project) | ≤ 0 | 0 | 0 | 0 | schematic | met | CI 739fa02 |
-| ring_reg_rejection (project) | ≥ 20 dB | 33.08 | 27.44 | 41.61 | schematic | met | CI 739fa02 |
-| ring_reg_rejection_aim (stretch) (project) | ≥ 25 dB | 33.08 | 27.44 | 41.61 | schematic | met | CI 739fa02 |
-| ring_reg_noise (project) | ≤ 150 nV/rtHz | 42.62 | 52.05 | 36.49 | schematic | met | CI 739fa02 |
-| ring_reg_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 739fa02 |
-| ring_reg_damping (project) | ≤ 10 % | 1.793 | 1.953 | 2.294 | schematic | met | CI 739fa02 |
-| ring_reg_starts (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI 739fa02 |
-| ring_reg_headroom (project) | ≥ 30 mV |  | 55.98 to 65.44 (10 samples) |  | schematic | met | CI 739fa02 |
-| ring_reg_window (project) | 1.45 to 1.55 V |  | 1.524 to 1.533 (10 samples) |  | schematic | met | CI 739fa02 |
-| ring_reg_phase_margin (project) | ≥ 45 deg | 58.16 | 62.26 | 58.21 | schematic | met | CI 739fa02 |
-| integral_charge (project) | ≤ 0.3 fC | 1.569 | 1.67 | 1.273 | schematic with the extracted ring | unmet, pending | CI 739fa02 |
-| pump_dead_zone (project) | ≤ 0 ps | 0 | 0 | 0 | schematic with the extracted ring | met | CI 739fa02 |
-| prop_current (project) | ≤ 5 % | 1.892 | 3.938 | 2.013 | schematic with the extracted ring | met | CI 739fa02 |
-| pump_sign (project) | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI 739fa02 |
-| bias_phase_noise (project) | ≤ -100 dBc/Hz | -107.3 |  |  | schematic with the extracted ring | met | CI 739fa02 |
-| bandwidth_12 (project) | 2 to 4 MHz | 3.093 | 3.179 | 3.124 | model | unmet, pending | CI 739fa02 |
-| phase_margin_12 (project) | ≥ 50 deg | 59.43 | 58.06 | 58.6 | model | unmet, pending | CI 739fa02 |
-| bandwidth_14 (project) | 2 to 4 MHz | 3.096 | 3.234 | 3.231 | model | unmet, pending | CI 739fa02 |
-| phase_margin_14 (project) | ≥ 50 deg | 59.41 | 57.77 | 58.46 | model | unmet, pending | CI 739fa02 |
-| temperature_ramp (project) | ≥ 1 | 1 | 1 | 1 | model | met | CI 739fa02 |
-| ring_drift (project) | ≤ 3 % | 1.512 | 1.966 | 1.222 | schematic with the extracted ring | met | CI 739fa02 |
-| cal_hold_vp (project) | ≤ 5 mV | 0.04716 | 0.3313 | 0.02876 | schematic with the extracted ring | met | CI 739fa02 |
-| gate_reset (project) | ≤ 0 | 0 |  |  | routed layout | met | CI 739fa02 |
-| total_power_mw | ≤ 24 mW | 15.49 |  |  | sum of its rows | met | CI 739fa02 |
-| band_1000 (vco) | ≥ 4 % | 14.46 | 8.575 | 18.69 | extracted ring | met | CI 739fa02 |
+| band_750 | ≥ 4 % | 17.66 | 10.5 | 26.48 | schematic with the extracted ring | met | CI f94d7a7 |
+| band_875 | ≥ 4 % | 13.67 | 9.108 | 20.79 | schematic with the extracted ring | met | CI f94d7a7 |
+| band_1000 | ≥ 4 % | 14.49 | 8.597 | 18.73 | schematic with the extracted ring | met | CI f94d7a7 |
+| bandwidth | 2 to 4 MHz | 3.28 | 3.446 | 3.294 | model | unmet, pending | CI f94d7a7 |
+| phase_margin | ≥ 50 deg | 58.8 | 56.63 | 58.35 | model | unmet, pending | CI f94d7a7 |
+| jitter | ≤ 10 ps | 4.675 |  |  | model estimate | met | CI f94d7a7 |
+| jitter_stretch (stretch) | ≤ 7 ps | 4.675 |  |  | model estimate | met | CI f94d7a7 |
+| supply_jitter (stretch) | ≤ 15 ps | 9.875 |  |  | model estimate | unmet, pending | CI f94d7a7 |
+| ref_spur | ≤ -35 dBc | -41.63 | -41.4 | -41.65 | schematic with the extracted ring | met | CI f94d7a7 |
+| lock_typical | ≥ 1 | 1 |  |  | schematic with the extracted ring | met | CI f94d7a7 |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI f94d7a7 |
+| static_phase_error | ≤ 100 ps | 12.4 | 24.75 | 7.85 | schematic with the extracted ring | met | CI f94d7a7 |
+| model_agreement (the loop bench's 2 ns phase step) | ≤ 20 % | 6.578 | 11.4 | 8.748 | schematic with the extracted ring | met | CI f94d7a7 |
+| power | ≤ 24 mW | 12.62 |  |  | schematic with the extracted ring | met | CI f94d7a7 |
+| logic_power | ≤ 24 mW | 2.339 |  |  | routed layout | met | CI f94d7a7 |
+| duty | 47 to 53 % | 48.81 to 51.37 (10 samples) | 48.54 to 51.51 (10 samples) | 48.69 to 51.46 (10 samples) | schematic with the extracted ring | met | CI f94d7a7 |
+| monitor_low_trip | 44 to 47 % | 45.27 to 45.64 (10 samples) | 45.27 to 45.55 (10 samples) | 45.27 to 45.64 (10 samples) | schematic | met | CI f94d7a7 |
+| monitor_high_trip | 53 to 56 % | 54.27 to 54.92 (10 samples) | 54.36 to 54.83 (10 samples) | 54.27 to 54.92 (10 samples) | schematic | met | CI f94d7a7 |
+| monitor_sweep | ≤ 0 | 0 (10 samples) | 0 (10 samples) | 0 (10 samples) | schematic | met | CI f94d7a7 |
+| cold_start | ≤ 10 us | 8.688 | 8.688 | 8.688 | model | met | CI f94d7a7 |
+| relock | ≤ 3 us | 1.648 | 1.664 | 1.648 | model | met | CI f94d7a7 |
+| logic_bench | ≤ 0 | 0 |  |  | RTL | met | CI f94d7a7 |
+| logic_cal_fail | ≥ 1 | 2 |  |  | RTL | met | CI f94d7a7 |
+| logic_reset | ≤ 0 | 0 |  |  | RTL | met | CI f94d7a7 |
+| route_violations | ≤ 0 | 0 |  |  | routed layout | met | CI f94d7a7 |
+| antenna | ≤ 0 | 0 |  |  | routed layout | met | CI f94d7a7 |
+| setup_slack_slow | ≥ 0 ns | 0.175 |  |  | routed layout | met | CI f94d7a7 |
+| hold_slack_slow | ≥ 0 ns | 0.2909 |  |  | routed layout | met | CI f94d7a7 |
+| setup_slack_fast | ≥ 0 ns | 1.555 |  |  | routed layout | met | CI f94d7a7 |
+| hold_slack_fast | ≥ 0 ns | 0.1053 |  |  | routed layout | met | CI f94d7a7 |
+| band_slope (project) | ≥ 1 MHz/V | 98.18 | 54.91 | 194.4 | schematic with the extracted ring | met | CI f94d7a7 |
+| band_union_top (project) | ≥ 1.25 GHz | 1.747 | 1.42 | 2.142 | schematic with estimated wire loads | met | CI f94d7a7 |
+| band_union_bottom (project) | ≤ 0.68 GHz | 0.5132 | 0.4945 | 0.5173 | schematic with estimated wire loads | met | CI f94d7a7 |
+| bias_starts (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI f94d7a7 |
+| bias_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI f94d7a7 |
+| vmid_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI f94d7a7 |
+| reset_pulse (project) | ≤ 240 ps | 143.8 | 175.9 | 117.8 | schematic | met | CI f94d7a7 |
+| band_step_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI f94d7a7 |
+| divider_ratios (project) (benches/divider.sp's 0.5 V drive, about three times the ring's least swing) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI f94d7a7 |
+| majority_mismatches (project) | ≤ 0 | 0 | 0 | 0 | schematic | met | CI f94d7a7 |
+| ring_reg_rejection (project) | ≥ 20 dB | 33.08 | 27.44 | 41.61 | schematic | met | CI f94d7a7 |
+| ring_reg_rejection_aim (stretch) (project) | ≥ 25 dB | 33.08 | 27.44 | 41.61 | schematic | met | CI f94d7a7 |
+| ring_reg_noise (project) | ≤ 150 nV/rtHz | 42.62 | 52.05 | 36.49 | schematic | met | CI f94d7a7 |
+| ring_reg_settles (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI f94d7a7 |
+| ring_reg_damping (project) | ≤ 10 % | 1.793 | 1.953 | 2.294 | schematic | met | CI f94d7a7 |
+| ring_reg_starts (project) | ≥ 1 | 1 | 1 | 1 | schematic | met | CI f94d7a7 |
+| ring_reg_headroom (project) | ≥ 30 mV |  | 55.98 to 65.44 (10 samples) |  | schematic | met | CI f94d7a7 |
+| ring_reg_window (project) | 1.45 to 1.55 V |  | 1.524 to 1.533 (10 samples) |  | schematic | met | CI f94d7a7 |
+| ring_reg_phase_margin (project) | ≥ 45 deg | 58.16 | 62.26 | 58.21 | schematic | met | CI f94d7a7 |
+| integral_charge (project) | ≤ 0.3 fC | 1.569 | 1.67 | 1.273 | schematic with the extracted ring | unmet, pending | CI f94d7a7 |
+| pump_dead_zone (project) | ≤ 0 ps | 0 | 0 | 0 | schematic with the extracted ring | met | CI f94d7a7 |
+| prop_current (project) | ≤ 5 % | 1.892 | 3.938 | 2.013 | schematic with the extracted ring | met | CI f94d7a7 |
+| pump_sign (project) | ≥ 1 | 1 | 1 | 1 | schematic with the extracted ring | met | CI f94d7a7 |
+| bias_phase_noise (project) | ≤ -100 dBc/Hz | -107.2 |  |  | schematic with the extracted ring | met | CI f94d7a7 |
+| bandwidth_12 (project) | 2 to 4 MHz | 3.094 | 3.291 | 3.125 | model | unmet, pending | CI f94d7a7 |
+| phase_margin_12 (project) | ≥ 50 deg | 59.42 | 57.47 | 58.6 | model | unmet, pending | CI f94d7a7 |
+| bandwidth_14 (project) | 2 to 4 MHz | 3.099 | 3.237 | 3.233 | model | unmet, pending | CI f94d7a7 |
+| phase_margin_14 (project) | ≥ 50 deg | 59.4 | 57.76 | 58.46 | model | unmet, pending | CI f94d7a7 |
+| temperature_ramp (project) | ≥ 1 | 1 | 1 | 1 | model | met | CI f94d7a7 |
+| ring_drift (project) | ≤ 3 % | 1.511 | 1.979 | 1.198 | schematic with the extracted ring | met | CI f94d7a7 |
+| cal_hold_vp (project) | ≤ 5 mV | 0.04666 | 0.3273 | 0.02934 | schematic with the extracted ring | met | CI f94d7a7 |
+| gate_reset (project) | ≤ 0 | 0 |  |  | routed layout | met | CI f94d7a7 |
+| total_power_mw | ≤ 24 mW | 14.96 |  |  | sum of its rows | met | CI f94d7a7 |
+| band_1000 (vco) | ≥ 4 % | 14.49 | 8.579 | 18.73 | extracted ring | met | CI f94d7a7 |
 
 ### Unmet and pending rows
 
@@ -118,7 +118,7 @@ Parts not built yet and open findings from the pending list.
 |---|---|
 | model_agreement_small | fails: on a small step the model does not agree, because the locked loop corrects a 30 ps step faster than the model and overshoots more (the design review, LR-23); model_agreement's figures hold for the loop bench's 2 ns step only, and the small-step comparison and its row are not built (LR-25) |
 | bandwidth_lock_gain | the model bench's bandwidth and phase margin take one gain for both paths, the quadratic slope through the band sweep's points 0.2 V apart: 407 MHz/V for band 14 at ss in CI 6f8eaf6 (3.26 MHz, 57.6° at trim 24), while the loop bench measures the ring's own gain at its lock point in that band as 410 MHz/V from vi and 542 MHz/V from vp (a ratio of 1.32; 1.05 at tt and 0.99 at ff), with which the same loop crosses at 4.15 MHz with 53.9°, above the specification's 4 MHz, while at tt it crosses at 3.42 MHz with 58.7° (model.linear's open loop with each path given its own gain, computed from that run's params_16.json outside any bench); the ratio was 1.24 before vmid moved onto the rail, so the level change did not shrink it; the trim comes from a gain count of vi steps, which cannot see vp's gain; the loop bench's model takes both gains, the model bench's curves do not yet, and no trim rule for them is built (doc/failures.md, Regulated rail) |
-| range_crossings | make crossings (doc/crossings.md, schematic with the extracted ring where a bench has one) still misses in three blocks: vmid, the presets and Iref settle in 641 ns at ss_cold against 512 ns, because vmid waits for the regulated rail (658 ns before vmid moved onto it), and the one mend (wider filter shorts and a stronger output stage) went out with the first cml2cmos mend when the whole loop deck's operating point failed at tt and ss in CI 9c6e6bc (doc/failures.md); integral_charge misses at every crossing as at the sign-off corners; ring_drift reads 3.04 % at ff_hot (ff at 1.71 V and 125 °C) against 3 %, which no attempt has addressed yet; prop_current reads 4.88 % at ff_hot against 5 %; the ring draws up to 4.68 mA there (band 0), above the regulator bench's highest load of 4.3 mA, and the regulator deck at ff_hot with 4.9 mA keeps 51.7 mV over saturation and 2.6 % of overshoot (a copy of benches/ring_reg.sp); the divider chain divides by 12, 14 and 16 from 0.6 to 1.4 GHz at all seventeen crossings, among them ss_cold, tt_low_cold, ss_nom_cold, ss_low_cold and ss_high_cold, where it stopped before cml2cmos's input pair moved onto vdd (make crossings at adbb262, d at 49.1 to 52.0 % duty, the chain's delay at most 1.10 ns); at tt_low_cold and ss_nom_cold every other bench meets its rows but integral_charge (76c3257); at the first four crossings the band rows, band_slope (least slope 24.4 to 120.2 MHz/V), the wired union, band_step, buffer (no mismatch), pfd, the regulator's rows and vmid_start at the other crossings meet their rows at a5b13fc, and monitor and bias_start were not run again there, because neither block nor its bench changed |
+| range_crossings | make crossings (doc/crossings.md, schematic with the extracted ring where a bench has one) still misses in three blocks: vmid, the presets and Iref settle in 641 ns at ss_cold against 512 ns, because vmid waits for the regulated rail (658 ns before vmid moved onto it), and the one mend (wider filter shorts and a stronger output stage) went out with the first cml2cmos mend when the whole loop deck's operating point failed at tt and ss in CI 9c6e6bc (doc/failures.md); integral_charge misses at every crossing as at the sign-off corners; ring_drift reads 3.04 % at ff_hot (ff at 1.71 V and 125 °C) against 3 %, which no attempt has addressed yet; prop_current reads 4.88 % at ff_hot against 5 %; the ring draws up to 4.68 mA there (band 0), above the regulator bench's highest load of 4.3 mA, and the regulator deck at ff_hot with 4.9 mA keeps 51.7 mV over saturation and 2.6 % of overshoot (a copy of benches/ring_reg.sp); the divider bench divides by 12, 14 and 16 from 0.6 to 1.4 GHz at all seventeen crossings with its 0.5 V drive (make crossings at a8c2164, d at 44.8 to 52.0 % duty, the chain's delay at most 1.40 ns), and driven by the extracted ring the chain counts N at every band and vi preset that the band search and the gain counts visit at tt, ss, ff and every crossing but ff_low_cold, where the control logic on the same counts ends without cal_fail (make chain at a8c2164 and b61fd33, doc/chain.md); at ff_low_cold the chain deck's operating point at band 14, vmid and N = 16 did not converge (gmin and source stepping failed, and the transient operating point was stopped after 15 minutes), so the chain from the ring is not measured there; at tt_low_cold and ss_nom_cold every other bench meets its rows but integral_charge (76c3257); at the first four crossings the band rows, band_slope (least slope 24.4 to 120.2 MHz/V), the wired union, band_step, buffer (no mismatch), pfd, the regulator's rows and vmid_start at the other crossings meet their rows at a5b13fc, and monitor and bias_start were not run again there, because neither block nor its bench changed |
 | LR-23 | the detector's output widths have pulse-width gain (the design review, LR-23); the detector with unity width gain and the pfd bench's width-gain row are not built, so the model's bandwidth and phase margin take the pumps' DC currents rather than the gain at lock |
 | LR-24 | the proportional pump's sink and the integral pump's steering nodes still settle at the end of the shortest pulse (the design review, LR-24); pumps whose current is their steady current at the end of the pulse, and the bench and row of the detector's and pumps' gain at lock, are not built |
 | LR-25 | the model bench's band curves still have points 0.2 V apart and one gain for vi and vp; the loop bench's own curve has points 50 mV apart and vp's own gain (failure log, Regulated rail), but the model bench's curves, the test that holds the model at the transistor loop's locked vi and vp, and the loop bench's 30 ps step with model_agreement_small are not built (the design review, LR-25) |
@@ -287,19 +287,19 @@ Each band's frequency in GHz at vi - vmid = -0.4 V, 0 and +0.4 V on build/pex/vc
 
 ## Supply ripple
 
-The supply_jitter row allows 15 ps peak to peak for 18 mV of 1 MHz ripple on vdd. The model bench at tt in CI 739fa02 estimates it path by path, each path measured on its own rail and added as a phasor at 1 MHz (model estimate, blocks on the schematic with the extracted ring). The sum of the magnitudes bounds it.
+The supply_jitter row allows 15 ps peak to peak for 18 mV of 1 MHz ripple on vdd. The model bench at tt in CI f94d7a7 estimates it path by path, each path measured on its own rail and added as a phasor at 1 MHz (model estimate, blocks on the schematic with the extracted ring). The sum of the magnitudes bounds it.
 
 | Path | Peak to peak |
 |---|---|
-| ring | 1.53 ps |
-| divider | 4.14 ps |
-| detector | 15.51 ps |
-| reference | 15.83 ps |
+| ring | 1.47 ps |
+| divider | 5.24 ps |
+| detector | 15.48 ps |
+| reference | 15.84 ps |
 | outbuf | 0.10 ps |
-| vmid | 13.85 ps |
-| tail | 6.34 ps |
-| phasor sum | 10.83 ps |
-| sum of magnitudes | 57.30 ps |
+| vmid | 13.84 ps |
+| tail | 6.37 ps |
+| phasor sum | 9.87 ps |
+| sum of magnitudes | 58.34 ps |
 
 The whole transistor loop, locked at tt with the ripple on vdd and without it (`make ripple`, schematic with the extracted ring), is measured against an ideal 1 GHz grid over 2 µs. The 1 MHz column is the part of the deviation that a 1 MHz sine fits. The commit is the one that each run started on.
 
@@ -344,7 +344,7 @@ This page is generated by `make datasheet` from the runs and files below, so edi
 
 | Part | Input | Run |
 |---|---|---|
-| Characteristics, supply-ripple budget | spec/values.csv of signoff/agaris.toml and signoff/vco.toml, the model bench's log at tt | CI 739fa02 |
+| Characteristics, supply-ripple budget | spec/values.csv of signoff/agaris.toml and signoff/vco.toml, the model bench's log at tt | CI f94d7a7 |
 | Pending reasons, other open items | signoff/pending | the checked-out tree |
 | Bands | doc/results/bands.csv | make bands at a5b13fc |
 | Monitor self-test | doc/results/bist.csv | python3 -m agaris.bist at 5d0d54f |
