@@ -348,9 +348,9 @@ The notes below come from `make crossings` and from runs of single decks at the 
 
 **div2 ran on its own at the top bands cold, and the search at N = 16 ended in cal_fail at ss_cold.** The divider bench drives div2 from an ideal 0.5 V trapezoid through 600 Ω, and the loop bench starts from codes chosen outside the control logic, so no bench had driven the chain from the ring at the levels that the band search applies. benches/chain.sp now holds the whole top at one band and one vi preset with bias_fast high and the detector held, and counts the extracted ring's cycles in each feedback cycle, and `make chain` follows the search through those counts at N = 12, 14 and 16 and runs the control logic itself on them (agaris.logic.table_search). At 2aaa014, with div2's 1.2 kΩ loads at 0.32 mA and hold pairs three times its sense pairs, the chain gave no feedback edge at band 15 with vi at vpre_hi at ss_cold (ring at 1.180 GHz, ±0.143 V at the divider's tap), so the near state's first count on band 15 read low, band 15 was taken, its gain count at vpre_hi read nothing and the search ended in cal_fail; the control logic on the same counts did the same. At N = 12 and 14 the searches at ss_cold took bands 9 and 12 and every point they visited counted right. At the other sixteen crossings (517 points at all seventeen) every point that a search visited counted N and no search could end in cal_fail; band 15 at vpre_hi was visited by no search there.
 
-**Cause and mend.** Cold, the ring's swing at its divider tap falls with the band, from ±0.37 V at band 8 to ±0.20 V at band 14 and ±0.14 V at band 15 with vi at vpre_hi (ss_cold). With a clock that small the latches never steer their tails fully, and a latch whose hold pair is only three times its sense pair is not bistable while its clock sits near its crossing, so both latches amplified at once and the pair ran at its own rate. A scratch copy of benches/divider.sp that drives a differential sine at the tap's level (0.13 V below the rail, 600 Ω, ss_cold, N = 16) measured the least amplitude of each side at which div2 still divided, stepped in 10 or 5 mV: the old div2 needed 80 mV at 0.7 and 1.4 GHz, 70 mV at 1.0 GHz and more than 80 mV at 1.2 GHz, against the ring's 72 mV a side at band 15. Doubling the loads at half the tail current (2.4 kΩ, 0.16 mA, the swing unchanged) lowered the latch's own rate and needed 70 mV at 1.2 GHz and 60 mV at 1.4 GHz; 3.6 kΩ at 0.11 mA and 4.8 kΩ at 0.08 mA needed 50 and 40 mV at 1.2 GHz, and were not run through the divider bench. Halving the hold pair of the 2.4 kΩ latch left it dividing at none of 1.0, 1.2 and 1.4 GHz up to 70 mV, while doubling it to 20 µm needed 45 mV at 1.0 GHz and 35 mV at 1.4 and 1.7 GHz, but more than 45 mV at 0.7 GHz. A sense pair of 1.5 µm beside the 20 µm hold pair needed 45 mV at 0.7 GHz, 35 mV at 1.0 GHz and 25 mV at 1.4 and 1.7 GHz, and one of 1 µm needed 35 mV at 0.7 GHz and 25 mV from 1.0 to 1.7 GHz. That latch, with its junction areas, is div2 now: 25 mV from 1.0 to 1.4 GHz, 35 mV at 0.7 GHz and 45 mV at 1.7 GHz, a third of the ring's least swing. The old ratio of three had itself been chosen against a race at 0.6 GHz with 0.4 V of input (Divider chain, above); twenty keeps that race away at a tenth of the drive. Its tails carry half their old current, and it draws 0.20 to 0.46 mA over the crossings (divider bench at 1.0 GHz).
+**Cause and mend.** Cold, the ring's swing at its divider tap falls with the band, from ±0.37 V at band 8 to ±0.20 V at band 14 and ±0.14 V at band 15 with vi at vpre_hi (ss_cold). With a clock that small the latches never steer their tails fully, and a latch whose hold pair is only three times its sense pair is not bistable while its clock sits near its crossing, so both latches amplified at once and the pair ran at its own rate. A scratch copy of benches/divider.sp that drives a differential sine at the tap's level (0.13 V below the rail, 600 Ω, ss_cold, N = 16) measured the least amplitude of each side at which div2 still divided, stepped in 10 or 5 mV: the old div2 needed 80 mV at 0.7 and 1.4 GHz, 70 mV at 1.0 GHz and more than 80 mV at 1.2 GHz, against the ring's 72 mV a side at band 15. Doubling the loads at half the tail current (2.4 kΩ, 0.16 mA, the swing unchanged) lowered the latch's own rate and needed 70 mV at 1.2 GHz and 60 mV at 1.4 GHz; 3.6 kΩ at 0.11 mA and 4.8 kΩ at 0.08 mA needed 50 and 40 mV at 1.2 GHz, and were not run through the divider bench. Halving the hold pair of the 2.4 kΩ latch left it dividing at none of 1.0, 1.2 and 1.4 GHz up to 70 mV, while doubling it to 20 µm needed 45 mV at 1.0 GHz and 35 mV at 1.4 and 1.7 GHz, but more than 45 mV at 0.7 GHz. A sense pair of 1.5 µm beside the 20 µm hold pair needed 45 mV at 0.7 GHz, 35 mV at 1.0 GHz and 25 mV at 1.4 and 1.7 GHz, and one of 1 µm needed 35 mV at 0.7 GHz and 25 mV from 1.0 to 1.7 GHz. That latch, with its junction areas, is div2 now: 25 mV from 1.0 to 1.4 GHz, 35 mV at 0.7 GHz and 45 mV at 1.7 GHz, a third of the ring's least swing. The old ratio of three had itself been chosen against a race at 0.6 GHz with 0.4 V of input (Divider chain, above); twenty keeps it away at 0.7 GHz with less than a tenth of that drive. Its tails carry half their old current, and it draws 0.20 to 0.46 mA over the crossings (divider bench at 1.0 GHz).
 
-**The chain after the mend.** `make chain` at a8c2164 (ss_cold) and at b61fd33 (tt, ss, ff and fifteen more crossings; those runs read a8c2164-dirty, a worktree whose circuits and scripts were b61fd33's, and were labelled so when the records were merged) found every point that the searches visit counting N, 575 in all, and the control logic on the same counts closing the loop without cal_fail in all 57 searches, at ss_cold on bands 9, 12 and 14. At ff_low_cold (ff, 1.71 V, -40 °C) the deck's operating point at band 14 with vi at vmid and N = 16 failed gmin and source stepping, and its transient operating point ran for 15 minutes until the run was stopped, so that crossing has no record. The per-point CPU column of the earlier records was dropped when they were merged, because each point's figure counted every deck that ended during it in the other threads; the runs' CPU time was not recorded. `python3 -m agaris.crossings --bench divider` at a8c2164 divides at all seventeen crossings with its 0.5 V drive, with d at 44.8 to 52.0 % duty (49.1 to 52.0 % before) and the chain's delay at most 1.40 ns (ss_cold, 1.0 GHz, N = 12; 1.10 ns before). At ss_cold the control logic takes bands 9, 12 and 14 with trims 8, 10 and 10, and the transistor loop from those codes with vi at vmid (0.861 V) and a 2 ns phase step (`python3 -m agaris.bench.loop --corner ss_cold --extracted --ndiv N --presets B 0.861 T` at a8c2164, schematic with the extracted ring) locked at every rate, after 73, 76 and 85 cycles, with 33.8, 35.4 and 35.8 ps of static phase error. The whole loop deck's first 3 ns found its operating point at tt, ss and ff with the new div2 (benches/loop.sp through agaris.spice on the extracted ring). Band 15 with vi at vpre_hi, which no search visits at tt_low_cold or ss_nom_cold, also counts 16 there, at 1.326 and 1.348 GHz with ±0.163 and ±0.180 V at the tap (benches/chain.sp through agaris.spice with the extracted ring at a8c2164).
+**The chain after the mend.** `make chain` at a8c2164 (ss_cold) and at b61fd33 (tt, ss, ff and fifteen more crossings; those runs named their commit a8c2164-dirty, a worktree whose circuits and scripts were b61fd33's, and were labelled b61fd33 when the records were merged) found every point that the searches visit counting N, 575 in all, and the control logic on the same counts closing the loop without cal_fail in all 57 searches, at ss_cold on bands 9, 12 and 14. At ff_low_cold (ff, 1.71 V, -40 °C) the deck's operating point at band 14 with vi at vmid and N = 16 failed gmin and source stepping, and its transient operating point ran for 15 minutes until the run was stopped. `make chain` run again there at f94d7a7 stalled the same way at band 12 with vi at vmid and N = 16 (18 CPU-minutes in the transient operating point, stopped), although the first run had passed that point, so that crossing has no record. The old div2's run at 2aaa014 had also needed the transient operating point there, and finished it. The per-point CPU column of the earlier records was dropped when they were merged, because each point's figure counted every deck that ended during it in the other threads; the runs' CPU time was not recorded. `python3 -m agaris.crossings --bench divider` at a8c2164 divides at all seventeen crossings with its 0.5 V drive, with d at 44.8 to 52.0 % duty (49.1 to 52.0 % before) and the chain's delay at most 1.40 ns (ss_cold, 1.0 GHz, N = 12; 1.10 ns before). At ss_cold the control logic takes bands 9, 12 and 14 with trims 8, 10 and 10, and the transistor loop from those codes with vi at vmid (0.861 V) and a 2 ns phase step (`python3 -m agaris.bench.loop --corner ss_cold --extracted --ndiv N --presets B 0.861 T` at a8c2164, schematic with the extracted ring) locked at every rate, after 73, 76 and 85 cycles, with 33.8, 35.4 and 35.8 ps of static phase error. The whole loop deck's first 3 ns found its operating point at tt, ss and ff with the new div2 (benches/loop.sp through agaris.spice on the extracted ring). Band 15 with vi at vpre_hi, which no search visits at tt_low_cold or ss_nom_cold, also counts 16 there, at 1.326 and 1.348 GHz with ±0.163 and ±0.180 V at the tap (benches/chain.sp through agaris.spice with the extracted ring at a8c2164).
 
 ## Ring drift
 
