@@ -211,10 +211,7 @@ class Search:
                 self.pair(first, first - 1)
 
     def pair(self, first, second):
-        if second > 15:
-            self.gain(first)
-            return
-        if second < 0:
+        if not 0 <= second <= 15:  # band 15 or band 0 has no neighbour there, and is taken
             self.gain(first)
             return
         total = self.count(first, NEAR_HALF, "near") + self.count(second, NEAR_HALF, "near")
@@ -309,8 +306,9 @@ def outcome_records(points, searches, logic, run):
                  if not points.done[(band, level, n)].counts]
         first, others = search.outcomes[0], search.outcomes[1:]
         other_text = "; ".join(f"band {o.band}{' cal_fail' if o.cal_fail else ''}" for o in others)
+        # the logic agrees only with an outcome of the search, none of which may end in cal_fail
         good = (not wrong and not any(outcome.cal_fail for outcome in search.outcomes)
-                and logic_agrees(logic[n], search) and not logic[n]["cal_fail"])
+                and logic_agrees(logic[n], search))
         records.append({
             "crossing": points.crossing, "n": n, "band": first.band, "cal_fail": "yes" if first.cal_fail else "no",
             "gain_lo": f"{first.gain_lo:.1f}", "gain_hi": f"{first.gain_hi:.1f}", "other_outcomes": other_text,
